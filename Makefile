@@ -1,0 +1,64 @@
+# arkspread build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+BLOCK_BENCHES := dco mmd tadr fine_dtc tdc bias driver
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all typical check setup tools rtl models test signoff results clean
+
+all: typical
+
+# install on first use
+setup: build/.setup
+build/.setup: requirements.txt
+	@echo "== installing Python packages"
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+# fail early on a missing tool
+tools:
+	@for tool in ngspice iverilog openvaf yosys $(SIGNOFF); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+
+# build from source
+rtl: build/rtl/loop_core.json
+build/rtl/loop_core.json: $(RTL) | tools
+	@mkdir -p build/rtl
+	@echo "== synthesising the loop logic"
+	yosys -q -p "read_slang $(RTL); synth -top loop_core; write_json $@" > build/rtl/yosys.log
+
+models: build/osdi/dco_model.osdi
+build/osdi/dco_model.osdi: benches/behavioural/dco_model.va | tools
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+
+# typical corner
+typical: setup rtl models
+	@mkdir -p build/typical
+	@for bench in $(BLOCK_BENCHES) loop; do \
+	    echo "== $$bench at tt"; \
+	    $(SIGNOFF) sim signoff/arkspread.toml $$bench --corner tt | tee build/typical/$$bench.log || exit 1; \
+	done
+	@$(MAKE) --no-print-directory results
+
+results:
+	@$(PYTHON) -m arkspread.results build/typical
+
+# everything CI runs
+check: setup rtl models test signoff
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

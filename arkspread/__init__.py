@@ -1,0 +1,1 @@
+"""arkspread: spread-spectrum fractional-N DPLL with a time-amplifying dual-ramp DTC."""

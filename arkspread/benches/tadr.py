@@ -1,0 +1,164 @@
+"""TADR deck figures"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from arkspread import measure
+
+T_DCO = 327.869e-12
+GAIN = 8
+SUPPLY_STEP = 0.1
+RAMP_BUDGET = 3.42e-9
+
+# Cycle schedules, in the order of the deck's compose lines
+NOMINAL = {
+    "m": [0] * 20 + [9] * 9 + [-9] * 9 + [0] * 4,
+    "sign": [0] * 11 + [1] * 9 + [0] * 9 + [1] * 9 + [0] * 4,
+    "trim": [1] * 38 + [0, 1, 2, 3],
+}
+SUPPLY = {
+    "m": [0, 0, 9, 9, -9, -9, 9, 9, 9, -9, -9, -9],
+    "sign": [0, 0, 0, 0, 1, 1, 0, 0, 0, 1, 1, 1],
+}
+SWEEP_ZERO = {0: range(2, 11), 1: range(11, 20)}
+SWEEP_FULL = {9: range(20, 29), -9: range(29, 38)}
+TRIM_CYCLES = range(38, 42)
+SUPPLY_ZERO_INPUT = {9: range(2, 4), -9: range(4, 6)}
+SUPPLY_ZERO_RESIDUAL = {9: range(6, 9), -9: range(9, 12)}
+
+
+def cycles(data, vdd):
+    """Per retimed divider edge: input error, comparator times and PFD overlap."""
+    for name in ("v(xtadr.tdiv)", "v(ref)", "v(out_main)", "v(out_aux)", "v(xtadr.up)", "v(xtadr.dn)"):
+        if name not in data:
+            raise measure.MeasureError(f"waveform {name} is missing")
+    time = data["time"]
+    level = vdd / 2
+    tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise")
+    tdiv = tdiv[tdiv > 1e-9]
+    if tdiv.size == 0:
+        raise measure.MeasureError("the retimed divider never rises")
+    ref = measure.crossings(time, data["v(ref)"], level, "rise")
+    main = measure.crossings(time, data["v(out_main)"], level, "rise")
+    aux = measure.crossings(time, data["v(out_aux)"], level, "rise")
+    edges = {}
+    for name in ("up", "dn"):
+        wave = data[f"v(xtadr.{name})"]
+        edges[name] = (measure.crossings(time, wave, level, "rise"), measure.crossings(time, wave, level, "fall"))
+    result = []
+    for edge in tdiv:
+        near = ref[np.abs(ref - edge) < 1.5e-9]
+        fired_main = main[(main > edge) & (main < edge + 8e-9)]
+        fired_aux = aux[(aux > edge) & (aux < edge + 8e-9)]
+        if near.size != 1 or fired_main.size == 0 or fired_aux.size == 0:
+            raise measure.MeasureError(f"cycle at {edge * 1e9:.3f} ns lacks a reference edge or a comparator output")
+        overlap = 0.0
+        rises_up, falls_up = edges["up"]
+        rises_dn, falls_dn = edges["dn"]
+        start = min(edge, near[0]) - 0.2e-9
+        up_rise = rises_up[(rises_up > start) & (rises_up < start + 2e-9)]
+        dn_rise = rises_dn[(rises_dn > start) & (rises_dn < start + 2e-9)]
+        if up_rise.size and dn_rise.size:
+            both = max(up_rise[0], dn_rise[0])
+            up_fall = falls_up[falls_up > up_rise[0]]
+            dn_fall = falls_dn[falls_dn > dn_rise[0]]
+            if up_fall.size and dn_fall.size:
+                overlap = max(0.0, min(up_fall[0], dn_fall[0]) - both)
+        result.append({
+            "error": edge - near[0],
+            "main": fired_main[0] - edge,
+            "aux": fired_aux[0] - edge,
+            "overlap": overlap,
+        })
+    return result
+
+
+def _difference(cycle):
+    return cycle["aux"] - cycle["main"]
+
+
+def _pick(found, indices, label):
+    if len(found) <= max(indices):
+        raise measure.MeasureError(f"{label}: {len(found)} cycles found, cycle {max(indices)} needed")
+    return [found[index] for index in indices]
+
+
+def _at_zero(points, key, label):
+    """Interpolate key linearly to zero input error."""
+    errors = np.array([point["error"] for point in points])
+    values = np.array([key(point) for point in points])
+    if np.ptp(errors) == 0:
+        raise measure.MeasureError(f"{label}: the input error does not change")
+    fit = np.polyfit(errors, values, 1)
+    return float(np.polyval(fit, 0.0))
+
+
+def _zero_residual(points, label):
+    """Input error at which both comparators fire together."""
+    errors = np.array([point["error"] for point in points])
+    values = np.array([_difference(point) for point in points])
+    slope, offset = np.polyfit(errors, values, 1)
+    if slope >= 0:
+        raise measure.MeasureError(f"{label}: the transfer does not fall with the input error")
+    return float(-offset / slope)
+
+
+def figures(nominal, high, low):
+    result = {}
+
+    # supply step of the full-scale span at zero input, and of the input that balances full scale
+    spans = []
+    inputs = []
+    for label, found in (("high supply", high), ("low supply", low)):
+        plus = _at_zero(_pick(found, SUPPLY_ZERO_INPUT[9], label), _difference, label)
+        minus = _at_zero(_pick(found, SUPPLY_ZERO_INPUT[-9], label), _difference, label)
+        spans.append((plus - minus) / GAIN)
+        balance_plus = _zero_residual(_pick(found, SUPPLY_ZERO_RESIDUAL[9], label), label)
+        balance_minus = _zero_residual(_pick(found, SUPPLY_ZERO_RESIDUAL[-9], label), label)
+        inputs.append(balance_plus - balance_minus)
+    result["span_ps"] = spans[0] * 1e12
+    result["supply_ps_per_v"] = abs(spans[0] - spans[1]) / SUPPLY_STEP * 1e12
+    result["supply_input_ps_per_v"] = abs(inputs[0] - inputs[1]) / SUPPLY_STEP * 1e12
+
+    # local gains through zero error at m = 0, both signs, and at full code
+    for name, sweeps in (("slope", SWEEP_ZERO), ("slope9", SWEEP_FULL)):
+        local = []
+        for key, indices in sweeps.items():
+            points = _pick(nominal, indices, f"{name} sweep {key}")
+            local.extend(measure.slopes([p["error"] for p in points], [_difference(p) for p in points]))
+        least, most = measure.least_and_most(local)
+        result[f"{name}_least"] = least
+        result[f"{name}_most"] = most
+
+    # ramp time at zero error and the PFD reset overlap
+    ramp = _at_zero(_pick(nominal, SWEEP_ZERO[0], "ramp"), lambda point: point["main"], "ramp")
+    overlap = max(point["overlap"] for point in nominal + high + low)
+    if overlap <= 0:
+        raise measure.MeasureError("no PFD reset overlap was seen")
+    result["ramp_ns"] = ramp * 1e9
+    result["overlap_ps"] = overlap * 1e12
+    result["ramp_budget_ps"] = (ramp - RAMP_BUDGET - 9 * overlap) * 1e12
+    for code, point in zip(range(4), _pick(nominal, TRIM_CYCLES, "trim")):
+        result[f"ramp_trim{code}_ns"] = point["main"] * 1e9
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    found = {}
+    try:
+        for name, step in (("nom", 0.0), ("high", 0.05), ("low", -0.05)):
+            path = folder / f"tadr_{name}.txt"
+            print(f"tadr: reading {path}", file=sys.stderr)
+            found[name] = cycles(measure.read_wrdata(path), vdd + step)
+        measure.print_figures(figures(found["nom"], found["high"], found["low"]))
+    except measure.MeasureError as error:
+        sys.exit(f"tadr: {error}")
+
+
+if __name__ == "__main__":
+    main()

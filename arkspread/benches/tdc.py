@@ -1,0 +1,136 @@
+"""TDC deck figures"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from arkspread import measure
+
+BITS = tuple(f"v(q{index})" for index in range(15, -1, -1))
+COLUMNS = ("v(start)", "v(stop)", "v(clk)") + BITS
+EARLY = 1e-9
+LATE = 0.1e-9
+MINIMUM_CODES = 4
+
+
+def column(data, name):
+    if name not in data:
+        raise measure.MeasureError(f"waveform has no column {name}")
+    return np.asarray(data[name], dtype=float)
+
+
+def one_edge(times, first, last, name):
+    inside = times[(times > first) & (times < last)]
+    if inside.size != 1:
+        raise measure.MeasureError(
+            f"{inside.size} rising edges of {name} between clk edges at {first * 1e9:.3f} and {last * 1e9:.3f} ns"
+        )
+    return float(inside[0])
+
+
+def word_at(time, waves, instant, vdd):
+    samples = [float(np.interp(instant, time, wave)) for wave in waves]
+    return measure.logic_levels(samples, vdd)
+
+
+def is_thermometer(bits):
+    """MSB first: a run of zeros, then a run of ones."""
+    ascending = bits[::-1]
+    return all(lower >= upper for lower, upper in zip(ascending, ascending[1:]))
+
+
+def sweep(data, vdd):
+    """Input time difference and word, bits MSB first, for every comparison."""
+    for name in ("time",) + COLUMNS:
+        column(data, name)
+    time = column(data, "time")
+    level = vdd / 2
+    clocks = measure.crossings(time, column(data, "v(clk)"), level, "rise")
+    starts = measure.crossings(time, column(data, "v(start)"), level, "rise")
+    stops = measure.crossings(time, column(data, "v(stop)"), level, "rise")
+    if clocks.size < 3:
+        raise measure.MeasureError(f"{clocks.size} rising clk edges, too few to retime a comparison")
+    waves = [column(data, name) for name in BITS]
+
+    differences, words = [], []
+    for index in range(clocks.size - 2):
+        launch, retime, following = clocks[index : index + 3]
+
+        # pair the edges of one comparison
+        start = one_edge(starts, launch, retime, "start")
+        stop = one_edge(stops, launch, retime, "stop")
+
+        # read the retimed word early and late in its cycle
+        early = word_at(time, waves, retime + EARLY, vdd)
+        late = word_at(time, waves, following - LATE, vdd)
+        if early != late:
+            raise measure.MeasureError(
+                f"word retimed at {retime * 1e9:.3f} ns changed within its cycle "
+                f"({''.join(map(str, early))} to {''.join(map(str, late))})"
+            )
+        differences.append(stop - start)
+        words.append(early)
+    return np.array(differences), words
+
+
+def figures(differences, words):
+    differences = np.asarray(differences, dtype=float)
+    if differences.ndim != 1 or differences.size != len(words):
+        raise measure.MeasureError("one word is needed for every input time difference")
+    if differences.size < 2 or not np.all(np.isfinite(differences)):
+        raise measure.MeasureError("too few finite input time differences")
+
+    # decode and order by input
+    codes = np.array([measure.tdc_decode(bits) for bits in words])
+    bubbles = sum(1 for bits in words if not is_thermometer(list(bits)))
+    order = np.argsort(differences, kind="stable")
+    differences, codes = differences[order], codes[order]
+    if np.any(np.diff(differences) <= 0):
+        raise measure.MeasureError("two comparisons share one input time difference")
+    monotonic = int(np.all(np.diff(codes) >= 0))
+
+    # fit the unclipped words
+    inside = np.abs(codes) < 8
+    if np.count_nonzero(inside) < 2 or np.ptp(codes[inside]) == 0:
+        raise measure.MeasureError("fewer than two distinct unclipped words, so there is no slope")
+    slope, intercept = np.polyfit(differences[inside], codes[inside], 1)
+    if slope <= 0:
+        raise measure.MeasureError(f"the word falls as t_stop - t_start rises (slope {slope:.4g} per ps)")
+    lsb = 1.0 / slope
+    offset = -intercept / slope
+
+    # code widths from the density of a uniform sweep
+    steps = np.diff(differences)
+    if np.ptp(steps) > 0.5 * steps.mean():
+        raise measure.MeasureError("input steps are not uniform, so code widths cannot be read")
+    complete = np.arange(codes.min() + 1, codes.max())
+    if complete.size < MINIMUM_CODES:
+        raise measure.MeasureError(f"only {complete.size} codes lie wholly inside the sweep")
+    widths = np.array([np.count_nonzero(codes == code) for code in complete]) * steps.mean()
+    dnl = widths / widths.mean() - 1.0
+
+    return {
+        "lsb_ps": lsb * 1e12,
+        "offset_ps": offset * 1e12,
+        "dnl_max_lsb": float(np.abs(dnl).max()),
+        "monotonic": monotonic,
+        "bubbles": bubbles,
+    }
+
+
+def main():
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "tdc.txt"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    print(f"tdc: reading {path}", file=sys.stderr)
+    try:
+        differences, words = sweep(measure.read_wrdata(path), vdd)
+        print(f"tdc: {len(words)} comparisons decoded", file=sys.stderr)
+        measure.print_figures(figures(differences, words))
+    except measure.MeasureError as error:
+        sys.exit(f"tdc: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,160 @@
+LC DCO band and fine sweep
+
+* supply and bias
+vsup vdd 0 {vdd}
+ven enb 0 0
+xen enb 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+xbias vdd 0 en iout2 iout1 iout0 bias
+xl1 iout1 iout1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xl2 iout2 iout2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* band and fine controls
+* Each source drives the inverse of its bit into a kit inverter, as the logic's output stage would.
+* All bits start low (band 0, fine code 0) and the loop below alters the sources.
+vb4 nb4 0 {vdd}
+xib4 nb4 0 0 vdd vdd band4 sky130_fd_sc_hd__inv_1
+vb3 nb3 0 {vdd}
+xib3 nb3 0 0 vdd vdd band3 sky130_fd_sc_hd__inv_1
+vb2 nb2 0 {vdd}
+xib2 nb2 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+vb1 nb1 0 {vdd}
+xib1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+vb0 nb0 0 {vdd}
+xib0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+vf8 nf8 0 {vdd}
+xif8 nf8 0 0 vdd vdd fine8 sky130_fd_sc_hd__inv_1
+vf7 nf7 0 {vdd}
+xif7 nf7 0 0 vdd vdd fine7 sky130_fd_sc_hd__inv_1
+vf6 nf6 0 {vdd}
+xif6 nf6 0 0 vdd vdd fine6 sky130_fd_sc_hd__inv_1
+vf5 nf5 0 {vdd}
+xif5 nf5 0 0 vdd vdd fine5 sky130_fd_sc_hd__inv_1
+vf4 nf4 0 {vdd}
+xif4 nf4 0 0 vdd vdd fine4 sky130_fd_sc_hd__inv_1
+vf3 nf3 0 {vdd}
+xif3 nf3 0 0 vdd vdd fine3 sky130_fd_sc_hd__inv_1
+vf2 nf2 0 {vdd}
+xif2 nf2 0 0 vdd vdd fine2 sky130_fd_sc_hd__inv_1
+vf1 nf1 0 {vdd}
+xif1 nf1 0 0 vdd vdd fine1 sky130_fd_sc_hd__inv_1
+vf0 nf0 0 {vdd}
+xif0 nf0 0 0 vdd vdd fine0 sky130_fd_sc_hd__inv_1
+
+* oscillator
+xdco vdd 0 iout0 band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn clk dco
+
+* clock loads
+* divider first stage, retimer clock pins (inv_8 for ten TSPC flops) and output driver input
+xmmd clk 0 0 vdd vdd mmdin sky130_fd_sc_hd__inv_2
+xret clk 0 0 vdd vdd retin sky130_fd_sc_hd__inv_8
+xdrv clk 0 0 vdd vdd drvin sky130_fd_sc_hd__inv_4
+cw_clk clk 0 15f
+
+* start-up kick
+* A 100 mV offset stores about the final tank energy in the coil, so the period settles by 2.5 ns.
+.ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd outp outn clk
+
+* declare loop vectors
+* Vectors made after the first analysis live in its plot and vanish from view at the next one, so every
+* vector that the loops share is made here, in the constant plot.
+let fmin = vector(32)
+let fmax = vector(32)
+let code = vector(32)
+let distance = vector(32)
+let band = 0
+let fine = 0
+let k = 0
+let level = 0
+let freq = 0
+let best = 0
+let centre = 0
+let supply = 0
+
+* read the supply
+op
+let supply = v(vdd)
+
+* sweep every band at both fine ends
+* The sources are altered in place, so no reset reloads the models between runs.
+let band = 0
+while band < 32
+  echo dco: band $&band
+  let k = 4
+  while k >= 0
+    let level = supply * (1 - floor(band / 2^k) + 2 * floor(band / 2^(k + 1)))
+    alter vb$&k dc = $&level
+    let k = k - 1
+  end
+  let fine = 0
+  while fine < 512
+    let k = 8
+    while k >= 0
+      let level = supply * (1 - floor(fine / 2^k) + 2 * floor(fine / 2^(k + 1)))
+      alter vf$&k dc = $&level
+      let k = k - 1
+    end
+    tran 3p 6.6n 2.2n 3p
+    let vd = v(outp) - v(outn)
+    wrdata dco_band{$&band}_fine{$&fine}.txt vd v(clk)
+    meas tran tfirst when vd=0 rise=1 from=2.5n
+    meas tran tlast when vd=0 rise=11 from=2.5n
+    let freq = 10 / (tlast - tfirst)
+    if fine = 0
+      let fmin[band] = freq
+    else
+      let fmax[band] = freq
+    end
+    let fine = fine + 511
+  end
+  let band = band + 1
+end
+
+* pick the band that reaches 3.05 GHz nearest fine mid-code
+let code = 511 * (3.05e9 - fmin) / (fmax - fmin)
+let distance = abs(code - 255.5)
+let best = 0
+let band = 1
+while band < 32
+  if distance[band] < distance[best]
+    let best = band
+  end
+  let band = band + 1
+end
+let centre = floor(code[best] + 0.5)
+if centre < 16
+  let centre = 16
+end
+if centre > 495
+  let centre = 495
+end
+let band = best
+let k = 4
+while k >= 0
+  let level = supply * (1 - floor(band / 2^k) + 2 * floor(band / 2^(k + 1)))
+  alter vb$&k dc = $&level
+  let k = k - 1
+end
+
+* step the fine code 32 LSB about the preset
+let fine = centre - 16
+while fine <= centre + 16
+  echo dco: fine step at band $&band code $&fine
+  let k = 8
+  while k >= 0
+    let level = supply * (1 - floor(fine / 2^k) + 2 * floor(fine / 2^(k + 1)))
+    alter vf$&k dc = $&level
+    let k = k - 1
+  end
+  tran 3p 6.6n 2.2n 3p
+  let vd = v(outp) - v(outn)
+  wrdata dco_step_band{$&band}_fine{$&fine}.txt vd v(clk)
+  let fine = fine + 32
+end
+.endc
+.end

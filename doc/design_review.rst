@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the
+plan. Each finding below was shown with a failing case and changed the plan. The last column names
+the test or run that covers it, and says so plainly where that run does not exist yet.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The auxiliary ramp took the PFD pulse on the side chosen by the sign of TQ, so at m = 0 an
+       error of the other sign read as -8|e|. The loop cannot lock at N = 30.0, and N = 30.5 shows
+       a 164 ps dead zone.
+     - blocking
+     - UP always discharges the auxiliary R_o/8 branch and DN the main one. The sign of m steers
+       INP only.
+     - ``tadr`` deck, rows ``tadr_zero_gain_least`` and ``tadr_zero_gain_most`` (sweep of
+       t_div - t_ref from -20 to +20 ps at m = 0, both signs). The model and settle cases at
+       N = 30.0 are not built yet.
+   * - R2
+     - A 30 MHz fine range cannot hold the 15.25 MHz spread between bands of up to 21 MHz. The
+       fine word clips for about 20% of each triangle.
+     - blocking
+     - Fine range of at least band step + 15.25 MHz + 8 MHz + 3 MHz at every corner, a 9-bit
+       fine array of at least 50 MHz, band steps of at most 18 MHz at tt.
+     - ``dco`` deck, rows ``dco_fine_headroom`` and ``dco_band_step``. The model case with the
+       spread centre half a band off is not built yet.
+   * - R3
+     - The spread ramp leaves a type-II loop 19.5 to 23.7 ps behind, beyond the TDC range.
+     - blocking
+     - Two-point modulation of the spread and of every frequency-word step.
+     - Model case with spreading switched on in lock. Not built yet (spread and model).
+   * - R4
+     - A 7-bit fine DTC cannot meet both range at ff_cold and LSB at ss_hot, because inverter
+       delay moves about 1.95 times between them.
+     - major
+     - 9 bits, slope current from the bias, low bits through a first-order sigma-delta.
+     - ``fine_dtc`` deck, rows ``fine_dtc_range`` and ``fine_dtc_lsb`` at every corner.
+   * - R5
+     - The spur budget terms follow one TQ sequence and add linearly, to -40.4 dBc.
+     - major
+     - Linear budget of 0.6 ps and at least 0.3 LSB rms of noise at the TDC for the LMS.
+     - The spur row. Not built yet (model and LMS).
+   * - R6
+     - The loop gain carries the TDC LSB, which moves from about 8 to 16 ps over corners.
+       ss_hot then peaks 1.78 dB.
+     - major
+     - Measure the TDC gain by correlation with a known fine-code dither and divide the PI gains
+       by it.
+     - ``tdc`` deck prints the LSB at every corner. The correlation and the logic-bench case are
+       not built yet.
+   * - R7
+     - Untrimmed at ff_cold, tau_o ln(VDD/Vth) falls to 3.18 ns against 3.42 ns of ramp used
+       before t_div.
+     - major
+     - trim[1:0] scales both ramp capacitors alike, and the sequencer sets it before LMS.
+     - ``tadr`` deck prints ``ramp_ns`` at the default trim at every corner. The sweep of every
+       trim code at ff_cold and the sequencer are not built yet.
+   * - R8
+     - A stopped DCO also stops clk_fb, so lock stays set, and several sequencer steps can wait
+       for ever.
+     - blocking
+     - A ref_clk watchdog, a time-out and failure state on every step, and a sticky lol pin.
+     - Logic-bench cases. Not built yet (sequencer, watchdogs, logic bench).
+   * - R9
+     - A DCO/4 counter in synthesized logic misses timing at the slow corner.
+     - major
+     - The band search counts clk_fb at a fixed modulus of 32 over 800 reference cycles.
+     - Flow slack rows and band-search cases. Not built yet.
+   * - R10
+     - The transistor loop holds about 1,270 MOSFETs and would take about 42 minutes.
+     - major
+     - At most 1,100 MOSFETs and 0.8 us simulated, under 45 minutes on one core.
+     - The ``loop`` command bench prints its MOSFET count and its CPU time.
+   * - R11
+     - Driver and DCO buffer power were underestimated.
+     - minor
+     - Driver 12 mW, buffer 6 mW, total 43 mW.
+     - ``driver`` deck prints ``power_mw``. The power row of the cycles run is not built yet.

@@ -1,0 +1,158 @@
+// DTC code bench
+
+`timescale 1ns/1ps
+
+module test_dtc_code;
+
+    localparam real ONE = 16777216.0;
+    localparam int  OFFSET = 32;
+
+    logic               clk = 1'b0;
+    logic               rst;
+    logic signed [25:0] tq = '0;
+    logic        [15:0] fine_gain, gain_pos, gain_neg;
+    logic        [3:0]  coarse, coarse_high;
+    logic               sign, sign_high;
+    logic        [8:0]  fine, fine_high;
+
+    int passed = 0;
+    int failed = 0;
+
+    dtc_code #(.FINE_OFFSET(OFFSET)) dut (
+        .clk(clk), .rst(rst), .tq(tq), .fine_gain(fine_gain),
+        .gain_pos(gain_pos), .gain_neg(gain_neg),
+        .coarse(coarse), .sign(sign), .fine(fine)
+    );
+
+    // second copy near the top of the code range
+    dtc_code #(.FINE_OFFSET(400)) dut_high (
+        .clk(clk), .rst(rst), .tq(tq), .fine_gain(fine_gain),
+        .gain_pos(gain_pos), .gain_neg(gain_neg),
+        .coarse(coarse_high), .sign(sign_high), .fine(fine_high)
+    );
+
+    always #5 clk = ~clk;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+            $display("  pass  %s", what);
+        end else begin
+            failed++;
+            $display("  FAIL  %s", what);
+        end
+    endtask
+
+    function automatic int coarse_step(input logic [3:0] magnitude, input logic negative);
+        return negative ? -int'(magnitude) : int'(magnitude);
+    endfunction
+
+    // apply one TQ and return the codes registered for it
+    task automatic apply(input logic signed [25:0] value);
+        tq = value;
+        @(posedge clk);
+        #1;
+    endtask
+
+    task automatic set_gains(input int gain, input int positive, input int negative);
+        fine_gain = 16'(gain * 16);
+        gain_pos  = 16'(positive * 16);
+        gain_neg  = 16'(negative * 16);
+    endtask
+
+    // Reconstruct TQ from the codes and compare every sample.
+    task automatic random_sweep(input int gain, input int samples);
+        int bad_step, bad_sign, bad_fine;
+        real worst, rebuilt, exact;
+        bad_step = 0; bad_sign = 0; bad_fine = 0; worst = 0.0;
+        set_gains(gain, gain, gain);
+        for (int n = 0; n < samples; n++) begin
+            logic signed [25:0] value;
+            value = 26'($urandom_range(0, 33554430) - 16777215);
+            apply(value);
+            exact = real'(value) / ONE;
+            if (coarse_step(coarse, sign) != $floor(8.0 * exact)) bad_step++;
+            if (sign != (value < 0)) bad_sign++;
+            rebuilt = coarse_step(coarse, sign) / 8.0 + (real'(fine) - OFFSET) / gain;
+            if ((rebuilt - exact) * gain > 1.0 || (rebuilt - exact) * gain < -1.0) bad_fine++;
+            if ($abs(rebuilt - exact) * gain > worst) worst = $abs(rebuilt - exact) * gain;
+        end
+        $display("gain %0d, %0d random TQ, worst rebuild error %.3f codes", gain, samples, worst);
+        check(bad_step == 0, $sformatf("coarse step equals floor(8 TQ) (%0d misses)", bad_step));
+        check(bad_sign == 0, $sformatf("sign set for negative TQ (%0d misses)", bad_sign));
+        check(bad_fine == 0, $sformatf("TQ rebuilt within one fine code (%0d misses)", bad_fine));
+    endtask
+
+    // Hold one TQ and compare the mean fine code with the exact target.
+    task automatic hold_mean(input real value, input int gain);
+        logic signed [25:0] word;
+        real total, target;
+        word = 26'($rtoi(value * ONE));
+        set_gains(gain, gain, gain);
+        total = 0.0;
+        for (int n = 0; n < 1024; n++) begin
+            apply(word);
+            total += fine;
+        end
+        target = OFFSET + gain * (real'(word) / ONE - $floor(8.0 * real'(word) / ONE) / 8.0);
+        $display("TQ %.6f, gain %0d, mean fine %.4f, target %.4f", real'(word) / ONE, gain,
+                 total / 1024.0, target);
+        check($abs(total / 1024.0 - target) < 0.01, "sigma-delta mean within 0.01 code");
+    endtask
+
+    initial begin
+        $display("test_dtc_code: reset state");
+        set_gains(1640, 1640, 1640);
+        rst = 1'b1;
+        #1;
+        check(coarse === 4'd0 && sign === 1'b0 && fine === 9'(OFFSET), "codes at TQ 0 during reset");
+        @(negedge clk);
+        rst = 1'b0;
+
+        $display("test_dtc_code: edges of the TQ range");
+        apply(26'sd0);
+        apply(26'sd0);
+        check(coarse == 0 && sign == 0 && fine == OFFSET, "TQ 0 gives coarse 0 and the offset");
+        apply(-26'sd2097152);
+        check(coarse == 1 && sign == 1 && fine == OFFSET, "TQ -1/8 gives coarse 1, sign 1");
+        apply(-26'sd16777215);
+        check(coarse == 8 && sign == 1, "TQ just above -1 gives coarse 8, sign 1");
+        apply(26'sd16777215);
+        check(coarse == 7 && sign == 0 && fine >= OFFSET + 204 && fine <= OFFSET + 205,
+              $sformatf("TQ just below 1 gives coarse 7 and a full fine step (fine %0d)", fine));
+        apply(-26'sd1);
+        check(coarse == 1 && sign == 1 && fine >= OFFSET + 204,
+              $sformatf("TQ -2^-24 gives coarse 1, sign 1 and a full fine step (fine %0d)", fine));
+
+        $display("test_dtc_code: random TQ");
+        random_sweep(1640, 5000);
+        random_sweep(700, 5000);
+
+        $display("test_dtc_code: sigma-delta mean");
+        hold_mean(0.3141, 1640);
+        hold_mean(-0.7071, 1640);
+        hold_mean(0.0617, 973);
+
+        $display("test_dtc_code: branch gains and clipping");
+        set_gains(1600, 1760, 1440);
+        apply(26'($rtoi(0.30 * ONE)));
+        check(coarse == 2 && sign == 0 && fine == OFFSET + 480 - 440,
+              $sformatf("positive branch gain takes off its own step (fine %0d)", fine));
+        apply(26'($rtoi(-0.20 * ONE)));
+        check(coarse == 2 && sign == 1 && fine == OFFSET + 360 - 320,
+              $sformatf("negative branch gain takes off its own step (fine %0d)", fine));
+        set_gains(1640, 1640, 1640);
+        apply(26'($rtoi(0.124 * ONE)));
+        apply(26'($rtoi(0.124 * ONE)));
+        check(fine_high == 511, $sformatf("fine code clips at 511 (fine %0d)", fine_high));
+        set_gains(1640, 1800, 1640);
+        apply(26'($rtoi(0.75 * ONE)));
+        apply(26'($rtoi(0.75 * ONE)));
+        check(fine == 0, $sformatf("fine code clips at 0 (fine %0d)", fine));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "test_dtc_code failed");
+        $finish(0);
+    end
+
+endmodule

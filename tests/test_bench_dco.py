@@ -1,0 +1,157 @@
+"""DCO deck figures"""
+
+import numpy as np
+import pytest
+
+from arkspread.benches import dco
+from arkspread.measure import MeasureError
+
+
+def plan(top=3.2e9, step=15e6, span=60e6, bands=32):
+    low = top - step * np.arange(bands)
+    return low, low + span
+
+
+def write_run(path, frequency, clock_ratio=1.0, stop=7.5e-9, points_per_cycle=100):
+    t = np.linspace(3e-9, stop, int((stop - 3e-9) * frequency * points_per_cycle) + 1)
+    tank = np.sin(2 * np.pi * frequency * t)
+    clock = np.where(np.sin(2 * np.pi * frequency * clock_ratio * t + 0.3) > 0, 1.8, 0.0)
+    rows = "\n".join(f"{a:.9e} {b:.6e} {c:.6e}" for a, b, c in zip(t, tank, clock))
+    path.write_text("time vd v(clk)\n" + rows + "\n")
+    return path
+
+
+def test_uniform_plan_known_answers():
+    low, high = plan()
+    result = dco.band_figures(low, high)
+    assert result["low_ghz"] == pytest.approx(3.2 - 0.015 * 31)
+    assert result["high_ghz"] == pytest.approx(3.26)
+    assert result["overlap_pct"] == pytest.approx(75.0)
+    assert result["fine_mhz"] == pytest.approx(60.0)
+    assert result["band_step_mhz"] == pytest.approx(15.0)
+    assert result["headroom_mhz"] == pytest.approx(60.0 - 15.0 - 26.25)
+
+
+def test_worst_step_found_in_both_orders():
+    low, high = plan()
+    low[20:] -= 5e6
+    high[20:] -= 5e6
+    forward = dco.band_figures(low, high)
+    backward = dco.band_figures(low[::-1], high[::-1])
+    assert forward["band_step_mhz"] == pytest.approx(20.0)
+    assert backward["band_step_mhz"] == pytest.approx(20.0)
+    assert forward["overlap_pct"] == pytest.approx(100 * 40 / 60)
+    assert backward["overlap_pct"] == pytest.approx(100 * 40 / 60)
+
+
+def test_overlap_uses_the_narrower_band_in_both_orders():
+    low, high = plan()
+    high[7] = low[7] + 30e6
+    for order in (slice(None), slice(None, None, -1)):
+        result = dco.band_figures(low[order], high[order])
+        assert result["fine_mhz"] == pytest.approx(30.0)
+        # bands 6 and 7 share 30 - 15 MHz of band 7's 30 MHz
+        assert result["overlap_pct"] == pytest.approx(50.0)
+
+
+def test_gap_between_bands_gives_negative_overlap():
+    low, high = plan(step=70e6)
+    assert dco.band_figures(low, high)["overlap_pct"] == pytest.approx(100 * -10 / 60)
+
+
+def test_preset_picks_band_nearest_mid_code():
+    low, high = plan()
+    # band 12 spans 3.02 to 3.08 GHz and reaches 3.0501 GHz at code 256.35
+    assert dco.preset(low, high, 3.0501e9) == (12, 256)
+
+
+def test_preset_in_both_orders():
+    low = np.array([3.02e9, 2.99e9])
+    high = low + 60e6
+    # band 0 reaches 3.0501 GHz at code 256.35, band 1 at code 511.9
+    assert dco.preset(low, high, 3.0501e9) == (0, 256)
+    assert dco.preset(low[::-1], high[::-1], 3.0501e9) == (1, 256)
+
+
+def test_preset_out_of_reach_fails():
+    low, high = plan(top=3.5e9, step=1e6)
+    with pytest.raises(MeasureError, match="no band reaches"):
+        dco.preset(low, high, 3.05e9)
+
+
+def test_fine_code_that_lowers_frequency_fails():
+    low, high = plan()
+    high[4] = low[4] - 1e6
+    with pytest.raises(MeasureError, match="band 4"):
+        dco.band_figures(low, high)
+
+
+def test_plan_with_nan_fails():
+    low, high = plan()
+    low[3] = np.nan
+    with pytest.raises(MeasureError):
+        dco.band_figures(low, high)
+
+
+def test_fine_lsb_known_answer_and_order():
+    assert dco.fine_lsb({240: 3.050e9, 272: 3.056e9}) == pytest.approx(187.5e3)
+    assert dco.fine_lsb({272: 3.056e9, 240: 3.050e9}) == pytest.approx(187.5e3)
+    with pytest.raises(MeasureError):
+        dco.fine_lsb({240: 3.056e9, 272: 3.050e9})
+    with pytest.raises(MeasureError):
+        dco.fine_lsb({240: 3.05e9})
+
+
+def test_run_frequency_of_known_waveform(tmp_path):
+    path = write_run(tmp_path / "run.txt", 3.05e9)
+    assert dco.run_frequency(path, 1.8) == pytest.approx(3.05e9, rel=1e-4)
+
+
+def test_run_with_clock_at_half_rate_fails(tmp_path):
+    path = write_run(tmp_path / "run.txt", 3.05e9, clock_ratio=0.5)
+    with pytest.raises(MeasureError, match="clk runs"):
+        dco.run_frequency(path, 1.8)
+
+
+def test_run_too_short_fails(tmp_path):
+    path = write_run(tmp_path / "run.txt", 3.05e9, stop=5e-9)
+    with pytest.raises(MeasureError, match="cycles"):
+        dco.run_frequency(path, 1.8)
+
+
+def test_missing_and_garbled_runs_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        dco.run_frequency(tmp_path / "absent.txt", 1.8)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time vd v(clk)\n1e-9 0.1 x\n2e-9 0.2 0.3\n")
+    with pytest.raises(MeasureError):
+        dco.run_frequency(garbled, 1.8)
+    wrong = tmp_path / "wrong.txt"
+    wrong.write_text("time v(outp) v(clk)\n1e-9 0.1 0\n2e-9 0.2 0\n")
+    with pytest.raises(MeasureError, match="no column vd"):
+        dco.run_frequency(wrong, 1.8)
+
+
+def test_whole_folder(tmp_path):
+    low, high = plan()
+    for band in range(32):
+        write_run(tmp_path / f"dco_band{band}_fine0.txt", low[band])
+        write_run(tmp_path / f"dco_band{band}_fine511.txt", high[band])
+    band, fine = dco.preset(low, high)
+    lsb = (high[band] - low[band]) / 511
+    for code in (fine - 16, fine + 16):
+        write_run(tmp_path / f"dco_step_band{band}_fine{code}.txt", low[band] + lsb * code)
+    result = dco.figures(tmp_path, 1.8)
+    assert result["preset_band"] == band
+    assert result["preset_fine"] == fine
+    assert result["fine_lsb_khz"] == pytest.approx(lsb / 1e3, rel=0.05)
+    assert result["overlap_pct"] == pytest.approx(75.0, abs=0.5)
+
+
+def test_folder_missing_a_band_fails(tmp_path):
+    low, high = plan()
+    for band in range(31):
+        write_run(tmp_path / f"dco_band{band}_fine0.txt", low[band])
+        write_run(tmp_path / f"dco_band{band}_fine511.txt", high[band])
+    with pytest.raises(MeasureError, match="dco_band31_fine0"):
+        dco.figures(tmp_path, 1.8)

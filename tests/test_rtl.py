@@ -1,0 +1,98 @@
+"""Loop logic: Icarus unit benches and the d_cosim smoke deck."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+SMOKE_PARAMETERS = {"LOCK_COUNT": 4, "FRAC": 0x8CCCCD}
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+SAMPLE = re.compile(r"^edge -?\d+ modulus = .*$", re.MULTILINE)
+
+BENCHES = [
+    ("test_mash11", {}),
+    ("test_dtc_code", {}),
+    ("test_tdc_decode", {}),
+    ("test_loop_filter", {}),
+    ("test_lock_detect", {}),
+    ("test_loop_core", {}),
+    ("test_loop_core", {"MOD_AHEAD": 2, "COARSE_AHEAD": 0, "FINE_AHEAD": 1}),
+    ("test_loop_core", {"MOD_AHEAD": 0, "COARSE_AHEAD": 2, "FINE_AHEAD": 2}),
+    ("test_cosim_top", {}),
+]
+
+
+
+def test_tools_present():
+    missing = [tool for tool in ("iverilog", "vvp", "ngspice") if shutil.which(tool) is None]
+    assert not missing, f"missing tools: {', '.join(missing)}"
+
+
+def compile_bench(top, sources, output, parameters):
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    print("building", top, parameters or "")
+    subprocess.run(command + sources, check=True, capture_output=True, text=True)
+
+
+def run_bench(top, parameters, folder):
+    image = folder / f"{top}.vvp"
+    sources = [str(ROOT / "tb" / f"{top}.sv")]
+    if top == "test_cosim_top":
+        sources.append(str(ROOT / "tb" / "cosim_top.sv"))
+    compile_bench(top, sources + RTL, image, parameters)
+    print("running", top)
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+
+
+def summary(text):
+    found = SUMMARY.findall(text)
+    assert found, "the bench printed no 'N passed, M failed' line"
+    return tuple(int(number) for number in found[-1])
+
+
+@pytest.mark.parametrize("top,parameters", BENCHES,
+                         ids=[f"{top}{'-' + '-'.join(map(str, p.values())) if p else ''}"
+                              for top, p in BENCHES])
+def test_bench(top, parameters, tmp_path):
+    result = run_bench(top, parameters, tmp_path)
+    print(result.stdout)
+    passed, failed = summary(result.stdout)
+    assert failed == 0 and result.returncode == 0, f"{top}: {failed} checks failed"
+    assert passed > 0
+
+
+def test_cosim_smoke(tmp_path):
+    # The deck loads cosim_smoke.vvp from the folder ngspice runs in.
+    compile_bench("cosim_top", [str(ROOT / "tb" / "cosim_top.sv")] + RTL,
+                  tmp_path / "cosim_smoke.vvp", SMOKE_PARAMETERS)
+    print("running", SMOKE_DECK.name)
+    spice = subprocess.run(["ngspice", "-b", str(SMOKE_DECK)], cwd=tmp_path,
+                           capture_output=True, text=True, timeout=300)
+    log = spice.stdout + spice.stderr
+    assert spice.returncode == 0, log[-2000:]
+    assert "Error" not in log, log[-2000:]
+    cosim = SAMPLE.findall(spice.stdout)
+    assert len(cosim) == 11, f"expected 11 samples from the deck, got {len(cosim)}"
+
+    # Replay the same timeline in Icarus alone and compare every sample.
+    icarus = run_bench("test_cosim_top", SMOKE_PARAMETERS, tmp_path)
+    assert icarus.returncode == 0, icarus.stdout[-2000:]
+    reference = SAMPLE.findall(icarus.stdout)
+    for through_bridge, direct in zip(cosim, reference):
+        print(through_bridge)
+        assert through_bridge == direct
+    assert len(reference) == len(cosim)
+
+    # a few plain facts of the run
+    values = [dict(re.findall(r"(\w+) = (\d+)", line)) for line in cosim]
+    moduli = [int(sample["modulus"]) for sample in values]
+    assert set(moduli) <= {29, 30, 31, 32} and 31 in moduli
+    assert all(sample["bias_en"] == "1" and sample["band"] == "16" for sample in values)
+    assert values[0]["lock"] == "0" and values[-1]["lock"] == "1"
+    assert int(values[-1]["dco_fine"]) < 256
