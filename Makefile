@@ -45,7 +45,7 @@ typical: setup rtl models
 	@$(MAKE) --no-print-directory results
 
 results:
-	@$(PYTHON) -m arkspread.results build/typical
+	@$(PYTHON) -m arkspread.results build/signoff
 
 # everything CI runs
 check: setup rtl models test signoff

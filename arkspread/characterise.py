@@ -22,11 +22,13 @@ TARGET_HZ = 3.05e9
 NINT, FRAC = 30, 1 << 23
 TDC_LSB_S = 11e-12
 LOCK_COUNT = 16
-FINE_OFFSET = 32
+FINE_OFFSET_S = 45e-12
+SKIPPED_EDGES = 3
 INITIAL_ERROR_S = 8e-12
-RELEASE_S = 22e-9
-PROBE_S = 45e-9
-LOOP_CYCLES = 40
+RELEASE_S = 12e-9
+PROBE_S = 65e-9
+RATE_S = 20e-9
+LOOP_CYCLES = 36
 STEP_S = 5e-12
 
 
@@ -75,7 +77,7 @@ class Presets:
 
     def parameters(self):
         values = {"NINT": NINT, "FRAC": FRAC, "BAND": self.band, "DCO_FINE_PRESET": self.dco_fine,
-                  "FINE_GAIN": self.fine_gain, "FINE_OFFSET": FINE_OFFSET, "KP": self.kp,
+                  "FINE_GAIN": self.fine_gain, "KP": self.kp,
                   "KI": self.ki, "LOOP_SIGN": self.loop_sign, "TRIM": self.trim,
                   "LOCK_COUNT": self.lock_count}
         values.update(self.extra)
@@ -104,14 +106,62 @@ def run_ngspice(deck, name):
     return seconds
 
 
-def build_logic(presets, folder):
+def build_logic(presets, folder, behavioural=False):
     """Compile the co-simulated logic with its presets."""
+    top = "behavioural_top" if behavioural else "cosim_top"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "tb" / "cosim_top.sv")]
-    command = ["iverilog", "-g2012", "-o", str(folder / "arkspread_logic.vvp"), "-s", "cosim_top"]
-    command += [f"-Pcosim_top.{key}={value}" for key, value in presets.parameters().items()]
+    if behavioural:
+        sources += [str(ROOT / "tb" / "divider_model.sv"), str(ROOT / "tb" / "behavioural_top.sv")]
+    command = ["iverilog", "-g2012", "-o", str(folder / "arkspread_logic.vvp"), "-s", top]
+    command += [f"-P{top}.{key}={value}" for key, value in presets.parameters().items()]
     result = subprocess.run(command + sources, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()[:500]}")
+
+
+def behavioural_cells(corner, folder):
+    """The corner's cells and top level with the DCO and divider swapped for behavioural models."""
+    kept, skipping = [], False
+    for line in corner.cells.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            skipping = words[1].lower() in ("dco", "mmd") or words[1].lower().startswith(("dco_", "mmd_"))
+        if not skipping:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            skipping = False
+
+    # divider inside the logic image, because Icarus serves one image a run
+    top = []
+    lines = (ROOT / "spice" / "arkspread.sp").read_text().splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith("xmmd "):
+            while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+                index += 1
+            top += ["xdivider1 div_model vss vss vdd vdd div_model_b sky130_fd_sc_hd__inv_2",
+                    "xdivider2 div_model_b vss vss vdd vdd div sky130_fd_sc_hd__inv_4",
+                    "adco_clock [ clk ] [ d_dco_clk ] arkspread_to_logic",
+                    "adivider [ d_div_model ] [ div_model ] arkspread_from_logic"]
+        elif line.startswith("alogic ["):
+            top.append(line.replace("alogic [", "alogic [ d_dco_clk", 1))
+        elif "] arkspread_logic" in line:
+            top.append(line.replace("] arkspread_logic", "d_div_model ] arkspread_logic"))
+        else:
+            top.append(line)
+        index += 1
+    if not any("d_div_model ] arkspread_logic" in line for line in top):
+        raise BenchError("the top level's logic instance was not found for the behavioural swap")
+    cells = folder / "behavioural_cells.sp"
+    cells.write_text("\n".join(kept + top) + "\n" + (ROOT / "benches" / "behavioural" / "blocks.sp").read_text())
+
+    osdi = folder / "dco_model.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "benches" / "behavioural" / "dco_model.va"), "-o", str(osdi)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"openvaf failed: {result.stderr.strip()[:500]}")
+    return cells, osdi
 
 
 def word(prefix, count):
@@ -141,7 +191,9 @@ def tuning_deck(corner, folder, band, codes):
               "xdriver vdd 0 clk clk_out driver", "cload clk_out 0 0.4p",
               "xmmd_in clk 0 0 vdd vdd mmd_in sky130_fd_sc_hd__inv_2",
               "xtadr_in clk 0 0 vdd vdd tadr_in sky130_fd_sc_hd__inv_4",
-              "cw_clk clk 0 25f", ".control", "set num_threads=1",
+              "cw_clk clk 0 25f",
+              f".ic v(outp)={corner.vdd + 0.05} v(outn)={corner.vdd - 0.05}",
+              ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames"]
     for run, code in enumerate(codes):
         for index in range(9):
@@ -181,13 +233,131 @@ def choose_band(corner, folder, bands):
     return best[0], best[1], best[3]
 
 
+# TADR gains
+
+TADR_RUNS = [(0, 0, -15e-12), (0, 0, 15e-12), (4, 0, 0.0), (4, 1, 0.0)]
+
+
+def tadr_deck(corner, folder, runs, guess, name):
+    """Short TADR transients, one a code and reference offset, on a stand-in DCO clock."""
+    period = 1 / TARGET_HZ
+    cycle = 30 * period
+    div_delay = 2e-9 + 60e-12
+    vdd = corner.vdd
+    lines = [f"arkspread TADR gains at {corner.name}",
+             f".include {corner.header}", f".include {corner.cells}",
+             f"vsup vdd 0 {vdd}",
+             f"vclk clk_src 0 pulse(0 {vdd} 2e-9 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
+             "rclk clk_src clk 50",
+             f"vdiv div_src 0 pulse({vdd} 0 {div_delay:.6e} 30p 30p {12 * period - 30e-12:.6e} {cycle:.6e})",
+             "xdiv div_src 0 0 vdd vdd div sky130_fd_sc_hd__inv_4",
+             f"vref ref_src 0 pulse({vdd} 0 {div_delay:.6e} 30p 30p {cycle / 2:.6e} {cycle:.6e})",
+             "xref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4"]
+    for control in ["coarse3", "coarse2", "coarse1", "coarse0", "sign", "trim1", "trim0"]:
+        lines += [f"v{control} {control}_n 0 {vdd}",
+                  f"x{control} {control}_n 0 0 vdd vdd {control} sky130_fd_sc_hd__inv_1"]
+    lines += ["xtadr vdd 0 clk ref div coarse3 coarse2 coarse1 coarse0 sign trim1 trim0 out_main out_aux tadr",
+              "xload_main out_main 0 0 vdd vdd load_main sky130_fd_sc_hd__inv_1",
+              "xload_aux out_aux 0 0 vdd vdd load_aux sky130_fd_sc_hd__inv_1",
+              ".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames"]
+    for run, (code, sign, offset) in enumerate(runs):
+        bits = {"coarse3": code >> 3 & 1, "coarse2": code >> 2 & 1, "coarse1": code >> 1 & 1,
+                "coarse0": code & 1, "sign": sign, "trim1": Presets.trim >> 1 & 1, "trim0": Presets.trim & 1}
+        for control, bit in bits.items():
+            lines.append(f"alter v{control} dc = {0 if bit else vdd}")
+        # alter, never reset, which would drop the alterations
+        lines += [f"alter @vref[pulse] = [ {vdd} 0 {guess - offset:.6e} 30p 30p {cycle / 2:.6e} {cycle:.6e} ]",
+                  f"tran 5p {div_delay + 3 * cycle + 7e-9:.6e}",
+                  f"wrdata {name}{run}.txt v(xtadr.tdiv) v(ref) v(out_main) v(out_aux)"]
+    lines += [".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def tadr_point(corner, path, label):
+    """t_div - t_ref and t_aux - t_main of the last complete cycle."""
+    data = measure.read_wrdata(path)
+    time, level = data["time"], corner.vdd / 2
+    tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level)
+    if tdiv.size < 3:
+        raise MeasureError(f"TADR {label}: fewer than three divider edges")
+    edge = tdiv[-2]
+    ref = measure.crossings(time, data["v(ref)"], level)
+    ref = ref[np.abs(ref - edge) < 1e-9]
+    main = measure.crossings(time, data["v(out_main)"], level)
+    aux = measure.crossings(time, data["v(out_aux)"], level)
+    main, aux = main[main > edge], aux[aux > edge]
+    if ref.size != 1 or not main.size or not aux.size:
+        raise MeasureError(f"TADR {label}: an edge is missing after t_div at {edge * 1e9:.3f} ns")
+    return edge - ref[0], aux[0] - main[0]
+
+
+def tadr_gains(corner, folder):
+    """Gain through zero error and the coarse gain of each branch, from the last cycle of each run."""
+    period = 1 / TARGET_HZ
+    guess = 2.06e-9 + 10 * period + 0.3e-9
+
+    # find t_div against the reference edge, then place the reference
+    run_ngspice(tadr_deck(corner, folder, [(0, 0, 0.0)], guess, "tadr_align"), "TADR alignment")
+    x0, _ = tadr_point(corner, folder / "tadr_align0.txt", "alignment")
+    run_ngspice(tadr_deck(corner, folder, TADR_RUNS, guess + x0, "tadr_gains"), "TADR gains")
+    points = [tadr_point(corner, folder / f"tadr_gains{run}.txt", f"run {run}") for run in range(len(TADR_RUNS))]
+    log("TADR points: " + ", ".join(f"({x * 1e12:.1f}, {y * 1e12:.1f}) ps" for x, y in points))
+    (x1, y1), (x2, y2), (x3, y3), (x4, y4) = points
+    gain = (y2 - y1) / (x2 - x1)
+    offset = y1 - gain * x1
+    positive = (y3 - (offset + gain * x3)) / (4 * period)
+    negative = -(y4 - (offset + gain * x4)) / (4 * period)
+    log(f"TADR gain {gain:.2f} through zero, coarse {positive:.3f} (main) and {negative:.3f} (aux), "
+        f"offset {offset * 1e12:.1f} ps")
+    if not (-12 < gain < -5 and 0.7 < positive < 1.3 and 0.7 < negative < 1.3):
+        raise MeasureError(f"TADR gains out of range: {gain:.2f}, {positive:.3f}, {negative:.3f}")
+    return -gain, positive, negative, offset
+
+
+# fine-DTC slope
+
+def fine_dtc_lsb(corner, folder):
+    """Fine-DTC LSB from its delay at codes 0 and 511."""
+    vdd = corner.vdd
+    lines = [f"arkspread fine DTC slope at {corner.name}",
+             f".include {corner.header}", f".include {corner.cells}",
+             f"vsup vdd 0 {vdd}", "ven en_n 0 0", "xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1",
+             "xbias vdd 0 en iout2 iout1 iout0 bias",
+             "xload0 iout0 iout0 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58",
+             "xload2 iout2 iout2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+             f"vin in_src 0 pulse({vdd} 0 3n 30p 30p 5n 10n)",
+             "xin in_src 0 0 vdd vdd in sky130_fd_sc_hd__inv_4"]
+    for bit in range(9):
+        lines += [f"vc{bit} code{bit}_n 0 {vdd}", f"xc{bit} code{bit}_n 0 0 vdd vdd code{bit} sky130_fd_sc_hd__inv_1"]
+    lines += ["xdtc vdd 0 iout1 in " + " ".join(f"code{bit}" for bit in range(8, -1, -1)) + " out fine_dtc",
+              "xload out 0 0 vdd vdd load sky130_fd_sc_hd__inv_2",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "tran 5p 25n", "wrdata fine0.txt v(in) v(out)"]
+    lines += [f"alter vc{bit} dc = 0" for bit in range(9)]
+    lines += ["tran 5p 25n", "wrdata fine1.txt v(in) v(out)", ".endc", ".end"]
+    deck = folder / "fine_dtc_slope.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, "fine-DTC slope")
+    delays = []
+    for name in ("fine0", "fine1"):
+        data = measure.read_wrdata(folder / f"{name}.txt")
+        delays.append(measure.delays(data["time"], data["v(in)"], data["v(out)"], vdd / 2, start=12e-9)[0])
+    lsb = (delays[1] - delays[0]) / 511
+    log(f"fine DTC {delays[0] * 1e12:.1f} ps at code 0, LSB {lsb * 1e12:.3f} ps")
+    if not 0.05e-12 < lsb < 2e-12:
+        raise MeasureError(f"fine-DTC LSB {lsb * 1e12:.3f} ps is out of range")
+    return lsb
+
+
 # whole loop
 
-def loop_deck(corner, folder, name, ref_delay, stop):
+def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
     period = 1 / REFERENCE_HZ
+    top = [] if cells else [f".include {ROOT / 'spice' / 'arkspread.sp'}"]
     lines = [f"arkspread loop at {corner.name}",
-             f".include {corner.header}", f".include {corner.cells}",
-             f".include {ROOT / 'spice' / 'arkspread.sp'}",
+             f".include {corner.header}", f".include {cells or corner.cells}"] + top + [
              f"vsup vdd 0 {corner.vdd}",
              "* reference through a kit inverter, reset from the bench",
              f"vref ref_src 0 pulse({corner.vdd} 0 {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
@@ -195,9 +365,10 @@ def loop_deck(corner, folder, name, ref_delay, stop):
              f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE_S:.6e} {corner.vdd} {RELEASE_S + 50e-12:.6e} 0)",
              "xchip vdd 0 ref_clk rst clk_out lock arkspread",
              "cload clk_out 0 0.4p",
-             "* start the tank from a small differential kick",
-             f".ic v(xchip.outp)={corner.vdd + 0.2} v(xchip.outn)={corner.vdd - 0.2}",
-             ".control", "set num_threads=1", "option method=trap",
+             "* start the tank from a small differential kick, near its final energy",
+             f".ic v(xchip.outp)={corner.vdd + 0.05} v(xchip.outn)={corner.vdd - 0.05}",
+             ".control"] + ([f"pre_osdi {osdi}"] if osdi else []) + [
+             "set num_threads=1", "option method=trap",
              f"tran {STEP_S:.3e} {stop:.6e}",
              "set wr_singlescale", "set wr_vecnames"]
     probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
@@ -244,9 +415,9 @@ def edges(data, vdd, start):
         tdiv = tdiv_all[(tdiv_all > edge) & (tdiv_all < edge + 6e-9)]
         if tdiv.size != 1:
             continue
-        ref = ref_all[np.abs(ref_all - tdiv[0]) < 3e-9]
+        ref = ref_all[np.abs(ref_all - tdiv[0]) < 0.5 / REFERENCE_HZ]
         if ref.size != 1:
-            raise MeasureError(f"no single reference edge within 3 ns of t_div at {tdiv[0] * 1e9:.3f} ns")
+            raise MeasureError(f"no single reference edge within half a period of t_div at {tdiv[0] * 1e9:.3f} ns")
         sign = sample(data, "v(xchip.sign)", [edge + 0.2e-9], vdd)[0]
         coarse = sample(data, "v(xchip.coarse3)", [edge + 0.2e-9], vdd)[0] * 8
         coarse += sample(data, "v(xchip.coarse2)", [edge + 0.2e-9], vdd)[0] * 4
@@ -262,14 +433,17 @@ def edges(data, vdd, start):
     return Edges(*(np.array(column) for column in columns), period=period)
 
 
-def phase_errors(cycles):
-    """Input-referred error per edge: t_div - t_ref less the coarse cancellation."""
-    return cycles.tdiv - cycles.tref - cycles.m * cycles.period / 8
+def phase_errors(cycles, gains):
+    """Input-referred error per edge: t_div - t_ref less the TADR's offset and coarse shift."""
+    gain, positive, negative, offset = gains
+    branch = np.where(cycles.m >= 0, positive, negative)
+    return cycles.tdiv - cycles.tref - (offset + branch * cycles.m * cycles.period) / gain
 
 
-def loop(corner):
+def loop(corner, behavioural=False):
     folder = corner.folder
     presets = Presets()
+    cells = osdi = None
 
     # count the transistors
     bodies = netlist.read_subcircuits([Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS,
@@ -278,61 +452,97 @@ def loop(corner):
     log(f"{instances} MOSFET instances ({devices} with multipliers)")
 
     # preset band and fine code
-    band, code, step = choose_band(corner, folder, [14, 15, 16, 17, 18])
+    if behavioural:
+        cells, osdi = behavioural_cells(corner, folder)
+        band, code, step = 16, 256, 110e3
+    else:
+        band, code, step = choose_band(corner, folder, [10, 11, 12, 13, 14])
     presets.band, presets.dco_fine = band, code
-    log(f"preset band {band}, fine {code}, {step / 1e3:.0f} kHz a code (stand-in loads)")
+    log(f"preset band {band}, fine {code}, {step / 1e3:.0f} kHz a code")
+
+    # preset DTC gains from the blocks at this corner
+    gain, positive, negative, offset = tadr_gains(corner, folder)
+    lsb = fine_dtc_lsb(corner, folder)
+    period = 1 / TARGET_HZ
+    presets.fine_gain = int(round(period / lsb))
+    presets.extra["GAIN_POS"] = int(round(presets.fine_gain * 8 * positive / gain))
+    presets.extra["GAIN_NEG"] = int(round(presets.fine_gain * 8 * negative / gain))
+    presets.extra["FINE_OFFSET"] = int(round(FINE_OFFSET_S / lsb))
+    gains = (gain, positive, negative, offset)
+    log(f"fine gain {presets.fine_gain}, branch gains {presets.extra['GAIN_POS']} and "
+        f"{presets.extra['GAIN_NEG']} codes a period, offset {presets.extra['FINE_OFFSET']} codes")
 
     # acquisition gear: about a quarter of the error removed a cycle
     per_code = step / TARGET_HZ / REFERENCE_HZ
-    presets.kp = int(round(4096 * 0.25 / (per_code * 8 / TDC_LSB_S)))
+    presets.kp = int(round(4096 * 0.25 / (per_code * gain / TDC_LSB_S)))
     presets.ki = max(1, presets.kp // 16)
     log(f"KP {presets.kp}/4096, KI {presets.ki}/4096 codes per TDC LSB")
 
+    # 20 ns probe: the loaded DCO's frequency and the CPU rate
+    probe = Presets(**{**presets.__dict__, "kp": 0, "ki": 0})
+    build_logic(probe, folder, behavioural)
+    rate_cpu = run_ngspice(loop_deck(corner, folder, "rate", RELEASE_S, RATE_S, cells, osdi), "20 ns probe")
+    data = measure.read_wrdata(folder / "rate.txt")
+    loaded = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=5e-9)
+    if not behavioural:
+        presets.dco_fine += int(round((TARGET_HZ - loaded) / step))
+        if not 0 <= presets.dco_fine <= 511:
+            raise BenchError(f"the loaded DCO needs fine code {presets.dco_fine}, outside 0 to 511")
+    log(f"loaded DCO at {loaded / 1e9:.5f} GHz, fine preset now {presets.dco_fine}")
+
     # open-loop probe finds the phase of the divider
     probe = Presets(**{**presets.__dict__, "kp": 0, "ki": 0})
-    build_logic(probe, folder)
+    build_logic(probe, folder, behavioural)
     guess = RELEASE_S
-    probe_cpu = run_ngspice(loop_deck(corner, folder, "probe", guess, PROBE_S), "open-loop probe")
+    probe_cpu = run_ngspice(loop_deck(corner, folder, "probe", guess, PROBE_S, cells, osdi),
+                            "open-loop probe")
     data = measure.read_wrdata(folder / "probe.txt")
     cycles = edges(data, corner.vdd, RELEASE_S)
-    offset = phase_errors(cycles)[0]
-    log(f"probe: first t_div {cycles.tdiv[0] * 1e9:.4f} ns, error {offset * 1e12:.1f} ps with the guessed reference")
+    first = phase_errors(cycles, gains)[SKIPPED_EDGES]
+    log(f"probe: t_div {cycles.tdiv[SKIPPED_EDGES] * 1e9:.4f} ns, error {first * 1e12:.1f} ps with the guessed reference")
 
     # place the reference for the initial error
-    ref_delay = guess + offset - INITIAL_ERROR_S
-    while ref_delay < 1e-9:
+    ref_delay = guess + first - INITIAL_ERROR_S
+    while ref_delay > RELEASE_S:
+        ref_delay -= 1 / REFERENCE_HZ
+    while ref_delay < RELEASE_S - 1 / REFERENCE_HZ:
         ref_delay += 1 / REFERENCE_HZ
     stop = RELEASE_S + LOOP_CYCLES / REFERENCE_HZ
-    minutes = probe_cpu / 60 * stop / PROBE_S
+    minutes = rate_cpu / 60 * stop / RATE_S
     log(f"main run {stop * 1e9:.0f} ns, about {minutes:.0f} CPU minutes from the probe")
 
     # closed loop
-    build_logic(presets, folder)
-    cpu = run_ngspice(loop_deck(corner, folder, "loop", ref_delay, stop), "closed loop")
+    build_logic(presets, folder, behavioural)
+    cpu = run_ngspice(loop_deck(corner, folder, "loop", ref_delay, stop, cells, osdi), "closed loop")
     data = measure.read_wrdata(folder / "loop.txt")
     cycles = edges(data, corner.vdd, RELEASE_S)
-    errors = phase_errors(cycles)
+    errors = phase_errors(cycles, gains)
     for index, (error, tdc, lock, fine) in enumerate(zip(errors, cycles.tdc, cycles.lock, cycles.fine)):
         log(f"cycle {index:2d}: error {error * 1e12:7.2f} ps, TDC {tdc:+d}, DCO fine {fine}, lock {lock}")
+    with open(folder / "loop_cycles.csv", "w") as table:
+        table.write("cycle,tdiv_ns,error_ps,tdc_lsb,coarse,dco_fine,lock\n")
+        for index in range(len(errors)):
+            table.write(f"{index},{cycles.tdiv[index] * 1e9:.5f},{errors[index] * 1e12:.3f},{cycles.tdc[index]},"
+                        f"{cycles.m[index]},{cycles.fine[index]},{cycles.lock[index]}\n")
     held = measure.held_cycles(cycles.lock)
     return {
         "held_cycles": held,
-        "initial_error_ps": abs(errors[0]) * 1e12,
+        "initial_error_ps": abs(errors[SKIPPED_EDGES]) * 1e12,
         "final_error_ps": float(np.max(np.abs(errors[-10:]))) * 1e12,
         "mosfets": instances,
         "mosfet_devices": devices,
-        "probe_cpu_minutes": probe_cpu / 60,
+        "probe_cpu_minutes": rate_cpu / 60,
         "cpu_minutes": cpu / 60,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m arkspread.characterise")
-    parser.add_argument("mode", choices=["loop"])
+    parser.add_argument("mode", choices=["loop", "behavioural"])
     arguments = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        figures = loop(corner)
+        figures = loop(corner, behavioural=arguments.mode == "behavioural")
         measure.print_figures(figures)
     except (BenchError, MeasureError) as error:
         sys.exit(f"loop: {error}")

@@ -9,7 +9,7 @@ xinv ctl 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
 xdut vdd 0 en iout2 iout1 iout0 bias
 
-* diode loads as in the DCO tail and fine DTC
+* diode loads
 vm0 iout0 load0 0
 vm1 iout1 load1 0
 vm2 iout2 load2 0
@@ -25,6 +25,6 @@ set num_threads=1
 tran 1n 4u
 set wr_singlescale
 set wr_vecnames
-wrdata bias.txt v(vdd) v(en) i(vm0) i(vm1) i(vm2) v(load0) v(load1)
+wrdata bias.txt v(vdd) v(en) i(vm0) i(vm1) i(vm2)
 .endc
 .end

@@ -99,7 +99,7 @@ while band < 32
       alter vf$&k dc = $&level
       let k = k - 1
     end
-    tran 3p 6.6n 2.2n 3p
+    tran 3p 7n 2.2n 3p
     let vd = v(outp) - v(outn)
     wrdata dco_band{$&band}_fine{$&fine}.txt vd v(clk)
     meas tran tfirst when vd=0 rise=1 from=2.5n
@@ -151,7 +151,7 @@ while fine <= centre + 16
     alter vf$&k dc = $&level
     let k = k - 1
   end
-  tran 3p 6.6n 2.2n 3p
+  tran 3p 7n 2.2n 3p
   let vd = v(outp) - v(outn)
   wrdata dco_step_band{$&band}_fine{$&fine}.txt vd v(clk)
   let fine = fine + 32

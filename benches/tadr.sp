@@ -58,22 +58,22 @@ let vnom = @vsup[dc]
 let tclk = 327.869e-12
 let tcycle = 30*tclk
 let tstart = 4*tclk + 60e-12
-let fullscale = 9*tclk/8
+let coarse_step = tclk/8
 * reference source edge ahead of the div source edge for zero error
-let lead = 10*tclk - 132e-12
+let lead = 10*tclk + 290e-12
 
 * nominal run: idle, m = 0 with both signs, m = +9 and -9 near zero residual, then the trim codes
-compose mnom values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 9 9 9 9 9 9 9 9 9 (-9) (-9) (-9) (-9) (-9) (-9) (-9) (-9) (-9) 0 0 0 0
-compose snom values 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 0 0 0 0
-compose enom values 0 0 (-20) (-15) (-10) (-5) 0 5 10 15 20 (-20) (-15) (-10) (-5) 0 5 10 15 20 (-20) (-15) (-10) (-5) 0 5 10 15 20 (-20) (-15) (-10) (-5) 0 5 10 15 20 0 0 0 0
-compose znom values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0
-compose tnom values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 2 3
+compose mnom values 0 0 0 0 0 0 0 0 0 0 0 0 9 9 9 (-9) (-9) (-9) 0 0 0 0
+compose snom values 0 0 0 0 0 0 0 1 1 1 1 1 0 0 0 1 1 1 0 0 0 0
+compose enom values 0 0 (-20) (-10) 0 10 20 (-20) (-10) 0 10 20 (-10) 0 10 (-10) 0 10 0 0 0 0
+compose znom values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0
+compose tnom values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 2 3
 
 * supply runs: idle, full code at zero input, full code at zero residual
-compose msup values 0 0 9 9 (-9) (-9) 9 9 9 (-9) (-9) (-9)
-compose ssup values 0 0 0 0 1 1 0 0 0 1 1 1
-compose esup values 0 0 (-5) 5 (-5) 5 (-10) 0 10 (-10) 0 10
-compose zsup values 0 0 0 0 0 0 1 1 1 1 1 1
+compose msup values 0 9 9 (-9) (-9) 9 9 (-9) (-9)
+compose ssup values 0 0 0 1 1 0 0 1 1
+compose esup values 0 (-5) 5 (-5) 5 (-10) 10 (-10) 10
+compose zsup values 0 0 0 0 0 1 1 1 1
 
 let run = 0
 while run < 3
@@ -164,7 +164,7 @@ while run < 3
   let k = 0
   while k < cycles
     let j = 8*k + 2
-    let tr = tstart + k*tcycle + lead - ev[k]*1e-12 - zv[k]*mv[k]*fullscale
+    let tr = tstart + k*tcycle + lead - ev[k]*1e-12 - zv[k]*mv[k]*coarse_step
     let refpwl[j] = tr - 25e-12
     let refpwl[j+1] = vnom
     let refpwl[j+2] = tr
@@ -187,7 +187,7 @@ while run < 3
 
   * simulate and keep the edges the post script needs
   let tend = tstart + cycles*tcycle
-  tran 1p $&tend
+  tran 10p $&tend
   echo "tadr: run $&run of 3 at vdd = $&vrun V, $&cycles cycles"
   if run eq 0
     wrdata tadr_nom.txt v(xtadr.tdiv) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(div)

@@ -20,3 +20,133 @@ Behavioural DCO start
 The first Verilog-A DCO integrated its phase on an internal node that only a capacitor held, so
 the operating point was singular and ngspice fell back to source stepping. The model now ties that
 node to ground through its output resistance at time zero only, and integrates from there.
+
+DCO fine array wired to the drain
+---------------------------------
+
+The first fine array showed 0.5 MHz of range. Its MOS capacitors had been connected with the
+tank on the drain, because the port order was read as gate, drain, source. With the gate on the
+tank and source and drain on the control bit, each minimum device moves 0.33 fF a side and the
+array covers 63 to 90 MHz over corners.
+
+DCO start-up in the deck
+------------------------
+
+With ``uic`` the 1 pF tail-mirror gate started at 0 V and the tank never started. A 0.3 V
+differential ``.ic`` then put about 157 mA into the 1.9 Ohm coil and overshot to 4 V. The deck now
+solves the operating point and starts from a 50 mV differential ``.ic``, close to the final tank
+energy, so the period settles within 2.5 ns.
+
+DCO tail mirror headroom
+------------------------
+
+At W/L 4 the tail mirror's diode sat at 1.05 V (1.16 V at 125 C), above the range that the bias
+block's outputs can drive. W/L 16 brings it to 0.81 V and lowers the frequency by about 8 MHz.
+
+TADR retimer clock
+------------------
+
+The bench's kit inverter could not swing eleven TSPC clock inputs at 3.05 GHz, and the clock
+peaked near 1.1 V. The TADR now buffers its clock in two stages of its own.
+
+TADR input-pulse retiming
+-------------------------
+
+The first TADR picked tap[9-m] through a four-level transmission-gate tree and retimed the pick in
+an eleventh flop. The tree took 250 to 310 ps against about 200 ps of budget at tt, so the flop
+caught the pick one period late and INP was one period long at m = 0. Clocking the last flops early
+or late only moved the race to flop 10. The pick is now made through a balanced tree in which
+every tap passes four gates, and the divider edge passes a replica of the same four gates. Both
+INP edges then carry the same delay, INP is exactly m periods, and no retiming is needed. The
+chain flops were made non-inverting so that every tap reaches the tree in one polarity.
+
+TADR PFD reset
+--------------
+
+Removing the reset delay of the kit-flop PFD, to shorten the reset overlap, made UP and DN
+oscillate with a period of about 380 ps. The reset pulse was too short for the flop, whose master
+copied the 1 back to its output after release. The two-inverter reset delay is back, and the reset
+overlap is about 270 ps at tt.
+
+Kit resistor multiplier
+-----------------------
+
+The R_o/8 branch was one kit resistor with ``m=8``, and the TADR's gain through zero error came out
+near 1.5 instead of 8. ngspice does not apply ``m`` to the kit's res_high_po subcircuit (a test
+with ``m=8`` draws the current of one resistor), although it does to MOSFETs and MIM capacitors.
+The branch is now eight separate unit resistors.
+
+Bias start-up device at ss
+--------------------------
+
+The start-up pull-up PMOS at w = 0.42 um and l = 20 um fell in a model bin whose Pclm is negative
+at ss, and ngspice stopped with a fatal parameter error. It is now 10 um long.
+
+Bias start-up time
+------------------
+
+With 2 um mirror lengths the pb node carried about 5 pF of gate, and the start-up kick took
+400 ns to pull it down. Mirrors of 1 um at the same W/L start in about 104 ns, and the output
+current moves only 1.2% for a load between 0.4 and 0.9 V.
+
+Fine-DTC slope current
+----------------------
+
+At 20 uA one minimum MOS capacitor was worth about 20 ps of delay. The block now mirrors the bias
+current up fifty times, and a ramp draws about 2 mA.
+
+Fine-DTC bank linearity
+-----------------------
+
+The first bank used NMOS units with the gate on the code, which act only below about 1.05 V,
+where the sense inverter trips. The slope at the trip point then moved with the code, and single
+bits were wrong by up to 23 LSB at ss_hot. PMOS units driven by the inverted code act only above
+about 1.1 V and fixed it. Minimum code inverters left bit 8's gate with a 750 ps time constant,
+so the code inverters are now a quarter of their bit's weight, and the precharge PMOS is 8 um
+wide so that the full bank returns to vdd between edges. The curve still bows by 2.4 to 3.9 LSB,
+because the slope current is still settling from its turn-on kick while the bank is active.
+
+ngspice step of exactly 2 ps
+----------------------------
+
+A maximum step of exactly 2 ps stopped ngspice 45 with "timestep too small" at a clock edge of the
+fine-DTC deck, while 1.9 ps and 2.1 ps both ran. The deck uses 1.9 ps.
+
+TDC retiming pulse and start latch
+----------------------------------
+
+A single short inverter delay into the retiming NAND only dipped to 1.52 V. A 2 um long delay
+inverter and a stronger NAND give a full pulse of about 0.7 ns at tt. Without an input latch, a
+start tap returning low while its stop tap was still high discharged the sampler and reversed the
+decision, so the low bits read backwards. A NOR latch now holds start until the retiming pulse.
+
+TDC near-tie decisions
+----------------------
+
+The first sampler was a dynamic stage with no regeneration, so a near tie left its output between
+the rails. A weak keeper that cured tt broke ss_hot, and the reverse. Regeneration at each
+decision is the fix.
+
+Divider extension between 31 and 32
+-----------------------------------
+
+A plain OR-gate extension let the unused last 2/3 cell run free, so it came back in a random
+phase when the modulus crossed from 31 to 32. The last cell is now held with its output high while
+modulus5 is low. A cycle-level model found this before any transistor run.
+
+Divider modulus loading
+-----------------------
+
+One cycle's swallow decisions are spread over almost the whole cycle, so there was no moment at
+which every modulus bit could change. All six bits are now registered on the first cell's end of
+cycle, which is the div rising edge, so the value present at div rising edge k sets cycle k.
+The div pulse width moved with modulus bit 2 (12 or 16 periods) until the third cell's end of
+cycle was held in a flop as well.
+
+Divider first stage at speed
+----------------------------
+
+At 3.2 GHz the first cell's output reached only about 1.2 V into the second cell's clock load,
+and odd moduli counted three too many at tt because b0 reached the three series PMOS of the a0
+pull-up late. A two-inverter buffer on a0 and a1, a faster b0 flop and wider PMOS fixed tt and
+ff_cold.

@@ -87,3 +87,63 @@ Plan review
      - minor
      - Driver 12 mW, buffer 6 mW, total 43 mW.
      - ``driver`` deck prints ``power_mw``. The power row of the cycles run is not built yet.
+
+Second review
+-------------
+
+A second reading of the plan gave six more cases. Each was checked with the shortest run that
+could show it, or kept as a rule for a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At N = 30.5 with spreading off, the coarse codes 0 and 4 cancel every TQ value, so the
+       fine-DTC remainder is constant and LMS learns nothing of the fine gain. Spreading later
+       sweeps the remainder over 41 ps, and a 30% gain error then exceeds the TDC range.
+     - major
+     - Start-up LMS runs on a nearby training word whose fraction is not a multiple of 1/8, and
+       holds the fine gain while its remainder is constant.
+     - Not built yet (LMS, sequencer). Listed as ``lms_training_word``.
+   * - S2
+     - After a band search at -40 C the die warms to 125 C with the band held, and a fine range
+       with 3 MHz of drift margin runs out.
+     - major
+     - Size the fine range for the measured drift.
+     - Scratch runs at tt with band 12 and fine 279 held: +6.1 MHz at -40 C and -10.0 MHz at
+       125 C (schematic). The fine range is 76.6 MHz at tt with 34 MHz of headroom, so tt holds.
+       Other corners and supplies are not run yet. Listed as ``dco_drift_tracking``.
+   * - S3
+     - Ramp trim is timed while PFD pulses of the free-running loop still discharge the main
+       ramp, so a good part is trimmed to the largest capacitance.
+     - major
+     - A trim mode that blocks UP and DN, and a DCO-clocked timing of out_main for the logic.
+     - Not built yet (sequencer, trim mode). Listed as ``ramp_trim_mode``.
+   * - S4
+     - The PFD reset overlap discharges both ramps through R_o and R_o/8 together. At m = +8 the
+       comparators can fire inside the overlap, where the residual error sees a gain of 8/9.
+     - major
+     - tau_o ln(VDD/Vth) must exceed 3.42 ns plus nine times the longest overlap, and the gain
+       through zero is checked at m = +9 and -9.
+     - ``tadr`` deck, rows ``tadr_ramp_budget``, ``tadr_full_code_gain_least`` and
+       ``tadr_full_code_gain_most``. The kit-flop PFD overlaps for about 270 ps at tt, so the
+       budget is not met.
+   * - S5
+     - A five-step binary band search can end a whole band step from the target, but the fine
+       range only allows half a step.
+     - major
+     - Keep the counts of both bracketing bands and select the nearer one.
+     - Not built yet (band search). Listed as ``band_search_bracket``.
+   * - S6
+     - The supply figure divides the comparator span at m = +9 and -9 by a fixed 8, so it cannot
+       see a supply-dependent gain of the R_o/8 branches.
+     - minor
+     - Find at each supply the input that balances full code at m = +9 and -9, and take the
+       difference of those inputs as the span.
+     - ``tadr`` deck, row ``tadr_input_supply`` (``tadr.supply_input_ps_per_v``).

@@ -16,7 +16,7 @@ xn2 pb nd ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 as=1.16 ad=1.16 ps=8.58 pd=
 xr1 ns vss vss sky130_fd_pr__res_high_po_0p35 l=3.5
 
 * start-up
-* Long and narrow, so the pull-up draws well under 1 uA once the core runs and xns holds st low.
+* Long and narrow, so the pull-up draws only about 2 uA once the core runs and xns holds st low.
 xps st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xns st nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * kick current from pb into nd while the core is dead

@@ -12,7 +12,7 @@ ccoilp outp vss 25f
 ccoiln outn vss 25f
 
 * fixed tank capacitance
-* 0.93 pF places 3.05 GHz near band 12 at fine mid-code at tt
+* 0.95 pF places 3.05 GHz near band 12 at fine mid-code at tt
 xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
 
 * cross-coupled pair
@@ -21,17 +21,18 @@ xm1 outp outn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=12 as=1.16 ad=1.16 p
 xm2 outn outp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=12 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * tail mirror
-* 1 um length for output resistance, 44x the 100 uA reference gives 4.4 mA
-xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=88 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* W/L 16 holds ibias near 0.8 V, inside the bias block's output range
+xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 44x the 100 uA reference gives 4.4 mA, at 1 um length for output resistance
+xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=176 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * bias filter
 * 1 pF on the mirror gate filters bias noise, with a corner near 100 MHz
 xcb ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * band bank
 * Each bit is 2^k unit cells: a 3.65 um square MIM on each side and a 7.3 um series switch,
-* which keeps the unit's Q near 40 and the step near 15 MHz. The pull-ups hold the off bottom plates at vdd, so the switch and
-* the junctions stay reverse biased under the tank swing.
+* which keeps the unit's Q near 40 and the step near 15 MHz. The 55 kOhm pull-ups hold the off
+* bottom plates at vdd, so the switch and the junctions stay reverse biased under the tank swing.
 xbap4 outp ba4 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=16
 xban4 outn bb4 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=16
 xbs4 ba4 band4 bb4 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=16 as=2.117 ad=2.117 ps=15.18 pd=15.18
@@ -70,7 +71,7 @@ xbrb0 vdd bb0 vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * fine array
 * Minimum-size unit so the LSB is as small as the kit allows. The source and drain take the
-* bit itself: high leaves the channel depleted, low inverts it under the tank's 1.8 V mean.
+* bit itself: high leaves the channel depleted, low inverts it under the tank's mean at vdd.
 xfp8 fine8 outp fine8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=256 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfn8 fine8 outn fine8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=256 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfp7 fine7 outp fine7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -96,6 +97,7 @@ xcc outp bi sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrf bi b1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xp1 b1 bi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xn1 b1 bi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* fan-out of two per stage
 xp2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xn2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * last stage drives up to 60 fF at 3.1 GHz with edges near 30 ps

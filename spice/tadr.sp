@@ -1,7 +1,7 @@
 * TADR
 .subckt tadr vdd vss clk ref div coarse3 coarse2 coarse1 coarse0 sign trim1 trim0 out_main out_aux
 
-* clock buffer for the eleven TSPC stages
+* clock buffer for the ten TSPC stages
 xkb1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xkb1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xkb2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3
@@ -10,21 +10,18 @@ cw_clki clki vss 8f
 * wire estimate
 
 
-* retimer chain, every TSPC stage inverts, so odd taps are complements
-xf1 div clki tap1b vdd vss tadr_tspc
-xf2 tap1b clki tap2 vdd vss tadr_tspc
-xf3 tap2 clki tap3b vdd vss tadr_tspc
-xf4 tap3b clki tap4 vdd vss tadr_tspc
-xf5 tap4 clki tap5b vdd vss tadr_tspc
-xf6 tap5b clki tap6 vdd vss tadr_tspc
-xf7 tap6 clki tap7b vdd vss tadr_tspc
-xf8 tap7b clki tap8 vdd vss tadr_tspc
-xf9 tap8 clki tap9b vdd vss tadr_tspc
-xf10 tap9b clki tdiv vdd vss tadr_tspc
-cw_tdiv tdiv vss 4f
-* wire estimate
-cw_taps tap9b vss 2f
-* wire estimate
+* retimer chain, ten matched stages
+xf1 div clki tap1 tap1b vdd vss tadr_flop
+xf2 tap1 clki tap2 tap2b vdd vss tadr_flop
+xf3 tap2 clki tap3 tap3b vdd vss tadr_flop
+xf4 tap3 clki tap4 tap4b vdd vss tadr_flop
+xf5 tap4 clki tap5 tap5b vdd vss tadr_flop
+xf6 tap5 clki tap6 tap6b vdd vss tadr_flop
+xf7 tap6 clki tap7 tap7b vdd vss tadr_flop
+xf8 tap7 clki tap8 tap8b vdd vss tadr_flop
+xf9 tap8 clki tap9 tap9b vdd vss tadr_flop
+xf10 tap9 clki tap10 tap10b vdd vss tadr_flop
+cw_tap10 tap10 vss 4f $ wire estimate
 
 * code sampled at div rise
 * The latches stay shut until tap 9 falls, so a 10-period div cannot let a new code race the last INP.
@@ -44,54 +41,61 @@ xls sign open hold sgn sgnb vdd vss tadr_latch
 cw_code c1 vss 3f
 * wire estimate
 
-* buffer the mux inputs, the tree has less than a period to settle
-* Even-m leaves get two stages and odd-m leaves one, so every leaf reaches the tree as a complement.
-xlb1p lt1a tap1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb1n lt1a tap1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xlb1q lt1 lt1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb1m lt1 lt1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb3p lt3a tap3b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb3n lt3a tap3b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xlb3q lt3 lt3a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb3m lt3 lt3a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb5p lt5a tap5b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb5n lt5a tap5b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xlb5q lt5 lt5a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb5m lt5 lt5a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb7p lt7a tap7b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb7n lt7a tap7b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xlb7q lt7 lt7a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb7m lt7 lt7a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb9p lt9a tap9b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb9n lt9a tap9b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xlb9q lt9 lt9a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb9m lt9 lt9a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb2p lt2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb2n lt2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb4p lt4 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb4n lt4 tap4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb6p lt6 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb6n lt6 tap6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlb8p lt8 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlb8n lt8 tap8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* leaf inverters
+* Every tap sees one fixed load. Without them the tree loaded tap10 by code, and t_div moved
+* 32 ps between m = 0 and m = 4.
+xlf1p lf1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf1n lf1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf2p lf2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf2n lf2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf3p lf3 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf3n lf3 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf4p lf4 tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf4n lf4 tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf5p lf5 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf5n lf5 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf6p lf6 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf6n lf6 tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf7p lf7 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf7n lf7 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf8p lf8 tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf8n lf8 tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf9p lf9 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf9n lf9 tap9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlf10p lf10 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf10n lf10 tap10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xlfrp lfr tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlfrn lfr tap10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* pick tap[9-m], complement polarity
-xme1 lt9 lt7 c1 c1b even01 vdd vss tadr_mux
-xme2 lt5 lt3 c1 c1b even23 vdd vss tadr_mux
-xme3 even01 even23 c2 c2b even03 vdd vss tadr_mux
-xme4 even03 lt1 c3 c3b even vdd vss tadr_mux
-xmo1 lt8 lt6 c1 c1b odd01 vdd vss tadr_mux
-xmo2 lt4 lt2 c1 c1b odd23 vdd vss tadr_mux
-xmo3 odd01 odd23 c2 c2b odd03 vdd vss tadr_mux
-xmo4 odd03 divb c3 c3b odd vdd vss tadr_mux
-xmf even odd c0 c0b pick vdd vss tadr_mux
+* pick tap[10-m] through a balanced tree
+* Every leaf passes four gates, and the divider edge passes a replica of them, so INP is exactly
+* m periods without retiming the pick.
+xt01 lf10 lf9 c0 c0b n01 vdd vss tadr_mux
+xt23 lf8 lf7 c0 c0b n23 vdd vss tadr_mux
+xt45 lf6 lf5 c0 c0b n45 vdd vss tadr_mux
+xt67 lf4 lf3 c0 c0b n67 vdd vss tadr_mux
+xt89 lf2 lf1 c0 c0b n89 vdd vss tadr_mux
+xt03 n01 n23 c1 c1b n03 vdd vss tadr_mux
+xt47 n45 n67 c1 c1b n47 vdd vss tadr_mux
+xt8b n89 vdd c1 c1b n8b vdd vss tadr_mux
+xt07 n03 n47 c2 c2b n07 vdd vss tadr_mux
+xt8c n8b vdd c2 c2b n8c vdd vss tadr_mux
+xtop n07 n8c c3 c3b pick vdd vss tadr_mux
 
-* retime the pick, so INP is exactly m periods
-* The start flop copies the last chain stage and its load (the dummy stands for the PFD clock pin).
-xfs pick clki startsel vdd vss tadr_tspc
-xdummy startsel vss vss vdd vdd dummy sky130_fd_sc_hd__inv_1
-cw_startsel startsel vss 4f
-* wire estimate
+* replica path for the divider edge
+xr1 lfr vdd vss vdd r1 vdd vss tadr_mux
+xr2 r1 vdd vss vdd r2 vdd vss tadr_mux
+xr3 r2 vdd vss vdd r3 vdd vss tadr_mux
+xr4 r3 vdd vss vdd r4 vdd vss tadr_mux
+
+* matched output inverters
+xsbp startsel pick vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsbn startsel pick vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xrbp tdiv r4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ also drives the PFD clock
+xrbn tdiv r4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+cw_startsel startsel vss 4f $ wire estimate
+cw_tdiv tdiv vss 4f $ wire estimate
+xdummy startsel vss vss vdd vdd dummy sky130_fd_sc_hd__inv_1 $ matches the PFD clock pin on tdiv
 
 * steer INP by sign
 xsm startsel tdiv sgn sgnb start_main vdd vss tadr_mux
@@ -105,6 +109,7 @@ xrnp2 rst0 dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 xrnn1 rst0 up rnm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrnn2 rnm dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * reset delay, two stages
+* The kit flop must see a reset this long, or its master copies the 1 back after release.
 xrd1p rst1 rst0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xrd1n rst1 rst0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrd2p rstb rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -115,14 +120,14 @@ cw_dn dn vss 2f
 * wire estimate
 
 * branch drivers, UP to aux and DN to main
-xud1p upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xud1n upb up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xud2p fast_aux upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xud2n fast_aux upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdd1p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdd1n dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xdd2p fast_main dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xdd2n fast_main dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xud1p upb up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xud1n upb up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xud2p fast_aux upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ gate at full swing well inside the shortest pulse
+xud2n fast_aux upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
+xdd1p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdd1n dnb dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdd2p fast_main dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ gate at full swing well inside the shortest pulse
+xdd2n fast_main dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
 cw_fast_aux fast_aux vss 6f
 * wire estimate
 cw_fast_main fast_main vss 6f
@@ -169,6 +174,13 @@ xp4 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 
 xn4 qb clk n3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 xn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 .ends tadr_tspc
+
+* TSPC flop with both outputs
+.subckt tadr_flop d clk q qb vdd vss
+xff d clk qb vdd vss tadr_tspc
+xqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xqn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+.ends tadr_flop
 
 * static latch, transparent while en is high
 .subckt tadr_latch d en en_b q qb vdd vss
@@ -217,11 +229,19 @@ xt0 bot0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.5
 xt1 bot1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * R_o branch for INP and the output discharge
-xr0 ramp mid0 vss sky130_fd_pr__res_high_po_0p35 l=7.1
+xr0 ramp mid0 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ tau_o ln(VDD/Vth) about 4 ns with trim 1
 xs0 mid0 run vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * R_o/8 branch, eight copies of the R_o branch
-xr1 ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=7.1 m=8 mult=8
+* eight unit resistors, because m does not multiply the kit resistor
+xr1a ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
+xr1b ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
+xr1c ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
+xr1d ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
+xr1e ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
+xr1f ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
+xr1g ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
+xr1h ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
 xs1 mid1 fast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8
 
 * precharge

@@ -2,9 +2,10 @@
 .subckt tdc vdd vss start stop clk q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 
 * Hold start until the retiming pulse
-* The sampler has no input stage, so a start tap that returned low while its stop tap is still high
-* would discharge the sampler and flip the decision. The latch keeps the start line high until
-* the next clk edge, long after every stop tap has fallen.
+* A start tap that returned low while its stop tap is still high would let the arbiter stack
+* discharge y and flip a start-first decision. The latch keeps the start line high until the next
+* clk edge, long after every stop tap has fallen.
+* 1.68 um series PMOS for a rising sq about as fast as an inverter
 xsset start sq sqn vdd vss tdc_nor2 wn=0.42 wp=1.68
 xsrst pulse sqn sq vdd vss tdc_nor2 wn=0.42 wp=1.68
 cw_sq sq vss 0.5f $ wire estimate
@@ -12,56 +13,68 @@ cw_sqn sqn vss 0.5f $ wire estimate
 
 * Offset on the stop line
 * First gate matches the latch input, so the two comparator outputs see equal loads.
-xoffa stop offa vdd vss tdc_inv wn=0.42 wp=1.68 l=0.15
-xoffb offa p0 vdd vss tdc_inv wn=0.84 wp=1.68 l=0.35
+xoffa stop offa vdd vss tdc_inv wn=0.42 wp=1.68
+* sized to centre the range, word 0 at about -LSB/2
+xoffb offa p0 vdd vss tdc_inv wn=1.26 wp=2.52
 cw_offa offa vss 0.5f $ wire estimate
 cw_p0 p0 vss 0.5f $ wire estimate
 
 * Vernier stages, decision 0 first
-xs0 vdd vss sq s1 p0 p1 pulse pulseb q0 tdc_stage
-xs1 vdd vss s1 s2 p1 p2 pulse pulseb q1 tdc_stage
-xs2 vdd vss s2 s3 p2 p3 pulse pulseb q2 tdc_stage
-xs3 vdd vss s3 s4 p3 p4 pulse pulseb q3 tdc_stage
-xs4 vdd vss s4 s5 p4 p5 pulse pulseb q4 tdc_stage
-xs5 vdd vss s5 s6 p5 p6 pulse pulseb q5 tdc_stage
-xs6 vdd vss s6 s7 p6 p7 pulse pulseb q6 tdc_stage
-xs7 vdd vss s7 s8 p7 p8 pulse pulseb q7 tdc_stage
-xs8 vdd vss s8 s9 p8 p9 pulse pulseb q8 tdc_stage
-xs9 vdd vss s9 s10 p9 p10 pulse pulseb q9 tdc_stage
-xs10 vdd vss s10 s11 p10 p11 pulse pulseb q10 tdc_stage
-xs11 vdd vss s11 s12 p11 p12 pulse pulseb q11 tdc_stage
-xs12 vdd vss s12 s13 p12 p13 pulse pulseb q12 tdc_stage
-xs13 vdd vss s13 s14 p13 p14 pulse pulseb q13 tdc_stage
-xs14 vdd vss s14 s15 p14 p15 pulse pulseb q14 tdc_stage
-xs15 vdd vss s15 s16 p15 p16 pulse pulseb q15 tdc_stage
-
-* End loads
-* The last stop tap gets the gate load of a next stage, so decision 15 sees the same stop delay as the rest.
-xendp p16 pend vdd vss tdc_inv wn=1.5 wp=3.0 l=0.15
+xs0 vdd vss sq s1 p0 p1 pulse pulseb rst q0 tdc_stage
+xs1 vdd vss s1 s2 p1 p2 pulse pulseb rst q1 tdc_stage
+xs2 vdd vss s2 s3 p2 p3 pulse pulseb rst q2 tdc_stage
+xs3 vdd vss s3 s4 p3 p4 pulse pulseb rst q3 tdc_stage
+xs4 vdd vss s4 s5 p4 p5 pulse pulseb rst q4 tdc_stage
+xs5 vdd vss s5 s6 p5 p6 pulse pulseb rst q5 tdc_stage
+xs6 vdd vss s6 s7 p6 p7 pulse pulseb rst q6 tdc_stage
+xs7 vdd vss s7 s8 p7 p8 pulse pulseb rst q7 tdc_stage
+xs8 vdd vss s8 s9 p8 p9 pulse pulseb rst q8 tdc_stage
+xs9 vdd vss s9 s10 p9 p10 pulse pulseb rst q9 tdc_stage
+xs10 vdd vss s10 s11 p10 p11 pulse pulseb rst q10 tdc_stage
+xs11 vdd vss s11 s12 p11 p12 pulse pulseb rst q11 tdc_stage
+xs12 vdd vss s12 s13 p12 p13 pulse pulseb rst q12 tdc_stage
+xs13 vdd vss s13 s14 p13 p14 pulse pulseb rst q13 tdc_stage
+xs14 vdd vss s14 s15 p14 p15 pulse pulseb rst q14 tdc_stage
+xs15 vdd vss s15 s16 p15 pulse pulseb rst q15 tdc_last
 cw_s16 s16 vss 0.5f $ wire estimate
-cw_pend pend vss 0.5f $ wire estimate
 
 * Retiming pulse on the rising edge of clk
-xpdly clk pdly vdd vss tdc_inv wn=0.42 wp=0.42 l=2
-xpnand clk pdly pulseb vdd vss tdc_nand2 wn=1.68 wp=0.84
-xpinv pulseb pulse vdd vss tdc_inv wn=1.26 wp=2.52 l=0.15
+* 1.2 um NMOS length for a pulse of 0.4 ns (ff_cold) to 0.75 ns (ss_hot). Below 1 um the pulse no longer reaches full swing.
+xpdly clk pdly vdd vss tdc_inv wn=0.42 wp=0.42 nlength=1.2
+* 2.52 um series NMOS pulls pulseb down in about 0.1 ns at ss_hot
+xpnand clk pdly pulseb vdd vss tdc_nand2 wn=2.52 wp=0.84
+* drives 16 latch gates, the hold and clear inputs and 8 fF of wire
+xpinv pulseb pulse vdd vss tdc_inv wn=1.68 wp=3.36
 cw_pdly pdly vss 0.5f $ wire estimate
 cw_pulseb pulseb vss 8f $ wire estimate, spans 16 stages
 cw_pulse pulse vss 8f $ wire estimate, spans 16 stages
+
+* Clear the decisions after the retiming pulse
+* rst rises only once pulse has fallen, and pulseb has risen one gate earlier, so every latch is
+* shut before its decision is cleared. The clear ends 1.0 ns (ff_cold) to 2.05 ns (ss_hot) after
+* clk rises, ahead of the earliest start 3.5 ns after clk.
+xrdly pulse rdly vdd vss tdc_inv wn=0.42 wp=0.42 plength=1.4 $ long PMOS sets the clear width
+xrnor pulse rdly rst vdd vss tdc_nor2 wn=0.42 wp=3.36 $ drives 16 clear gates and 8 fF of wire
+cw_rdly rdly vss 0.5f $ wire estimate
+cw_rst rst vss 8f $ wire estimate, spans 16 stages
 .ends tdc
 
-* One decision: two Vernier inverter pairs, sampler and retiming latch
-.subckt tdc_stage vdd vss sin sout pin pout pulse pulseb q
+* One decision: two Vernier inverter pairs, arbiter and retiming latch
+.subckt tdc_stage vdd vss sin sout pin pout pulse pulseb rst q
 * Start line, slow
-xsa sin sa vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
-xsb sa sout vdd vss tdc_inv wn=0.42 wp=0.84 l=0.15
+* minimum inverters, about 33 ps each
+xsa sin sa vdd vss tdc_inv wn=0.42 wp=0.84
+xsb sa sout vdd vss tdc_inv wn=0.42 wp=0.84
 
 * Stop line, fast
-xpa pin pa vdd vss tdc_inv wn=1.5 wp=3.0 l=0.15
-xpb pa pout vdd vss tdc_inv wn=1.5 wp=3.0 l=0.15
+* 1.61 um sets a stage 11 ps faster than the start line's with the arbiter's clock gate on pin
+xpa pin pa vdd vss tdc_inv wn=1.61 wp=3.22
+xpb pa pout vdd vss tdc_inv wn=1.61 wp=3.22
 
-* Sample falling sa on rising pout
-xsamp sa pout qb vdd vss tdc_sampler
+* Decide between falling sa and rising pin
+* The arbiter needs the stop tap about one stop stage ahead of the start tap to call a tie, so it
+* takes the stop tap from the stage input.
+xarb sa pin rst qb vdd vss tdc_arbiter
 
 * Retime on the clk pulse
 xlatch qb pulse pulseb q vdd vss tdc_latch
@@ -73,32 +86,61 @@ cw_pout pout vss 0.5f $ wire estimate
 cw_qb qb vss 0.5f $ wire estimate
 .ends tdc_stage
 
-* Dynamic sampler, low when the start edge came first
-* Y is precharged while the stop tap is low and can only fall, so a late start edge cannot change it.
-.subckt tdc_sampler d ck qb vdd vss
-xmpre y ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmdat y d nmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmev nmid ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmop qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmock qb ck nout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmon nout y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* Weak keeper closes a loop with the output stage while the stop tap is high, so a near tie
-* resolves to a full level instead of leaving y and qb halfway.
-xmkeep y qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Last decision, with dummy loads in place of the next stage
+.subckt tdc_last vdd vss sin sout pin pulse pulseb rst q
+* Start line
+xsa sin sa vdd vss tdc_inv wn=0.42 wp=0.84
+xsb sa sout vdd vss tdc_inv wn=0.42 wp=0.84 $ load on sa only
+
+* Stop load
+xpa pin pa vdd vss tdc_inv wn=1.61 wp=3.22 $ load on pin only
+
+* Decide and retime
+xarb sa pin rst qb vdd vss tdc_arbiter
+xlatch qb pulse pulseb q vdd vss tdc_latch
+
+cw_sa sa vss 0.5f $ wire estimate
+cw_sout sout vss 0.5f $ wire estimate
+cw_pa pa vss 0.5f $ wire estimate
+cw_qb qb vss 0.5f $ wire estimate
+.ends tdc_last
+
+* Static arbiter, qb high when the stop edge came first
+* y and qb form a cross-coupled pair. The stack pulls y down only while the start tap is still
+* high and the stop tap is high, and the pair then regenerates to a full level even from a near
+* tie. rst clears qb once a cycle, after the word has been retimed.
+.subckt tdc_arbiter d ck rst qb vdd vss
+* Stack
+xmdat y d nmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum load on the start tap
+xmev nmid ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ wide for a fast stack, and the stop taps were sized with this load
+
+* y to qb
+xmop qb y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so a short clear overpowers it
+xmon qb y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* qb back to y
+xmkeep y qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so the stack overpowers it
+xmfb y qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so a partly cleared qb already lets y rise
+
+* Clear
+xmrst qb rst vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ wins against xmop while y is low
 cw_y y vss 0.3f $ wire estimate
-.ends tdc_sampler
+.ends tdc_arbiter
 
 * Clocked-inverter latch, transparent during the pulse
+* q is held only on its own capacitance between pulses (about 9 ns), so keep the logic input close
+* and the wire free of aggressors.
 .subckt tdc_latch d ck ckb q vdd vss
+* 3x the NMOS width for a balanced series pull-up
 xmpd nup d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xmpc q ckb nup vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
-xmnc q ck ndn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmnd ndn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnc q ck ndn vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86
+xmnd ndn d vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86
 .ends tdc_latch
 
-.subckt tdc_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+.subckt tdc_inv a y vdd vss wn=0.42 wp=0.84 nlength=0.15 plength=0.15
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={nlength} as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={plength} as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
 .ends tdc_inv
 
 .subckt tdc_nand2 a b y vdd vss wn=0.84 wp=0.84

@@ -17,6 +17,8 @@ module cosim_top #(
     parameter int BAND            = 16,
     parameter int DCO_FINE_PRESET = 256,
     parameter int FINE_GAIN       = 1640,
+    parameter int GAIN_POS        = FINE_GAIN,
+    parameter int GAIN_NEG        = FINE_GAIN,
     parameter int FINE_OFFSET     = 32,
     parameter int KP              = 1792,
     parameter int KI              = 48,
@@ -41,7 +43,7 @@ module cosim_top #(
 
     loop_core #(
         .NINT(NINT), .FRAC(FRAC), .BAND(BAND), .DCO_FINE_PRESET(DCO_FINE_PRESET),
-        .FINE_GAIN(FINE_GAIN), .FINE_OFFSET(FINE_OFFSET), .KP(KP), .KI(KI),
+        .FINE_GAIN(FINE_GAIN), .GAIN_POS(GAIN_POS), .GAIN_NEG(GAIN_NEG), .FINE_OFFSET(FINE_OFFSET), .KP(KP), .KI(KI),
         .LOOP_SIGN(LOOP_SIGN), .TRIM(TRIM), .LOCK_COUNT(LOCK_COUNT),
         .MOD_AHEAD(MOD_AHEAD), .COARSE_AHEAD(COARSE_AHEAD), .FINE_AHEAD(FINE_AHEAD)
     ) core (

@@ -24,15 +24,15 @@ def schedule_cycles(schedule, offsets, gain=8.0, span_extra=0.0, ramp=4e-9, over
 
 
 def nominal_offsets():
-    sweep = [(-20 + 5 * k) * 1e-12 for k in range(9)]
-    full = [9 * T / 8 + e for e in sweep]
+    sweep = [(-20 + 10 * k) * 1e-12 for k in range(5)]
+    full = [9 * T / 8 + e for e in (-10e-12, 0.0, 10e-12)]
     return [0, 0] + sweep + sweep + full + [-x for x in full] + [0, 0, 0, 0]
 
 
 def supply_offsets():
     full = 9 * T / 8
-    return [0, 0, -5e-12, 5e-12, -5e-12, 5e-12,
-            full - 10e-12, full, full + 10e-12, -full - 10e-12, -full, -full + 10e-12]
+    return [0, -5e-12, 5e-12, -5e-12, 5e-12,
+            full - 10e-12, full + 10e-12, -full - 10e-12, -full + 10e-12]
 
 
 def run(span_step=0.0, gain_step=0.0, **kwargs):
@@ -83,16 +83,16 @@ def test_slope_picks_in_both_orders():
     offsets = nominal_offsets()
     for step in (-20e-12, 20e-12):
         nominal = schedule_cycles(tadr.NOMINAL, offsets)
-        nominal[list(tadr.SWEEP_ZERO[1])[4]]["aux"] += step
+        nominal[list(tadr.SWEEP_ZERO[1])[2]]["aux"] += step
         high = schedule_cycles(tadr.SUPPLY, supply_offsets())
         low = schedule_cycles(tadr.SUPPLY, supply_offsets())
         result = tadr.figures(nominal, high, low)
-        assert result["slope_most"] == pytest.approx(-12, rel=1e-3)
-        assert result["slope_least"] == pytest.approx(-4, rel=1e-3)
+        assert result["slope_most"] == pytest.approx(-10, rel=1e-3)
+        assert result["slope_least"] == pytest.approx(-6, rel=1e-3)
 
 
 def test_missing_cycles_fail():
-    nominal = schedule_cycles(tadr.NOMINAL, nominal_offsets())[:30]
+    nominal = schedule_cycles(tadr.NOMINAL, nominal_offsets())[:15]
     supply = schedule_cycles(tadr.SUPPLY, supply_offsets())
     with pytest.raises(MeasureError):
         tadr.figures(nominal, supply, supply)

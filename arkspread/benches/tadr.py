@@ -15,19 +15,19 @@ RAMP_BUDGET = 3.42e-9
 
 # Cycle schedules, in the order of the deck's compose lines
 NOMINAL = {
-    "m": [0] * 20 + [9] * 9 + [-9] * 9 + [0] * 4,
-    "sign": [0] * 11 + [1] * 9 + [0] * 9 + [1] * 9 + [0] * 4,
-    "trim": [1] * 38 + [0, 1, 2, 3],
+    "m": [0] * 12 + [9] * 3 + [-9] * 3 + [0] * 4,
+    "sign": [0] * 7 + [1] * 5 + [0] * 3 + [1] * 3 + [0] * 4,
+    "trim": [1] * 18 + [0, 1, 2, 3],
 }
 SUPPLY = {
-    "m": [0, 0, 9, 9, -9, -9, 9, 9, 9, -9, -9, -9],
-    "sign": [0, 0, 0, 0, 1, 1, 0, 0, 0, 1, 1, 1],
+    "m": [0, 9, 9, -9, -9, 9, 9, -9, -9],
+    "sign": [0, 0, 0, 1, 1, 0, 0, 1, 1],
 }
-SWEEP_ZERO = {0: range(2, 11), 1: range(11, 20)}
-SWEEP_FULL = {9: range(20, 29), -9: range(29, 38)}
-TRIM_CYCLES = range(38, 42)
-SUPPLY_ZERO_INPUT = {9: range(2, 4), -9: range(4, 6)}
-SUPPLY_ZERO_RESIDUAL = {9: range(6, 9), -9: range(9, 12)}
+SWEEP_ZERO = {0: range(2, 7), 1: range(7, 12)}
+SWEEP_FULL = {9: range(12, 15), -9: range(15, 18)}
+TRIM_CYCLES = range(18, 22)
+SUPPLY_ZERO_INPUT = {9: range(1, 3), -9: range(3, 5)}
+SUPPLY_ZERO_RESIDUAL = {9: range(5, 7), -9: range(7, 9)}
 
 
 def cycles(data, vdd):

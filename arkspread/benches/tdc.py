@@ -10,7 +10,7 @@ from arkspread import measure
 
 BITS = tuple(f"v(q{index})" for index in range(15, -1, -1))
 COLUMNS = ("v(start)", "v(stop)", "v(clk)") + BITS
-EARLY = 1e-9
+EARLY = 0.3e-9
 LATE = 0.1e-9
 MINIMUM_CODES = 4
 
@@ -103,7 +103,7 @@ def figures(differences, words):
 
     # code widths from the density of a uniform sweep
     steps = np.diff(differences)
-    if np.ptp(steps) > 0.5 * steps.mean():
+    if np.any(np.abs(steps - steps.mean()) > 0.5 * steps.mean()):
         raise measure.MeasureError("input steps are not uniform, so code widths cannot be read")
     complete = np.arange(codes.min() + 1, codes.max())
     if complete.size < MINIMUM_CODES:

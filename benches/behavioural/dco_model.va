@@ -44,7 +44,7 @@ module dco_model(vdd, vss, band4, band3, band2, band1, band0,
         else
             I(phase) <+ c_phase * ddt(V(phase)) - c_phase * frequency;
 
-        // full-swing clock through a source resistance
-        I(clk, vss) <+ (V(clk, vss) - threshold * (1 + tanh(sharpness * sin(`M_TWO_PI * V(phase))))) / r_out;
+        // full-swing clock through a source resistance, high at time zero to stay off the logic threshold
+        I(clk, vss) <+ (V(clk, vss) - threshold * (1 + tanh(sharpness * cos(`M_TWO_PI * V(phase))))) / r_out;
     end
 endmodule

@@ -1,0 +1,44 @@
+// Loop logic with a behavioural divider
+`timescale 1ps/1ps
+
+module behavioural_top #(
+    parameter int NINT            = 30,
+    parameter int FRAC            = 'h800000,
+    parameter int BAND            = 16,
+    parameter int DCO_FINE_PRESET = 256,
+    parameter int FINE_GAIN       = 1640,
+    parameter int GAIN_POS        = FINE_GAIN,
+    parameter int GAIN_NEG        = FINE_GAIN,
+    parameter int FINE_OFFSET     = 32,
+    parameter int KP              = 1792,
+    parameter int KI              = 48,
+    parameter int LOOP_SIGN       = -1,
+    parameter int TRIM            = 2,
+    parameter int LOCK_COUNT      = 64,
+    parameter int MOD_AHEAD       = 1,
+    parameter int COARSE_AHEAD    = 1,
+    parameter int FINE_AHEAD      = 0
+) (
+    input  logic [18:0] in_bits,
+    output logic [15:0] out_high,
+    output logic [21:0] out_low,
+    output logic [0:0]  out_div
+);
+    // in_bits: [18] DCO clock, [17:0] as cosim_top; out_div: divider output
+    cosim_top #(
+        .NINT(NINT), .FRAC(FRAC), .BAND(BAND), .DCO_FINE_PRESET(DCO_FINE_PRESET),
+        .FINE_GAIN(FINE_GAIN), .GAIN_POS(GAIN_POS), .GAIN_NEG(GAIN_NEG), .FINE_OFFSET(FINE_OFFSET), .KP(KP), .KI(KI),
+        .LOOP_SIGN(LOOP_SIGN), .TRIM(TRIM), .LOCK_COUNT(LOCK_COUNT),
+        .MOD_AHEAD(MOD_AHEAD), .COARSE_AHEAD(COARSE_AHEAD), .FINE_AHEAD(FINE_AHEAD)
+    ) logic_top (
+        .in_bits  (in_bits[17:0]),
+        .out_high (out_high),
+        .out_low  (out_low)
+    );
+
+    // the divider takes the true modulus, the complement of the bridge bits
+    divider_model divider (
+        .in_bits  ({in_bits[18], ~out_low[5:0]}),
+        .out_bits (out_div)
+    );
+endmodule

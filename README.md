@@ -1,0 +1,53 @@
+# arkspread
+
+arkspread is a spread-spectrum fractional-N digital PLL in SKY130 at 1.8 V that makes the
+3.05 GHz forwarded clock of a die-to-die link from a 100 MHz reference, with a phase-error
+monitor. Its phase detector is a time-amplifying dual-ramp DTC (TADR): two MIM ramps, discharged
+through res_high_po branches, share their output discharge, so the ramp time constant and the
+comparator delay cancel, and the residual phase error reaches the TDC amplified eight times.
+
+```
+ref_clk ─► fine_dtc ─► ref_d ──────────────┐
+                                           ▼
+dco ─► clk ─┬─► mmd ─► div ─► tadr (retimer, PFD, INP, main and aux ramps) ─► out_main, out_aux ─► tdc ─► q[15:0]
+   ▲        ├─► driver ─► clk_out (0.4 pF)                                                      │
+   │        └─► tadr retimer                                                                    ▼
+   └── band[4:0], fine[8:0] ◄── logic on div: TDC decode, PI filter, MASH 1-1, DTC codes, lock detect
+                                 └─► modulus[5:0] to mmd, coarse, sign and trim to tadr, code[8:0] to fine_dtc
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure comes from a `signoff` run on the schematic (no block is drawn yet). The model rows
+are not built yet, and `signoff/pending` lists every row that is not met with its reason.
+
+## Using it
+
+The project needs these tools on the machine: `signoff` (the sign-off command, see
+`signoff help`), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, OpenVAF, Yosys
+with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are installed on first
+use from `requirements.txt`.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs every block deck and the transistor loop at the typical corner and prints the results table. |
+| `make check` | Runs everything that CI runs: builds the logic and the behavioural DCO model from source, runs pytest, then `signoff run` on each configuration in `signoff/`. |
+| `signoff sim signoff/arkspread.toml BENCH --corner tt` | Runs one bench at one corner while you design. |
+
+The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One subcircuit a block, and `arkspread.sp`, the top level with the bridges to the logic |
+| `benches/` | ngspice decks of the blocks, and the behavioural DCO used while closing the loop |
+| `rtl/` | The loop logic in SystemVerilog |
+| `tb/` | Icarus benches of the logic, and the co-simulation wrappers |
+| `arkspread/` | Measurements, the block decks' post scripts and the loop bench (`python -m arkspread.characterise loop`) |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Datasheet, design review and design notes |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
