@@ -170,8 +170,8 @@ def word(prefix, count):
 
 # DCO tuning
 
-def tuning_deck(corner, folder, band, codes):
-    """A DCO deck with stand-in loads, one short transient a fine code."""
+def tuning_deck(corner, folder, runs, name):
+    """A DCO deck with stand-in loads, one short transient a (band, fine code) pair."""
     lines = [f"arkspread DCO tuning at {corner.name}",
              f".include {corner.header}", f".include {corner.cells}",
              f"vsup vdd 0 {corner.vdd}",
@@ -181,8 +181,7 @@ def tuning_deck(corner, folder, band, codes):
              "xload1 iout1 iout1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
              "xload2 iout2 iout2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58"]
     for index, bit in enumerate(word("band", 5)):
-        level = corner.vdd * (1 - ((band >> (4 - index)) & 1))
-        lines.append(f"vb{index} {bit}_n 0 {level}")
+        lines.append(f"vb{index} {bit}_n 0 {corner.vdd}")
         lines.append(f"xb{index} {bit}_n 0 0 vdd vdd {bit} sky130_fd_sc_hd__inv_1")
     for index, bit in enumerate(word("fine", 9)):
         lines.append(f"vf{index} {bit}_n 0 {corner.vdd}")
@@ -195,42 +194,52 @@ def tuning_deck(corner, folder, band, codes):
               f".ic v(outp)={corner.vdd + 0.05} v(outn)={corner.vdd - 0.05}",
               ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames"]
-    for run, code in enumerate(codes):
+    for run, (band, code) in enumerate(runs):
+        for index in range(5):
+            lines.append(f"alter vb{index} dc = {corner.vdd * (1 - ((band >> (4 - index)) & 1))}")
         for index in range(9):
-            level = corner.vdd * (1 - ((code >> (8 - index)) & 1))
-            lines.append(f"alter vf{index} dc = {level}")
-        lines += ["tran 2p 8n", f"wrdata tune{run}.txt v(clk)", "reset"]
+            lines.append(f"alter vf{index} dc = {corner.vdd * (1 - ((code >> (8 - index)) & 1))}")
+        lines += ["tran 2p 8n", f"wrdata {name}{run}.txt v(clk)"]
     lines += [".endc", ".end"]
-    deck = folder / f"tune_band{band}.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def tuning(corner, folder, band, codes):
-    """DCO frequency at each fine code of one band, stand-in loads."""
-    run_ngspice(tuning_deck(corner, folder, band, codes), f"DCO tuning, band {band}")
+def tuning(corner, folder, runs, name):
+    """DCO frequency of each (band, fine code) pair, stand-in loads."""
+    run_ngspice(tuning_deck(corner, folder, runs, name), f"DCO tuning ({len(runs)} runs)")
     frequencies = []
-    for run in range(len(codes)):
-        data = measure.read_wrdata(folder / f"tune{run}.txt")
+    for run in range(len(runs)):
+        data = measure.read_wrdata(folder / f"{name}{run}.txt")
         frequencies.append(measure.frequency(data["time"], data["v(clk)"], corner.vdd / 2, start=4e-9))
     return np.array(frequencies)
 
 
-def choose_band(corner, folder, bands):
-    """Band and fine code nearest the target, from the stand-in deck."""
+def choose_band(corner, folder):
+    """Band and fine code nearest the target: every fourth band first, then the bands between."""
+    coarse = list(range(0, 32, 4)) + [31]
+    middle = tuning(corner, folder, [(band, 256) for band in coarse], "tune_coarse")
+    rising = np.all(np.diff(middle) > 0)
+    if not rising:
+        raise BenchError("the DCO frequency does not rise with the band code")
+    index = int(np.searchsorted(middle, TARGET_HZ))
+    first, last = coarse[max(index - 1, 0)], coarse[min(index, len(coarse) - 1)]
+    bands = list(range(first, last + 1))
+    runs = [(band, code) for band in bands for code in (0, 511)]
+    found = tuning(corner, folder, runs, "tune_fine")
     best = None
-    for band in bands:
-        low, high = tuning(corner, folder, band, [0, 511])
+    for position, band in enumerate(bands):
+        low, high = found[2 * position], found[2 * position + 1]
         if not low < high:
-            raise BenchError(f"band {band}: the fine word does not raise the frequency ({low:.4g}, {high:.4g} Hz)")
+            raise BenchError(f"band {band}: the fine word does not raise the frequency")
         if low <= TARGET_HZ <= high:
             code = int(round(511 * (TARGET_HZ - low) / (high - low)))
-            distance = abs(code - 256)
-            if best is None or distance < best[2]:
-                best = (band, code, distance, (high - low) / 511)
+            if best is None or abs(code - 256) < abs(best[1] - 256):
+                best = (band, code, (high - low) / 511)
     if best is None:
-        raise BenchError(f"no band of {bands} reaches {TARGET_HZ / 1e9} GHz")
-    return best[0], best[1], best[3]
+        raise BenchError(f"no band between {first} and {last} reaches {TARGET_HZ / 1e9} GHz")
+    return best
 
 
 # TADR gains
@@ -456,7 +465,7 @@ def loop(corner, behavioural=False):
         cells, osdi = behavioural_cells(corner, folder)
         band, code, step = 16, 256, 110e3
     else:
-        band, code, step = choose_band(corner, folder, [10, 11, 12, 13, 14])
+        band, code, step = choose_band(corner, folder)
     presets.band, presets.dco_fine = band, code
     log(f"preset band {band}, fine {code}, {step / 1e3:.0f} kHz a code")
 

@@ -10,9 +10,11 @@ The first driver, with every stage at a P/N width ratio of 2.2, gave 35% duty at
 at tt when fed from a kit inverter. Two causes added up. The kit inverter that stood for the DCO
 buffer gave only 43.7% itself, and each stage of the chain pulled the high time down further,
 because the PMOS side was too weak for the loads. The bench now feeds the driver a 50% clock
-through 100 Ohm, so the deck judges the driver alone, and every stage uses a P/N ratio of 2.7.
-Scratch runs then gave 52.2% at tt, 49.1% at ss_hot and 53.2% at ff_cold (ratio 2.6; 2.7 was
-chosen between 2.6 and 3.0, which gave 51.1%, 46.3% and 52.4%).
+through 100 Ohm, so the deck judges the driver alone. A ratio of 2.7 then gave 44.5% at ss_hot in
+the deck, and larger ratios made ss_hot worse (37.8% at 3.0 and 23.6% at 3.3), because the wider
+PMOS loads the stage before, which no longer completes its swing at 3.05 GHz there. The deck gave
+53.4, 48.9 and 54.1% at ratio 2.4, and 53.0, 47.6 and 53.8% at 2.5 (tt, ss_hot, ff_cold), so
+every stage now uses 2.5.
 
 Behavioural DCO start
 ---------------------
@@ -150,3 +152,73 @@ At 3.2 GHz the first cell's output reached only about 1.2 V into the second cell
 and odd moduli counted three too many at tt because b0 reached the three series PMOS of the a0
 pull-up late. A two-inverter buffer on a0 and a1, a faster b0 flop and wider PMOS fixed tt and
 ff_cold.
+
+Divider first stage at ss_hot
+-----------------------------
+
+At ss_hot the divider gave no div edges at 3.2 GHz. b0 reached the three-high PMOS pull-up of the
+first cell's input gate too late to charge it within the 156 ps low phase of the clock. The input
+gate is now split into two halves with two-high pull-ups, joined in a precharged three-high NMOS
+stage, and b0 comes straight from its flop. Putting the register clocks on a dynamic TSPC output
+to save an inverter left that clock at 0.5 V and caused 15 count errors, so the inverter is back.
+The second cell's three-high PMOS stack was widened from 0.65 to 1.5 um after it swallowed twice
+at ss_hot. Scratch runs count at 3.3 GHz at ss_hot, 3.8 GHz at tt and 4.6 GHz at ff_cold.
+
+TDC arbiter
+-----------
+
+The dynamic sampler was only half a latch, and its loop opened when the stop tap fell, so a near
+tie stayed between the rails. Each decision is now a static cross-coupled arbiter that is cleared
+once a cycle, after the retiming latches have shut. The first clear window was 0.2 ns wide and
+peaked at 0.34 V, so every arbiter stayed in its stop-first state, and at ff_cold a partial clear
+regenerated back. A longer delay device, a wider NOR and a 1.26 um clear NMOS fixed both. The
+arbiter needs the stop edge about one stage ahead to call a tie, so the stop tap is taken from
+each stage's input. With ngspice's default reltol, near-threshold decisions moved by about 2 ps
+from cycle to cycle, which made the tt sweep non-monotonic, so the TDC deck sets reltol to 1e-4.
+
+Loop bench presets
+------------------
+
+The first whole-loop probe ran the DCO 5.2 MHz below 3.05 GHz at the fine code chosen from a
+deck with stand-in loads, which is 17 ps of phase a reference cycle and more than the integrator
+could absorb before the TDC saturated. The loop bench now runs a 20 ns probe of the whole loop,
+measures the loaded DCO, and corrects the fine preset before it places the reference.
+
+TADR code-dependent divider edge
+--------------------------------
+
+With the taps driving the pick tree directly, the tree loaded tap10 by code, and t_div moved by
+32 ps between m = 0 and m = 4. At N = 30.5 that alternates with m and reads as a 32 ps error.
+Every tap now drives one leaf inverter, and the replica path has its own.
+
+TADR PFD gain
+-------------
+
+Through zero error the TADR reads about 9.6 times the input, not 8. With ideal 50 ps edges on the
+R_o/8 switch the ramps alone give 8.2, and the rest comes from the UP and DN drivers, whose output
+width moves by about 1.15 ps for each picosecond of input. The first drivers were minimum size
+and left the switch gate short of vdd for most of the pulse, which gave about 11. The loop bench
+measures the gains at its corner and presets the fine DTC's branch gains from them, which is the
+job the LMS will take over.
+
+DCO band plates after start
+---------------------------
+
+In the whole loop the DCO drifted from 3.035 to 3.047 GHz over the first 60 ns, while the same
+DCO in its own deck settled in 20 ns. ngspice solves the operating point before the co-simulated
+logic produces its first event, so every control is high at that point and every band bit was
+connected. When the preset band arrived, the plates of the bits that turned off charged through
+their 55 kOhm pull-ups with a time constant of about 24 ns. The band bits now disconnect their
+capacitors when high, so the frequency rises with the band code like it does with the fine code.
+Every plate then starts at vdd, and a bit that connects after start discharges its plates through
+its switch within picoseconds. The DCO deck met all its rows at the three corners after the change.
+
+TADR at full code
+-----------------
+
+At m = +9 and -9 the first cut reads a full-scale span of -4 ps instead of about 738 ps, and its
+gain through zero residual is about -1 instead of -8. The kit-flop PFD overlaps UP and DN for
+about 287 ps at tt, which discharges both ramps through R_o/8 as well as R_o for about 2.3 ns of
+ramp time, and INP has already used up to 2.95 ns. Both comparators then fire inside the overlap.
+This is the second review's case S4, and it is not fixed in this cut. A shorter PFD reset or a
+longer ramp within the precharge window is needed, and both are recorded in the pending list.

@@ -29,43 +29,59 @@ xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=176 as=1.16 ad=1.16 ps=
 * 1 pF on the mirror gate filters bias noise, with a corner near 100 MHz
 xcb ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* band bit inverters
+* A band bit high disconnects its capacitors, so the frequency rises with the band code. A bit
+* that is high at the operating point then leaves its plates at vdd, and a bit that connects
+* after time zero discharges them through its switch in picoseconds. The other polarity left
+* the plates charging through the 55 kOhm pull-ups for tens of nanoseconds after start.
+xbi4p bandb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbi4n bandb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbi3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbi3n bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbi2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbi2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbi1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbi1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbi0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbi0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
 * band bank
 * Each bit is 2^k unit cells: a 3.65 um square MIM on each side and a 7.3 um series switch,
 * which keeps the unit's Q near 40 and the step near 15 MHz. The 55 kOhm pull-ups hold the off
 * bottom plates at vdd, so the switch and the junctions stay reverse biased under the tank swing.
 xbap4 outp ba4 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=16
 xban4 outn bb4 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=16
-xbs4 ba4 band4 bb4 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=16 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda4 ba4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb4 bb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbs4 ba4 bandb4 bb4 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=16 as=2.117 ad=2.117 ps=15.18 pd=15.18
+xbda4 ba4 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb4 bb4 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbra4 vdd ba4 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbrb4 vdd bb4 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbap3 outp ba3 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=8
 xban3 outn bb3 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=8
-xbs3 ba3 band3 bb3 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=8 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda3 ba3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb3 bb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbs3 ba3 bandb3 bb3 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=8 as=2.117 ad=2.117 ps=15.18 pd=15.18
+xbda3 ba3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb3 bb3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbra3 vdd ba3 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbrb3 vdd bb3 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbap2 outp ba2 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=4
 xban2 outn bb2 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=4
-xbs2 ba2 band2 bb2 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=4 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda2 ba2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb2 bb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbs2 ba2 bandb2 bb2 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=4 as=2.117 ad=2.117 ps=15.18 pd=15.18
+xbda2 ba2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb2 bb2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbra2 vdd ba2 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbrb2 vdd bb2 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbap1 outp ba1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=2
 xban1 outn bb1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=2
-xbs1 ba1 band1 bb1 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=2 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda1 ba1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb1 bb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbs1 ba1 bandb1 bb1 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=2 as=2.117 ad=2.117 ps=15.18 pd=15.18
+xbda1 ba1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb1 bb1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbra1 vdd ba1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbrb1 vdd bb1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbap0 outp ba0 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=1
 xban0 outn bb0 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=1
-xbs0 ba0 band0 bb0 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=1 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda0 ba0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb0 bb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbs0 ba0 bandb0 bb0 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=1 as=2.117 ad=2.117 ps=15.18 pd=15.18
+xbda0 ba0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb0 bb0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbra0 vdd ba0 vss sky130_fd_pr__res_high_po_0p35 l=50
 xbrb0 vdd bb0 vss sky130_fd_pr__res_high_po_0p35 l=50
 

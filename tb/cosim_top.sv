@@ -61,7 +61,13 @@ module cosim_top #(
         .lock     (lock)
     );
 
-    assign out_high = {lock, ~bias_en, ~band, ~dco_fine};
-    assign out_low  = {~fine_dtc, ~trim, ~sign, ~coarse, ~modulus};
+    // Present the reset state while rst is high, so every control is defined from the first
+    // event even when rst is high from time zero and the flops never see its edge.
+    localparam logic [8:0] FINE_RESET = 9'(FINE_OFFSET < 0 ? 0 : FINE_OFFSET > 511 ? 511 : FINE_OFFSET);
+    localparam logic [8:0] DCO_RESET  = 9'(DCO_FINE_PRESET < 0 ? 0 : DCO_FINE_PRESET > 511 ? 511 : DCO_FINE_PRESET);
+    assign out_high = in_bits[17] ? {1'b0, 1'b0, ~5'(BAND), ~DCO_RESET}
+                                  : {lock, ~bias_en, ~band, ~dco_fine};
+    assign out_low  = in_bits[17] ? {~FINE_RESET, ~2'(TRIM), 1'b1, 4'hf, ~6'(NINT)}
+                                  : {~fine_dtc, ~trim, ~sign, ~coarse, ~modulus};
 
 endmodule

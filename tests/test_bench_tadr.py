@@ -41,7 +41,9 @@ def run(span_step=0.0, gain_step=0.0, **kwargs):
                            gain=8.0 * (1 + gain_step / 2))
     low = schedule_cycles(tadr.SUPPLY, supply_offsets(), span_extra=-span_step / 2,
                           gain=8.0 * (1 - gain_step / 2))
-    return tadr.figures(nominal, high, low)
+    result, failures = tadr.figures(nominal, high, low)
+    assert not failures
+    return result
 
 
 def test_ideal_transfer():
@@ -75,8 +77,8 @@ def test_swapped_outputs_are_caught():
     assert result["slope9_most"] == pytest.approx(8, rel=1e-6)
     nominal = schedule_cycles(tadr.NOMINAL, nominal_offsets())
     swapped = schedule_cycles(tadr.SUPPLY, supply_offsets(), swap=True)
-    with pytest.raises(MeasureError):
-        tadr.figures(nominal, swapped, swapped)
+    result, failures = tadr.figures(nominal, swapped, swapped)
+    assert "supply_input_ps_per_v" not in result and failures
 
 
 def test_slope_picks_in_both_orders():
@@ -86,7 +88,7 @@ def test_slope_picks_in_both_orders():
         nominal[list(tadr.SWEEP_ZERO[1])[2]]["aux"] += step
         high = schedule_cycles(tadr.SUPPLY, supply_offsets())
         low = schedule_cycles(tadr.SUPPLY, supply_offsets())
-        result = tadr.figures(nominal, high, low)
+        result, _ = tadr.figures(nominal, high, low)
         assert result["slope_most"] == pytest.approx(-10, rel=1e-3)
         assert result["slope_least"] == pytest.approx(-6, rel=1e-3)
 
@@ -94,8 +96,8 @@ def test_slope_picks_in_both_orders():
 def test_missing_cycles_fail():
     nominal = schedule_cycles(tadr.NOMINAL, nominal_offsets())[:15]
     supply = schedule_cycles(tadr.SUPPLY, supply_offsets())
-    with pytest.raises(MeasureError):
-        tadr.figures(nominal, supply, supply)
+    result, failures = tadr.figures(nominal, supply, supply)
+    assert "slope_least" not in result and "ramp_ns" not in result and len(failures) == 2
 
 
 def waves(errors, differences, vdd=1.8):

@@ -106,24 +106,29 @@ def _zero_residual(points, label):
     return float(-offset / slope)
 
 
-def figures(nominal, high, low):
-    result = {}
-
-    # supply step of the full-scale span at zero input, and of the input that balances full scale
+def supply_figures(high, low):
+    """Supply step of the full-scale span at zero input."""
     spans = []
-    inputs = []
     for label, found in (("high supply", high), ("low supply", low)):
         plus = _at_zero(_pick(found, SUPPLY_ZERO_INPUT[9], label), _difference, label)
         minus = _at_zero(_pick(found, SUPPLY_ZERO_INPUT[-9], label), _difference, label)
         spans.append((plus - minus) / GAIN)
+    return {"span_ps": spans[0] * 1e12, "supply_ps_per_v": abs(spans[0] - spans[1]) / SUPPLY_STEP * 1e12}
+
+
+def supply_input_figures(high, low):
+    """Supply step of the difference between the inputs that balance full code at m = +9 and -9."""
+    inputs = []
+    for label, found in (("high supply", high), ("low supply", low)):
         balance_plus = _zero_residual(_pick(found, SUPPLY_ZERO_RESIDUAL[9], label), label)
         balance_minus = _zero_residual(_pick(found, SUPPLY_ZERO_RESIDUAL[-9], label), label)
         inputs.append(balance_plus - balance_minus)
-    result["span_ps"] = spans[0] * 1e12
-    result["supply_ps_per_v"] = abs(spans[0] - spans[1]) / SUPPLY_STEP * 1e12
-    result["supply_input_ps_per_v"] = abs(inputs[0] - inputs[1]) / SUPPLY_STEP * 1e12
+    return {"supply_input_ps_per_v": abs(inputs[0] - inputs[1]) / SUPPLY_STEP * 1e12}
 
-    # local gains through zero error at m = 0, both signs, and at full code
+
+def slope_figures(nominal):
+    """Local gains through zero error at m = 0, both signs, and at full code."""
+    result = {}
     for name, sweeps in (("slope", SWEEP_ZERO), ("slope9", SWEEP_FULL)):
         local = []
         for key, indices in sweeps.items():
@@ -132,18 +137,33 @@ def figures(nominal, high, low):
         least, most = measure.least_and_most(local)
         result[f"{name}_least"] = least
         result[f"{name}_most"] = most
+    return result
 
-    # ramp time at zero error and the PFD reset overlap
+
+def ramp_figures(nominal, high, low):
+    """Ramp time at zero error, the PFD reset overlap and the trim codes."""
     ramp = _at_zero(_pick(nominal, SWEEP_ZERO[0], "ramp"), lambda point: point["main"], "ramp")
     overlap = max(point["overlap"] for point in nominal + high + low)
     if overlap <= 0:
         raise measure.MeasureError("no PFD reset overlap was seen")
-    result["ramp_ns"] = ramp * 1e9
-    result["overlap_ps"] = overlap * 1e12
-    result["ramp_budget_ps"] = (ramp - RAMP_BUDGET - 9 * overlap) * 1e12
+    result = {"ramp_ns": ramp * 1e9, "overlap_ps": overlap * 1e12,
+              "ramp_budget_ps": (ramp - RAMP_BUDGET - 9 * overlap) * 1e12}
     for code, point in zip(range(4), _pick(nominal, TRIM_CYCLES, "trim")):
         result[f"ramp_trim{code}_ns"] = point["main"] * 1e9
     return result
+
+
+def figures(nominal, high, low):
+    """Every figure that can be measured, and the reasons for those that cannot."""
+    result, failures = {}, []
+    for group in (lambda: supply_figures(high, low), lambda: supply_input_figures(high, low),
+                  lambda: slope_figures(nominal),
+                  lambda: ramp_figures(nominal, high, low)):
+        try:
+            result.update(group())
+        except measure.MeasureError as error:
+            failures.append(str(error))
+    return result, failures
 
 
 def main():
@@ -155,9 +175,16 @@ def main():
             path = folder / f"tadr_{name}.txt"
             print(f"tadr: reading {path}", file=sys.stderr)
             found[name] = cycles(measure.read_wrdata(path), vdd + step)
-        measure.print_figures(figures(found["nom"], found["high"], found["low"]))
+        result, failures = figures(found["nom"], found["high"], found["low"])
     except measure.MeasureError as error:
         sys.exit(f"tadr: {error}")
+
+    # A group that cannot be measured prints nothing, so its rows fail as not measured.
+    for failure in failures:
+        print(f"tadr: not measured: {failure}", file=sys.stderr)
+    if not result:
+        sys.exit("tadr: no figure could be measured")
+    measure.print_figures(result)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ module dco_model(vdd, vss, band4, band3, band2, band1, band0,
     parameter real f_preset = 3.05e9;
     parameter real band_preset = 16;
     parameter real fine_preset = 256;
-    parameter real band_step = -15e6 from (-1e9:1e9);
+    parameter real band_step = 15e6 from (-1e9:1e9);
     parameter real fine_step = 110e3 from (-1e9:1e9);
     parameter real sharpness = 8 from (0:inf);
     parameter real r_out = 50 from (0:inf);
