@@ -24,11 +24,11 @@ TDC_LSB_S = 11e-12
 LOCK_COUNT = 16
 FINE_OFFSET_S = 45e-12
 SKIPPED_EDGES = 3
-INITIAL_ERROR_S = 8e-12
+INITIAL_ERROR_S = 14e-12
 RELEASE_S = 12e-9
 PROBE_S = 65e-9
 RATE_S = 20e-9
-LOOP_CYCLES = 36
+LOOP_CYCLES = 42
 STEP_S = 5e-12
 
 
@@ -244,7 +244,6 @@ def choose_band(corner, folder):
 
 # TADR gains
 
-TADR_RUNS = [(0, 0, -15e-12), (0, 0, 15e-12), (4, 0, 0.0), (4, 1, 0.0)]
 
 
 def tadr_deck(corner, folder, runs, guess, name):
@@ -303,26 +302,45 @@ def tadr_point(corner, path, label):
 
 
 def tadr_gains(corner, folder):
-    """Gain through zero error and the coarse gain of each branch, from the last cycle of each run."""
+    """Gain through zero error, and the input that balances each coarse code used at N = 30.5.
+
+    The balance is found at m = 0, +4 and -4 from two points a side, because the transfer is
+    not linear far from zero: a gain taken at +-15 ps predicted the balance at m = +-4 about
+    130 ps off on the output.
+    """
     period = 1 / TARGET_HZ
     guess = 2.06e-9 + 10 * period + 0.3e-9
 
     # find t_div against the reference edge, then place the reference
     run_ngspice(tadr_deck(corner, folder, [(0, 0, 0.0)], guess, "tadr_align"), "TADR alignment")
     x0, _ = tadr_point(corner, folder / "tadr_align0.txt", "alignment")
-    run_ngspice(tadr_deck(corner, folder, TADR_RUNS, guess + x0, "tadr_gains"), "TADR gains")
-    points = [tadr_point(corner, folder / f"tadr_gains{run}.txt", f"run {run}") for run in range(len(TADR_RUNS))]
+    shift = 4 * period / 8 * 0.85
+    runs = [(0, 0, -15e-12), (0, 0, 15e-12), (4, 0, shift - 15e-12), (4, 0, shift + 15e-12),
+            (4, 1, -shift - 15e-12), (4, 1, -shift + 15e-12)]
+    run_ngspice(tadr_deck(corner, folder, runs, guess + x0, "tadr_gains"), "TADR gains")
+    points = [tadr_point(corner, folder / f"tadr_gains{run}.txt", f"run {run}") for run in range(len(runs))]
     log("TADR points: " + ", ".join(f"({x * 1e12:.1f}, {y * 1e12:.1f}) ps" for x, y in points))
-    (x1, y1), (x2, y2), (x3, y3), (x4, y4) = points
-    gain = (y2 - y1) / (x2 - x1)
-    offset = y1 - gain * x1
-    positive = (y3 - (offset + gain * x3)) / (4 * period)
-    negative = -(y4 - (offset + gain * x4)) / (4 * period)
-    log(f"TADR gain {gain:.2f} through zero, coarse {positive:.3f} (main) and {negative:.3f} (aux), "
-        f"offset {offset * 1e12:.1f} ps")
-    if not (-12 < gain < -5 and 0.7 < positive < 1.3 and 0.7 < negative < 1.3):
-        raise MeasureError(f"TADR gains out of range: {gain:.2f}, {positive:.3f}, {negative:.3f}")
-    return -gain, positive, negative, offset
+
+    # balance inputs by linear interpolation between the two points of each code
+    balances, slopes = [], []
+    for first, second in ((0, 1), (2, 3), (4, 5)):
+        (xa, ya), (xb, yb) = points[first], points[second]
+        slope = (yb - ya) / (xb - xa)
+        if not -14 < slope < -4:
+            raise MeasureError(f"TADR slope {slope:.2f} between {xa * 1e12:.1f} and {xb * 1e12:.1f} ps")
+        slopes.append(slope)
+        balances.append(xa - ya / slope)
+    zero, plus, minus = balances
+    positive = (plus - zero) / (period / 2)
+    negative = (zero - minus) / (period / 2)
+    gain = -slopes[0]
+    offset = -slopes[0] * zero
+    log(f"TADR gain {gain:.2f} through zero, balance at {zero * 1e12:.1f} ps (m = 0), "
+        f"{plus * 1e12:.1f} ps (m = +4) and {minus * 1e12:.1f} ps (m = -4): coarse shifts of "
+        f"{positive:.3f} and {negative:.3f} of the ideal")
+    if not (0.6 < positive < 1.3 and 0.6 < negative < 1.3):
+        raise MeasureError(f"TADR coarse shifts out of range: {positive:.3f}, {negative:.3f}")
+    return gain, positive, negative, offset
 
 
 # fine-DTC slope
@@ -443,10 +461,10 @@ def edges(data, vdd, start):
 
 
 def phase_errors(cycles, gains):
-    """Input-referred error per edge: t_div - t_ref less the TADR's offset and coarse shift."""
+    """Input-referred error per edge: t_div - t_ref less the input that balances its coarse code."""
     gain, positive, negative, offset = gains
-    branch = np.where(cycles.m >= 0, positive, negative)
-    return cycles.tdiv - cycles.tref - (offset + branch * cycles.m * cycles.period) / gain
+    shift = np.where(cycles.m >= 0, positive, negative) * cycles.m * cycles.period / 8
+    return cycles.tdiv - cycles.tref - offset / gain - shift
 
 
 def loop(corner, behavioural=False):
@@ -474,8 +492,8 @@ def loop(corner, behavioural=False):
     lsb = fine_dtc_lsb(corner, folder)
     period = 1 / TARGET_HZ
     presets.fine_gain = int(round(period / lsb))
-    presets.extra["GAIN_POS"] = int(round(presets.fine_gain * 8 * positive / gain))
-    presets.extra["GAIN_NEG"] = int(round(presets.fine_gain * 8 * negative / gain))
+    presets.extra["GAIN_POS"] = int(round(presets.fine_gain * positive))
+    presets.extra["GAIN_NEG"] = int(round(presets.fine_gain * negative))
     presets.extra["FINE_OFFSET"] = int(round(FINE_OFFSET_S / lsb))
     gains = (gain, positive, negative, offset)
     log(f"fine gain {presets.fine_gain}, branch gains {presets.extra['GAIN_POS']} and "
@@ -534,10 +552,14 @@ def loop(corner, behavioural=False):
             table.write(f"{index},{cycles.tdiv[index] * 1e9:.5f},{errors[index] * 1e12:.3f},{cycles.tdc[index]},"
                         f"{cycles.m[index]},{cycles.fine[index]},{cycles.lock[index]}\n")
     held = measure.held_cycles(cycles.lock)
+
+    # Errors are taken from the phase the loop settles to, because the TADR balances a few
+    # picoseconds away from its standalone deck with the fine DTC's edge at its input.
+    locked = float(np.mean(errors[-10:]))
     return {
         "held_cycles": held,
-        "initial_error_ps": abs(errors[SKIPPED_EDGES]) * 1e12,
-        "final_error_ps": float(np.max(np.abs(errors[-10:]))) * 1e12,
+        "initial_error_ps": abs(errors[SKIPPED_EDGES] - locked) * 1e12,
+        "final_error_ps": float(np.max(np.abs(errors[-10:] - locked))) * 1e12,
         "mosfets": instances,
         "mosfet_devices": devices,
         "probe_cpu_minutes": rate_cpu / 60,

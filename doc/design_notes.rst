@@ -222,3 +222,38 @@ about 287 ps at tt, which discharges both ramps through R_o/8 as well as R_o for
 ramp time, and INP has already used up to 2.95 ns. Both comparators then fire inside the overlap.
 This is the second review's case S4, and it is not fixed in this cut. A shorter PFD reset or a
 longer ramp within the precharge window is needed, and both are recorded in the pending list.
+
+Behavioural loop
+----------------
+
+The loop was first closed with a Verilog-A DCO (OpenVAF) and a behavioural divider, around the
+transistor TADR, fine DTC, TDC, bias and driver and the co-simulated logic
+(``python -m arkspread.characterise behavioural``). Three things broke it before it ran:
+
+- The divider was a second Icarus image in its own d_cosim instance, and ngspice stopped with
+  "This VVP simulation has already run and can not be reused": the Icarus bridge serves one image
+  a run. A Verilator image of the divider next to the Icarus logic then crashed ngspice outright.
+  The divider now sits in the same Icarus image as the logic (``tb/behavioural_top.sv``), and the
+  behavioural netlist routes the DCO clock into it and its output back out through kit inverters.
+- The DCO model's operating point was singular (see the note above), and then its clock sat at
+  exactly the logic threshold at time zero, so ngspice reported too many analog and event-driven
+  alternations. The model's clock now starts high.
+- ``reset`` after ``alter`` in the bench's helper decks dropped the alterations, so every TADR and
+  fine-DTC run used the first code. The helper decks now alter sources in place and never reset.
+
+The DCO and the divider were then swapped for their transistor versions together, in one step,
+not one at a time. That swap broke the loop twice, through the DCO's loaded frequency and its
+start-up drift, both described above.
+
+Coarse-code balance
+-------------------
+
+The first whole-loop and behavioural runs held the phase within about 8 ps but never locked.
+At N = 30.5 the coarse code runs 0, -4, 0, +4, and in every m = -4 and m = +4 cycle the TDC
+saturated at -8 and +8 LSB while the m = 0 cycles read near zero. The loop bench had taken the
+branch gains from a line through two points at +-15 ps, but the TADR's transfer is not linear
+that far out: its local gain is -9.6 at m = 0, -7.9 at m = -4 and -5.1 at m = +4, where the
+auxiliary ramp already fires near the end of the reset overlap. The line put the balance at
+m = +-4 about 130 ps off on the output. The bench now finds the input that balances each code
+used at N = 30.5 (m = 0, +4 and -4) from two points around it, and presets the fine DTC's branch
+gains from the shifts between those inputs.

@@ -101,7 +101,7 @@ def test_missing_cycles_fail():
 
 
 def waves(errors, differences, vdd=1.8):
-    time = np.arange(0, len(errors) * 10e-9, 1e-12)
+    time = np.arange(0, 3e-9 + len(errors) * 10e-9, 1e-12)
     tdiv = np.zeros_like(time)
     ref = np.zeros_like(time)
     main = np.zeros_like(time)
@@ -109,7 +109,7 @@ def waves(errors, differences, vdd=1.8):
     up = np.zeros_like(time)
     dn = np.zeros_like(time)
     for index, (error, difference) in enumerate(zip(errors, differences)):
-        edge = 2e-9 + index * 10e-9
+        edge = 5e-9 + index * 10e-9
         tdiv[(time >= edge) & (time < edge + 3e-9)] = vdd
         ref[(time >= edge - error) & (time < edge - error + 3e-9)] = vdd
         main[(time >= edge + 4e-9) & (time < edge + 6e-9)] = vdd
@@ -131,8 +131,10 @@ def test_cycles_from_waveforms():
 def test_silent_comparator_fails():
     data = waves([0.0], [0.0])
     data["v(out_aux)"][:] = 0
+    found = tadr.cycles(data, 1.8)
+    assert found == [None]
     with pytest.raises(MeasureError):
-        tadr.cycles(data, 1.8)
+        tadr._pick(found, [0], "sweep")
 
 
 def test_missing_waveform_fails():

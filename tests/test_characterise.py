@@ -47,8 +47,8 @@ def test_phase_error_known_answer_and_branch_choice():
     gains = (8.0, 1.0, 0.5, 16e-12)
     found = characterise.phase_errors(cycles([10e-9, 20e-9, 30e-9], [10e-9 - 10e-12, 20e-9, 30e-9], [0, 4, -4]), gains)
     assert found[0] == pytest.approx(10e-12 - 2e-12)
-    assert found[1] == pytest.approx(-(16e-12 + 4 * 328e-12) / 8)
-    assert found[2] == pytest.approx(-(16e-12 - 0.5 * 4 * 328e-12) / 8)
+    assert found[1] == pytest.approx(-2e-12 - 1.0 * 4 * 328e-12 / 8)
+    assert found[2] == pytest.approx(-2e-12 + 0.5 * 4 * 328e-12 / 8)
 
 
 def edge_waves(shift_ref=0.0, drop_ref=False):

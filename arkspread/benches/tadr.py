@@ -12,6 +12,7 @@ T_DCO = 327.869e-12
 GAIN = 8
 SUPPLY_STEP = 0.1
 RAMP_BUDGET = 3.42e-9
+FIRST_TDIV = 4 * T_DCO + 60e-12 + 10 * T_DCO - 0.3e-9
 
 # Cycle schedules, in the order of the deck's compose lines
 NOMINAL = {
@@ -38,7 +39,8 @@ def cycles(data, vdd):
     time = data["time"]
     level = vdd / 2
     tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise")
-    tdiv = tdiv[tdiv > 1e-9]
+    # the retimer can pulse once at power-up, before the first div edge has passed its ten flops
+    tdiv = tdiv[tdiv > FIRST_TDIV]
     if tdiv.size == 0:
         raise measure.MeasureError("the retimed divider never rises")
     ref = measure.crossings(time, data["v(ref)"], level, "rise")
@@ -53,8 +55,12 @@ def cycles(data, vdd):
         near = ref[np.abs(ref - edge) < 1.5e-9]
         fired_main = main[(main > edge) & (main < edge + 8e-9)]
         fired_aux = aux[(aux > edge) & (aux < edge + 8e-9)]
+        # A cycle without its edges is kept as None, and fails only where a figure needs it,
+        # because a mismatch sample can skip the first idle cycle while its latches settle.
         if near.size != 1 or fired_main.size == 0 or fired_aux.size == 0:
-            raise measure.MeasureError(f"cycle at {edge * 1e9:.3f} ns lacks a reference edge or a comparator output")
+            print(f"tadr: cycle at {edge * 1e9:.3f} ns lacks a reference edge or a comparator output", file=sys.stderr)
+            result.append(None)
+            continue
         overlap = 0.0
         rises_up, falls_up = edges["up"]
         rises_dn, falls_dn = edges["dn"]
@@ -83,6 +89,9 @@ def _difference(cycle):
 def _pick(found, indices, label):
     if len(found) <= max(indices):
         raise measure.MeasureError(f"{label}: {len(found)} cycles found, cycle {max(indices)} needed")
+    missing = [index for index in indices if found[index] is None]
+    if missing:
+        raise measure.MeasureError(f"{label}: cycle {missing[0]} lacks a reference edge or a comparator output")
     return [found[index] for index in indices]
 
 
@@ -143,7 +152,7 @@ def slope_figures(nominal):
 def ramp_figures(nominal, high, low):
     """Ramp time at zero error, the PFD reset overlap and the trim codes."""
     ramp = _at_zero(_pick(nominal, SWEEP_ZERO[0], "ramp"), lambda point: point["main"], "ramp")
-    overlap = max(point["overlap"] for point in nominal + high + low)
+    overlap = max(point["overlap"] for point in nominal + high + low if point is not None)
     if overlap <= 0:
         raise measure.MeasureError("no PFD reset overlap was seen")
     result = {"ramp_ns": ramp * 1e9, "overlap_ps": overlap * 1e12,

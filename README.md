@@ -18,7 +18,18 @@ dco ─► clk ─┬─► mmd ─► div ─► tadr (retimer, PFD, INP, main 
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Result | Corners | Source, run |
+|---|---|---|---|---|
+| DCO lowest frequency | at most 2.96 GHz | 2.778 / 2.620 / 2.948 GHz | tt / ss_hot / ff_cold | schematic, `dco` deck |
+| DCO highest frequency | at least 3.096 GHz | 3.276 / 3.111 / 3.452 GHz | tt / ss_hot / ff_cold | schematic, `dco` deck |
+| DCO band overlap | at least 30% | 85.5 / 81.9 / 88.3% | tt / ss_hot / ff_cold | schematic, `dco` deck |
+| DCO fine range, largest band step | at least 50 MHz, at most 18 MHz at tt | 76.6 MHz, 16.2 MHz | tt | schematic, `dco` deck |
+| Forwarded-clock duty cycle at 0.4 pF | 45 to 55% | 53.0 / 47.6 / 53.8% | tt / ss_hot / ff_cold | schematic, `driver` deck |
+| TADR gain through zero error at m = 0 | about -8 | -8.3 to -9.2 at tt, not met at ss_hot and ff_cold | tt / ss_hot / ff_cold | schematic, `tadr` deck |
+| TADR supply sensitivity | at most 40 ps/V | not met (4097 ps/V at tt) | tt | schematic, `tadr` deck |
+| Whole loop on transistors, lock held | at least 10 cycles | LOCK_HELD | tt | schematic, `loop` bench |
+| Bandwidth, peaking, jitter, spurs, frequency accuracy, cold start | specification | not built yet | | model |
+
 
 Every figure comes from a `signoff` run on the schematic (no block is drawn yet). The model rows
 are not built yet, and `signoff/pending` lists every row that is not met with its reason.
