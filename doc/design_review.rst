@@ -25,7 +25,8 @@ Plan review
      - UP always discharges the auxiliary R_o/8 branch and DN the main one. The sign of m steers
        INP only.
      - ``tadr`` deck, rows ``tadr_zero_gain_least`` and ``tadr_zero_gain_most`` (sweep of
-       t_div - t_ref from -20 to +20 ps at m = 0, both signs). The model and settle cases at
+       t_div - t_ref from -20 to +20 ps at m = 0, both signs): monotonic with local gains of
+       -8.3 to -9.2 at tt, not met at ss_hot and ff_cold (see S4). The model and settle cases at
        N = 30.0 are not built yet.
    * - R2
      - A 30 MHz fine range cannot hold the 15.25 MHz spread between bands of up to 21 MHz. The
@@ -64,8 +65,9 @@ Plan review
        before t_div.
      - major
      - trim[1:0] scales both ramp capacitors alike, and the sequencer sets it before LMS.
-     - ``tadr`` deck prints ``ramp_ns`` at the default trim at every corner. The sweep of every
-       trim code at ff_cold and the sequencer are not built yet.
+     - ``tadr`` deck prints ``ramp_ns`` and the main comparator time at each trim code
+       (``ramp_trim0_ns`` to ``ramp_trim3_ns``) at every corner. The sweep at 2.96 GHz with
+       m = +9 and -9 in both polarities at every trim code, and the sequencer, are not built yet.
    * - R8
      - A stopped DCO also stops clk_fb, so lock stays set, and several sequencer steps can wait
        for ever.
@@ -81,7 +83,8 @@ Plan review
      - The transistor loop holds about 1,270 MOSFETs and would take about 42 minutes.
      - major
      - At most 1,100 MOSFETs and 0.8 us simulated, under 45 minutes on one core.
-     - The ``loop`` command bench prints its MOSFET count and its CPU time.
+     - The ``loop`` command bench prints its MOSFET count (1,155 instances in this cut, over the
+       1,100 of the fix) and the CPU minutes of its closed-loop run.
    * - R11
      - Driver and DCO buffer power were underestimated.
      - minor

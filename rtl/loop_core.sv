@@ -107,7 +107,7 @@ module loop_core #(
         end
     endgenerate
 
-    // DTC codes with ideal branch gains
+    // DTC codes with preset branch gains
     dtc_code #(
         .FINE_OFFSET (FINE_OFFSET)
     ) codes (

@@ -26,20 +26,30 @@ dco ─► clk ─┬─► mmd ─► div ─► tadr (retimer, PFD, INP, main 
 | DCO fine range, largest band step | at least 50 MHz, at most 18 MHz at tt | 76.6 MHz, 16.2 MHz | tt | schematic, `dco` deck |
 | Forwarded-clock duty cycle at 0.4 pF | 45 to 55% | 53.0 / 47.6 / 53.8% | tt / ss_hot / ff_cold | schematic, `driver` deck |
 | TADR gain through zero error at m = 0 | about -8 | -8.3 to -9.2 at tt, not met at ss_hot and ff_cold | tt / ss_hot / ff_cold | schematic, `tadr` deck |
-| TADR supply sensitivity | at most 40 ps/V | not met (4097 ps/V at tt) | tt | schematic, `tadr` deck |
-| Whole loop on transistors, lock held | at least 10 cycles | LOCK_HELD | tt | schematic, `loop` bench |
+| TADR supply sensitivity | at most 40 ps/V | not met (4097 ps/V at tt, up to 4530 over mismatch samples) | tt | schematic, `tadr` deck |
+| Whole loop on transistors, lock held | at least 10 cycles | 21 cycles (initial error 7.9 ps from the locked phase, 38.3 CPU minutes) | tt | schematic, `loop` bench |
 | Bandwidth, peaking, jitter, spurs, frequency accuracy, cold start | specification | not built yet | | model |
 
 
-Every figure comes from a `signoff` run on the schematic (no block is drawn yet). The model rows
-are not built yet, and `signoff/pending` lists every row that is not met with its reason.
+Every figure comes from the schematic, because no block is drawn yet: the block rows from the
+block decks and the lock row from the `loop` bench at tt, all from one `signoff run` of the
+project on a clean clone. The loop bench starts from preset band, fine and gain codes that it
+measures at its own corner, and programs the lock-detect count to 16 (the logic's default is 64).
+It places the reference 14 ps from the balance that the TADR's own deck finds, which came to
+7.9 ps from the phase that the loop settled to, so the initial error falls 0.1 ps short of the
+8 ps that the first loop was meant to start from. The model rows are not built yet, and `signoff/pending` lists
+every row that is not met, and every part not built, with its reason.
+
+The transistor loop holds 1,155 MOSFET instances (3,345 devices with multipliers), over the
+1,100 that the plan allows for its CPU time.
 
 ## Using it
 
-The project needs these tools on the machine: `signoff` (the sign-off command, see
+The project needs these tools on the machine: `signoff`, the sign-off command (see
 `signoff help`), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, OpenVAF, Yosys
-with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages are installed on first
-use from `requirements.txt`.
+with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, pytest,
+matplotlib) are installed on first use from `requirements.txt`. cocotb, which the plan names for
+the logic bench, is not installed yet, because that bench is not built.
 
 | Command | What it does |
 |---|---|
