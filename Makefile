@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := dco mmd tadr fine_dtc tdc bias driver
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all typical check setup tools rtl models test signoff results clean
+.PHONY: all typical check setup tools rtl reset models test signoff results clean
 
 all: typical
 
@@ -24,11 +24,19 @@ tools:
 	done
 
 # build from source
-rtl: build/rtl/loop_core.json
-build/rtl/loop_core.json: $(RTL) | tools
+rtl: build/rtl/arkspread_logic.json
+build/rtl/arkspread_logic.json: $(RTL) | tools
 	@mkdir -p build/rtl
-	@echo "== synthesising the loop logic"
-	yosys -q -p "read_slang $(RTL); synth -top loop_core; write_json $@" > build/rtl/yosys.log
+	@echo "== synthesising the logic"
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top arkspread_logic; check -assert; write_json $@.part"
+	@mv $@.part $@
+
+# reset test of the whole logic, prints unknown_outputs
+reset:
+	@mkdir -p build/reset
+	@echo "== reset test"
+	iverilog -g2012 -s test_reset -o build/reset/test_reset.vvp tb/test_reset.sv tb/cosim_top.sv $(RTL)
+	vvp -n build/reset/test_reset.vvp
 
 models: build/osdi/dco_model.osdi
 build/osdi/dco_model.osdi: benches/behavioural/dco_model.va | tools

@@ -1,10 +1,12 @@
 // TQ to TADR and fine-DTC codes
 
 module dtc_code #(
-    parameter int FINE_OFFSET = 32
+    parameter int FINE_RESET = 32
 ) (
     input  logic               clk,
     input  logic               rst,
+    input  logic        [8:0]  fine_offset,
+    input  logic signed [4:0]  dither,      // codes, added after the sigma-delta
     input  logic signed [25:0] tq,          // DCO periods, 24 fraction bits
     input  logic        [15:0] fine_gain,   // codes per DCO period, 4 fraction bits
     input  logic        [15:0] gain_pos,    // codes per DCO period of positive coarse shift
@@ -33,15 +35,15 @@ module dtc_code #(
     assign target      = full_term - coarse_term;
 
     // first-order sigma-delta below one code
-    assign level     = (target >>> (28 - SD_BITS)) + 48'(FINE_OFFSET <<< SD_BITS)
+    assign level     = (target >>> (28 - SD_BITS)) + (48'($signed({1'b0, fine_offset})) <<< SD_BITS)
                        + $signed({1'b0, residue});
-    assign code_wide = 38'(level >>> SD_BITS);
+    assign code_wide = 38'(level >>> SD_BITS) + 38'(dither);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             coarse  <= '0;
             sign    <= 1'b0;
-            fine    <= 9'(FINE_OFFSET < 0 ? 0 : FINE_OFFSET > 511 ? 511 : FINE_OFFSET);
+            fine    <= 9'(FINE_RESET < 0 ? 0 : FINE_RESET > 511 ? 511 : FINE_RESET);
             residue <= '0;
         end else begin
             coarse  <= 4'(step < 0 ? -step : step);

@@ -1,203 +1,301 @@
-// Loop core on clk_fb
+// Loop datapath on clk_fb
 
 module loop_core #(
-    parameter int NINT            = 30,
-    parameter int FRAC            = 'h800000,
-    parameter int BAND            = 16,
-    parameter int DCO_FINE_PRESET = 256,
-    parameter int FINE_GAIN       = 1640,
-    parameter int GAIN_POS        = FINE_GAIN,
-    parameter int GAIN_NEG        = FINE_GAIN,
-    parameter int FINE_OFFSET     = 32,
-    parameter int KP              = 1792,
-    parameter int KI              = 48,
-    parameter int LOOP_SIGN       = -1,
-    parameter int TRIM            = 2,
-    parameter int LOCK_COUNT      = 64,
-    parameter int MOD_AHEAD       = 1,
-    parameter int COARSE_AHEAD    = 1,
-    parameter int FINE_AHEAD      = 0
+    parameter int FINE_RESET = 32,
+    parameter int DCO_RESET  = 256
 ) (
     input  logic        clk_fb,
     input  logic        rst,
     input  logic [15:0] q,
+    input  logic [5:0]  ramp_time,
+
+    // settings, held words from the register block
+    input  logic        configured,
+    input  logic [29:0] word,
+    input  logic [29:0] training_word,
+    input  logic [15:0] spread_step,
+    input  logic [11:0] spread_half,
+    input  logic [15:0] kp_acquire,
+    input  logic [15:0] ki_acquire,
+    input  logic [15:0] kp_track,
+    input  logic [15:0] ki_track,
+    input  logic [15:0] fine_preset,
+    input  logic [8:0]  fine_offset,
+    input  logic [15:0] pos_preset,
+    input  logic [15:0] neg_preset,
+    input  logic [8:0]  dco_preset,
+    input  logic        loop_sign,
+    input  logic [2:0]  trim_early,
+    input  logic [2:0]  trim_late,
+    input  logic [3:0]  lms_shift,
+    input  logic [15:0] dco_gain_preset,
+    input  logic [15:0] tdc_gain_preset,
+    input  logic [7:0]  mean_limit,
+    input  logic [15:0] square_limit,
+
+    // synchronized levels from the sequencer
+    input  logic        loop_run,
+    input  logic        gear,
+    input  logic        pull,
+    input  logic        measure_tdc,
+    input  logic        measure_dco,
+    input  logic        normalize,
+    input  logic        use_measured,
+    input  logic        lms_run,
+    input  logic        lms_load,
+    input  logic        training,
+    input  logic        spread_run,
+    input  logic        count_run,
+    input  logic        count_mode,
+    input  logic [3:0]  trim_in,
+    input  logic        trim_mode_in,
+
+    // block controls, every one a flop
     output logic [5:0]  modulus,
     output logic [3:0]  coarse,
     output logic        sign,
-    output logic [1:0]  trim,
     output logic [8:0]  fine_dtc,
-    output logic [4:0]  band,
     output logic [8:0]  dco_fine,
-    output logic        bias_en,
-    output logic        lock
+    output logic [3:0]  trim,
+    output logic        trim_mode,
+
+    // results
+    output logic signed [4:0] error,
+    output logic        ready,
+    output logic        ramp_ok,
+    output logic [11:0] count,
+    output logic        count_busy,
+    output logic        fine_end,
+    output logic        tdc_done,
+    output logic        dco_done,
+    output logic [15:0] tdc_gain_measured,
+    output logic [15:0] dco_gain_measured,
+    output logic [15:0] fine_gain,
+    output logic [15:0] gain_pos,
+    output logic [15:0] gain_neg,
+    output logic        lms_settled,
+    output logic        lms_failed,
+    output logic signed [15:0] monitor_mean,
+    output logic        [15:0] monitor_square,
+    output logic        mean_flag,
+    output logic        square_flag
 );
 
-    // pipeline depths
-    localparam int CODE_AHEAD   = COARSE_AHEAD > FINE_AHEAD ? COARSE_AHEAD : FINE_AHEAD;
-    localparam int LEAD         = (MOD_AHEAD > CODE_AHEAD ? MOD_AHEAD : CODE_AHEAD) + 1;
-    localparam int Y_DELAY      = LEAD - MOD_AHEAD - 1;
-    localparam int TQ_DELAY     = LEAD - CODE_AHEAD - 1;
-    localparam int COARSE_DELAY = CODE_AHEAD - COARSE_AHEAD;
-    localparam int FINE_DELAY   = CODE_AHEAD - FINE_AHEAD;
-    localparam logic [8:0] FINE_RESET =
-        9'(FINE_OFFSET < 0 ? 0 : FINE_OFFSET > 511 ? 511 : FINE_OFFSET);
+    // Coarse code and sign leave on edge j - 1, the fine code on edge j and
+    // the modulus loaded at rise j on edge j - 1, so LEAD is 2.
+    localparam int LEAD  = 2;
+    localparam int DELAY = 3;   // TDC word of comparison j registered on edge j + 2, used on j + 3
 
-    logic signed [2:0]  mash_y, y_late;
-    logic signed [25:0] mash_tq, tq_late;
-    logic        [4:0]  coarse_code, coarse_late;
-    logic        [8:0]  fine_code;
-    logic signed [4:0]  error, error_used;
-    logic [$clog2(LEAD + 2)-1:0] warmup;
-    logic               ready;
+    // capture the TDC word a whole cycle after its retiming
+    logic [15:0] q_held;
 
-    // presets
-    assign band    = 5'(BAND);
-    assign trim    = 2'(TRIM);
-    assign bias_en = 1'b1;
+    always_ff @(posedge clk_fb or posedge rst) begin
+        if (rst)
+            q_held <= 16'h00FF;
+        else
+            q_held <= q;
+    end
 
-    // modulator
+    tdc_decode decoder (.q(q_held), .error(error));
+
+    // frequency word with spread, training and probe
+    logic [29:0]        word_used;
+    logic signed [23:0] feed_forward;
+    logic signed [29:0] probe;
+    logic [15:0]        dco_gain_used, tdc_gain_used;
+
+    assign dco_gain_used = use_measured ? dco_gain_measured : dco_gain_preset;
+    assign tdc_gain_used = use_measured ? tdc_gain_measured : tdc_gain_preset;
+
+    spread profile (
+        .clk           (clk_fb),
+        .rst           (rst),
+        .enable        (spread_run),
+        .word          (word),
+        .training_word (training_word),
+        .training      (training),
+        .step          (spread_step),
+        .half_period   (spread_half),
+        .probe         (probe),
+        .dco_gain      (dco_gain_used),
+        .word_out      (word_used),
+        .feed_forward  (feed_forward)
+    );
+
+    // modulator and modulus
+    logic signed [2:0]  mash_y;
+    logic signed [25:0] mash_tq, tq_used;
+    logic [5:0]         integer_part;
+
     mash11 modulator (
         .clk  (clk_fb),
         .rst  (rst),
-        .frac (24'(FRAC)),
+        .frac (configured ? word_used[23:0] : 24'd0),
         .y    (mash_y),
         .tq   (mash_tq)
     );
 
-    // align the modulus with its cycle
-    generate
-        if (Y_DELAY == 0) begin : g_y_direct
-            assign y_late = mash_y;
-        end else begin : g_y_line
-            logic signed [2:0] line [Y_DELAY];
-            always_ff @(posedge clk_fb or posedge rst) begin
-                if (rst) begin
-                    for (int i = 0; i < Y_DELAY; i++) line[i] <= '0;
-                end else begin
-                    line[0] <= mash_y;
-                    for (int i = 1; i < Y_DELAY; i++) line[i] <= line[i-1];
-                end
-            end
-            assign y_late = line[Y_DELAY-1];
+    always_ff @(posedge clk_fb or posedge rst) begin
+        if (rst) begin
+            integer_part <= 6'd30;
+            modulus      <= 6'd30;
+        end else begin
+            integer_part <= configured ? word_used[29:24] : 6'd30;
+            modulus      <= count_mode ? 6'd32 : integer_part + 6'(mash_y);
         end
-    endgenerate
+    end
+
+    logic signed [4:0] dither;
+
+    // Hold the reset codes until the first settings arrive, so no block sees a zero preset.
+    logic [8:0] offset_used, dco_preset_used;
+
+    assign offset_used     = configured ? fine_offset : 9'(FINE_RESET);
+    assign dco_preset_used = configured ? dco_preset : 9'(DCO_RESET);
+
+    // DTC codes, quiet while the TADR is being timed or the band counted
+    logic [8:0] fine_code;
+
+    assign tq_used = count_mode || trim_mode || !configured ? 26'sd0 : mash_tq;
+
+    dtc_code #(
+        .FINE_RESET (FINE_RESET)
+    ) codes (
+        .clk         (clk_fb),
+        .rst         (rst),
+        .fine_offset (offset_used),
+        .dither      (dither),
+        .tq          (tq_used),
+        .fine_gain   (fine_gain),
+        .gain_pos    (gain_pos),
+        .gain_neg    (gain_neg),
+        .coarse      (coarse),
+        .sign        (sign),
+        .fine        (fine_code)
+    );
 
     always_ff @(posedge clk_fb or posedge rst) begin
         if (rst)
-            modulus <= 6'(NINT);
+            fine_dtc <= 9'(FINE_RESET);
         else
-            modulus <= 6'(NINT) + 6'(y_late);
+            fine_dtc <= fine_code;
     end
 
-    // align TQ with the earlier of the two code edges
-    generate
-        if (TQ_DELAY == 0) begin : g_tq_direct
-            assign tq_late = mash_tq;
-        end else begin : g_tq_line
-            logic signed [25:0] line [TQ_DELAY];
-            always_ff @(posedge clk_fb or posedge rst) begin
-                if (rst) begin
-                    for (int i = 0; i < TQ_DELAY; i++) line[i] <= '0;
-                end else begin
-                    line[0] <= mash_tq;
-                    for (int i = 1; i < TQ_DELAY; i++) line[i] <= line[i-1];
-                end
-            end
-            assign tq_late = line[TQ_DELAY-1];
-        end
-    endgenerate
+    // skip the comparisons made before the loop ran
+    logic [2:0]        warmup;
+    logic signed [4:0] error_used;
 
-    // DTC codes with preset branch gains
-    dtc_code #(
-        .FINE_OFFSET (FINE_OFFSET)
-    ) codes (
-        .clk       (clk_fb),
-        .rst       (rst),
-        .tq        (tq_late),
-        .fine_gain (16'(FINE_GAIN * 16)),
-        .gain_pos  (16'(GAIN_POS * 16)),
-        .gain_neg  (16'(GAIN_NEG * 16)),
-        .coarse    (coarse_code[3:0]),
-        .sign      (coarse_code[4]),
-        .fine      (fine_code)
-    );
-
-    // hold back the later code
-    generate
-        if (COARSE_DELAY == 0) begin : g_coarse_direct
-            assign coarse_late = coarse_code;
-        end else begin : g_coarse_line
-            logic [4:0] line [COARSE_DELAY];
-            always_ff @(posedge clk_fb or posedge rst) begin
-                if (rst) begin
-                    for (int i = 0; i < COARSE_DELAY; i++) line[i] <= '0;
-                end else begin
-                    line[0] <= coarse_code;
-                    for (int i = 1; i < COARSE_DELAY; i++) line[i] <= line[i-1];
-                end
-            end
-            assign coarse_late = line[COARSE_DELAY-1];
-        end
-    endgenerate
-
-    assign coarse = coarse_late[3:0];
-    assign sign   = coarse_late[4];
-
-    generate
-        if (FINE_DELAY == 0) begin : g_fine_direct
-            assign fine_dtc = fine_code;
-        end else begin : g_fine_line
-            logic [8:0] line [FINE_DELAY];
-            always_ff @(posedge clk_fb or posedge rst) begin
-                if (rst) begin
-                    for (int i = 0; i < FINE_DELAY; i++) line[i] <= FINE_RESET;
-                end else begin
-                    line[0] <= fine_code;
-                    for (int i = 1; i < FINE_DELAY; i++) line[i] <= line[i-1];
-                end
-            end
-            assign fine_dtc = line[FINE_DELAY-1];
-        end
-    endgenerate
-
-    // phase error
-    tdc_decode decoder (
-        .q     (q),
-        .error (error)
-    );
-
-    // The comparisons up to divider edge LEAD - 1 predate the first
-    // modulated cycle and carry the reset's NINT cycles, so the loop and the
-    // lock count skip the errors of the first LEAD + 1 edges.
     always_ff @(posedge clk_fb or posedge rst) begin
         if (rst)
             warmup <= '0;
+        else if (!loop_run || !configured)
+            warmup <= '0;
         else if (!ready)
-            warmup <= warmup + 1'b1;
+            warmup <= warmup + 3'd1;
     end
 
-    assign ready      = warmup == ($clog2(LEAD + 2))'(LEAD + 1);
+    assign ready      = warmup == 3'(LEAD + DELAY);
     assign error_used = ready ? error : 5'sd0;
 
-    loop_filter #(
-        .DCO_FINE_PRESET (DCO_FINE_PRESET)
-    ) filter (
-        .clk       (clk_fb),
-        .rst       (rst),
-        .error     (error_used),
-        .kp        (16'(KP)),
-        .ki        (16'(KI)),
-        .loop_sign (LOOP_SIGN < 0),
-        .dco_fine  (dco_fine)
+    lms gains (
+        .clk         (clk_fb),
+        .rst         (rst),
+        .enable      (lms_run && ready),
+        .load        (lms_load),
+        .tq          (tq_used),
+        .error       (error_used),
+        .loop_sign   (loop_sign),
+        .shift       (lms_shift),
+        .fine_preset (fine_preset),
+        .pos_preset  (pos_preset),
+        .neg_preset  (neg_preset),
+        .fine_gain   (fine_gain),
+        .gain_pos    (gain_pos),
+        .gain_neg    (gain_neg),
+        .settled     (lms_settled),
+        .failed      (lms_failed)
     );
 
-    lock_detect detector (
-        .clk        (clk_fb),
-        .rst        (rst),
-        .error      (error),
-        .valid      (ready),
-        .lock_count (10'(LOCK_COUNT)),
-        .lock       (lock)
+    loop_filter #(
+        .DCO_FINE_RESET (DCO_RESET)
+    ) filter (
+        .clk               (clk_fb),
+        .rst               (rst),
+        .error             (error_used),
+        .enable            (ready),
+        .gear              (gear),
+        .pull              (pull),
+        .kp_acquire        (kp_acquire),
+        .ki_acquire        (ki_acquire),
+        .kp_track          (kp_track),
+        .ki_track          (ki_track),
+        .normalize         (normalize),
+        .fine_gain         (fine_gain),
+        .dco_gain          (dco_gain_used),
+        .tdc_gain          (tdc_gain_used),
+        .loop_sign         (loop_sign),
+        .preset            (dco_preset_used),
+        .feed_forward      (feed_forward),
+        .measure_tdc       (measure_tdc && ready),
+        .measure_dco       (measure_dco && ready),
+        .dither            (dither),
+        .probe             (probe),
+        .tdc_gain_measured (tdc_gain_measured),
+        .dco_gain_measured (dco_gain_measured),
+        .tdc_done          (tdc_done),
+        .dco_done          (dco_done),
+        .dco_fine          (dco_fine),
+        .fine_end          (fine_end)
     );
+
+    monitor watch (
+        .clk          (clk_fb),
+        .rst          (rst),
+        .enable       (ready),
+        .error        (error_used),
+        .mean_limit   (mean_limit),
+        .square_limit (square_limit),
+        .mean         (monitor_mean),
+        .square       (monitor_square),
+        .mean_flag    (mean_flag),
+        .square_flag  (square_flag)
+    );
+
+    // band count at modulus 32, held while the window is shut
+    always_ff @(posedge clk_fb or posedge rst) begin
+        if (rst) begin
+            count      <= '0;
+            count_busy <= 1'b0;
+        end else begin
+            count_busy <= count_run;
+            if (count_run && !count_busy)
+                count <= 12'd1;
+            else if (count_run && count != 12'hfff)
+                count <= count + 12'd1;
+        end
+    end
+
+    // trim to the TADR, and its ramp timing
+    logic [5:0] ramp_held;
+    logic [1:0] ramp_agree;
+    logic       ramp_inside;
+
+    always_ff @(posedge clk_fb or posedge rst) begin
+        if (rst) begin
+            trim       <= 4'd8;
+            trim_mode  <= 1'b0;
+            ramp_held  <= '0;
+            ramp_agree <= '0;
+            ramp_ok    <= 1'b0;
+        end else begin
+            trim       <= trim_in;
+            trim_mode  <= trim_mode_in;
+            ramp_held  <= ramp_time;
+            ramp_agree <= ramp_inside ? (ramp_agree == 2'd3 ? 2'd3 : ramp_agree + 2'd1) : 2'd0;
+            ramp_ok    <= ramp_agree == 2'd3;
+        end
+    end
+
+    assign ramp_inside = !ramp_held[trim_early] && ramp_held[trim_late];
 
 endmodule

@@ -13,32 +13,28 @@ module behavioural_top #(
     parameter int KP              = 1792,
     parameter int KI              = 48,
     parameter int LOOP_SIGN       = -1,
-    parameter int TRIM            = 2,
-    parameter int LOCK_COUNT      = 64,
-    parameter int MOD_AHEAD       = 1,
-    parameter int COARSE_AHEAD    = 1,
-    parameter int FINE_AHEAD      = 0
+    parameter int TRIM            = 8,
+    parameter int LOCK_COUNT      = 64
 ) (
-    input  logic [18:0] in_bits,
-    output logic [15:0] out_high,
-    output logic [21:0] out_low,
+    input  logic [25:0] in_bits,
+    output logic [16:0] out_high,
+    output logic [24:0] out_low,
     output logic [0:0]  out_div
 );
-    // in_bits: [18] DCO clock, [17:0] as cosim_top; out_div: divider output
+    // in_bits: [25] DCO clock, [24:0] as cosim_top; out_div: divider output
     cosim_top #(
         .NINT(NINT), .FRAC(FRAC), .BAND(BAND), .DCO_FINE_PRESET(DCO_FINE_PRESET),
         .FINE_GAIN(FINE_GAIN), .GAIN_POS(GAIN_POS), .GAIN_NEG(GAIN_NEG), .FINE_OFFSET(FINE_OFFSET), .KP(KP), .KI(KI),
-        .LOOP_SIGN(LOOP_SIGN), .TRIM(TRIM), .LOCK_COUNT(LOCK_COUNT),
-        .MOD_AHEAD(MOD_AHEAD), .COARSE_AHEAD(COARSE_AHEAD), .FINE_AHEAD(FINE_AHEAD)
+        .LOOP_SIGN(LOOP_SIGN), .TRIM(TRIM), .LOCK_COUNT(LOCK_COUNT)
     ) logic_top (
-        .in_bits  (in_bits[17:0]),
+        .in_bits  (in_bits[24:0]),
         .out_high (out_high),
         .out_low  (out_low)
     );
 
     // the divider takes the true modulus, the complement of the bridge bits
     divider_model divider (
-        .in_bits  ({in_bits[18], ~out_low[5:0]}),
+        .in_bits  ({in_bits[25], ~out_low[5:0]}),
         .out_bits (out_div)
     );
 endmodule

@@ -1,16 +1,22 @@
-// Co-simulated loop logic
+// Co-simulated arkspread logic
 
 `timescale 1ns/1ps
 
-// The ports are matched to the d_cosim node lists in declaration order,
-// MSB first, so {out_high, out_low} is one 38-bit word:
-//   in_bits   [17] rst, [16] clk_fb, [15:0] q[15:0]
-//   out_high  [15] lock, [14] bias_en_n, [13:9] band_n[4:0], [8:0] dco_fine_n[8:0]
-//   out_low   [21:13] fine_dtc_n[8:0], [12:11] trim_n[1:0], [10] sign_n,
+// The ports are matched to the d_cosim node lists in declaration order, MSB first:
+//   in_bits   [24] rst, [23] clk_fb, [22] ref_clk, [21:6] q[15:0], [5:0] ramp_time[5:0]
+//   out_high  [16] lock, [15] lol, [14] bias_en_n, [13:9] band_n[4:0], [8:0] dco_fine_n[8:0]
+//   out_low   [24:16] fine_dtc_n[8:0], [15:12] trim_n[3:0], [11] trim_mode_n, [10] sign_n,
 //             [9:6] coarse_n[3:0], [5:0] modulus_n[5:0]
-// The output is split in two because ngspice's Icarus bridge keeps 32 bits
-// a port, and a wider port stalls the run. Every control leaves inverted,
-// since a kit inverter restores it at its block, and lock stays true.
+// ngspice's Icarus bridge keeps 32 bits a port, so the output is split in two.
+// Every block control leaves inverted, because a kit inverter restores it at
+// its block. lock and lol leave true.
+//
+// The wrapper is bench code. It holds the logic in reset while the deck holds
+// rst, then deposits the parameters below straight into the register block,
+// and the sequencer and the clk_fb side in the state that a preset start
+// reaches in ACQUIRE. Writing them over APB and waiting for the sequencer
+// would cost about 28 reference cycles of transistor time before the loop
+// runs. The deposits are the values that those writes would leave.
 module cosim_top #(
     parameter int NINT            = 30,
     parameter int FRAC            = 'h800000,
@@ -23,51 +29,97 @@ module cosim_top #(
     parameter int KP              = 1792,
     parameter int KI              = 48,
     parameter int LOOP_SIGN       = -1,
-    parameter int TRIM            = 2,
-    parameter int LOCK_COUNT      = 64,
-    parameter int MOD_AHEAD       = 1,
-    parameter int COARSE_AHEAD    = 1,
-    parameter int FINE_AHEAD      = 0
+    parameter int TRIM            = 8,
+    parameter int LOCK_COUNT      = 64
 ) (
-    input  logic [17:0] in_bits,
-    output logic [15:0] out_high,
-    output logic [21:0] out_low
+    input  logic [24:0] in_bits,
+    output logic [16:0] out_high,
+    output logic [24:0] out_low
 );
 
-    logic [5:0] modulus;
-    logic [3:0] coarse;
-    logic       sign, bias_en, lock;
-    logic [1:0] trim;
-    logic [8:0] fine_dtc, dco_fine;
-    logic [4:0] band;
+    logic        rst_pin, clk_fb, ref_clk;
+    logic [15:0] q;
+    logic [5:0]  ramp_time;
+    logic        logic_rst;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0, prdata;
+    logic        pready, pslverr;
+    logic        bias_en, trim_mode, sign, lock, lol;
+    logic [4:0]  band;
+    logic [8:0]  dco_fine, fine_dtc;
+    logic [3:0]  trim, coarse;
+    logic [5:0]  modulus;
+    logic        configured = 1'b0;
 
-    loop_core #(
-        .NINT(NINT), .FRAC(FRAC), .BAND(BAND), .DCO_FINE_PRESET(DCO_FINE_PRESET),
-        .FINE_GAIN(FINE_GAIN), .GAIN_POS(GAIN_POS), .GAIN_NEG(GAIN_NEG), .FINE_OFFSET(FINE_OFFSET), .KP(KP), .KI(KI),
-        .LOOP_SIGN(LOOP_SIGN), .TRIM(TRIM), .LOCK_COUNT(LOCK_COUNT),
-        .MOD_AHEAD(MOD_AHEAD), .COARSE_AHEAD(COARSE_AHEAD), .FINE_AHEAD(FINE_AHEAD)
-    ) core (
-        .clk_fb   (in_bits[16]),
-        .rst      (in_bits[17]),
-        .q        (in_bits[15:0]),
-        .modulus  (modulus),
-        .coarse   (coarse),
-        .sign     (sign),
-        .trim     (trim),
-        .fine_dtc (fine_dtc),
-        .band     (band),
-        .dco_fine (dco_fine),
-        .bias_en  (bias_en),
-        .lock     (lock)
+    assign {rst_pin, clk_fb, ref_clk, q, ramp_time} = in_bits;
+
+    arkspread_logic dut (
+        .rst(logic_rst), .ref_clk(ref_clk), .clk_fb(clk_fb), .q(q), .ramp_time(ramp_time),
+        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+        .prdata(prdata), .pready(pready), .pslverr(pslverr), .bias_en(bias_en), .band(band),
+        .dco_fine(dco_fine), .fine_dtc(fine_dtc), .trim(trim), .trim_mode(trim_mode), .sign(sign),
+        .coarse(coarse), .modulus(modulus), .lock(lock), .lol(lol)
     );
 
-    // Present the reset state while rst is high, so every control is defined from the first
-    // event even when rst is high from time zero and the flops never see its edge.
-    localparam logic [8:0] FINE_RESET = 9'(FINE_OFFSET < 0 ? 0 : FINE_OFFSET > 511 ? 511 : FINE_OFFSET);
-    localparam logic [8:0] DCO_RESET  = 9'(DCO_FINE_PRESET < 0 ? 0 : DCO_FINE_PRESET > 511 ? 511 : DCO_FINE_PRESET);
-    assign out_high = in_bits[17] ? {1'b0, 1'b0, ~5'(BAND), ~DCO_RESET}
-                                  : {lock, ~bias_en, ~band, ~dco_fine};
-    assign out_low  = in_bits[17] ? {~FINE_RESET, ~2'(TRIM), 1'b1, 4'hf, ~6'(NINT)}
-                                  : {~fine_dtc, ~trim, ~sign, ~coarse, ~modulus};
+    assign out_high = {lock, lol, ~bias_en, ~band, ~dco_fine};
+    assign out_low  = {~fine_dtc, ~trim, ~trim_mode, ~sign, ~coarse, ~modulus};
+
+    // check the presets as the register block would
+    initial begin
+        if (LOCK_COUNT < 16 || LOCK_COUNT > 1023)
+            $fatal(1, "cosim_top: LOCK_COUNT %0d is outside 16 to 1023", LOCK_COUNT);
+        if (BAND < 0 || BAND > 31 || TRIM < 0 || TRIM > 15 || DCO_FINE_PRESET < 0 ||
+            DCO_FINE_PRESET > 511 || FINE_OFFSET < 0 || FINE_OFFSET > 511)
+            $fatal(1, "cosim_top: a preset code is out of range");
+    end
+
+    // release the logic with the deck's rst, in the preset start
+    initial begin
+        logic_rst = 1'b1;
+        wait (rst_pin === 1'b1);
+        wait (rst_pin === 1'b0);
+        logic_rst = 1'b0;
+
+        // registers
+        dut.registers.enable        = 1'b1;
+        dut.registers.preset_start  = 1'b1;
+        dut.registers.bias_wait     = 8'd0;
+        dut.registers.word          = 30'(32'(NINT) << 24 | 32'(FRAC));
+        dut.registers.kp_acquire    = 16'(KP);
+        dut.registers.ki_acquire    = 16'(KI);
+        dut.registers.fine_gain     = 16'(FINE_GAIN * 16);
+        dut.registers.fine_offset   = 9'(FINE_OFFSET);
+        dut.registers.gain_pos      = 16'(GAIN_POS * 16);
+        dut.registers.gain_neg      = 16'(GAIN_NEG * 16);
+        dut.registers.preset_band   = 5'(BAND);
+        dut.registers.preset_trim   = 4'(TRIM);
+        dut.registers.preset_fine   = 9'(DCO_FINE_PRESET);
+        dut.registers.loop_sign     = LOOP_SIGN < 0;
+        dut.registers.lock_count    = 10'(LOCK_COUNT);
+        dut.registers.search_margin = 8'd4;
+        #0;
+
+        // sequencer in ACQUIRE
+        dut.steps.state       = dut.steps.ACQUIRE;
+        dut.steps.preset_mode = 1'b1;
+        dut.steps.bias_en     = 1'b1;
+        dut.steps.band        = 5'(BAND);
+        dut.steps.trim        = 4'(TRIM);
+        dut.steps.loop_run    = 1'b1;
+        dut.steps.lms_load    = 1'b1;
+        dut.steps.normalize   = 1'b0;
+        dut.band              = 5'(BAND);
+        #0;
+
+        // settings and sequencer levels already across to clk_fb
+        dut.settings_cross.held        = dut.settings_ref;
+        dut.settings_cross.target_word = dut.settings_ref;
+        dut.configured                 = 1'b1;
+        #0;
+        dut.levels_to_fb.first  = dut.levels_to_fb.level;
+        dut.levels_to_fb.synced = dut.levels_to_fb.level;
+        configured = 1'b1;
+    end
 
 endmodule

@@ -18,14 +18,16 @@ module test_dtc_code;
     int passed = 0;
     int failed = 0;
 
-    dtc_code #(.FINE_OFFSET(OFFSET)) dut (
+    dtc_code #(.FINE_RESET(OFFSET)) dut (
+        .fine_offset(9'(OFFSET)), .dither(5'sd0),
         .clk(clk), .rst(rst), .tq(tq), .fine_gain(fine_gain),
         .gain_pos(gain_pos), .gain_neg(gain_neg),
         .coarse(coarse), .sign(sign), .fine(fine)
     );
 
     // second copy near the top of the code range
-    dtc_code #(.FINE_OFFSET(400)) dut_high (
+    dtc_code #(.FINE_RESET(400)) dut_high (
+        .fine_offset(9'd400), .dither(5'sd0),
         .clk(clk), .rst(rst), .tq(tq), .fine_gain(fine_gain),
         .gain_pos(gain_pos), .gain_neg(gain_neg),
         .coarse(coarse_high), .sign(sign_high), .fine(fine_high)

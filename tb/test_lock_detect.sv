@@ -4,19 +4,25 @@
 
 module test_lock_detect;
 
-    logic              clk = 1'b0;
+    logic              clk_fb = 1'b0, ref_clk = 1'b0;
     logic              rst;
     logic signed [4:0] error = '0;
     logic        [9:0] lock_count = 10'd64;
-    logic              lock;
-    logic              valid = 1'b1;
+    logic              valid = 1'b1, clear = 1'b0;
+    logic              fb_on = 1'b1, ref_on = 1'b1;
+    logic              lock_fb, lock, lol, ref_stopped, dco_stopped, dco_running;
 
     int passed = 0;
     int failed = 0;
 
-    lock_detect dut (.clk(clk), .rst(rst), .error(error), .valid(valid), .lock_count(lock_count), .lock(lock));
+    lock_detect dut (
+        .clk_fb(clk_fb), .ref_clk(ref_clk), .rst(rst), .error(error), .valid(valid),
+        .lock_count(lock_count), .clear(clear), .armed(1'b1), .lock_fb(lock_fb), .lock(lock), .lol(lol),
+        .ref_stopped(ref_stopped), .dco_stopped(dco_stopped), .dco_running(dco_running)
+    );
 
-    always #5 clk = ~clk;
+    always #5    if (ref_on) ref_clk = ~ref_clk;
+    always #4.75 if (fb_on) clk_fb = ~clk_fb;
 
     task automatic check(input bit ok, input string what);
         if (ok) begin
@@ -30,85 +36,107 @@ module test_lock_detect;
 
     task automatic step(input int value);
         error = 5'(value);
-        @(posedge clk);
+        @(posedge clk_fb);
         #1;
     endtask
 
-    // count cycles of in-window error until lock
+    // in-window errors of both signs until lock
     task automatic cycles_to_lock(input int limit, output int cycles);
         cycles = 0;
-        while (!lock && cycles < limit) begin
+        while (!lock_fb && cycles < limit) begin
             step(cycles % 9 - 4);
             cycles++;
         end
     endtask
 
-    task automatic restart;
+    task automatic restart(input int count);
+        lock_count = 10'(count);
+        fb_on  = 1'b1;
+        ref_on = 1'b1;
+        error  = 5'sd7;
         rst = 1'b1;
         #1;
         rst = 1'b0;
-        @(negedge clk);
+        repeat (4) @(posedge clk_fb);
+        #1;
     endtask
 
     initial begin
-        int cycles;
+        int cycles, slips;
 
-        $display("test_lock_detect: reset state");
+        $display("test_lock_detect: reset");
         rst = 1'b1;
         #1;
-        check(lock === 1'b0, "lock low during reset");
-        @(negedge clk);
-        rst = 1'b0;
+        check(!lock && !lol && !lock_fb, "no lock and no loss of lock in reset");
 
-        $display("test_lock_detect: lock count");
-        cycles_to_lock(200, cycles);
-        check(cycles == 64, $sformatf("asserts after 64 cycles within +-4 (%0d)", cycles));
+        for (int n = 0; n < 2; n++) begin
+            int count;
+            count = n == 0 ? 16 : 64;
+            $display("test_lock_detect: lock count %0d", count);
+            restart(count);
+            cycles_to_lock(200, cycles);
+            check(cycles == count, $sformatf("lock after %0d in-window cycles (%0d)", count, cycles));
+            repeat (4) @(posedge ref_clk);
+            #1;
+            check(lock && !lol, "lock pin follows on ref_clk");
+        end
 
-        restart();
-        for (int n = 0; n < 63; n++) step(n % 2 ? 4 : -4);
-        step(5);
-        check(!lock, "an error of 5 restarts the count");
-        cycles_to_lock(200, cycles);
-        check(cycles == 64, $sformatf("then 64 more cycles (%0d)", cycles));
+        $display("test_lock_detect: a slipping loop never reads as lock");
+        restart(16);
+        slips = 0;
+        for (int k = 0; k < 2000; k++) begin
+            // a phase that drifts through the window and wraps, 12 cycles inside in every 17
+            step(((k % 17) - 6));
+            if (lock_fb) slips++;
+        end
+        check(slips == 0, $sformatf("no lock in 2000 slipping cycles (%0d)", slips));
 
-        lock_count = 10'd10;
-        restart();
-        cycles_to_lock(200, cycles);
-        check(cycles == 10, $sformatf("lock_count 10 gives 10 cycles (%0d)", cycles));
-        lock_count = 10'd64;
-
-        $display("test_lock_detect: invalid cycles");
-        restart();
-        valid = 1'b0;
-        for (int n = 0; n < 80; n++) step(0);
-        check(!lock, "no count while valid is low");
-        valid = 1'b1;
-        cycles_to_lock(200, cycles);
-        check(cycles == 64, $sformatf("counts once valid rises (%0d)", cycles));
-        valid = 1'b0;
-        for (int n = 0; n < 8; n++) step(8);
-        check(lock, "no miss counted while valid is low");
-        valid = 1'b1;
-
-        $display("test_lock_detect: loss of lock");
-        restart();
-        cycles_to_lock(200, cycles);
-        for (int n = 0; n < 3; n++) step(-6);
-        step(0);
-        for (int n = 0; n < 3; n++) step(8);
-        check(lock, "three misses in a row keep lock");
-        step(-8);
-        check(!lock, "the fourth miss in a row clears lock");
-        step(0);
-        check(!lock, "stays clear on the next good cycle");
-        cycles_to_lock(200, cycles);
-        check(cycles == 63, $sformatf("counts again from the first good cycle (%0d more)", cycles));
-
-        $display("test_lock_detect: reset while locked");
-        rst = 1'b1;
+        $display("test_lock_detect: loss of lock on error is sticky");
+        restart(16);
+        cycles_to_lock(100, cycles);
+        repeat (4) step(7);
+        check(!lock_fb, "four errors outside the window drop lock");
+        repeat (4) @(posedge ref_clk);
         #1;
-        check(lock === 1'b0, "reset clears lock without a clock edge");
-        rst = 1'b0;
+        check(lol && !lock, "lol set, lock pin low");
+        cycles_to_lock(100, cycles);
+        repeat (4) @(posedge ref_clk);
+        #1;
+        check(lol && !lock, "lol stays set after relock");
+        @(negedge ref_clk) clear = 1'b1;
+        @(negedge ref_clk) clear = 1'b0;
+        repeat (8) @(posedge ref_clk);
+        #1;
+        check(!lol && lock, "clear drops lol and frees the lock pin");
+
+        $display("test_lock_detect: stopped reference");
+        restart(16);
+        cycles_to_lock(100, cycles);
+        repeat (4) @(posedge ref_clk);
+        ref_on = 1'b0;
+        cycles = 0;
+        while (!lol && cycles < 100) begin
+            step(0);
+            cycles++;
+        end
+        check(lol, $sformatf("lol set %0d clk_fb cycles after the last reference edge", cycles));
+        check(cycles <= 16, "within 16 clk_fb cycles");
+        repeat (50) step(0);
+        check(lol && !lock_fb, "lol holds with the reference stopped");
+
+        $display("test_lock_detect: stopped DCO");
+        restart(16);
+        cycles_to_lock(100, cycles);
+        repeat (4) @(posedge ref_clk);
+        fb_on = 1'b0;
+        cycles = 0;
+        while (!lol && cycles < 100) begin
+            @(posedge ref_clk);
+            #1;
+            cycles++;
+        end
+        check(lol && dco_stopped && !lock, $sformatf("lol set %0d reference cycles after clk_fb stops", cycles));
+        check(cycles <= 16, "within 16 reference cycles");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "test_lock_detect failed");

@@ -1,0 +1,205 @@
+Logic registers and loop arithmetic
+===================================
+
+The logic is reached through an APB3 slave clocked by ``ref_clk``. Every
+register is 32 bits wide, transfers take no wait state, and a write that breaks
+a register's range rule is refused with ``pslverr`` and sets the refused flag in
+``STATUS``. A refused write leaves every field as it was, so the loop is not
+disturbed.
+
+Register map
+------------
+
+=======  ===============  ======  ===========================================================  ==============================================
+Address  Name             Access  Fields                                                       Legal writes
+=======  ===============  ======  ===========================================================  ==============================================
+0x00     CONTROL          RW      [0] enable, [1] preset start, [2] spread on, [4] clear        reserved bits zero
+                                  flags (write 1), [15:8] bias wait in 16 cycles (32),
+                                  [19:16] LMS step shift (0)
+0x04     FREQUENCY        RW      [29:0] N with 24 fraction bits (30.5)                         29.6 <= N <= 30.96
+0x08     TRAINING         RW      [29:0] LMS training word (30.3367)                            as FREQUENCY, fraction not a multiple of 1/8
+0x0C     SPREAD           RW      [15:0] step per cycle in 2^-24 (1638), [27:16] cycles per     half period nonzero, depth at most N/4
+                                  ramp (1562)
+0x10     ACQUIRE_GAINS    RW      [15:0] KP (6554), [31:16] KI (205)                            both nonzero
+0x14     TRACK_GAINS      RW      [15:0] KP (3277), [31:16] KI (44)                             both nonzero
+0x18     DTC_GAINS        RW      [15:0] fine gain preset (26240), [24:16] fine offset (32)     gain nonzero
+0x1C     BRANCH_GAINS     RW      [15:0] positive branch (26240), [31:16] negative (26240)      both nonzero
+0x20     PRESET           RW      [4:0] band (16), [11:8] trim (8), [24:16] DCO fine (256),     reserved bits zero
+                                  [31] loop sign (1)
+0x24     LOCK             RW      [9:0] lock count (64), [23:16] band search margin (4)         16 <= count <= 1023
+0x28     TRIM_RULE        RW      [2:0] early bit (1), [6:4] late bit (4)                        early < late <= 5
+0x2C     GAIN_PRESETS     RW      [15:0] DCO gain (8736), [31:16] TDC gain (1280)                both nonzero
+0x30     MONITOR_LIMITS   RW      [7:0] mean limit (32), [23:8] mean-square limit (4096)         reserved bits zero
+0x40     STATUS           RO      [3:0] state, [7:4] failure, [8] lock, [9] lol, [10] refused,
+                                  [11] fine word at an end, [12] mean flag, [13] square flag,
+                                  [14] LMS failed, [15] reference stopped, [16] DCO stopped
+0x44     MONITOR          RO      [15:0] mean, [31:16] mean square
+0x48     MEASURED         RO      [15:0] DCO gain, [31:16] TDC gain
+0x4C     SEARCH           RO      [4:0] band, [19:8] count below target, [31:20] count above
+0x50     FINE_LMS         RO      [15:0] fine-DTC gain
+0x54     BRANCH_LMS       RO      [15:0] negative branch gain, [31:16] positive branch gain
+=======  ===============  ======  ===========================================================  ==============================================
+
+Reset values are given in parentheses. The DTC gains are fine-DTC codes per
+DCO period times 16. The DCO gain is fine codes per unit of N times 16, and the
+TDC gain is TDC LSB per fine-DTC code times 4096. In a normal start the KP and
+KI fields are loop gains per reference cycle times 65536 (6554 is 0.1), and
+the logic scales them by the measured gains. With preset start they are used
+as they stand, in DCO fine codes per TDC LSB times 4096.
+
+Start-up
+--------
+
+Writing CONTROL with enable set starts the sequencer. It turns the bias on,
+waits the bias time, and waits for clk_fb and for the loop domain to hold the
+latest settings. It then searches the band, trims the ramp, closes the loop in
+the acquisition gear, measures the TDC gain and the DCO gain, runs the LMS on
+the training word, and returns to the commanded word in the tracking gear.
+With preset start set, the band, trim and gains come from the registers, and
+the sequencer goes from the clk_fb check straight to acquisition and stays in
+that gear. You should use preset start for bring-up.
+
+Spread, when enabled in CONTROL, runs only in LOCKED. The lock flag is shown only in LOCKED, so it rises at the end of start-up, and
+loss of lock is armed from then on. The dither, the frequency probe and the
+training word all disturb the phase during start-up on purpose.
+
+============  ======  =============================================  ==========
+State         Code    Time-out (reference cycles)                    Failure
+============  ======  =============================================  ==========
+IDLE          0
+BIAS          1       bias wait
+DCO_START     2       512                                            1
+BAND          3       8192, and 16 for clk_fb to follow a window     2, 3, 4
+TRIM          4       64 a code, 16 codes                            5
+ACQUIRE       5       4096, lock counted after 1024 cycles of pull   6
+MEASURE_TDC   6       2048                                           7
+MEASURE_DCO   7       2048, or a zero gain                           8
+TRAIN         8       16384 (at least 2048)                          9, 10
+TRACK         9       4096                                           11
+LOCKED        10
+FAILED        15
+============  ======  =============================================  ==========
+
+Failure 2 means clk_fb did not follow the count window, 3 means the target lies
+below band 0 by more than the margin, 4 above band 31, 9 means an LMS gain left
+half to one and a half times its preset, and 12 means clk_fb stopped after the
+start.
+
+The band search counts clk_fb at modulus 32 over 800 reference cycles, so the
+count is 25 N. The target is 25 times the word less half the spread depth. A
+binary search finds the highest band whose count is not above the target, the
+search keeps the counts of that band and the next, and the nearer band is
+kept. Band 0 is counted separately when every trial lies above the target.
+
+The band search leaves up to about 4 MHz of frequency error, which moves
+the phase by up to 13 ps a reference cycle at the loop input, more than the
+TDC's range. For the first 1024 reference cycles of ACQUIRE the loop
+therefore pulls in. A saturated TDC word (plus or minus 8) then counts 16
+times in the proportional path, so the loop works as a bang-bang loop whose
+frequency step exceeds the search error, and the integral finds the
+frequency. After that the loop runs linearly and lock is counted.
+
+Ramp trim steps trim from code 0 with trim_mode set and keeps the first code
+for which ramp_time[early] is 0 and ramp_time[late] is 1 in four consecutive
+clk_fb cycles, read 64 reference cycles after each step.
+
+Clock-domain crossings
+----------------------
+
+==================================================  ================  ========================================
+Signal                                              Direction         Scheme
+==================================================  ================  ========================================
+register settings (one word)                        ref_clk to clk_fb held word, toggle request and acknowledge
+sequencer levels, count window, trim and trim mode  ref_clk to clk_fb two-flop synchronizer
+trim code                                           ref_clk to clk_fb two-flop synchronizer, read after 64 cycles
+lock, ramp result, done and fail flags, count busy  clk_fb to ref_clk two-flop synchronizer
+band count                                          clk_fb to ref_clk held word, count busy as handshake
+monitor and measured gains (one word)               clk_fb to ref_clk held word, toggle request and acknowledge
+reference edges (watchdog)                          ref_clk to clk_fb toggle synchronizer
+clk_fb edges (watchdog)                             clk_fb to ref_clk toggle synchronizer
+clear flags                                         ref_clk to clk_fb toggle synchronizer
+start-up finished (arms loss of lock)               ref_clk to clk_fb two-flop synchronizer
+measured gains for the sequencer's range check      clk_fb to ref_clk held word, dco_done as handshake
+lol and reference stopped, for STATUS               clk_fb to ref_clk two-flop synchronizer
+==================================================  ================  ========================================
+
+Loop arithmetic
+---------------
+
+Comparison j is the one whose divider edge follows clk_fb rise j. The MASH 1-1
+takes the 24 fraction bits of the word and returns y (-1 to 2) and TQ (26 bits
+signed, 24 fraction bits, in DCO periods). The modulus launched on edge j - 1
+is the integer part plus y, so it is loaded at rise j. dtc_code registers the
+coarse code and sign on edge j - 1 from TQ, as step = TQ >>> 21 (eighths of a
+period), and the fine code computed on the same edge is registered once more
+and leaves on edge j. With target = fine_gain * TQ - gain_s * step * 2^21
+(28 fraction bits), where gain_s is the branch gain of the step's sign, the
+fine code is formed through a 10-bit first-order sigma-delta:
+
+``level = floor(target / 2^18) + fine offset * 2^10 + residue``,
+``code = floor(level / 2^10) + dither``, ``residue = level mod 2^10``,
+
+and the code is clipped to 0 and 511.
+
+The TDC word of comparison j is registered on edge j + 2 and decoded by
+counting ones less 8 (error e, -8 to +8). The error is used from the sixth
+edge after the loop is enabled. On edge j + 3 the filter registers P = KP' e'
+and I_inc = KI' e (12 fraction bits), where e' is 16 e while pulling in with
+a saturated word and e otherwise. On edge j + 4 it updates the integral I and
+the DCO fine word, so the latency from capture to the fine word is two clk_fb
+cycles and from comparison j to the fine word four.
+
+On edge j + 3 the filter also registers ``L0 = base - P`` (``base + P``
+with loop sign 0) and the integral's rails, where
+``base = DCO preset * 2^12 + feed-forward`` takes the feed-forward registered
+the cycle before. On edge j + 4, ``level = L0 - I`` (``L0 + I`` with
+loop sign 0) with the updated integral I. The integral moves only as far as
+the rail on the side it grows toward, where the rails are the values that put
+the level at 0 or 511 codes. The fine word is ``floor(level / 2^12)`` plus the
+carry of a 4-bit first-order sigma-delta on bits 11:8 of the level, clipped to
+0 and 511, so its effective step is 1/16 of a code.
+
+With preset start, KP' and KI' are the acquisition gear's register values.
+Otherwise each gear's value is multiplied by
+``ratio = floor(DCO gain * 2^24 / (TDC gain * fine gain))`` and divided by
+2^16. The ratio is recomputed by a 40-cycle serial divider. Before the
+measurements it uses the preset gains, after them the measured ones, and the
+fine gain is the LMS output. The loop gain per cycle is
+KP' * fine gain * TDC gain / DCO gain with the gains in natural units, so the
+scaled KP' holds it at the register's value.
+
+The feed-forward is ``(word used - commanded word) * DCO gain >>> 16`` in
+codes with 12 fraction bits, registered once, where the word used carries the
+spread offset and the training word but not the measurement probe. The spread
+offset starts at 0 when spread begins, changes by the step every cycle, and
+reverses direction every half-period count of cycles.
+
+The TDC gain is the magnitude of the sum, over 1024 cycles, of e times the
+sign of a dither of plus or minus 4 fine codes, aligned five cycles later. The
+dither is -4 when bit 0 of a 16-bit Fibonacci LFSR (taps 16, 14, 13 and 11,
+seed 0xACE1, shifted left each cycle) is set, and +4 when it is clear. The
+DCO gain is the difference of two 128-cycle sums of the integral in level units, before a step
+of N/256 in the word and 512 cycles after it, shifted right by 7. Both run in
+the acquisition gear in lock.
+
+The LMS takes e four cycles after the TQ it belongs to, and skips a saturated
+word. Each gain has 12 more fraction bits, and an update is
+``u = e << (12 - shift)``, negated with loop sign 1. The positive branch gain
+takes -u when the step is positive, the negative branch gain takes +u when it
+is negative. The fine gain takes +u when TQ bit 20 is
+set (the fine share above half a coarse step) and -u when it is clear, and is held while TQ bits 20:18 do not
+change. The gains count as settled when none moves more than 32 LSB over a
+1024-cycle window.
+
+The monitor keeps ``M += (e * 2^16 - M) >>> 8`` and
+``S += (e^2 * 2^16 - S) >>> 8`` and reports both with 8 fraction bits.
+
+Lock and loss of lock
+---------------------
+
+Lock is set after the lock count of consecutive comparisons within plus or
+minus 4 LSB and cleared by four consecutive comparisons outside. A reference
+that gives no edge for 8 clk_fb cycles, or a clk_fb that gives no edge for 8
+reference cycles, also clears it. The lol pin is the OR of a sticky flop on
+each clock, so it is set by whichever clock still runs, and it stays set until
+you write clear flags in CONTROL.

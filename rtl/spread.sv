@@ -1,0 +1,59 @@
+// Triangular down-spread and feed-forward
+
+module spread (
+    input  logic               clk,
+    input  logic               rst,
+    input  logic               enable,
+    input  logic        [29:0] word,          // commanded N, 24 fraction bits
+    input  logic        [29:0] training_word,
+    input  logic               training,
+    input  logic        [15:0] step,          // offset change per cycle, 2^-24 units
+    input  logic        [11:0] half_period,   // cycles per ramp
+    input  logic signed [29:0] probe,         // known step, not fed forward
+    input  logic        [15:0] dco_gain,      // fine codes per unit N, 4 fraction bits
+    output logic        [29:0] word_out,
+    output logic signed [23:0] feed_forward   // fine codes, 12 fraction bits
+);
+
+    logic        [22:0] offset;
+    logic        [11:0] count;
+    logic               falling;
+    logic signed [30:0] shift;
+    logic signed [47:0] product;
+
+    // walk the triangle
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            offset  <= '0;
+            count   <= '0;
+            falling <= 1'b0;
+        end else if (!enable) begin
+            offset  <= '0;
+            count   <= '0;
+            falling <= 1'b0;
+        end else begin
+            if (count + 12'd1 >= half_period) begin
+                count   <= '0;
+                falling <= ~falling;
+            end else begin
+                count <= count + 12'd1;
+            end
+            offset <= falling ? offset - 23'(step) : offset + 23'(step);
+        end
+    end
+
+    // offset from the commanded word in 2^-24 units
+    assign shift   = (training ? $signed({1'b0, training_word}) - $signed({1'b0, word}) : 31'sd0)
+                     - $signed({8'd0, offset});
+    assign product = 48'(shift) * $signed({1'b0, dco_gain});
+
+    assign word_out = 30'($signed({1'b0, word}) + 31'(shift) + 31'(probe));
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            feed_forward <= '0;
+        else
+            feed_forward <= 24'(product >>> 16);
+    end
+
+endmodule
