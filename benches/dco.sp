@@ -44,11 +44,20 @@ xif0 nf0 0 0 vdd vdd fine0 sky130_fd_sc_hd__inv_1
 xdco vdd 0 iout0 band4 band3 band2 band1 band0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn clk dco
 
 * clock loads
-* divider first stage, retimer clock pins (inv_8 for ten TSPC flops) and output driver input
-xmmd clk 0 0 vdd vdd mmdin sky130_fd_sc_hd__inv_2
-xret clk 0 0 vdd vdd retin sky130_fd_sc_hd__inv_8
-xdrv clk 0 0 vdd vdd drvin sky130_fd_sc_hd__inv_4
-cw_clk clk 0 15f
+* The divider's first stage puts 8.5 um of PMOS and 11 um of NMOS clock gate on clk, drawn here as
+* gates over channels at the rails. The TADR takes clk into its own two-stage clock buffer, and the
+* driver is the real block into its 0.4 pF.
+xmmdp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 as=2.465 ad=2.465 ps=17.58 pd=17.58
+xmmdn 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
+xkb1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xkb1n clkb clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkb2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xkb2n clki clkb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cw_clki clki 0 30f
+xdrv vdd 0 clk clk_out driver
+cload clk_out 0 0.4p
+* clock route to the three blocks
+cw_clk clk 0 25f
 
 * start-up kick
 * A 100 mV offset stores about the final tank energy in the coil, so the period settles by 2.5 ns.
@@ -56,9 +65,10 @@ cw_clk clk 0 15f
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
-save vdd outp outn clk
+save vdd clk clk_out v(outp) v(outn) v(xdco.tail) v(iout0) v(xdco.vmid) v(xdco.vlow) v(xdco.fs0) v(xdco.fs1) v(xdco.fs2) v(xdco.fs3) v(xdco.fs4) v(xdco.fs5) v(xdco.fs6) v(xdco.fs7) v(xdco.fs8) v(band0) v(band1) v(band2) v(band3) v(band4) v(xdco.bandb0) v(xdco.bandb1) v(xdco.bandb2) v(xdco.bandb3) v(xdco.bandb4) v(xdco.ba0) v(xdco.ba1) v(xdco.ba2) v(xdco.ba3) v(xdco.ba4) v(xdco.bb0) v(xdco.bb1) v(xdco.bb2) v(xdco.bb3) v(xdco.bb4) v(xdco.pk0) v(xdco.pk1) v(xdco.pk2) v(xdco.pk3) v(xdco.pk4)
 
 * declare loop vectors
 * Vectors made after the first analysis live in its plot and vanish from view at the next one, so every
@@ -101,7 +111,7 @@ while band < 32
     end
     tran 3p 7n 2.2n 3p
     let vd = v(outp) - v(outn)
-    wrdata dco_band{$&band}_fine{$&fine}.txt vd v(clk)
+    wrdata dco_band{$&band}_fine{$&fine}.txt vd v(clk) v(outp) v(outn) v(xdco.tail) v(iout0) v(xdco.vmid) v(xdco.vlow) v(xdco.fs0) v(xdco.fs1) v(xdco.fs2) v(xdco.fs3) v(xdco.fs4) v(xdco.fs5) v(xdco.fs6) v(xdco.fs7) v(xdco.fs8) v(band0) v(band1) v(band2) v(band3) v(band4) v(xdco.bandb0) v(xdco.bandb1) v(xdco.bandb2) v(xdco.bandb3) v(xdco.bandb4) v(xdco.ba0) v(xdco.ba1) v(xdco.ba2) v(xdco.ba3) v(xdco.ba4) v(xdco.bb0) v(xdco.bb1) v(xdco.bb2) v(xdco.bb3) v(xdco.bb4) v(xdco.pk0) v(xdco.pk1) v(xdco.pk2) v(xdco.pk3) v(xdco.pk4)
     meas tran tfirst when vd=0 rise=1 from=2.5n
     meas tran tlast when vd=0 rise=11 from=2.5n
     let freq = 10 / (tlast - tfirst)
@@ -155,6 +165,38 @@ while fine <= centre + 16
   let vd = v(outp) - v(outn)
   wrdata dco_step_band{$&band}_fine{$&fine}.txt vd v(clk)
   let fine = fine + 32
+end
+
+* hold band and preset, step temperature and supply
+* The supply and temperature are left at the far corner afterwards, so these runs come last.
+let fine = centre
+let k = 8
+while k >= 0
+  let level = supply * (1 - floor(fine / 2^k) + 2 * floor(fine / 2^(k + 1)))
+  alter vf$&k dc = $&level
+  let k = k - 1
+end
+foreach temperature -40 125
+  option temp=$temperature
+  foreach rail 1.71 1.89
+    echo dco: drift run at band $&band code $&fine, $temperature C, $rail V
+    alter vsup dc = $rail
+    let k = 4
+    while k >= 0
+      let level = $rail * (1 - floor(band / 2^k) + 2 * floor(band / 2^(k + 1)))
+      alter vb$&k dc = $&level
+      let k = k - 1
+    end
+    let k = 8
+    while k >= 0
+      let level = $rail * (1 - floor(fine / 2^k) + 2 * floor(fine / 2^(k + 1)))
+      alter vf$&k dc = $&level
+      let k = k - 1
+    end
+    tran 3p 7n 2.2n 3p
+    let vd = v(outp) - v(outn)
+    wrdata dco_drift_band{$&band}_fine{$&fine}_{$temperature}C_{$rail}V.txt vd v(clk) v(clk_out) v(outp) v(outn) v(xdco.tail) v(iout0) v(xdco.vmid) v(xdco.vlow) v(xdco.fs0) v(xdco.fs1) v(xdco.fs2) v(xdco.fs3) v(xdco.fs4) v(xdco.fs5) v(xdco.fs6) v(xdco.fs7) v(xdco.fs8) v(band0) v(band1) v(band2) v(band3) v(band4) v(xdco.bandb0) v(xdco.bandb1) v(xdco.bandb2) v(xdco.bandb3) v(xdco.bandb4) v(xdco.ba0) v(xdco.ba1) v(xdco.ba2) v(xdco.ba3) v(xdco.ba4) v(xdco.bb0) v(xdco.bb1) v(xdco.bb2) v(xdco.bb3) v(xdco.bb4) v(xdco.pk0) v(xdco.pk1) v(xdco.pk2) v(xdco.pk3) v(xdco.pk4)
+  end
 end
 .endc
 .end

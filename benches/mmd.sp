@@ -5,8 +5,35 @@ vsupply vdd 0 {vdd}
 vdivider vdd_mmd 0 {vdd}
 
 * 3.2 GHz clock with real edges
+* A kit inv_4 drives a copy of the DCO clock buffer's output stages (dco_clock_buffer in the
+* DCO schematic), so the divider sees the DCO's edges and drive strength. Keep the sizes equal.
 vclock clock_drive 0 pulse(0 {vdd} 0 25p 25p 131.25p 312.5p)
-xclock clock_drive 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
+xclock clock_drive 0 0 vdd vdd clock_in sky130_fd_sc_hd__inv_4
+xb2p clock_mid clock_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xb2n clock_mid clock_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xb3p clock_b3 clock_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xb3n clock_b3 clock_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xb4p clock_b4 clock_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xb4n clock_b4 clock_b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xb5p clk clock_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xb5n clk clock_b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cw_clock_b3 clock_b3 0 3f
+cw_clock_b4 clock_b4 0 4f
+
+* other clk loads
+* The TADR clock buffer and the driver's first stage with the stage it drives, as in the blocks.
+xkb1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xkb1n clkb clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkb2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xkb2n clki clkb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cw_clki clki 0 30f
+xd1p d1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xd1n d1 clk 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.375 l=0.15 m=2 as=1.269 ad=1.269 ps=9.33 pd=9.33
+xd2n d2 d1 0 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 m=2 as=0.507 ad=0.507 ps=4.08 pd=4.08
+cw_d2 d2 0 30f
+* clock route to the three blocks
+cw_clk clk 0 25f
 
 * modulus bits from the logic
 * The sources drive the inverters, so each level is the inverse of its bit.
@@ -42,6 +69,7 @@ cw_div div 0 5f
 
 .control
 set num_threads=1
+option klu
 tran 10p 271.8n
 set wr_singlescale
 set wr_vecnames

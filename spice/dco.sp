@@ -12,8 +12,8 @@ ccoilp outp vss 25f
 ccoiln outn vss 25f
 
 * fixed tank capacitance
-* 0.95 pF places 3.05 GHz near band 12 at fine mid-code at tt
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
+* places 3.05 GHz near the middle band at fine mid-code at tt
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
 
 * cross-coupled pair
 * 48 um gives about 20 mS at 2.2 mA a side, three times the start-up gm on the loaded tank
@@ -31,9 +31,9 @@ xcb ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * band bit inverters
 * A band bit high disconnects its capacitors, so the frequency rises with the band code. A bit
-* that is high at the operating point then leaves its plates at vdd, and a bit that connects
-* after time zero discharges them through its switch in picoseconds. The other polarity left
-* the plates charging through the 55 kOhm pull-ups for tens of nanoseconds after start.
+* that connects after time zero discharges its plates through its switch in picoseconds, while
+* the other polarity would leave them settling through the 55 kOhm resistors for tens of
+* nanoseconds after start.
 xbi4p bandb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbi4n bandb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbi3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -47,78 +47,157 @@ xbi0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.14
 
 * band bank
 * Each bit is 2^k unit cells: a 3.65 um square MIM on each side and a 7.3 um series switch,
-* which keeps the unit's Q near 40 and the step near 15 MHz. The 55 kOhm pull-ups hold the off
-* bottom plates at vdd, so the switch and the junctions stay reverse biased under the tank swing.
+* which keeps the unit's Q near 40 and the step near 15 MHz. The 55 kOhm resistors return the
+* bottom plates to a per-bit node that sits at vmid while the bit is off and at vlow while it is on.
+* Off plates then swing about vmid, so the switch oxide stays under 1.98 V and the junctions stay
+* reverse biased. On plates ripple by about 70 mV through the switch, and vlow keeps that ripple
+* above ground, so the switch gate at 1.89 V never sees more than 1.98 V to its drain. Neither
+* level carries DC current.
 xbap4 outp ba4 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=16
 xban4 outn bb4 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=16
 xbs4 ba4 bandb4 bb4 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=16 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda4 ba4 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb4 bb4 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbra4 vdd ba4 vss sky130_fd_pr__res_high_po_0p35 l=50
-xbrb4 vdd bb4 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbda4 ba4 bandb4 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb4 bb4 bandb4 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbra4 pk4 ba4 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbrb4 pk4 bb4 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbm4 pk4 band4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbz4 pk4 bandb4 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbap3 outp ba3 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=8
 xban3 outn bb3 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=8
 xbs3 ba3 bandb3 bb3 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=8 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda3 ba3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb3 bb3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbra3 vdd ba3 vss sky130_fd_pr__res_high_po_0p35 l=50
-xbrb3 vdd bb3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbda3 ba3 bandb3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb3 bb3 bandb3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbra3 pk3 ba3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbrb3 pk3 bb3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbm3 pk3 band3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbz3 pk3 bandb3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbap2 outp ba2 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=4
 xban2 outn bb2 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=4
 xbs2 ba2 bandb2 bb2 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=4 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda2 ba2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb2 bb2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbra2 vdd ba2 vss sky130_fd_pr__res_high_po_0p35 l=50
-xbrb2 vdd bb2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbda2 ba2 bandb2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb2 bb2 bandb2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbra2 pk2 ba2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbrb2 pk2 bb2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbm2 pk2 band2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbz2 pk2 bandb2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbap1 outp ba1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=2
 xban1 outn bb1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=2
 xbs1 ba1 bandb1 bb1 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=2 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda1 ba1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb1 bb1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbra1 vdd ba1 vss sky130_fd_pr__res_high_po_0p35 l=50
-xbrb1 vdd bb1 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbda1 ba1 bandb1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb1 bb1 bandb1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbra1 pk1 ba1 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbrb1 pk1 bb1 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbm1 pk1 band1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbz1 pk1 bandb1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xbap0 outp ba0 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=1
 xban0 outn bb0 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 m=1
 xbs0 ba0 bandb0 bb0 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.15 m=1 as=2.117 ad=2.117 ps=15.18 pd=15.18
-xbda0 ba0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbdb0 bb0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xbra0 vdd ba0 vss sky130_fd_pr__res_high_po_0p35 l=50
-xbrb0 vdd bb0 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbda0 ba0 bandb0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbdb0 bb0 bandb0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbra0 pk0 ba0 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbrb0 pk0 bb0 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbm0 pk0 band0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xbz0 pk0 bandb0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * fine array
-* Minimum-size unit so the LSB is as small as the kit allows. The source and drain take the
-* bit itself: high leaves the channel depleted, low inverts it under the tank's mean at vdd.
-xfp8 fine8 outp fine8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=256 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn8 fine8 outn fine8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=256 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfp7 fine7 outp fine7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn7 fine7 outn fine7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfp6 fine6 outp fine6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn6 fine6 outn fine6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfp5 fine5 outp fine5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn5 fine5 outn fine5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfp4 fine4 outp fine4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn4 fine4 outn fine4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfp3 fine3 outp fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn3 fine3 outn fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfp2 fine2 outp fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn2 fine2 outn fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfp1 fine1 outp fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn1 fine1 outn fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfp0 fine0 outp fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfn0 fine0 outn fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* A 0.84 um unit gives about 110 MHz of range at tt, enough for the drift counted twice, with an
+* LSB near 260 kHz that the logic's sigma-delta on the two low bits brings under 100 kHz. The
+* shared source and drain node of each bit is driven to vdd for a high bit, which leaves the
+* channel depleted, and to vmid for a low bit, which inverts it. Returning a low bit to vmid
+* rather than vss keeps the gate oxide under 1.98 V at the 2.5 V tank peak of ff_cold.
+xfp8 fs8 outp fs8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=256 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn8 fs8 outn fs8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=256 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfp7 fs7 outp fs7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=128 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn7 fs7 outn fs7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=128 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfp6 fs6 outp fs6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=64 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn6 fs6 outn fs6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=64 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfp5 fs5 outp fs5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=32 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn5 fs5 outn fs5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=32 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfp4 fs4 outp fs4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=16 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn4 fs4 outn fs4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=16 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfp3 fs3 outp fs3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=8 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn3 fs3 outn fs3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=8 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfp2 fs2 outp fs2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn2 fs2 outn fs2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfp1 fs1 outp fs1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn1 fs1 outn fs1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfp0 fs0 outp fs0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xfn0 fs0 outn fs0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* fine bit drivers
+* The second inverter pulls down to vmid. Its sizes only set how fast a bit settles.
+xfa8p fb8 fine8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa8n fb8 fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd8p fs8 fb8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfd8n fs8 fb8 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfa7p fb7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa7n fb7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd7p fs7 fb7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfd7n fs7 fb7 vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfa6p fb6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa6n fb6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd6p fs6 fb6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xfd6n fs6 fb6 vmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xfa5p fb5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa5n fb5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd5p fs5 fb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd5n fs5 fb5 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfa4p fb4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa4n fb4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd4p fs4 fb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd4n fs4 fb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfa3p fb3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa3n fb3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd3p fs3 fb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd3n fs3 fb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfa2p fb2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa2n fb2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd2p fs2 fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd2n fs2 fb2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfa1p fb1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa1n fb1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd1p fs1 fb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd1n fs1 fb1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfa0p fb0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+xfa0n fb0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd0p fs0 fb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd0n fs0 fb0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* mid rail
+* Eleven equal resistors put vmid at 5/11 of vdd, so it has no temperature coefficient of its own
+* and moves with the tank's centre. The 4 pF MIM holds it while a fine code step returns charge.
+* vlow, at 1/11 of vdd, holds the plates of a band bit that is on.
+xmr1 vdd vm10 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr2 vm10 vm9 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr3 vm9 vm8 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr4 vm8 vm7 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr5 vm7 vm6 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr6 vm6 vmid vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr7 vmid vm4 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr8 vm4 vm3 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr9 vm3 vm2 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr10 vm2 vlow vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr11 vlow vss vss sky130_fd_pr__res_high_po_0p35 l=5
+xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcl vlow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * clock buffer
-* The MIM couples outp into an inverter held at its trip point by a 55 kOhm feedback resistor.
+* Three AC-coupled inverters, each held at its own trip point by a 55 kOhm feedback resistor, give
+* enough gain at ss, -40 C and 1.71 V with high passives, where the lowest bands swing only 0.6 V
+* peak to peak. With two such stages the plain stages after them amplified their trip-point offset
+* and clk stuck low there. Three plain stages with the same P/N ratio then drive the divider, the
+* TADR clock buffer and the forwarded-clock driver.
 xcc outp bi sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrf bi b1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xp1 b1 bi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xn1 b1 bi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* fan-out of two per stage
-xp2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xn2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* last stage drives up to 60 fF at 3.1 GHz with edges near 30 ps
-xp3 clk b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xn3 clk b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcca b1 bi1b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrfa bi1b b1b vss sky130_fd_pr__res_high_po_0p35 l=50
+xpa b1b bi1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xna b1b bi1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcc2 b1b bi2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrf2 bi2 b2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xbuf vdd vss bi2 b2 clk dco_clock_buffer
 
 * dummy buffer input
 * matches the load on outn to that on outp
@@ -126,7 +205,10 @@ xccd outn bid sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrfd bid b1d vss sky130_fd_pr__res_high_po_0p35 l=50
 xp1d b1d bid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xn1d b1d bid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcld b1d vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xccd2 b1d bid2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrfd2 bid2 b2d vss sky130_fd_pr__res_high_po_0p35 l=50
+xp2d b2d bid2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2d b2d bid2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * wire estimate
 cw_outp outp vss 20f
@@ -138,4 +220,29 @@ cw_bid bid vss 2f
 cw_b1 b1 vss 3f
 cw_b1d b1d vss 3f
 cw_b2 b2 vss 3f
+cw_bi2 bi2 vss 2f
+cw_bi1b bi1b vss 2f
+cw_b1b b1b vss 3f
+cw_bid2 bid2 vss 2f
+cw_b2d b2d vss 3f
+cw_vmid vmid vss 10f
+cw_vlow vlow vss 10f
+.ends
+
+* clock buffer output stages
+* The second self-biased stage and the three stages that drive clk. The divider deck clocks its
+* block through a copy of these stages, so keep the two equal.
+.subckt dco_clock_buffer vdd vss in mid out
+xp2 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2 mid in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* fan-out of two per stage, so each stage still has gain at ss and -40 C before the swing saturates
+xp3 b3 mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn3 b3 mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp4 b4 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn4 b4 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* drives 28 um of clock gates and about 25 fF of wire at 3.1 GHz
+xp5 out b4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn5 out b4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cw_b3 b3 vss 3f
+cw_b4 b4 vss 4f
 .ends

@@ -11,16 +11,22 @@ xsrst pulse sqn sq vdd vss tdc_nor2 wn=0.42 wp=1.68
 cw_sq sq vss 0.5f $ wire estimate
 cw_sqn sqn vss 0.5f $ wire estimate
 
-* Offset on the stop line
-* First gate matches the latch input, so the two comparator outputs see equal loads.
-xoffa stop offa vdd vss tdc_inv wn=0.42 wp=1.68
-* sized to centre the range, word 0 at about -LSB/2
-xoffb offa p0 vdd vss tdc_inv wn=1.26 wp=2.52
-cw_offa offa vss 0.5f $ wire estimate
+* Copy of the start latch's two gates on the stop line
+* Inputs tied so that each gate switches as its latch counterpart does, through the same series
+* stack, so the two inputs load the comparators alike and both paths slow together at low supply.
+xpset stop vss pn vdd vss tdc_nor2 wn=0.42 wp=1.68
+xprst vss pn p0 vdd vss tdc_nor2 wn=0.42 wp=1.68
+xpload p0 pload vdd vss tdc_inv wn=0.42 wp=1.68 $ stands for the latch's feedback gate
+cw_pn pn vss 0.5f $ wire estimate
 cw_p0 p0 vss 0.5f $ wire estimate
 
+* Centre the range
+* One stop-line stage on the start path puts zero input near mid-range. The arbiter's own offset
+* does not scale with the LSB, so zero input still moves with the corner.
+xsd sq s0 vdd vss tdc_stop_delay
+
 * Vernier stages, decision 0 first
-xs0 vdd vss sq s1 p0 p1 pulse pulseb rst q0 tdc_stage
+xs0 vdd vss s0 s1 p0 p1 pulse pulseb rst q0 tdc_stage
 xs1 vdd vss s1 s2 p1 p2 pulse pulseb rst q1 tdc_stage
 xs2 vdd vss s2 s3 p2 p3 pulse pulseb rst q2 tdc_stage
 xs3 vdd vss s3 s4 p3 p4 pulse pulseb rst q3 tdc_stage
@@ -54,8 +60,14 @@ cw_pulse pulse vss 8f $ wire estimate, spans 16 stages
 * shut before its decision is cleared. The clear ends 1.0 ns (ff_cold) to 2.05 ns (ss_hot) after
 * clk rises, ahead of the earliest start 3.5 ns after clk.
 xrdly pulse rdly vdd vss tdc_inv wn=0.42 wp=0.42 plength=1.4 $ long PMOS sets the clear width
-xrnor pulse rdly rst vdd vss tdc_nor2 wn=0.42 wp=3.36 $ drives 16 clear gates and 8 fF of wire
+* The NOR drives one small gate and two inverters drive the clear line. Driving the 16 clear gates
+* itself, its series PMOS pair reached only 0.96 V at ss, 1.71 V and -40 C before rdly shut it off.
+xrnor pulse rdly rnor vdd vss tdc_nor2 wn=0.42 wp=1.68
+xrbuf rnor rstb vdd vss tdc_inv wn=0.42 wp=0.84
+xrdrv rstb rst vdd vss tdc_inv wn=1.68 wp=3.36 $ drives 16 clear gates and 8 fF of wire
 cw_rdly rdly vss 0.5f $ wire estimate
+cw_rnor rnor vss 0.5f $ wire estimate
+cw_rstb rstb vss 0.5f $ wire estimate
 cw_rst rst vss 8f $ wire estimate, spans 16 stages
 .ends tdc
 
@@ -104,6 +116,17 @@ cw_sout sout vss 0.5f $ wire estimate
 cw_pa pa vss 0.5f $ wire estimate
 cw_qb qb vss 0.5f $ wire estimate
 .ends tdc_last
+
+* Stop-line stage without its decision
+* The gate load on its input trims zero input. Each 0.6 um moves it about 5 ps later, and 1.89 um
+* puts tt at about -0.7 LSB, between ss_hot and ff_cold.
+.subckt tdc_stop_delay pin pout vdd vss
+xpa pin pa vdd vss tdc_inv wn=1.61 wp=3.22
+xpb pa pout vdd vss tdc_inv wn=1.61 wp=3.22
+xload vss pin vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 as=0.5481 ad=0.5481 ps=4.36 pd=4.36
+cw_pa pa vss 0.5f $ wire estimate
+cw_pout pout vss 0.5f $ wire estimate
+.ends tdc_stop_delay
 
 * Static arbiter, qb high when the stop edge came first
 * y and qb form a cross-coupled pair. The stack pulls y down only while the start tap is still

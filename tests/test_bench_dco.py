@@ -12,12 +12,17 @@ def plan(top=3.2e9, step=15e6, span=60e6, bands=32):
     return low, low + span
 
 
-def write_run(path, frequency, clock_ratio=1.0, stop=7.5e-9, points_per_cycle=100):
+def write_run(path, frequency, clock_ratio=1.0, stop=7.5e-9, points_per_cycle=100, nets=False):
     t = np.linspace(3e-9, stop, int((stop - 3e-9) * frequency * points_per_cycle) + 1)
     tank = np.sin(2 * np.pi * frequency * t)
     clock = np.where(np.sin(2 * np.pi * frequency * clock_ratio * t + 0.3) > 0, 1.8, 0.0)
-    rows = "\n".join(f"{a:.9e} {b:.6e} {c:.6e}" for a, b, c in zip(t, tank, clock))
-    path.write_text("time vd v(clk)\n" + rows + "\n")
+    columns = {"vd": tank, "v(clk)": clock}
+    if nets:
+        extra = {name: np.interp(t, values["time"], values[name])
+                 for values in [stress_data()] for name in values if name != "time"}
+        columns.update(extra)
+    np.savetxt(path, np.column_stack([t, *columns.values()]), fmt="%.9e", header="time " + " ".join(columns),
+               comments="")
     return path
 
 
@@ -29,7 +34,99 @@ def test_uniform_plan_known_answers():
     assert result["overlap_pct"] == pytest.approx(75.0)
     assert result["fine_mhz"] == pytest.approx(60.0)
     assert result["band_step_mhz"] == pytest.approx(15.0)
-    assert result["headroom_mhz"] == pytest.approx(60.0 - 15.0 - 26.25)
+
+
+def test_headroom_counts_drift_twice():
+    assert dco.headroom(60.0, 15.0, 4.0) == pytest.approx(60.0 - 15.0 - 15.25 - 8.0 - 8.0)
+    assert dco.headroom(60.0, 15.0, 0.0) - dco.headroom(60.0, 15.0, 5.0) == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        dco.headroom(60.0, 15.0, -1.0)
+
+
+def drift_runs(values):
+    keys = [(t, v) for t in dco.DRIFT_TEMPERATURES for v in dco.DRIFT_SUPPLIES]
+    return dict(zip(keys, values))
+
+
+def test_drift_is_the_largest_change_in_both_orders():
+    assert dco.drift(drift_runs([3.05e9, 3.06e9, 3.04e9, 3.052e9])) == pytest.approx(20e6)
+    assert dco.drift(drift_runs([3.04e9, 3.052e9, 3.05e9, 3.06e9])) == pytest.approx(20e6)
+
+
+def test_drift_with_a_missing_run_fails():
+    runs = drift_runs([3.05e9, 3.06e9, 3.04e9, 3.052e9])
+    del runs[("125", "1.71")]
+    with pytest.raises(MeasureError, match="125 C 1.71 V"):
+        dco.drift(runs)
+
+
+def stress_data(peak=2.3, trough=1.3, tail=0.8, fine=0.7):
+    time = np.linspace(0, 7e-9, 2001)
+    middle, amplitude = (peak + trough) / 2, (peak - trough) / 2
+    outp = middle + amplitude * np.sin(2 * np.pi * 3e9 * time)
+    data = {"time": time, "v(outp)": outp, "v(outn)": 2 * middle - outp,
+            "v(xdco.tail)": np.full_like(time, tail), "v(iout0)": np.full_like(time, 0.8),
+            "v(xdco.vmid)": np.full_like(time, fine), "v(xdco.vlow)": np.full_like(time, 0.15)}
+    for k in range(9):
+        data[f"v(xdco.fs{k})"] = np.full_like(time, fine)
+    for k in range(5):
+        for name in ("band", "xdco.bandb", "xdco.ba", "xdco.bb", "xdco.pk"):
+            data[f"v({name}{k})"] = np.zeros_like(time)
+    return data
+
+
+def test_stress_of_a_known_tank():
+    # fine bits at 0.7 V under a 2.3 V peak see 1.6 V; the pair sees 2.3 - 0.8 = 1.5 V
+    worst, device = dco.stress(stress_data())
+    assert worst == pytest.approx(1.6, abs=0.01)
+    assert device.startswith("xf")
+    worst, device = dco.stress(stress_data(fine=1.2, tail=0.2))
+    assert worst == pytest.approx(2.1, abs=0.01)
+    assert device in ("xm1", "xm2")
+
+
+def test_stress_picks_the_worst_in_both_orders():
+    devices = [("a", "v(outp)", "v(outn)", "v(xdco.tail)"), ("b", "v(xdco.fs0)", "v(outp)", "v(xdco.fs0)")]
+    data = stress_data(fine=0.2)
+    assert dco.stress(data, devices) == (pytest.approx(2.1, abs=0.01), "b")
+    assert dco.stress(data, devices[::-1]) == (pytest.approx(2.1, abs=0.01), "b")
+
+
+def test_stress_with_a_missing_net_fails():
+    data = stress_data()
+    del data["v(xdco.ba3)"]
+    with pytest.raises(MeasureError, match="xdco.ba3"):
+        dco.stress(data)
+
+
+def square(high=1.8, low=0.0, duty=0.5, frequency=3e9, stop=7e-9):
+    time = np.linspace(0, stop, int(stop * frequency * 200) + 1)
+    return time, np.where((time * frequency) % 1.0 < duty, high, low)
+
+
+def test_clock_levels_of_a_known_clock():
+    time, clock = square(high=1.5, low=0.27, duty=0.4)
+    high, low, duty = dco.clock_levels(time, clock, 1.8)
+    assert high == pytest.approx(100 * 1.5 / 1.8)
+    assert low == pytest.approx(15.0)
+    assert duty == pytest.approx(40.0, abs=0.5)
+
+
+def test_clock_levels_pick_the_weakest_cycle():
+    time, clock = square()
+    cycle = (time * 3e9).astype(int)
+    clock[(cycle == 12) & (clock > 1)] = 1.2
+    clock[(cycle == 15) & (clock < 1)] = 0.5
+    high, low, _ = dco.clock_levels(time, clock, 1.8)
+    assert high == pytest.approx(100 * 1.2 / 1.8)
+    assert low == pytest.approx(100 * 0.5 / 1.8)
+
+
+def test_clock_that_stops_fails():
+    time, clock = square()
+    clock[time > 4e-9] = 0.0
+    with pytest.raises(MeasureError, match="rising"):
+        dco.clock_levels(time, clock, 1.8)
 
 
 def test_worst_step_found_in_both_orders():
@@ -132,26 +229,46 @@ def test_missing_and_garbled_runs_fail(tmp_path):
         dco.run_frequency(wrong, 1.8)
 
 
-def test_whole_folder(tmp_path):
+def write_folder(folder, drift_values=(3.05e9, 3.051e9, 3.058e9, 3.053e9)):
     low, high = plan()
     for band in range(32):
-        write_run(tmp_path / f"dco_band{band}_fine0.txt", low[band])
-        write_run(tmp_path / f"dco_band{band}_fine511.txt", high[band])
+        write_run(folder / f"dco_band{band}_fine0.txt", low[band], nets=True)
+        write_run(folder / f"dco_band{band}_fine511.txt", high[band], nets=True)
     band, fine = dco.preset(low, high)
     lsb = (high[band] - low[band]) / 511
     for code in (fine - 16, fine + 16):
-        write_run(tmp_path / f"dco_step_band{band}_fine{code}.txt", low[band] + lsb * code)
+        write_run(folder / f"dco_step_band{band}_fine{code}.txt", low[band] + lsb * code)
+    runs = [(t, v) for t in ("-40", "125") for v in ("1.71", "1.89")]
+    for (temperature, supply), frequency in zip(runs, drift_values):
+        write_run(folder / f"dco_drift_band{band}_fine{fine}_{temperature}C_{supply}V.txt", frequency, nets=True)
+    return low, high, band, fine, lsb
+
+
+def test_whole_folder(tmp_path):
+    low, high, band, fine, lsb = write_folder(tmp_path)
     result = dco.figures(tmp_path, 1.8)
     assert result["preset_band"] == band
     assert result["preset_fine"] == fine
     assert result["fine_lsb_khz"] == pytest.approx(lsb / 1e3, rel=0.05)
     assert result["overlap_pct"] == pytest.approx(75.0, abs=0.5)
+    assert result["drift_mhz"] == pytest.approx(8.0, rel=0.01)
+    assert result["headroom_mhz"] == pytest.approx(60.0 - 15.0 - 23.25 - 16.0, abs=0.5)
+    assert result["stress_v"] == pytest.approx(1.6, abs=0.01)
+    assert result["clock_high_pct"] == pytest.approx(100.0)
+    assert result["clock_low_pct"] == pytest.approx(0.0)
+
+
+def test_folder_missing_a_drift_run_fails(tmp_path):
+    _, _, band, fine, _ = write_folder(tmp_path)
+    (tmp_path / f"dco_drift_band{band}_fine{fine}_125C_1.89V.txt").unlink()
+    with pytest.raises(MeasureError, match="no drift run"):
+        dco.figures(tmp_path, 1.8)
 
 
 def test_folder_missing_a_band_fails(tmp_path):
     low, high = plan()
     for band in range(31):
-        write_run(tmp_path / f"dco_band{band}_fine0.txt", low[band])
-        write_run(tmp_path / f"dco_band{band}_fine511.txt", high[band])
+        write_run(tmp_path / f"dco_band{band}_fine0.txt", low[band], nets=True)
+        write_run(tmp_path / f"dco_band{band}_fine511.txt", high[band], nets=True)
     with pytest.raises(MeasureError, match="dco_band31_fine0"):
         dco.figures(tmp_path, 1.8)

@@ -130,3 +130,34 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("time v(in) v(out)\n0 0 0\n1e-9 0.9\n")
     with pytest.raises(MeasureError, match="values for 3 columns"):
         read_wrdata(path)
+
+
+def bowed(depth, lsb=0.3e-12, delay0=400e-12):
+    """A DTC whose delay sags by depth at mid-code along a parabola through both end codes."""
+    return lambda code: delay0 + code * lsb - depth * 4 * code * (511 - code) / 511**2
+
+
+@pytest.mark.parametrize("depth", [0.9e-12, -0.9e-12])
+def test_bow_in_ps_and_lsb(depth):
+    result = run(bowed(depth))
+    # code 256 sits at the vertex
+    sag = abs(depth) * 4 * 256 * 255 / 511**2
+    assert result["inl_ps"] == pytest.approx(sag * 1e12, rel=0.01)
+    assert result["inl_lsb"] == pytest.approx(sag / 0.3e-12, rel=0.01)
+
+
+def test_best_line_cuts_a_bow_to_two_thirds():
+    result = run(bowed(0.9e-12))
+    assert 0.5 < result["inl_fit_ps"] < 0.7
+    assert result["inl_fit_lsb"] == pytest.approx(result["inl_fit_ps"] / 0.3, rel=1e-6)
+
+
+def test_best_line_ignores_offset_and_gain():
+    result = run(linear(delay0=900e-12, lsb=0.45e-12))
+    assert result["inl_fit_ps"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("code, error", [(64, 0.3e-12), (408, -0.3e-12)])
+def test_best_line_finds_a_lone_error_either_side(code, error):
+    result = run(linear(extra={code: error}))
+    assert 0.8 * 0.3 < result["inl_fit_ps"] < 0.3

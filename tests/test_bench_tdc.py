@@ -187,3 +187,59 @@ def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit):
         tdc.main()
     assert "=" not in capsys.readouterr().out
+
+
+def deck_sweep():
+    """The deck's inputs: 4 ps steps within 100 ps and 20 ps steps out to 200 ps."""
+    fine = np.arange(-100e-12, 100e-12 + 1e-13, 4e-12)
+    coarse = np.arange(120e-12, 200e-12 + 1e-13, 20e-12)
+    return np.concatenate((-coarse[::-1], fine, coarse))
+
+
+def test_offset_in_lsb_follows_sign_and_size():
+    differences = ramp(2e-12)
+    early = tdc.figures(differences, ideal_words(differences, 11e-12, offset=-30e-12))
+    late = tdc.figures(differences, ideal_words(differences, 11e-12, offset=30e-12))
+    assert early["offset_lsb"] == pytest.approx(-35.5 / 11, abs=0.15)
+    assert late["offset_lsb"] == pytest.approx(24.5 / 11, abs=0.15)
+
+
+def test_offset_in_lsb_scales_with_the_lsb():
+    differences = deck_sweep()
+    result = tdc.figures(differences, ideal_words(differences, 20e-12, offset=40e-12))
+    assert result["lsb_ps"] == pytest.approx(20, rel=0.05)
+    assert result["offset_lsb"] == pytest.approx(1.5, abs=0.15)
+
+
+@pytest.mark.parametrize("lsb, words, monotonic", [(7e-12, 17, 1), (21e-12, 17, 1), (25e-12, 17, 1), (36e-12, 12, 0)])
+def test_distinct_words_over_the_deck_sweep(lsb, words, monotonic):
+    differences = deck_sweep()
+    result = tdc.figures(differences, ideal_words(differences, lsb))
+    assert result["distinct_words"] == words
+    assert result["monotonic"] == monotonic
+
+
+def test_thirteen_words_are_not_enough():
+    differences = ramp(2e-12)
+    words = ideal_words(differences, 11e-12)
+    clipped = [thermometer(min(max(sum(bits), 2), 14)) for bits in words]
+    assert tdc.figures(differences, clipped)["distinct_words"] == 13
+    assert tdc.figures(differences, clipped)["monotonic"] == 0
+    wider = [thermometer(min(max(sum(bits), 1), 14)) for bits in words]
+    assert tdc.figures(differences, wider)["monotonic"] == 1
+
+
+def test_stuck_word_fails():
+    differences = deck_sweep()
+    with pytest.raises(MeasureError, match="distinct"):
+        tdc.figures(differences, [thermometer(2)] * differences.size)
+
+
+def test_code_widths_come_from_the_fine_steps():
+    differences = deck_sweep()
+    widths = [20e-12] * 15
+    widths[7] = 30e-12
+    result = tdc.figures(differences, ideal_words(differences, 20e-12, widths=widths))
+    assert result["dnl_max_lsb"] > 0.3
+    even = tdc.figures(differences, ideal_words(differences, 20e-12))
+    assert even["dnl_max_lsb"] < 0.25

@@ -8,10 +8,14 @@ import numpy as np
 
 from arkspread import measure
 
-COLUMNS = ("v(vdd)", "v(en)", "i(vm0)", "i(vm1)", "i(vm2)")
+COPIES = {
+    "fast": ("v(vdd_fast)", "v(en_fast)", "i(vf0)", "i(vf1)", "i(vf2)"),
+    "slow": ("v(vdd_slow)", "v(en_slow)", "i(vs0)", "i(vs1)", "i(vs2)"),
+}
+DESIGN_CURRENTS = (100e-6, 20e-6, 20e-6)
 SETTLE_BAND = 0.05
 DRIFT_LIMIT = 0.01
-MINIMUM_CURRENT = 1e-6
+MINIMUM_CURRENT = 1e-9
 
 
 def column(data, name):
@@ -45,51 +49,67 @@ def settling_time(time, current, final, start, stop):
     return max(crossing - start, 0.0)
 
 
-def figures(data):
-    for name in ("time",) + COLUMNS:
-        column(data, name)
+def copy_figures(data, names, copy):
+    """Output currents, start-up time and disabled current of one bias copy."""
     time = column(data, "time")
-    supply = column(data, "v(vdd)")
-    enable = column(data, "v(en)")
-    currents = [column(data, f"i(vm{index})") for index in range(3)]
+    supply, enable = column(data, names[0]), column(data, names[1])
+    currents = [column(data, name) for name in names[2:]]
 
     # find supply and enable edges
     full = float(supply.max())
     if full <= 0:
-        raise measure.MeasureError("the supply never rises")
+        raise measure.MeasureError(f"the {copy} supply never rises")
     ready = measure.crossings(time, supply, 0.9 * full, "rise")
     if ready.size == 0:
-        raise measure.MeasureError("the supply never reaches 90%")
+        raise measure.MeasureError(f"the {copy} supply never reaches 90%")
     ready = float(ready[0])
     falls = measure.crossings(time, enable, full / 2, "fall")
     falls = falls[falls > ready]
     if falls.size == 0:
-        raise measure.MeasureError("the enable never falls after the supply is up")
+        raise measure.MeasureError(f"the {copy} enable never falls after the supply is up")
     disable = float(falls[0])
 
     # average the enabled currents
     finals = [window_mean(time, current, disable - 250e-9, disable - 50e-9) for current in currents]
     if finals[0] < MINIMUM_CURRENT:
-        raise measure.MeasureError(f"iout0 reads {finals[0] * 1e6:.3g} uA, so the bias did not start")
+        raise measure.MeasureError(f"{copy} iout0 reads {finals[0] * 1e6:.3g} uA, so the bias carries no current")
 
     # check iout0 is flat before the enable falls
     early = window_mean(time, currents[0], disable - 250e-9, disable - 200e-9)
     late = window_mean(time, currents[0], disable - 100e-9, disable - 50e-9)
     if abs(late - early) > DRIFT_LIMIT * finals[0]:
-        raise measure.MeasureError("iout0 still drifts before the enable falls, so it does not settle")
+        raise measure.MeasureError(f"{copy} iout0 still drifts before the enable falls, so it does not settle")
 
-    # time iout0 into its band
+    # time iout0 into its band and read the disabled current
     startup = settling_time(time, currents[0], finals[0], ready, disable - 50e-9)
-
-    # read the disabled current
     off = window_mean(time, sum(currents), disable + 500e-9, float(time[-1]))
+    return finals, startup, off
+
+
+def figures(data):
+    for names in COPIES.values():
+        for name in ("time",) + names:
+            column(data, name)
+    fast, fast_startup, fast_off = copy_figures(data, COPIES["fast"], "fast")
+    slow, slow_startup, slow_off = copy_figures(data, COPIES["slow"], "slow")
+
+    # deviation of every output from its design current
+    deviations = [
+        100.0 * (current / design - 1.0)
+        for currents in (fast, slow)
+        for current, design in zip(currents, DESIGN_CURRENTS)
+    ]
 
     return {
-        "iout0_ua": finals[0] * 1e6,
-        "iout1_ua": finals[1] * 1e6,
-        "iout2_ua": finals[2] * 1e6,
-        "startup_ns": startup * 1e9,
-        "off_ua": off * 1e6,
+        "iout0_ua": fast[0] * 1e6,
+        "iout1_ua": fast[1] * 1e6,
+        "iout2_ua": fast[2] * 1e6,
+        "iout0_slow_ua": slow[0] * 1e6,
+        "current_least_pct": min(deviations),
+        "current_most_pct": max(deviations),
+        "startup_ns": fast_startup * 1e9,
+        "startup_slow_ns": slow_startup * 1e9,
+        "off_ua": max(fast_off, slow_off) * 1e6,
     }
 
 

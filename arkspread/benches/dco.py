@@ -14,9 +14,32 @@ FINE_TOP = 511
 TARGET_HZ = 3.05e9
 SETTLE = 2.5e-9
 MIN_CYCLES = 10
+CLOCK_TOLERANCE = 0.01
 
-# spread, twice the band-search error and drift, in MHz
-FINE_MARGIN_MHZ = 15.25 + 2 * 4 + 3
+# spread and twice the band-search error, in MHz
+FINE_MARGIN_MHZ = 15.25 + 2 * 4
+DRIFT_TEMPERATURES = ("-40", "125")
+DRIFT_SUPPLIES = ("1.71", "1.89")
+
+
+def _tank_devices():
+    """Drain, gate and source nets of every tank device type, as wrdata columns; "0" is ground."""
+    devices = [("xm1", "v(outp)", "v(outn)", "v(xdco.tail)"),
+               ("xm2", "v(outn)", "v(outp)", "v(xdco.tail)"),
+               ("xmt", "v(xdco.tail)", "v(iout0)", "0")]
+    for k in range(9):
+        devices.append((f"xfp{k}", f"v(xdco.fs{k})", "v(outp)", f"v(xdco.fs{k})"))
+        devices.append((f"xfn{k}", f"v(xdco.fs{k})", "v(outn)", f"v(xdco.fs{k})"))
+    for k in range(5):
+        devices += [(f"xbs{k}", f"v(xdco.ba{k})", f"v(xdco.bandb{k})", f"v(xdco.bb{k})"),
+                    (f"xbda{k}", f"v(xdco.ba{k})", f"v(xdco.bandb{k})", "v(xdco.vlow)"),
+                    (f"xbdb{k}", f"v(xdco.bb{k})", f"v(xdco.bandb{k})", "v(xdco.vlow)"),
+                    (f"xbm{k}", f"v(xdco.pk{k})", f"v(band{k})", "v(xdco.vmid)"),
+                    (f"xbz{k}", f"v(xdco.pk{k})", f"v(xdco.bandb{k})", "v(xdco.vlow)")]
+    return devices
+
+
+TANK_DEVICES = _tank_devices()
 
 
 def run_frequency(path, vdd):
@@ -35,8 +58,10 @@ def run_frequency(path, vdd):
     tank = (rises.size - 1) / (rises[-1] - rises[0])
 
     # the buffer must follow the tank cycle for cycle
+    # The buffer's AC-coupled self-bias is still settling in the window and moves the clk edges by a
+    # few picoseconds, so the two rates are compared to 1%. A lost cycle in the window shows as 7%.
     clock = measure.frequency(time, data["v(clk)"], vdd / 2, start=SETTLE)
-    if abs(clock - tank) > 1e-3 * tank:
+    if abs(clock - tank) > CLOCK_TOLERANCE * tank:
         raise measure.MeasureError(f"{Path(path).name}: clk runs at {clock / 1e9:.4f} GHz, the tank at {tank / 1e9:.4f} GHz")
     return tank
 
@@ -67,16 +92,77 @@ def band_figures(low, high):
     # largest step at either end of the fine range
     step = np.maximum(np.abs(np.diff(low)), np.abs(np.diff(high)))
 
-    fine_mhz = float(span.min()) / 1e6
-    band_step_mhz = float(step.max()) / 1e6
     return {
         "low_ghz": float(low.min()) / 1e9,
         "high_ghz": float(high.max()) / 1e9,
         "overlap_pct": float(overlap.min()),
-        "fine_mhz": fine_mhz,
-        "band_step_mhz": band_step_mhz,
-        "headroom_mhz": fine_mhz - band_step_mhz - FINE_MARGIN_MHZ,
+        "fine_mhz": float(span.min()) / 1e6,
+        "band_step_mhz": float(step.max()) / 1e6,
     }
+
+
+def headroom(fine_mhz, band_step_mhz, drift_mhz):
+    """Fine range left after the band step, the spread, the search error and the drift counted twice."""
+    if drift_mhz < 0:
+        raise measure.MeasureError(f"negative drift {drift_mhz:g} MHz")
+    return fine_mhz - band_step_mhz - FINE_MARGIN_MHZ - 2 * drift_mhz
+
+
+def drift(frequencies):
+    """Largest frequency change over the temperature and supply runs, given as {(temperature, supply): Hz}."""
+    wanted = {(t, v) for t in DRIFT_TEMPERATURES for v in DRIFT_SUPPLIES}
+    missing = sorted(wanted - set(frequencies))
+    if missing:
+        raise measure.MeasureError(f"no drift run at {', '.join(f'{t} C {v} V' for t, v in missing)}")
+    values = np.array([frequencies[key] for key in sorted(wanted)], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a drift run has no finite frequency")
+    return float(values.max() - values.min())
+
+
+def stress(data, devices=TANK_DEVICES, start=SETTLE):
+    """Largest gate-source, gate-drain or drain-source voltage of the devices after start, and its device."""
+    time = np.asarray(data["time"], dtype=float)
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError(f"fewer than two samples after {start:g} s")
+
+    def net(name):
+        if name == "0":
+            return np.zeros(np.count_nonzero(keep))
+        if name not in data:
+            raise measure.MeasureError(f"no column {name}")
+        values = np.asarray(data[name], dtype=float)[keep]
+        if not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{name} holds NaN or infinite values")
+        return values
+
+    worst, where = -1.0, None
+    for name, drain, gate, source in devices:
+        d, g, s = net(drain), net(gate), net(source)
+        peak = float(max(np.abs(g - s).max(), np.abs(g - d).max(), np.abs(d - s).max()))
+        if peak > worst:
+            worst, where = peak, name
+    return worst, where
+
+
+def clock_levels(time, clock, vdd, start=SETTLE):
+    """Least cycle high level and greatest cycle low level of clk, as shares of vdd in %, and its duty."""
+    time, clock = np.asarray(time, dtype=float), np.asarray(clock, dtype=float)
+    rises = measure.crossings(time, clock, vdd / 2, "rise")
+    rises = rises[rises >= start]
+    if rises.size < MIN_CYCLES + 1:
+        raise measure.MeasureError(f"clk crosses {vdd / 2:g} V rising {rises.size} times after {start:g} s, "
+                                   f"{MIN_CYCLES + 1} needed")
+    highs, lows = [], []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = clock[(time >= first) & (time < second)]
+        if inside.size < 4:
+            raise measure.MeasureError("too few samples in a clk cycle to read its levels")
+        highs.append(inside.max())
+        lows.append(inside.min())
+    duty = measure.duty_cycle(time, clock, vdd / 2, start=start)
+    return 100.0 * min(highs) / vdd, 100.0 * max(lows) / vdd, duty
 
 
 def preset(low, high, target=TARGET_HZ):
@@ -101,15 +187,48 @@ def fine_lsb(steps):
 
 
 def figures(folder, vdd):
-    # read the band sweep
+    # read the band sweep, with clock levels and device voltages
     low = np.empty(BANDS)
     high = np.empty(BANDS)
+    levels = []
+    worst, where = -1.0, None
     for band in range(BANDS):
-        low[band] = run_frequency(folder / f"dco_band{band}_fine0.txt", vdd)
-        high[band] = run_frequency(folder / f"dco_band{band}_fine{FINE_TOP}.txt", vdd)
+        for code, store in ((0, low), (FINE_TOP, high)):
+            path = folder / f"dco_band{band}_fine{code}.txt"
+            store[band] = run_frequency(path, vdd)
+            data = measure.read_wrdata(path)
+            levels.append(clock_levels(data["time"], data["v(clk)"], vdd))
+            peak, device = stress(data)
+            if peak > worst:
+                worst, where = peak, f"{device} at band {band} code {code}"
         print(f"dco: band {band} spans {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz", file=sys.stderr)
     result = band_figures(low, high)
     band, fine = preset(low, high)
+    levels = np.array(levels)
+    result.update(clock_high_pct=float(levels[:, 0].min()), clock_low_pct=float(levels[:, 1].max()),
+                  clock_duty_least_pct=float(levels[:, 2].min()), clock_duty_most_pct=float(levels[:, 2].max()))
+
+    # read the drift runs at the preset band and code
+    pattern = re.compile(r"dco_drift_band(\d+)_fine(\d+)_(-?\d+)C_([\d.]+)V\.txt")
+    frequencies = {}
+    for path in sorted(folder.glob("dco_drift_*.txt")):
+        match = pattern.fullmatch(path.name)
+        if not match:
+            raise measure.MeasureError(f"{path.name}: unexpected drift file name")
+        if abs(int(match.group(1)) - band) > 1:
+            raise measure.MeasureError(f"drift ran at band {match.group(1)}, far from the preset band {band}")
+        rail = float(match.group(4))
+        frequencies[(match.group(3), match.group(4))] = run_frequency(path, rail)
+        data = measure.read_wrdata(path)
+        peak, device = stress(data)
+        if peak > worst:
+            worst, where = peak, f"{device} at {match.group(3)} C and {match.group(4)} V"
+        print(f"dco: {match.group(3)} C, {match.group(4)} V runs at "
+              f"{frequencies[(match.group(3), match.group(4))] / 1e9:.4f} GHz", file=sys.stderr)
+    result["drift_mhz"] = drift(frequencies) / 1e6
+    result["headroom_mhz"] = headroom(result["fine_mhz"], result["band_step_mhz"], result["drift_mhz"])
+    print(f"dco: largest device voltage {worst:.3f} V on {where}", file=sys.stderr)
+    result["stress_v"] = worst
 
     # read the fine steps about the deck's preset
     pattern = re.compile(r"dco_step_band(\d+)_fine(\d+)\.txt")

@@ -74,14 +74,21 @@ def figures(codes, delays):
 
     # every code seen against the end-point line
     seen = np.array(sorted(table))
-    line = table[0] + seen * lsb
-    _, worst_inl = measure.least_and_most((np.array([table[code] for code in seen]) - line) / lsb)
+    delay = np.array([table[code] for code in seen])
+    _, worst_inl = measure.least_and_most((delay - table[0] - seen * lsb) / lsb)
+
+    # every code seen against the best line of offset and gain
+    fit_gain, fit_offset = np.polyfit(seen, delay, 1)
+    _, worst_fit = measure.least_and_most(delay - fit_offset - fit_gain * seen)
 
     return {
         "range_ps": span * 1e12,
         "lsb_ps": lsb * 1e12,
         "dnl_lsb": abs(worst_dnl),
         "inl_lsb": abs(worst_inl),
+        "inl_ps": abs(worst_inl) * lsb * 1e12,
+        "inl_fit_lsb": abs(worst_fit) / lsb,
+        "inl_fit_ps": abs(worst_fit) * 1e12,
         "delay0_ps": table[0] * 1e12,
     }
 

@@ -13,6 +13,7 @@ COLUMNS = ("v(start)", "v(stop)", "v(clk)") + BITS
 EARLY = 0.3e-9
 LATE = 0.1e-9
 MINIMUM_CODES = 4
+MINIMUM_WORDS = 14
 
 
 def column(data, name):
@@ -75,6 +76,23 @@ def sweep(data, vdd):
     return np.array(differences), words
 
 
+def uniform_block(differences):
+    """Indices of the longest run of even input steps, and the mean of those steps."""
+    steps = np.diff(differences)
+    finest = float(np.median(steps[steps <= np.median(steps)]))
+    even = np.abs(steps - finest) <= 0.5 * finest
+    best, first = (0, 0), None
+    for index, flag in enumerate(np.append(even, False)):
+        if flag and first is None:
+            first = index
+        elif not flag and first is not None:
+            if index - first > best[1] - best[0]:
+                best = (first, index)
+            first = None
+    block = np.arange(best[0], best[1] + 1)
+    return block, float(np.diff(differences[block]).mean()) if block.size > 1 else finest
+
+
 def figures(differences, words):
     differences = np.asarray(differences, dtype=float)
     if differences.ndim != 1 or differences.size != len(words):
@@ -89,7 +107,10 @@ def figures(differences, words):
     differences, codes = differences[order], codes[order]
     if np.any(np.diff(differences) <= 0):
         raise measure.MeasureError("two comparisons share one input time difference")
-    monotonic = int(np.all(np.diff(codes) >= 0))
+
+    # a stuck or narrow word is not monotonic
+    distinct = np.unique(codes).size
+    monotonic = int(np.all(np.diff(codes) >= 0) and distinct >= MINIMUM_WORDS)
 
     # fit the unclipped words
     inside = np.abs(codes) < 8
@@ -101,20 +122,23 @@ def figures(differences, words):
     lsb = 1.0 / slope
     offset = -intercept / slope
 
-    # code widths from the density of a uniform sweep
-    steps = np.diff(differences)
-    if np.any(np.abs(steps - steps.mean()) > 0.5 * steps.mean()):
-        raise measure.MeasureError("input steps are not uniform, so code widths cannot be read")
-    complete = np.arange(codes.min() + 1, codes.max())
+    # code widths from the density of the evenly stepped part
+    block, step = uniform_block(differences)
+    if block.size < 2 * MINIMUM_CODES:
+        raise measure.MeasureError("too few evenly stepped inputs to read code widths")
+    core = codes[block]
+    complete = np.arange(core.min() + 1, core.max())
     if complete.size < MINIMUM_CODES:
-        raise measure.MeasureError(f"only {complete.size} codes lie wholly inside the sweep")
-    widths = np.array([np.count_nonzero(codes == code) for code in complete]) * steps.mean()
+        raise measure.MeasureError(f"only {complete.size} codes lie wholly inside the evenly stepped sweep")
+    widths = np.array([np.count_nonzero(core == code) for code in complete]) * step
     dnl = widths / widths.mean() - 1.0
 
     return {
         "lsb_ps": lsb * 1e12,
         "offset_ps": offset * 1e12,
+        "offset_lsb": offset / lsb,
         "dnl_max_lsb": float(np.abs(dnl).max()),
+        "distinct_words": distinct,
         "monotonic": monotonic,
         "bubbles": bubbles,
     }
