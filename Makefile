@@ -46,7 +46,7 @@ build/osdi/dco_model.osdi: benches/behavioural/dco_model.va | tools
 # typical corner
 typical: setup rtl models
 	@mkdir -p build/typical
-	@for bench in $(BLOCK_BENCHES) loop; do \
+	@for bench in $(BLOCK_BENCHES) model; do \
 	    echo "== $$bench at tt"; \
 	    $(SIGNOFF) sim signoff/arkspread.toml $$bench --corner tt | tee build/typical/$$bench.log || exit 1; \
 	done

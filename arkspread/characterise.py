@@ -12,6 +12,7 @@ import numpy as np
 
 from arkspread import measure, netlist
 from arkspread.measure import MeasureError
+from arkspread.model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["dco", "mmd", "tadr", "fine_dtc", "tdc", "bias", "driver"]
@@ -20,15 +21,16 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REFERENCE_HZ = 100e6
 TARGET_HZ = 3.05e9
 NINT, FRAC = 30, 1 << 23
-TDC_LSB_S = 11e-12
+LOOP_GAIN = 0.16
+INTEGRAL_SHARE = 128
 LOCK_COUNT = 16
 FINE_OFFSET_S = 45e-12
 SKIPPED_EDGES = 3
-INITIAL_ERROR_S = 14e-12
+INITIAL_ERROR_S = 16e-12
 RELEASE_S = 12e-9
 PROBE_S = 65e-9
 RATE_S = 20e-9
-LOOP_CYCLES = 42
+LOOP_CYCLES = 44
 STEP_S = 5e-12
 
 
@@ -70,7 +72,7 @@ class Presets:
     kp: int = 1792
     ki: int = 48
     loop_sign: int = -1
-    trim: int = 1
+    trim: int = 8
     fine_gain: int = 1640
     lock_count: int = LOCK_COUNT
     extra: dict = field(default_factory=dict)
@@ -192,7 +194,7 @@ def tuning_deck(corner, folder, runs, name):
               "xtadr_in clk 0 0 vdd vdd tadr_in sky130_fd_sc_hd__inv_4",
               "cw_clk clk 0 25f",
               f".ic v(outp)={corner.vdd + 0.05} v(outn)={corner.vdd - 0.05}",
-              ".control", "set num_threads=1",
+              ".control", "set num_threads=1", "option klu",
               "set wr_singlescale", "set wr_vecnames"]
     for run, (band, code) in enumerate(runs):
         for index in range(5):
@@ -246,85 +248,178 @@ def choose_band(corner, folder):
 
 
 
-def tadr_deck(corner, folder, runs, guess, name):
-    """Short TADR transients, one a code and reference offset, on a stand-in DCO clock."""
+TADR_CYCLE = 30 / TARGET_HZ
+TADR_FIRST_RISE = 2e-9 + 60e-12
+TADR_SETUP = 1e-9
+TADR_TRIM_COARSE = [0, 3, 6, 9, 12, 15]
+TADR_WARMUP = dict(code=0, sign=0, offset=0.0, trim_mode=False)
+
+
+def tadr_deck(corner, folder, cycles, trim, tdiv_delay, name):
+    """One TADR transient on a stand-in DCO clock, one reference cycle a schedule entry.
+
+    Each entry sets code, sign, offset, trim_mode and optionally trim for its cycle. The controls
+    change TADR_SETUP before the cycle's div rise, where the TADR latches them, and the reference
+    edge lies offset before the expected t_div, which is tdiv_delay after the div rise.
+    """
     period = 1 / TARGET_HZ
-    cycle = 30 * period
-    div_delay = 2e-9 + 60e-12
     vdd = corner.vdd
-    lines = [f"arkspread TADR gains at {corner.name}",
+    rises = [TADR_FIRST_RISE + index * TADR_CYCLE for index in range(len(cycles))]
+    stop = rises[-1] + TADR_CYCLE + 0.5e-9
+
+    def steps(values):
+        points = [f"0 {values[0]}"]
+        for rise, previous, value in zip(rises[1:], values, values[1:]):
+            if value != previous:
+                points += [f"{rise - TADR_SETUP - 30e-12:.6e} {previous}", f"{rise - TADR_SETUP:.6e} {value}"]
+        return "pwl(" + " ".join(points) + ")"
+
+    # reference edges: the inverter's input falls at each edge and rises half a cycle later
+    edges = [rise + tdiv_delay - entry["offset"] for rise, entry in zip(rises, cycles)]
+    points = [f"0 {vdd}"]
+    for edge in edges:
+        points += [f"{edge - 30e-12:.6e} {vdd}", f"{edge:.6e} 0",
+                   f"{edge + TADR_CYCLE / 2 - 30e-12:.6e} 0", f"{edge + TADR_CYCLE / 2:.6e} {vdd}"]
+
+    lines = [f"arkspread TADR fit at {corner.name}",
              f".include {corner.header}", f".include {corner.cells}",
              f"vsup vdd 0 {vdd}",
              f"vclk clk_src 0 pulse(0 {vdd} 2e-9 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
              "rclk clk_src clk 50",
-             f"vdiv div_src 0 pulse({vdd} 0 {div_delay:.6e} 30p 30p {12 * period - 30e-12:.6e} {cycle:.6e})",
+             f"vdiv div_src 0 pulse({vdd} 0 {TADR_FIRST_RISE:.6e} 30p 30p {12 * period - 30e-12:.6e} "
+             f"{TADR_CYCLE:.6e})",
              "xdiv div_src 0 0 vdd vdd div sky130_fd_sc_hd__inv_4",
-             f"vref ref_src 0 pulse({vdd} 0 {div_delay:.6e} 30p 30p {cycle / 2:.6e} {cycle:.6e})",
+             f"vref ref_src 0 pwl({' '.join(points)})",
              "xref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4"]
-    for control in ["coarse3", "coarse2", "coarse1", "coarse0", "sign", "trim1", "trim0"]:
-        lines += [f"v{control} {control}_n 0 {vdd}",
+
+    # controls through kit inverters, so the source is the inverse of the bit
+    bits = {f"coarse{index}": [entry["code"] >> index & 1 for entry in cycles] for index in range(4)}
+    bits["sign"] = [entry["sign"] for entry in cycles]
+    for index in range(4):
+        bits[f"trim{index}"] = [entry.get("trim", trim) >> index & 1 for entry in cycles]
+    bits["trim_mode"] = [int(entry["trim_mode"]) for entry in cycles]
+    for control, values in bits.items():
+        lines += [f"v{control} {control}_n 0 {steps([0 if bit else vdd for bit in values])}",
                   f"x{control} {control}_n 0 0 vdd vdd {control} sky130_fd_sc_hd__inv_1"]
-    lines += ["xtadr vdd 0 clk ref div coarse3 coarse2 coarse1 coarse0 sign trim1 trim0 out_main out_aux tadr",
+
+    ramp_time = " ".join(f"ramp_time{k}" for k in range(5, -1, -1))
+    lines += ["xtadr vdd 0 clk ref div coarse3 coarse2 coarse1 coarse0 sign trim3 trim2 trim1 trim0 trim_mode",
+              f"+ out_main out_aux {ramp_time} tadr",
               "xload_main out_main 0 0 vdd vdd load_main sky130_fd_sc_hd__inv_1",
-              "xload_aux out_aux 0 0 vdd vdd load_aux sky130_fd_sc_hd__inv_1",
-              ".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames"]
-    for run, (code, sign, offset) in enumerate(runs):
-        bits = {"coarse3": code >> 3 & 1, "coarse2": code >> 2 & 1, "coarse1": code >> 1 & 1,
-                "coarse0": code & 1, "sign": sign, "trim1": Presets.trim >> 1 & 1, "trim0": Presets.trim & 1}
-        for control, bit in bits.items():
-            lines.append(f"alter v{control} dc = {0 if bit else vdd}")
-        # alter, never reset, which would drop the alterations
-        lines += [f"alter @vref[pulse] = [ {vdd} 0 {guess - offset:.6e} 30p 30p {cycle / 2:.6e} {cycle:.6e} ]",
-                  f"tran 5p {div_delay + 3 * cycle + 7e-9:.6e}",
-                  f"wrdata {name}{run}.txt v(xtadr.tdiv) v(ref) v(out_main) v(out_aux)"]
-    lines += [".endc", ".end"]
+              "xload_aux out_aux 0 0 vdd vdd load_aux sky130_fd_sc_hd__inv_1"]
+    lines += [f"xload_time{k} ramp_time{k} 0 0 vdd vdd time_in{k} sky130_fd_sc_hd__inv_1" for k in range(6)]
+    lines += [".control", "set num_threads=1", "option klu", "option method=trap",
+              f"tran 5p {stop:.6e}", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.txt v(xtadr.tdiv) v(ref) v(out_main) v(out_aux) v(div) v(ramp_time1) v(ramp_time4)",
+              ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def tadr_point(corner, path, label):
-    """t_div - t_ref and t_aux - t_main of the last complete cycle."""
+@dataclass
+class TadrCycle:
+    tdiv_delay: float
+    x: float
+    y: float
+    early: int
+    late: int
+
+
+def tadr_cycles(corner, path, count):
+    """Per scheduled cycle: t_div after its div rise, t_div - t_ref, t_aux - t_main, and the
+    ramp_time[1] and ramp_time[4] read just after the next div rise (None where a cycle's
+    comparators or reference edge are missing, as in trim mode)."""
     data = measure.read_wrdata(path)
     time, level = data["time"], corner.vdd / 2
-    tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level)
-    if tdiv.size < 3:
-        raise MeasureError(f"TADR {label}: fewer than three divider edges")
-    edge = tdiv[-2]
-    ref = measure.crossings(time, data["v(ref)"], level)
-    ref = ref[np.abs(ref - edge) < 1e-9]
-    main = measure.crossings(time, data["v(out_main)"], level)
-    aux = measure.crossings(time, data["v(out_aux)"], level)
-    main, aux = main[main > edge], aux[aux > edge]
-    if ref.size != 1 or not main.size or not aux.size:
-        raise MeasureError(f"TADR {label}: an edge is missing after t_div at {edge * 1e9:.3f} ns")
-    return edge - ref[0], aux[0] - main[0]
+    div = measure.crossings(time, data["v(div)"], level, "rise")
+    if div.size < count + 1:
+        raise MeasureError(f"TADR {path.name}: {div.size} div rises for {count} cycles")
+    tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise")
+    ref = measure.crossings(time, data["v(ref)"], level, "rise")
+    main = measure.crossings(time, data["v(out_main)"], level, "rise")
+    aux = measure.crossings(time, data["v(out_aux)"], level, "rise")
+    found = []
+    for index in range(count):
+        rise, following = div[index], div[index + 1]
+        edge = tdiv[(tdiv > rise) & (tdiv < following)]
+        if edge.size != 1:
+            raise MeasureError(f"TADR {path.name}: cycle {index} has {edge.size} t_div edges")
+        edge = edge[0]
+        near = ref[np.abs(ref - edge) < 1e-9]
+        first_main = main[(main > edge) & (main < following + 0.1e-9)]
+        first_aux = aux[(aux > edge) & (aux < following + 0.1e-9)]
+        x = edge - near[0] if near.size == 1 else None
+        y = first_aux[0] - first_main[0] if first_main.size and first_aux.size else None
+        levels = [float(np.interp(following + 0.2e-9, time, data[name])) for name in ("v(ramp_time1)", "v(ramp_time4)")]
+        early, late = measure.logic_levels(levels, corner.vdd)
+        found.append(TadrCycle(edge - rise, x, y, early, late))
+    return found
+
+
+def tadr_trim(corner, folder):
+    """Trim code by the sequencer's rule, and t_div after the div rise.
+
+    The rule keeps the first code, counted up from 0, whose main-ramp crossing in trim mode reads
+    ramp_time[1] = 0 and ramp_time[4] = 1. The crossing moves later with every code, so a coarse
+    sweep brackets the first code with ramp_time[1] = 0 and a second run reads the codes between.
+    """
+    guess = 10 / TARGET_HZ + 0.3e-9
+    schedule = [dict(TADR_WARMUP, trim_mode=True, trim=8)]
+    schedule += [dict(TADR_WARMUP, trim_mode=True, trim=code) for code in TADR_TRIM_COARSE]
+    run_ngspice(tadr_deck(corner, folder, schedule, 8, guess, "tadr_trim_coarse"), "TADR trim sweep")
+    found = tadr_cycles(corner, folder / "tadr_trim_coarse.txt", len(schedule))[1:]
+    readings = {code: (cycle.early, cycle.late) for code, cycle in zip(TADR_TRIM_COARSE, found)}
+    tdiv_delay = float(np.median([cycle.tdiv_delay for cycle in found]))
+    log("TADR trim sweep: " + ", ".join(f"code {code} reads {early}{late}" for code, (early, late) in readings.items()))
+
+    later = [code for code in TADR_TRIM_COARSE if not readings[code][0]]
+    if not later:
+        raise MeasureError("TADR: every trim code fires before ramp_time instant 1")
+    upper = later[0]
+    between = [code for code in range(0, upper) if code > max([c for c in TADR_TRIM_COARSE if c < upper], default=-1)]
+    if between:
+        schedule = [dict(TADR_WARMUP, trim_mode=True, trim=between[0])]
+        schedule += [dict(TADR_WARMUP, trim_mode=True, trim=code) for code in between]
+        run_ngspice(tadr_deck(corner, folder, schedule, 8, guess, "tadr_trim_fine"), "TADR trim codes")
+        for code, cycle in zip(between, tadr_cycles(corner, folder / "tadr_trim_fine.txt", len(schedule))[1:]):
+            readings[code] = (cycle.early, cycle.late)
+    trim = min(code for code, (early, _) in readings.items() if not early)
+    early, late = readings[trim]
+    if not late:
+        raise MeasureError(f"TADR: no trim code reads inside the ramp window (code {trim} reads "
+                           f"ramp_time[1] = {early}, ramp_time[4] = {late})")
+    log(f"TADR trim code {trim}, t_div {tdiv_delay * 1e9:.3f} ns after div rise")
+    return trim, tdiv_delay
 
 
 def tadr_gains(corner, folder):
-    """Gain through zero error, and the input that balances each coarse code used at N = 30.5.
+    """Trim code, gain through zero error, and the input that balances each coarse code used at
+    N = 30.5.
 
     The balance is found at m = 0, +4 and -4 from two points a side, because the transfer is
     not linear far from zero: a gain taken at +-15 ps predicted the balance at m = +-4 about
     130 ps off on the output.
     """
     period = 1 / TARGET_HZ
-    guess = 2.06e-9 + 10 * period + 0.3e-9
+    trim, tdiv_delay = tadr_trim(corner, folder)
 
-    # find t_div against the reference edge, then place the reference
-    run_ngspice(tadr_deck(corner, folder, [(0, 0, 0.0)], guess, "tadr_align"), "TADR alignment")
-    x0, _ = tadr_point(corner, folder / "tadr_align0.txt", "alignment")
     shift = 4 * period / 8 * 0.85
-    runs = [(0, 0, -15e-12), (0, 0, 15e-12), (4, 0, shift - 15e-12), (4, 0, shift + 15e-12),
-            (4, 1, -shift - 15e-12), (4, 1, -shift + 15e-12)]
-    run_ngspice(tadr_deck(corner, folder, runs, guess + x0, "tadr_gains"), "TADR gains")
-    points = [tadr_point(corner, folder / f"tadr_gains{run}.txt", f"run {run}") for run in range(len(runs))]
-    log("TADR points: " + ", ".join(f"({x * 1e12:.1f}, {y * 1e12:.1f}) ps" for x, y in points))
+    points = [(0, 0, -15e-12), (0, 0, 15e-12), (4, 0, shift - 15e-12), (4, 0, shift + 15e-12),
+              (4, 1, -shift - 15e-12), (4, 1, -shift + 15e-12)]
+    schedule = [dict(TADR_WARMUP)] + [dict(TADR_WARMUP, code=code, sign=sign, offset=offset)
+                                      for code, sign, offset in points]
+    run_ngspice(tadr_deck(corner, folder, schedule, trim, tdiv_delay, "tadr_gains"), "TADR gains")
+    found = tadr_cycles(corner, folder / "tadr_gains.txt", len(schedule))[1:]
+    for index, cycle in enumerate(found):
+        if cycle.x is None or cycle.y is None:
+            raise MeasureError(f"TADR gains: cycle {index + 1} lacks a reference or comparator edge")
+    log("TADR points: " + ", ".join(f"({cycle.x * 1e12:.1f}, {cycle.y * 1e12:.1f}) ps" for cycle in found))
 
     # balance inputs by linear interpolation between the two points of each code
     balances, slopes = [], []
     for first, second in ((0, 1), (2, 3), (4, 5)):
-        (xa, ya), (xb, yb) = points[first], points[second]
+        xa, ya, xb, yb = found[first].x, found[first].y, found[second].x, found[second].y
         slope = (yb - ya) / (xb - xa)
         if not -14 < slope < -4:
             raise MeasureError(f"TADR slope {slope:.2f} between {xa * 1e12:.1f} and {xb * 1e12:.1f} ps")
@@ -340,7 +435,16 @@ def tadr_gains(corner, folder):
         f"{positive:.3f} and {negative:.3f} of the ideal")
     if not (0.6 < positive < 1.3 and 0.6 < negative < 1.3):
         raise MeasureError(f"TADR coarse shifts out of range: {positive:.3f}, {negative:.3f}")
-    return gain, positive, negative, offset
+    return TadrFit(trim, gain, positive, negative, offset)
+
+
+@dataclass
+class TadrFit:
+    trim: int
+    gain: float
+    positive: float
+    negative: float
+    offset: float
 
 
 # fine-DTC slope
@@ -360,7 +464,7 @@ def fine_dtc_lsb(corner, folder):
         lines += [f"vc{bit} code{bit}_n 0 {vdd}", f"xc{bit} code{bit}_n 0 0 vdd vdd code{bit} sky130_fd_sc_hd__inv_1"]
     lines += ["xdtc vdd 0 iout1 in " + " ".join(f"code{bit}" for bit in range(8, -1, -1)) + " out fine_dtc",
               "xload out 0 0 vdd vdd load sky130_fd_sc_hd__inv_2",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              ".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames",
               "tran 5p 25n", "wrdata fine0.txt v(in) v(out)"]
     lines += [f"alter vc{bit} dc = 0" for bit in range(9)]
     lines += ["tran 5p 25n", "wrdata fine1.txt v(in) v(out)", ".endc", ".end"]
@@ -390,12 +494,12 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
              f"vref ref_src 0 pulse({corner.vdd} 0 {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
              "xref ref_src 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_4",
              f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE_S:.6e} {corner.vdd} {RELEASE_S + 50e-12:.6e} 0)",
-             "xchip vdd 0 ref_clk rst clk_out lock arkspread",
+             "xchip vdd 0 ref_clk rst clk_out lock lol arkspread",
              "cload clk_out 0 0.4p",
              "* start the tank from a small differential kick, near its final energy",
              f".ic v(xchip.outp)={corner.vdd + 0.05} v(xchip.outn)={corner.vdd - 0.05}",
              ".control"] + ([f"pre_osdi {osdi}"] if osdi else []) + [
-             "set num_threads=1", "option method=trap",
+             "set num_threads=1", "option klu", "option method=trap",
              f"tran {STEP_S:.3e} {stop:.6e}",
              "set wr_singlescale", "set wr_vecnames"]
     probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
@@ -467,6 +571,18 @@ def phase_errors(cycles, gains):
     return cycles.tdiv - cycles.tref - offset / gain - shift
 
 
+def side_by_side(corner, jobs, prefix, workers=2):
+    """Run independent block simulations two at a time, each in its own folder."""
+    from concurrent.futures import ThreadPoolExecutor
+    folders = {}
+    for name in jobs:
+        folders[name] = corner.folder / f"{prefix}_{name}"
+        folders[name].mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(job, corner, folders[name]) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
 def loop(corner, behavioural=False):
     folder = corner.folder
     presets = Presets()
@@ -478,18 +594,22 @@ def loop(corner, behavioural=False):
     instances, devices = netlist.mosfets(bodies, "arkspread")
     log(f"{instances} MOSFET instances ({devices} with multipliers)")
 
-    # preset band and fine code
+    # preset runs side by side, each in its own folder
+    jobs = {"tadr": tadr_gains, "tdc": tdc_fit, "fine_dtc": fine_dtc_lsb}
     if behavioural:
         cells, osdi = behavioural_cells(corner, folder)
-        band, code, step = 16, 256, 110e3
     else:
-        band, code, step = choose_band(corner, folder)
+        jobs["dco"] = choose_band
+    results = side_by_side(corner, jobs, "preset")
+    band, code, step = results["dco"] if not behavioural else (16, 256, 110e3)
     presets.band, presets.dco_fine = band, code
     log(f"preset band {band}, fine {code}, {step / 1e3:.0f} kHz a code")
 
-    # preset DTC gains from the blocks at this corner
-    gain, positive, negative, offset = tadr_gains(corner, folder)
-    lsb = fine_dtc_lsb(corner, folder)
+    # DTC gains from the blocks at this corner
+    fit, lsb = results["tadr"], results["fine_dtc"]
+    tdc_lsb, tdc_offset = results["tdc"]
+    gain, positive, negative, offset = fit.gain, fit.positive, fit.negative, fit.offset
+    presets.trim = fit.trim
     period = 1 / TARGET_HZ
     presets.fine_gain = int(round(period / lsb))
     presets.extra["GAIN_POS"] = int(round(presets.fine_gain * positive))
@@ -497,13 +617,14 @@ def loop(corner, behavioural=False):
     presets.extra["FINE_OFFSET"] = int(round(FINE_OFFSET_S / lsb))
     gains = (gain, positive, negative, offset)
     log(f"fine gain {presets.fine_gain}, branch gains {presets.extra['GAIN_POS']} and "
-        f"{presets.extra['GAIN_NEG']} codes a period, offset {presets.extra['FINE_OFFSET']} codes")
+        f"{presets.extra['GAIN_NEG']} codes a period, offset {presets.extra['FINE_OFFSET']} codes, "
+        f"trim code {fit.trim}")
 
-    # acquisition gear: about a quarter of the error removed a cycle
+    # acquisition gear normalized by the TDC LSB measured here
     per_code = step / TARGET_HZ / REFERENCE_HZ
-    presets.kp = int(round(4096 * 0.25 / (per_code * gain / TDC_LSB_S)))
-    presets.ki = max(1, presets.kp // 16)
-    log(f"KP {presets.kp}/4096, KI {presets.ki}/4096 codes per TDC LSB")
+    presets.kp = int(round(4096 * LOOP_GAIN / (per_code * gain / tdc_lsb)))
+    presets.ki = max(1, presets.kp // INTEGRAL_SHARE)
+    log(f"TDC LSB {tdc_lsb * 1e12:.2f} ps: KP {presets.kp}/4096, KI {presets.ki}/4096 codes per TDC LSB")
 
     # 20 ns probe: the loaded DCO's frequency and the CPU rate
     probe = Presets(**{**presets.__dict__, "kp": 0, "ki": 0})
@@ -556,27 +677,161 @@ def loop(corner, behavioural=False):
     # Errors are taken from the phase the loop settles to, because the TADR balances a few
     # picoseconds away from its standalone deck with the fine DTC's edge at its input.
     locked = float(np.mean(errors[-10:]))
+    settled = errors[SKIPPED_EDGES:] - locked
+    initial = float(settled[0])
+    if held:
+        span = np.arange(held)
+        drift = float(np.polyfit(span, errors[-held:], 1)[0]) if held > 1 else 0.0
+    else:
+        drift = float("nan")
+
+    # model from the same initial error, with the blocks measured here
+    from arkspread import model
+    blocks = model.Blocks(fine_hz_per_code=(step,) * 32, tadr_gain=gain, tadr_positive=positive,
+                          tadr_negative=negative, tadr_null_s=offset / gain, fine_dtc_lsb_s=lsb,
+                          tdc_lsb_s=tdc_lsb, tdc_offset_s=tdc_offset)
+    predicted = model.step_response(blocks, presets.parameters(), initial, settled.size) - \
+        model.step_response(blocks, presets.parameters(), 0.0, settled.size)
+    for index, (run_error, model_error) in enumerate(zip(settled, predicted)):
+        log(f"step response {index:2d}: run {run_error * 1e12:6.2f} ps, model {model_error * 1e12:6.2f} ps")
     return {
         "held_cycles": held,
-        "initial_error_ps": abs(errors[SKIPPED_EDGES] - locked) * 1e12,
+        "initial_error_ps": abs(initial) * 1e12,
         "final_error_ps": float(np.max(np.abs(errors[-10:] - locked))) * 1e12,
+        "drift_ps_per_cycle": drift * 1e12,
+        "model_error_pct": model.agreement_pct(predicted, settled, initial),
         "mosfets": instances,
         "mosfet_devices": devices,
-        "probe_cpu_minutes": rate_cpu / 60,
+        "probe_cpu_s_per_ns": rate_cpu / (RATE_S * 1e9),
         "cpu_minutes": cpu / 60,
     }
 
 
+# model bench
+
+def tdc_fit(corner, folder):
+    """TDC LSB and offset from a sweep of t_stop - t_start from -160 to +160 ps in 10 ps steps.
+
+    The sweep spans at least 14 words at the slowest corner (21 ps LSB).
+    """
+    from arkspread.benches import tdc as tdc_bench
+    vdd = corner.vdd
+    lines = [f"arkspread TDC fit at {corner.name}",
+             f".include {corner.header}", f".include {corner.cells}",
+             f"vsup vdd 0 {vdd}",
+             f"vck ckn 0 pulse({vdd} 0 1n 25p 25p 5n 10n)",
+             f"vst stn 0 pulse({vdd} 0 5n 25p 25p 0.8n 10n)",
+             f"vsp spn 0 pulse({vdd} 0 4.84n 25p 25p 0.8n 10.01n)",
+             "xbck ckn 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
+             "xbst stn 0 0 vdd vdd start sky130_fd_sc_hd__inv_2",
+             "xbsp spn 0 0 vdd vdd stop sky130_fd_sc_hd__inv_2",
+             "xdut vdd 0 start stop clk " + " ".join(word("q", 16)) + " tdc"]
+    lines += [f"xl{bit} q{bit} 0 0 vdd vdd l{bit} sky130_fd_sc_hd__inv_1" for bit in range(16)]
+    # same tolerance and step cap as the tdc deck, which keep the word monotonic
+    lines += [".option reltol=1e-4", ".control", "set num_threads=1", "option klu",
+              "tran 10p 342n 0 20p", "set wr_singlescale", "set wr_vecnames",
+              "wrdata tdc.txt v(start) v(stop) v(clk) " + " ".join(f"v(q{bit})" for bit in range(15, -1, -1)),
+              ".endc", ".end"]
+    deck = folder / "tdc_fit.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, "TDC sweep")
+    differences, words = tdc_bench.sweep(measure.read_wrdata(folder / "tdc.txt"), vdd)
+    found = tdc_bench.figures(differences, words)
+    codes = [measure.tdc_decode(bits) for _, bits in sorted(zip(differences, words))]
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise MeasureError("the TDC word falls somewhere in its fit sweep")
+    return found["lsb_ps"] * 1e-12, found["offset_ps"] * 1e-12
+
+
+def dco_fit(corner, folder):
+    """Band frequencies at mid-code (every fourth band, the rest by 1/f^2) and fine gains."""
+    from arkspread import model
+    measured = list(range(0, 32, 4)) + [31]
+    middle = tuning(corner, folder, [(band, model.FINE_MID) for band in measured], "fit_bands")
+    if not np.all(np.diff(middle) > 0):
+        raise BenchError("the DCO frequency does not rise with the band code")
+
+    # Band capacitance is linear in the code, so interpolate 1/f^2.
+    inverse = np.interp(np.arange(32), measured, 1 / middle ** 2)
+    bands = 1 / np.sqrt(inverse)
+
+    # fine curve at the band nearest the target and its neighbour
+    index = int(np.argmin(np.abs(bands - TARGET_HZ)))
+    pair = sorted({index, min(index + 1, 31) if bands[index] < TARGET_HZ else max(index - 1, 0)})
+    codes = [0, model.FINE_MID, 511]
+    runs = [(band, code) for band in pair for code in codes]
+    found = tuning(corner, folder, runs, "fit_fine").reshape(len(pair), len(codes))
+    slopes, curvatures = [], []
+    for band, row in zip(pair, found):
+        offsets = np.array(codes) - model.FINE_MID
+        curvature, slope, centre = np.polyfit(offsets, row, 2)
+        if slope <= 0:
+            raise BenchError(f"band {band}: the fine word does not raise the frequency")
+        slopes.append(slope * (bands[index] / centre) ** 3)
+        curvatures.append(curvature)
+        bands[band] = centre
+    slope = float(np.mean(slopes))
+    gains = tuple(float(slope * (frequency / bands[index]) ** 3) for frequency in bands)
+    if not np.all(np.diff(bands) > 0):
+        raise BenchError("the fitted band table does not rise with the band code")
+    return tuple(float(value) for value in bands), gains, float(np.mean(curvatures))
+
+
+def fit_blocks(corner):
+    """Every block fit at this corner, two simulations at a time, each in its own folder."""
+    from arkspread import model
+    # longest first, so the two workers finish together
+    jobs = {"tadr": tadr_gains, "tdc": tdc_fit, "dco": dco_fit, "fine_dtc": fine_dtc_lsb}
+    results = side_by_side(corner, jobs, "fit")
+    bands, gains, curvature = results["dco"]
+    tadr = results["tadr"]
+    gain, positive, negative, offset = tadr.gain, tadr.positive, tadr.negative, tadr.offset
+    tdc_lsb, tdc_offset = results["tdc"]
+    blocks = model.Blocks(band_hz=bands, fine_hz_per_code=gains, fine_curvature=curvature,
+                          tadr_gain=gain, tadr_positive=positive, tadr_negative=negative,
+                          tadr_null_s=offset / gain, fine_dtc_lsb_s=results["fine_dtc"],
+                          tdc_lsb_s=tdc_lsb, tdc_offset_s=tdc_offset)
+    blocks.check()
+    return blocks
+
+
+def log_fit(blocks):
+    log(f"fit: DCO {blocks.band_hz[0] / 1e9:.4f} to {blocks.band_hz[-1] / 1e9:.4f} GHz at mid-code, "
+        f"largest band step {np.max(np.diff(blocks.band_hz)) / 1e6:.2f} MHz")
+    step = blocks.fine_hz_per_code
+    log(f"fit: DCO fine gain {min(step) / 1e3:.1f} to {max(step) / 1e3:.1f} kHz a code, "
+        f"curvature {blocks.fine_curvature:.3g} Hz a code squared")
+    log(f"fit: TADR gain {blocks.tadr_gain:.3f}, branch gains {blocks.tadr_positive:.4f} (m > 0) and "
+        f"{blocks.tadr_negative:.4f} (m < 0), null {blocks.tadr_null_s * 1e12:.2f} ps")
+    log(f"fit: fine DTC LSB {blocks.fine_dtc_lsb_s * 1e12:.4f} ps")
+    log(f"fit: TDC LSB {blocks.tdc_lsb_s * 1e12:.3f} ps, offset {blocks.tdc_offset_s * 1e12:.2f} ps")
+
+
+def model_bench(corner):
+    from arkspread import model
+    blocks = fit_blocks(corner)
+    log_fit(blocks)
+    result = model.figures(blocks, report=lambda step, loop: log(f"model: {step}"))
+    log(f"model: band {result['band']}, {result['fine_clipped_cycles']} cycles with the fine word clipped, "
+        f"{result['lost_lock_cycles']} cycles out of lock over three triangles")
+    if result["lost_lock_cycles"]:
+        raise BenchError("the model lost lock during the spread triangles")
+    return {name: result[name] for name in ("bandwidth_mhz", "peaking_db", "freq_error_ppm", "lock_time_us")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m arkspread.characterise")
-    parser.add_argument("mode", choices=["loop", "behavioural"])
+    parser.add_argument("mode", choices=["loop", "behavioural", "model"])
     arguments = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        figures = loop(corner, behavioural=arguments.mode == "behavioural")
+        if arguments.mode == "model":
+            figures = model_bench(corner)
+        else:
+            figures = loop(corner, behavioural=arguments.mode == "behavioural")
         measure.print_figures(figures)
-    except (BenchError, MeasureError) as error:
-        sys.exit(f"loop: {error}")
+    except (BenchError, MeasureError, ModelError) as error:
+        sys.exit(f"{arguments.mode}: {error}")
 
 
 if __name__ == "__main__":

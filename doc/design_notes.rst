@@ -216,12 +216,14 @@ its switch within picoseconds. The DCO deck met all its rows at the three corner
 TADR at full code
 -----------------
 
-At m = +9 and -9 the first cut reads a full-scale span of -4 ps instead of about 738 ps, and its
-gain through zero residual is about -1 instead of -8. The kit-flop PFD overlaps UP and DN for
-about 287 ps at tt, which discharges both ramps through R_o/8 as well as R_o for about 2.3 ns of
-ramp time, and INP has already used up to 2.95 ns. Both comparators then fire inside the overlap.
-This is the second review's case S4, and it is not fixed in this cut. A shorter PFD reset or a
-longer ramp within the precharge window is needed, and both are recorded in the pending list.
+At m = +9 and -9 the first cut read a full-scale span of -4 ps instead of about 738 ps, and its
+gain through zero residual was about -1 instead of -8. An earlier version of this note put that
+on the PFD reset overlap alone. The larger cause was that the code latches did not write at
+ff_cold or at tt with VDD + 50 mV: their keepers (w 0.42 um, l 0.5 um) overpowered the kit
+inverter that drove them through the transmission gate, so the coarse code stayed at 0 and no INP
+was cut. The overlap (about 287 ps at tt) then made both comparators fire inside the PFD pulse.
+The latches now switch their feedback inverter off while open, and the PFD is built from custom
+flops (see the TADR notes below).
 
 Behavioural loop
 ----------------
@@ -257,3 +259,122 @@ auxiliary ramp already fires near the end of the reset overlap. The line put the
 m = +-4 about 130 ps off on the output. The bench now finds the input that balances each code
 used at N = 30.5 (m = 0, +4 and -4) from two points around it, and presets the fine DTC's branch
 gains from the shifts between those inputs.
+
+Bias start-up when cold
+-----------------------
+
+At ss, 1.71 V and -40 C with high passives the bias came up at 4.6 uA on iout0 instead of about
+70 uA. The core rested in a weak-inversion state with about 1 uA a branch, where nd sat near
+0.62 V, enough for the old start-up's sense device to hold its kick off. The start-up now senses
+current: a copy of the core branch is compared with a long NMOS sink (2 to 6 uA over the
+corners), and the kick feeds nd from the supply until the copy exceeds the sink. A first try that
+fed nd from pb held the core below the sink at ss and -40 C, so the kick never let go. The bias
+deck now ramps two copies of the block, in 200 ns and in 20 us, into their real loads.
+
+TDC clear at low supply
+-----------------------
+
+The clear NOR drove the sixteen clear gates through its series PMOS pair and reached only 0.95 V
+at ss, 1.71 V and -40 C, so the arbiters were never cleared and the word stuck while the old
+monotonic figure passed on the constant word. The NOR now drives one small inverter and a
+two-inverter buffer drives the clear line, which reaches 1.74 V there. The monotonic figure now
+needs 14 distinct words.
+
+TDC zero at the crossings
+-------------------------
+
+The zero input moves from -51 ps to +55 ps over the corners and crossings while the LSB moves
+from 5.6 to 22 ps, because the arbiter needs the stop edge ahead by an amount that does not scale
+with the Vernier step. The stop line's offset stage is now a copy of the start latch's gates,
+which holds the zero within 2 LSB at tt, ss_hot and ff_cold but not at ss with 1.71 V and -40 C
+(+2.5 LSB), ff with 1.71 V and 125 C (-9.1 LSB) or ff with high passives (-3.4 LSB), where a
+bubble also appears. A low-offset arbiter is needed. Figures from ``signoff sim`` of the tdc deck
+on a scratch configuration with the crossing corners (schematic).
+
+DCO clock buffer at ss and -40 C
+--------------------------------
+
+With the divider, the TADR clock buffer and the driver as its load, the first buffer reached
+only 1.22 V at ss, 1.71 V and -40 C. Its self-biased first inverter had too little gain for the
+0.75 V tank swing there. Two AC-coupled inverters held at their trip points by 55 kOhm feedback
+resistors, followed by three plain stages at a fan-out of two, gave a full swing at band 31, but
+at bands 0 to 8, where the tank swings only 0.6 V, the DC-coupled stages amplified the trip-point
+offset until clk sat at a rail. A third AC-coupled stage fixed it. The dco deck's clock rows were
+not run again at the three corners after this last change.
+
+DCO oxide stress
+----------------
+
+Off fine bits returned their MOS capacitors to vss, so the 2.4 to 2.6 V tank peak crossed thin
+oxide. Off bits now return to a mid rail at 5/11 of vdd from a resistor string with 4 pF of MIM.
+Off band plates had been pulled to vdd, so their switches saw the tank peak from gate to drain.
+They now return to the mid rail through a node of their own, and plates of a band bit that is on
+return to a low rail at 1/11 of vdd, which holds the worst switch at 1.90 V at ff_cold. A diode
+NMOS tried first for the mid rail fell 50 mV over temperature and added about 4 MHz of drift.
+
+DCO drift and fine range
+------------------------
+
+With band and code held, the DCO drifted 27.6 MHz at tt over -40 to 125 C and 1.71 to 1.89 V,
+and the fine range had fallen to 52 MHz, so the headroom with the drift counted twice was
+-41.6 MHz. The fine unit was doubled, which gives 110 MHz of range at tt, 90 MHz at ss_hot and
+135 MHz at ff_cold, and a headroom of 44, 24 and 44 MHz. The fine step is now 258 to 282 kHz, so
+the loop filter's 4-bit sigma-delta carries the effective step below 100 kHz.
+
+Forwarded-clock duty at ss and -40 C
+------------------------------------
+
+Fed by the DCO's own buffer, the driver cannot pull its 0.4 pF below 0.54 V at 3.07 GHz at ss,
+1.71 V and -40 C with high passives, and the duty there is 78%. At tt, ss_hot and ff_cold it is
+52.4, 50.0 and 53.1%. A stronger pull-down side, retuned at every corner, or a duty corrector on
+clk is needed. The miss is listed.
+
+Logic: signed sum in dtc_code
+-----------------------------
+
+Once the fine offset became an unsigned register port, the sum that forms the sigma-delta level
+turned unsigned, and a large negative target gave code 511 instead of 0. The offset is now
+widened with a zero sign bit and cast signed.
+
+Logic: DCO watchdog and preset start
+------------------------------------
+
+The ref_clk watchdog cleared ``dco_running`` on the same edge that set ``dco_stopped`` from it, so
+the flag fell a cycle later and lock could come back on a dead DCO. The flag now holds until
+clk_fb edges return. The sequencer also latched the preset-start bit only while disabled, so a
+single CONTROL write of enable and preset start ran the whole start-up. The bit is now latched as
+the sequencer leaves IDLE.
+
+Logic: branch-gain LMS sign and dither lag
+------------------------------------------
+
+The positive branch gain was updated with the sign of the negative one, so with an exact coarse
+step it walked away from the fine gain. Each branch gain now moves against the sign of its own
+step. The TDC-gain correlation paired each error with the dither four cycles earlier, while the
+pipeline delays it five. Both showed in ``test_loop_core``.
+
+Logic: acquisition after the band search
+----------------------------------------
+
+The band search leaves up to 4 MHz of error, which moves the phase 6.6 to 13 ps a cycle at the
+loop input, beyond the TDC's range. With the error saturated the PI loop rang in a large-signal
+limit cycle, and a larger proportional gain made the small-signal loop unstable with four cycles
+of latency. ACQUIRE now starts with 1024 cycles of pull-in, in which a saturated word counts 16
+times in the proportional path. A DCO-gain probe of N/64 also moved the phase out of range and
+read the gain 1.68 times high; the probe is N/256.
+
+Logic bench: monitor in a closed loop
+-------------------------------------
+
+A closed type-II loop nulls a static offset at the TDC, so the monitor could never read an offset
+injected in the model while locked. The monitor case of the logic bench holds the DCO's tuning
+still, which lets the injected offset and rms error reach the TDC word.
+
+Co-simulation start
+-------------------
+
+The logic's preset start writes its registers over APB and passes through the sequencer's bias
+and DCO steps, which took about 28 reference cycles of transistor time before the loop ran. The
+co-simulation wrapper now deposits the register values and the state that a preset start
+reaches in ACQUIRE at the moment the deck releases rst, so the loop runs from the first div rise.
+``test_cosim_top`` and the d_cosim smoke deck check it.

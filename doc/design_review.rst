@@ -24,23 +24,25 @@ Plan review
      - blocking
      - UP always discharges the auxiliary R_o/8 branch and DN the main one. The sign of m steers
        INP only.
-     - ``tadr`` deck, rows ``tadr_zero_gain_least`` and ``tadr_zero_gain_most`` (sweep of
-       t_div - t_ref from -20 to +20 ps at m = 0, both signs): monotonic with local gains of
-       -8.3 to -9.2 at tt, not met at ss_hot and ff_cold (see S4). The model and settle cases at
-       N = 30.0 are not built yet.
+     - ``tadr`` deck, rows ``tadr_zero_gain_least`` and ``tadr_zero_gain_most`` (local gain
+       about the null at m = 0, both signs). Model cases at N = 30.0 and 30.5 with spreading off
+       (``tests/test_model.py``). The settle case is not built yet.
    * - R2
      - A 30 MHz fine range cannot hold the 15.25 MHz spread between bands of up to 21 MHz. The
        fine word clips for about 20% of each triangle.
      - blocking
      - Fine range of at least band step + 15.25 MHz + 8 MHz + 3 MHz at every corner, a 9-bit
        fine array of at least 50 MHz, band steps of at most 18 MHz at tt.
-     - ``dco`` deck, rows ``dco_fine_headroom`` and ``dco_band_step``. The model case with the
-       spread centre half a band off is not built yet.
+     - ``dco`` deck, rows ``dco_fine_headroom`` and ``dco_band_step`` at every corner. Model
+       case with the spread centre half a band step off for three triangles
+       (``tests/test_model.py``).
    * - R3
      - The spread ramp leaves a type-II loop 19.5 to 23.7 ps behind, beyond the TDC range.
      - blocking
      - Two-point modulation of the spread and of every frequency-word step.
-     - Model case with spreading switched on in lock. Not built yet (spread and model).
+     - Model case with spreading switched on in lock, with TDC clipping, for three triangles,
+       and the same case without feed-forward, which loses lock (``tests/test_model.py``). The
+       ``model`` bench's ``frequency_accuracy`` row at every corner.
    * - R4
      - A 7-bit fine DTC cannot meet both range at ff_cold and LSB at ss_hot, because inverter
        delay moves about 1.95 times between them.
@@ -58,38 +60,40 @@ Plan review
      - major
      - Measure the TDC gain by correlation with a known fine-code dither and divide the PI gains
        by it.
-     - ``tdc`` deck prints the LSB at every corner. The correlation and the logic-bench case are
-       not built yet.
+     - ``tdc`` deck prints the LSB at every corner. Logic-bench cases with the TDC LSB at 0.6
+       and 1.6 times nominal, and the same model cases.
    * - R7
      - Untrimmed at ff_cold, tau_o ln(VDD/Vth) falls to 3.18 ns against 3.42 ns of ramp used
        before t_div.
      - major
-     - trim[1:0] scales both ramp capacitors alike, and the sequencer sets it before LMS.
-     - ``tadr`` deck prints ``ramp_ns`` and the main comparator time at each trim code
-       (``ramp_trim0_ns`` to ``ramp_trim3_ns``) at every corner. The sweep at 2.96 GHz with
-       m = +9 and -9 in both polarities at every trim code, and the sequencer, are not built yet.
+     - trim[3:0] scales both ramp capacitors alike, and the sequencer sets it before LMS (see F4
+       and V5).
+     - ``tadr`` deck rows ``tadr_ramp_window`` and ``tadr_trim_step``. Logic-bench ramp-time
+       sweep. The sweep at 2.96 GHz with m = +9 and -9 at every trim code is not built yet.
    * - R8
      - A stopped DCO also stops clk_fb, so lock stays set, and several sequencer steps can wait
        for ever.
      - blocking
      - A ref_clk watchdog, a time-out and failure state on every step, and a sticky lol pin.
-     - Logic-bench cases. Not built yet (sequencer, watchdogs, logic bench).
+     - Logic-bench cases for a stopped clk_fb, a DCO that never oscillates, a target outside
+       every band and a stopped reference, checked at the pins (``logic`` bench).
    * - R9
      - A DCO/4 counter in synthesized logic misses timing at the slow corner.
      - major
      - The band search counts clk_fb at a fixed modulus of 32 over 800 reference cycles.
-     - Flow slack rows and band-search cases. Not built yet.
+     - Logic-bench band-search cases at both band ends. The flow slack rows are not built yet.
    * - R10
      - The transistor loop holds about 1,270 MOSFETs and would take about 42 minutes.
      - major
      - At most 1,100 MOSFETs and 0.8 us simulated, under 45 minutes on one core.
-     - The ``loop`` command bench prints its MOSFET count (1,155 instances in this cut, over the
-       1,100 of the fix) and the CPU minutes of its closed-loop run.
+     - The ``loop`` command bench prints its MOSFET count and the CPU minutes of its closed-loop
+       run. The repaired blocks bring the count to 1,773 instances, over the 1,100 of the fix.
    * - R11
      - Driver and DCO buffer power were underestimated.
      - minor
      - Driver 12 mW, buffer 6 mW, total 43 mW.
-     - ``driver`` deck prints ``power_mw``. The power row of the cycles run is not built yet.
+     - ``driver`` deck prints ``power_mw``. The ``power`` row of the cycles run is not built
+       yet.
 
 Second review
 -------------
@@ -113,40 +117,210 @@ could show it, or kept as a rule for a part that is not built yet.
      - major
      - Start-up LMS runs on a nearby training word whose fraction is not a multiple of 1/8, and
        holds the fine gain while its remainder is constant.
-     - Not built yet (LMS, sequencer). Listed as ``lms_training_word``.
+     - Model case of LMS at N = 30.5 with spreading off, then on (``tests/test_model.py``).
+       Logic-bench cold start, which runs the training word.
    * - S2
      - After a band search at -40 C the die warms to 125 C with the band held, and a fine range
        with 3 MHz of drift margin runs out.
      - major
      - Size the fine range for the measured drift.
-     - Scratch runs at tt with band 12 and fine 279 held: +6.1 MHz at -40 C and -10.0 MHz at
-       125 C (schematic). The fine range is 76.6 MHz at tt with 34 MHz of headroom, so tt holds.
-       Other corners and supplies are not run yet. Listed as ``dco_drift_tracking``.
+     - ``dco`` deck prints ``drift_mhz`` at every corner, and ``dco_fine_headroom`` counts it
+       twice (see V2).
    * - S3
      - Ramp trim is timed while PFD pulses of the free-running loop still discharge the main
        ramp, so a good part is trimmed to the largest capacitance.
      - major
      - A trim mode that blocks UP and DN, and a DCO-clocked timing of out_main for the logic.
-     - Not built yet (sequencer, trim mode). Listed as ``ramp_trim_mode``.
+     - TADR trim_mode and ramp_time[5:0]. Logic-bench ramp-time sweep through the trim rule.
    * - S4
      - The PFD reset overlap discharges both ramps through R_o and R_o/8 together. At m = +8 the
        comparators can fire inside the overlap, where the residual error sees a gain of 8/9.
      - major
      - tau_o ln(VDD/Vth) must exceed 3.42 ns plus nine times the longest overlap, and the gain
        through zero is checked at m = +9 and -9.
-     - ``tadr`` deck, rows ``tadr_ramp_budget``, ``tadr_full_code_gain_least`` and
-       ``tadr_full_code_gain_most``. The kit-flop PFD overlaps for about 270 ps at tt, so the
-       budget is not met.
+     - ``tadr`` deck, rows ``tadr_overlap``, ``tadr_ramp_window``,
+       ``tadr_full_code_gain_least`` and ``tadr_full_code_gain_most`` (see F2).
    * - S5
      - A five-step binary band search can end a whole band step from the target, but the fine
        range only allows half a step.
      - major
      - Keep the counts of both bracketing bands and select the nearer one.
-     - Not built yet (band search). Listed as ``band_search_bracket``.
+     - Model case with band-search targets swept across a band step. Logic-bench band search.
    * - S6
      - The supply figure divides the comparator span at m = +9 and -9 by a fixed 8, so it cannot
        see a supply-dependent gain of the R_o/8 branches.
      - minor
      - Find at each supply the input that balances full code at m = +9 and -9, and take the
        difference of those inputs as the span.
-     - ``tadr`` deck, row ``tadr_input_supply`` (``tadr.supply_input_ps_per_v``).
+     - ``tadr`` deck, row ``tadr_supply``, now taken from the null inputs at m = +9 and -9 at
+       each supply (see F3).
+
+First-loop review
+-----------------
+
+The first closed loop of first-cut blocks was reviewed after it landed. The block decks were run
+at the sign-off corners and at corner crossings, the TADR waveforms were read cycle by cycle, and
+the logic was synthesised with register-fed gains. Each finding was shown by a simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The TADR's code latches did not write at ff_cold or at tt with VDD + 50 mV, because their
+       keepers overpowered the kit inverter that drove them. INP never occurred and the full-code
+       span was -4 ps.
+     - blocking
+     - The latch's feedback inverter is switched off while the latch is open. Rows bound the null-
+       input span between m = +9 and -9 to 18 T_DCO/8 within 5%.
+     - ``tadr`` deck at every corner and both supply steps, rows ``tadr_span_least``,
+       ``tadr_span_most`` and ``tadr_supply``.
+   * - F2
+     - The kit-flop PFD overlapped UP and DN for 201 to 381 ps, so each ramp lost nine times that
+       and both ramps fired inside the overlap at m = +9 and -9.
+     - blocking
+     - A PFD of custom dynamic flops with a NOR reset, and branch drivers that reach full swing
+       inside the overlap.
+     - ``tadr`` deck rows ``tadr_overlap``, ``tadr_full_code_gain_least``,
+       ``tadr_full_code_gain_most`` and ``tadr_ramp_window`` at every corner.
+   * - F3
+     - The tadr deck placed the reference for tt only, so at ss_hot and ff_cold its zero lay 155 and
+       228 ps from the null.
+     - major
+     - The deck finds the null input by search at each corner, code, supply and sample, and takes
+       every figure about it.
+     - ``tadr`` deck at every corner.
+   * - F4
+     - Trim only added capacitance, the off segments' plates floated, and trim was not latched.
+     - major
+     - trim[3:0] both ways about nominal, latched at div rise, every off segment held at a rail.
+     - ``tadr`` deck rows ``tadr_trim_step`` and ``tadr_ramp_window``.
+   * - F5
+     - The set-wins run latch kept R_o on against the precharge, and a late comparator ate the next
+       cycle.
+     - major
+     - A reset-wins run latch. Both ramps fire and precharge before the next div rise in the
+       shortest cycle.
+     - ``tadr`` deck cycles at modulus 28 and 3.096 GHz, row ``tadr_ramp_window``.
+   * - F6
+     - INP was m T_DCO plus 5.6 to 9.9 ps, because t_div and the pick saw different loads.
+     - major
+     - Every retimer tap carries the same load, and the divider edge passes a replica of the pick
+       tree.
+     - ``tadr`` deck row ``tadr_inl``.
+   * - F7
+     - The constant-gm bias locked in its low state on a supply ramp at 1.71 V when cold.
+     - blocking
+     - The start-up senses a copy of the core current against a long NMOS sink and kicks until the
+       core conducts.
+     - ``bias`` deck rows ``bias_current_min`` and ``bias_current_max`` at every corner, at -40 and
+       125 C and at 1.71 and 1.89 V, after fast and slow supply ramps. Crossings in the design
+       notes.
+   * - F8
+     - The TDC clear reached 0.96 V at 1.71 V and -40 C, so the word stuck while the monotonic row
+       passed. At a fast, hot crossing the zero lay 12 LSB off.
+     - blocking
+     - A buffered clear that reaches the rail. The monotonic figure needs 14 distinct words, and a
+       row holds the zero within 2 LSB.
+     - ``tdc`` deck rows ``tdc_monotonic`` and ``tdc_offset`` at every corner. The offset still
+       misses at three crossings (design notes).
+   * - F9
+     - At ss and -40 C the DCO clock reached only 1.27 V and the divider stopped. The decks loaded
+       the buffer lightly.
+     - blocking
+     - A buffer of three AC-coupled self-biased stages and three plain stages, loaded in its deck by
+       the divider, the TADR clock buffer and the driver.
+     - ``dco`` deck rows ``dco_clock_swing``, ``dco_clock_swing_low``, ``dco_clock_duty_least`` and
+       ``dco_clock_duty_most``. The mmd deck clocks the divider through the buffer's output stages.
+   * - F10
+     - The DCO drifted 12.5 to 29 MHz with its band held, against 3 MHz in the headroom figure.
+     - major
+     - The deck measures the drift at each corner, and the fine unit was doubled to about 110 MHz of
+       range at tt.
+     - ``dco`` deck, rows ``dco_fine_headroom`` (drift counted twice) at every corner.
+   * - F11
+     - The tank peak put 2.4 to 2.5 V across a fine-array capacitor's thin oxide.
+     - major
+     - Off fine bits and band plates return to mid and low rails from a resistor string.
+     - ``dco`` deck row ``dco_stress`` at every corner.
+   * - F12
+     - The TDC word reached the DCO fine word through a combinational path launched and captured on
+       one edge.
+     - blocking
+     - Registered codes, the TDC word captured on edge j + 2, a pipelined PI filter and written
+       constraints (flow/arkspread_logic.sdc).
+     - Logic-bench latency and code-alignment cases. The flow rows are not built yet.
+   * - F13
+     - The forwarded-clock duty was judged on the driver fed from an ideal 50% pulse.
+     - major
+     - The driver deck runs the DCO with its real buffer and loads.
+     - ``driver`` deck row ``duty_cycle`` at every corner. It misses at ss, 1.71 V and -40 C (design
+       notes).
+   * - F14
+     - The transistor loop could not finish on a slow host within its bench time.
+     - blocking
+     - KLU for every transient, preset runs side by side, TADR preset decks that measure every cycle
+       they run, time-zero presets in the co-simulation wrapper.
+     - Each transistor bench prints its probe's CPU seconds per simulated ns. CI's wall time is in
+       the closing note of each change.
+   * - F15
+     - The loop bench's lock rested on its own settings and an initial error taken against a moving
+       phase.
+     - major
+     - The loop bench takes the initial error from the settled phase, prints the phase drift over
+       the held cycles and normalizes its gains by the TDC LSB measured at its corner.
+     - ``loop`` bench figures ``initial_error_ps``, ``drift_ps_per_cycle`` and row ``lock_typical``.
+   * - F16
+     - The DCO fine LSB was 183 to 190 kHz against 100 kHz, with no sigma-delta.
+     - major
+     - A 4-bit first-order sigma-delta below the fine word in the loop filter (1/16 of a code).
+     - ``dco`` deck prints ``fine_lsb_khz``. Logic unit bench of the loop filter. The jitter row is
+       not built yet.
+
+Revised-plan review
+-------------------
+
+The plan revised for F1 to F16 was read once more against its own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The coarse code of a comparison met the fine code of the one before.
+     - blocking
+     - Coarse code and sign launched one clk_fb edge before the fine code.
+     - Logic-bench code alignment at N = 30.5 and 30.3367 against the model. The cycles run is not
+       built yet.
+   * - V2
+     - Drift counted once in the fine-range inequality.
+     - blocking
+     - Drift counts twice.
+     - ``dco`` row ``dco_fine_headroom``. Model cases ramping the drift after a cold and a hot
+       search.
+   * - V3
+     - A transistor run cannot reach and hold a lock count of 64 within its CPU budget.
+     - blocking
+     - Transistor runs program a count of 16 and say so. The model and the logic bench cover 64 and
+       a slipping loop.
+     - Logic-bench slipping-loop case and model lock-count cases.
+   * - V4
+     - A retimer modelled with the divider jitters t_div by a time step.
+     - major
+     - The settle run keeps the TADR whole on transistors.
+     - The settle bench is not built yet.
+   * - V5
+     - Whole-period ramp_time bins and 0.4 ns trim steps can leave no code inside the window.
+     - major
+     - ramp_time sampled on both DCO edges, and trim steps of at most 0.25 ns.
+     - ``tadr`` row ``tadr_trim_step``. Logic-bench ramp-time sweep in 1% steps.

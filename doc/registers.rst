@@ -20,15 +20,15 @@ Address  Name             Access  Fields                                        
 0x08     TRAINING         RW      [29:0] LMS training word (30.3367)                            as FREQUENCY, fraction not a multiple of 1/8
 0x0C     SPREAD           RW      [15:0] step per cycle in 2^-24 (1638), [27:16] cycles per     half period nonzero, depth at most N/4
                                   ramp (1562)
-0x10     ACQUIRE_GAINS    RW      [15:0] KP (6554), [31:16] KI (205)                            both nonzero
-0x14     TRACK_GAINS      RW      [15:0] KP (3277), [31:16] KI (44)                             both nonzero
-0x18     DTC_GAINS        RW      [15:0] fine gain preset (26240), [24:16] fine offset (32)     gain nonzero
-0x1C     BRANCH_GAINS     RW      [15:0] positive branch (26240), [31:16] negative (26240)      both nonzero
+0x10     ACQUIRE_GAINS    RW      [15:0] KP (7864), [31:16] KI (236)                            both nonzero
+0x14     TRACK_GAINS      RW      [15:0] KP (4000), [31:16] KI (20)                             both nonzero
+0x18     DTC_GAINS        RW      [15:0] fine gain preset (17904), [24:16] fine offset (32)     gain nonzero
+0x1C     BRANCH_GAINS     RW      [15:0] positive branch (17904), [31:16] negative (17904)      both nonzero
 0x20     PRESET           RW      [4:0] band (16), [11:8] trim (8), [24:16] DCO fine (256),     reserved bits zero
                                   [31] loop sign (1)
 0x24     LOCK             RW      [9:0] lock count (64), [23:16] band search margin (4)         16 <= count <= 1023
 0x28     TRIM_RULE        RW      [2:0] early bit (1), [6:4] late bit (4)                        early < late <= 5
-0x2C     GAIN_PRESETS     RW      [15:0] DCO gain (8736), [31:16] TDC gain (1280)                both nonzero
+0x2C     GAIN_PRESETS     RW      [15:0] DCO gain (6324), [31:16] TDC gain (793)                 both nonzero
 0x30     MONITOR_LIMITS   RW      [7:0] mean limit (32), [23:8] mean-square limit (4096)         reserved bits zero
 0x40     STATUS           RO      [3:0] state, [7:4] failure, [8] lock, [9] lol, [10] refused,
                                   [11] fine word at an end, [12] mean flag, [13] square flag,
@@ -47,14 +47,25 @@ KI fields are loop gains per reference cycle times 65536 (6554 is 0.1), and
 the logic scales them by the measured gains. With preset start they are used
 as they stand, in DCO fine codes per TDC LSB times 4096.
 
+The reset values suit the typical blocks. The DTC gains are for a 0.293 ps
+fine-DTC LSB and the DCO gain for 253 kHz a fine code. The TDC gain preset is
+8 times 0.293 ps over 12.1 ps, so that the product of the TDC and fine-gain
+presets sits in the middle of the TDC's spread. The tracking gear gives a loop
+gain of 0.061 a cycle (about 1.5 MHz with four cycles of latency) and an
+integral gain of about a twelfth of its square (0.6 dB peaking). The
+acquisition gear's 0.12 stays stable from half to twice its nominal loop gain.
+
 Start-up
 --------
 
 Writing CONTROL with enable set starts the sequencer. It turns the bias on,
 waits the bias time, and waits for clk_fb and for the loop domain to hold the
 latest settings. It then searches the band, trims the ramp, closes the loop in
-the acquisition gear, measures the TDC gain and the DCO gain, runs the LMS on
-the training word, and returns to the commanded word in the tracking gear.
+the acquisition gear, measures the DCO gain, runs the LMS on the training word,
+measures the TDC gain on the training word with the LMS held, and returns to
+the commanded word in the tracking gear. The TDC gain is measured after the
+LMS because an untrained fine gain can push the residual outside the TDC's
+range, which shrinks the correlation.
 With preset start set, the band, trim and gains come from the registers, and
 the sequencer goes from the clk_fb check straight to acquisition and stays in
 that gear. You should use preset start for bring-up.
@@ -72,10 +83,10 @@ DCO_START     2       512                                            1
 BAND          3       8192, and 16 for clk_fb to follow a window     2, 3, 4
 TRIM          4       64 a code, 16 codes                            5
 ACQUIRE       5       4096, lock counted after 1024 cycles of pull   6
-MEASURE_TDC   6       2048                                           7
 MEASURE_DCO   7       2048, or a zero gain                           8
 TRAIN         8       16384 (at least 2048)                          9, 10
-TRACK         9       4096                                           11
+MEASURE_TDC   6       2048, or a zero gain                           7
+TRACK         9       4096, with a new lock count                    11
 LOCKED        10
 FAILED        15
 ============  ======  =============================================  ==========
@@ -83,7 +94,8 @@ FAILED        15
 Failure 2 means clk_fb did not follow the count window, 3 means the target lies
 below band 0 by more than the margin, 4 above band 31, 9 means an LMS gain left
 half to one and a half times its preset, and 12 means clk_fb stopped after the
-start.
+start. The states are listed in the order they run, so MEASURE_TDC (6) follows
+TRAIN (8).
 
 The band search counts clk_fb at modulus 32 over 800 reference cycles, so the
 count is 25 N. The target is 25 times the word less half the spread depth. A
@@ -91,7 +103,15 @@ binary search finds the highest band whose count is not above the target, the
 search keeps the counts of that band and the next, and the nearer band is
 kept. Band 0 is counted separately when every trial lies above the target.
 
-The band search leaves up to about 4 MHz of frequency error, which moves
+The band search keeps the band's count, and ACQUIRE starts the fine word at
+``DCO fine preset + floor(count error * DCO gain preset * 2621 / 2^24)``,
+clipped to 0 and 511, where the count error is 25 times the commanded word
+(4 fraction bits) less 16 times the kept band's count. One count is 0.04 of
+N, so this cancels the band's offset through the preset DCO gain, and 2621 /
+2^24 stands for 1/6400. A normal start uses this word as the filter's preset
+from ACQUIRE on, and a preset start uses the register.
+
+The count still leaves up to about 4 MHz of frequency error, which moves
 the phase by up to 13 ps a reference cycle at the loop input, more than the
 TDC's range. For the first 1024 reference cycles of ACQUIRE the loop
 therefore pulls in. A saturated TDC word (plus or minus 8) then counts 16
@@ -112,6 +132,7 @@ Signal                                              Direction         Scheme
 register settings (one word)                        ref_clk to clk_fb held word, toggle request and acknowledge
 sequencer levels, count window, trim and trim mode  ref_clk to clk_fb two-flop synchronizer
 trim code                                           ref_clk to clk_fb two-flop synchronizer, read after 64 cycles
+fine start word                                     ref_clk to clk_fb two-flop synchronizer, stable 64 cycles before use
 lock, ramp result, done and fail flags, count busy  clk_fb to ref_clk two-flop synchronizer
 band count                                          clk_fb to ref_clk held word, count busy as handshake
 monitor and measured gains (one word)               clk_fb to ref_clk held word, toggle request and acknowledge
@@ -119,7 +140,7 @@ reference edges (watchdog)                          ref_clk to clk_fb toggle syn
 clk_fb edges (watchdog)                             clk_fb to ref_clk toggle synchronizer
 clear flags                                         ref_clk to clk_fb toggle synchronizer
 start-up finished (arms loss of lock)               ref_clk to clk_fb two-flop synchronizer
-measured gains for the sequencer's range check      clk_fb to ref_clk held word, dco_done as handshake
+measured gains for the sequencer's zero check       clk_fb to ref_clk held word, dco_done or tdc_done as handshake
 lol and reference stopped, for STATUS               clk_fb to ref_clk two-flop synchronizer
 ==================================================  ================  ========================================
 
@@ -144,27 +165,31 @@ and the code is clipped to 0 and 511.
 The TDC word of comparison j is registered on edge j + 2 and decoded by
 counting ones less 8 (error e, -8 to +8). The error is used from the sixth
 edge after the loop is enabled. On edge j + 3 the filter registers P = KP' e'
-and I_inc = KI' e (12 fraction bits), where e' is 16 e while pulling in with
+and I_inc = KI' e (20 fraction bits), where e' is 16 e while pulling in with
 a saturated word and e otherwise. On edge j + 4 it updates the integral I and
 the DCO fine word, so the latency from capture to the fine word is two clk_fb
 cycles and from comparison j to the fine word four.
 
 On edge j + 3 the filter also registers ``L0 = base - P`` (``base + P``
 with loop sign 0) and the integral's rails, where
-``base = DCO preset * 2^12 + feed-forward`` takes the feed-forward registered
-the cycle before. On edge j + 4, ``level = L0 - I`` (``L0 + I`` with
+``base = DCO preset * 2^20 + feed-forward * 2^8`` takes the feed-forward
+registered the cycle before. On edge j + 4, ``level = L0 - I`` (``L0 + I`` with
 loop sign 0) with the updated integral I. The integral moves only as far as
 the rail on the side it grows toward, where the rails are the values that put
-the level at 0 or 511 codes. The fine word is ``floor(level / 2^12)`` plus the
-carry of a 4-bit first-order sigma-delta on bits 11:8 of the level, clipped to
+the level at 0 or 511 codes. The fine word is ``floor(level / 2^20)`` plus the
+carry of a 4-bit first-order sigma-delta on bits 19:16 of the level, clipped to
 0 and 511, so its effective step is 1/16 of a code.
 
-With preset start, KP' and KI' are the acquisition gear's register values.
-Otherwise each gear's value is multiplied by
+KP' and KI' carry 20 fraction bits, because the tracking KI' is near 1e-3
+codes per LSB, which 12 bits would leave at a few LSB. With preset start they
+are the acquisition gear's register values times 2^8. Otherwise each gear's
+value is multiplied by
 ``ratio = floor(DCO gain * 2^24 / (TDC gain * fine gain))`` and divided by
-2^16. The ratio is recomputed by a 40-cycle serial divider. Before the
-measurements it uses the preset gains, after them the measured ones, and the
-fine gain is the LMS output. The loop gain per cycle is
+2^8. The ratio is recomputed by a 40-cycle serial divider. The DCO gain is the
+preset until MEASURE_DCO ends and the measured one after. The TDC and fine
+gains are the two presets until MEASURE_TDC ends, and then the measured TDC
+gain and the LMS output. Only their product is known before the TDC gain is
+measured, so the fine gain follows the LMS only from then on. The loop gain per cycle is
 KP' * fine gain * TDC gain / DCO gain with the gains in natural units, so the
 scaled KP' holds it at the register's value.
 
@@ -174,16 +199,19 @@ spread offset and the training word but not the measurement probe. The spread
 offset starts at 0 when spread begins, changes by the step every cycle, and
 reverses direction every half-period count of cycles.
 
-The TDC gain is the magnitude of the sum, over 1024 cycles, of e times the
-sign of a dither of plus or minus 4 fine codes, aligned five cycles later. The
-dither is -4 when bit 0 of a 16-bit Fibonacci LFSR (taps 16, 14, 13 and 11,
-seed 0xACE1, shifted left each cycle) is set, and +4 when it is clear. The
-DCO gain is the difference of two 128-cycle sums of the integral in level units, before a step
-of N/256 in the word and 512 cycles after it, shifted right by 7. Both run in
-the acquisition gear in lock.
+The TDC gain is half the magnitude of the sum, over 1024 cycles, of e times
+the sign of a dither of plus or minus 8 fine codes, aligned five cycles later.
+The dither is -8 when bit 0 of a 16-bit Fibonacci LFSR (taps 16, 14, 13 and
+11, seed 0xACE1, shifted left each cycle) is set, and +8 when it is clear. It
+is applied for 1029 cycles, and the gain is ready on the 1030th. The DCO gain
+is the difference of two 128-cycle sums of the integral in level units, before
+a step of N/256 in the word and 512 cycles after it, shifted right by 15, and
+is ready 769 cycles after the measurement starts. Both run in the acquisition
+gear.
 
-The LMS takes e four cycles after the TQ it belongs to, and skips a saturated
-word. Each gain has 12 more fraction bits, and an update is
+The LMS runs only in TRAIN. A mean error in lock, from a drift ramp or a
+change of word, would otherwise walk the sign-data branch gains. It takes e
+four cycles after the TQ it belongs to, and skips a saturated word. Each gain has 12 more fraction bits, and an update is
 ``u = e << (12 - shift)``, negated with loop sign 1. The positive branch gain
 takes -u when the step is positive, the negative branch gain takes +u when it
 is negative. The fine gain takes +u when TQ bit 20 is
@@ -198,7 +226,9 @@ Lock and loss of lock
 ---------------------
 
 Lock is set after the lock count of consecutive comparisons within plus or
-minus 4 LSB and cleared by four consecutive comparisons outside. A reference
+minus 4 LSB and cleared by four consecutive comparisons outside. The count
+restarts when MEASURE_TDC ends, so LOCKED needs a full count on the commanded
+word after the training word. A reference
 that gives no edge for 8 clk_fb cycles, or a clk_fb that gives no edge for 8
 reference cycles, also clears it. The lol pin is the OR of a sticky flop on
 each clock, so it is set by whichever clock still runs, and it stays set until

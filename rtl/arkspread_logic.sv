@@ -106,7 +106,9 @@ module arkspread_logic (
     logic [1:0] search_reason;
     logic [4:0] search_band;
     logic [11:0] count_below, count_above, count_fb;
-    logic       loop_run, gear, pull, measure_tdc, measure_dco, use_measured, normalize, lms_run, lms_load;
+    logic signed [16:0] count_error;
+    logic       loop_run, gear, pull, measure_tdc, measure_dco, use_dco_measured, use_measured, normalize;
+    logic       lms_run, lms_load;
     logic       training, tracking, trim_mode_ref;
     logic [3:0] trim_ref, state_code, failure;
     logic [4:0] band_ref;
@@ -133,8 +135,33 @@ module arkspread_logic (
         .spread_depth(spread_on ? 23'(spread_step * spread_half) : 23'd0),
         .margin(search_margin), .count(count_fb), .count_busy(count_busy), .count_run(count_run),
         .band(search_band), .done(search_done), .failed(search_failed), .reason(search_reason),
-        .count_below(count_below), .count_above(count_above)
+        .count_below(count_below), .count_above(count_above), .count_error(count_error)
     );
+
+    // Start acquisition from a fine word that cancels the kept band's count
+    // error through the preset DCO gain, because the pull-in alone cannot slew
+    // across a count step at the lowest DCO gain. One count is 0.04 of N, so
+    // the word moves by count_error * DCO gain / 6400, taken as * 2621 / 2^24.
+    // The result is stable from the end of the search, at least 64 cycles
+    // before ACQUIRE, so it crosses to clk_fb as a level.
+    logic signed [33:0] start_product;
+    logic signed [45:0] start_scaled;
+    logic signed [22:0] start_level;
+    logic        [8:0]  fine_start;
+
+    assign start_level = 23'(start_scaled >>> 24) + 23'(dco_preset);
+
+    always_ff @(posedge ref_clk or posedge rst) begin
+        if (rst) begin
+            start_product <= '0;
+            start_scaled  <= '0;
+            fine_start    <= 9'd256;
+        end else begin
+            start_product <= count_error * $signed({1'b0, dco_gain_preset});
+            start_scaled  <= start_product * 46'sd2621;
+            fine_start    <= start_level < 0 ? 9'd0 : start_level > 511 ? 9'd511 : 9'(start_level);
+        end
+    end
 
     sequencer steps (
         .clk(ref_clk), .rst(rst), .enable(enable), .preset_start(preset_start),
@@ -144,11 +171,11 @@ module arkspread_logic (
         .search_band(search_band), .ramp_ok(ramp_ok), .locked(locked), .tdc_done(tdc_done),
         // The measured gains hold still once their done flags are set, and the
         // sequencer reads them only after the synchronized dco_done.
-        .dco_done(dco_done), .gains_valid(tdc_gain_measured != '0 && dco_gain_measured != '0),
+        .dco_done(dco_done), .dco_valid(dco_gain_measured != '0), .tdc_valid(tdc_gain_measured != '0),
         .lms_settled(lms_settled), .lms_failed(lms_failed), .bias_en(bias_en), .band(band_ref),
         .trim(trim_ref), .trim_mode(trim_mode_ref), .search_start(search_start),
         .loop_run(loop_run), .gear(gear), .pull(pull), .measure_tdc(measure_tdc), .measure_dco(measure_dco),
-        .use_measured(use_measured), .normalize(normalize), .lms_run(lms_run), .lms_load(lms_load),
+        .use_dco_measured(use_dco_measured), .use_measured(use_measured), .normalize(normalize), .lms_run(lms_run), .lms_load(lms_load),
         .training(training), .tracking(tracking), .state_code(state_code), .failure(failure)
     );
 
@@ -161,15 +188,22 @@ module arkspread_logic (
     end
 
     // sequencer levels to clk_fb
-    logic loop_run_fb, gear_fb, pull_fb, measure_tdc_fb, measure_dco_fb, use_measured_fb, normalize_fb, lms_run_fb;
+    logic loop_run_fb, gear_fb, pull_fb, measure_tdc_fb, measure_dco_fb, use_dco_measured_fb, use_measured_fb;
+    logic normalize_fb, lms_run_fb;
     logic lms_load_fb, training_fb_level, spread_fb, count_run_fb, count_mode_fb, trim_mode_fb;
     logic [3:0] trim_fb;
+    logic [8:0] fine_start_fb;
 
-    sync_level #(.WIDTH(18)) levels_to_fb (
+    sync_level #(.WIDTH(9)) fine_start_to_fb (
+        .clk(clk_fb), .rst(rst), .level(fine_start), .synced(fine_start_fb)
+    );
+
+    sync_level #(.WIDTH(19)) levels_to_fb (
         .clk(clk_fb), .rst(rst),
-        .level({loop_run, gear, pull, measure_tdc, measure_dco, use_measured, normalize, lms_run, lms_load,
+        .level({loop_run, gear, pull, measure_tdc, measure_dco, use_dco_measured, use_measured, normalize, lms_run, lms_load,
                 training, spread_on && tracking, count_run, search_start, trim_mode_ref, trim_ref}),
-        .synced({loop_run_fb, gear_fb, pull_fb, measure_tdc_fb, measure_dco_fb, use_measured_fb, normalize_fb, lms_run_fb,
+        .synced({loop_run_fb, gear_fb, pull_fb, measure_tdc_fb, measure_dco_fb, use_dco_measured_fb, use_measured_fb,
+                 normalize_fb, lms_run_fb,
                  lms_load_fb, training_fb_level, spread_fb, count_run_fb, count_mode_fb,
                  trim_mode_fb, trim_fb})
     );
@@ -183,12 +217,13 @@ module arkspread_logic (
         .word(word_fb), .training_word(training_fb), .spread_step(step_fb), .spread_half(half_fb),
         .kp_acquire(kp_acquire_fb), .ki_acquire(ki_acquire_fb), .kp_track(kp_track_fb),
         .ki_track(ki_track_fb), .fine_preset(fine_fb), .fine_offset(offset_fb), .pos_preset(pos_fb),
-        .neg_preset(neg_fb), .dco_preset(dco_preset_fb), .loop_sign(loop_sign_fb),
+        .neg_preset(neg_fb), .dco_preset(loop_run_fb && normalize_fb ? fine_start_fb : dco_preset_fb),
+        .loop_sign(loop_sign_fb),
         .trim_early(early_fb), .trim_late(late_fb), .lms_shift(shift_fb),
         .dco_gain_preset(dco_gain_fb), .tdc_gain_preset(tdc_gain_fb), .mean_limit(mean_limit_fb),
         .square_limit(square_limit_fb), .loop_run(loop_run_fb), .gear(gear_fb), .pull(pull_fb),
         .measure_tdc(measure_tdc_fb), .measure_dco(measure_dco_fb), .normalize(normalize_fb),
-        .use_measured(use_measured_fb),
+        .use_dco_measured(use_dco_measured_fb), .use_measured(use_measured_fb),
         .lms_run(lms_run_fb), .lms_load(lms_load_fb), .training(training_fb_level),
         .spread_run(spread_fb), .count_run(count_run_fb), .count_mode(count_mode_fb),
         .trim_in(trim_fb), .trim_mode_in(trim_mode_fb), .modulus(modulus), .coarse(coarse),
@@ -202,8 +237,10 @@ module arkspread_logic (
         .square_flag(square_flag_fb)
     );
 
+    // Restart the lock count when the TDC-gain measurement ends, so that
+    // LOCKED needs a full count on the commanded word after the training word.
     lock_detect detector (
-        .clk_fb(clk_fb), .ref_clk(ref_clk), .rst(rst), .error(error), .valid(ready),
+        .clk_fb(clk_fb), .ref_clk(ref_clk), .rst(rst), .error(error), .valid(ready && !measure_tdc_fb),
         .lock_count(lock_count_fb), .clear(clear), .armed(tracking), .lock_fb(lock_fb), .lock(lock), .lol(lol),
         .ref_stopped(ref_stopped), .dco_stopped(dco_stopped), .dco_running(dco_running)
     );

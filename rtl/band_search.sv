@@ -15,7 +15,8 @@ module band_search (
     output logic        failed,
     output logic [1:0]  reason,       // 1 no clk_fb, 2 target below band 0, 3 above band 31
     output logic [11:0] count_below,
-    output logic [11:0] count_above
+    output logic [11:0] count_above,
+    output logic signed [16:0] count_error   // commanded count less the kept band's, 4 fraction bits
 );
 
     localparam int SETTLE  = 32;
@@ -33,6 +34,7 @@ module band_search (
     logic [29:0] center;
     logic [35:0] target_product;
     logic [15:0] target;          // counts, 4 fraction bits
+    logic [15:0] target_word;     // the commanded word's count, without the spread
     logic [15:0] measured;
     logic        accepted;
 
@@ -43,10 +45,13 @@ module band_search (
     assign accepted       = measured <= target;
 
     always_ff @(posedge clk or posedge rst) begin
-        if (rst)
-            target <= '0;
-        else
-            target <= 16'(target_product >> 20);
+        if (rst) begin
+            target      <= '0;
+            target_word <= '0;
+        end else begin
+            target      <= 16'(target_product >> 20);
+            target_word <= 16'((36'(word) * 36'd25) >> 20);
+        end
     end
 
     always_ff @(posedge clk or posedge rst) begin
@@ -63,6 +68,7 @@ module band_search (
             band_above  <= '0;
             count_below <= '0;
             count_above <= '0;
+            count_error <= '0;
             count_run   <= 1'b0;
             band        <= 5'd16;
             done        <= 1'b0;
@@ -151,20 +157,25 @@ module band_search (
                         state <= FINISHED;
                         done  <= 1'b1;
                         if (!have_below) begin
-                            band <= 5'd0;
+                            band        <= 5'd0;
+                            count_error <= $signed({1'b0, target_word}) - $signed({1'b0, measured_above()});
                             if (measured_above() > target + {4'd0, margin, 4'd0}) begin
                                 failed <= 1'b1;
                                 reason <= 2'd2;
                             end
                         end else if (!have_above) begin
-                            band <= 5'd31;
+                            band        <= 5'd31;
+                            count_error <= $signed({1'b0, target_word}) - $signed({1'b0, count_below, 4'd0});
                             if ({4'd0, count_below, 4'd0} + {4'd0, margin, 4'd0} < target) begin
                                 failed <= 1'b1;
                                 reason <= 2'd3;
                             end
+                        end else if (target - {count_below, 4'd0} <= measured_above() - target) begin
+                            band        <= band_below;
+                            count_error <= $signed({1'b0, target_word}) - $signed({1'b0, count_below, 4'd0});
                         end else begin
-                            band <= target - {count_below, 4'd0} <= measured_above() - target
-                                    ? band_below : band_above;
+                            band        <= band_above;
+                            count_error <= $signed({1'b0, target_word}) - $signed({1'b0, measured_above()});
                         end
                     end
                 end

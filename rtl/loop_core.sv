@@ -40,6 +40,7 @@ module loop_core #(
     input  logic        measure_tdc,
     input  logic        measure_dco,
     input  logic        normalize,
+    input  logic        use_dco_measured,
     input  logic        use_measured,
     input  logic        lms_run,
     input  logic        lms_load,
@@ -102,10 +103,13 @@ module loop_core #(
     logic [29:0]        word_used;
     logic signed [23:0] feed_forward;
     logic signed [29:0] probe;
-    logic [15:0]        dco_gain_used, tdc_gain_used;
+    logic [15:0]        dco_gain_used, tdc_gain_used, fine_gain_used;
 
-    assign dco_gain_used = use_measured ? dco_gain_measured : dco_gain_preset;
-    assign tdc_gain_used = use_measured ? tdc_gain_measured : tdc_gain_preset;
+    // Pair the fine-gain preset with the TDC-gain preset until the TDC gain is
+    // measured, since only their product is known before then.
+    assign dco_gain_used  = use_dco_measured ? dco_gain_measured : dco_gain_preset;
+    assign tdc_gain_used  = use_measured ? tdc_gain_measured : tdc_gain_preset;
+    assign fine_gain_used = use_measured ? fine_gain : fine_preset;
 
     spread profile (
         .clk           (clk_fb),
@@ -230,7 +234,7 @@ module loop_core #(
         .kp_track          (kp_track),
         .ki_track          (ki_track),
         .normalize         (normalize),
-        .fine_gain         (fine_gain),
+        .fine_gain         (fine_gain_used),
         .dco_gain          (dco_gain_used),
         .tdc_gain          (tdc_gain_used),
         .loop_sign         (loop_sign),

@@ -9,7 +9,7 @@ module loop_filter #(
     input  logic               enable,       // 0 holds the preset
     input  logic               gear,         // 1 selects the tracking gains
     input  logic               pull,         // boost a saturated error in the proportional path
-    input  logic        [15:0] kp_acquire,   // codes per LSB, 12 fraction bits
+    input  logic        [15:0] kp_acquire,   // codes per LSB, 12 fraction bits in preset mode
     input  logic        [15:0] ki_acquire,
     input  logic        [15:0] kp_track,
     input  logic        [15:0] ki_track,
@@ -32,15 +32,17 @@ module loop_filter #(
     output logic               fine_end
 );
 
-    localparam int FRAC_BITS  = 12;
+    localparam int FRAC_BITS  = 20;
     localparam int SD_BITS    = 4;
-    localparam int WIDTH      = 28;
-    localparam int DITHER     = 4;    // codes, a power of two
+    localparam int WIDTH      = 36;
+    localparam int GAIN_WIDTH = 24;
+    localparam int DITHER     = 8;    // codes, a power of two, over a fifth of an LSB at the coarsest TDC
     localparam int DITHER_LAG = 5;    // dither taken on edge j - 2, its error registered on edge j + 3
     localparam int TDC_CYCLES = 1024;
     localparam int AVERAGE    = 128;
     localparam int SETTLE     = 512;
     localparam logic signed [29:0] PROBE_STEP = 30'sd1 <<< 16;   // N / 256, inside the TDC's range
+    localparam int AVERAGE_SHIFT = 15;   // 128 samples, 20 fraction bits down to 4
     localparam logic signed [WIDTH-1:0] TOP = WIDTH'(511) <<< FRAC_BITS;
 
     // normalization ratio by a serial divider
@@ -84,8 +86,11 @@ module loop_filter #(
     end
 
     // effective gains, static between measurements
-    logic [15:0] kp_pick, ki_pick, kp_used, ki_used;
-    logic [31:0] kp_scaled, ki_scaled;
+    // Keep 20 fraction bits, because the tracking KI is near 1e-3 codes per LSB
+    // and 12 bits would leave it a few LSB. Preset gains keep their 12 bits.
+    logic [15:0]           kp_pick, ki_pick;
+    logic [GAIN_WIDTH-1:0] kp_used, ki_used;
+    logic [31:0]           kp_scaled, ki_scaled;
 
     assign kp_pick   = gear ? kp_track : kp_acquire;
     assign ki_pick   = gear ? ki_track : ki_acquire;
@@ -97,8 +102,8 @@ module loop_filter #(
             kp_used <= '0;
             ki_used <= '0;
         end else begin
-            kp_used <= normalize ? kp_scaled[31:16] : kp_pick;
-            ki_used <= normalize ? ki_scaled[31:16] : ki_pick;
+            kp_used <= normalize ? kp_scaled[31:8] : GAIN_WIDTH'(kp_pick) << 8;
+            ki_used <= normalize ? ki_scaled[31:8] : GAIN_WIDTH'(ki_pick) << 8;
         end
     end
 
@@ -114,7 +119,7 @@ module loop_filter #(
     assign error_boosted = pull && (error == 5'sd8 || error == -5'sd8) ? 9'(error) <<< 4 : 9'(error);
 
     assign product    = enable ? $signed({1'b0, kp_used}) * WIDTH'(error_boosted) : '0;
-    assign base       = (WIDTH'(preset) <<< FRAC_BITS) + WIDTH'(feed_forward);
+    assign base       = (WIDTH'(preset) <<< FRAC_BITS) + (WIDTH'(feed_forward) <<< 8);
     assign drive_low  = loop_sign ? base - TOP : -base;
     assign drive_high = loop_sign ? base : TOP - base;
 
@@ -209,8 +214,8 @@ module loop_filter #(
             if (tdc_count == 11'(TDC_CYCLES + DITHER_LAG)) begin
                 tdc_done          <= 1'b1;
                 dither            <= '0;
-                // 1024 samples of a dither of 4 codes make the sum the gain in 2^-12 units
-                tdc_gain_measured <= correlation < 0 ? 16'(-correlation) : 16'(correlation);
+                // 1024 samples of a dither of 8 codes make half the sum the gain in 2^-12 units
+                tdc_gain_measured <= correlation < 0 ? 16'((-correlation) >>> 1) : 16'(correlation >>> 1);
             end
         end
     end
@@ -218,7 +223,7 @@ module loop_filter #(
     // DCO gain: the integral's response to a known frequency-word step
     logic [1:0]         dco_phase;
     logic [9:0]         dco_count;
-    logic signed [35:0] sum_before, sum_after, difference;
+    logic signed [43:0] sum_before, sum_after, difference;
     logic signed [WIDTH-1:0] level_integral;
 
     assign level_integral = loop_sign ? -integral : integral;
@@ -244,7 +249,7 @@ module loop_filter #(
             dco_count <= dco_count + 10'd1;
             case (dco_phase)
                 2'd0: begin
-                    sum_before <= sum_before + 36'(level_integral);
+                    sum_before <= sum_before + 44'(level_integral);
                     if (dco_count == 10'(AVERAGE - 1)) begin
                         dco_phase <= 2'd1;
                         dco_count <= '0;
@@ -258,16 +263,16 @@ module loop_filter #(
                     end
                 end
                 2'd2: begin
-                    sum_after <= sum_after + 36'(level_integral);
+                    sum_after <= sum_after + 44'(level_integral);
                     if (dco_count == 10'(AVERAGE - 1)) begin
                         dco_phase <= 2'd3;
                         probe     <= '0;
                     end
                 end
                 default: begin
-                    // 128 samples of a step of N / 256 leave the gain in 2^-4 units after 7 bits
+                    // 128 samples of a step of N / 256 leave the gain in 2^-4 units after 15 bits
                     if (!dco_done)
-                        dco_gain_measured <= difference < 0 ? 16'd0 : 16'(difference >>> 7);
+                        dco_gain_measured <= difference < 0 ? 16'd0 : 16'(difference >>> AVERAGE_SHIFT);
                     dco_done <= 1'b1;
                 end
             endcase

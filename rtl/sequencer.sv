@@ -19,7 +19,8 @@ module sequencer (
     input  logic        locked,
     input  logic        tdc_done,
     input  logic        dco_done,
-    input  logic        gains_valid,    // measured gains nonzero
+    input  logic        dco_valid,      // measured DCO gain nonzero
+    input  logic        tdc_valid,      // measured TDC gain nonzero
     input  logic        lms_settled,
     input  logic        lms_failed,
     output logic        bias_en,
@@ -32,6 +33,7 @@ module sequencer (
     output logic        pull,
     output logic        measure_tdc,
     output logic        measure_dco,
+    output logic        use_dco_measured,
     output logic        use_measured,
     output logic        normalize,
     output logic        lms_run,
@@ -81,6 +83,7 @@ module sequencer (
             trim         <= 4'd0;
             trim_mode    <= 1'b0;
             search_start <= 1'b0;
+            use_dco_measured <= 1'b0;
             use_measured <= 1'b0;
         end else if (!enable) begin
             state        <= IDLE;
@@ -89,6 +92,7 @@ module sequencer (
             bias_en      <= 1'b0;
             trim_mode    <= 1'b0;
             search_start <= 1'b0;
+            use_dco_measured <= 1'b0;
             use_measured <= 1'b0;
             preset_mode  <= preset_start;
             band         <= preset_band;
@@ -170,27 +174,19 @@ module sequencer (
                         if (preset_mode)
                             state <= LOCKED;
                         else
-                            state <= MEASURE_TDC;
+                            state <= MEASURE_DCO;
                     end else if (timer == 16'(ACQUIRE_TIMEOUT)) begin
                         state   <= FAILED;
                         failure <= NO_ACQUIRE;
                     end
 
-                MEASURE_TDC:
-                    if (tdc_done) begin
-                        timer <= '0;
-                        state <= MEASURE_DCO;
-                    end else if (timer == 16'(MEASURE_TIMEOUT)) begin
-                        state   <= FAILED;
-                        failure <= NO_TDC_GAIN;
-                    end
 
                 MEASURE_DCO:
                     if (dco_done) begin
                         timer <= '0;
-                        if (gains_valid) begin
-                            use_measured <= 1'b1;
-                            state        <= TRAIN;
+                        if (dco_valid) begin
+                            use_dco_measured <= 1'b1;
+                            state            <= TRAIN;
                         end else begin
                             state   <= FAILED;
                             failure <= NO_DCO_GAIN;
@@ -206,12 +202,28 @@ module sequencer (
                         failure <= LMS_RANGE;
                     end else if (lms_settled && timer >= 16'(LMS_MINIMUM)) begin
                         timer <= '0;
-                        state <= TRACK;
+                        state <= MEASURE_TDC;
                     end else if (timer == 16'(LMS_TIMEOUT)) begin
                         state   <= FAILED;
                         failure <= LMS_UNSETTLED;
                     end
 
+                // Measure the TDC gain after the LMS, because an untrained fine gain
+                // saturates the TDC word and shrinks the correlation.
+                MEASURE_TDC:
+                    if (tdc_done) begin
+                        timer <= '0;
+                        if (tdc_valid) begin
+                            use_measured <= 1'b1;
+                            state        <= TRACK;
+                        end else begin
+                            state   <= FAILED;
+                            failure <= NO_TDC_GAIN;
+                        end
+                    end else if (timer == 16'(MEASURE_TIMEOUT)) begin
+                        state   <= FAILED;
+                        failure <= NO_TDC_GAIN;
+                    end
                 TRACK:
                     if (locked && timer >= 16'd16) begin
                         timer <= '0;
@@ -249,9 +261,11 @@ module sequencer (
             pull        <= !preset_mode && state == ACQUIRE && timer < 16'(PULL_CYCLES);
             measure_tdc <= state == MEASURE_TDC;
             measure_dco <= state == MEASURE_DCO;
-            lms_run     <= !preset_mode && state >= TRAIN && state <= LOCKED;
-            lms_load    <= preset_mode || state < TRAIN || state == FAILED;
-            training    <= state == TRAIN;
+            // Hold the LMS outside TRAIN, because a mean error in lock, as in a drift
+            // ramp or after the word changes, walks the sign-data branch gains.
+            lms_run     <= !preset_mode && state == TRAIN;
+            lms_load    <= preset_mode || state < MEASURE_TDC || state == MEASURE_DCO || state == FAILED;
+            training    <= state == TRAIN || state == MEASURE_TDC;
             tracking    <= state == LOCKED;
             normalize   <= !preset_mode;
         end

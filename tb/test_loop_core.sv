@@ -64,7 +64,7 @@ module test_loop_core;
         .loop_sign(1'b1), .trim_early(3'd1), .trim_late(3'd4), .lms_shift(4'd1),
         .dco_gain_preset(16'd16000), .tdc_gain_preset(16'd596), .mean_limit(8'd32),
         .square_limit(16'd4096), .loop_run(loop_run), .gear(gear), .pull(1'b0), .measure_tdc(measure_tdc),
-        .measure_dco(measure_dco), .normalize(1'b0), .use_measured(use_measured), .lms_run(lms_run),
+        .measure_dco(measure_dco), .normalize(1'b0), .use_dco_measured(use_measured), .use_measured(use_measured), .lms_run(lms_run),
         .lms_load(lms_load), .training(1'b0), .spread_run(1'b0), .count_run(1'b0),
         .count_mode(1'b0), .trim_in(4'd8), .trim_mode_in(1'b0), .modulus(modulus),
         .coarse(coarse), .sign(sign), .fine_dtc(fine_dtc), .dco_fine(dco_fine), .trim(trim),

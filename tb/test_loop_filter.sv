@@ -167,15 +167,18 @@ module test_loop_filter;
         repeat (90) step(0);
         // 8736 * 2^24 / (1280 * 26240), a loop gain of 0.1 a cycle
         check(dut.ratio == 16'd4363, $sformatf("ratio %0d, expected 4363", dut.ratio));
-        check(dut.kp_used == 16'd436 && dut.ki_used == 16'd11,
-              $sformatf("gains %0d and %0d, expected 436 and 11", dut.kp_used, dut.ki_used));
+        // 6554 * 4363 / 2^8 and 176 * 4363 / 2^8, with 20 fraction bits
+        check(dut.kp_used == 24'd111699 && dut.ki_used == 24'd2999,
+              $sformatf("gains %0d and %0d, expected 111699 and 2999", dut.kp_used, dut.ki_used));
         tdc_gain = 16'd640;
         repeat (90) step(0);
-        check(dut.kp_used == 16'd872, $sformatf("half the TDC gain doubles KP (%0d)", dut.kp_used));
+        check(dut.ratio == 16'd8727 && dut.kp_used == 24'd223424,
+              $sformatf("half the TDC gain doubles KP (%0d)", dut.kp_used));
         tdc_gain = 16'd1280;
         dco_gain = 16'd4368;
         repeat (90) step(0);
-        check(dut.kp_used == 16'd218, $sformatf("half the DCO gain halves KP (%0d)", dut.kp_used));
+        check(dut.ratio == 16'd2181 && dut.kp_used == 24'd55837,
+              $sformatf("half the DCO gain halves KP (%0d)", dut.kp_used));
         dco_gain = 16'd8736;
         normalize = 1'b0;
 

@@ -144,6 +144,11 @@ module test_startup #(
         #20;
         $display("test_startup: cold start at N = 30.5, true fine-DTC gain %0d, TDC LSB %.1f ps",
                  TRUE_FINE_GAIN, TDC_LSB * 1000.0);
+
+        // write the presets of this bench's fine DTC, 1640 codes a period
+        apb(1'b1, 8'h18, 32'h0020_6680, status);
+        apb(1'b1, 8'h1C, 32'h6680_6680, status);
+        apb(1'b1, 8'h2C, {16'd542, 16'd6324}, status);
         apb(1'b1, 8'h00, 32'h0000_0201, status);
         start = $realtime;
         last_state = 4'd0;

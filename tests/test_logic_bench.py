@@ -17,6 +17,7 @@ from arkspread import model  # noqa: E402
 from figures import (FigureError, alignment, delay_us, first_difference, loop_gain, mean_error_lsb,  # noqa: E402
                      monitor_reading, read_results, rms_error_pct)
 from plant import Codes, Plant, PlantError, Ramp, centred, thermometer  # noqa: E402
+import replay  # noqa: E402
 
 NOMINAL = model.Blocks()
 
@@ -194,3 +195,41 @@ def test_unknown_case_fails(tmp_path):
     result = subprocess.run([sys.executable, str(BENCH / "run.py"), "--cases", "nokit",
                              "--folder", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0 and "failures" not in result.stdout
+
+
+# Replay against the model
+
+def idle_trace(edges=8):
+    """Snapshots of a logic held idle: loop off, LMS loading, spread and measurements off."""
+    snapshot = {name: 0 for name in replay.SIGNALS}
+    snapshot.update(preset=256, loop_sign=1, dco_fine=256, fine_offset=32, fine=32, kp_acquire=7864,
+                    ki_acquire=236, kp_track=4000, ki_track=20, kp_used=7864 << 8, ki_used=236 << 8,
+                    ratio=4096, fine_gain=17904, gain_pos=17904, gain_neg=17904, fine_preset=17904,
+                    pos_preset=17904, neg_preset=17904, fine_gain_used=17904, lms_load=1, lock_count=64,
+                    spread_step=1638, spread_half=1562, word=model.word_of(30.5),
+                    word_out=model.word_of(30.5), training_word=model.word_of(30.3367))
+    return [dict(snapshot) for _ in range(edges)]
+
+
+def test_replay_of_an_idle_logic_matches():
+    result = replay.replay(idle_trace())
+    say(f"idle replay: {result.compared}")
+    assert result.total == 0 and len(result.compared) == 8
+
+
+@pytest.mark.parametrize("name, value", [("dco_fine", 257), ("fine", 31), ("gain_pos", 17903), ("offset", 1638),
+                                         ("lock_fb", 1), ("dither", 8), ("probe", 1 << 16), ("kp_used", 7864)])
+def test_replay_catches_one_wrong_register(name, value):
+    trace = idle_trace()
+    trace[5][name] = value
+    result = replay.replay(trace)
+    assert result.total >= 1 and result.first
+
+
+def test_replay_fails_on_a_short_or_partial_trace():
+    with pytest.raises(replay.ReplayError):
+        replay.replay(idle_trace(2))
+    trace = idle_trace()
+    del trace[3]["integral"]
+    with pytest.raises(KeyError):
+        replay.replay(trace)

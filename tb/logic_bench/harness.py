@@ -10,6 +10,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 
 from arkspread import model
+import replay
 from plant import HIGH_PERIODS, REFERENCE_PERIOD, Codes, thermometer
 
 FS = 1e-15
@@ -95,6 +96,9 @@ class Harness:
         self.outputs = [dut.modulus, dut.coarse, dut.sign, dut.fine_dtc, dut.dco_fine, dut.band,
                         dut.trim, dut.trim_mode]
         self.ready = dut.core.ready
+        self.states = []
+        self.recorder = None    # handles to sample after every clk_fb rise, when set
+        self.trace = []
 
     # time
     def now(self):
@@ -134,11 +138,13 @@ class Harness:
         self.pins = []
         self.lock_fb_rises = 0
         self.fb_last = None
+        self.states = [(0.0, value_of(dut.steps.state))]
+        self.trace = []
         await Timer(25, "ns")
         dut.rst.value = 0
         self.fb_running = True
         self.generation += 1
-        for task in (self._divider, self._watch, self._watch_lock_fb):
+        for task in (self._divider, self._watch, self._watch_lock_fb, self._watch_state):
             cocotb.start_soon(task(self.generation))
         await self.cycles(2)
         for address, word in writes:
@@ -187,6 +193,8 @@ class Harness:
             await Timer(500_000, "fs")
             if pending is not None:
                 dut.q.value, dut.ramp_time.value = pending
+            if self.recorder is not None:
+                self.trace.append(replay.sample(self.recorder))
             comparison, following = self.plant.edge(time, self._codes(), value_of(self.ready))
             self.comparisons.append(comparison)
             pending = (thermometer(comparison.error), comparison.ramp)
@@ -203,6 +211,13 @@ class Harness:
             if generation != self.generation:
                 return
             self.pins.append((self.now(), value_of(dut.lock), value_of(dut.lol)))
+
+    async def _watch_state(self, generation):
+        while True:
+            await ValueChange(self.dut.steps.state)
+            if generation != self.generation:
+                return
+            self.states.append((self.now(), value_of(self.dut.steps.state)))
 
     async def _watch_lock_fb(self, generation):
         while True:

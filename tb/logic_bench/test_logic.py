@@ -10,13 +10,14 @@ from figures import alignment, delay_us, first_difference, loop_gain, mean_error
 from harness import (ACQUIRE, ACQUIRE_GAINS, BRANCH_LMS, CONTROL, DTC_GAINS, FAILED, FINE_LMS, FREQUENCY, LOCKED, MEASURED, MONITOR,
                      MONITOR_LIMITS, SEARCH, Harness, Report, control_word, say, settings, value_of)
 from plant import Plant, Ramp, centred, count_at
+import replay
 
 N = model.PRODUCT_N
 TARGET_HZ = N * model.REFERENCE_HZ
 NOMINAL = model.Blocks()
 COLD_START_CYCLES = 30000   # 300 us
 HOLD_CYCLES = 2048
-LOOP_GAIN = 3277 / 65536    # tracking KP at reset, loop gain per cycle
+LOOP_GAIN = 4000 / 65536    # tracking KP at reset, loop gain per cycle
 # A step that saturates the TDC moves the fine word by more than a code in the first corrected interval.
 STEP_S = 12e-12
 
@@ -39,13 +40,14 @@ def nearest_band(blocks, frequency_hz, code=model.FINE_MID):
 
 
 def expected_band(blocks, n=N):
-    best, _, _ = model.band_search(lambda band: count_at(blocks, band), n * 25)
+    best, _, _ = model.band_search(lambda band: count_at(blocks, band), model.search_target(model.word_of(n)))
     return best
 
 
-async def cold_start(logic, report, blocks, seed=11, belief=NOMINAL):
+async def cold_start(logic, report, blocks, seed=11, belief=NOMINAL, record=False):
     """Full start-up from enable; check the calibration against the plant's blocks."""
     plant = Plant(blocks, seed=seed)
+    logic.recorder = replay.handles(logic.dut) if record else None
     await logic.begin(plant, settings(belief), control_word())
     status = await logic.wait_state({LOCKED, FAILED}, COLD_START_CYCLES)
     locked = report.check(status.state == LOCKED and value_of(logic.dut.lock) and not value_of(logic.dut.lol),
@@ -73,7 +75,7 @@ async def cold_start(logic, report, blocks, seed=11, belief=NOMINAL):
     report.check(lock_time is not None and lock_time < 250e-6, "lock pin within 250 us of enable")
 
     # proportional gain, normalized by the measured gains
-    kp = value_of(logic.dut.core.filter.kp_used) / 4096
+    kp = value_of(logic.dut.core.filter.kp_used) / (1 << model.FILTER_FRACTION_BITS)
     code = value_of(logic.dut.dco_fine)
     gain = loop_gain(kp, blocks.fine_hz_per_code[band], blocks.dco_hz(band, code), blocks.tdc_lsb_s, blocks.tadr_gain)
     report.check(within(gain, LOOP_GAIN, 0.20), f"tracking loop gain {gain:.4f} within 20% of {LOOP_GAIN:.4f}")
@@ -88,11 +90,48 @@ async def cold_start(logic, report, blocks, seed=11, belief=NOMINAL):
     return plant
 
 
+def check_against_model(logic, report, what):
+    """The model's logic classes on the RTL's inputs, every clk_fb edge since reset."""
+    try:
+        result = replay.replay(logic.trace)
+    except (replay.ReplayError, model.ModelError) as error:
+        report.check(False, f"{what}: the trace replays through the model ({error})")
+        return
+    for line in result.first:
+        say(f"  differs: {line}")
+    compared = ", ".join(f"{module} {count}" for module, count in sorted(result.compared.items()))
+    say(f"  compared with the model: {compared}")
+    modules = {"filter gains", "loop filter", "dtc codes", "lms", "spread", "lock detect", "tdc gain", "dco gain"}
+    report.check(result.total == 0 and modules <= set(result.compared) and len(logic.trace) > 10000,
+                 f"{what}: filter, DTC codes, LMS, spread feed-forward, lock detect and gain measurements "
+                 f"equal the model's edge by edge over {len(logic.trace)} edges ({result.total} differ)")
+
+
+def check_sequence(logic, report):
+    """Sequencer order, and the measurement lengths against the model's sequence."""
+    states = [state for _, state in logic.states]
+    report.check(states == replay.STATE_ORDER, f"the sequencer goes through states {states}")
+    trace = logic.trace
+    sequence = model.Sequence()
+
+    def edges(start_flag, end_flag):
+        starts = [k for k, t in enumerate(trace) if t[start_flag]]
+        ends = [k for k, t in enumerate(trace) if t[end_flag]]
+        return ends[0] - starts[0] if starts and ends else None
+
+    dco = edges("measure_dco", "dco_done")
+    tdc = edges("measure_tdc", "tdc_done")
+    expected_dco = 2 * sequence.dco_average + sequence.dco_settle + 1
+    expected_tdc = model.TdcGain.CYCLES + model.TdcCorrelator.LAG + 1
+    report.check(dco == expected_dco and tdc == expected_tdc,
+                 f"DCO-gain step {dco} and TDC-gain step {tdc} edges, the model's {expected_dco} and {expected_tdc}")
+
+
 @cocotb.test()
 async def case_cold_start(dut):
     logic = Harness(dut)
     report = Report("cold_start")
-    plant = await cold_start(logic, report, NOMINAL)
+    plant = await cold_start(logic, report, NOMINAL, record=True)
     if plant is not None:
         # refused write
         refused = await logic.write(FREQUENCY, model.word_of(31.5), refusal=True)
@@ -114,6 +153,9 @@ async def case_cold_start(dut):
                      and max(abs(comparison.error) for comparison in run) <= 4
                      and all(0 < comparison.codes.dco_fine < 511 for comparison in run),
                      "lock holds through the spread with the fine word off its ends")
+        check_sequence(logic, report)
+        check_against_model(logic, report, "cold start at N = 30.5 with spread")
+        logic.recorder = None
 
         # stopped reference
         last = logic.stop_reference()
@@ -197,7 +239,8 @@ def model_codes(n, fine_gain, offset, count):
 
 def filter_mismatches(comparisons, kp, ki):
     """Fine words of the RTL against the model's filter fed the same errors at the logic's latency."""
-    loop_filter = model.LoopFilter(model.FINE_MID, 1, fraction_bits=12)
+    loop_filter = model.LoopFilter(model.FINE_MID, 1)
+    kp, ki = model.filter_gains(kp, ki, False, model.RATIO_RESET)
     misses = checked = 0
     for edge in range(3, len(comparisons) - 1):
         if not comparisons[edge - 1].ready:
