@@ -1,170 +1,276 @@
 TADR bench
 
-.param tclk=327.869p
-.param tcycle={30*tclk}
-.param tstart={4*tclk+60p}
-
 * supplies, the stimulus drivers keep their own supply during the supply steps
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* DCO clock
-vclk clk_src 0 pulse({vdd} 0 0 25p 25p {tclk/2-25p} {tclk})
+* DCO clock, period set in the control block
+vclk clk_src 0 pulse({vdd} 0 0 25p 25p 139p 328p)
 xclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_4
 
 * divider output, high for 12 clock periods
-vdiv div_src 0 pulse({vdd} 0 {tstart} 25p 25p {12*tclk-25p} {tcycle})
+vdiv div_src 0 pulse({vdd} 0 1n 25p 25p 3.9n 9.8n)
 xdiv div_src 0 0 vdrv vdrv div sky130_fd_sc_hd__inv_2
 
 * reference, edges set cycle by cycle in the control block
 vref ref_src 0 pwl(0 {vdd} 1n {vdd})
 xref ref_src 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
 
-* code and trim, also set in the control block
+* code, trim and trim mode, also set in the control block
 vc3 c3_src 0 pwl(0 {vdd} 1n {vdd})
 vc2 c2_src 0 pwl(0 {vdd} 1n {vdd})
 vc1 c1_src 0 pwl(0 {vdd} 1n {vdd})
 vc0 c0_src 0 pwl(0 {vdd} 1n {vdd})
 vsg sg_src 0 pwl(0 {vdd} 1n {vdd})
+vt3 t3_src 0 pwl(0 {vdd} 1n {vdd})
+vt2 t2_src 0 pwl(0 {vdd} 1n {vdd})
 vt1 t1_src 0 pwl(0 {vdd} 1n {vdd})
 vt0 t0_src 0 pwl(0 {vdd} 1n {vdd})
+vtm tm_src 0 pwl(0 {vdd} 1n {vdd})
 xc3 c3_src 0 0 vdrv vdrv coarse3 sky130_fd_sc_hd__inv_1
 xc2 c2_src 0 0 vdrv vdrv coarse2 sky130_fd_sc_hd__inv_1
 xc1 c1_src 0 0 vdrv vdrv coarse1 sky130_fd_sc_hd__inv_1
 xc0 c0_src 0 0 vdrv vdrv coarse0 sky130_fd_sc_hd__inv_1
 xsg sg_src 0 0 vdrv vdrv sign sky130_fd_sc_hd__inv_1
+xt3 t3_src 0 0 vdrv vdrv trim3 sky130_fd_sc_hd__inv_1
+xt2 t2_src 0 0 vdrv vdrv trim2 sky130_fd_sc_hd__inv_1
 xt1 t1_src 0 0 vdrv vdrv trim1 sky130_fd_sc_hd__inv_1
 xt0 t0_src 0 0 vdrv vdrv trim0 sky130_fd_sc_hd__inv_1
+xtm tm_src 0 0 vdrv vdrv trim_mode sky130_fd_sc_hd__inv_1
 
-xtadr vdd 0 clk ref div coarse3 coarse2 coarse1 coarse0 sign trim1 trim0 out_main out_aux tadr
+xtadr vdd 0 clk ref div coarse3 coarse2 coarse1 coarse0 sign trim3 trim2 trim1 trim0 trim_mode
++ out_main out_aux ramp_time5 ramp_time4 ramp_time3 ramp_time2 ramp_time1 ramp_time0 tadr
 
 * TDC start and stop inputs
 xlm out_main 0 0 vdd vdd tdc_start sky130_fd_sc_hd__inv_1
 xla out_aux 0 0 vdd vdd tdc_stop sky130_fd_sc_hd__inv_1
-cw_out_main out_main 0 5f
-* wire estimate
-cw_out_aux out_aux 0 5f
-* wire estimate
+cw_out_main out_main 0 5f $ wire estimate
+cw_out_aux out_aux 0 5f $ wire estimate
+
+* logic inputs for the ramp time
+xb5 ramp_time5 0 0 vdd vdd rt5_in sky130_fd_sc_hd__inv_1
+xb4 ramp_time4 0 0 vdd vdd rt4_in sky130_fd_sc_hd__inv_1
+xb3 ramp_time3 0 0 vdd vdd rt3_in sky130_fd_sc_hd__inv_1
+xb2 ramp_time2 0 0 vdd vdd rt2_in sky130_fd_sc_hd__inv_1
+xb1 ramp_time1 0 0 vdd vdd rt1_in sky130_fd_sc_hd__inv_1
+xb0 ramp_time0 0 0 vdd vdd rt0_in sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+option klu
+option method=trap
 set wr_singlescale
 set wr_vecnames
 
-* trim code that serves tt, used for the supply runs
-let trimcode = 1
-
 let vnom = @vsup[dc]
-let tclk = 327.869e-12
-let tcycle = 30*tclk
-let tstart = 4*tclk + 60e-12
-let coarse_step = tclk/8
-* reference source edge ahead of the div source edge for zero error
-let lead = 10*tclk + 290e-12
+let tstart = 1e-9
+let tnom = 1/3.05e9
 
-* nominal run: idle, m = 0 with both signs, m = +9 and -9 near zero residual, then the trim codes
-compose mnom values 0 0 0 0 0 0 0 0 0 0 0 0 9 9 9 (-9) (-9) (-9) 0 0 0 0
-compose snom values 0 0 0 0 0 0 0 1 1 1 1 1 0 0 0 1 1 1 0 0 0 0
-compose enom values 0 0 (-20) (-10) 0 10 20 (-20) (-10) 0 10 20 (-10) 0 10 (-10) 0 10 0 0 0 0
-compose znom values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0
-compose tnom values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 2 3
+* steps: trim sweep with a null search at m = 0, all codes, each supply step, shortest cycle
+* kind 0 trim, 1 nominal, 2 high supply, 3 low supply, 4 shortest cycle
+compose kinds values 0 1 2 3 4
 
-* supply runs: idle, full code at zero input, full code at zero residual
-compose msup values 0 9 9 (-9) (-9) 9 9 (-9) (-9)
-compose ssup values 0 0 0 1 1 0 0 1 1
-compose esup values 0 (-5) 5 (-5) 5 (-10) 10 (-10) 10
-compose zsup values 0 0 0 0 0 1 1 1 1
+* nominal codes in pairs of cycles: m and sign
+compose mcode values 0 0 9 (-9) 4 (-4) 1 (-1)
+compose scode values 0 1 0 1 0 1 0 1
+compose msupply values 9 (-9)
+compose ssupply values 0 1
 
-let run = 0
-while run < 3
-  if run eq 0
-    let mv = mnom
-    let sv = snom
-    let ev = enom
-    let zv = znom
-    let tv = tnom
-    let vrun = vnom
-  else
-    let mv = msup
-    let sv = ssup
-    let ev = esup
-    let zv = zsup
-    let tv = msup*0 + trimcode
+* search state, input t_div - t_ref in s
+let nullnom = mcode*tnom/8
+let nullzero = 0
+let leadzero = 10*tnom + 290e-12
+let trimsel = 8
+let failed = 0
+
+let step = 0
+while step < length(kinds)
+  let kind = kinds[step]
+  let tclk = tnom
+  let modulus = 30
+  let vrun = vnom
+  if kind eq 2
     let vrun = vnom + 0.05
-    if run eq 2
-      let vrun = vnom - 0.05
-    end
   end
-  alter vsup dc = vrun
+  if kind eq 3
+    let vrun = vnom - 0.05
+  end
+  if kind eq 4
+    let tclk = 1/3.096e9
+    let modulus = 28
+  end
+  let tcycle = modulus*tclk
 
-  * code bits per cycle
-  let cycles = length(mv)
+  * schedule per cycle: code, sign, trim, trim mode and target input, one idle cycle first
+  if kind eq 0
+    * two points about the null at m = 0 at the fastest trim code, then trim codes 0 to 15 in trim mode
+    * The null comes first because a slow code can leave the ramps short of precharge in the next cycle.
+    let cycles = 19
+    let mv = vector(cycles)*0
+    let sv = vector(cycles)*0
+    let tv = vector(cycles) - 3
+    let tv[0] = 0
+    let tv[1] = 0
+    let tv[2] = 0
+    let tmv = vector(cycles)*0 + 1
+    let tmv[0] = 0
+    let tmv[1] = 0
+    let tmv[2] = 0
+    let target = vector(cycles)*0
+    let target[1] = -20e-12
+    let target[2] = 20e-12
+  end
+  if kind eq 1
+    * two points 16 ps apart about each expected null
+    let cycles = 17
+    let mv = vector(cycles)*0
+    let sv = vector(cycles)*0
+    let target = vector(cycles)*0 + nullzero
+    let k = 0
+    while k < 16
+      let code = floor(k/2)
+      let mv[k+1] = mcode[code]
+      let sv[k+1] = scode[code]
+      let target[k+1] = nullzero + mcode[code]*tnom/8 + 8e-12*(2*(k - 2*code) - 1)
+      let k = k + 1
+    end
+    let tv = vector(cycles)*0 + trimsel
+    let tmv = vector(cycles)*0
+  end
+  if kind eq 2 or kind eq 3
+    * two points 16 ps apart about the nominal nulls at m = +9 and -9
+    let cycles = 5
+    let mv = vector(cycles)*0
+    let sv = vector(cycles)*0
+    let target = vector(cycles)*0 + nullzero
+    let k = 0
+    while k < 4
+      let code = floor(k/2)
+      let mv[k+1] = msupply[code]
+      let sv[k+1] = ssupply[code]
+      let target[k+1] = nullnom[2 + code] + 8e-12*(2*(k - 2*code) - 1)
+      let k = k + 1
+    end
+    let tv = vector(cycles)*0 + trimsel
+    let tmv = vector(cycles)*0
+  end
+  if kind eq 4
+    * m = 0, +9 and -9 at their nulls, scaled to the faster clock
+    compose mv values 0 0 9 (-9)
+    compose sv values 0 0 0 1
+    let cycles = length(mv)
+    let target = vector(cycles)*0 + nullzero
+    let target[2] = nullzero + 9*tclk/8
+    let target[3] = nullzero - 9*tclk/8
+    let tv = vector(cycles)*0 + trimsel
+    let tmv = vector(cycles)*0
+  end
+
+  * reference lead after the div source edge for each target, t_div moving with the clock period
+  let lead = leadzero + 10*(tclk - tnom) + nullzero - target
+
+  * clock and divider
+  let clkhigh = tclk/2 - 25e-12
+  let divhigh = 12*tclk - 25e-12
+  alter vsup dc = $&vrun
+  alter @vclk[pulse] = [ $&vnom 0 0 25p 25p $&clkhigh $&tclk ]
+  alter @vdiv[pulse] = [ $&vnom 0 $&tstart 25p 25p $&divhigh $&tcycle ]
+
+  * code bits per cycle, each source changes 1 ns after the previous div rise
+  * Trim mode is not latched, so it changes 1 ns after the div rise of its own cycle instead.
   let am = abs(mv)
-  let b3 = floor(am/8)
-  let b2 = floor(am/4) - 2*floor(am/8)
-  let b1 = floor(am/2) - 2*floor(am/4)
-  let b0 = am - 2*floor(am/2)
-  let tb1 = floor(tv/2)
-  let tb0 = tv - 2*floor(tv/2)
-
-  * sources are inverted by the kit inverters, each bit changes 1 ns after the previous div rise
+  let bits = vector(10*cycles)
+  let k = 0
+  while k < cycles
+    let bits[10*k] = floor(am[k]/8) - 2*floor(am[k]/16)
+    let bits[10*k+1] = floor(am[k]/4) - 2*floor(am[k]/8)
+    let bits[10*k+2] = floor(am[k]/2) - 2*floor(am[k]/4)
+    let bits[10*k+3] = am[k] - 2*floor(am[k]/2)
+    let bits[10*k+4] = sv[k]
+    let bits[10*k+5] = floor(tv[k]/8) - 2*floor(tv[k]/16)
+    let bits[10*k+6] = floor(tv[k]/4) - 2*floor(tv[k]/8)
+    let bits[10*k+7] = floor(tv[k]/2) - 2*floor(tv[k]/4)
+    let bits[10*k+8] = tv[k] - 2*floor(tv[k]/2)
+    let bits[10*k+9] = tmv[k]
+    let k = k + 1
+  end
   let n = 2 + 4*(cycles - 1)
-  let c3pwl = vector(n)
-  let c2pwl = vector(n)
-  let c1pwl = vector(n)
-  let c0pwl = vector(n)
-  let sgpwl = vector(n)
-  let t1pwl = vector(n)
-  let t0pwl = vector(n)
-  let c3pwl[1] = vnom*(1 - b3[0])
-  let c2pwl[1] = vnom*(1 - b2[0])
-  let c1pwl[1] = vnom*(1 - b1[0])
-  let c0pwl[1] = vnom*(1 - b0[0])
-  let sgpwl[1] = vnom*(1 - sv[0])
-  let t1pwl[1] = vnom*(1 - tb1[0])
-  let t0pwl[1] = vnom*(1 - tb0[0])
+  let pwl0 = vector(n)
+  let pwl1 = vector(n)
+  let pwl2 = vector(n)
+  let pwl3 = vector(n)
+  let pwl4 = vector(n)
+  let pwl5 = vector(n)
+  let pwl6 = vector(n)
+  let pwl7 = vector(n)
+  let pwl8 = vector(n)
+  let pwl9 = vector(n)
+  let pwl0[1] = vnom*(1 - bits[0])
+  let pwl1[1] = vnom*(1 - bits[1])
+  let pwl2[1] = vnom*(1 - bits[2])
+  let pwl3[1] = vnom*(1 - bits[3])
+  let pwl4[1] = vnom*(1 - bits[4])
+  let pwl5[1] = vnom*(1 - bits[5])
+  let pwl6[1] = vnom*(1 - bits[6])
+  let pwl7[1] = vnom*(1 - bits[7])
+  let pwl8[1] = vnom*(1 - bits[8])
+  let pwl9[1] = vnom*(1 - bits[9])
   let k = 1
   while k < cycles
     let i = 4*k - 2
     let tc = tstart + (k - 1)*tcycle + 1e-9
-    let c3pwl[i] = tc
-    let c3pwl[i+1] = vnom*(1 - b3[k-1])
-    let c3pwl[i+2] = tc + 30e-12
-    let c3pwl[i+3] = vnom*(1 - b3[k])
-    let c2pwl[i] = tc
-    let c2pwl[i+1] = vnom*(1 - b2[k-1])
-    let c2pwl[i+2] = tc + 30e-12
-    let c2pwl[i+3] = vnom*(1 - b2[k])
-    let c1pwl[i] = tc
-    let c1pwl[i+1] = vnom*(1 - b1[k-1])
-    let c1pwl[i+2] = tc + 30e-12
-    let c1pwl[i+3] = vnom*(1 - b1[k])
-    let c0pwl[i] = tc
-    let c0pwl[i+1] = vnom*(1 - b0[k-1])
-    let c0pwl[i+2] = tc + 30e-12
-    let c0pwl[i+3] = vnom*(1 - b0[k])
-    let sgpwl[i] = tc
-    let sgpwl[i+1] = vnom*(1 - sv[k-1])
-    let sgpwl[i+2] = tc + 30e-12
-    let sgpwl[i+3] = vnom*(1 - sv[k])
-    let t1pwl[i] = tc
-    let t1pwl[i+1] = vnom*(1 - tb1[k-1])
-    let t1pwl[i+2] = tc + 30e-12
-    let t1pwl[i+3] = vnom*(1 - tb1[k])
-    let t0pwl[i] = tc
-    let t0pwl[i+1] = vnom*(1 - tb0[k-1])
-    let t0pwl[i+2] = tc + 30e-12
-    let t0pwl[i+3] = vnom*(1 - tb0[k])
+    let was = 10*(k - 1)
+    let now = 10*k
+    let pwl0[i] = tc
+    let pwl0[i+1] = vnom*(1 - bits[was])
+    let pwl0[i+2] = tc + 30e-12
+    let pwl0[i+3] = vnom*(1 - bits[now])
+    let pwl1[i] = tc
+    let pwl1[i+1] = vnom*(1 - bits[was+1])
+    let pwl1[i+2] = tc + 30e-12
+    let pwl1[i+3] = vnom*(1 - bits[now+1])
+    let pwl2[i] = tc
+    let pwl2[i+1] = vnom*(1 - bits[was+2])
+    let pwl2[i+2] = tc + 30e-12
+    let pwl2[i+3] = vnom*(1 - bits[now+2])
+    let pwl3[i] = tc
+    let pwl3[i+1] = vnom*(1 - bits[was+3])
+    let pwl3[i+2] = tc + 30e-12
+    let pwl3[i+3] = vnom*(1 - bits[now+3])
+    let pwl4[i] = tc
+    let pwl4[i+1] = vnom*(1 - bits[was+4])
+    let pwl4[i+2] = tc + 30e-12
+    let pwl4[i+3] = vnom*(1 - bits[now+4])
+    let pwl5[i] = tc
+    let pwl5[i+1] = vnom*(1 - bits[was+5])
+    let pwl5[i+2] = tc + 30e-12
+    let pwl5[i+3] = vnom*(1 - bits[now+5])
+    let pwl6[i] = tc
+    let pwl6[i+1] = vnom*(1 - bits[was+6])
+    let pwl6[i+2] = tc + 30e-12
+    let pwl6[i+3] = vnom*(1 - bits[now+6])
+    let pwl7[i] = tc
+    let pwl7[i+1] = vnom*(1 - bits[was+7])
+    let pwl7[i+2] = tc + 30e-12
+    let pwl7[i+3] = vnom*(1 - bits[now+7])
+    let pwl8[i] = tc
+    let pwl8[i+1] = vnom*(1 - bits[was+8])
+    let pwl8[i+2] = tc + 30e-12
+    let pwl8[i+3] = vnom*(1 - bits[now+8])
+    let pwl9[i] = tc + tcycle
+    let pwl9[i+1] = vnom*(1 - bits[was+9])
+    let pwl9[i+2] = tc + tcycle + 30e-12
+    let pwl9[i+3] = vnom*(1 - bits[now+9])
     let k = k + 1
   end
 
-  * reference falls at the source 4 ns after each edge, error in ps plus m*T/8 where zero residual is wanted
+  * reference rises lead seconds after each div source edge and falls 4 ns later
   let refpwl = vector(2 + 8*cycles)
   let refpwl[1] = vnom
   let k = 0
   while k < cycles
     let j = 8*k + 2
-    let tr = tstart + k*tcycle + lead - ev[k]*1e-12 - zv[k]*mv[k]*coarse_step
+    let tr = tstart + k*tcycle + lead[k]
     let refpwl[j] = tr - 25e-12
     let refpwl[j+1] = vnom
     let refpwl[j+2] = tr
@@ -176,30 +282,119 @@ while run < 3
     let k = k + 1
   end
 
-  alter @vc3[pwl] = c3pwl
-  alter @vc2[pwl] = c2pwl
-  alter @vc1[pwl] = c1pwl
-  alter @vc0[pwl] = c0pwl
-  alter @vsg[pwl] = sgpwl
-  alter @vt1[pwl] = t1pwl
-  alter @vt0[pwl] = t0pwl
+  alter @vc3[pwl] = pwl0
+  alter @vc2[pwl] = pwl1
+  alter @vc1[pwl] = pwl2
+  alter @vc0[pwl] = pwl3
+  alter @vsg[pwl] = pwl4
+  alter @vt3[pwl] = pwl5
+  alter @vt2[pwl] = pwl6
+  alter @vt1[pwl] = pwl7
+  alter @vt0[pwl] = pwl8
+  alter @vtm[pwl] = pwl9
   alter @vref[pwl] = refpwl
 
-  * simulate and keep the edges the post script needs
-  let tend = tstart + cycles*tcycle
+  * simulate
+  let tend = tstart + cycles*tcycle + 0.3e-9
+  echo "tadr: step $&step of 5, vdd $&vrun V, trim code $&trimsel, $&cycles cycles"
   tran 10p $&tend
-  echo "tadr: run $&run of 3 at vdd = $&vrun V, $&cycles cycles"
-  if run eq 0
-    wrdata tadr_nom.txt v(xtadr.tdiv) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(div)
+
+  * measure the searched cycles
+  let vh = vrun/2
+  let vhref = vnom/2
+  let einput = vector(cycles)*0
+  let diff = vector(cycles)*0
+  let rt1 = vector(cycles)*0
+  let rt4 = vector(cycles)*0
+  let k = 1
+  while k < cycles
+    let t1 = tstart + k*tcycle
+    let t2 = t1 + tcycle
+    if kind > 0 or k < 3
+      meas tran tdv when v(xtadr.tdiv)=$&vh rise=1 from=$&t1 to=$&t2
+      meas tran trf when v(ref)=$&vhref rise=1 from=$&t1 to=$&t2
+      meas tran tmn when v(out_main)=$&vh rise=1 from=$&t1 to=$&t2
+      meas tran tax when v(out_aux)=$&vh rise=1 from=$&t1 to=$&t2
+      let good = (tdv gt t1) and (tdv lt t2) and (trf gt t1) and (trf lt t2) and (tmn gt tdv) and (tmn lt t2) and (tax gt tdv) and (tax lt t2)
+      if good
+        let einput[k] = tdv - trf
+        let diff[k] = tax - tmn
+      else
+        echo "tadr: cycle $&k lacks an edge"
+        let failed = failed + 1
+      end
+    else
+      let ts = t2 + 0.2e-9
+      meas tran rtone find v(ramp_time1) at=$&ts
+      meas tran rtfour find v(ramp_time4) at=$&ts
+      let rt1[k] = rtone
+      let rt4[k] = rtfour
+    end
+    let k = k + 1
   end
-  if run eq 1
-    wrdata tadr_high.txt v(xtadr.tdiv) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(div)
+
+  * pick the trim code by the sequencer's rule, and place the null at m = 0
+  if kind eq 0
+    let trimsel = -1
+    let k = 3
+    while k < cycles
+      if trimsel < 0 and rt1[k] < vh and rt4[k] > vh
+        let trimsel = k - 3
+      end
+      let k = k + 1
+    end
+    if trimsel < 0
+      echo "tadr: no trim code reads inside the window, code 8 used"
+      let trimsel = 8
+      let failed = failed + 1
+    end
+    let slope = (diff[2] - diff[1])/(einput[2] - einput[1] + 1e-18)
+    if slope < -3 and slope > -20
+      let nullzero = einput[1] - diff[1]/slope
+      let leadzero = lead[1] + einput[1] - nullzero
+    else
+      echo "tadr: no null found at m = 0, slope $&slope"
+      let failed = failed + 1
+    end
+    echo "tadr: trim code $&trimsel selected, null at m = 0 near $&nullzero s"
   end
-  if run eq 2
-    wrdata tadr_low.txt v(xtadr.tdiv) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(div)
+
+  * nominal nulls for the supply steps
+  if kind eq 1
+    let k = 0
+    while k < 8
+      let a = 1 + 2*k
+      let slope = (diff[a+1] - diff[a])/(einput[a+1] - einput[a] + 1e-18)
+      if slope < -3 and slope > -20
+        let nullnom[k] = einput[a] - diff[a]/slope
+      else
+        echo "tadr: no null found for code pair $&k, slope $&slope"
+        let failed = failed + 1
+      end
+      let k = k + 1
+    end
+  end
+
+  * keep the waveforms for the post script
+  if kind eq 0
+    wrdata tadr_trim.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.ramp_main) v(ramp_time0) v(ramp_time1) v(ramp_time2) v(ramp_time3) v(ramp_time4) v(ramp_time5) v(xtadr.t3) v(xtadr.t2) v(xtadr.t1) v(xtadr.t0)
+  end
+  if kind eq 1
+    wrdata tadr_nom.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn) v(xtadr.t3) v(xtadr.t2) v(xtadr.t1) v(xtadr.t0)
+  end
+  if kind eq 2
+    wrdata tadr_high.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn)
+  end
+  if kind eq 3
+    wrdata tadr_low.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn)
+  end
+  if kind eq 4
+    wrdata tadr_short.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.ramp_main) v(xtadr.ramp_aux)
   end
   destroy all
-  let run = run + 1
+  let step = step + 1
 end
+echo "tadr: $&failed search failures"
+rusage totcputime
 .endc
 .end

@@ -1,49 +1,122 @@
 * TADR
-.subckt tadr vdd vss clk ref div coarse3 coarse2 coarse1 coarse0 sign trim1 trim0 out_main out_aux
+.subckt tadr vdd vss clk ref div coarse3 coarse2 coarse1 coarse0 sign trim3 trim2 trim1 trim0 trim_mode
++ out_main out_aux ramp_time5 ramp_time4 ramp_time3 ramp_time2 ramp_time1 ramp_time0
 
-* clock buffer for the ten TSPC stages
-xkb1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xkb1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* clock buffer for the ten retimer stages
+xkb1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ clki must reach both rails at ss_hot
+xkb1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xkb2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3
 xkb2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
-cw_clki clki vss 8f
-* wire estimate
+cw_clki clki vss 8f $ wire estimate
 
+* clock buffers for the ramp-time chain, both phases
+* A chain of its own from clk, because hung on clkb it slowed clki until the retimer lost an edge a stage.
+* The gate sits after the first stage, so clk sees the same load whatever trim_mode is, and
+* taps 12 to 28 stand still outside trim mode.
+xks1p ks1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives both branches at full swing at ss_hot
+xks1n ks1 clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cw_ks1 ks1 vss 2f $ wire estimate
+xks2p ks2 ks1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xks2q ks2 tm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xks2n ks2 ks1 ks2m vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ stacked pair, twice the width of a single device
+xks2o ks2m tm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xks3p ks3 ks2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3
+xks3n ks3 ks2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
+xks4p clks ks3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=10 $ clks reaches 94% of VDD at ss_hot
+xks4n clks ks3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10
+xkn1p clkn clks vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xkn1n clkn clks vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cw_clks clks vss 10f $ wire estimate
+cw_clkn clkn vss 3f $ wire estimate
 
 * retimer chain, ten matched stages
-xf1 div clki tap1 tap1b vdd vss tadr_flop
-xf2 tap1 clki tap2 tap2b vdd vss tadr_flop
-xf3 tap2 clki tap3 tap3b vdd vss tadr_flop
-xf4 tap3 clki tap4 tap4b vdd vss tadr_flop
-xf5 tap4 clki tap5 tap5b vdd vss tadr_flop
-xf6 tap5 clki tap6 tap6b vdd vss tadr_flop
-xf7 tap6 clki tap7 tap7b vdd vss tadr_flop
-xf8 tap7 clki tap8 tap8b vdd vss tadr_flop
-xf9 tap8 clki tap9 tap9b vdd vss tadr_flop
-xf10 tap9 clki tap10 tap10b vdd vss tadr_flop
-cw_tap10 tap10 vss 4f $ wire estimate
+xf1 div clki tap1 vdd vss tadr_flop
+xf2 tap1 clki tap2 vdd vss tadr_flop
+xf3 tap2 clki tap3 vdd vss tadr_flop
+xf4 tap3 clki tap4 vdd vss tadr_flop
+xf5 tap4 clki tap5 vdd vss tadr_flop
+xf6 tap5 clki tap6 vdd vss tadr_flop
+xf7 tap6 clki tap7 vdd vss tadr_flop
+xf8 tap7 clki tap8 vdd vss tadr_flop
+xf9 tap8 clki tap9 vdd vss tadr_flop
+xf10 tap9 clki tap10 vdd vss tadr_flop
 
-* code sampled at div rise
-* The latches stay shut until tap 9 falls, so a 10-period div cannot let a new code race the last INP.
-xidp divb div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xidn divb div vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xhp1 hold divb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xhp2 hold tap9b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xhn1 hold divb hm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xhn2 hm tap9b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xep open hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xen open hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* ramp-time chain, taps 11 to 28 after the divider edge, clocked in trim mode only past tap 11
+* Tap 11 runs always, because the latch and clear timing comes from it.
+xf11 tap10 clki tap11 vdd vss tadr_flop $ on the retimer clock, because a later clock let tap 10 race through
+xf12 tap11 clks tap12 vdd vss tadr_flop
+xf13 tap12 clks tap13 vdd vss tadr_flop
+xf14 tap13 clks tap14 vdd vss tadr_flop
+xf15 tap14 clks tap15 vdd vss tadr_flop
+xf16 tap15 clks tap16 vdd vss tadr_flop
+xf17 tap16 clks tap17 vdd vss tadr_flop
+xf18 tap17 clks tap18 vdd vss tadr_flop
+xf19 tap18 clks tap19 vdd vss tadr_flop
+xf20 tap19 clks tap20 vdd vss tadr_flop
+xf21 tap20 clks tap21 vdd vss tadr_flop
+xf22 tap21 clks tap22 vdd vss tadr_flop
+xf23 tap22 clks tap23 vdd vss tadr_flop
+xf24 tap23 clks tap24 vdd vss tadr_flop
+xf25 tap24 clks tap25 vdd vss tadr_flop
+xf26 tap25 clks tap26 vdd vss tadr_flop
+xf27 tap26 clks tap27 vdd vss tadr_flop
+xf28 tap27 clks tap28 vdd vss tadr_flop
+xh26 tap26 clkn half26 vdd vss tadr_flop
+xh27 tap27 clkn half27 vdd vss tadr_flop
+xh28 tap28 clkn half28 vdd vss tadr_flop
+
+* sample out_main at six instants, half periods apart
+* Tap 12 takes tap 11 in the same edge, because clks lags clki, so instant k is the DCO edge
+* 15 + k/2 periods after the tenth retimer edge, 4.34 + 0.164 k ns after t_div at ss_hot.
+* The ramp window lies between instants 1 and 4, so the sequencer keeps the first trim code,
+* counted up from 0, that reads ramp_time[1] = 0 and ramp_time[4] = 1.
+xs0 tap26 seen vss vss vdd vdd ramp_time0 sky130_fd_sc_hd__dfxtp_1
+xs1 half26 seen vss vss vdd vdd ramp_time1 sky130_fd_sc_hd__dfxtp_1
+xs2 tap27 seen vss vss vdd vdd ramp_time2 sky130_fd_sc_hd__dfxtp_1
+xs3 half27 seen vss vss vdd vdd ramp_time3 sky130_fd_sc_hd__dfxtp_1
+xs4 tap28 seen vss vss vdd vdd ramp_time4 sky130_fd_sc_hd__dfxtp_1
+xs5 half28 seen vss vss vdd vdd ramp_time5 sky130_fd_sc_hd__dfxtp_1
+cw_seen seen vss 6f $ wire estimate
+
+* tap 11 copies for the latch and clear timing, kept off the retimer taps
+xt11ap tap11b tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xt11an tap11b tap11 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xt11bp tap11c tap11b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xt11bn tap11c tap11b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* code and trim sampled at div rise
+* The latches open only once div and tap 11 are low, so a new code cannot race the last INP, and
+* only after both ramps have fired, because a trim code written during the ramp moves its crossing.
+xhp1 openm div vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xhp2 openn tap11c openm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xhp3 open firedb openn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ three in series, widened to keep the opening edge
+xhn1 open div vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xhn2 open tap11c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xhn3 open firedb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+cw_open open vss 3f $ wire estimate
+xep hold open vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xen hold open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl3 coarse3 open hold c3 c3b vdd vss tadr_latch
 xl2 coarse2 open hold c2 c2b vdd vss tadr_latch
 xl1 coarse1 open hold c1 c1b vdd vss tadr_latch
 xl0 coarse0 open hold c0 c0b vdd vss tadr_latch
 xls sign open hold sgn sgnb vdd vss tadr_latch
-cw_code c1 vss 3f
-* wire estimate
+xlt3 trim3 open hold t3 t3b vdd vss tadr_latch
+xlt2 trim2 open hold t2 t2b vdd vss tadr_latch
+xlt1 trim1 open hold t1 t1b vdd vss tadr_latch
+xlt0 trim0 open hold t0 t0b vdd vss tadr_latch
+cw_code c1 vss 3f $ wire estimate
+cw_trim t1 vss 6f $ wire estimate, both ramps
 
-* leaf inverters
-* Every tap sees one fixed load. Without them the tree loaded tap10 by code, and t_div moved
-* 32 ps between m = 0 and m = 4.
+* trim mode buffer
+xtm1p tmb trim_mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtm1n tmb trim_mode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xtm2p tm tmb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtm2n tm tmb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* leaf inverters, one on every tap
+* Leaf 10 feeds both the pick and the replica, so leaves 1 to 9 each carry a replica gate as a
+* dummy load. Loading the taps instead slowed the retimer past one period a stage at ss_hot.
 xlf1p lf1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xlf1n lf1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xlf2p lf2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -64,8 +137,24 @@ xlf9p lf9 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.5
 xlf9n lf9 tap9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xlf10p lf10 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xlf10n lf10 tap10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xlfrp lfr tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlfrn lfr tap10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdm1 lf1 vdd vss vdd dm1 vdd vss tadr_mux
+cdm1 dm1 vss 2f
+xdm2 lf2 vdd vss vdd dm2 vdd vss tadr_mux
+cdm2 dm2 vss 2f
+xdm3 lf3 vdd vss vdd dm3 vdd vss tadr_mux
+cdm3 dm3 vss 2f
+xdm4 lf4 vdd vss vdd dm4 vdd vss tadr_mux
+cdm4 dm4 vss 2f
+xdm5 lf5 vdd vss vdd dm5 vdd vss tadr_mux
+cdm5 dm5 vss 2f
+xdm6 lf6 vdd vss vdd dm6 vdd vss tadr_mux
+cdm6 dm6 vss 2f
+xdm7 lf7 vdd vss vdd dm7 vdd vss tadr_mux
+cdm7 dm7 vss 2f
+xdm8 lf8 vdd vss vdd dm8 vdd vss tadr_mux
+cdm8 dm8 vss 2f
+xdm9 lf9 vdd vss vdd dm9 vdd vss tadr_mux
+cdm9 dm9 vss 2f
 
 * pick tap[10-m] through a balanced tree
 * Every leaf passes four gates, and the divider edge passes a replica of them, so INP is exactly
@@ -83,83 +172,86 @@ xt8c n8b vdd c2 c2b n8c vdd vss tadr_mux
 xtop n07 n8c c3 c3b pick vdd vss tadr_mux
 
 * replica path for the divider edge
-xr1 lfr vdd vss vdd r1 vdd vss tadr_mux
+xr1 lf10 vdd vss vdd r1 vdd vss tadr_mux
 xr2 r1 vdd vss vdd r2 vdd vss tadr_mux
 xr3 r2 vdd vss vdd r3 vdd vss tadr_mux
 xr4 r3 vdd vss vdd r4 vdd vss tadr_mux
 
-* matched output inverters
+* matched output inverters, each loaded by two steering gates and one PFD clock input
 xsbp startsel pick vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xsbn startsel pick vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xrbp tdiv r4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ also drives the PFD clock
+xrbp tdiv r4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xrbn tdiv r4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 cw_startsel startsel vss 4f $ wire estimate
 cw_tdiv tdiv vss 4f $ wire estimate
-xdummy startsel vss vss vdd vdd dummy sky130_fd_sc_hd__inv_1 $ matches the PFD clock pin on tdiv
+xdummy startsel vdd vdd vdd dummy dummyb vdd vss tadr_pfd_flop $ held in reset, matches the PFD clock on tdiv
 
 * steer INP by sign
 xsm startsel tdiv sgn sgnb start_main vdd vss tadr_mux
 xsa tdiv startsel sgn sgnb start_aux vdd vss tadr_mux
 
-* PFD
-xpu ref vdd rstb vss vss vdd vdd up sky130_fd_sc_hd__dfrtp_1
-xpd tdiv vdd rstb vss vss vdd vdd dn sky130_fd_sc_hd__dfrtp_1
-xrnp1 rst0 up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrnp2 rst0 dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrnn1 rst0 up rnm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrnn2 rnm dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* reset delay, two stages
-* The kit flop must see a reset this long, or its master copies the 1 back after release.
-xrd1p rst1 rst0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xrd1n rst1 rst0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xrd2p rstb rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrd2n rstb rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-cw_up up vss 2f
-* wire estimate
-cw_dn dn vss 2f
-* wire estimate
+* PFD, custom flops reset by both outputs
+* Each flop's node a is pulled low by UP and DN in series, so no NOR stage sits in the reset loop.
+xpu ref up dn tm up upb vdd vss tadr_pfd_flop
+xpd tdiv up dn tm dn dnb vdd vss tadr_pfd_flop
+cw_up up vss 2f $ wire estimate
+cw_dn dn vss 2f $ wire estimate
 
 * branch drivers, UP to aux and DN to main
-xud1p upb up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xud1n upb up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xud2p fast_aux upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ gate at full swing well inside the shortest pulse
-xud2n fast_aux upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
-xdd1p dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdd1n dnb dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdd2p fast_main dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ gate at full swing well inside the shortest pulse
-xdd2n fast_main dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
-cw_fast_aux fast_aux vss 6f
-* wire estimate
-cw_fast_main fast_main vss 6f
-* wire estimate
+xud1p upd up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ follows the shortest UP pulse
+xud1n upd up vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.8 pd=5.8
+xud2p fast_aux upd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ full swing inside the shortest overlap
+xud2n fast_aux upd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
+xdd1p dnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ follows the shortest DN pulse
+xdd1n dnd dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.8 pd=5.8
+xdd2p fast_main dnd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ full swing inside the shortest overlap
+xdd2n fast_main dnd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
+cw_fast_aux fast_aux vss 6f $ wire estimate
+cw_fast_main fast_main vss 6f $ wire estimate
 
 * fired latch, set when both outputs are high, cleared at div rise
-xfa1 firedb out_main fam vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xfa2 fam out_aux vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xfa3 firedb fired vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xfa4 fap out_main vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
-xfa5 fap out_aux vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
-xfa6 firedb fired fap vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
-xfb1 fired div fbm vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xfb2 fbm tap9b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xfb3 fired firedb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xfb4 fbp div vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
-xfb5 fbp tap9b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
-xfb6 fired firedb fbp vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+* Sized to start the precharge within about 0.1 ns of the later comparator.
+xfa1 firedb out_main fam vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xfa2 fam out_aux vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xfa3 firedb fired vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xfa4 fap out_main vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
+xfa5 fap out_aux vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
+xfa6 firedb fired fap vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
+xfb1 fired div fbm vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xfb2 fbm tap11b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xfb3 fired firedb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xfb4 fbp div vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
+xfb5 fbp tap11b vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
+xfb6 fired firedb fbp vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
+
+* seen latch for the ramp time, set by out_main, cleared with fired
+xsa1 seenb out_main vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xsa3 seenb seen vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xsa4 sap out_main vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xsa6 seenb seen sap vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xsb1 seen div sbm vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xsb2 sbm tap11b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xsb3 seen seenb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xsb4 sbp div vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xsb5 sbp tap11b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xsb6 seen seenb sbp vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 
 * precharge driver
-xpdp prech_b fired vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xpdn prech_b fired vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-cw_prech_b prech_b vss 8f
-* wire estimate
+xpd1p prech fired vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpd1n prech fired vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpd2p prech_b prech vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=4
+xpd2n prech_b prech vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2
+xpd3p prech_c prech_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8
+xpd3n prech_c prech_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 $ pulls the precharge gates low fast
+cw_prech_c prech_c vss 15f $ wire estimate, both ramps
 
 * output discharge latches, set by the ramp start, reset when fired
 xrm start_main fired run_main vdd vss tadr_run
 xra start_aux fired run_aux vdd vss tadr_run
 
 * ramps
-xramp_main run_main fast_main prech_b trim1 trim0 ramp_main out_main vdd vss tadr_ramp
-xramp_aux run_aux fast_aux prech_b trim1 trim0 ramp_aux out_aux vdd vss tadr_ramp
+xramp_main run_main fast_main prech_c t3 t2 t1 t0 t3b t2b t1b t0b ramp_main out_main vdd vss tadr_ramp
+xramp_aux run_aux fast_aux prech_c t3 t2 t1 t0 t3b t2b t1b t0b ramp_aux out_aux vdd vss tadr_ramp
 .ends tadr
 
 * TSPC flop, output inverted
@@ -175,22 +267,25 @@ xn4 qb clk n3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18
 xn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 .ends tadr_tspc
 
-* TSPC flop with both outputs
-.subckt tadr_flop d clk q qb vdd vss
+* TSPC flop
+* Its dynamic output stage drives one inverter only, because each stage must settle inside one period.
+.subckt tadr_flop d clk q vdd vss
 xff d clk qb vdd vss tadr_tspc
-xqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xqn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xqn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 .ends tadr_flop
 
 * static latch, transparent while en is high
+* The feedback inverter is clocked off while the latch is open, so the input gate never fights it.
 .subckt tadr_latch d en en_b q qb vdd vss
 xtn d en s vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 xtp d en_b s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xip qb s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xin qb s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* weak feedback so the input gate can overwrite it
-xkp s qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xkn s qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkp1 k1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkp2 s en k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkn2 s en_b k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkn1 k2 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xop q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xon q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends tadr_latch
@@ -203,6 +298,24 @@ xbn b sel y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 p
 xbp b sel_b y vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 .ends tadr_mux
 
+* PFD flop, rising edge, reset while reset_a and reset_b are high, blocked while block is high
+* Node a falls with the reset and only recharges while ck is low, so an input still high at the
+* end of the reset cannot set the flop again.
+.subckt tadr_pfd_flop ck reset_a reset_b block q qb vdd vss
+xa1 a1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xa2 a2 reset_a a1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xa2b a2 reset_b a1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xa3 a block a2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xa4 a reset_a a4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ stacked pair, a fast reset
+xa4b a4 reset_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xa5 a block vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xb1 qb a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ the reset loop's slowest edge
+xb2 qb ck b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xb3 b1 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xq1 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xq2 q qb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.8 pd=5.8 $ strong fall ends the overlap early
+.ends tadr_pfd_flop
+
 * set-reset latch, reset wins
 .subckt tadr_run start fired run vdd vss
 xs1 sm start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -213,24 +326,58 @@ xr1 rm fired vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 xr2 q setb rm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xr3 q fired vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 xr4 q setb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xdp run setb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdn run setb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-cw_run run vss 3f
-* wire estimate
+* run follows q alone, so fired ends the discharge even while start is still high
+xd1p qd q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xd1n qd q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdp run qd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdn run qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cw_run run vss 3f $ wire estimate
 .ends tadr_run
 
 * one ramp with its comparator
-.subckt tadr_ramp run fast prech_b trim1 trim0 ramp out vdd vss
-* ramp capacitor and trim segments
-xc0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc1 ramp bot0 sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xc2 ramp bot1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xt0 bot0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xt1 bot1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.subckt tadr_ramp run fast prech_b t3 t2 t1 t0 t3b t2b t1b t0b ramp out vdd vss
+* fixed ramp capacitor
+xc0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ about 1.7 times the capacitance from trim code 0 to 15
+
+* trim segments of 1, 2, 4 and 8 unit capacitors, each step under 5% of the ramp
+* Drawn as copies of one unit, because scaled squares carry the fixed edge term of each instance
+* and gave steps of 0.33, 0.32 and 0.6 ns for the three low bits at tt.
+* Each segment's top plate joins the ramp through a gate and is held at VDD while off, and its
+* bottom plate stays at ground, so no plate ever floats.
+xg0 ramp top0 t0 t0b vdd vss tadr_segment_switch
+xg1a ramp top1 t1 t1b vdd vss tadr_segment_switch
+xg1b ramp top1 t1 t1b vdd vss tadr_segment_switch
+xg2a ramp top2 t2 t2b vdd vss tadr_segment_switch
+xg2b ramp top2 t2 t2b vdd vss tadr_segment_switch
+xg2c ramp top2 t2 t2b vdd vss tadr_segment_switch
+xg2d ramp top2 t2 t2b vdd vss tadr_segment_switch
+xg3a ramp top3 t3 t3b vdd vss tadr_segment_switch
+xg3b ramp top3 t3 t3b vdd vss tadr_segment_switch
+xg3c ramp top3 t3 t3b vdd vss tadr_segment_switch
+xg3d ramp top3 t3 t3b vdd vss tadr_segment_switch
+xg3e ramp top3 t3 t3b vdd vss tadr_segment_switch
+xg3f ramp top3 t3 t3b vdd vss tadr_segment_switch
+xg3g ramp top3 t3 t3b vdd vss tadr_segment_switch
+xg3h ramp top3 t3 t3b vdd vss tadr_segment_switch
+xu0 top0 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu1a top1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu1b top1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu2a top2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu2b top2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu2c top2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu2d top2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu3a top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu3b top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu3c top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu3d top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu3e top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu3f top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu3g top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu3h top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * R_o branch for INP and the output discharge
-xr0 ramp mid0 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ tau_o ln(VDD/Vth) about 4 ns with trim 1
-xs0 mid0 run vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xr0 ramp mid0 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ crossing about 4.9 ns after t_div at trim code 8 and tt
+xs0 mid0 run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * R_o/8 branch, eight copies of the R_o branch
 * eight unit resistors, because m does not multiply the kit resistor
@@ -242,20 +389,26 @@ xr1e ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
 xr1f ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
 xr1g ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
 xr1h ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
-xs1 mid1 fast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8
+xs1 mid1 fast vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 $ eight times the R_o switch, small enough to follow the shortest pulse
 
-* precharge
-xpc ramp prech_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=6
+* precharge, within 1 mV of VDD in about 0.5 ns
+xpc ramp prech_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=24
 
 * inverter comparator
-xc1p c1 ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xc1n c1 ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xc1p c1 ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ trips near 1 V, where the ramp is still steep
+xc1n c1 ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xc2p c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xc2n c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xc3p out c2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc3n out c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-cw_ramp ramp vss 10f
-* wire estimate
-cw_c1 c1 vss 1f
-* wire estimate
+cw_ramp ramp vss 10f $ wire estimate
+cw_c1 c1 vss 1f $ wire estimate
 .ends tadr_ramp
+
+* trim segment gate for one unit, on while t is high
+* Sized so that a segment follows the precharge within 1 mV as fast as the ramp itself.
+.subckt tadr_segment_switch ramp top t tb vdd vss
+xn ramp t top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp ramp tb top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xh top t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the plate at VDD while off
+.ends tadr_segment_switch

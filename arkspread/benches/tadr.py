@@ -8,192 +8,352 @@ import numpy as np
 
 from arkspread import measure
 
-T_DCO = 327.869e-12
+T_DCO = 1 / 3.05e9
+T_SHORT = 1 / 3.096e9
 GAIN = 8
 SUPPLY_STEP = 0.1
 RAMP_BUDGET = 3.42e-9
-FIRST_TDIV = 4 * T_DCO + 60e-12 + 10 * T_DCO - 0.3e-9
+WINDOW_MARGIN = 0.2e-9
+PRECHARGED = 1e-3
+IDLE = 1
+TRIM_FIRST = 3
+TRIM_CODES = 16
+WINDOW_FIRST = 1
+WINDOW_LAST = 4
 
-# Cycle schedules, in the order of the deck's compose lines
-NOMINAL = {
-    "m": [0] * 12 + [9] * 3 + [-9] * 3 + [0] * 4,
-    "sign": [0] * 7 + [1] * 5 + [0] * 3 + [1] * 3 + [0] * 4,
-    "trim": [1] * 18 + [0, 1, 2, 3],
-}
-SUPPLY = {
-    "m": [0, 9, 9, -9, -9, 9, 9, -9, -9],
-    "sign": [0, 0, 0, 1, 1, 0, 0, 1, 1],
-}
-SWEEP_ZERO = {0: range(2, 7), 1: range(7, 12)}
-SWEEP_FULL = {9: range(12, 15), -9: range(15, 18)}
-TRIM_CYCLES = range(18, 22)
-SUPPLY_ZERO_INPUT = {9: range(1, 3), -9: range(3, 5)}
-SUPPLY_ZERO_RESIDUAL = {9: range(5, 7), -9: range(7, 9)}
+# Cycle schedules, in the order of the deck's compose lines, two cycles a code after the idle ones
+NOMINAL_CODES = [(0, 0), (0, 1), (9, 0), (-9, 1), (4, 0), (-4, 1), (1, 0), (-1, 1)]
+SUPPLY_CODES = [(9, 0), (-9, 1)]
+SHORT_CODES = [(0, 0), (9, 0), (-9, 1)]
+INL_CODES = [-9, -4, -1, 0, 1, 4, 9]
+
+WAVES = ["v(xtadr.tdiv)", "v(ref)", "v(out_main)", "v(out_aux)", "v(xtadr.up)", "v(xtadr.dn)", "v(div)"]
+CODE_BITS = ["v(xtadr.c3)", "v(xtadr.c2)", "v(xtadr.c1)", "v(xtadr.c0)"]
+TRIM_BITS = ["v(xtadr.t3)", "v(xtadr.t2)", "v(xtadr.t1)", "v(xtadr.t0)"]
+RAMP_TIME = [f"v(ramp_time{k})" for k in range(6)]
 
 
-def cycles(data, vdd):
-    """Per retimed divider edge: input error, comparator times and PFD overlap."""
-    for name in ("v(xtadr.tdiv)", "v(ref)", "v(out_main)", "v(out_aux)", "v(xtadr.up)", "v(xtadr.dn)"):
+def _require(data, names):
+    for name in names:
         if name not in data:
             raise measure.MeasureError(f"waveform {name} is missing")
+
+
+def _level(data, name, time, vdd):
+    return measure.logic_levels([float(np.interp(time, data["time"], data[name]))], vdd)[0]
+
+
+def _word(data, names, time, vdd):
+    value = 0
+    for name in names:
+        value = 2 * value + _level(data, name, time, vdd)
+    return value
+
+
+def _overlap(data, start, stop, level):
+    """Longest time within [start, stop) during which UP and DN are both high."""
+    time = data["time"]
+    inside = (time >= start) & (time < stop)
+    both = np.minimum(data["v(xtadr.up)"], data["v(xtadr.dn)"])
+    rises = measure.crossings(time[inside], both[inside], level, "rise")
+    falls = measure.crossings(time[inside], both[inside], level, "fall")
+    longest = 0.0
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            longest = max(longest, later[0] - rise)
+    return longest
+
+
+def cycles(data, vdd, vdd_drive=None):
+    """Per divider cycle: input error, comparator times after t_div and PFD overlap."""
+    _require(data, WAVES)
+    vdd_drive = vdd if vdd_drive is None else vdd_drive
     time = data["time"]
     level = vdd / 2
+    div = measure.crossings(time, data["v(div)"], vdd_drive / 2, "rise")
+    if div.size == 0:
+        raise measure.MeasureError("the divider never rises")
+    bounds = list(div) + [time[-1]]
     tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise")
-    # the retimer can pulse once at power-up, before the first div edge has passed its ten flops
-    tdiv = tdiv[tdiv > FIRST_TDIV]
-    if tdiv.size == 0:
-        raise measure.MeasureError("the retimed divider never rises")
-    ref = measure.crossings(time, data["v(ref)"], level, "rise")
+    ref = measure.crossings(time, data["v(ref)"], vdd_drive / 2, "rise")
     main = measure.crossings(time, data["v(out_main)"], level, "rise")
     aux = measure.crossings(time, data["v(out_aux)"], level, "rise")
-    edges = {}
-    for name in ("up", "dn"):
-        wave = data[f"v(xtadr.{name})"]
-        edges[name] = (measure.crossings(time, wave, level, "rise"), measure.crossings(time, wave, level, "fall"))
     result = []
-    for edge in tdiv:
-        near = ref[np.abs(ref - edge) < 1.5e-9]
-        fired_main = main[(main > edge) & (main < edge + 8e-9)]
-        fired_aux = aux[(aux > edge) & (aux < edge + 8e-9)]
-        # A cycle without its edges is kept as None, and fails only where a figure needs it,
-        # because a mismatch sample can skip the first idle cycle while its latches settle.
-        if near.size != 1 or fired_main.size == 0 or fired_aux.size == 0:
-            print(f"tadr: cycle at {edge * 1e9:.3f} ns lacks a reference edge or a comparator output", file=sys.stderr)
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        edge = tdiv[(tdiv > start) & (tdiv < stop)]
+        near = ref[(ref > start) & (ref < stop)]
+        if edge.size != 1 or near.size != 1:
             result.append(None)
             continue
-        overlap = 0.0
-        rises_up, falls_up = edges["up"]
-        rises_dn, falls_dn = edges["dn"]
-        start = min(edge, near[0]) - 0.2e-9
-        up_rise = rises_up[(rises_up > start) & (rises_up < start + 2e-9)]
-        dn_rise = rises_dn[(rises_dn > start) & (rises_dn < start + 2e-9)]
-        if up_rise.size and dn_rise.size:
-            both = max(up_rise[0], dn_rise[0])
-            up_fall = falls_up[falls_up > up_rise[0]]
-            dn_fall = falls_dn[falls_dn > dn_rise[0]]
-            if up_fall.size and dn_fall.size:
-                overlap = max(0.0, min(up_fall[0], dn_fall[0]) - both)
+        fired_main = main[(main > edge[0]) & (main < stop)]
+        fired_aux = aux[(aux > edge[0]) & (aux < stop)]
+        if fired_main.size == 0 or fired_aux.size == 0:
+            result.append(None)
+            continue
         result.append({
-            "error": edge - near[0],
-            "main": fired_main[0] - edge,
-            "aux": fired_aux[0] - edge,
-            "overlap": overlap,
+            "start": start, "stop": stop, "tdiv": edge[0],
+            "error": edge[0] - near[0],
+            "main": fired_main[0] - edge[0],
+            "aux": fired_aux[0] - edge[0],
+            "overlap": _overlap(data, start, stop, level),
         })
     return result
 
 
-def _difference(cycle):
-    return cycle["aux"] - cycle["main"]
+def _scheduled(found, codes, label):
+    """The searched cycles, two a code, checked for presence."""
+    needed = IDLE + 2 * len(codes)
+    if len(found) < needed:
+        raise measure.MeasureError(f"{label}: {len(found)} cycles found, {needed} needed")
+    points = found[IDLE:needed]
+    for index, point in enumerate(points):
+        if point is None:
+            raise measure.MeasureError(f"{label}: cycle {IDLE + index} lacks a reference edge or a comparator output")
+    return points
 
 
-def _pick(found, indices, label):
-    if len(found) <= max(indices):
-        raise measure.MeasureError(f"{label}: {len(found)} cycles found, cycle {max(indices)} needed")
-    missing = [index for index in indices if found[index] is None]
-    if missing:
-        raise measure.MeasureError(f"{label}: cycle {missing[0]} lacks a reference edge or a comparator output")
-    return [found[index] for index in indices]
+def check_codes(data, found, codes, vdd, label):
+    """The latched code and sign at each t_div must be the scheduled ones."""
+    _require(data, CODE_BITS + ["v(xtadr.sgn)"])
+    for index, (m, sign) in enumerate([code for code in codes for _ in range(2)]):
+        point = found[IDLE + index]
+        code = _word(data, CODE_BITS, point["tdiv"], vdd)
+        latched = _level(data, "v(xtadr.sgn)", point["tdiv"], vdd)
+        if code != abs(m) or latched != sign:
+            raise measure.MeasureError(f"{label}: cycle {IDLE + index} latched code {code} sign {latched}, "
+                                       f"scheduled {abs(m)} sign {sign}")
 
 
-def _at_zero(points, key, label):
-    """Interpolate key linearly to zero input error."""
-    errors = np.array([point["error"] for point in points])
-    values = np.array([key(point) for point in points])
-    if np.ptp(errors) == 0:
-        raise measure.MeasureError(f"{label}: the input error does not change")
-    fit = np.polyfit(errors, values, 1)
-    return float(np.polyval(fit, 0.0))
+def null_point(first, second, label):
+    """Input at which aux - main crosses zero, and the local slope, from two points about it."""
+    span = second["error"] - first["error"]
+    if span == 0:
+        raise measure.MeasureError(f"{label}: both points have the same input")
+    slope = ((second["aux"] - second["main"]) - (first["aux"] - first["main"])) / span
+    if slope == 0:
+        raise measure.MeasureError(f"{label}: the comparator difference does not move with the input")
+    null = first["error"] - (first["aux"] - first["main"]) / slope
+    # A search that has not closed in leaves the null outside its last two points.
+    reach = abs(span) * 3
+    if abs(null - first["error"]) > reach or abs(null - second["error"]) > reach:
+        raise measure.MeasureError(f"{label}: null at {null * 1e12:.2f} ps lies outside the searched points "
+                                   f"{first['error'] * 1e12:.2f} and {second['error'] * 1e12:.2f} ps")
+    return null, slope
 
 
-def _zero_residual(points, label):
-    """Input error at which both comparators fire together."""
-    errors = np.array([point["error"] for point in points])
-    values = np.array([_difference(point) for point in points])
-    slope, offset = np.polyfit(errors, values, 1)
-    if slope >= 0:
-        raise measure.MeasureError(f"{label}: the transfer does not fall with the input error")
-    return float(-offset / slope)
-
-
-def supply_figures(high, low):
-    """Supply step of the full-scale span at zero input."""
-    spans = []
-    for label, found in (("high supply", high), ("low supply", low)):
-        plus = _at_zero(_pick(found, SUPPLY_ZERO_INPUT[9], label), _difference, label)
-        minus = _at_zero(_pick(found, SUPPLY_ZERO_INPUT[-9], label), _difference, label)
-        spans.append((plus - minus) / GAIN)
-    return {"span_ps": spans[0] * 1e12, "supply_ps_per_v": abs(spans[0] - spans[1]) / SUPPLY_STEP * 1e12}
-
-
-def supply_input_figures(high, low):
-    """Supply step of the difference between the inputs that balance full code at m = +9 and -9."""
-    inputs = []
-    for label, found in (("high supply", high), ("low supply", low)):
-        balance_plus = _zero_residual(_pick(found, SUPPLY_ZERO_RESIDUAL[9], label), label)
-        balance_minus = _zero_residual(_pick(found, SUPPLY_ZERO_RESIDUAL[-9], label), label)
-        inputs.append(balance_plus - balance_minus)
-    return {"supply_input_ps_per_v": abs(inputs[0] - inputs[1]) / SUPPLY_STEP * 1e12}
-
-
-def slope_figures(nominal):
-    """Local gains through zero error at m = 0, both signs, and at full code."""
+def nulls(found, codes, label):
+    """Null input and local slope for each scheduled code."""
+    points = _scheduled(found, codes, label)
     result = {}
-    for name, sweeps in (("slope", SWEEP_ZERO), ("slope9", SWEEP_FULL)):
-        local = []
-        for key, indices in sweeps.items():
-            points = _pick(nominal, indices, f"{name} sweep {key}")
-            local.extend(measure.slopes([p["error"] for p in points], [_difference(p) for p in points]))
-        least, most = measure.least_and_most(local)
+    for index, code in enumerate(codes):
+        result[code] = null_point(points[2 * index], points[2 * index + 1], f"{label} code {code}")
+    return result
+
+
+def span(found_nulls):
+    """Null at m = +9 less null at m = -9, input taken as t_div - t_ref."""
+    return found_nulls[(9, 0)][0] - found_nulls[(-9, 1)][0]
+
+
+def inl(found_nulls):
+    """Largest distance of the nulls from a two-gain line through the null at m = 0."""
+    anchor = found_nulls[(0, 0)][0]
+    residuals = [found_nulls[(0, 1)][0] - anchor]
+    for side in (1, -1):
+        codes = [m for m in INL_CODES if m * side > 0]
+        offsets = np.array([found_nulls[(m, 0 if m > 0 else 1)][0] - anchor for m in codes])
+        steps = np.array(codes, dtype=float)
+        gain = float(np.sum(steps * offsets) / np.sum(steps * steps))
+        residuals.extend(offsets - gain * steps)
+    return float(np.max(np.abs(residuals)))
+
+
+def nominal_figures(found_nulls):
+    result = {"span_ps": span(found_nulls) * 1e12, "inl_ps": inl(found_nulls) * 1e12}
+    for name, codes in (("slope", [(0, 0), (0, 1)]), ("slope9", [(9, 0), (-9, 1)])):
+        least, most = measure.least_and_most([found_nulls[code][1] for code in codes])
         result[f"{name}_least"] = least
         result[f"{name}_most"] = most
     return result
 
 
-def ramp_figures(nominal, high, low):
-    """Ramp time at zero error, the PFD reset overlap and the trim codes."""
-    ramp = _at_zero(_pick(nominal, SWEEP_ZERO[0], "ramp"), lambda point: point["main"], "ramp")
-    overlap = max(point["overlap"] for point in nominal + high + low if point is not None)
-    if overlap <= 0:
+def supply_figures(high_nulls, low_nulls):
+    return {"supply_ps_per_v": abs(span(high_nulls) - span(low_nulls)) / SUPPLY_STEP * 1e12}
+
+
+def overlap(*groups):
+    """Largest PFD reset overlap over every searched cycle."""
+    values = [point["overlap"] for found in groups for point in found[IDLE:] if point is not None]
+    if not values or max(values) <= 0:
         raise measure.MeasureError("no PFD reset overlap was seen")
-    result = {"ramp_ns": ramp * 1e9, "overlap_ps": overlap * 1e12,
-              "ramp_budget_ps": (ramp - RAMP_BUDGET - 9 * overlap) * 1e12}
-    for code, point in zip(range(4), _pick(nominal, TRIM_CYCLES, "trim")):
-        result[f"ramp_trim{code}_ns"] = point["main"] * 1e9
-    return result
+    return max(values)
 
 
-def figures(nominal, high, low):
+def trim_sweep(data, vdd):
+    """Ramp time, comparator delay and ramp_time word at each trim code, in trim mode."""
+    _require(data, ["v(xtadr.tdiv)", "v(out_main)", "v(xtadr.ramp_main)", "v(div)"] + RAMP_TIME + TRIM_BITS)
+    time = data["time"]
+    level = vdd / 2
+    div = measure.crossings(time, data["v(div)"], level, "rise")
+    tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise")
+    main = measure.crossings(time, data["v(out_main)"], level, "rise")
+    ramp = measure.crossings(time, data["v(xtadr.ramp_main)"], level, "fall")
+    if div.size < TRIM_FIRST + TRIM_CODES:
+        raise measure.MeasureError(f"trim sweep: {div.size} divider edges, {TRIM_FIRST + TRIM_CODES} needed")
+    sweep = []
+    for code in range(TRIM_CODES):
+        index = TRIM_FIRST + code
+        start = div[index]
+        stop = div[index + 1] if index + 1 < div.size else time[-1]
+        edge = tdiv[(tdiv > start) & (tdiv < stop)]
+        fired = main[(main > start) & (main < stop)]
+        crossed = ramp[(ramp > start) & (ramp < stop)]
+        if edge.size != 1 or fired.size == 0 or crossed.size == 0:
+            raise measure.MeasureError(f"trim sweep: code {code} lacks t_div, a ramp crossing or out_main")
+        latched = _word(data, TRIM_BITS, edge[0], vdd)
+        if latched != code:
+            raise measure.MeasureError(f"trim sweep: code {code} scheduled, {latched} latched")
+        sample = min(stop + 0.2e-9, time[-1])
+        word = [_level(data, name, sample, vdd) for name in RAMP_TIME]
+        sweep.append({"ramp": crossed[0] - edge[0], "crossing": fired[0] - edge[0],
+                      "comparator": fired[0] - crossed[0], "word": word})
+    return sweep
+
+
+def select_trim(sweep):
+    """First code, counted up from 0, whose crossing reads inside the window."""
+    for code, point in enumerate(sweep):
+        word = point["word"]
+        if any(later < earlier for earlier, later in zip(word, word[1:])):
+            raise measure.MeasureError(f"trim sweep: ramp_time word {word} at code {code} is not a thermometer code")
+    for code, point in enumerate(sweep):
+        if point["word"][WINDOW_FIRST] == 0 and point["word"][WINDOW_LAST] == 1:
+            return code
+    raise measure.MeasureError("trim sweep: no trim code reads inside the ramp window")
+
+
+def trim_figures(sweep):
+    ramps = np.array([point["ramp"] for point in sweep])
+    steps = np.diff(ramps)
+    if np.any(steps <= 0):
+        raise measure.MeasureError("trim sweep: the ramp time does not rise with every trim code")
+    return {"trim_step_ns": float(np.max(steps)) * 1e9, "ramp_code0_ns": ramps[0] * 1e9,
+            "ramp_code15_ns": ramps[-1] * 1e9}
+
+
+def precharge_end(data, start, stop, vdd):
+    """Time after start at which both ramps are back within 1 mV of VDD."""
+    time = data["time"]
+    ends = []
+    for name in ("v(xtadr.ramp_main)", "v(xtadr.ramp_aux)"):
+        inside = (time > start) & (time < stop)
+        wave = data[name][inside]
+        if wave.size == 0 or wave.min() > vdd - PRECHARGED:
+            raise measure.MeasureError(f"{name} never leaves VDD between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        lowest = int(np.argmin(wave))
+        back = measure.crossings(time[inside][lowest:], wave[lowest:], vdd - PRECHARGED, "rise")
+        if back.size == 0:
+            raise measure.MeasureError(f"{name} is not precharged before {stop * 1e9:.3f} ns")
+        ends.append(back[0])
+    return max(ends)
+
+
+def short_margins(data, found, vdd):
+    """Margin of the next div rise over precharge end plus 0.2 ns, shortest cycle, m = 0, +9, -9."""
+    _require(data, ["v(xtadr.ramp_main)", "v(xtadr.ramp_aux)"])
+    if len(found) < IDLE + len(SHORT_CODES) + 1:
+        raise measure.MeasureError(f"shortest cycle: {len(found)} cycles found")
+    margins = []
+    for index in range(IDLE, IDLE + len(SHORT_CODES)):
+        point = found[index]
+        if point is None:
+            raise measure.MeasureError(f"shortest cycle: cycle {index} lacks a reference edge or a comparator output")
+        latest = point["tdiv"] + max(point["main"], point["aux"])
+        margins.append(point["stop"] - WINDOW_MARGIN - precharge_end(data, latest, point["stop"], vdd))
+    return margins
+
+
+def window_figures(ramp, pfd_overlap, margins):
+    lower = ramp - (RAMP_BUDGET + 9 * pfd_overlap + WINDOW_MARGIN)
+    return {"window_ps": min([lower] + list(margins)) * 1e12}
+
+
+def figures(folder, vdd):
     """Every figure that can be measured, and the reasons for those that cannot."""
-    result, failures = {}, []
-    for group in (lambda: supply_figures(high, low), lambda: supply_input_figures(high, low),
-                  lambda: slope_figures(nominal),
-                  lambda: ramp_figures(nominal, high, low)):
+    result, failures, found = {}, [], {}
+
+    def attempt(group):
         try:
             result.update(group())
+            return True
         except measure.MeasureError as error:
             failures.append(str(error))
+            return False
+
+    def load(name, supply, codes=None):
+        data = measure.read_wrdata(folder / f"tadr_{name}.txt")
+        found[name] = cycles(data, supply, vdd)
+        if codes:
+            check_codes(data, found[name], codes, supply, name)
+        return data
+
+    state = {}
+
+    def trim():
+        state["sweep"] = trim_sweep(measure.read_wrdata(folder / "tadr_trim.txt"), vdd)
+        state["code"] = select_trim(state["sweep"])
+        figures = trim_figures(state["sweep"])
+        figures["trim_code"] = state["code"]
+        figures["ramp_ns"] = state["sweep"][state["code"]]["ramp"] * 1e9
+        figures["comparator_ps"] = state["sweep"][state["code"]]["comparator"] * 1e12
+        return figures
+
+    def nominal():
+        data = load("nom", vdd, NOMINAL_CODES)
+        if "code" in state:
+            used = _word(data, TRIM_BITS, found["nom"][IDLE]["tdiv"], vdd)
+            if used != state["code"]:
+                raise measure.MeasureError(f"the nominal runs used trim code {used}, the rule selects {state['code']}")
+        state["nulls"] = nulls(found["nom"], NOMINAL_CODES, "nominal")
+        return nominal_figures(state["nulls"])
+
+    def supply():
+        load("high", vdd + 0.05, SUPPLY_CODES)
+        load("low", vdd - 0.05, SUPPLY_CODES)
+        return supply_figures(nulls(found["high"], SUPPLY_CODES, "high supply"),
+                              nulls(found["low"], SUPPLY_CODES, "low supply"))
+
+    def pfd():
+        return {"overlap_ps": overlap(*[found[name] for name in ("nom", "high", "low") if name in found]) * 1e12}
+
+    def window():
+        if "sweep" not in state or "overlap_ps" not in result:
+            raise measure.MeasureError("the window needs the trim sweep and the PFD overlap")
+        data = load("short", vdd)
+        margins = short_margins(data, found["short"], vdd)
+        return window_figures(state["sweep"][state["code"]]["ramp"], result["overlap_ps"] * 1e-12, margins)
+
+    for group in (trim, nominal, supply, pfd, window):
+        attempt(group)
     return result, failures
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    found = {}
-    try:
-        for name, step in (("nom", 0.0), ("high", 0.05), ("low", -0.05)):
-            path = folder / f"tadr_{name}.txt"
-            print(f"tadr: reading {path}", file=sys.stderr)
-            found[name] = cycles(measure.read_wrdata(path), vdd + step)
-        result, failures = figures(found["nom"], found["high"], found["low"])
-    except measure.MeasureError as error:
-        sys.exit(f"tadr: {error}")
+    print(f"tadr: reading waveforms in {folder}", file=sys.stderr)
+    result, failures = figures(folder, vdd)
 
     # A group that cannot be measured prints nothing, so its rows fail as not measured.
     for failure in failures:
         print(f"tadr: not measured: {failure}", file=sys.stderr)
     if not result:
         sys.exit("tadr: no figure could be measured")
-    measure.print_figures(result)
+    try:
+        measure.print_figures(result)
+    except measure.MeasureError as error:
+        sys.exit(f"tadr: {error}")
 
 
 if __name__ == "__main__":
