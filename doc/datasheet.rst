@@ -7,8 +7,9 @@ time-amplifying dual-ramp DTC (TADR), and the TADR's two comparator edges are di
 Vernier TDC. The loop logic runs on the divider output and steers a 9-bit fine array of an LC DCO.
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or an extracted layout. No block is drawn yet, so every figure is from the schematic,
-and the z-domain model is not built yet.
+schematic or an extracted layout. No block is drawn yet, so every transistor figure is from the
+schematic. The loop logic and its registers are described in the register guide
+(``doc/registers.rst``).
 
 Blocks
 ------
@@ -22,28 +23,35 @@ Blocks
    * - ``dco``
      - vdd vss ibias band4..band0 fine8..fine0 outp outn clk
      - NMOS cross-coupled pair with a 44x tail mirror, 2 nH coil (pi model, Q 10), 5-bit MIM band
-       bank (a band bit high adds capacitance), 9-bit MOS-capacitor fine array (a fine bit high
-       raises the frequency), self-biased buffer to a CMOS clock.
+       bank (a band bit high disconnects capacitance), 9-bit MOS-capacitor fine array (a fine bit
+       high raises the frequency), off plates returned to mid and low rails so that no oxide sees
+       the tank peak, and a clock buffer of three AC-coupled self-biased stages and three plain
+       stages sized for the divider, TADR and driver.
    * - ``mmd``
      - vdd vss clk modulus5..modulus0 div
      - Five TSPC 2/3 cells with extension (16 to 63). The modulus present at div rising edge k
        sets the length of cycle k. div is high for about 13.5 clock periods.
    * - ``tadr``
-     - vdd vss clk ref div coarse3..coarse0 sign trim1 trim0 out_main out_aux
-     - Ten-flop TSPC retimer, a balanced pick tree with a replica path for the divider edge,
-       kit-flop PFD, two 1 pF MIM ramps with res_high_po branches R_o and R_o/8, trim of both
-       ramp capacitors, inverter comparators. coarse and sign are latched at div rising.
+     - vdd vss clk ref div coarse3..coarse0 sign trim3..trim0 trim_mode out_main out_aux
+       ramp_time5..ramp_time0
+     - Ten-flop TSPC retimer, a balanced pick tree with a replica path for the divider edge, a PFD
+       of custom dynamic flops, two MIM ramps with res_high_po branches R_o and R_o/8, a 4-bit trim
+       of both ramp capacitors, inverter comparators. Codes and trim are latched at div rising.
+       trim_mode blocks UP and DN, and ramp_time samples the main comparator at six instants half
+       a DCO period apart across the ramp window.
    * - ``fine_dtc``
      - vdd vss ibias in code8..code0 out
      - Variable slope: a current-starved inverter with its current from the bias, a binary
        PMOS-capacitor bank, and a sharpening inverter.
    * - ``tdc``
      - vdd vss start stop clk q15..q0
-     - Two 16-stage Vernier inverter lines, a sampler per stage and a retiming latch on div.
-       q is a thermometer code, and the count of ones less 8 is the signed error.
+     - Two 16-stage Vernier inverter lines, a static arbiter per stage with a buffered clear, and a
+       retiming latch on div. q is a thermometer code, and the count of ones less 8 is the signed
+       error.
    * - ``bias``
      - vdd vss en iout2 iout1 iout0
-     - Constant-gm reference with res_high_po and start-up, 100 uA and two 20 uA outputs.
+     - Constant-gm reference with res_high_po, 100 uA and two 20 uA outputs. The start-up
+       compares a copy of the core current with a long NMOS sink.
    * - ``driver``
      - vdd vss in out
      - Four-stage tapered inverter chain, last stage about 70 Ohm, into 0.4 pF.
@@ -65,9 +73,12 @@ Every control reaches its block through a kit inverter, so the logic drives the 
    * - coarse, sign
      - 4, 1
      - TADR code m = -9..+9 (coarse is abs(m), sign is 1 for m < 0)
-   * - trim
-     - 2
-     - Ramp capacitance, higher is slower
+   * - trim, trim_mode
+     - 4, 1
+     - Ramp capacitance, code 0 fastest. trim_mode blocks UP and DN for the ramp-trim step.
+   * - ramp_time
+     - 6
+     - From the TADR: bit k is high when the main comparator had fired by instant k
    * - code
      - 9
      - Fine-DTC code, higher is later
@@ -78,67 +89,109 @@ Every control reaches its block through a kit inverter, so the logic drives the 
 Results
 -------
 
+Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Each comes from
+``signoff sim`` of one bench, not from a whole ``signoff run``.
+
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
      - Result
-     - Corners
      - Source, run
    * - DCO lowest frequency
      - at most 2.96 GHz
-     - 2.778 / 2.620 / 2.948 GHz
-     - tt / ss_hot / ff_cold
+     - 2.758 / 2.619 / 2.905 GHz
      - schematic, ``dco`` deck
    * - DCO highest frequency
      - at least 3.096 GHz
-     - 3.276 / 3.111 / 3.452 GHz
-     - tt / ss_hot / ff_cold
+     - 3.285 / 3.132 / 3.456 GHz
      - schematic, ``dco`` deck
    * - DCO band overlap
      - at least 30%
-     - 85.5 / 81.9 / 88.3%
-     - tt / ss_hot / ff_cold
+     - 89.7 / 87.1 / 91.9%
      - schematic, ``dco`` deck
    * - DCO fine range, largest band step
      - at least 50 MHz, at most 18 MHz at tt
-     - 76.6 MHz, 16.2 MHz
-     - tt
+     - 109.5, 16.0 / 89.8, 16.5 / 134.8, 15.9 MHz
+     - schematic, ``dco`` deck
+   * - DCO drift with band and code held
+     - counted twice in the headroom
+     - 13.1 / 13.0 / 25.7 MHz
+     - schematic, ``dco`` deck
+   * - DCO fine headroom
+     - at least 0
+     - 44.0 / 24.0 / 44.3 MHz
+     - schematic, ``dco`` deck
+   * - DCO fine step
+     - at most 100 kHz after the sigma-delta
+     - 266 / 258 / 282 kHz a code, 1/16 of a code through the loop filter's sigma-delta
+     - schematic, ``dco`` deck; RTL
+   * - Largest device voltage in the tank
+     - at most 1.98 V
+     - 1.780 / 1.827 / 1.901 V
      - schematic, ``dco`` deck
    * - Forwarded-clock duty cycle at 0.4 pF
      - 45 to 55%
-     - 53.0 / 47.6 / 53.8%
-     - tt / ss_hot / ff_cold
+     - 52.4 / 50.0 / 53.1%
      - schematic, ``driver`` deck
-   * - TADR gain through zero error at m = 0
-     - about -8
-     - -8.3 to -9.2 at tt, not met at ss_hot and ff_cold
-     - tt / ss_hot / ff_cold
+   * - Bias current after a supply ramp
+     - -40% to +60% of design
+     - -30.8% to +52.6% over the three corners at both supply and temperature ends
+     - schematic, ``bias`` deck
+   * - TDC LSB and zero input
+     - zero within 2 LSB of mid-range
+     - 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB
+     - schematic, ``tdc`` deck
+   * - Fine-DTC LSB
+     - at most 0.5 ps, range at least 55 ps
+     - 0.293 ps at tt, met at the three corners
+     - schematic, ``fine_dtc`` deck
+   * - TADR rows
+     - specification and plan
+     - not met (``signoff/pending``)
      - schematic, ``tadr`` deck
-   * - TADR supply sensitivity
-     - at most 40 ps/V
-     - not met (4097 ps/V at tt, up to 4530 over mismatch samples)
-     - tt
-     - schematic, ``tadr`` deck
+   * - Logic bench
+     - no failed check
+     - 0 of 116 checks in 13 cases
+     - RTL around the model, ``logic`` bench
+   * - Monitor mean and rms error
+     - 1 LSB and 15%
+     - 0.057 LSB and 5.0%
+     - RTL around the model, ``logic`` bench
+   * - Stopped reference to lol
+     - at most 1 us
+     - 0.079 us
+     - RTL around the model, ``logic`` bench
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - RTL, ``reset`` bench
+   * - Bandwidth, peaking, frequency accuracy, cold start
+     - 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us
+     - not met with the blocks fitted at tt: the cold start times out in ACQUIRE
+     - model, ``model`` bench
    * - Whole loop on transistors, lock held
      - at least 10 cycles
-     - 21 cycles (initial error 7.9 ps from the locked phase, 38.3 CPU minutes)
-     - tt
+     - not measured on the repaired blocks
      - schematic, ``loop`` bench
-   * - Bandwidth, peaking, jitter, spurs, frequency accuracy, cold start
+   * - Jitter, spurs, power
      - specification
      - not built yet
-     - 
-     - model
+     -
+
+With blocks typed in for the typical corner the loop model gives 1.43 to 1.53 MHz of bandwidth,
+0.57 to 0.60 dB of peaking, 0.5 to 1.8 ppm of frequency error and 108 to 120 us to lock over
+TDC LSBs of 7 to 21 ps, DCO gains of 200 to 320 kHz a code and band steps of 10.5 to 20 MHz
+(``python3 -m arkspread.model``, model). The transistor loop holds 1,773 MOSFET instances and
+its 20 ns probe took 338 CPU s at tt (``loop`` bench, schematic).
 
 Plots
 -----
 
 .. image:: dco_tuning.png
 
-.. image:: lock_transient.png
-
-The plots are generated by ``python -m arkspread.plots`` from the run folders named in their
-titles. Phase noise by source and the layout are not plotted yet, because the noise estimate and
-the TADR layout are not built.
+The plot is generated by ``python -m arkspread.plots tuning`` from the run named in its title. The
+lock transient of the first-cut loop was withdrawn, because the loop has not been run on the
+repaired blocks. Phase noise by source and the layout are not plotted yet, because the noise
+estimate and the TADR layout are not built.

@@ -378,3 +378,92 @@ and DCO steps, which took about 28 reference cycles of transistor time before th
 co-simulation wrapper now deposits the register values and the state that a preset start
 reaches in ACQUIRE at the moment the deck releases rst, so the loop runs from the first div rise.
 ``test_cosim_top`` and the d_cosim smoke deck check it.
+
+Model: acquisition and measurements
+-----------------------------------
+
+The first model timed out in ACQUIRE when the DCO gain was 0.58 times its preset, because the
+fine word started at mid-code. Acquisition now starts from a fine word that cancels the band
+search's count error through the preset DCO gain, and the logic does the same through a short
+ref_clk pipeline. The first TDC-gain measurement ran before the LMS with a 4-code dither, which
+is a fifth of an LSB at 16 ps and left the preset fine gain's residual outside the TDC range, so
+the bandwidth ran from 0.95 to 4.75 MHz over the block spreads. The sequencer now measures the
+DCO gain, trains the LMS, and then measures the TDC gain on the training word with an 8-code
+dither. Model and logic follow the same order.
+
+Model: filter gain resolution
+-----------------------------
+
+With 12 fraction bits the tracking integral gain came out at 2 to 5 LSB over the block spreads,
+and the register defaults of the first logic gave 5.4 MHz and 1.9 dB. The loop filter now keeps
+its gains, integral and level with 20 fraction bits, and the defaults give 1.43 to 1.53 MHz and
+at most 0.60 dB in the model over TDC LSBs of 7 to 21 ps and DCO gains of 200 to 320 kHz a code.
+A preset start is unchanged bit for bit, because preset gains are shifted left by 8.
+
+Model: LMS in lock
+------------------
+
+The sign-data LMS correlates the coarse step's sign with the error, so a mean error from a drift
+ramp or from the return to the commanded word walked the branch gains (at N = 30.0 from 17989 to
+18246 and 17449) and lost lock through a 16 MHz drift ramp. The LMS now runs only in TRAIN. The
+lock detector's count also restarts when the TDC-gain measurement ends, because the lock flag
+from the training word ended TRACK after 16 cycles at N = 30.0. TADR drift in lock is therefore
+not calibrated.
+
+Model: LMS range
+----------------
+
+The start-up LMS fails (failure 9 or 10) when the true fine-DTC gain is 25% or more from its
+preset, which the model cases at fine-DTC LSBs of 0.21 and 0.39 ps show
+(``tests/test_model.py``, strict expected failures). The schematic fine DTC spans 0.22 to 0.34 ps
+over the corners and crossings, so a wider capture is needed. These cases are listed.
+
+Model bench: acquisition before the branch gains are known
+----------------------------------------------------------
+
+With the blocks fitted at tt (``signoff sim signoff/arkspread.toml model --corner tt``), the TADR's
+coarse shifts came out at 0.94 and 0.83 of the ideal for m > 0 and m < 0. At N = 30.5 the coarse
+code runs 0, +4, 0, -4, so before the LMS has trained the branch gains every m = +-4 cycle leaves
+10 to 28 ps at the loop input, beyond the TDC's range, and the model's cold start timed out in
+ACQUIRE (failure 6). Acquiring on the integer channel first, or training the branch gains before
+acquisition on a fractional word, is the likely fix. The rows bandwidth, peaking,
+frequency_accuracy and cold_start stay listed.
+
+TADR: latches, PFD and trim
+---------------------------
+
+The code and trim latches now switch their feedback inverter off while open, so the kit inverter
+that drives them never fights a keeper. They opened about 4.2 ns after t_div, so in a trim sweep
+the next code's segment joined the ramp mid-cycle and the crossing jumped by 0.5 ns; they now open
+only after both comparators have fired. The kit-flop PFD was replaced by two custom dynamic flops.
+A NOR reset overlapped UP and DN for 147 ps at tt. Pulling each flop's node low through UP and DN
+in series cut the overlap to 90 ps at tt and 121 ps at ss_hot, but then the branch drivers peaked
+at 1.02 V, which is a dead zone. A stronger first driver stage restored full swing with 92 ps at
+tt and 124 ps at ss_hot, so the overlap row is not met at ss_hot. Trim now switches 1, 2, 4 and 8
+MIM units at the top plate with off segments held at VDD, over about 1.7 times the capacitance
+from code 0 to code 15.
+
+TADR: retimer and ramp-time chain
+---------------------------------
+
+The first cut of the repaired TADR hung the ramp-time chain's clock buffer on the retimer's first
+buffer stage, which then no longer reached the rail, and every TSPC stage took two periods (t_div
+6.77 ns after div rise instead of 3.47 ns). The chain now has its own buffer. Its boundary flop
+still races one flop at the change of buffer, so the ramp-time instants come a period early (about
+4.1 to 4.6 ns after t_div at tt instead of 4.6 to 5.3 ns), the trim rule picks a code short of the
+window (-258 ps at ff_cold), and at m = +9 and -9 the ramps fire inside the PFD pulse. The gain
+through the null at m = 0 is -12 at tt and ff_cold. Figures from ``signoff sim
+signoff/arkspread.toml tadr --corner tt,ss_hot,ff_cold -j 3 --samples 0`` (schematic); ss_hot was
+stopped after its trim sweep failed.
+
+TADR: simulation cost
+---------------------
+
+The repaired TADR holds 919 MOSFET instances against 378 in the first cut, and a 12 ns transient of
+it alone took 115 CPU s at tt. Deleting the ramp-time chain's eighteen TSPC flops, its half-period
+flops and its six kit flops from a copy cut that to 55 CPU s, although the chain is clock-gated
+outside trim mode, because ngspice evaluates every device at every step. ``option bypass=1`` took
+a further fifth off and a 6.5 ps step limit about 15%. The whole transistor loop now holds 1,773
+MOSFET instances and its 20 ns probe took 338 CPU s at tt, about three times the first loop's rate,
+so its closed-loop run takes over two CPU hours. The ramp-time sampler must shrink to a few
+devices before the loop fits its CPU budget.

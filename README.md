@@ -12,48 +12,58 @@ ref_clk ─► fine_dtc ─► ref_d ──────────────�
 dco ─► clk ─┬─► mmd ─► div ─► tadr (retimer, PFD, INP, main and aux ramps) ─► out_main, out_aux ─► tdc ─► q[15:0]
    ▲        ├─► driver ─► clk_out (0.4 pF)                                                      │
    │        └─► tadr retimer                                                                    ▼
-   └── band[4:0], fine[8:0] ◄── logic on div: TDC decode, PI filter, MASH 1-1, DTC codes, lock detect
-                                 └─► modulus[5:0] to mmd, coarse, sign and trim to tadr, code[8:0] to fine_dtc
+   └── band[4:0], fine[8:0] ◄── logic: sequencer, band search, LMS, PI filter, MASH 1-1, spread, lock, monitor
+                                 └─► modulus[5:0] to mmd, coarse, sign, trim and trim_mode to tadr, code[8:0] to fine_dtc
 ```
 
 ## Results
 
-| Row | Limit | Result | Corners | Source, run |
-|---|---|---|---|---|
-| DCO lowest frequency | at most 2.96 GHz | 2.778 / 2.620 / 2.948 GHz | tt / ss_hot / ff_cold | schematic, `dco` deck |
-| DCO highest frequency | at least 3.096 GHz | 3.276 / 3.111 / 3.452 GHz | tt / ss_hot / ff_cold | schematic, `dco` deck |
-| DCO band overlap | at least 30% | 85.5 / 81.9 / 88.3% | tt / ss_hot / ff_cold | schematic, `dco` deck |
-| DCO fine range, largest band step | at least 50 MHz, at most 18 MHz at tt | 76.6 MHz, 16.2 MHz | tt | schematic, `dco` deck |
-| Forwarded-clock duty cycle at 0.4 pF | 45 to 55% | 53.0 / 47.6 / 53.8% | tt / ss_hot / ff_cold | schematic, `driver` deck |
-| TADR gain through zero error at m = 0 | about -8 | -8.3 to -9.2 at tt, not met at ss_hot and ff_cold | tt / ss_hot / ff_cold | schematic, `tadr` deck |
-| TADR supply sensitivity | at most 40 ps/V | not met (4097 ps/V at tt, up to 4530 over mismatch samples) | tt | schematic, `tadr` deck |
-| Whole loop on transistors, lock held | at least 10 cycles | 21 cycles (initial error 7.9 ps from the locked phase, 38.3 CPU minutes) | tt | schematic, `loop` bench |
-| Bandwidth, peaking, jitter, spurs, frequency accuracy, cold start | specification | not built yet | | model |
+Every figure below is from `signoff sim` of one bench (schematic) or from the loop model, and
+names its run. No block is drawn yet. A whole `signoff run` has not been made on this state of
+the blocks, because the transistor loop now costs about 17 CPU seconds a simulated nanosecond
+(see below).
 
+| Row | Limit | tt / ss_hot / ff_cold | Source, run |
+|---|---|---|---|
+| DCO lowest frequency | at most 2.96 GHz | 2.758 / 2.619 / 2.905 GHz | schematic, `dco` deck |
+| DCO highest frequency | at least 3.096 GHz | 3.285 / 3.132 / 3.456 GHz | schematic, `dco` deck |
+| DCO band overlap | at least 30% | 89.7 / 87.1 / 91.9% | schematic, `dco` deck |
+| DCO largest band step | at most 18 MHz at tt, 20 MHz elsewhere | 16.0 / 16.5 / 15.9 MHz | schematic, `dco` deck |
+| DCO fine range | at least 50 MHz | 109.5 / 89.8 / 134.8 MHz | schematic, `dco` deck |
+| DCO drift, band and code held | counted twice in the headroom | 13.1 / 13.0 / 25.7 MHz | schematic, `dco` deck |
+| DCO fine headroom | at least 0 | 44.0 / 24.0 / 44.3 MHz | schematic, `dco` deck |
+| DCO device stress | at most 1.98 V | 1.780 / 1.827 / 1.901 V | schematic, `dco` deck |
+| Forwarded-clock duty at 0.4 pF | 45 to 55% | 52.4 / 50.0 / 53.1% | schematic, `driver` deck |
+| Bias current after a supply ramp | -40% to +60% | -30.8% to +52.6% over the three corners | schematic, `bias` deck |
+| TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck |
+| Fine-DTC range, LSB | at least 55 ps, at most 0.5 ps | met at the three corners (LSB 0.293 ps at tt) | schematic, `fine_dtc` deck |
+| Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck |
+| TADR rows (span, supply, gains, overlap, window, INL, trim step) | specification and plan | not met, see `signoff/pending` | schematic, `tadr` deck |
+| Logic bench failures | 0 | 0 (13 cases, 116 checks) | RTL around the model, `logic` bench |
+| Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
+| Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
+| Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
+| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | not met: the model's cold start times out in ACQUIRE with the blocks fitted at tt | model, `model` bench |
+| Whole loop on transistors, lock held | at least 10 cycles | not measured on the repaired blocks | schematic, `loop` bench |
 
-Every figure comes from the schematic, because no block is drawn yet: the block rows from the
-block decks and the lock row from the `loop` bench at tt, all from one `signoff run` of the
-project on a clean clone. The loop bench starts from preset band, fine and gain codes that it
-measures at its own corner, and programs the lock-detect count to 16 (the logic's default is 64).
-It places the reference 14 ps from the balance that the TADR's own deck finds, which came to
-7.9 ps from the phase that the loop settled to, so the initial error falls 0.1 ps short of the
-8 ps that the first loop was meant to start from. The model rows are not built yet, and `signoff/pending` lists
-every row that is not met, and every part not built, with its reason.
-
-The transistor loop holds 1,155 MOSFET instances (3,345 devices with multipliers), over the
-1,100 that the plan allows for its CPU time.
+With blocks typed in for the typical corner (0.293 ps fine-DTC LSB, 7 to 21 ps TDC LSB, 200 to
+320 kHz a DCO code, 10.5 to 20 MHz band steps) the model gives 1.43 to 1.53 MHz of bandwidth,
+0.57 to 0.60 dB of peaking, 0.5 to 1.8 ppm of frequency error and 108 to 120 us to lock
+(`python3 -m arkspread.model`, model). The transistor loop holds 1,773 MOSFET instances, over
+the 1,100 that the plan allows for its CPU time, and its 20 ns probe took 338 CPU s at tt
+(`loop` bench, schematic). `signoff/pending` lists every row that is not met, and every part not
+built, with its reason.
 
 ## Using it
 
 The project needs these tools on the machine: `signoff`, the sign-off command (see
 `signoff help`), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, OpenVAF, Yosys
 with `read_slang`, and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, pytest,
-matplotlib) are installed on first use from `requirements.txt`. cocotb, which the plan names for
-the logic bench, is not installed yet, because that bench is not built.
+matplotlib, cocotb) are installed on first use from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs every block deck and the transistor loop at the typical corner and prints the results table. |
+| `make` | Runs every block deck and the loop model at the typical corner and prints the results table. |
 | `make check` | Runs everything that CI runs: builds the logic and the behavioural DCO model from source, runs pytest, then `signoff run` on each configuration in `signoff/`. |
 | `signoff sim signoff/arkspread.toml BENCH --corner tt` | Runs one bench at one corner while you design. |
 
@@ -66,9 +76,10 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed 
 |---|---|
 | `spice/` | One subcircuit a block, and `arkspread.sp`, the top level with the bridges to the logic |
 | `benches/` | ngspice decks of the blocks, and the behavioural DCO used while closing the loop |
-| `rtl/` | The loop logic in SystemVerilog |
-| `tb/` | Icarus benches of the logic, and the co-simulation wrappers |
-| `arkspread/` | Measurements, the block decks' post scripts and the loop bench (`python -m arkspread.characterise loop`) |
+| `rtl/` | The logic in SystemVerilog, top module `arkspread_logic` |
+| `tb/` | Icarus unit benches, the reset test, the cocotb logic bench (`tb/logic_bench/`) and the co-simulation wrappers |
+| `arkspread/` | Measurements, the block decks' post scripts, the loop model (`model.py`) and the loop and model benches (`python -m arkspread.characterise loop` or `model`) |
+| `flow/` | Timing constraints of the logic |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review and design notes |
+| `doc/` | Datasheet, register guide, design review and design notes |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
