@@ -425,8 +425,12 @@ With the blocks fitted at tt (``signoff sim signoff/arkspread.toml model --corne
 coarse shifts came out at 0.94 and 0.83 of the ideal for m > 0 and m < 0. At N = 30.5 the coarse
 code runs 0, +4, 0, -4, so before the LMS has trained the branch gains every m = +-4 cycle leaves
 10 to 28 ps at the loop input, beyond the TDC's range, and the model's cold start timed out in
-ACQUIRE (failure 6). Acquiring on the integer channel first, or training the branch gains before
-acquisition on a fractional word, is the likely fix. The rows bandwidth, peaking,
+ACQUIRE (failure 6). A scratch run of the model with those blocks (a linear band table from 2.811 to
+3.203 GHz, 260 kHz a code) locks with ideal branch gains but times out in ACQUIRE already with
+both at 0.97, because the m = +-4 cycles keep the error outside the lock window of 4 LSB. On the
+integer word N = 30.0 the same blocks acquire, and the LMS then fails to settle (failure 10) on
+the training word. Acquisition must not wait for the strict lock window while the branch gains are
+untrained, and the LMS must capture gains 17% off. The rows bandwidth, peaking,
 frequency_accuracy and cold_start stay listed.
 
 TADR: latches, PFD and trim
