@@ -11,12 +11,13 @@
 // Every block control leaves inverted, because a kit inverter restores it at
 // its block. lock and lol leave true.
 //
-// The wrapper is bench code. It holds the logic in reset while the deck holds
-// rst, then deposits the parameters below straight into the register block,
-// and the sequencer and the clk_fb side in the state that a preset start
-// reaches in ACQUIRE. Writing them over APB and waiting for the sequencer
-// would cost about 28 reference cycles of transistor time before the loop
-// runs. The deposits are the values that those writes would leave.
+// The wrapper is bench code. It resets the logic at the deck's first event and
+// then deposits the parameters below straight into the register block, and the
+// sequencer and the clk_fb side in the state that a preset start reaches in
+// ACQUIRE. Writing them over APB and waiting for the sequencer would cost about
+// 28 reference cycles of transistor time before the loop runs, and holding the
+// logic in reset would turn the bias, and so the DCO, off while the deck starts.
+// The deposits are the values that those writes would leave.
 module cosim_top #(
     parameter int NINT            = 30,
     parameter int FRAC            = 'h800000,
@@ -74,12 +75,11 @@ module cosim_top #(
             $fatal(1, "cosim_top: a preset code is out of range");
     end
 
-    // release the logic with the deck's rst, in the preset start
+    // reset, then the preset start
     initial begin
         logic_rst = 1'b1;
         wait (rst_pin === 1'b1);
-        wait (rst_pin === 1'b0);
-        logic_rst = 1'b0;
+        #0.1 logic_rst = 1'b0;
 
         // registers
         dut.registers.enable        = 1'b1;
