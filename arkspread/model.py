@@ -251,14 +251,17 @@ class Spread:
 
 
 class Lms:
-    """lms: sign-data LMS of the two TADR branch gains and the fine-DTC gain.
+    """lms: sign LMS of the two TADR branch gains and the fine-DTC gain.
 
     One call is one comparison: its error, the coarse step and TQ bits 20:18 of the TQ it was
-    made with, and whether those bits changed from the comparison before.
+    made with, and whether those bits changed from the comparison before. The first STAGES
+    windows take steps of the error's sign alone, 2^(stage + 1) gain LSB, and the branch gains
+    follow every fine-gain step. The sign-data update runs after them.
     """
 
     WINDOW = 1024
     QUIET = 32
+    STAGES = 4
 
     def __init__(self, fine_gain, gain_pos, gain_neg, shift=0, loop_sign=1):
         self.extra = LMS_EXTRA_BITS
@@ -272,12 +275,14 @@ class Lms:
         self.fine, self.pos, self.neg = fine << self.extra, pos << self.extra, neg << self.extra
         self.marks = self.presets
         self.window = 0
+        self.stage = self.STAGES
         self.settled = False
         self.failed = False
 
     def hold(self):
-        """The enable is low: the window restarts from the presets' marks."""
+        """The enable is low: the window and the stages restart from the presets' marks."""
         self.window = 0
+        self.stage = self.STAGES
         self.marks = self.presets
         self.settled = False
 
@@ -287,7 +292,7 @@ class Lms:
 
     @staticmethod
     def outside(gain, preset):
-        return gain < preset >> 1 or gain > preset + (preset >> 1)
+        return gain < preset >> 1 or gain > preset << 1
 
     def clock(self, error, step, remainder, moved):
         """One enabled edge; the checks read the gains and the failed flag from before it."""
@@ -295,15 +300,36 @@ class Lms:
         failed_before = self.failed
         if any(self.outside(gain, preset) for gain, preset in zip(gains, self.presets)):
             self.failed = True
+        stage = self.stage
         if self.window == self.WINDOW - 1:
             self.window = 0
-            self.settled = all(abs(gain - mark) <= self.QUIET for gain, mark in zip(gains, self.marks))
+            self.settled = not stage and all(abs(gain - mark) <= self.QUIET
+                                              for gain, mark in zip(gains, self.marks))
             self.marks = gains
+            if stage:
+                self.stage -= 1
         else:
             self.window += 1
+        if failed_before:
+            return self.gains()
+
+        # shrinking sign-sign steps, saturated words included
+        if stage:
+            sign = (error > 0) - (error < 0)
+            update = (-sign if self.loop_sign else sign) << (self.extra + 1 + stage)
+            if moved:
+                move = update if remainder & 4 else -update
+                self.fine += move
+                self.pos += move
+                self.neg += move
+            if step > 0:
+                self.pos -= update
+            elif step < 0:
+                self.neg += update
+            return self.gains()
 
         # A saturated TDC word says nothing of the gains, so it is skipped.
-        if failed_before or abs(error) == TDC_RANGE:
+        if abs(error) == TDC_RANGE:
             return self.gains()
         update = (-error if self.loop_sign else error) << (self.extra - self.shift)
         if moved:
@@ -848,7 +874,7 @@ def cold_start(blocks, registers, sequence=None, seed=1, latency=LATENCY, drift_
                         lambda cycles: loop.lms.failed or (loop.lms.settled and cycles >= sequence.lms_minimum),
                         10, "the LMS did not settle")
     if loop.lms.failed:
-        raise StartFailure(f"an LMS gain left half to 1.5 times its preset: {loop.lms.gains()}", 9, loop)
+        raise StartFailure(f"an LMS gain left half to twice its preset: {loop.lms.gains()}", 9, loop)
     report(f"LMS gains {loop.lms.gains()}", loop)
 
     # TDC gain on the training word with the LMS held, after the LMS so the word stays in range
@@ -1048,7 +1074,7 @@ def figures(blocks, registers=None, seed=1, latency=LATENCY, report=None):
 # Figures at the block spreads
 
 SPREADS = {
-    "fine_dtc_lsb_s": (0.11e-12, 0.293e-12, 0.5e-12),
+    "fine_dtc_lsb_s": (0.11e-12, 0.17e-12, 0.293e-12, 0.5e-12),
     "tdc_lsb_s": (7e-12, 21e-12),
     "fine_hz_per_code": (200e3, 320e3),
     "band_step_hz": (10.5e6, 20e6),

@@ -84,7 +84,7 @@ BAND          3       8192, and 16 for clk_fb to follow a window     2, 3, 4
 TRIM          4       64 a code, 16 codes                            5
 ACQUIRE       5       4096, lock counted after 1024 cycles of pull   6
 MEASURE_DCO   7       2048, or a zero gain                           8
-TRAIN         8       16384 (at least 2048)                          9, 10
+TRAIN         8       16384, settled after at least 5120            9, 10
 MEASURE_TDC   6       2048, or a zero gain                           7
 TRACK         9       4096, with a new lock count                    11
 LOCKED        10
@@ -93,7 +93,7 @@ FAILED        15
 
 Failure 2 means clk_fb did not follow the count window, 3 means the target lies
 below band 0 by more than the margin, 4 above band 31, 9 means an LMS gain left
-half to one and a half times its preset, and 12 means clk_fb stopped after the
+half to twice its preset, and 12 means clk_fb stopped after the
 start. The states are listed in the order they run, so MEASURE_TDC (6) follows
 TRAIN (8).
 
@@ -211,13 +211,29 @@ gear.
 
 The LMS runs only in TRAIN. A mean error in lock, from a drift ramp or a
 change of word, would otherwise walk the sign-data branch gains. It takes e
-four cycles after the TQ it belongs to, and skips a saturated word. Each gain has 12 more fraction bits, and an update is
-``u = e << (12 - shift)``, negated with loop sign 1. The positive branch gain
-takes -u when the step is positive, the negative branch gain takes +u when it
-is negative. The fine gain takes +u when TQ bit 20 is
-set (the fine share above half a coarse step) and -u when it is clear, and is held while TQ bits 20:18 do not
-change. The gains count as settled when none moves more than 32 LSB over a
-1024-cycle window.
+four cycles after the TQ it belongs to. Each gain has 12 more fraction bits.
+
+The first four 1024-cycle windows are coarse stages that use only the sign of
+e, so that a fine gain far from its preset is reached quickly whatever the TDC
+LSB. In stage s (4 down to 1) the update is ``u = sign(e) << (13 + s)``, a
+step of 32, 16, 8 and then 4 gain LSB, negated with loop sign 1. A saturated
+word counts here, because its sign still holds. The fine gain takes +u when TQ
+bit 20 is set (the fine share above half a coarse step) and -u when it is
+clear, and is held while TQ bits 20:18 do not change. Both branch gains take
+the same step as the fine gain. On top of that the positive branch gain takes
+-u when the step is positive and the negative branch gain takes +u when it is
+negative. The branch gains follow the fine gain because moving one branch up
+and the other down looks to the loop like a phase offset, which the integral
+absorbs, so that mode would come back only slowly.
+
+From the fifth window on, the update is ``u = e << (12 - shift)`` with the
+same signs, without the shared step, and a saturated word is skipped. The
+gains count as settled when none moves more than 32 LSB over a 1024-cycle
+window of this stage, so TRAIN lasts at least 5120 cycles. The range check
+fails the calibration as soon as a gain leaves half to twice its preset. The
+loop model trains fine-DTC LSBs of 0.17 to 0.5 ps (1.7 to 0.59 times the
+preset gain) with branch mismatch of up to 4%, and a 0.11 ps fine DTC ends in
+failure 9.
 
 The monitor keeps ``M += (e * 2^16 - M) >>> 8`` and
 ``S += (e^2 * 2^16 - S) >>> 8`` and reports both with 8 fraction bits.

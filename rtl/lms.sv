@@ -1,4 +1,4 @@
-// Sign-data LMS of the DTC gains
+// Sign LMS of the DTC gains
 
 module lms #(
     parameter int LAG = 4   // TQ taken on edge j - 1, its error registered on edge j + 3
@@ -24,13 +24,16 @@ module lms #(
     localparam int EXTRA  = 12;
     localparam int WINDOW = 1024;
     localparam int QUIET  = 32;   // gain LSB (2 codes a period) allowed over one window
+    localparam int STAGES = 4;    // sign-sign windows of 32, 16, 8 and 4 gain LSB a step
 
     logic signed [4:0]  step_history [LAG];
     logic        [2:0]  remainder_history [LAG];
     logic [LAG-1:0]     moved_history;
     logic signed [4:0]  step_now, step_then;
     logic        [2:0]  remainder_now, remainder_then;
-    logic signed [27:0] update;
+    logic signed [27:0] update, coarse_update, fine_move;
+    logic               coarse;
+    logic        [2:0]  stage;
     logic        [27:0] fine_work, pos_work, neg_work;
     logic        [15:0] fine_mark, pos_mark, neg_mark;
     logic        [10:0] window_count;
@@ -64,6 +67,12 @@ module lms #(
     // A positive error in the loop's sense means the reference was delayed too little.
     assign update = (loop_sign ? -28'(error) : 28'(error)) <<< (EXTRA - shift);
 
+    // sign steps of the coarse stages
+    assign coarse        = stage != '0;
+    assign coarse_update = error == '0 ? '0
+                         : (error[4] != loop_sign ? -28'sd1 : 28'sd1) <<< (EXTRA + 1 + stage);
+    assign fine_move     = remainder_then[2] ? coarse_update : -coarse_update;
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             fine_work <= '0;
@@ -73,6 +82,17 @@ module lms #(
             fine_work <= {fine_preset, 12'd0};
             pos_work  <= {pos_preset, 12'd0};
             neg_work  <= {neg_preset, 12'd0};
+        end else if (enable && !failed && coarse) begin
+            // The branch gains follow each fine-gain step, because a branch moved against the
+            // other looks to the loop like a phase offset and is slow to come back.
+            if (moved_history[LAG-1]) begin
+                fine_work <= fine_work + fine_move;
+                pos_work  <= pos_work + fine_move - (step_then > 0 ? coarse_update : '0);
+                neg_work  <= neg_work + fine_move + (step_then < 0 ? coarse_update : '0);
+            end else if (step_then > 0)
+                pos_work <= pos_work - coarse_update;
+            else if (step_then < 0)
+                neg_work <= neg_work + coarse_update;
         end else if (enable && !failed && error != 5'sd8 && error != -5'sd8) begin
             // A saturated TDC word says nothing of the gains, so it is skipped.
             // fine gain against the sign of the fine share about its mid-point, held while it stands still
@@ -96,12 +116,13 @@ module lms #(
     endfunction
 
     function automatic logic outside(input logic [15:0] gain, input logic [15:0] preset);
-        return gain < (preset >> 1) || {1'b0, gain} > {1'b0, preset} + {2'b0, preset[15:1]};
+        return gain < (preset >> 1) || {1'b0, gain} > {preset, 1'b0};
     endfunction
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             window_count <= '0;
+            stage        <= 3'(STAGES);
             fine_mark    <= '0;
             pos_mark     <= '0;
             neg_mark     <= '0;
@@ -109,6 +130,7 @@ module lms #(
             failed       <= 1'b0;
         end else if (load || !enable) begin
             window_count <= '0;
+            stage        <= 3'(STAGES);
             fine_mark    <= fine_preset;
             pos_mark     <= pos_preset;
             neg_mark     <= neg_preset;
@@ -121,7 +143,10 @@ module lms #(
             window_count <= window_count + 11'd1;
             if (window_count == 11'(WINDOW - 1)) begin
                 window_count <= '0;
-                settled <= distance(fine_gain, fine_mark) <= QUIET &&
+                if (coarse)
+                    stage <= stage - 3'd1;
+                settled <= !coarse &&
+                           distance(fine_gain, fine_mark) <= QUIET &&
                            distance(gain_pos, pos_mark) <= QUIET &&
                            distance(gain_neg, neg_mark) <= QUIET;
                 fine_mark <= fine_gain;

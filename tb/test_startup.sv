@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module test_startup #(
-    parameter int TRUE_FINE_GAIN = 1700,  // a far value makes the calibration fail
+    parameter int TRUE_FINE_GAIN = 1700,  // above twice the preset of 1640 the calibration fails
     parameter int TDC_PERCENT    = 100    // TDC LSB against 11 ps
 );
 
@@ -172,7 +172,8 @@ module test_startup #(
         $display("measured DCO gain %0d, TDC gain %0d, fine gain %.1f, branch gains %.1f and %.1f",
                  measured[15:0], measured[31:16], fine_lms[15:0] / 16.0, branch_lms[31:16] / 16.0,
                  branch_lms[15:0] / 16.0);
-        if (TRUE_FINE_GAIN > 2000) begin
+        // beyond twice the preset of 1640 no LMS range reaches the gain
+        if (TRUE_FINE_GAIN > 3280) begin
             check(status[3:0] == 4'd15 && (status[7:4] == 4'd9 || status[7:4] == 4'd10) && !lock,
                   $sformatf("calibration fails with code %0d and no lock flag", status[7:4]));
             $display("%0d passed, %0d failed", passed, failed);
@@ -187,8 +188,8 @@ module test_startup #(
         check(ratio > 0.9 && ratio < 1.1, $sformatf("DCO gain within 10%% (%.3f)", ratio));
         ratio = measured[31:16] / ((1.0 / 3.05 / true_fine_gain) / (TDC_LSB / 8.0) * 4096.0);
         check(ratio > 0.8 && ratio < 1.2, $sformatf("TDC gain within 20%% (%.3f)", ratio));
-        check(fine_lms[15:0] / 16.0 > 1670.0 && fine_lms[15:0] / 16.0 < 1730.0,
-              "LMS moves the fine gain toward 1700");
+        ratio = fine_lms[15:0] / 16.0 / true_fine_gain;
+        check(ratio > 0.98 && ratio < 1.02, $sformatf("LMS fine gain within 2%% of the true gain (%.3f)", ratio));
 
         check(($realtime - start) / 1000.0 < 250.0, "lock flag within 250 us of enable");
 

@@ -54,6 +54,48 @@ def test_dtc_codes_cancel_tq():
         assert abs((fine - 32) / 2000 + step / 8 - value) < 2 / 2000
 
 
+def test_lms_sign_stages_shrink_then_turn_to_sign_data():
+    lms = model.Lms(16000, 16000, 16000, shift=0, loop_sign=1)
+
+    # stage 4: 32 LSB, the branches follow the fine step and a positive step takes its own
+    lms.clock(-3, 1, 4, True)
+    assert lms.gains() == (16032, 16000, 16032)
+    for _ in range(model.Lms.WINDOW - 1):
+        lms.clock(0, 0, 0, False)
+    assert not lms.settled
+
+    # stage 3: 16 LSB, a saturated word counts, the fine share below half moves the other way
+    lms.clock(-8, -1, 0, True)
+    assert lms.gains() == (16016, 15984, 16032)
+    for _ in range(3 * model.Lms.WINDOW - 1):
+        lms.clock(0, 0, 0, False)
+    assert lms.stage == 0 and not lms.settled
+
+    # sign data: the error's size, and a saturated word skipped
+    lms.clock(-3, 0, 4, True)
+    assert lms.gains() == (16019, 15984, 16032)
+    lms.clock(-8, 1, 4, True)
+    assert lms.gains() == (16019, 15984, 16032)
+    for _ in range(model.Lms.WINDOW - 2):
+        lms.clock(0, 0, 0, False)
+    assert lms.settled
+
+
+def test_lms_loop_sign_swaps_the_step():
+    lms = model.Lms(16000, 16000, 16000, loop_sign=0)
+    lms.clock(-3, -1, 4, True)
+    assert lms.gains() == (15968, 15968, 15936)
+
+
+def test_lms_range_is_half_to_twice_the_preset():
+    assert not model.Lms.outside(8000, 16000) and model.Lms.outside(7999, 16000)
+    assert not model.Lms.outside(32000, 16000) and model.Lms.outside(32001, 16000)
+    lms = model.Lms(16000, 16000, 16000)
+    lms.pos = 32001 << model.LMS_EXTRA_BITS
+    lms.clock(-3, 1, 4, True)
+    assert lms.failed and lms.gains()[1] == 32001
+
+
 def test_loop_filter_sign_and_rails():
     raising = model.LoopFilter(preset=256, loop_sign=1)
     for _ in range(10):
@@ -338,12 +380,11 @@ def test_band_search_across_a_band_step(fraction):
     assert model.fine_clipping(start.loop.trace.fine_raw) == 0
 
 
-@pytest.mark.parametrize("lsb", [pytest.param(0.39e-12, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure, reason="the LMS misses (failures 9 and 10) 25% or more from its preset, see the notes")),
-                                 pytest.param(0.21e-12, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure, reason="the LMS misses (failures 9 and 10) 25% or more from its preset, see the notes")), 0.293e-12, 0.31e-12])
+@pytest.mark.parametrize("lsb", [0.17e-12, 0.21e-12, 0.293e-12, 0.31e-12, 0.39e-12, 0.5e-12])
 def test_lms_trains_the_fine_gain_then_holds_at_half(lsb):
     """S1: LMS at N = 30.5, spread off then on, after training off the multiple of 1/8.
 
-    The preset fine gain is for 0.293 ps, so it starts 33% high or 28% low, or 6% high.
+    The preset fine gain is for 0.293 ps, so it starts from 1.7 times to 0.59 times the true gain.
     """
     blocks = blocks_about(CENTRE_HZ, fine_dtc_lsb_s=lsb, tadr_positive=1.04, tadr_negative=0.97)
     registers = model.Registers(spread=False)
@@ -374,6 +415,15 @@ def test_lms_without_training_word_learns_no_fine_gain():
     registers = model.Registers(spread=False, training_word=model.word_of(model.PRODUCT_N))
     start = model.cold_start(blocks, registers)
     assert start.gains[0] == registers.fine_gain
+
+
+def test_lms_range_fails_a_gain_it_cannot_reach():
+    """A fine DTC at 2.7 times the preset gain ends in failure 9, not in a wrong lock."""
+    blocks = blocks_about(CENTRE_HZ, fine_dtc_lsb_s=0.11e-12)
+    with pytest.raises(model.StartFailure) as caught:
+        model.cold_start(blocks, model.Registers(spread=False))
+    say(f"0.11 ps fine DTC: {caught.value}")
+    assert caught.value.failure == 9
 
 
 def drifted(drift_hz):
@@ -480,11 +530,15 @@ def test_spread_at_the_bandwidth_edge_with_feedforward():
     assert result["freq_error_ppm"] < 25
 
 
+OUTSIDE_RANGE = ("a 0.11 ps fine DTC needs 2.7 times the preset fine gain, beyond the LMS range of half to twice "
+                 "the preset, so the start-up ends in failure 9")
+
+
 @pytest.mark.parametrize("fine_lsb, tdc_lsb", [
-    pytest.param(0.11e-12, 7e-12, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure, reason="the LMS misses (failures 9 and 10) 25% or more from its preset, see the notes")),
-    pytest.param(0.11e-12, 21e-12, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure, reason="the LMS misses (failures 9 and 10) 25% or more from its preset, see the notes")),
-    pytest.param(0.5e-12, 7e-12, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure, reason="the LMS misses (failures 9 and 10) 25% or more from its preset, see the notes")),
-    (0.5e-12, 21e-12), (0.293e-12, 7e-12), (0.293e-12, 21e-12)])
+    pytest.param(0.11e-12, 7e-12, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure, reason=OUTSIDE_RANGE)),
+    pytest.param(0.11e-12, 21e-12, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure, reason=OUTSIDE_RANGE)),
+    (0.17e-12, 7e-12), (0.17e-12, 21e-12), (0.5e-12, 7e-12), (0.5e-12, 21e-12), (0.293e-12, 7e-12),
+    (0.293e-12, 21e-12)])
 def test_block_extremes_are_normalised(fine_lsb, tdc_lsb):
     """R4 and R6: fine-DTC LSB from 0.11 to 0.5 ps and TDC LSB from 7 to 21 ps, reset presets."""
     result = model.figures(blocks_about(CENTRE_HZ, fine_dtc_lsb_s=fine_lsb, tdc_lsb_s=tdc_lsb))

@@ -26,7 +26,9 @@ BENCHES = [
     ("test_startup", {}),
     ("test_startup", {"TDC_PERCENT": 60}),
     ("test_startup", {"TDC_PERCENT": 160}),
-    ("test_startup", {"TRUE_FINE_GAIN": 3280}),
+    ("test_startup", {"TRUE_FINE_GAIN": 985}),
+    ("test_startup", {"TRUE_FINE_GAIN": 2790}),
+    ("test_startup", {"TRUE_FINE_GAIN": 6560}),
     ("test_reset", {}),
     ("test_cosim_top", {}),
 ]

@@ -187,12 +187,34 @@ async def case_tdc_lsb_high(dut):
     await tdc_lsb_case(dut, "tdc_lsb_high", 1.6)
 
 
+async def fine_dtc_case(dut, name, scale, positive, negative):
+    # the presets stay those of the nominal fine DTC, so the LMS starts from 1 / scale of the true gain
+    logic = Harness(dut)
+    report = Report(name)
+    blocks = replace(NOMINAL, fine_dtc_lsb_s=NOMINAL.fine_dtc_lsb_s * scale, tadr_positive=positive,
+                     tadr_negative=negative)
+    await cold_start(logic, report, blocks, seed=15)
+    await logic.end()
+    report.write()
+
+
+@cocotb.test()
+async def case_fine_dtc_low(dut):
+    await fine_dtc_case(dut, "fine_dtc_low", 0.59, 0.97, 1.04)
+
+
+@cocotb.test()
+async def case_fine_dtc_high(dut):
+    await fine_dtc_case(dut, "fine_dtc_high", 1.67, 1.04, 0.97)
+
+
 @cocotb.test()
 async def case_calibration_fails(dut):
-    # true fine-DTC gain twice the preset, beyond the LMS range of half to one and a half
+    # The true fine-DTC gain is four times the preset, far beyond the LMS range of half to twice
+    # the preset, so no calibration can succeed. Twice the preset would sit on the range's edge.
     logic = Harness(dut)
     report = Report("calibration_fails")
-    blocks = replace(NOMINAL, fine_dtc_lsb_s=NOMINAL.fine_dtc_lsb_s / 2)
+    blocks = replace(NOMINAL, fine_dtc_lsb_s=NOMINAL.fine_dtc_lsb_s / 4)
     await logic.begin(Plant(blocks, seed=13), settings(NOMINAL), control_word())
     status = await logic.wait_state({LOCKED, FAILED}, 3 * COLD_START_CYCLES)
     report.check(status.state == FAILED and status.failure in (9, 10),
