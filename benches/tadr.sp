@@ -324,7 +324,8 @@ while step < length(kinds)
         let failed = failed + 1
       end
     else
-      let ts = t2 + 0.2e-9
+      * ramp_time holds from the crossing until the next div rise restarts the chain, so read it before
+      let ts = t2 - 0.1e-9
       meas tran rtone find v(ramp_time1) at=$&ts
       meas tran rtfour find v(ramp_time4) at=$&ts
       let rt1[k] = rtone
@@ -395,6 +396,6 @@ while step < length(kinds)
   let step = step + 1
 end
 echo "tadr: $&failed search failures"
-rusage totcputime
+rusage time
 .endc
 .end

@@ -413,10 +413,14 @@ not calibrated.
 Model: LMS range
 ----------------
 
-The start-up LMS fails (failure 9 or 10) when the true fine-DTC gain is 25% or more from its
-preset, which the model cases at fine-DTC LSBs of 0.21 and 0.39 ps show
-(``tests/test_model.py``, strict expected failures). The schematic fine DTC spans 0.22 to 0.34 ps
-over the corners and crossings, so a wider capture is needed. These cases are listed.
+The start-up LMS failed (failure 9 or 10) when the true fine-DTC gain was 25% or more from its
+preset, which the model cases at fine-DTC LSBs of 0.21 and 0.39 ps showed. The sign-data updates
+were too small to cross that distance within the training time-out, and the range check stopped at
+1.5 times the preset. The LMS now starts with four 1024-cycle windows that step the gain by the
+error's sign alone (32, 16, 8 and 4 LSB), counting saturated words, with both branch gains
+following the fine gain, and its range check runs from half to twice the preset. The model then
+calibrates fine-DTC LSBs of 0.17 to 0.5 ps at every corner of its table and locks in 138 to
+161 us. A fine DTC at 0.11 ps, 2.7 times the preset gain, fails the range check by design.
 
 Model bench: acquisition before the branch gains are known
 ----------------------------------------------------------

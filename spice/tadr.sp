@@ -2,32 +2,26 @@
 .subckt tadr vdd vss clk ref div coarse3 coarse2 coarse1 coarse0 sign trim3 trim2 trim1 trim0 trim_mode
 + out_main out_aux ramp_time5 ramp_time4 ramp_time3 ramp_time2 ramp_time1 ramp_time0
 
-* clock buffer for the ten retimer stages
-xkb1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ clki must reach both rails at ss_hot
-xkb1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* clock buffer for the retimer
+xkb1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 $ clki and gckn must reach both rails at ss_hot
+xkb1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
 xkb2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3
 xkb2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
 cw_clki clki vss 8f $ wire estimate
 
-* clock buffers for the ramp-time chain, both phases
-* A chain of its own from clk, because hung on clkb it slowed clki until the retimer lost an edge a stage.
-* The gate sits after the first stage, so clk sees the same load whatever trim_mode is, and
-* taps 12 to 28 stand still outside trim mode.
-xks1p ks1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives both branches at full swing at ss_hot
-xks1n ks1 clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-cw_ks1 ks1 vss 2f $ wire estimate
-xks2p ks2 ks1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xks2q ks2 tm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xks2n ks2 ks1 ks2m vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ stacked pair, twice the width of a single device
-xks2o ks2m tm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xks3p ks3 ks2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3
-xks3n ks3 ks2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
-xks4p clks ks3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=10 $ clks reaches 94% of VDD at ss_hot
-xks4n clks ks3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10
-xkn1p clkn clks vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xkn1n clkn clks vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-cw_clks clks vss 10f $ wire estimate
-cw_clkn clkn vss 3f $ wire estimate
+* gated clocks for the ramp-time chain, both phases
+* They run in trim mode only and stop low once out_main has fired, so the chain keeps the
+* instant of the crossing. Stopping low never makes a rising edge, which would shift the chain.
+* The half-period stages are latches open while clk is low, because a TSPC flop on the inverted
+* clock could not precharge in the short clk-high phase and took falling data a period late.
+xgk1 gckb clk tm seenb vdd vss tadr_nand3
+xgk2p gck gckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 $ five TSPC clocks
+xgk2n gck gckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
+xgn1 gcknb clkb tm seenb vdd vss tadr_nand3
+xgn2p gckn gcknb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xgn2n gckn gcknb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cw_gck gck vss 6f $ wire estimate
+cw_gckn gckn vss 4f $ wire estimate
 
 * retimer chain, ten matched stages
 xf1 div clki tap1 vdd vss tadr_flop
@@ -41,42 +35,26 @@ xf8 tap7 clki tap8 vdd vss tadr_flop
 xf9 tap8 clki tap9 vdd vss tadr_flop
 xf10 tap9 clki tap10 vdd vss tadr_flop
 
-* ramp-time chain, taps 11 to 28 after the divider edge, clocked in trim mode only past tap 11
-* Tap 11 runs always, because the latch and clear timing comes from it.
-xf11 tap10 clki tap11 vdd vss tadr_flop $ on the retimer clock, because a later clock let tap 10 race through
-xf12 tap11 clks tap12 vdd vss tadr_flop
-xf13 tap12 clks tap13 vdd vss tadr_flop
-xf14 tap13 clks tap14 vdd vss tadr_flop
-xf15 tap14 clks tap15 vdd vss tadr_flop
-xf16 tap15 clks tap16 vdd vss tadr_flop
-xf17 tap16 clks tap17 vdd vss tadr_flop
-xf18 tap17 clks tap18 vdd vss tadr_flop
-xf19 tap18 clks tap19 vdd vss tadr_flop
-xf20 tap19 clks tap20 vdd vss tadr_flop
-xf21 tap20 clks tap21 vdd vss tadr_flop
-xf22 tap21 clks tap22 vdd vss tadr_flop
-xf23 tap22 clks tap23 vdd vss tadr_flop
-xf24 tap23 clks tap24 vdd vss tadr_flop
-xf25 tap24 clks tap25 vdd vss tadr_flop
-xf26 tap25 clks tap26 vdd vss tadr_flop
-xf27 tap26 clks tap27 vdd vss tadr_flop
-xf28 tap27 clks tap28 vdd vss tadr_flop
-xh26 tap26 clkn half26 vdd vss tadr_flop
-xh27 tap27 clkn half27 vdd vss tadr_flop
-xh28 tap28 clkn half28 vdd vss tadr_flop
+* tap 11, the latch and clear timing
+xf11 tap10 clki tap11 vdd vss tadr_flop
 
-* sample out_main at six instants, half periods apart
-* Tap 12 takes tap 11 in the same edge, because clks lags clki, so instant k is the DCO edge
-* 15 + k/2 periods after the tenth retimer edge, 4.34 + 0.164 k ns after t_div at ss_hot.
-* The ramp window lies between instants 1 and 4, so the sequencer keeps the first trim code,
-* counted up from 0, that reads ramp_time[1] = 0 and ramp_time[4] = 1.
-xs0 tap26 seen vss vss vdd vdd ramp_time0 sky130_fd_sc_hd__dfxtp_1
-xs1 half26 seen vss vss vdd vdd ramp_time1 sky130_fd_sc_hd__dfxtp_1
-xs2 tap27 seen vss vss vdd vdd ramp_time2 sky130_fd_sc_hd__dfxtp_1
-xs3 half27 seen vss vss vdd vdd ramp_time3 sky130_fd_sc_hd__dfxtp_1
-xs4 tap28 seen vss vss vdd vdd ramp_time4 sky130_fd_sc_hd__dfxtp_1
-xs5 half28 seen vss vss vdd vdd ramp_time5 sky130_fd_sc_hd__dfxtp_1
-cw_seen seen vss 6f $ wire estimate
+* ramp-time chain
+* div is high for twelve periods at every modulus, so tap 11 falls 13 periods after t_div. A
+* latch open while clk is low carries that edge to the gated clock, half a period from either
+* clock edge, because a flop on the later gated clock took tap 11 in the same edge.
+* Instant k is the gated edge 16 + k/2 periods after t_div. ramp_time[k] is still high when
+* the clocks stop before instant k, so the word is a thermometer code with more ones for an
+* earlier crossing. The ramp window lies between instants 1 and 4, and the sequencer keeps the
+* first trim code, counted up from 0, that reads ramp_time[1] = 0 and ramp_time[4] = 1.
+xlk tap11 clkb clki lock lockb vdd vss tadr_latch
+xc2 lock gck lock2b vdd vss tadr_tspc
+xc3 lock2b gck lock3 vdd vss tadr_tspc
+xc4 lock3 gck ramp_time0 vdd vss tadr_flop
+xc5 ramp_time0 gck ramp_time2 vdd vss tadr_flop
+xc6 ramp_time2 gck ramp_time4 vdd vss tadr_flop
+xh4 ramp_time0 gckn gcknb ramp_time1 half4b vdd vss tadr_latch
+xh5 ramp_time2 gckn gcknb ramp_time3 half5b vdd vss tadr_latch
+xh6 ramp_time4 gckn gcknb ramp_time5 half6b vdd vss tadr_latch
 
 * tap 11 copies for the latch and clear timing, kept off the retimer taps
 xt11ap tap11b tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -115,8 +93,6 @@ xtm2p tm tmb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 xtm2n tm tmb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * leaf inverters, one on every tap
-* Leaf 10 feeds both the pick and the replica, so leaves 1 to 9 each carry a replica gate as a
-* dummy load. Loading the taps instead slowed the retimer past one period a stage at ss_hot.
 xlf1p lf1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xlf1n lf1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xlf2p lf2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -137,24 +113,30 @@ xlf9p lf9 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.5
 xlf9n lf9 tap9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xlf10p lf10 tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xlf10n lf10 tap10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xdm1 lf1 vdd vss vdd dm1 vdd vss tadr_mux
-cdm1 dm1 vss 2f
-xdm2 lf2 vdd vss vdd dm2 vdd vss tadr_mux
-cdm2 dm2 vss 2f
-xdm3 lf3 vdd vss vdd dm3 vdd vss tadr_mux
-cdm3 dm3 vss 2f
-xdm4 lf4 vdd vss vdd dm4 vdd vss tadr_mux
-cdm4 dm4 vss 2f
-xdm5 lf5 vdd vss vdd dm5 vdd vss tadr_mux
-cdm5 dm5 vss 2f
-xdm6 lf6 vdd vss vdd dm6 vdd vss tadr_mux
-cdm6 dm6 vss 2f
-xdm7 lf7 vdd vss vdd dm7 vdd vss tadr_mux
-cdm7 dm7 vss 2f
-xdm8 lf8 vdd vss vdd dm8 vdd vss tadr_mux
-cdm8 dm8 vss 2f
-xdm9 lf9 vdd vss vdd dm9 vdd vss tadr_mux
-cdm9 dm9 vss 2f
+
+* replica leaf on tap 10
+* The replica has a leaf of its own, because sharing leaf 10 with the pick tree made t_div depend
+* on the code (41 ps early at m = 4, 83 ps at m = 1 and 9). Taps 1 to 9 carry a matching gate load.
+xlf10rp lf10r tap10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlf10rn lf10r tap10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl1p vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl1n vss tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl2p vdd tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl2n vss tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl3p vdd tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl3n vss tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl4p vdd tap4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl4n vss tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl5p vdd tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl5n vss tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl6p vdd tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl6n vss tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl7p vdd tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl7n vss tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl8p vdd tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl8n vss tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdl9p vdd tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdl9n vss tap9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * pick tap[10-m] through a balanced tree
 * Every leaf passes four gates, and the divider edge passes a replica of them, so INP is exactly
@@ -172,7 +154,7 @@ xt8c n8b vdd c2 c2b n8c vdd vss tadr_mux
 xtop n07 n8c c3 c3b pick vdd vss tadr_mux
 
 * replica path for the divider edge
-xr1 lf10 vdd vss vdd r1 vdd vss tadr_mux
+xr1 lf10r vdd vss vdd r1 vdd vss tadr_mux
 xr2 r1 vdd vss vdd r2 vdd vss tadr_mux
 xr3 r2 vdd vss vdd r3 vdd vss tadr_mux
 xr4 r3 vdd vss vdd r4 vdd vss tadr_mux
@@ -184,7 +166,8 @@ xrbp tdiv r4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 
 xrbn tdiv r4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 cw_startsel startsel vss 4f $ wire estimate
 cw_tdiv tdiv vss 4f $ wire estimate
-xdummy startsel vdd vdd vdd dummy dummyb vdd vss tadr_pfd_flop $ held in reset, matches the PFD clock on tdiv
+xdsp vdd startsel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the PFD clock input's gates, to match tdiv
+xdsn vss startsel vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * steer INP by sign
 xsm startsel tdiv sgn sgnb start_main vdd vss tadr_mux
@@ -342,23 +325,20 @@ xc0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ about 1.7 times the capa
 * trim segments of 1, 2, 4 and 8 unit capacitors, each step under 5% of the ramp
 * Drawn as copies of one unit, because scaled squares carry the fixed edge term of each instance
 * and gave steps of 0.33, 0.32 and 0.6 ns for the three low bits at tt.
-* Each segment's top plate joins the ramp through a gate and is held at VDD while off, and its
-* bottom plate stays at ground, so no plate ever floats.
-xg0 ramp top0 t0 t0b vdd vss tadr_segment_switch
-xg1a ramp top1 t1 t1b vdd vss tadr_segment_switch
-xg1b ramp top1 t1 t1b vdd vss tadr_segment_switch
-xg2a ramp top2 t2 t2b vdd vss tadr_segment_switch
-xg2b ramp top2 t2 t2b vdd vss tadr_segment_switch
-xg2c ramp top2 t2 t2b vdd vss tadr_segment_switch
-xg2d ramp top2 t2 t2b vdd vss tadr_segment_switch
-xg3a ramp top3 t3 t3b vdd vss tadr_segment_switch
-xg3b ramp top3 t3 t3b vdd vss tadr_segment_switch
-xg3c ramp top3 t3 t3b vdd vss tadr_segment_switch
-xg3d ramp top3 t3 t3b vdd vss tadr_segment_switch
-xg3e ramp top3 t3 t3b vdd vss tadr_segment_switch
-xg3f ramp top3 t3 t3b vdd vss tadr_segment_switch
-xg3g ramp top3 t3 t3b vdd vss tadr_segment_switch
-xg3h ramp top3 t3 t3b vdd vss tadr_segment_switch
+* Each segment's top plate joins the ramp through a gate, one gate unit a capacitor unit, and
+* is held at VDD while off. Its bottom plate stays at ground, so no plate ever floats.
+xg0n ramp t0 top0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ a segment follows the precharge as fast as the ramp
+xg0p ramp t0b top0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xg0h top0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the plate at VDD while off
+xg1n ramp t1 top1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2
+xg1p ramp t1b top1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
+xg1h top1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=2
+xg2n ramp t2 top2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4
+xg2p ramp t2b top2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4
+xg2h top2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=4
+xg3n ramp t3 top3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8
+xg3p ramp t3b top3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8
+xg3h top3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=8
 xu0 top0 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xu1a top1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xu1b top1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
@@ -405,10 +385,13 @@ cw_ramp ramp vss 10f $ wire estimate
 cw_c1 c1 vss 1f $ wire estimate
 .ends tadr_ramp
 
-* trim segment gate for one unit, on while t is high
-* Sized so that a segment follows the precharge within 1 mV as fast as the ramp itself.
-.subckt tadr_segment_switch ramp top t tb vdd vss
-xn ramp t top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp ramp tb top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xh top t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the plate at VDD while off
-.ends tadr_segment_switch
+* three-input NAND
+.subckt tadr_nand3 y a b c vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ drives the 12 um clock inverter at full swing at ss_hot
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ clock input nearest the output
+xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+cw_y y vss 2f $ wire estimate
+.ends tadr_nand3

@@ -154,6 +154,47 @@ def test_trim_step_picks_the_largest_and_needs_a_rising_ramp():
         tadr.trim_figures(sweep([4.0e-9, 4.2e-9, 4.1e-9], [thermometer(2)] * 3))
 
 
+def trim_waves(fired_from, vdd=1.8):
+    """Trim sweep with a ramp_time word that the chain clears just after each next div rise."""
+    cycles = tadr.TRIM_FIRST + tadr.TRIM_CODES + 1
+    time = np.arange(0, 2e-9 + cycles * 10e-9, 2e-12)
+    names = ["v(div)", "v(xtadr.tdiv)", "v(out_main)", "v(xtadr.ramp_main)"] + tadr.RAMP_TIME + tadr.TRIM_BITS
+    data = {name: np.zeros_like(time) for name in names}
+    data["time"] = time
+    for index in range(cycles):
+        rise = 1e-9 + index * 10e-9
+        edge = rise + 3.4e-9
+        code = min(max(index - tadr.TRIM_FIRST, 0), tadr.TRIM_CODES - 1)
+        ramp = 4e-9 + 0.1e-9 * code
+        cycle = (time >= rise) & (time < rise + 10e-9)
+        data["v(div)"][(time >= rise) & (time < rise + 4e-9)] = vdd
+        data["v(xtadr.tdiv)"][(time >= edge) & (time < edge + 4e-9)] = vdd
+        data["v(xtadr.ramp_main)"][cycle & ((time < edge + ramp) | (time > edge + ramp + 0.5e-9))] = vdd
+        data["v(out_main)"][(time >= edge + ramp + 0.15e-9) & (time < edge + ramp + 0.6e-9)] = vdd
+        for bit, name in enumerate(tadr.TRIM_BITS):
+            data[name][cycle] = vdd * (code >> (3 - bit) & 1)
+        word = thermometer(fired_from[code]) if index >= tadr.TRIM_FIRST else [0] * 6
+        held = (time >= edge + ramp + 0.2e-9) & (time < rise + 10.15e-9)
+        for k, name in enumerate(tadr.RAMP_TIME):
+            data[name][held] = vdd * word[k]
+    return data
+
+
+def test_trim_sweep_reads_the_word_before_the_next_div_rise():
+    fired_from = [0, 0, 1, 2, 2, 3, 4, 4, 5, 5, 5, 6, 6, 6, 6, 6]
+    points = tadr.trim_sweep(trim_waves(fired_from), 1.8)
+    assert [point["word"] for point in points] == [thermometer(first) for first in fired_from]
+    assert [point["ramp"] * 1e9 for point in points] == pytest.approx([4 + 0.1 * code for code in range(16)], abs=0.01)
+    assert tadr.select_trim(points) == 3
+
+
+def test_trim_sweep_fails_on_a_wrong_trim_code():
+    data = trim_waves([2] * 16)
+    data["v(xtadr.t0)"][:] = 0
+    with pytest.raises(MeasureError):
+        tadr.trim_sweep(data, 1.8)
+
+
 def waves(errors, differences, vdd=1.8):
     """Divider, t_div, reference, comparators and PFD outputs, one 10 ns cycle each."""
     time = np.arange(0, 3e-9 + len(errors) * 10e-9, 1e-12)

@@ -20,6 +20,7 @@ TRIM_FIRST = 3
 TRIM_CODES = 16
 WINDOW_FIRST = 1
 WINDOW_LAST = 4
+RAMP_TIME_LEAD = 0.1e-9
 
 # Cycle schedules, in the order of the deck's compose lines, two cycles a code after the idle ones
 NOMINAL_CODES = [(0, 0), (0, 1), (9, 0), (-9, 1), (4, 0), (-4, 1), (1, 0), (-1, 1)]
@@ -214,7 +215,7 @@ def trim_sweep(data, vdd):
         latched = _word(data, TRIM_BITS, edge[0], vdd)
         if latched != code:
             raise measure.MeasureError(f"trim sweep: code {code} scheduled, {latched} latched")
-        sample = min(stop + 0.2e-9, time[-1])
+        sample = min(stop - RAMP_TIME_LEAD, time[-1])
         word = [_level(data, name, sample, vdd) for name in RAMP_TIME]
         sweep.append({"ramp": crossed[0] - edge[0], "crossing": fired[0] - edge[0],
                       "comparator": fired[0] - crossed[0], "word": word})
