@@ -180,9 +180,10 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - not built yet
      -
 
-With blocks typed in for the typical corner the loop model gives 1.43 to 1.53 MHz of bandwidth,
-0.57 to 0.60 dB of peaking, 0.5 to 1.8 ppm of frequency error and 108 to 120 us to lock over
-TDC LSBs of 7 to 21 ps, DCO gains of 200 to 320 kHz a code and band steps of 10.5 to 20 MHz
+With blocks typed in over their spreads and ideal TADR branch gains, the loop model gives 1.40
+to 1.57 MHz of bandwidth, 0.57 to 0.60 dB of peaking, at most 1.9 ppm of frequency error and 138
+to 161 us to lock over fine-DTC LSBs of 0.17 to 0.5 ps, TDC LSBs of 7 to 21 ps, DCO gains of 200
+to 320 kHz a code and band steps of 10.5 to 20 MHz
 (``python3 -m arkspread.model``, model). The transistor loop holds 1,773 MOSFET instances and
 its 20 ns probe took 338 CPU s at tt (``loop`` bench, schematic).
 

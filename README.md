@@ -46,9 +46,9 @@ the blocks, because the transistor loop now costs about 17 CPU seconds a simulat
 | Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | not met: the model's cold start times out in ACQUIRE with the blocks fitted at tt | model, `model` bench |
 | Whole loop on transistors, lock held | at least 10 cycles | not measured on the repaired blocks | schematic, `loop` bench |
 
-With blocks typed in for the typical corner (0.293 ps fine-DTC LSB, 7 to 21 ps TDC LSB, 200 to
-320 kHz a DCO code, 10.5 to 20 MHz band steps) the model gives 1.43 to 1.53 MHz of bandwidth,
-0.57 to 0.60 dB of peaking, 0.5 to 1.8 ppm of frequency error and 108 to 120 us to lock
+With blocks typed in over their spreads (0.17 to 0.5 ps fine-DTC LSB, 7 to 21 ps TDC LSB, 200
+to 320 kHz a DCO code, 10.5 to 20 MHz band steps, ideal TADR branch gains) the model gives 1.40 to 1.57 MHz of bandwidth,
+0.57 to 0.60 dB of peaking, at most 1.9 ppm of frequency error and 138 to 161 us to lock
 (`python3 -m arkspread.model`, model). The transistor loop holds 1,773 MOSFET instances, over
 the 1,100 that the plan allows for its CPU time, and its 20 ns probe took 338 CPU s at tt
 (`loop` bench, schematic). `signoff/pending` lists every row that is not met, and every part not
