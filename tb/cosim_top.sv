@@ -119,6 +119,10 @@ module cosim_top #(
         #0;
         dut.levels_to_fb.first  = dut.levels_to_fb.level;
         dut.levels_to_fb.synced = dut.levels_to_fb.level;
+
+        // DCO word at its preset from the start, not from the second clk_fb edge
+        dut.core.filter.offset   = 36'(DCO_FINE_PRESET) <<< 20;
+        dut.core.filter.dco_fine = 9'(DCO_FINE_PRESET);
         configured = 1'b1;
     end
 
