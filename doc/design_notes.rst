@@ -376,8 +376,15 @@ Co-simulation start
 The logic's preset start writes its registers over APB and passes through the sequencer's bias
 and DCO steps, which took about 28 reference cycles of transistor time before the loop ran. The
 co-simulation wrapper now deposits the register values and the state that a preset start
-reaches in ACQUIRE at the moment the deck releases rst, so the loop runs from the first div rise.
-``test_cosim_top`` and the d_cosim smoke deck check it.
+reaches in ACQUIRE. It first did so when the deck released rst, and the repaired-block loop's
+open-loop probe then lost the DCO clock at 28 ns: the logic held bias_en low while in reset, the
+bias core collapsed, and the tank decayed from its initial kick before the bias had started again.
+A release in the same time step as the reset also left every clk_fb flop unknown, because the
+flops never saw the reset edge. The wrapper now resets the logic for 0.1 ns at the deck's first
+event and then deposits, so bias_en is high from the start, and it also deposits the loop
+filter's DCO word at its preset, which otherwise appeared only after the second clk_fb edge. In a
+45 ns rerun of that probe at tt the clock ran throughout at 3.10 GHz with the bias output steady.
+``test_cosim_top`` and the d_cosim smoke deck check the wrapper.
 
 Model: acquisition and measurements
 -----------------------------------

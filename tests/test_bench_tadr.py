@@ -147,11 +147,23 @@ def test_trim_rule_fails_without_a_code_inside_or_with_a_bad_word():
 
 
 def test_trim_step_picks_the_largest_and_needs_a_rising_ramp():
+    words = [thermometer(2)] * 3 + [thermometer(5)]
     for ramps in ([4.0, 4.1, 4.4, 4.5], [4.0, 4.3, 4.4, 4.5]):
-        found = tadr.trim_figures(sweep([r * 1e-9 for r in ramps], [thermometer(2)] * 4))
+        found = tadr.trim_figures(sweep([r * 1e-9 for r in ramps], words))
         assert found["trim_step_ns"] == pytest.approx(0.3, rel=1e-6)
     with pytest.raises(MeasureError):
-        tadr.trim_figures(sweep([4.0e-9, 4.2e-9, 4.1e-9], [thermometer(2)] * 3))
+        tadr.trim_figures(sweep([4.0e-9, 4.2e-9, 4.1e-9], words[1:]))
+
+
+def test_trim_step_stops_at_the_first_code_past_the_window():
+    # codes after code 4 read past the window, and code 6 is short because code 5 was not precharged
+    ramps = [4.0e-9, 4.2e-9, 4.4e-9, 4.6e-9, 4.8e-9, 5.1e-9, 4.5e-9, 4.7e-9]
+    words = [thermometer(0), thermometer(1), thermometer(2), thermometer(3), thermometer(4)] + [thermometer(6)] * 3
+    found = tadr.trim_figures(sweep(ramps, words))
+    assert found["trim_step_ns"] == pytest.approx(0.3, rel=1e-6)
+    assert found["trim_codes_stepped"] == 6
+    with pytest.raises(MeasureError):
+        tadr.trim_figures(sweep(ramps[:5], words[:5]))
 
 
 def trim_waves(fired_from, vdd=1.8):
@@ -186,6 +198,18 @@ def test_trim_sweep_reads_the_word_before_the_next_div_rise():
     assert [point["word"] for point in points] == [thermometer(first) for first in fired_from]
     assert [point["ramp"] * 1e9 for point in points] == pytest.approx([4 + 0.1 * code for code in range(16)], abs=0.01)
     assert tadr.select_trim(points) == 3
+
+
+def test_trim_sweep_ends_at_a_silent_code_only_past_the_window():
+    fired_from = [2, 3, 4, 5, 6, 6] + [6] * 10
+    data = trim_waves(fired_from)
+    silent = data["time"] > 1e-9 + (tadr.TRIM_FIRST + 6) * 10e-9
+    data["v(out_main)"][silent] = 0
+    assert len(tadr.trim_sweep(data, 1.8)) == 6
+    data = trim_waves([2] * 16)
+    data["v(out_main)"][silent] = 0
+    with pytest.raises(MeasureError):
+        tadr.trim_sweep(data, 1.8)
 
 
 def test_trim_sweep_fails_on_a_wrong_trim_code():

@@ -211,6 +211,8 @@ def trim_sweep(data, vdd):
         fired = main[(main > start) & (main < stop)]
         crossed = ramp[(ramp > start) & (ramp < stop)]
         if edge.size != 1 or fired.size == 0 or crossed.size == 0:
+            if sweep and _past_window(sweep[-1]):
+                break
             raise measure.MeasureError(f"trim sweep: code {code} lacks t_div, a ramp crossing or out_main")
         latched = _word(data, TRIM_BITS, edge[0], vdd)
         if latched != code:
@@ -220,6 +222,10 @@ def trim_sweep(data, vdd):
         sweep.append({"ramp": crossed[0] - edge[0], "crossing": fired[0] - edge[0],
                       "comparator": fired[0] - crossed[0], "word": word})
     return sweep
+
+
+def _past_window(point):
+    return point["word"][WINDOW_LAST] == 0
 
 
 def select_trim(sweep):
@@ -235,12 +241,23 @@ def select_trim(sweep):
 
 
 def trim_figures(sweep):
-    ramps = np.array([point["ramp"] for point in sweep])
+    """Trim steps from code 0 to the first code past the window, or over every code.
+
+    Codes past the window are never selected, and at a slow corner the slowest of them cross too
+    late to be precharged before the next cycle, which shortens the code after them.
+    """
+    past = [code for code, point in enumerate(sweep) if _past_window(point)]
+    if not past and len(sweep) < TRIM_CODES:
+        raise measure.MeasureError(f"trim sweep: {len(sweep)} codes measured, none past the window")
+    last = past[0] if past else len(sweep) - 1
+    if last < 1:
+        raise measure.MeasureError("trim sweep: code 0 already reads past the window")
+    ramps = np.array([point["ramp"] for point in sweep[:last + 1]])
     steps = np.diff(ramps)
     if np.any(steps <= 0):
         raise measure.MeasureError("trim sweep: the ramp time does not rise with every trim code")
     return {"trim_step_ns": float(np.max(steps)) * 1e9, "ramp_code0_ns": ramps[0] * 1e9,
-            "ramp_code15_ns": ramps[-1] * 1e9}
+            "trim_codes_stepped": last + 1}
 
 
 def precharge_end(data, start, stop, vdd):
