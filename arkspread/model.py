@@ -173,7 +173,10 @@ class LoopFilter:
 
 
 class LockDetect:
-    """lock_detect: lock after lock_count errors in a row within +-4 LSB, lost after 4 misses."""
+    """lock_detect: lock after lock_count errors in a row within +-4 LSB, lost after 4 misses.
+
+    A held comparison leaves the count and the lock as they are.
+    """
 
     WINDOW = 4
     MISS_LIMIT = 4
@@ -184,9 +187,11 @@ class LockDetect:
         self.hits = 0
         self.misses = 0
 
-    def clock(self, error, valid=True):
+    def clock(self, error, valid=True, hold=False):
         if not valid:
             self.lock, self.hits, self.misses = False, 0, 0
+            return self.lock
+        if hold:
             return self.lock
         inside = -self.WINDOW <= error <= self.WINDOW
         if not self.lock:
@@ -599,7 +604,8 @@ class Loop:
     """The loop, one reference cycle a step: DCO, divider, fine DTC, TADR, TDC and the logic.
 
     The sequencer's levels are attributes: gear (tracking), pull, normalize, use_dco_measured,
-    use_measured, training, lms_on, probe and dither.
+    use_measured, training, lms_on, probe and dither. acquiring stands for ACQUIRE after the pull,
+    where comparisons with a coarse step are left out of the filter and the lock count.
     """
 
     def __init__(self, blocks, registers, band=16, seed=1, latency=LATENCY, capture=CAPTURE,
@@ -623,6 +629,7 @@ class Loop:
         self.lms_on = False
         self.tracking = False
         self.pull = False
+        self.acquiring = False
         self.normalize = True
         self.use_dco_measured = False
         self.use_measured = False
@@ -637,7 +644,7 @@ class Loop:
         self.lag = lag_s
         self.time = 0.0
         self.words = []         # error words waiting for the filter, oldest first
-        self.pending = []       # (error, step, remainder bits, moved, dither) waiting for capture
+        self.pending = []       # (error, step, remainder bits, moved, dither, skipped) waiting for capture
         self.remainder_bits = 0
         self.trace = Trace()
         self.last_captured = None
@@ -711,12 +718,13 @@ class Loop:
             self.slipped = True
 
         # logic bookkeeping
-        self.words.append(error)
-        self.pending.append((error, step_value, bits, moved, self.dither))
+        skipped = self.acquiring and self.normalize and not self.pull and step_value != 0
+        self.words.append(0 if skipped else error)
+        self.pending.append((error, step_value, bits, moved, self.dither, skipped))
         captured = self.pending.pop(0) if len(self.pending) > self.capture else None
         lock = self.detector.lock
         if captured is not None:
-            lock = self.detector.clock(captured[0])
+            lock = self.detector.clock(captured[0], hold=captured[5])
             if self.lms_on:
                 self.lms.clock(*captured[:4])
             else:
@@ -839,10 +847,12 @@ def cold_start(blocks, registers, sequence=None, seed=1, latency=LATENCY, drift_
         return loop.cycle - start
 
     loop.pull = True
+    loop.acquiring = True
     loop.run(sequence.pull_cycles)
     loop.pull = False
     steps["acquire"] = sequence.pull_cycles + wait(
         sequence.acquire_max - sequence.pull_cycles, lambda _: loop.detector.lock, 6, "acquisition timed out")
+    loop.acquiring = False
     report("acquire", loop)
 
     # DCO gain: the integral's move for a word step of N / 256

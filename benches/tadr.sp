@@ -66,9 +66,9 @@ let vnom = @vsup[dc]
 let tstart = 1e-9
 let tnom = 1/3.05e9
 
-* steps: trim sweep with a null search at m = 0, all codes, each supply step, shortest cycle
-* kind 0 trim, 1 nominal, 2 high supply, 3 low supply, 4 shortest cycle
-compose kinds values 0 1 2 3 4
+* steps: trim sweep, null at m = 0 at the selected code, all codes, each supply step, shortest cycle
+* kind 0 trim, 5 null at m = 0, 1 nominal, 2 high supply, 3 low supply, 4 shortest cycle
+compose kinds values 0 5 1 2 3 4
 
 * nominal codes in pairs of cycles: m and sign
 compose mcode values 0 0 9 (-9) 4 (-4) 1 (-1)
@@ -103,19 +103,24 @@ while step < length(kinds)
 
   * schedule per cycle: code, sign, trim, trim mode and target input, one idle cycle first
   if kind eq 0
-    * two points about the null at m = 0 at the fastest trim code, then trim codes 0 to 15 in trim mode
-    * The null comes first because a slow code can leave the ramps short of precharge in the next cycle.
-    let cycles = 19
+    * trim codes 0 to 15 in trim mode after one idle cycle
+    let cycles = 17
     let mv = vector(cycles)*0
     let sv = vector(cycles)*0
-    let tv = vector(cycles) - 3
+    let tv = vector(cycles) - 1
     let tv[0] = 0
-    let tv[1] = 0
-    let tv[2] = 0
     let tmv = vector(cycles)*0 + 1
     let tmv[0] = 0
-    let tmv[1] = 0
-    let tmv[2] = 0
+    let target = vector(cycles)*0
+  end
+  if kind eq 5
+    * two points about the null at m = 0 at the selected code
+    * The null moves with the trim code (36 ps from code 0 to 2 at ss_hot), so it is found here.
+    let cycles = 3
+    let mv = vector(cycles)*0
+    let sv = vector(cycles)*0
+    let tv = vector(cycles)*0 + trimsel
+    let tmv = vector(cycles)*0
     let target = vector(cycles)*0
     let target[1] = -20e-12
     let target[2] = 20e-12
@@ -138,7 +143,8 @@ while step < length(kinds)
     let tmv = vector(cycles)*0
   end
   if kind eq 2 or kind eq 3
-    * two points 16 ps apart about the nominal nulls at m = +9 and -9
+    * two points 48 ps apart about the nominal nulls at m = +9 and -9
+    * The pair is wide because t_div moves with the supply by up to 35 ps, which the lead ignores.
     let cycles = 5
     let mv = vector(cycles)*0
     let sv = vector(cycles)*0
@@ -148,7 +154,7 @@ while step < length(kinds)
       let code = floor(k/2)
       let mv[k+1] = msupply[code]
       let sv[k+1] = ssupply[code]
-      let target[k+1] = nullnom[2 + code] + 8e-12*(2*(k - 2*code) - 1)
+      let target[k+1] = nullnom[2 + code] + 24e-12*(2*(k - 2*code) - 1)
       let k = k + 1
     end
     let tv = vector(cycles)*0 + trimsel
@@ -167,7 +173,8 @@ while step < length(kinds)
   end
 
   * reference lead after the div source edge for each target, t_div moving with the clock period
-  let lead = leadzero + 10*(tclk - tnom) + nullzero - target
+  * t_div is the tenth clock edge from the first one after the div edge
+  let lead = leadzero + (floor(tstart/tclk) + 10)*tclk - (floor(tstart/tnom) + 10)*tnom + nullzero - target
 
   * clock and divider
   let clkhigh = tclk/2 - 25e-12
@@ -296,7 +303,7 @@ while step < length(kinds)
 
   * simulate
   let tend = tstart + cycles*tcycle + 0.3e-9
-  echo "tadr: step $&step of 5, vdd $&vrun V, trim code $&trimsel, $&cycles cycles"
+  echo "tadr: step $&step of 6, vdd $&vrun V, trim code $&trimsel, $&cycles cycles"
   tran 10p $&tend
 
   * measure the searched cycles
@@ -310,7 +317,7 @@ while step < length(kinds)
   while k < cycles
     let t1 = tstart + k*tcycle
     let t2 = t1 + tcycle
-    if kind > 0 or k < 3
+    if kind > 0
       meas tran tdv when v(xtadr.tdiv)=$&vh rise=1 from=$&t1 to=$&t2
       meas tran trf when v(ref)=$&vhref rise=1 from=$&t1 to=$&t2
       meas tran tmn when v(out_main)=$&vh rise=1 from=$&t1 to=$&t2
@@ -334,13 +341,13 @@ while step < length(kinds)
     let k = k + 1
   end
 
-  * pick the trim code by the sequencer's rule, and place the null at m = 0
+  * pick the trim code by the sequencer's rule
   if kind eq 0
     let trimsel = -1
-    let k = 3
+    let k = 1
     while k < cycles
       if trimsel < 0 and rt1[k] < vh and rt4[k] > vh
-        let trimsel = k - 3
+        let trimsel = k - 1
       end
       let k = k + 1
     end
@@ -349,6 +356,11 @@ while step < length(kinds)
       let trimsel = 8
       let failed = failed + 1
     end
+    echo "tadr: trim code $&trimsel selected"
+  end
+
+  * place the null at m = 0
+  if kind eq 5
     let slope = (diff[2] - diff[1])/(einput[2] - einput[1] + 1e-18)
     if slope < -3 and slope > -20
       let nullzero = einput[1] - diff[1]/slope
@@ -357,7 +369,7 @@ while step < length(kinds)
       echo "tadr: no null found at m = 0, slope $&slope"
       let failed = failed + 1
     end
-    echo "tadr: trim code $&trimsel selected, null at m = 0 near $&nullzero s"
+    echo "tadr: null at m = 0 near $&nullzero s at trim code $&trimsel"
   end
 
   * nominal nulls for the supply steps

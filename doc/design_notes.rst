@@ -299,8 +299,10 @@ only 1.22 V at ss, 1.71 V and -40 C. Its self-biased first inverter had too litt
 0.75 V tank swing there. Two AC-coupled inverters held at their trip points by 55 kOhm feedback
 resistors, followed by three plain stages at a fan-out of two, gave a full swing at band 31, but
 at bands 0 to 8, where the tank swings only 0.6 V, the DC-coupled stages amplified the trip-point
-offset until clk sat at a rail. A third AC-coupled stage fixed it. The dco deck's clock rows were
-not run again at the three corners after this last change.
+offset until clk sat at a rail. A third AC-coupled stage fixed it. With it the dco deck meets every
+row at tt, ss_hot and ff_cold (``signoff sim signoff/arkspread.toml dco --corner
+tt,ss_hot,ff_cold``, schematic): clk swings to at least 105.5% of VDD and down to -2.5%, with
+50.3 to 52.2% duty.
 
 DCO oxide stress
 ----------------

@@ -210,7 +210,7 @@ module arkspread_logic (
 
     // loop datapath
     logic signed [4:0] error;
-    logic              ready;
+    logic              ready, skipped;
 
     loop_core core (
         .clk_fb(clk_fb), .rst(rst), .q(q), .ramp_time(ramp_time), .configured(configured),
@@ -228,7 +228,7 @@ module arkspread_logic (
         .spread_run(spread_fb), .count_run(count_run_fb), .count_mode(count_mode_fb),
         .trim_in(trim_fb), .trim_mode_in(trim_mode_fb), .modulus(modulus), .coarse(coarse),
         .sign(sign), .fine_dtc(fine_dtc), .dco_fine(dco_fine), .trim(trim), .trim_mode(trim_mode),
-        .error(error), .ready(ready), .ramp_ok(ramp_ok_fb), .count(count_fb),
+        .error(error), .skipped(skipped), .ready(ready), .ramp_ok(ramp_ok_fb), .count(count_fb),
         .count_busy(count_busy_fb), .fine_end(fine_end_fb), .tdc_done(tdc_done_fb),
         .dco_done(dco_done_fb), .tdc_gain_measured(tdc_gain_measured),
         .dco_gain_measured(dco_gain_measured), .fine_gain(fine_gain), .gain_pos(gain_pos),
@@ -241,6 +241,7 @@ module arkspread_logic (
     // LOCKED needs a full count on the commanded word after the training word.
     lock_detect detector (
         .clk_fb(clk_fb), .ref_clk(ref_clk), .rst(rst), .error(error), .valid(ready && !measure_tdc_fb),
+        .hold(skipped),
         .lock_count(lock_count_fb), .clear(clear), .armed(tracking), .lock_fb(lock_fb), .lock(lock), .lol(lol),
         .ref_stopped(ref_stopped), .dco_stopped(dco_stopped), .dco_running(dco_running)
     );

@@ -18,7 +18,8 @@ module lms #(
     output logic        [15:0] gain_pos,
     output logic        [15:0] gain_neg,
     output logic               settled,
-    output logic               failed
+    output logic               failed,
+    output logic               stepped      // the error's own TQ took a coarse step
 );
 
     localparam int EXTRA  = 12;
@@ -62,6 +63,7 @@ module lms #(
     end
 
     assign step_then      = step_history[LAG-1];
+    assign stepped        = step_then != '0;
     assign remainder_then = remainder_history[LAG-1];
 
     // A positive error in the loop's sense means the reference was delayed too little.

@@ -6,6 +6,7 @@ module lock_detect (
     input  logic              rst,
     input  logic signed [4:0] error,
     input  logic              valid,
+    input  logic              hold,         // leave this comparison out of the count
     input  logic        [9:0] lock_count,
     input  logic              clear,        // ref_clk pulse, clears the sticky flags
     input  logic              armed,        // ref_clk level, start-up finished
@@ -41,6 +42,8 @@ module lock_detect (
             lock_fb <= 1'b0;
             hits    <= '0;
             misses  <= '0;
+        end else if (hold) begin
+            // keep the count through a comparison left out
         end else if (!lock_fb) begin
             misses <= '0;
             if (!in_window)

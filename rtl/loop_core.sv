@@ -62,6 +62,7 @@ module loop_core #(
 
     // results
     output logic signed [4:0] error,
+    output logic        skipped,      // comparison left out of the acquisition loop and lock count
     output logic        ready,
     output logic        ramp_ok,
     output logic [11:0] count,
@@ -201,6 +202,15 @@ module loop_core #(
     assign ready      = warmup == 3'(LEAD + DELAY);
     assign error_used = ready ? error : 5'sd0;
 
+    // Close the acquisition loop on comparisons without a coarse step only, because the
+    // untrained branch gains leave tens of ps on the others and hold the loop off lock.
+    logic              stepped, acquiring;
+    logic signed [4:0] error_loop;
+
+    assign acquiring  = loop_run && normalize && !pull && !gear && !measure_dco && !measure_tdc && !training;
+    assign skipped    = acquiring && stepped;
+    assign error_loop = skipped ? 5'sd0 : error_used;
+
     lms gains (
         .clk         (clk_fb),
         .rst         (rst),
@@ -217,7 +227,8 @@ module loop_core #(
         .gain_pos    (gain_pos),
         .gain_neg    (gain_neg),
         .settled     (lms_settled),
-        .failed      (lms_failed)
+        .failed      (lms_failed),
+        .stepped     (stepped)
     );
 
     loop_filter #(
@@ -225,7 +236,7 @@ module loop_core #(
     ) filter (
         .clk               (clk_fb),
         .rst               (rst),
-        .error             (error_used),
+        .error             (error_loop),
         .enable            (ready),
         .gear              (gear),
         .pull              (pull),

@@ -8,7 +8,7 @@ module test_lock_detect;
     logic              rst;
     logic signed [4:0] error = '0;
     logic        [9:0] lock_count = 10'd64;
-    logic              valid = 1'b1, clear = 1'b0;
+    logic              valid = 1'b1, hold = 1'b0, clear = 1'b0;
     logic              fb_on = 1'b1, ref_on = 1'b1;
     logic              lock_fb, lock, lol, ref_stopped, dco_stopped, dco_running;
 
@@ -16,7 +16,7 @@ module test_lock_detect;
     int failed = 0;
 
     lock_detect dut (
-        .clk_fb(clk_fb), .ref_clk(ref_clk), .rst(rst), .error(error), .valid(valid),
+        .clk_fb(clk_fb), .ref_clk(ref_clk), .rst(rst), .error(error), .valid(valid), .hold(hold),
         .lock_count(lock_count), .clear(clear), .armed(1'b1), .lock_fb(lock_fb), .lock(lock), .lol(lol),
         .ref_stopped(ref_stopped), .dco_stopped(dco_stopped), .dco_running(dco_running)
     );
@@ -80,6 +80,25 @@ module test_lock_detect;
             #1;
             check(lock && !lol, "lock pin follows on ref_clk");
         end
+
+        $display("test_lock_detect: held comparisons leave the count as it is");
+        restart(16);
+        cycles = 0;
+        for (int k = 0; k < 40; k++) begin
+            // every other comparison held, and far outside the window
+            hold = k % 2 == 1;
+            step(hold ? 8 : 0);
+            if (lock_fb && cycles == 0) cycles = k + 1;
+        end
+        hold = 1'b0;
+        check(lock_fb, "lock counted over the comparisons that were not held");
+        check(cycles == 31, $sformatf("lock on the 16th comparison not held (%0d)", cycles));
+        for (int k = 0; k < 8; k++) begin
+            hold = 1'b1;
+            step(8);
+        end
+        hold = 1'b0;
+        check(lock_fb, "held comparisons outside the window do not drop lock");
 
         $display("test_lock_detect: a slipping loop never reads as lock");
         restart(16);

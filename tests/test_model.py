@@ -557,3 +557,44 @@ def test_acquisition_with_an_unmeasured_dco_gain(hz_per_code, fraction):
     start = model.cold_start(blocks, model.Registers())
     say(f"{hz_per_code / 1e3:.0f} kHz a code, {fraction} band step: acquired in {start.steps['acquire']} cycles")
     assert start.steps["acquire"] <= 2048
+
+
+# Blocks at tt: the model bench's fit of the schematic blocks, with a linear band table in place of
+# the fitted one, whose largest step is 14.41 MHz
+TT_BANDS = tuple(2.8114e9 + (3.2032e9 - 2.8114e9) * band / 31 for band in range(32))
+TT_FINE_HZ = tuple(204e3 + (302e3 - 204e3) * band / 31 for band in range(32))
+
+
+def tt_blocks(positive=0.944, negative=0.832):
+    return model.Blocks(band_hz=TT_BANDS, fine_hz_per_code=TT_FINE_HZ, tadr_gain=8.96, tadr_positive=positive,
+                        tadr_negative=negative, tadr_null_s=-32e-12, fine_dtc_lsb_s=0.2931e-12,
+                        tdc_lsb_s=11.48e-12, tdc_offset_s=-5.06e-12)
+
+
+UNTRAINED_BRANCHES = ("with untrained branch gains every coarse step of 4 leaves 9 to 33 ps at the loop input, "
+                      "so the lock window of 4 LSB is never held in ACQUIRE (failure 6), and a short negative or "
+                      "long positive branch needs fine codes below the fine offset of 32")
+
+
+@pytest.mark.parametrize("positive, negative", [
+    (1.0, 1.0),
+    pytest.param(0.944, 0.832, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
+                                                       reason=UNTRAINED_BRANCHES)),
+    pytest.param(0.8, 0.8, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
+                                                   reason=UNTRAINED_BRANCHES)),
+    pytest.param(1.2, 1.2, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
+                                                   reason=UNTRAINED_BRANCHES)),
+    pytest.param(0.8, 1.2, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
+                                                   reason=UNTRAINED_BRANCHES)),
+    pytest.param(1.2, 0.8, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
+                                                   reason=UNTRAINED_BRANCHES))])
+def test_tt_blocks_with_coarse_shift_errors(positive, negative):
+    """The tt fit with the TADR's coarse shifts 0.8 to 1.2 of the ideal on each side, reset presets."""
+    result = model.figures(tt_blocks(positive, negative))
+    say(f"tt, coarse shifts {positive} and {negative}: {result['bandwidth_mhz']:.2f} MHz, "
+        f"{result['peaking_db']:.2f} dB, {result['freq_error_ppm']:.2f} ppm, {result['lock_time_us']:.1f} us")
+    assert 1.0 <= result["bandwidth_mhz"] <= 2.5
+    assert result["peaking_db"] <= 1.5
+    assert result["freq_error_ppm"] <= 25
+    assert result["lock_time_us"] <= 250
+    assert result["lost_lock_cycles"] == 0

@@ -64,6 +64,7 @@ SIGNALS = {
     "offset": ("core.profile.offset", 23, False),
     "lock_error": ("detector.error", 5, True),
     "lock_valid": ("detector.valid", 1, False),
+    "lock_hold": ("detector.hold", 1, False),
     "lock_count": ("detector.lock_count", 10, False),
     "ref_stopped": ("detector.ref_stopped", 1, False),
     "lock_fb": ("detector.lock_fb", 1, False),
@@ -213,7 +214,7 @@ def replay(trace):
         if before["ref_stopped"]:
             detector.clock(0, False)
         else:
-            detector.clock(before["lock_error"], bool(before["lock_valid"]))
+            detector.clock(before["lock_error"], bool(before["lock_valid"]), bool(before["lock_hold"]))
         result.check("lock detect", k, "lock_fb", now["lock_fb"], int(detector.lock))
 
         # gain measurements

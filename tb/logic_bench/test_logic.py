@@ -209,6 +209,12 @@ async def case_fine_dtc_high(dut):
 
 
 @cocotb.test()
+async def case_branch_mismatch(dut):
+    # a short positive and a long negative coarse branch, 10% each, against presets equal to the fine gain
+    await fine_dtc_case(dut, "branch_mismatch", 1.0, 0.9, 1.1)
+
+
+@cocotb.test()
 async def case_calibration_fails(dut):
     # The true fine-DTC gain is four times the preset, far beyond the LMS range of half to twice
     # the preset, so no calibration can succeed. Twice the preset would sit on the range's edge.
