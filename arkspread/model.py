@@ -604,8 +604,8 @@ class Loop:
     """The loop, one reference cycle a step: DCO, divider, fine DTC, TADR, TDC and the logic.
 
     The sequencer's levels are attributes: gear (tracking), pull, normalize, use_dco_measured,
-    use_measured, training, lms_on, probe and dither. acquiring stands for ACQUIRE after the pull,
-    where comparisons with a coarse step are left out of the filter and the lock count.
+    use_measured, training, lms_on, probe and dither. acquiring stands for ACQUIRE, where after the
+    pull the comparisons with a coarse step are left out of the filter and the lock count.
     """
 
     def __init__(self, blocks, registers, band=16, seed=1, latency=LATENCY, capture=CAPTURE,

@@ -119,6 +119,26 @@ times in the proportional path, so the loop works as a bang-bang loop whose
 frequency step exceeds the search error, and the integral finds the
 frequency. After that the loop runs linearly and lock is counted.
 
+For the rest of ACQUIRE in a normal start, a comparison whose TQ took a coarse
+step is left out of the loop. The filter takes a zero error for it and the lock
+detector holds its count. The branch gains are still the presets here, and a
+branch that is a few percent off its preset leaves several LSB on every
+comparison with a coarse step. At N = 30.5 the step runs 0, +4, 0, -4, so a
+coarse shift 0.944 and 0.832 of the ideal leaves 9 and 28 ps, while the lock
+window is about 5 ps. The loop model then timed out in ACQUIRE (failure 6) with
+the tt shifts, and with both branches 4% short or 4% long. Comparisons without a coarse step see only
+the fine DTC, so with them alone the model acquires with coarse shifts of 0.8 to
+1.2 on either side. The loop gain in this part of ACQUIRE falls to the share of
+comparisons without a step, a half at N = 30.5 and about an eighth at a word
+whose TQ spreads over all steps.
+
+Two other ways were tried in the model and dropped. Acquiring on the integer
+channel would leave the word 42 to 58 MHz from the spread centre of 30.5, more
+than the 51 MHz that the fine word reaches at 200 kHz a code, so the band would
+have to be searched again. Judging lock by the mean error over 16 comparisons
+let a loop that was still settling read as locked, and the DCO gain was then
+measured at half its value.
+
 Ramp trim steps trim from code 0 with trim_mode set and keeps the first code
 for which ramp_time[early] is 0 and ramp_time[late] is 1 in four consecutive
 clk_fb cycles, read 64 reference cycles after each step.
@@ -233,7 +253,14 @@ window of this stage, so TRAIN lasts at least 5120 cycles. The range check
 fails the calibration as soon as a gain leaves half to twice its preset. The
 loop model trains fine-DTC LSBs of 0.17 to 0.5 ps (1.7 to 0.59 times the
 preset gain) with branch mismatch of up to 4%, and a 0.11 ps fine DTC ends in
-failure 9.
+failure 9. The logic trains a positive branch 0.9 and a negative branch 1.1
+times the fine gain from presets equal to it.
+
+A branch that is short on negative steps or long on positive steps needs fine
+codes below the fine offset, which is 32 codes (9.4 ps at 0.293 ps). The fine
+DTC clips on those steps, and the LMS does not settle. With coarse shifts of
+0.8 or 1.2 the training word needs a fine span of 540 to 555 codes at 0.293 ps
+and over 900 at 0.17 ps, more than the 512 codes of the fine DTC at any offset.
 
 The monitor keeps ``M += (e * 2^16 - M) >>> 8`` and
 ``S += (e^2 * 2^16 - S) >>> 8`` and reports both with 8 fraction bits.
@@ -242,7 +269,8 @@ Lock and loss of lock
 ---------------------
 
 Lock is set after the lock count of consecutive comparisons within plus or
-minus 4 LSB and cleared by four consecutive comparisons outside. The count
+minus 4 LSB and cleared by four consecutive comparisons outside. A comparison
+left out in ACQUIRE counts neither way. The count
 restarts when MEASURE_TDC ends, so LOCKED needs a full count on the commanded
 word after the training word. A reference
 that gives no edge for 8 clk_fb cycles, or a clk_fb that gives no edge for 8

@@ -115,6 +115,20 @@ def test_lock_after_exactly_the_count():
     assert flags.index(True) == 63
 
 
+def test_held_comparisons_leave_the_lock_count():
+    detector = model.LockDetect(lock_count=16)
+    for k in range(30):
+        detector.clock(0 if k % 2 == 0 else 8, hold=k % 2 == 1)
+    assert not detector.lock
+    detector.clock(0)
+    assert detector.lock
+    for _ in range(8):
+        detector.clock(8, hold=True)
+    assert detector.lock
+    detector.clock(0, valid=False, hold=True)
+    assert not detector.lock
+
+
 def test_lock_is_lost_after_four_misses_only():
     detector = model.LockDetect(lock_count=4)
     for _ in range(4):
@@ -571,23 +585,15 @@ def tt_blocks(positive=0.944, negative=0.832):
                         tdc_lsb_s=11.48e-12, tdc_offset_s=-5.06e-12)
 
 
-UNTRAINED_BRANCHES = ("with untrained branch gains every coarse step of 4 leaves 9 to 33 ps at the loop input, "
-                      "so the lock window of 4 LSB is never held in ACQUIRE (failure 6), and a short negative or "
-                      "long positive branch needs fine codes below the fine offset of 32")
+FINE_HEADROOM = ("a short negative or long positive coarse branch needs fine codes below the fine offset of 32, so the "
+                 "fine DTC clips on those steps and the LMS does not settle on the training word (failure 10 or 11)")
+COARSE_SHIFTS = [(0.944, 0.832), (0.8, 0.8), (1.2, 1.2), (0.8, 1.2), (1.2, 0.8)]
 
 
-@pytest.mark.parametrize("positive, negative", [
-    (1.0, 1.0),
-    pytest.param(0.944, 0.832, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
-                                                       reason=UNTRAINED_BRANCHES)),
-    pytest.param(0.8, 0.8, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
-                                                   reason=UNTRAINED_BRANCHES)),
-    pytest.param(1.2, 1.2, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
-                                                   reason=UNTRAINED_BRANCHES)),
-    pytest.param(0.8, 1.2, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
-                                                   reason=UNTRAINED_BRANCHES)),
-    pytest.param(1.2, 0.8, marks=pytest.mark.xfail(strict=True, raises=model.StartFailure,
-                                                   reason=UNTRAINED_BRANCHES))])
+@pytest.mark.parametrize("positive, negative", [(1.0, 1.0)] + [
+    pytest.param(positive, negative, marks=pytest.mark.xfail(strict=True, raises=(model.StartFailure, AssertionError),
+                                                             reason=FINE_HEADROOM))
+    for positive, negative in COARSE_SHIFTS])
 def test_tt_blocks_with_coarse_shift_errors(positive, negative):
     """The tt fit with the TADR's coarse shifts 0.8 to 1.2 of the ideal on each side, reset presets."""
     result = model.figures(tt_blocks(positive, negative))
@@ -598,3 +604,27 @@ def test_tt_blocks_with_coarse_shift_errors(positive, negative):
     assert result["freq_error_ppm"] <= 25
     assert result["lock_time_us"] <= 250
     assert result["lost_lock_cycles"] == 0
+
+
+@pytest.mark.parametrize("positive, negative", COARSE_SHIFTS)
+def test_tt_blocks_acquire_with_untrained_branches(positive, negative):
+    """Comparisons with a coarse step are left out of ACQUIRE, so untrained branch gains cannot hold it off lock."""
+    reached = []
+    try:
+        model.cold_start(tt_blocks(positive, negative), model.Registers(), report=lambda step, loop: reached.append(step))
+    except model.StartFailure as failure:
+        say(f"tt, coarse shifts {positive} and {negative}: failure {failure.failure} after {reached[-1]}")
+    assert "acquire" in reached
+
+
+def test_acquisition_counts_only_comparisons_without_a_step():
+    blocks = tt_blocks(0.8, 1.2)
+    loop = model.Loop(blocks, model.Registers(spread=False), band=18)
+    loop.acquiring = True
+    loop.run(64)
+    skipped = [entry[5] for entry in loop.pending]
+    say(f"{sum(skipped)} of {len(skipped)} pending comparisons skipped")
+    assert any(skipped) and not all(skipped)
+    loop.acquiring = False
+    loop.run(8)
+    assert not any(entry[5] for entry in loop.pending)
