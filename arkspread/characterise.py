@@ -687,7 +687,11 @@ def loop(corner, behavioural=False):
 
     # model from the same initial error, with the blocks measured here
     from arkspread import model
-    blocks = model.Blocks(fine_hz_per_code=(step,) * 32, tadr_gain=gain, tadr_positive=positive,
+    # The band table only places the preset band and code at the target; the step response never
+    # leaves that band.
+    centre = TARGET_HZ - (presets.dco_fine - model.FINE_MID) * step
+    bands = tuple(centre + (index - band) * 16e6 for index in range(32))
+    blocks = model.Blocks(band_hz=bands, fine_hz_per_code=(step,) * 32, tadr_gain=gain, tadr_positive=positive,
                           tadr_negative=negative, tadr_null_s=offset / gain, fine_dtc_lsb_s=lsb,
                           tdc_lsb_s=tdc_lsb, tdc_offset_s=tdc_offset)
     predicted = model.step_response(blocks, presets.parameters(), initial, settled.size) - \
