@@ -169,7 +169,7 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - RTL, ``reset`` bench
    * - Bandwidth, peaking, frequency accuracy, cold start
      - 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us
-     - not met with the blocks fitted at tt: the cold start times out in ACQUIRE
+     - not measured: with the blocks fitted at tt the cold start fails in LMS training (failure 10)
      - model, ``model`` bench
    * - Whole loop on transistors, lock held
      - at least 10 cycles

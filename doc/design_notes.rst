@@ -442,8 +442,15 @@ ACQUIRE (failure 6). A scratch run of the model with those blocks (a linear band
 3.203 GHz, 260 kHz a code) locks with ideal branch gains but times out in ACQUIRE already with
 both at 0.97, because the m = +-4 cycles keep the error outside the lock window of 4 LSB. On the
 integer word N = 30.0 the same blocks acquire, and the LMS then fails to settle (failure 10) on
-the training word. Acquisition must not wait for the strict lock window while the branch gains are
-untrained, and the LMS must capture gains 17% off. The rows bandwidth, peaking,
+the training word. The integer channel was not kept as the acquisition word, because it lies 42 to
+58 MHz from the spread centre, beyond the fine range at 200 kHz a code. Instead, until the
+DCO-gain measurement starts after pull-in, a comparison whose TQ took a coarse step is left out:
+the filter gets a zero error for it and the lock detector holds its count. The logic bench's
+branch_mismatch case (branch gains 0.9 and 1.1) then locks at 199.6 us. Rerun at tt, the model
+bench passes ACQUIRE and the DCO-gain measurement with its fitted blocks and fails in LMS
+training (failure 10): with coarse shifts of 0.92 and 0.83 the fine DTC needs more codes than its
+range leaves below the fine offset, and the LMS does not capture opposite branch errors of 20%.
+A coarse code chosen through the branch gains is the likely fix. The rows bandwidth, peaking,
 frequency_accuracy and cold_start stay listed.
 
 TADR: latches, PFD and trim

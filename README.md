@@ -43,7 +43,7 @@ the blocks, because the transistor loop now costs about 17 CPU seconds a simulat
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
-| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | not met: the model's cold start times out in ACQUIRE with the blocks fitted at tt | model, `model` bench |
+| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | not measured: with the blocks fitted at tt the model's cold start fails in LMS training (failure 10) | model, `model` bench |
 | Whole loop on transistors, lock held | at least 10 cycles | not measured on the repaired blocks | schematic, `loop` bench |
 
 With blocks typed in over their spreads (0.17 to 0.5 ps fine-DTC LSB, 7 to 21 ps TDC LSB, 200
