@@ -66,9 +66,9 @@ let vnom = @vsup[dc]
 let tstart = 1e-9
 let tnom = 1/3.05e9
 
-* steps: trim sweep, null at m = 0 at the selected code, all codes, each supply step, shortest cycle
+* steps: trim sweep, null at m = 0 twice, all codes, each supply step, shortest cycle
 * kind 0 trim, 5 null at m = 0, 1 nominal, 2 high supply, 3 low supply, 4 shortest cycle
-compose kinds values 0 5 1 2 3 4
+compose kinds values 0 5 5 1 2 3 4
 
 * nominal codes in pairs of cycles: m and sign
 compose mcode values 0 0 9 (-9) 4 (-4) 1 (-1)
@@ -79,6 +79,7 @@ compose ssupply values 0 1
 * search state, input t_div - t_ref in s
 let nullnom = mcode*tnom/8
 let nullzero = 0
+let zerohalf = 20e-12
 let leadzero = 10*tnom + 290e-12
 let trimsel = 8
 let failed = 0
@@ -114,16 +115,17 @@ while step < length(kinds)
     let target = vector(cycles)*0
   end
   if kind eq 5
-    * two points about the null at m = 0 at the selected code
-    * The null moves with the trim code (36 ps from code 0 to 2 at ss_hot), so it is found here.
+    * two points about the null at m = 0 at the selected code, first 40 ps apart, then 16 ps apart
+    * The transfer bends near the null, so a wide pair about the design guess places it up to
+    * 36 ps off, and the second pass finds it as the nominal codes will.
     let cycles = 3
     let mv = vector(cycles)*0
     let sv = vector(cycles)*0
     let tv = vector(cycles)*0 + trimsel
     let tmv = vector(cycles)*0
-    let target = vector(cycles)*0
-    let target[1] = -20e-12
-    let target[2] = 20e-12
+    let target = vector(cycles)*0 + nullzero
+    let target[1] = nullzero - zerohalf
+    let target[2] = nullzero + zerohalf
   end
   if kind eq 1
     * two points 16 ps apart about each expected null
@@ -303,7 +305,7 @@ while step < length(kinds)
 
   * simulate
   let tend = tstart + cycles*tcycle + 0.3e-9
-  echo "tadr: step $&step of 6, vdd $&vrun V, trim code $&trimsel, $&cycles cycles"
+  echo "tadr: step $&step of 7, vdd $&vrun V, trim code $&trimsel, $&cycles cycles"
   tran 10p $&tend
 
   * measure the searched cycles
@@ -370,6 +372,7 @@ while step < length(kinds)
       let failed = failed + 1
     end
     echo "tadr: null at m = 0 near $&nullzero s at trim code $&trimsel"
+    let zerohalf = 8e-12
   end
 
   * nominal nulls for the supply steps
