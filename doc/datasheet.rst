@@ -147,9 +147,13 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - at most 0.5 ps, range at least 55 ps
      - 0.293 ps at tt, met at the three corners
      - schematic, ``fine_dtc`` deck
-   * - TADR rows
-     - specification and plan
-     - not met (``signoff/pending``)
+   * - TADR span, supply sensitivity, gain at m = 0
+     - 700.8 to 774.6 ps, at most 40 ps/V, -6 to -10
+     - 711.0 / 686.3 / 735.7 ps, 48.7 / 30.5 / 32.2 ps/V without mismatch samples, -11.2 / -11.3 / -12.1
+     - schematic, ``tadr`` deck
+   * - TADR reset overlap, ramp window, INL, trim step
+     - at most 100 ps, at least 0, at most 0.15 ps, at most 0.25 ns
+     - 96.4 / 129.5 / 72.9 ps, 184 / -51 / 172 ps, 14.4 / 13.6 / 13.7 ps, 0.18 / 0.24 / 0.14 ns
      - schematic, ``tadr`` deck
    * - Logic bench
      - no failed check
@@ -184,8 +188,9 @@ With blocks typed in over their spreads and ideal TADR branch gains, the loop mo
 to 1.57 MHz of bandwidth, 0.57 to 0.60 dB of peaking, at most 1.9 ppm of frequency error and 138
 to 161 us to lock over fine-DTC LSBs of 0.17 to 0.5 ps, TDC LSBs of 7 to 21 ps, DCO gains of 200
 to 320 kHz a code and band steps of 10.5 to 20 MHz
-(``python3 -m arkspread.model``, model). The transistor loop holds 1,773 MOSFET instances and
-its 20 ns probe took 338 CPU s at tt (``loop`` bench, schematic).
+(``python3 -m arkspread.model``, model). The transistor loop held 1,773 MOSFET instances and
+its 20 ns probe took 338 CPU s at tt (``loop`` bench, schematic). The TADR has since been cut
+from 919 to 578 instances, which brings the loop to 1,432, and the loop has not been timed again.
 
 Plots
 -----

@@ -491,3 +491,23 @@ a further fifth off and a 6.5 ps step limit about 15%. The whole transistor loop
 MOSFET instances and its 20 ns probe took 338 CPU s at tt, about three times the first loop's rate,
 so its closed-loop run takes over two CPU hours. The ramp-time sampler must shrink to a few
 devices before the loop fits its CPU budget.
+
+TADR: ramp-time sampler and t_div copy
+--------------------------------------
+
+The ramp-time sampler was rebuilt to cut the cost above. Tap 11 falls 13 periods after t_div,
+because div is high for 12 periods at every modulus, and a latch that is open while clk is low
+hands that edge to five TSPC stages on a clock that runs only in trim mode and stops once
+out_main has fired. Handing the edge over half a period from either clock edge removes the
+boundary race of the chain it replaces. The TADR now holds 578 MOSFET instances, and a 12 ns
+normal-mode transient of it takes 3.4 CPU s a ns against 6.7 before. The deck's searched points
+had landed 41 or 83 ps off their targets for every code but m = 0, because the copy of t_div shared
+leaf 10 with the pick tree, so its load moved with the code. It now has a leaf of its own, and
+every search closes at tt, ss_hot and ff_cold (``signoff sim signoff/arkspread.toml tadr --corner
+tt,ss_hot,ff_cold -j 3 --samples 0``, schematic). The trim-step figure is taken from code 0 to the
+first code past the window, because at tt and ss_hot the slowest codes cross too late to be
+precharged before the next cycle, and the sequencer never selects a code past the window. The
+gain through the null at m = 0 is -11.2 to -12.1: at the null both PFD pulses last only about the
+overlap, while the branch drivers are still switching. The overlap is 129.5 ps at ss_hot, the
+ramp window -51 ps there, and the INL 14 ps at every corner, whose cause was not found.
+

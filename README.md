@@ -38,7 +38,8 @@ the blocks, because the transistor loop now costs about 17 CPU seconds a simulat
 | TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck |
 | Fine-DTC range, LSB | at least 55 ps, at most 0.5 ps | met at the three corners (LSB 0.293 ps at tt) | schematic, `fine_dtc` deck |
 | Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck |
-| TADR rows (span, supply, gains, overlap, window, INL, trim step) | specification and plan | not met, see `signoff/pending` | schematic, `tadr` deck |
+| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 711.0 / 686.3 / 735.7 ps, 48.7 / 30.5 / 32.2 ps/V (no mismatch samples), -11.2 / -11.3 / -12.1 | schematic, `tadr` deck |
+| TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 96.4 / 129.5 / 72.9 ps, 184 / -51 / 172 ps, 14.4 / 13.6 / 13.7 ps, 0.18 / 0.24 / 0.14 ns | schematic, `tadr` deck |
 | Logic bench failures | 0 | 0 (13 cases, 116 checks) | RTL around the model, `logic` bench |
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
@@ -49,9 +50,10 @@ the blocks, because the transistor loop now costs about 17 CPU seconds a simulat
 With blocks typed in over their spreads (0.17 to 0.5 ps fine-DTC LSB, 7 to 21 ps TDC LSB, 200
 to 320 kHz a DCO code, 10.5 to 20 MHz band steps, ideal TADR branch gains) the model gives 1.40 to 1.57 MHz of bandwidth,
 0.57 to 0.60 dB of peaking, at most 1.9 ppm of frequency error and 138 to 161 us to lock
-(`python3 -m arkspread.model`, model). The transistor loop holds 1,773 MOSFET instances, over
+(`python3 -m arkspread.model`, model). The transistor loop held 1,773 MOSFET instances, over
 the 1,100 that the plan allows for its CPU time, and its 20 ns probe took 338 CPU s at tt
-(`loop` bench, schematic). `signoff/pending` lists every row that is not met, and every part not
+(`loop` bench, schematic). The TADR has since been cut from 919 to 578 instances, which
+brings the loop to 1,432, and the loop has not been timed again. `signoff/pending` lists every row that is not met, and every part not
 built, with its reason.
 
 ## Using it
