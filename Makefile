@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := dco mmd tadr fine_dtc tdc bias driver
 RTL := $(wildcard rtl/*.sv)
+JOBS ?= 8
 
 .PHONY: all typical check setup tools rtl reset models test signoff results clean
 
@@ -46,10 +47,8 @@ build/osdi/dco_model.osdi: benches/behavioural/dco_model.va | tools
 # typical corner
 typical: setup rtl models
 	@mkdir -p build/typical
-	@for bench in $(BLOCK_BENCHES) model; do \
-	    echo "== $$bench at tt"; \
-	    $(SIGNOFF) sim signoff/arkspread.toml $$bench --corner tt | tee build/typical/$$bench.log || exit 1; \
-	done
+	@echo "== block decks and model at tt, side by side"
+	$(SIGNOFF) sim signoff/arkspread.toml $(BLOCK_BENCHES) model --corner tt -j $(JOBS) | tee build/typical/sim.log
 	@$(MAKE) --no-print-directory results
 
 results:

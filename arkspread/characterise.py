@@ -2,10 +2,10 @@
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -26,11 +26,12 @@ INTEGRAL_SHARE = 128
 LOCK_COUNT = 16
 FINE_OFFSET_S = 45e-12
 SKIPPED_EDGES = 3
-INITIAL_ERROR_S = 16e-12
+SETTLED_S = 20e-9
+INITIAL_ERROR_S = 10e-12
 RELEASE_S = 12e-9
-PROBE_S = 65e-9
 RATE_S = 20e-9
-LOOP_CYCLES = 44
+PROBE_S = 45e-9
+LOOP_CYCLES = 38
 STEP_S = 5e-12
 
 
@@ -69,6 +70,7 @@ class Corner:
 class Presets:
     band: int = 16
     dco_fine: int = 256
+    fraction: int = 0
     kp: int = 1792
     ki: int = 48
     loop_sign: int = -1
@@ -79,6 +81,7 @@ class Presets:
 
     def parameters(self):
         values = {"NINT": NINT, "FRAC": FRAC, "BAND": self.band, "DCO_FINE_PRESET": self.dco_fine,
+                  "DCO_FINE_FRACTION": self.fraction,
                   "FINE_GAIN": self.fine_gain, "KP": self.kp,
                   "KI": self.ki, "LOOP_SIGN": self.loop_sign, "TRIM": self.trim,
                   "LOCK_COUNT": self.lock_count}
@@ -90,19 +93,21 @@ def run_ngspice(deck, name):
     """Run one deck in its folder; return CPU seconds, raise on any failure."""
     deck = Path(deck)
     logfile = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"running {name} ({deck.name})")
+
+    # wait on this child alone, so that runs side by side each count their own CPU
     with open(logfile, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
     text = logfile.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "simulation aborted" in line.lower()]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit code {result.returncode}"
+    if process.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {process.returncode}"
         raise BenchError(f"ngspice failed in {name}: {detail} (see {logfile})")
     log(f"{name} took {seconds:.0f} s of CPU")
     return seconds
@@ -244,6 +249,18 @@ def choose_band(corner, folder):
     return best
 
 
+def loaded_dco(corner, folder):
+    """Band, fine code and step from the tuning deck, and the frequency at that code in a 20 ns
+    open-loop run of the whole loop, whose loads the tuning deck only stands in for."""
+    band, code, step = choose_band(corner, folder)
+    presets = Presets(band=band, dco_fine=code, kp=0, ki=0)
+    build_logic(presets, folder)
+    run_ngspice(loop_deck(corner, folder, "rate", RELEASE_S, RATE_S), "20 ns probe")
+    data = measure.read_wrdata(folder / "rate.txt")
+    loaded = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=RATE_S / 2)
+    return band, code, step, loaded
+
+
 # TADR gains
 
 
@@ -251,7 +268,7 @@ def choose_band(corner, folder):
 TADR_CYCLE = 30 / TARGET_HZ
 TADR_FIRST_RISE = 2e-9 + 60e-12
 TADR_SETUP = 1e-9
-TADR_TRIM_COARSE = [0, 3, 6, 9, 12, 15]
+TADR_TRIM_GROUP = 4
 TADR_WARMUP = dict(code=0, sign=0, offset=0.0, trim_mode=False)
 
 
@@ -357,34 +374,38 @@ def tadr_cycles(corner, path, count):
     return found
 
 
-def tadr_trim(corner, folder):
+def tadr_trim(corner, folder, workers=1):
     """Trim code by the sequencer's rule, and t_div after the div rise.
 
     The rule keeps the first code, counted up from 0, whose main-ramp crossing in trim mode reads
-    ramp_time[1] = 0 and ramp_time[4] = 1. The crossing moves later with every code, so a coarse
-    sweep brackets the first code with ramp_time[1] = 0 and a second run reads the codes between.
+    ramp_time[1] = 0 and ramp_time[4] = 1. It runs four decks of four codes, workers at a time.
     """
+    from concurrent.futures import ThreadPoolExecutor
     guess = 10 / TARGET_HZ + 0.3e-9
-    schedule = [dict(TADR_WARMUP, trim_mode=True, trim=8)]
-    schedule += [dict(TADR_WARMUP, trim_mode=True, trim=code) for code in TADR_TRIM_COARSE]
-    run_ngspice(tadr_deck(corner, folder, schedule, 8, guess, "tadr_trim_coarse"), "TADR trim sweep")
-    found = tadr_cycles(corner, folder / "tadr_trim_coarse.txt", len(schedule))[1:]
-    readings = {code: (cycle.early, cycle.late) for code, cycle in zip(TADR_TRIM_COARSE, found)}
-    tdiv_delay = float(np.median([cycle.tdiv_delay for cycle in found]))
-    log("TADR trim sweep: " + ", ".join(f"code {code} reads {early}{late}" for code, (early, late) in readings.items()))
+    groups = [list(range(first, first + TADR_TRIM_GROUP)) for first in range(0, 16, TADR_TRIM_GROUP)]
 
-    later = [code for code in TADR_TRIM_COARSE if not readings[code][0]]
+    def sweep(group):
+        name = f"tadr_trim_{group[0]}"
+        schedule = [dict(TADR_WARMUP, trim_mode=True, trim=group[0])]
+        schedule += [dict(TADR_WARMUP, trim_mode=True, trim=code) for code in group]
+        run_ngspice(tadr_deck(corner, folder, schedule, group[0], guess, name),
+                    f"TADR trim codes {group[0]} to {group[-1]}")
+        return tadr_cycles(corner, folder / f"{name}.txt", len(schedule))[1:]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(sweep, groups))
+    readings, delays = {}, []
+    for group, cycles in zip(groups, found):
+        for code, cycle in zip(group, cycles):
+            readings[code] = (cycle.early, cycle.late)
+            delays.append(cycle.tdiv_delay)
+    tdiv_delay = float(np.median(delays))
+    log("TADR trim codes: " + ", ".join(f"{code} reads {early}{late}" for code, (early, late) in readings.items()))
+
+    later = [code for code, (early, _) in readings.items() if not early]
     if not later:
         raise MeasureError("TADR: every trim code fires before ramp_time instant 1")
-    upper = later[0]
-    between = [code for code in range(0, upper) if code > max([c for c in TADR_TRIM_COARSE if c < upper], default=-1)]
-    if between:
-        schedule = [dict(TADR_WARMUP, trim_mode=True, trim=between[0])]
-        schedule += [dict(TADR_WARMUP, trim_mode=True, trim=code) for code in between]
-        run_ngspice(tadr_deck(corner, folder, schedule, 8, guess, "tadr_trim_fine"), "TADR trim codes")
-        for code, cycle in zip(between, tadr_cycles(corner, folder / "tadr_trim_fine.txt", len(schedule))[1:]):
-            readings[code] = (cycle.early, cycle.late)
-    trim = min(code for code, (early, _) in readings.items() if not early)
+    trim = min(later)
     early, late = readings[trim]
     if not late:
         raise MeasureError(f"TADR: no trim code reads inside the ramp window (code {trim} reads "
@@ -393,7 +414,7 @@ def tadr_trim(corner, folder):
     return trim, tdiv_delay
 
 
-def tadr_gains(corner, folder):
+def tadr_gains(corner, folder, workers=1):
     """Trim code, gain through zero error, and the input that balances each coarse code used at
     N = 30.5.
 
@@ -402,7 +423,7 @@ def tadr_gains(corner, folder):
     130 ps off on the output.
     """
     period = 1 / TARGET_HZ
-    trim, tdiv_delay = tadr_trim(corner, folder)
+    trim, tdiv_delay = tadr_trim(corner, folder, workers)
 
     shift = 4 * period / 8 * 0.85
     points = [(0, 0, -15e-12), (0, 0, 15e-12), (4, 0, shift - 15e-12), (4, 0, shift + 15e-12),
@@ -500,6 +521,9 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
              f".ic v(xchip.outp)={corner.vdd + 0.05} v(xchip.outn)={corner.vdd - 0.05}",
              ".control"] + ([f"pre_osdi {osdi}"] if osdi else []) + [
              "set num_threads=1", "option klu", "option method=trap",
+             # Loosen the relative tolerance to 2e-3: it saves about 13% of the whole loop's CPU
+             # and moved the DCO by 35 ppm and the reference edge by 0.07 ps in a 20 ns probe.
+             "option reltol=2e-3",
              f"tran {STEP_S:.3e} {stop:.6e}",
              "set wr_singlescale", "set wr_vecnames"]
     probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
@@ -572,7 +596,7 @@ def phase_errors(cycles, gains):
 
 
 def side_by_side(corner, jobs, prefix, workers=2):
-    """Run independent block simulations two at a time, each in its own folder."""
+    """Run independent block simulations side by side, each in its own folder."""
     from concurrent.futures import ThreadPoolExecutor
     folders = {}
     for name in jobs:
@@ -595,15 +619,27 @@ def loop(corner, behavioural=False):
     log(f"{instances} MOSFET instances ({devices} with multipliers)")
 
     # preset runs side by side, each in its own folder
-    jobs = {"tadr": tadr_gains, "tdc": tdc_fit, "fine_dtc": fine_dtc_lsb}
+    # The TADR fit runs its four trim decks at once here, because it lies on the bench's
+    # critical path.
+    jobs = {"tadr": partial(tadr_gains, workers=4), "tdc": tdc_fit, "fine_dtc": fine_dtc_lsb}
     if behavioural:
         cells, osdi = behavioural_cells(corner, folder)
     else:
-        jobs["dco"] = choose_band
-    results = side_by_side(corner, jobs, "preset")
-    band, code, step = results["dco"] if not behavioural else (16, 256, 110e3)
+        jobs["dco"] = loaded_dco
+    results = side_by_side(corner, jobs, "preset", workers=len(jobs))
+    if behavioural:
+        band, code, step, loaded = 16, 256, 110e3, TARGET_HZ
+    else:
+        band, code, step, loaded = results["dco"]
     presets.band, presets.dco_fine = band, code
     log(f"preset band {band}, fine {code}, {step / 1e3:.0f} kHz a code")
+
+    # retune to the frequency that the loaded DCO gave
+    if not behavioural:
+        presets.dco_fine = code + int(round((TARGET_HZ - loaded) / step))
+        if not 0 <= presets.dco_fine <= 511:
+            raise BenchError(f"the loaded DCO needs fine code {presets.dco_fine}, outside 0 to 511")
+        log(f"loaded DCO at {loaded / 1e9:.5f} GHz, fine preset now {presets.dco_fine}")
 
     # DTC gains from the blocks at this corner
     fit, lsb = results["tadr"], results["fine_dtc"]
@@ -626,19 +662,7 @@ def loop(corner, behavioural=False):
     presets.ki = max(1, presets.kp // INTEGRAL_SHARE)
     log(f"TDC LSB {tdc_lsb * 1e12:.2f} ps: KP {presets.kp}/4096, KI {presets.ki}/4096 codes per TDC LSB")
 
-    # 20 ns probe: the loaded DCO's frequency and the CPU rate
-    probe = Presets(**{**presets.__dict__, "kp": 0, "ki": 0})
-    build_logic(probe, folder, behavioural)
-    rate_cpu = run_ngspice(loop_deck(corner, folder, "rate", RELEASE_S, RATE_S, cells, osdi), "20 ns probe")
-    data = measure.read_wrdata(folder / "rate.txt")
-    loaded = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=5e-9)
-    if not behavioural:
-        presets.dco_fine += int(round((TARGET_HZ - loaded) / step))
-        if not 0 <= presets.dco_fine <= 511:
-            raise BenchError(f"the loaded DCO needs fine code {presets.dco_fine}, outside 0 to 511")
-    log(f"loaded DCO at {loaded / 1e9:.5f} GHz, fine preset now {presets.dco_fine}")
-
-    # open-loop probe finds the phase of the divider
+    # open-loop probe: the retuned DCO's frequency, the divider's phase and the CPU rate
     probe = Presets(**{**presets.__dict__, "kp": 0, "ki": 0})
     build_logic(probe, folder, behavioural)
     guess = RELEASE_S
@@ -646,8 +670,23 @@ def loop(corner, behavioural=False):
                             "open-loop probe")
     data = measure.read_wrdata(folder / "probe.txt")
     cycles = edges(data, corner.vdd, RELEASE_S)
-    first = phase_errors(cycles, gains)[SKIPPED_EDGES]
-    log(f"probe: t_div {cycles.tdiv[SKIPPED_EDGES] * 1e9:.4f} ns, error {first * 1e12:.1f} ps with the guessed reference")
+    edge = min(SKIPPED_EDGES, cycles.tdiv.size - 1)
+    first = phase_errors(cycles, gains)[edge]
+    log(f"probe: t_div {cycles.tdiv[edge] * 1e9:.4f} ns, error {first * 1e12:.1f} ps with the guessed reference")
+
+    # Set the last fraction of a code, which the loop's integral would otherwise take longer to
+    # find than the run lasts, and move the probe's edge to where the retuned DCO puts it.
+    if not behavioural:
+        measured = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=SETTLED_S)
+        wanted = presets.dco_fine + (TARGET_HZ - measured) / step
+        if not 0 <= wanted < 511:
+            raise BenchError(f"the loaded DCO needs fine code {wanted:.2f}, outside 0 to 511")
+        presets.dco_fine = int(np.floor(wanted))
+        presets.fraction = min(255, int(round((wanted - presets.dco_fine) * 256)))
+        retuned = measured + (presets.dco_fine + presets.fraction / 256 - probe.dco_fine) * step
+        first += cycles.tdiv[edge] * (measured / retuned - 1)
+        log(f"probe DCO at {measured / 1e9:.6f} GHz, fine preset now {presets.dco_fine} and "
+            f"{presets.fraction}/256, error {first * 1e12:.1f} ps with the guessed reference")
 
     # place the reference for the initial error
     ref_delay = guess + first - INITIAL_ERROR_S
@@ -656,7 +695,7 @@ def loop(corner, behavioural=False):
     while ref_delay < RELEASE_S - 1 / REFERENCE_HZ:
         ref_delay += 1 / REFERENCE_HZ
     stop = RELEASE_S + LOOP_CYCLES / REFERENCE_HZ
-    minutes = rate_cpu / 60 * stop / RATE_S
+    minutes = probe_cpu / 60 * stop / PROBE_S
     log(f"main run {stop * 1e9:.0f} ns, about {minutes:.0f} CPU minutes from the probe")
 
     # closed loop
@@ -706,7 +745,7 @@ def loop(corner, behavioural=False):
         "model_error_pct": model.agreement_pct(predicted, settled, initial),
         "mosfets": instances,
         "mosfet_devices": devices,
-        "probe_cpu_s_per_ns": rate_cpu / (RATE_S * 1e9),
+        "probe_cpu_s_per_ns": probe_cpu / (PROBE_S * 1e9),
         "cpu_minutes": cpu / 60,
     }
 

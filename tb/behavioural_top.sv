@@ -6,6 +6,7 @@ module behavioural_top #(
     parameter int FRAC            = 'h800000,
     parameter int BAND            = 16,
     parameter int DCO_FINE_PRESET = 256,
+    parameter int DCO_FINE_FRACTION = 0,
     parameter int FINE_GAIN       = 1640,
     parameter int GAIN_POS        = FINE_GAIN,
     parameter int GAIN_NEG        = FINE_GAIN,
@@ -24,6 +25,7 @@ module behavioural_top #(
     // in_bits: [25] DCO clock, [24:0] as cosim_top; out_div: divider output
     cosim_top #(
         .NINT(NINT), .FRAC(FRAC), .BAND(BAND), .DCO_FINE_PRESET(DCO_FINE_PRESET),
+        .DCO_FINE_FRACTION(DCO_FINE_FRACTION),
         .FINE_GAIN(FINE_GAIN), .GAIN_POS(GAIN_POS), .GAIN_NEG(GAIN_NEG), .FINE_OFFSET(FINE_OFFSET), .KP(KP), .KI(KI),
         .LOOP_SIGN(LOOP_SIGN), .TRIM(TRIM), .LOCK_COUNT(LOCK_COUNT)
     ) logic_top (

@@ -23,6 +23,7 @@ module cosim_top #(
     parameter int FRAC            = 'h800000,
     parameter int BAND            = 16,
     parameter int DCO_FINE_PRESET = 256,
+    parameter int DCO_FINE_FRACTION = 0,    // 1/256 of a code, held in the integral
     parameter int FINE_GAIN       = 1640,
     parameter int GAIN_POS        = FINE_GAIN,
     parameter int GAIN_NEG        = FINE_GAIN,
@@ -71,7 +72,8 @@ module cosim_top #(
         if (LOCK_COUNT < 16 || LOCK_COUNT > 1023)
             $fatal(1, "cosim_top: LOCK_COUNT %0d is outside 16 to 1023", LOCK_COUNT);
         if (BAND < 0 || BAND > 31 || TRIM < 0 || TRIM > 15 || DCO_FINE_PRESET < 0 ||
-            DCO_FINE_PRESET > 511 || FINE_OFFSET < 0 || FINE_OFFSET > 511)
+            DCO_FINE_PRESET > 511 || FINE_OFFSET < 0 || FINE_OFFSET > 511 ||
+            DCO_FINE_FRACTION < 0 || DCO_FINE_FRACTION > 255)
             $fatal(1, "cosim_top: a preset code is out of range");
     end
 
@@ -124,6 +126,15 @@ module cosim_top #(
         dut.core.filter.offset   = 36'(DCO_FINE_PRESET) <<< 20;
         dut.core.filter.dco_fine = 9'(DCO_FINE_PRESET);
         configured = 1'b1;
+    end
+
+    // Put the part of a code that an earlier integral would hold into the integral once the
+    // filter runs, because the integral is cleared while the filter is held.
+    initial begin
+        wait (configured === 1'b1);
+        wait (dut.core.filter.enable === 1'b1);
+        #0.01 dut.core.filter.integral = LOOP_SIGN < 0 ? -(36'(DCO_FINE_FRACTION) <<< 12)
+                                                      : 36'(DCO_FINE_FRACTION) <<< 12;
     end
 
 endmodule
