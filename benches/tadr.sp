@@ -66,9 +66,9 @@ let vnom = @vsup[dc]
 let tstart = 1e-9
 let tnom = 1/3.05e9
 
-* steps: trim sweep, null at m = 0 twice, all codes, each supply step, shortest cycle
+* steps: trim sweep, null at m = 0 twice, all codes, each supply step twice, shortest cycle
 * kind 0 trim, 5 null at m = 0, 1 nominal, 2 high supply, 3 low supply, 4 shortest cycle
-compose kinds values 0 5 5 1 2 3 4
+compose kinds values 0 5 5 1 2 2 3 3 4
 
 * nominal codes in pairs of cycles: m and sign
 compose mcode values 0 0 9 (-9) 4 (-4) 1 (-1)
@@ -80,6 +80,8 @@ compose ssupply values 0 1
 let nullnom = mcode*tnom/8
 let nullzero = 0
 let zerohalf = 20e-12
+let supplynull = vector(4)*0
+let supplyhalf = vector(2)*0 + 24e-12
 let leadzero = 10*tnom + 290e-12
 let trimsel = 8
 let failed = 0
@@ -145,8 +147,11 @@ while step < length(kinds)
     let tmv = vector(cycles)*0
   end
   if kind eq 2 or kind eq 3
-    * two points 48 ps apart about the nominal nulls at m = +9 and -9
-    * The pair is wide because t_div moves with the supply by up to 35 ps, which the lead ignores.
+    * two points about the nulls at m = +9 and -9, first 48 ps apart about the nominal nulls, then
+    * 16 ps apart about the first result
+    * t_div moves with the supply by up to 35 ps, which the first lead ignores, so the wide pair can
+    * leave the null outside it, and a chord across the bend of the transfer misplaces it by up to 2 ps.
+    let side = kind - 2
     let cycles = 5
     let mv = vector(cycles)*0
     let sv = vector(cycles)*0
@@ -156,7 +161,7 @@ while step < length(kinds)
       let code = floor(k/2)
       let mv[k+1] = msupply[code]
       let sv[k+1] = ssupply[code]
-      let target[k+1] = nullnom[2 + code] + 24e-12*(2*(k - 2*code) - 1)
+      let target[k+1] = supplynull[2*side + code] + supplyhalf[side]*(2*(k - 2*code) - 1)
       let k = k + 1
     end
     let tv = vector(cycles)*0 + trimsel
@@ -305,7 +310,8 @@ while step < length(kinds)
 
   * simulate
   let tend = tstart + cycles*tcycle + 0.3e-9
-  echo "tadr: step $&step of 7, vdd $&vrun V, trim code $&trimsel, $&cycles cycles"
+  let steps = length(kinds)
+  echo "tadr: step $&step of $&steps, vdd $&vrun V, trim code $&trimsel, $&cycles cycles"
   tran 10p $&tend
 
   * measure the searched cycles
@@ -389,6 +395,34 @@ while step < length(kinds)
       end
       let k = k + 1
     end
+    let supplynull[0] = nullnom[2]
+    let supplynull[1] = nullnom[3]
+    let supplynull[2] = nullnom[2]
+    let supplynull[3] = nullnom[3]
+  end
+
+  * place the nulls at each supply for the narrow pass
+  * The targets are corrected by the input error of this pass, which is how far t_div moved.
+  if kind eq 2 or kind eq 3
+    let offset = 0
+    let k = 1
+    while k < cycles
+      let offset = offset + (einput[k] - target[k])/(cycles - 1)
+      let k = k + 1
+    end
+    let k = 0
+    while k < 2
+      let a = 1 + 2*k
+      let slope = (diff[a+1] - diff[a])/(einput[a+1] - einput[a] + 1e-18)
+      if slope < -3 and slope > -20
+        let supplynull[2*side + k] = einput[a] - diff[a]/slope - offset
+      else
+        echo "tadr: no null found at $&vrun V for code pair $&k, slope $&slope"
+        let failed = failed + 1
+      end
+      let k = k + 1
+    end
+    let supplyhalf[side] = 8e-12
   end
 
   * keep the waveforms for the post script

@@ -320,55 +320,61 @@ cw_run run vss 3f $ wire estimate
 * one ramp with its comparator
 .subckt tadr_ramp run fast prech_b t3 t2 t1 t0 t3b t2b t1b t0b ramp out vdd vss
 * fixed ramp capacitor
-xc0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ about 1.7 times the capacitance from trim code 0 to 15
+xc0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1 $ the wide segment gates add about two units of their own
 
 * trim segments of 1, 2, 4 and 8 unit capacitors, each step under 5% of the ramp
 * Drawn as copies of one unit, because scaled squares carry the fixed edge term of each instance
 * and gave steps of 0.33, 0.32 and 0.6 ns for the three low bits at tt.
 * Each segment's top plate joins the ramp through a gate, one gate unit a capacitor unit, and
 * is held at VDD while off. Its bottom plate stays at ground, so no plate ever floats.
-xg0n ramp t0 top0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ a segment follows the precharge as fast as the ramp
-xg0p ramp t0b top0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The gates are three times the first cut's. A segment behind a narrow gate lags the ramp during
+* an R_o/8 pulse and hands its charge back just before the comparators trip, which moved the
+* span with the supply (33 ps/V at tt). The unit is 3.9 um, so that a unit with its gate's own
+* capacitance still steps under 0.25 ns at ss_hot.
+xg0n ramp t0 top0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ low resistance, so a segment keeps up with an R_o/8 pulse
+xg0p ramp t0b top0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xg0h top0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the plate at VDD while off
-xg1n ramp t1 top1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2
-xg1p ramp t1b top1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
+xg1n ramp t1 top1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=2
+xg1p ramp t1b top1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 m=2
 xg1h top1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=2
-xg2n ramp t2 top2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4
-xg2p ramp t2b top2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4
+xg2n ramp t2 top2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=4
+xg2p ramp t2b top2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 m=4
 xg2h top2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=4
-xg3n ramp t3 top3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8
-xg3p ramp t3b top3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8
+xg3n ramp t3 top3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=8
+xg3p ramp t3b top3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 m=8
 xg3h top3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=8
-xu0 top0 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu1a top1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu1b top1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu2a top2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu2b top2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu2c top2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu2d top2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu3a top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu3b top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu3c top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu3d top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu3e top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu3f top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu3g top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xu3h top3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xu0 top0 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu1a top1 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu1b top1 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu2a top2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu2b top2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu2c top2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu2d top2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu3a top3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu3b top3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu3c top3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu3d top3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu3e top3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu3f top3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu3g top3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xu3h top3 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
 * R_o branch for INP and the output discharge
 xr0 ramp mid0 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ crossing about 4.9 ns after t_div at trim code 8 and tt
 xs0 mid0 run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* R_o/8 branch, eight copies of the R_o branch
-* eight unit resistors, because m does not multiply the kit resistor
-xr1a ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
-xr1b ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
-xr1c ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
-xr1d ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
-xr1e ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
-xr1f ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
-xr1g ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
-xr1h ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.0
+* R_o/8 branch, eight unit resistors, because m does not multiply the kit resistor
+* The units are 4% longer than R_o, which centres the span. A pulse as short as the PFD overlap
+* never brings its driver to full swing and delivers about 18 ps less than a long one at tt, so
+* equal units left the span at the bottom of its range once the segment lag was gone.
+xr1a ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xr1b ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xr1c ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xr1d ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xr1e ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xr1f ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xr1g ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
+xr1h ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 xs1 mid1 fast vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 $ eight times the R_o switch, small enough to follow the shortest pulse
 
 * precharge, within 1 mV of VDD in about 0.5 ns
