@@ -85,7 +85,11 @@ def tdc_decode(bits):
 class DtcCode:
     """dtc_code: coarse code, sign and fine code of TQ, with the fine code's first-order sigma-delta.
 
-    The dither of the TDC-gain measurement is added after the sigma-delta and before the clip.
+    The coarse code is the largest whole number of branch steps, each gain_pos or gain_neg over 8,
+    that fits in fine_gain times TQ, so the fine code's share stays within one branch step
+    whatever the branch gains. Where a short negative branch cannot reach TQ near -1 even at
+    m = -9, every fine code is raised by the shortfall. The dither of the TDC-gain measurement is
+    added after the sigma-delta and before the clip.
     """
 
     def __init__(self, fine_offset=32):
@@ -94,18 +98,39 @@ class DtcCode:
         self.sign = 0
         self.fine = clamp(fine_offset, 0, FINE_CODES - 1)
         self.residue = 0
+        self.step = 0
+        self.upper = False
 
     @staticmethod
-    def step_of(tq):
-        return tq >> 21
+    def step_of(tq, fine_gain, gain_pos, gain_neg):
+        """Signed coarse step of TQ through the branch gains, -9 to 9."""
+        full = fine_gain * tq
+        if tq >= 0:
+            step = 0
+            for count in range(1, TADR_CODES + 1):
+                if full > 0 and full >= (gain_pos * count) << 21:
+                    step = count
+            return step
+        step = -TADR_CODES
+        for count in range(TADR_CODES, 0, -1):
+            if full >= -((gain_neg * count) << 21):
+                step = -count
+        return step
+
+    @staticmethod
+    def headroom(fine_gain, gain_neg):
+        """Fine codes (in 1/128 code) that m = -9 leaves short of TQ = -1."""
+        return max(0, 8 * fine_gain - 9 * gain_neg)
 
     def clock(self, tq, fine_gain, gain_pos, gain_neg, dither=0):
-        step = self.step_of(tq)
-        full = fine_gain * tq
-        coarse = (gain_neg if step < 0 else gain_pos) * (step << 21)
-        target = full - coarse
+        step = self.step_of(tq, fine_gain, gain_pos, gain_neg)
+        gain = gain_neg if step < 0 else gain_pos
+        share = fine_gain * tq - ((gain * step) << 21)
+        target = share + (self.headroom(fine_gain, gain_neg) << 21)
         level = (target >> (28 - SD_BITS)) + (self.fine_offset << SD_BITS) + self.residue
         code = (level >> SD_BITS) + dither
+        self.step = step
+        self.upper = share >= gain << 20
         self.coarse = -step if step < 0 else step
         self.sign = int(step < 0)
         self.residue = level & ((1 << SD_BITS) - 1)
@@ -258,21 +283,28 @@ class Spread:
 class Lms:
     """lms: sign LMS of the two TADR branch gains and the fine-DTC gain.
 
-    One call is one comparison: its error, the coarse step and TQ bits 20:18 of the TQ it was
-    made with, and whether those bits changed from the comparison before. The first STAGES
-    windows take steps of the error's sign alone, 2^(stage + 1) gain LSB, and the branch gains
-    follow every fine-gain step. The sign-data update runs after them.
+    One call is one comparison: its error, the coarse step it was made with, whether its fine
+    share lay in the upper half of that step, and whether TQ bits 20:18 changed from the
+    comparison before. The first STAGES windows take steps of the error's sign alone,
+    2^(stage + 1) gain LSB, and the branch gains follow every fine-gain step. The sign-data update
+    runs after them.
+
+    The fine gain must stay within half to twice its preset. Each branch gain must stay within half
+    to twice the fine gain, and the fine codes that the three gains ask for, with the fine offset
+    and the TDC-gain dither, must fit in the fine DTC.
     """
 
     WINDOW = 1024
     QUIET = 32
     STAGES = 4
+    DITHER_ROOM = 9         # codes above the reach for the TDC-gain dither and the sigma-delta
 
-    def __init__(self, fine_gain, gain_pos, gain_neg, shift=0, loop_sign=1):
+    def __init__(self, fine_gain, gain_pos, gain_neg, shift=0, loop_sign=1, fine_offset=32):
         self.extra = LMS_EXTRA_BITS
         self.presets = (fine_gain, gain_pos, gain_neg)
         self.shift = shift
         self.loop_sign = loop_sign
+        self.fine_offset = fine_offset
         self.load()
 
     def load(self):
@@ -299,11 +331,26 @@ class Lms:
     def outside(gain, preset):
         return gain < preset >> 1 or gain > preset << 1
 
-    def clock(self, error, step, remainder, moved):
-        """One enabled edge; the checks read the gains and the failed flag from before it."""
+    @staticmethod
+    def reach(fine_gain, gain_pos, gain_neg, fine_offset):
+        """Largest fine code the gains ask for, in 1/128 code, before the dither."""
+        share = max(gain_pos, gain_neg, 8 * fine_gain - 9 * gain_pos)
+        return (fine_offset << 7) + DtcCode.headroom(fine_gain, gain_neg) + share
+
+    def out_of_range(self, gains):
+        fine, pos, neg = gains
+        return (self.outside(fine, self.presets[0]) or self.outside(pos, fine) or self.outside(neg, fine)
+                or self.reach(fine, pos, neg, self.fine_offset) > (FINE_CODES - 1 - self.DITHER_ROOM) << 7)
+
+    def clock(self, error, step, upper, moved, before=(0, 0)):
+        """One enabled edge; the checks read the gains and the failed flag from before it.
+
+        before is the error and the coarse step of the comparison ahead of this one, whatever the
+        enable was then.
+        """
         gains = self.gains()
         failed_before = self.failed
-        if any(self.outside(gain, preset) for gain, preset in zip(gains, self.presets)):
+        if self.out_of_range(gains):
             self.failed = True
         stage = self.stage
         if self.window == self.WINDOW - 1:
@@ -318,19 +365,25 @@ class Lms:
         if failed_before:
             return self.gains()
 
+        # branch regressors: each branch's change of step from the comparison before
+        error_before, step_before = before
+        change = error - error_before
+        positive = max(step, 0) - max(step_before, 0)
+        negative = min(step, 0) - min(step_before, 0)
+
         # shrinking sign-sign steps, saturated words included
         if stage:
             sign = (error > 0) - (error < 0)
             update = (-sign if self.loop_sign else sign) << (self.extra + 1 + stage)
             if moved:
-                move = update if remainder & 4 else -update
+                move = update if upper else -update
                 self.fine += move
                 self.pos += move
                 self.neg += move
-            if step > 0:
-                self.pos -= update
-            elif step < 0:
-                self.neg += update
+            sign = (change > 0) - (change < 0)
+            update = (-sign if self.loop_sign else sign) << (self.extra + 1 + stage)
+            self.pos -= update * positive
+            self.neg -= update * negative
             return self.gains()
 
         # A saturated TDC word says nothing of the gains, so it is skipped.
@@ -338,15 +391,16 @@ class Lms:
             return self.gains()
         update = (-error if self.loop_sign else error) << (self.extra - self.shift)
         if moved:
-            self.fine += update if remainder & 4 else -update
-        if step > 0:
-            self.pos -= update
-        elif step < 0:
-            self.neg += update
+            self.fine += update if upper else -update
+        if abs(error_before) == TDC_RANGE:
+            return self.gains()
+        update = (-change if self.loop_sign else change) << (self.extra - self.shift)
+        self.pos -= update * ((positive > 0) - (positive < 0))
+        self.neg -= update * ((negative > 0) - (negative < 0))
         return self.gains()
 
     def in_range(self):
-        return not any(self.outside(gain, preset) for gain, preset in zip(self.gains(), self.presets))
+        return not self.out_of_range(self.gains())
 
 
 def band_search(count_of, target, bands=32):
@@ -625,7 +679,7 @@ class Loop:
         self.detector = LockDetect(registers.lock_count)
         self.spread = spread or Spread(registers.spread_step, registers.spread_half)
         self.lms = Lms(registers.fine_gain, registers.gain_pos, registers.gain_neg, registers.lms_shift,
-                       registers.loop_sign)
+                       registers.loop_sign, registers.fine_offset)
         self.lms_on = False
         self.tracking = False
         self.pull = False
@@ -644,10 +698,11 @@ class Loop:
         self.lag = lag_s
         self.time = 0.0
         self.words = []         # error words waiting for the filter, oldest first
-        self.pending = []       # (error, step, remainder bits, moved, dither, skipped) waiting for capture
+        self.pending = []       # (error, step, upper half, moved, dither, skipped) waiting for capture
         self.remainder_bits = 0
         self.trace = Trace()
         self.last_captured = None
+        self.lms_before = (0, 0)
         self.slipped = False
 
     def gains_used(self):
@@ -686,7 +741,7 @@ class Loop:
         m = self.codes.m
         if abs(m) > TADR_CODES:
             raise ModelError(f"coarse code {m} is outside the TADR's range")
-        step_value = DtcCode.step_of(tq)
+        step_value = self.codes.step
         bits = (tq >> 18) & 7
         moved = bits != self.remainder_bits
         self.remainder_bits = bits
@@ -720,15 +775,16 @@ class Loop:
         # logic bookkeeping
         skipped = self.acquiring and self.normalize and not self.pull and step_value != 0
         self.words.append(0 if skipped else error)
-        self.pending.append((error, step_value, bits, moved, self.dither, skipped))
+        self.pending.append((error, step_value, self.codes.upper, moved, self.dither, skipped))
         captured = self.pending.pop(0) if len(self.pending) > self.capture else None
         lock = self.detector.lock
         if captured is not None:
             lock = self.detector.clock(captured[0], hold=captured[5])
             if self.lms_on:
-                self.lms.clock(*captured[:4])
+                self.lms.clock(*captured[:4], self.lms_before)
             else:
                 self.lms.hold()
+            self.lms_before = captured[:2]
         self.last_captured = captured
 
         trace = self.trace
@@ -771,11 +827,11 @@ class Sequence:
     dco_probe: int = 1 << 16     # N / 256
     lms_minimum: int = 2048
     lms_max: int = 16384
-    track_minimum: int = 16
     track_max: int = 4096
 
 
-STEPS = ("power_up", "band_search", "trim", "acquire", "dco_gain", "lms", "tdc_gain", "track")
+STEPS = ("power_up", "band_search", "trim", "acquire", "dco_gain", "lms", "tdc_gain", "dco_gain_trained",
+         "track")
 
 
 @dataclass
@@ -856,35 +912,43 @@ def cold_start(blocks, registers, sequence=None, seed=1, latency=LATENCY, drift_
     report("acquire", loop)
 
     # DCO gain: the integral's move for a word step of N / 256
-    start = loop.cycle
-    sign = -1 if registers.loop_sign else 1
-    before = after = 0
-    for _ in range(sequence.dco_average):
-        loop.step()
-        before += sign * loop.filter.integral
-    loop.probe = sequence.dco_probe
-    loop.run(sequence.dco_settle)
-    for _ in range(sequence.dco_average):
-        loop.step()
-        after += sign * loop.filter.integral
-    loop.probe = 0
-    difference = after - before
-    dco_gain = 0 if difference < 0 else (difference >> 15) & 0xFFFF
-    steps["dco_gain"] = loop.cycle - start + 1
-    report(f"DCO gain {dco_gain}", loop)
-    if dco_gain == 0:
-        raise StartFailure("DCO gain measurement read zero", 8, loop)
-    loop.dco_measured = dco_gain
-    loop.use_dco_measured = True
+    def measure_dco_gain(name):
+        start = loop.cycle
+        sign = -1 if registers.loop_sign else 1
+        before = after = 0
+        for _ in range(sequence.dco_average):
+            loop.step()
+            before += sign * loop.filter.integral
+        loop.probe = sequence.dco_probe
+        loop.run(sequence.dco_settle)
+        for _ in range(sequence.dco_average):
+            loop.step()
+            after += sign * loop.filter.integral
+        loop.probe = 0
+        difference = after - before
+        gain = 0 if difference < 0 else (difference >> 15) & 0xFFFF
+        steps[name] = loop.cycle - start + 1
+        report(f"DCO gain {gain}", loop)
+        if gain == 0:
+            raise StartFailure("DCO gain measurement read zero", 8, loop)
+        loop.dco_measured = gain
+        loop.use_dco_measured = True
+        return gain
 
-    # LMS on the training word
+    measure_dco_gain("dco_gain")
+
+    # LMS on the training word, after a pull-in with the LMS held
     loop.training = True
+    loop.pull = True
+    loop.run(sequence.pull_cycles)
+    loop.pull = False
     loop.lms_on = True
-    steps["lms"] = wait(sequence.lms_max,
-                        lambda cycles: loop.lms.failed or (loop.lms.settled and cycles >= sequence.lms_minimum),
-                        10, "the LMS did not settle")
+    steps["lms"] = sequence.pull_cycles + wait(
+        sequence.lms_max - sequence.pull_cycles,
+        lambda cycles: loop.lms.failed or (loop.lms.settled and cycles + sequence.pull_cycles >= sequence.lms_minimum),
+        10, "the LMS did not settle")
     if loop.lms.failed:
-        raise StartFailure(f"an LMS gain left half to twice its preset: {loop.lms.gains()}", 9, loop)
+        raise StartFailure(f"an LMS gain left its range: {loop.lms.gains()}", 9, loop)
     report(f"LMS gains {loop.lms.gains()}", loop)
 
     # TDC gain on the training word with the LMS held, after the LMS so the word stays in range
@@ -907,13 +971,21 @@ def cold_start(blocks, registers, sequence=None, seed=1, latency=LATENCY, drift_
     loop.tdc_measured = tdc_gain
     loop.use_measured = True
 
-    # commanded word in the tracking gear, with a fresh lock count
+    # DCO gain again on the training word, now that the branch gains no longer bias the loop
+    dco_gain = measure_dco_gain("dco_gain_trained")
+
+    # Return to the commanded word in the acquisition gear, pulling in first, with a fresh lock
+    # count. The DCO gain was measured before the branch gains were trained, so the return can
+    # leave a step of several MHz, which the tracking gear slews too slowly. The tracking gear
+    # takes over at LOCKED.
     loop.detector = LockDetect(registers.lock_count)
     loop.training = False
+    loop.pull = True
+    loop.run(sequence.pull_cycles)
+    loop.pull = False
+    steps["track"] = sequence.pull_cycles + wait(
+        sequence.track_max - sequence.pull_cycles, lambda _: loop.detector.lock, 11, "tracking lock timed out")
     loop.tracking = True
-    steps["track"] = wait(sequence.track_max,
-                          lambda cycles: loop.detector.lock and cycles >= sequence.track_minimum,
-                          11, "tracking lock timed out")
     loop.spread.enabled = registers.spread
     total = sum(steps.values())
     return StartUp(band, counts, tdc_gain, dco_gain, loop.lms.gains(), total, steps, loop)

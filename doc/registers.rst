@@ -62,10 +62,29 @@ Writing CONTROL with enable set starts the sequencer. It turns the bias on,
 waits the bias time, and waits for clk_fb and for the loop domain to hold the
 latest settings. It then searches the band, trims the ramp, closes the loop in
 the acquisition gear, measures the DCO gain, runs the LMS on the training word,
-measures the TDC gain on the training word with the LMS held, and returns to
-the commanded word in the tracking gear. The TDC gain is measured after the
+measures the TDC gain on the training word with the LMS held, measures the DCO
+gain again, and returns to the commanded word in the acquisition gear. The
+tracking gear takes over in LOCKED. The TDC gain is measured after the
 LMS because an untrained fine gain can push the residual outside the TDC's
 range, which shrinks the correlation.
+
+The first DCO-gain measurement runs before the branch gains are trained. With
+branches 0.8 and 1.2 of the ideal, the comparisons with a coarse step saturate
+the TDC with one sign, the loop settles on a skewed phase, and the measurement
+came out 11% low or 13% high in the loop model. That error moves the
+normalised bandwidth and the spread feed-forward, so the second measurement on
+the training word, with the branches trained, replaces it. The integral keeps
+the first measurement's share of the training step, so the return to the
+commanded word can leave a step of 2 MHz at N = 30.5 and about 9 MHz at
+N = 29.7, where the training word is four times as far. The tracking gear's
+integral took over 4096 cycles to slew 2 MHz, so TRACK begins with 1024 cycles
+of pull-in in the acquisition gear, as ACQUIRE does, and lock is counted after
+them. The same error is left on the step to the training word, so TRAIN also
+begins with 1024 cycles of pull-in, and the LMS runs only after them. Without
+it the phase swung by up to 1.1 ns at the start of TRAIN in the loop model,
+and in the logic bench the divider edges then straddled the reference edges
+long enough to trip the DCO watchdog of the first logic.
+
 With preset start set, the band, trim and gains come from the registers, and
 the sequencer goes from the clk_fb check straight to acquisition and stays in
 that gear. You should use preset start for bring-up.
@@ -84,18 +103,19 @@ BAND          3       8192, and 16 for clk_fb to follow a window     2, 3, 4
 TRIM          4       64 a code, 16 codes                            5
 ACQUIRE       5       4096, lock counted after 1024 cycles of pull   6
 MEASURE_DCO   7       2048, or a zero gain                           8
-TRAIN         8       16384, settled after at least 5120            9, 10
+TRAIN         8       16384, 1024 of pull, settled after 6144       9, 10
 MEASURE_TDC   6       2048, or a zero gain                           7
-TRACK         9       4096, with a new lock count                    11
+MEASURE_DCO   7       2048, or a zero gain, on the training word     8
+TRACK         9       4096, lock counted after 1024 cycles of pull   11
 LOCKED        10
 FAILED        15
 ============  ======  =============================================  ==========
 
 Failure 2 means clk_fb did not follow the count window, 3 means the target lies
 below band 0 by more than the margin, 4 above band 31, 9 means an LMS gain left
-half to twice its preset, and 12 means clk_fb stopped after the
+its range (see the loop arithmetic), and 12 means clk_fb stopped after the
 start. The states are listed in the order they run, so MEASURE_TDC (6) follows
-TRAIN (8).
+TRAIN (8) and MEASURE_DCO (7) runs twice.
 
 The band search counts clk_fb at modulus 32 over 800 reference cycles, so the
 count is 25 N. The target is 25 times the word less half the spread depth. A
@@ -171,11 +191,20 @@ Comparison j is the one whose divider edge follows clk_fb rise j. The MASH 1-1
 takes the 24 fraction bits of the word and returns y (-1 to 2) and TQ (26 bits
 signed, 24 fraction bits, in DCO periods). The modulus launched on edge j - 1
 is the integer part plus y, so it is loaded at rise j. dtc_code registers the
-coarse code and sign on edge j - 1 from TQ, as step = TQ >>> 21 (eighths of a
-period), and the fine code computed on the same edge is registered once more
-and leaves on edge j. With target = fine_gain * TQ - gain_s * step * 2^21
-(28 fraction bits), where gain_s is the branch gain of the step's sign, the
-fine code is formed through a 10-bit first-order sigma-delta:
+coarse code and sign on edge j - 1 from TQ, together with fine_gain * TQ, the
+gains, the dither and the offset, and a second stage forms the fine code from
+these and registers it on edge j. The step m is counted
+in branch steps rather than in eighths of a period, so the fine share stays
+within one step of the TADR as it is. With F = fine_gain * TQ (28 fraction
+bits), m is the largest of 0 to 9 with ``F >= gain_pos * m * 2^21`` when TQ is
+0 or more (and F above 0), and otherwise the least negative of -1 to -9 with
+``F >= -gain_neg * |m| * 2^21``, or -9 when none is. With equal gains this is
+``TQ >>> 21``. A negative branch shorter than 8/9 of the fine gain cannot
+reach TQ near -1 even at m = -9, so every code is lifted by the shortfall
+``H = max(0, 8 fine_gain - 9 gain_neg)`` (in 1/128 code). With
+target = F - gain_s * m * 2^21 + H * 2^21, where gain_s is the branch gain of
+the step's sign, the fine code is formed through a 10-bit first-order
+sigma-delta:
 
 ``level = floor(target / 2^18) + fine offset * 2^10 + residue``,
 ``code = floor(level / 2^10) + dither``, ``residue = level mod 2^10``,
@@ -206,7 +235,7 @@ are the acquisition gear's register values times 2^8. Otherwise each gear's
 value is multiplied by
 ``ratio = floor(DCO gain * 2^24 / (TDC gain * fine gain))`` and divided by
 2^8. The ratio is recomputed by a 40-cycle serial divider. The DCO gain is the
-preset until MEASURE_DCO ends and the measured one after. The TDC and fine
+preset until the first MEASURE_DCO ends, and each measurement replaces it. The TDC and fine
 gains are the two presets until MEASURE_TDC ends, and then the measured TDC
 gain and the LMS output. Only their product is known before the TDC gain is
 measured, so the fine gain follows the LMS only from then on. The loop gain per cycle is
@@ -227,11 +256,27 @@ is applied for 1029 cycles, and the gain is ready on the 1030th. The DCO gain
 is the difference of two 128-cycle sums of the integral in level units, before
 a step of N/256 in the word and 512 cycles after it, shifted right by 15, and
 is ready 769 cycles after the measurement starts. Both run in the acquisition
-gear.
+gear. During the first DCO-gain measurement every comparison reaches the loop,
+because the probe makes long runs of TQ with coarse steps on some words (over
+200 cycles at N = 30.0), and a loop that left them out rang and read twice the
+gain.
 
 The LMS runs only in TRAIN. A mean error in lock, from a drift ramp or a
 change of word, would otherwise walk the sign-data branch gains. It takes e
-four cycles after the TQ it belongs to. Each gain has 12 more fraction bits.
+four cycles after the TQ it belongs to, with that comparison's m and whether
+its fine share ``F - gain_s * m * 2^21`` lay at or above half a branch step.
+Each gain has 12 more fraction bits.
+
+The branch gains are regressed on differences from the comparison before: the
+change of the error, c = e - e_before, against the change of each branch's
+step, ``dp = max(m, 0) - max(m_before, 0)`` and
+``dn = min(m, 0) - min(m_before, 0)``. The previous error and step are
+registered on every edge. A phase offset that the loop holds cancels in c.
+Branches that err in opposite directions leave an error that grows with |m|
+and has a mean, and with the error itself as data the loop's integral
+absorbed that mean until as many cycles pushed each branch one way as the
+other, so the LMS never left the presets. A loop that lost lock, with every
+word saturated, also walked both branches apart until failure 9.
 
 The first four 1024-cycle windows are coarse stages that use only the sign of
 e, so that a fine gain far from its preset is reached quickly whatever the TDC
@@ -240,27 +285,36 @@ step of 32, 16, 8 and then 4 gain LSB, negated with loop sign 1. A saturated
 word counts here, because its sign still holds. The fine gain takes +u when TQ
 bit 20 is set (the fine share above half a coarse step) and -u when it is
 clear, and is held while TQ bits 20:18 do not change. Both branch gains take
-the same step as the fine gain. On top of that the positive branch gain takes
--u when the step is positive and the negative branch gain takes +u when it is
-negative. The branch gains follow the fine gain because moving one branch up
-and the other down looks to the loop like a phase offset, which the integral
-absorbs, so that mode would come back only slowly.
+the same step as the fine gain. On top of that, with
+``v = sign(c) << (13 + s)`` negated with loop sign 1, the positive branch gain
+takes ``-v * dp`` and the negative branch gain ``-v * dn``. The branch gains
+follow the fine gain because moving one branch up and the other down looks to
+the loop like a phase offset, which the integral absorbs, so that mode would
+come back only slowly.
 
-From the fifth window on, the update is ``u = e << (12 - shift)`` with the
-same signs, without the shared step, and a saturated word is skipped. The
-gains count as settled when none moves more than 32 LSB over a 1024-cycle
-window of this stage, so TRAIN lasts at least 5120 cycles. The range check
-fails the calibration as soon as a gain leaves half to twice its preset. The
-loop model trains fine-DTC LSBs of 0.17 to 0.5 ps (1.7 to 0.59 times the
-preset gain) with branch mismatch of up to 4%, and a 0.11 ps fine DTC ends in
-failure 9. The logic trains a positive branch 0.9 and a negative branch 1.1
-times the fine gain from presets equal to it.
+From the fifth window on, the fine gain takes ``u = e << (12 - shift)`` with
+the same signs and the branch gains take ``-(c << (12 - shift)) * sign(dp)``
+and ``-(c << (12 - shift)) * sign(dn)``, negated with loop sign 1, without the
+shared step. A saturated word is skipped, and so is a branch change measured
+from one. The gains count as settled when none moves more than 32 LSB over a
+1024-cycle window of this stage, so TRAIN lasts at least 6144 cycles with its
+pull-in.
 
-A branch that is short on negative steps or long on positive steps needs fine
-codes below the fine offset, which is 32 codes (9.4 ps at 0.293 ps). The fine
-DTC clips on those steps, and the LMS does not settle. With coarse shifts of
-0.8 or 1.2 the training word needs a fine span of 540 to 555 codes at 0.293 ps
-and over 900 at 0.17 ps, more than the 512 codes of the fine DTC at any offset.
+The range check fails the calibration (failure 9) as soon as the fine gain
+leaves half to twice its preset, a branch gain leaves half to twice the fine
+gain, or the codes that the three gains ask for do not fit in the fine DTC:
+
+``128 * fine offset + H + max(gain_pos, gain_neg, 8 fine_gain - 9 gain_pos) > 128 * (511 - 9)``,
+
+where the last term is the longest fine share and 9 codes are kept for the
+TDC-gain dither of plus or minus 8 and the sigma-delta's carry. The loop model
+trains fine-DTC LSBs of 0.17 to 0.5 ps (1.7 to 0.59 times the preset gain),
+and at the tt fit trains coarse shifts of 0.8 to 1.2 on either branch, in the
+same or opposite directions. A 0.11 ps fine DTC ends in failure 9 on the
+preset range, and a 0.17 ps fine DTC with branches of 1.2 and 0.8 ends in
+failure 9 on the reach, because it needs 515 codes. The logic trains a
+positive branch 0.9 and a negative branch 1.1 times the fine gain from presets
+equal to it.
 
 The monitor keeps ``M += (e * 2^16 - M) >>> 8`` and
 ``S += (e^2 * 2^16 - S) >>> 8`` and reports both with 8 fraction bits.
@@ -271,9 +325,13 @@ Lock and loss of lock
 Lock is set after the lock count of consecutive comparisons within plus or
 minus 4 LSB and cleared by four consecutive comparisons outside. A comparison
 left out in ACQUIRE counts neither way. The count
-restarts when MEASURE_TDC ends, so LOCKED needs a full count on the commanded
-word after the training word. A reference
-that gives no edge for 8 clk_fb cycles, or a clk_fb that gives no edge for 8
-reference cycles, also clears it. The lol pin is the OR of a sticky flop on
+restarts when the second MEASURE_DCO ends, so LOCKED needs a full count on the
+commanded word after the training word. A reference
+that gives no edge for 8 clk_fb cycles, or a clk_fb that gives no event for 8
+reference cycles, also clears it. The DCO watchdog's toggle flips on every second
+clk_fb edge. With one flip an edge, divider edges that fall just after one
+reference edge and just before the next, as a slipping loop's do when TQ
+alternates, put two flips in one reference cycle and none in the next, and a
+running DCO read as stopped (failure 12). The lol pin is the OR of a sticky flop on
 each clock, so it is set by whichever clock still runs, and it stays set until
 you write clear flags in CONTROL.

@@ -237,10 +237,11 @@ module arkspread_logic (
         .square_flag(square_flag_fb)
     );
 
-    // Restart the lock count when the TDC-gain measurement ends, so that
+    // Restart the lock count when the gain measurements on the training word end, so that
     // LOCKED needs a full count on the commanded word after the training word.
     lock_detect detector (
-        .clk_fb(clk_fb), .ref_clk(ref_clk), .rst(rst), .error(error), .valid(ready && !measure_tdc_fb),
+        .clk_fb(clk_fb), .ref_clk(ref_clk), .rst(rst), .error(error),
+        .valid(ready && !(training_fb_level && (measure_tdc_fb || measure_dco_fb))),
         .hold(skipped),
         .lock_count(lock_count_fb), .clear(clear), .armed(tracking), .lock_fb(lock_fb), .lock(lock), .lol(lol),
         .ref_stopped(ref_stopped), .dco_stopped(dco_stopped), .dco_running(dco_running)

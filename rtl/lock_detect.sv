@@ -91,14 +91,21 @@ module lock_detect (
     end
 
     // DCO watchdog on ref_clk
-    logic       fb_toggle, fb_seen;
+    logic       fb_toggle, fb_half, fb_seen;
     logic [3:0] fb_quiet;
 
+    // Toggle on every second clk_fb edge. With one toggle an edge, divider edges that
+    // straddle the reference edges in turn, as a slipping loop's do, put two toggles in one
+    // reference cycle and none in the next, and the watchdog read a running DCO as stopped.
     always_ff @(posedge clk_fb or posedge rst) begin
-        if (rst)
+        if (rst) begin
+            fb_half   <= 1'b0;
             fb_toggle <= 1'b0;
-        else
-            fb_toggle <= ~fb_toggle;
+        end else begin
+            fb_half <= ~fb_half;
+            if (fb_half)
+                fb_toggle <= ~fb_toggle;
+        end
     end
 
     sync_toggle fb_edges (.clk(ref_clk), .rst(rst), .toggle(fb_toggle), .event_seen(fb_seen));

@@ -159,7 +159,9 @@ module loop_core #(
     assign dco_preset_used = configured ? dco_preset : 9'(DCO_RESET);
 
     // DTC codes, quiet while the TADR is being timed or the band counted
-    logic [8:0] fine_code;
+    logic [8:0]        fine_code;
+    logic signed [4:0] code_step;
+    logic              code_upper;
 
     assign tq_used = count_mode || trim_mode || !configured ? 26'sd0 : mash_tq;
 
@@ -174,17 +176,15 @@ module loop_core #(
         .fine_gain   (fine_gain),
         .gain_pos    (gain_pos),
         .gain_neg    (gain_neg),
+        .step        (code_step),
+        .upper       (code_upper),
         .coarse      (coarse),
         .sign        (sign),
         .fine        (fine_code)
     );
 
-    always_ff @(posedge clk_fb or posedge rst) begin
-        if (rst)
-            fine_dtc <= 9'(FINE_RESET);
-        else
-            fine_dtc <= fine_code;
-    end
+    // dtc_code registers the fine code a stage after the coarse code
+    assign fine_dtc = fine_code;
 
     // skip the comparisons made before the loop ran
     logic [2:0]        warmup;
@@ -207,7 +207,8 @@ module loop_core #(
     logic              stepped, acquiring;
     logic signed [4:0] error_loop;
 
-    assign acquiring  = loop_run && normalize && !pull && !gear && !measure_dco && !measure_tdc && !training;
+    assign acquiring  = loop_run && normalize && !pull && !gear && !measure_dco && !measure_tdc && !training &&
+                        !use_measured;
     assign skipped    = acquiring && stepped;
     assign error_loop = skipped ? 5'sd0 : error_used;
 
@@ -217,9 +218,12 @@ module loop_core #(
         .enable      (lms_run && ready),
         .load        (lms_load),
         .tq          (tq_used),
+        .step_now    (code_step),
+        .upper_then  (code_upper),
         .error       (error_used),
         .loop_sign   (loop_sign),
         .shift       (lms_shift),
+        .fine_offset (offset_used),
         .fine_preset (fine_preset),
         .pos_preset  (pos_preset),
         .neg_preset  (neg_preset),

@@ -69,6 +69,7 @@ module sequencer (
     state_t      state;
     logic [15:0] timer;
     logic        preset_mode;
+    logic        trained;
 
     assign state_code = state;
 
@@ -77,6 +78,7 @@ module sequencer (
             state        <= IDLE;
             timer        <= '0;
             preset_mode  <= 1'b0;
+            trained      <= 1'b0;
             failure      <= '0;
             bias_en      <= 1'b0;
             band         <= 5'd16;
@@ -88,6 +90,7 @@ module sequencer (
         end else if (!enable) begin
             state        <= IDLE;
             timer        <= '0;
+            trained      <= 1'b0;
             failure      <= '0;
             bias_en      <= 1'b0;
             trim_mode    <= 1'b0;
@@ -107,6 +110,7 @@ module sequencer (
                 IDLE: begin
                     bias_en     <= 1'b1;
                     timer       <= '0;
+                    trained     <= 1'b0;
                     preset_mode <= preset_start;
                     band        <= preset_band;
                     trim        <= preset_trim;
@@ -181,12 +185,17 @@ module sequencer (
                     end
 
 
+                // The first measurement runs before the branch gains are trained and can be off
+                // by over 10%, so the DCO gain is measured again on the training word after the LMS.
                 MEASURE_DCO:
                     if (dco_done) begin
                         timer <= '0;
                         if (dco_valid) begin
                             use_dco_measured <= 1'b1;
-                            state            <= TRAIN;
+                            if (trained)
+                                state <= TRACK;
+                            else
+                                state <= TRAIN;
                         end else begin
                             state   <= FAILED;
                             failure <= NO_DCO_GAIN;
@@ -201,8 +210,9 @@ module sequencer (
                         state   <= FAILED;
                         failure <= LMS_RANGE;
                     end else if (lms_settled && timer >= 16'(LMS_MINIMUM)) begin
-                        timer <= '0;
-                        state <= MEASURE_TDC;
+                        timer   <= '0;
+                        trained <= 1'b1;
+                        state   <= MEASURE_TDC;
                     end else if (timer == 16'(LMS_TIMEOUT)) begin
                         state   <= FAILED;
                         failure <= LMS_UNSETTLED;
@@ -215,7 +225,7 @@ module sequencer (
                         timer <= '0;
                         if (tdc_valid) begin
                             use_measured <= 1'b1;
-                            state        <= TRACK;
+                            state        <= MEASURE_DCO;
                         end else begin
                             state   <= FAILED;
                             failure <= NO_TDC_GAIN;
@@ -225,7 +235,7 @@ module sequencer (
                         failure <= NO_TDC_GAIN;
                     end
                 TRACK:
-                    if (locked && timer >= 16'd16) begin
+                    if (locked && timer > 16'(PULL_CYCLES)) begin
                         timer <= '0;
                         state <= LOCKED;
                     end else if (timer == 16'(ACQUIRE_TIMEOUT)) begin
@@ -257,15 +267,22 @@ module sequencer (
             normalize   <= 1'b0;
         end else begin
             loop_run    <= state >= ACQUIRE && state <= LOCKED;
-            gear        <= !preset_mode && (state == TRACK || state == LOCKED);
-            pull        <= !preset_mode && state == ACQUIRE && timer < 16'(PULL_CYCLES);
+            // TRACK returns to the commanded word in the acquisition gear, because the word
+            // step leaves the error of the first DCO-gain measurement, which the tracking gear
+            // slews too slowly.
+            gear        <= !preset_mode && state == LOCKED;
+            // TRAIN and TRACK pull in too, with the LMS held, because the first DCO-gain
+            // measurement can leave the steps to and from the training word several MHz short.
+            pull        <= !preset_mode && (state == ACQUIRE || state == TRAIN || state == TRACK) &&
+                           timer < 16'(PULL_CYCLES);
             measure_tdc <= state == MEASURE_TDC;
             measure_dco <= state == MEASURE_DCO;
             // Hold the LMS outside TRAIN, because a mean error in lock, as in a drift
             // ramp or after the word changes, walks the sign-data branch gains.
-            lms_run     <= !preset_mode && state == TRAIN;
-            lms_load    <= preset_mode || state < MEASURE_TDC || state == MEASURE_DCO || state == FAILED;
-            training    <= state == TRAIN || state == MEASURE_TDC;
+            lms_run     <= !preset_mode && state == TRAIN && timer >= 16'(PULL_CYCLES);
+            lms_load    <= preset_mode || state < MEASURE_TDC || (state == MEASURE_DCO && !trained) ||
+                           state == FAILED;
+            training    <= state == TRAIN || state == MEASURE_TDC || (state == MEASURE_DCO && trained);
             tracking    <= state == LOCKED;
             normalize   <= !preset_mode;
         end

@@ -11,9 +11,11 @@ module test_dtc_code;
     logic               rst;
     logic signed [25:0] tq = '0;
     logic        [15:0] fine_gain, gain_pos, gain_neg;
-    logic        [3:0]  coarse, coarse_high;
-    logic               sign, sign_high;
-    logic        [8:0]  fine, fine_high;
+    logic        [3:0]  coarse, coarse_high, coarse_low;
+    logic               sign, sign_high, sign_low;
+    logic        [8:0]  fine, fine_high, fine_low;
+    logic signed [4:0]  step, step_high, step_low;
+    logic               upper, upper_high, upper_low;
 
     int passed = 0;
     int failed = 0;
@@ -21,7 +23,7 @@ module test_dtc_code;
     dtc_code #(.FINE_RESET(OFFSET)) dut (
         .fine_offset(9'(OFFSET)), .dither(5'sd0),
         .clk(clk), .rst(rst), .tq(tq), .fine_gain(fine_gain),
-        .gain_pos(gain_pos), .gain_neg(gain_neg),
+        .gain_pos(gain_pos), .gain_neg(gain_neg), .step(step), .upper(upper),
         .coarse(coarse), .sign(sign), .fine(fine)
     );
 
@@ -29,8 +31,16 @@ module test_dtc_code;
     dtc_code #(.FINE_RESET(400)) dut_high (
         .fine_offset(9'd400), .dither(5'sd0),
         .clk(clk), .rst(rst), .tq(tq), .fine_gain(fine_gain),
-        .gain_pos(gain_pos), .gain_neg(gain_neg),
+        .gain_pos(gain_pos), .gain_neg(gain_neg), .step(step_high), .upper(upper_high),
         .coarse(coarse_high), .sign(sign_high), .fine(fine_high)
+    );
+
+    // third copy at offset 0 with a negative dither, to reach the bottom of the code range
+    dtc_code #(.FINE_RESET(0)) dut_low (
+        .fine_offset(9'd0), .dither(-5'sd4),
+        .clk(clk), .rst(rst), .tq(tq), .fine_gain(fine_gain),
+        .gain_pos(gain_pos), .gain_neg(gain_neg), .step(step_low), .upper(upper_low),
+        .coarse(coarse_low), .sign(sign_low), .fine(fine_low)
     );
 
     always #5 clk = ~clk;
@@ -49,9 +59,10 @@ module test_dtc_code;
         return negative ? -int'(magnitude) : int'(magnitude);
     endfunction
 
-    // apply one TQ and return the codes registered for it
+    // apply one TQ and return the codes registered for it, the fine code a stage later
     task automatic apply(input logic signed [25:0] value);
         tq = value;
+        @(posedge clk);
         @(posedge clk);
         #1;
     endtask
@@ -92,14 +103,45 @@ module test_dtc_code;
         word = 26'($rtoi(value * ONE));
         set_gains(gain, gain, gain);
         total = 0.0;
+        apply(word);
         for (int n = 0; n < 1024; n++) begin
-            apply(word);
+            @(posedge clk);
+            #1;
             total += fine;
         end
         target = OFFSET + gain * (real'(word) / ONE - $floor(8.0 * real'(word) / ONE) / 8.0);
         $display("TQ %.6f, gain %0d, mean fine %.4f, target %.4f", real'(word) / ONE, gain,
                  total / 1024.0, target);
         check($abs(total / 1024.0 - target) < 0.01, "sigma-delta mean within 0.01 code");
+    endtask
+
+    // Rebuild TQ through the branch gains; the fine share stays within one branch step.
+    task automatic branch_sweep(input int gain, input int positive, input int negative, input int samples);
+        int bad_range, bad_fine, bad_share, clipped;
+        real rebuilt, exact, headroom, share, branch, worst;
+        bad_range = 0; bad_fine = 0; bad_share = 0; clipped = 0; worst = 0.0;
+        set_gains(gain, positive, negative);
+        headroom = 8.0 * gain - 9.0 * negative > 0.0 ? (8.0 * gain - 9.0 * negative) / 8.0 : 0.0;
+        for (int n = 0; n < samples; n++) begin
+            logic signed [25:0] value;
+            value = 26'($urandom_range(0, 33554430) - 16777215);
+            apply(value);
+            exact = real'(value) / ONE;
+            branch = sign ? negative : positive;
+            if (coarse > 9 || (coarse == 0 && sign)) bad_range++;
+            if (fine == 0 || fine == 511) clipped++;
+            share = real'(fine) - OFFSET - headroom;
+            rebuilt = (coarse_step(coarse, sign) * branch / 8.0 + share) / gain;
+            if ((rebuilt - exact) * gain > 1.0 || (rebuilt - exact) * gain < -1.0) bad_fine++;
+            if ($abs(rebuilt - exact) * gain > worst) worst = $abs(rebuilt - exact) * gain;
+            if (coarse < 9 && (share < -1.0 || share > branch / 8.0 + 1.0)) bad_share++;
+        end
+        $display("gains %0d, %0d and %0d, %0d random TQ, worst rebuild error %.3f codes", gain, positive,
+                 negative, samples, worst);
+        check(bad_range == 0, $sformatf("coarse code within -9 to 9 (%0d misses)", bad_range));
+        check(clipped == 0, $sformatf("fine code never clips (%0d clipped)", clipped));
+        check(bad_fine == 0, $sformatf("TQ rebuilt within one fine code (%0d misses)", bad_fine));
+        check(bad_share == 0, $sformatf("fine share within one branch step below m = 9 (%0d misses)", bad_share));
     endtask
 
     initial begin
@@ -147,10 +189,35 @@ module test_dtc_code;
         apply(26'($rtoi(0.124 * ONE)));
         apply(26'($rtoi(0.124 * ONE)));
         check(fine_high == 511, $sformatf("fine code clips at 511 (fine %0d)", fine_high));
-        set_gains(1640, 1800, 1640);
-        apply(26'($rtoi(0.75 * ONE)));
-        apply(26'($rtoi(0.75 * ONE)));
-        check(fine == 0, $sformatf("fine code clips at 0 (fine %0d)", fine));
+        set_gains(1640, 1640, 1640);
+        apply(26'sd0);
+        apply(26'sd0);
+        check(fine_low == 0, $sformatf("fine code clips at 0 (fine %0d)", fine_low));
+
+        $display("test_dtc_code: coarse code through the branch gains");
+        set_gains(1600, 1280, 1600);
+        apply(26'($rtoi(0.95 * ONE)));
+        check(coarse == 9 && sign == 0 && fine == OFFSET + 1520 - 1440 && step == 5'sd9,
+              $sformatf("short positive branch takes m = 9 (coarse %0d, fine %0d)", coarse, fine));
+        set_gains(1600, 1920, 1600);
+        apply(26'($rtoi(0.99 * ONE)));
+        check(coarse == 6 && sign == 0 && fine == OFFSET + 1584 - 1440 && upper,
+              $sformatf("long positive branch takes m = 6 and its upper half (coarse %0d, fine %0d)", coarse, fine));
+        set_gains(1600, 1600, 1280);
+        apply(26'($rtoi(-0.95 * ONE)));
+        check(coarse == 9 && sign == 1 && fine == OFFSET + 160 - 1520 + 1440 && step == -5'sd9,
+              $sformatf("short negative branch at m = -9 lifts every code by its shortfall (fine %0d)", fine));
+        apply(26'sd0);
+        check(coarse == 0 && sign == 0 && fine == OFFSET + 160 && !upper,
+              $sformatf("the shortfall also lifts TQ 0 (fine %0d)", fine));
+        set_gains(1600, 1600, 1920);
+        apply(26'($rtoi(-0.5 * ONE)));
+        check(coarse == 4 && sign == 1 && fine == OFFSET + 960 - 800 && upper,
+              $sformatf("long negative branch takes m = -4 and its upper half (coarse %0d, fine %0d)", coarse, fine));
+        branch_sweep(1640, 1312, 1968, 3000);
+        branch_sweep(1640, 1968, 1312, 3000);
+        branch_sweep(1640, 1312, 1312, 3000);
+        branch_sweep(1640, 1968, 1968, 3000);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "test_dtc_code failed");

@@ -9,7 +9,7 @@ module test_lock_detect;
     logic signed [4:0] error = '0;
     logic        [9:0] lock_count = 10'd64;
     logic              valid = 1'b1, hold = 1'b0, clear = 1'b0;
-    logic              fb_on = 1'b1, ref_on = 1'b1;
+    logic              fb_on = 1'b1, ref_on = 1'b1, straddle = 1'b0;
     logic              lock_fb, lock, lol, ref_stopped, dco_stopped, dco_running;
 
     int passed = 0;
@@ -22,7 +22,16 @@ module test_lock_detect;
     );
 
     always #5    if (ref_on) ref_clk = ~ref_clk;
-    always #4.75 if (fb_on) clk_fb = ~clk_fb;
+    always #4.75 if (fb_on && !straddle) clk_fb = ~clk_fb;
+
+    // divider edges 0.3 ns after and then 0.3 ns before successive reference edges
+    always @(posedge ref_clk)
+        if (straddle) begin
+            #0.3 clk_fb = 1'b1;
+            #4.0 clk_fb = 1'b0;
+            #5.4 clk_fb = 1'b1;
+            #4.0 clk_fb = 1'b0;
+        end
 
     task automatic check(input bit ok, input string what);
         if (ok) begin
@@ -156,6 +165,14 @@ module test_lock_detect;
         end
         check(lol && dco_stopped && !lock, $sformatf("lol set %0d reference cycles after clk_fb stops", cycles));
         check(cycles <= 16, "within 16 reference cycles");
+
+        $display("test_lock_detect: divider edges straddling the reference edges");
+        restart(16);
+        @(negedge clk_fb);
+        straddle = 1'b1;
+        repeat (200) @(posedge ref_clk);
+        check(!dco_stopped && dco_running, "a running DCO whose edges straddle the reference edges is not stopped");
+        straddle = 1'b0;
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "test_lock_detect failed");

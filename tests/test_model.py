@@ -54,6 +54,57 @@ def test_dtc_codes_cancel_tq():
         assert abs((fine - 32) / 2000 + step / 8 - value) < 2 / 2000
 
 
+def test_dtc_coarse_code_follows_the_branch_gains():
+    codes = model.DtcCode(fine_offset=32)
+    one = model.FRACTION_ONE
+
+    # short positive branch: m = 9 holds 15/16 of a period, and the fine share is the rest
+    codes.clock(15 * one // 16, 1600 << 4, 1280 << 4, 1600 << 4)
+    assert (codes.m, codes.fine) == (9, 32 + 1500 - 1440)
+
+    # long positive branch: six steps, the share in the upper half of the seventh
+    codes.clock(63 * one // 64, 1600 << 4, 1920 << 4, 1600 << 4)
+    assert (codes.m, codes.fine, codes.upper) == (6, 32 + 1575 - 1440, True)
+
+    # Short negative branch: m = -9 falls 60 codes short at TQ = -15/16, and every code is lifted
+    # by the 160-code shortfall at TQ = -1.
+    assert model.DtcCode.headroom(1600 << 4, 1280 << 4) == 160 * 128
+    codes.clock(-15 * one // 16, 1600 << 4, 1600 << 4, 1280 << 4)
+    assert (codes.m, codes.fine) == (-9, 32 + 160 - 60)
+    codes.clock(0, 1600 << 4, 1600 << 4, 1280 << 4)
+    assert (codes.m, codes.fine) == (0, 32 + 160)
+
+    # long negative branch
+    codes.clock(int(-0.5 * one), 1600 << 4, 1600 << 4, 1920 << 4)
+    assert (codes.m, codes.fine, codes.upper) == (-4, 32 + 960 - 800, True)
+
+
+def test_dtc_codes_stay_within_one_branch_step():
+    rng = np.random.default_rng(3)
+    fine_gain = 1640 << 4
+    for positive, negative in ((1312, 1968), (1968, 1312), (1312, 1312), (1968, 1968)):
+        codes = model.DtcCode(fine_offset=32)
+        headroom = model.DtcCode.headroom(fine_gain, negative << 4) / 128
+        for tq in rng.integers(-model.FRACTION_ONE + 1, model.FRACTION_ONE, 2000):
+            codes.clock(int(tq), fine_gain, positive << 4, negative << 4)
+            branch = negative if codes.m < 0 else positive
+            share = codes.fine - 32 - headroom
+            assert abs(codes.m) <= model.TADR_CODES and 0 < codes.fine < 511
+            assert abs(codes.m * branch / 8 + share - 1640 * tq / model.FRACTION_ONE) <= 1
+            if abs(codes.m) < model.TADR_CODES:
+                assert -1 <= share <= branch / 8 + 1
+
+
+def test_lms_reach_known_answers_in_both_orders():
+    assert model.Lms.reach(16000, 16000, 16000, 32) == 32 * 128 + 16000
+    assert model.Lms.reach(16000, 12800, 16000, 32) == 32 * 128 + 16000
+    assert model.Lms.reach(16000, 16000, 12800, 32) == 32 * 128 + 12800 + 16000
+    assert model.Lms.reach(16000, 19200, 16000, 32) == model.Lms.reach(16000, 16000, 19200, 32) == 32 * 128 + 19200
+    assert model.Lms.reach(16000, 9600, 16000, 32) == 32 * 128 + 128000 - 86400
+    assert model.Lms(16000, 16000, 16000, fine_offset=400).out_of_range((16000, 16000, 16000))
+    assert not model.Lms(16000, 16000, 16000, fine_offset=370).out_of_range((16000, 16000, 16000))
+
+
 def test_lms_sign_stages_shrink_then_turn_to_sign_data():
     lms = model.Lms(16000, 16000, 16000, shift=0, loop_sign=1)
 
@@ -87,13 +138,40 @@ def test_lms_loop_sign_swaps_the_step():
     assert lms.gains() == (15968, 15968, 15936)
 
 
-def test_lms_range_is_half_to_twice_the_preset():
+def test_lms_branches_move_with_the_change_of_step_and_error():
+    lms = model.Lms(16000, 16000, 16000)
+
+    # sign steps of 32 LSB times each branch's change of step, against a rising error
+    lms.clock(2, 4, False, False, (-1, 1))
+    assert lms.gains() == (16000, 16096, 16000)
+    lms.clock(2, -3, False, False, (-1, 1))
+    assert lms.gains() == (16000, 16064, 15904)
+
+    # sign data: an error held by the loop moves neither branch, a change moves one by its size
+    lms.stage = 0
+    lms.clock(5, 3, False, False, (5, 2))
+    assert lms.gains() == (16000, 16064, 15904)
+    lms.clock(5, 3, False, False, (2, 1))
+    assert lms.gains() == (16000, 16067, 15904)
+    lms.clock(5, -2, False, False, (-8, 1))
+    assert lms.gains() == (16000, 16067, 15904)
+
+
+def test_lms_range_is_half_to_twice_the_preset_and_the_fine_gain():
     assert not model.Lms.outside(8000, 16000) and model.Lms.outside(7999, 16000)
     assert not model.Lms.outside(32000, 16000) and model.Lms.outside(32001, 16000)
     lms = model.Lms(16000, 16000, 16000)
     lms.pos = 32001 << model.LMS_EXTRA_BITS
     lms.clock(-3, 1, 4, True)
     assert lms.failed and lms.gains()[1] == 32001
+
+    # branches are judged against the fine gain, not their presets
+    lms = model.Lms(16000, 16000, 16000)
+    lms.fine = lms.pos = 30000 << model.LMS_EXTRA_BITS
+    lms.neg = 36000 << model.LMS_EXTRA_BITS
+    assert lms.in_range()
+    lms.neg = 14999 << model.LMS_EXTRA_BITS
+    assert not lms.in_range()
 
 
 def test_loop_filter_sign_and_rails():
@@ -585,15 +663,10 @@ def tt_blocks(positive=0.944, negative=0.832):
                         tdc_lsb_s=11.48e-12, tdc_offset_s=-5.06e-12)
 
 
-FINE_HEADROOM = ("a short negative or long positive coarse branch needs fine codes below the fine offset of 32, so the "
-                 "fine DTC clips on those steps and the LMS does not settle on the training word (failure 10 or 11)")
 COARSE_SHIFTS = [(0.944, 0.832), (0.8, 0.8), (1.2, 1.2), (0.8, 1.2), (1.2, 0.8)]
 
 
-@pytest.mark.parametrize("positive, negative", [(1.0, 1.0)] + [
-    pytest.param(positive, negative, marks=pytest.mark.xfail(strict=True, raises=(model.StartFailure, AssertionError),
-                                                             reason=FINE_HEADROOM))
-    for positive, negative in COARSE_SHIFTS])
+@pytest.mark.parametrize("positive, negative", [(1.0, 1.0)] + COARSE_SHIFTS)
 def test_tt_blocks_with_coarse_shift_errors(positive, negative):
     """The tt fit with the TADR's coarse shifts 0.8 to 1.2 of the ideal on each side, reset presets."""
     result = model.figures(tt_blocks(positive, negative))
@@ -615,6 +688,15 @@ def test_tt_blocks_acquire_with_untrained_branches(positive, negative):
     except model.StartFailure as failure:
         say(f"tt, coarse shifts {positive} and {negative}: failure {failure.failure} after {reached[-1]}")
     assert "acquire" in reached
+
+
+def test_branches_beyond_the_fine_range_fail_the_range_check():
+    """At 0.17 ps the fine DTC cannot hold the shortfall of a 0.8 branch and a 1.2 step above the offset."""
+    blocks = blocks_about(CENTRE_HZ, fine_dtc_lsb_s=0.17e-12, tadr_positive=1.2, tadr_negative=0.8)
+    with pytest.raises(model.StartFailure) as caught:
+        model.cold_start(blocks, model.Registers())
+    say(f"0.17 ps fine DTC, branches 1.2 and 0.8: {caught.value}")
+    assert caught.value.failure == 9
 
 
 def test_acquisition_counts_only_comparisons_without_a_step():

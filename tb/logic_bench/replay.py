@@ -121,11 +121,6 @@ class Mismatch:
         return sum(self.differ.values())
 
 
-def lms_inputs(tq):
-    step = tq >> 21
-    return step, (tq >> 18) & 7
-
-
 def replay(trace):
     """Run the model's logic classes on the RTL's inputs edge by edge and compare every output.
 
@@ -140,10 +135,12 @@ def replay(trace):
 
     loop_filter = model.LoopFilter(first["preset"], first["loop_sign"])
     codes = model.DtcCode(first["fine_offset"])
-    codes.fine = first["fine"]
+    fine_expected = first["fine"]
     lms = model.Lms(first["fine_preset"], first["pos_preset"], first["neg_preset"], first["lms_shift"],
                     first["loop_sign"])
-    history = [(0, 0, False)] * 4       # (step, remainder bits, moved), newest first
+    history = [(0, False, False)] * 4   # (step, upper half, moved), newest first
+    bits_last = 0
+    before_lms = (0, 0)                 # error and step of the comparison ahead
     spread = model.Spread(max(first["spread_step"], 1), max(first["spread_half"], 1))
     detector = model.LockDetect(first["lock_count"])
     correlator = model.TdcCorrelator()
@@ -174,24 +171,28 @@ def replay(trace):
             result.check("loop filter", k, "dco_fine", now["dco_fine"], fine)
             result.check("loop filter", k, "integral", now["integral"], loop_filter.integral)
 
-        # DTC codes
+        # DTC codes, the fine code one edge after the coarse code
         codes.fine_offset = before["fine_offset"]
         codes.clock(before["tq"], before["fine_gain"], before["gain_pos"], before["gain_neg"], before["code_dither"])
         result.check("dtc codes", k, "coarse, sign, fine", (now["coarse"], now["sign"], now["fine"]),
-                     (codes.coarse, codes.sign, codes.fine))
+                     (codes.coarse, codes.sign, fine_expected))
+        fine_expected = codes.fine
 
-        # LMS, with the regressors four edges back
-        step, bits = lms_inputs(before["lms_tq"])
-        step_then, bits_then, moved_then = history[-1]
-        history = [(step, bits, bits != history[0][1])] + history[:-1]
+        # LMS, with the regressors four edges back; the coder's step and upper half are its own
+        bits = (before["lms_tq"] >> 18) & 7
+        step_then, upper_then, moved_then = history[-1]
+        history = [(codes.step, codes.upper, bits != bits_last)] + history[:-1]
+        bits_last = bits
         lms.presets = (before["fine_preset"], before["pos_preset"], before["neg_preset"])
         lms.shift, lms.loop_sign = before["lms_shift"], before["loop_sign"]
+        lms.fine_offset = before["fine_offset"]
         if before["lms_load"]:
             lms.load()
         elif not before["lms_enable"]:
             lms.hold()
         else:
-            lms.clock(before["lms_error"], step_then, bits_then, moved_then)
+            lms.clock(before["lms_error"], step_then, upper_then, moved_then, before_lms)
+        before_lms = (before["lms_error"], step_then)
         result.check("lms", k, "gains, settled, failed",
                      (now["fine_gain"], now["gain_pos"], now["gain_neg"], now["settled"], now["failed"]),
                      (*lms.gains(), int(lms.settled), int(lms.failed)))
@@ -228,7 +229,7 @@ def replay(trace):
     return result
 
 
-STATE_ORDER = [0, 1, 2, 3, 4, 5, 7, 8, 6, 9, 10]
+STATE_ORDER = [0, 1, 2, 3, 4, 5, 7, 8, 6, 7, 9, 10]
 
 
 def state_lengths(changes, period):

@@ -215,6 +215,18 @@ async def case_branch_mismatch(dut):
 
 
 @cocotb.test()
+async def case_short_positive_branch(dut):
+    # coarse shifts of 0.8 and 1.2 of the ideal, the ends of what the TADR gives over the corners
+    await fine_dtc_case(dut, "short_positive_branch", 1.0, 0.8, 1.2)
+
+
+@cocotb.test()
+async def case_short_negative_branch(dut):
+    # m = -9 reaches only 0.9 of a period, so the fine codes are lifted by the shortfall
+    await fine_dtc_case(dut, "short_negative_branch", 1.0, 1.2, 0.8)
+
+
+@cocotb.test()
 async def case_calibration_fails(dut):
     # The true fine-DTC gain is four times the preset, far beyond the LMS range of half to twice
     # the preset, so no calibration can succeed. Twice the preset would sit on the range's edge.
