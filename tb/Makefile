@@ -3,7 +3,8 @@
 BUILD ?= ../build/tb
 RTL := $(sort $(wildcard ../rtl/*.sv))
 BENCHES := test_mash11 test_dtc_code test_tdc_decode test_loop_filter test_lock_detect \
-           test_loop_core test_monitor test_sequencer test_startup test_reset test_cosim_top
+           test_loop_core test_monitor test_sequencer test_startup test_reset test_cosim_top \
+           test_cosim_fraction
 
 .PHONY: all clean
 all: $(BENCHES:%=$(BUILD)/%.log)

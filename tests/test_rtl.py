@@ -31,6 +31,7 @@ BENCHES = [
     ("test_startup", {"TRUE_FINE_GAIN": 6560}),
     ("test_reset", {}),
     ("test_cosim_top", {}),
+    ("test_cosim_fraction", {}),
 ]
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
@@ -51,7 +52,7 @@ def compile_bench(top, sources, output, parameters):
 def run_bench(top, parameters, folder):
     image = folder / f"{top}.vvp"
     sources = [str(ROOT / "tb" / f"{top}.sv")]
-    if top in ("test_cosim_top", "test_reset"):
+    if top in ("test_cosim_top", "test_cosim_fraction", "test_reset"):
         sources.append(str(ROOT / "tb" / "cosim_top.sv"))
     compile_bench(top, sources + RTL, image, parameters)
     print("running", top)
