@@ -511,3 +511,107 @@ gain through the null at m = 0 is -11.2 to -12.1: at the null both PFD pulses la
 overlap, while the branch drivers are still switching. The overlap is 129.5 ps at ss_hot, the
 ramp window -51 ps there, and the INL 14 ps at every corner, whose cause was not found.
 
+
+Whole loop: simulator options
+-----------------------------
+
+Before the loop was timed again, four copies of its 20 ns probe ran at tt with the presets at
+their defaults (schematic, 1,432 MOSFET instances). With the kit's defaults and a 5 ps step limit
+the probe took 276 CPU s, of which about 66 s went to reading and expanding the netlist before the
+first step. ``option bypass=1`` saved 5%, but it moved the loaded DCO from 3.0437 to 2.9511 GHz,
+because a skipped device update on the tank is not a small error, so the loop never uses it and
+the earlier note that it took a fifth off holds only for the TADR alone, whose accuracy was not
+checked. A 6.5 ps step limit saved 11% and moved the DCO by 411 ppm, since the trapezoidal rule
+shortens an oscillator's period at a coarse step. ``option reltol=2e-3`` saved 13%, moved the DCO
+by 35 ppm and the reference edge by 0.07 ps, and the loop's transients now use it with the 5 ps
+limit. A 4 ns run with ``rusage all`` counted 3.6 Newton iterations a time point, three quarters of
+the analysis in device evaluation, so the cost follows the device count and no option removes
+most of it.
+
+Whole loop: preset DCO word
+---------------------------
+
+The first run of the shortened loop bench measured the loaded DCO in its open-loop probe at the
+code that the tuning deck had chosen, and moved the code by the tuning deck's average step. At tt
+the tuning deck put 3.05 GHz at band 20 and code 244, where the loaded DCO of the whole loop ran
+at 3.0764 GHz, 0.94% higher, so the code moved by 101. The tuning deck's own step between codes
+244 and 143 was 255 kHz against 261 kHz on average, which leaves the retuned DCO about 0.6 MHz
+uncertain. The loop model with the blocks fitted at tt shows why that matters: with an initial
+error of 10 ps the acquisition gear locks within 25 cycles when the DCO starts on frequency, and
+not within 38 cycles when it starts 250 kHz high or 500 kHz low, because the integral path needs
+hundreds of cycles to find a frequency step. A quarter of a fine code is 65 kHz. The bench now
+measures the loaded DCO in a 20 ns probe of the whole loop at the tuning deck's code, side by side
+with the TADR and TDC fits, retunes by the step, measures again in the open-loop probe, and sets
+the remaining fraction of a code in the integral of the co-simulated filter, as an integral that
+had found the frequency earlier would hold it.
+
+Whole loop: the DCO's mid rail moves after start
+------------------------------------------------
+
+In every open-loop probe of the whole loop at tt the DCO ran fast at first and slowed for the
+whole run. At band 20 and code 244 it fell from 3.106 GHz (3 to 6 ns) to 3.081 GHz (18 to 20 ns),
+and at code 104 from 3.086 GHz (15 to 18 ns) to 3.054 GHz (42 to 45 ns), still falling by about
+1 MHz a ns. Over the same time the DCO's mid rail rose from 0.824 to 0.913 V and its low rail
+settled from 0.469 to 0.282 V. The DCO with its stand-in loads at the same band and code held
+3.0461 GHz within 0.3 MHz from 10 to 150 ns, with vmid at 0.820 V and vlow at 0.164 V, the
+ladder's own levels. Setting the two rails and the band plates to those levels at the start of
+the loop deck left the drift as it was (vmid 0.830 to 0.913 V and the DCO 3.109 to 3.076 GHz from
+2 to 20 ns), and setting the control bits at the logic's outputs made the operating point fail,
+so the rail is pumped by something the whole loop adds, and the cause was not found. The loop
+model with the blocks fitted at tt does not lock within 38 cycles once the DCO starts 250 kHz
+off, and this DCO moves tens of MHz in the run, so the transistor loop cannot lock on this state.
+The one closed-loop run made on it was stopped before its end to free the host. The tuning deck
+and the dco deck measure within the first 8 ns, and whether the settled DCO in the whole loop
+still meets their rows is not known.
+
+Calibration with unequal coarse branches
+----------------------------------------
+
+With the blocks fitted at tt the coarse steps are 0.917 and 0.826 of T_DCO/8, and the cold start
+failed in TRAIN (failure 10). The coarse code was floor(8 TQ), so with a negative branch at 0.83
+the fine share ran down to -0.17 of a period, 190 codes below a 32-code offset. The coder now
+counts whole branch steps, m being the most steps of gain_pos/8 or gain_neg/8 that fit in the
+phase, and lifts every code by the shortfall when a short negative branch cannot reach the
+period at m = -9. Opposite branch errors still failed, because the loop's integral took the mean
+error out and the sign-data LMS stayed at its presets. The branch gains are now regressed on the
+change of the error against the change of each branch's step from the comparison before, so an
+offset that the loop holds moves neither. Untrained branches skewed the first DCO-gain
+measurement by 11 to 13%, so the gain is measured again after the TDC gain, and TRAIN and TRACK
+each start with 1024 cycles of pull-in. The DCO watchdog flipped its toggle on every clk_fb edge
+and read a running DCO as stopped when a slipping loop put two divider edges in one reference
+cycle; it now flips on every second edge. The range check judges each branch against the fine
+gain and the largest code against what the fine DTC can reach.
+
+The model bench (``signoff sim signoff/arkspread.toml model --corner C``, model with the blocks
+fitted on the schematic) now gives 1.502 MHz, 0.581 dB, 0.344 ppm and 178.4 us at tt (22.9 CPU
+minutes) and 1.598 MHz, 0.562 dB, 0.510 ppm and 208.9 us at ff_cold (23.3 CPU minutes). At
+ss_hot its TADR trim step stops before the model runs, because no trim code reads inside the
+ramp window there. In a model sweep of every pair of coarse shifts from 0.8 to 1.2 at the tt fit
+all 75 cold starts lock, the slowest in 229.3 us. The new steps cost time: a start with ideal
+branches went from 140 to 178 us. Choosing m through the branch gains puts comparators after
+the multiplier, so the coder now forms the fine code in a second stage at the same latency, and
+synthesis takes 2 min 38 s for 36,667 cells against 76 s and 33,109 before.
+
+TADR: supply figure
+-------------------
+
+The 48.7 ps/V at tt had two causes, and the PFD overlap was neither. The deck's supply steps
+placed their two points 48 ps apart about the nominal nulls, but t_div comes 22 ps earlier at
+VDD + 50 mV and 25 ps later at VDD - 50 mV, so each null fell at the edge of its pair or beyond
+it, where the transfer bends, and the chords misplaced the nulls by up to 2.3 ps. Pairs 16 ps
+apart about the true nulls read 32.9 ps/V for the same netlist. Most of the rest came from the
+trim segments: each joins the ramp through a gate of 1 um (N) and 2 um (P) a unit, lags the ramp
+during an R_o/8 pulse and hands its charge back near the comparator threshold, by an amount that
+follows the gate drive and so the supply. Each supply step now runs twice, the second pair 16 ps
+apart about the first pass's nulls and corrected for the movement of t_div. The segment gates are
+three times wider, the segment unit is a 3.9 um square instead of 4.6 um so that the trim step
+at ss_hot stays at 0.234 ns, and the R_o/8 units are 4.15 um long instead of 4.0 um. The last
+change sets the branch ratio to about 8.3 and brings the span back to 720 ps at tt: the segment
+lag had been lengthening the span, and under it a pulse as short as the overlap never brings its
+driver to full swing and delivers about 18 ps less than a long one on each side. That driver is
+not mended. ``signoff sim signoff/arkspread.toml tadr --corner tt,ss_hot,ff_cold --samples 0``
+(schematic) gives 12.7, 6.95 and 16.8 ps/V, spans of 719.6, 706.7 and 726.6 ps and ramp windows
+of 213, 168 and 184 ps, so the span and the window now hold at ss_hot. The gain through the null
+at m = 0 (-11.1, -11.0, -12.4), the gain at m = -9 at ss_hot (-5.36), the overlap at ss_hot
+(129.4 ps) and the INL (13.7, 14.3, 12.4 ps) stay unmet. The count stays at 578 MOSFET
+instances.

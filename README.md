@@ -19,9 +19,7 @@ dco ─► clk ─┬─► mmd ─► div ─► tadr (retimer, PFD, INP, main 
 ## Results
 
 Every figure below is from `signoff sim` of one bench (schematic) or from the loop model, and
-names its run. No block is drawn yet. A whole `signoff run` has not been made on this state of
-the blocks, because the transistor loop now costs about 17 CPU seconds a simulated nanosecond
-(see below).
+names its run. No block is drawn yet.
 
 | Row | Limit | tt / ss_hot / ff_cold | Source, run |
 |---|---|---|---|
@@ -38,22 +36,28 @@ the blocks, because the transistor loop now costs about 17 CPU seconds a simulat
 | TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck |
 | Fine-DTC range, LSB | at least 55 ps, at most 0.5 ps | met at the three corners (LSB 0.293 ps at tt) | schematic, `fine_dtc` deck |
 | Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck |
-| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 711.0 / 686.3 / 735.7 ps, 48.7 / 30.5 / 32.2 ps/V (no mismatch samples), -11.2 / -11.3 / -12.1 | schematic, `tadr` deck |
-| TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 96.4 / 129.5 / 72.9 ps, 184 / -51 / 172 ps, 14.4 / 13.6 / 13.7 ps, 0.18 / 0.24 / 0.14 ns | schematic, `tadr` deck |
-| Logic bench failures | 0 | 0 (13 cases, 116 checks) | RTL around the model, `logic` bench |
+| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 719.6 / 706.7 / 726.6 ps, 12.7 / 6.95 / 16.8 ps/V (nominal runs; one mismatch sample at tt read 14.0), -11.1 / -11.0 / -12.4 | schematic, `tadr` deck |
+| TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 95.9 / 129.4 / 72.6 ps, 213 / 168 / 184 ps, 13.7 / 14.3 / 12.4 ps, 0.17 / 0.23 / 0.13 ns | schematic, `tadr` deck |
+| Logic bench failures | 0 | 0 (18 cases) | RTL around the model, `logic` bench |
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
-| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | not measured: with the blocks fitted at tt the model's cold start fails in LMS training (failure 10) | model, `model` bench |
-| Whole loop on transistors, lock held | at least 10 cycles | not measured on the repaired blocks | schematic, `loop` bench |
+| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.502 / - / 1.598 MHz, 0.581 / - / 0.562 dB, 0.344 / - / 0.510 ppm, 178.4 / - / 208.9 us (ss_hot not measured) | model, `model` bench |
+| Whole loop on transistors, lock held | at least 10 cycles | not met: the DCO drifts for the whole run (tt only) | schematic, `loop` bench |
 
-With blocks typed in over their spreads (0.17 to 0.5 ps fine-DTC LSB, 7 to 21 ps TDC LSB, 200
-to 320 kHz a DCO code, 10.5 to 20 MHz band steps, ideal TADR branch gains) the model gives 1.40 to 1.57 MHz of bandwidth,
-0.57 to 0.60 dB of peaking, at most 1.9 ppm of frequency error and 138 to 161 us to lock
-(`python3 -m arkspread.model`, model). The transistor loop held 1,773 MOSFET instances, over
-the 1,100 that the plan allows for its CPU time, and its 20 ns probe took 338 CPU s at tt
-(`loop` bench, schematic). The TADR has since been cut from 919 to 578 instances, which
-brings the loop to 1,432, and the loop has not been timed again. `signoff/pending` lists every row that is not met, and every part not
+The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
+band search, trim, gain measurements and LMS: 1.502 MHz of bandwidth, 0.581 dB of peaking,
+0.344 ppm of frequency error and 178.4 us to lock at tt, and 1.598 MHz, 0.562 dB, 0.510 ppm and
+208.9 us at ff_cold (`model` bench, model with blocks fitted on the schematic). At ss_hot the
+bench stopped in its TADR trim step on the TADR before its last change, and it had not finished at
+ss_hot on the current TADR when this was written. With every pair of coarse branch shifts from
+0.8 to 1.2 at the tt fit, all 75 cold starts of the model lock, the slowest in 229.3 us.
+
+The transistor loop holds 1,432 MOSFET instances, over the 1,100 that the plan allows for its CPU
+time, and its 45 ns open-loop probe took 443 to 495 CPU s at tt on a loaded host (`loop` bench,
+schematic). In those probes the DCO slowed by about 1 MHz a ns for the whole run while its mid
+rail rose, which the loop cannot follow, so the loop does not lock on this state (see the design
+notes). `signoff/pending` lists every row that is not met, and every part not
 built, with its reason.
 
 ## Using it
