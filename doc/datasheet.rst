@@ -173,8 +173,7 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - RTL, ``reset`` bench
    * - Bandwidth, peaking, frequency accuracy, cold start
      - 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us
-     - 1.502 / - / 1.598 MHz, 0.581 / - / 0.562 dB, 0.344 / - / 0.510 ppm, 178.4 / - / 208.9 us
-       (ss_hot not measured)
+     - 1.521 / 1.563 / 1.560 MHz, 0.577 / 0.569 / 0.568 dB, 0.485 / 0.629 / 0.540 ppm, 198.6 / 167.3 / 198.3 us
      - model, ``model`` bench
    * - Whole loop on transistors, lock held
      - at least 10 cycles
@@ -186,12 +185,11 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      -
 
 The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
-band search, trim, gain measurements and LMS: 1.502 MHz of bandwidth, 0.581 dB of peaking,
-0.344 ppm of frequency error and 178.4 us to lock at tt, and 1.598 MHz, 0.562 dB, 0.510 ppm and
-208.9 us at ff_cold (``model`` bench, model with blocks fitted on the schematic). At ss_hot the
-bench stopped in its TADR trim step on the TADR before its last change, and it had not finished at
-ss_hot on the current TADR when this was written. With every pair of coarse branch shifts from
-0.8 to 1.2 at the tt fit, all 75 cold starts of the model lock, the slowest in 229.3 us.
+band search, trim, gain measurements and LMS. It gives 1.52 to 1.56 MHz of bandwidth, at most
+0.577 dB of peaking, at most 0.629 ppm of frequency error and 167 to 199 us to lock over tt,
+ss_hot and ff_cold (``signoff sim signoff/arkspread.toml model --corner tt,ss_hot,ff_cold``, model
+with blocks fitted on the schematic). With every pair of coarse branch shifts from 0.8 to 1.2 at
+the tt fit, all 75 cold starts of the model lock, the slowest in 229.3 us.
 
 The transistor loop holds 1,432 MOSFET instances, over the 1,100 that the plan allows for its CPU
 time, and its 45 ns open-loop probe took 443 to 495 CPU s at tt on a loaded host (``loop`` bench,

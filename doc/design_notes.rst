@@ -585,8 +585,10 @@ gain and the largest code against what the fine DTC can reach.
 The model bench (``signoff sim signoff/arkspread.toml model --corner C``, model with the blocks
 fitted on the schematic) now gives 1.502 MHz, 0.581 dB, 0.344 ppm and 178.4 us at tt (22.9 CPU
 minutes) and 1.598 MHz, 0.562 dB, 0.510 ppm and 208.9 us at ff_cold (23.3 CPU minutes). At
-ss_hot its TADR trim step stops before the model runs, because no trim code reads inside the
-ramp window there. In a model sweep of every pair of coarse shifts from 0.8 to 1.2 at the tt fit
+ss_hot its TADR trim step stopped before the model ran, because no trim code read inside the
+ramp window there. On the TADR of the next note the bench runs at every corner and gives
+1.521, 1.563 and 1.560 MHz, 0.577, 0.569 and 0.568 dB, 0.485, 0.629 and 0.540 ppm and 198.6,
+167.3 and 198.3 us at tt, ss_hot and ff_cold. In a model sweep of every pair of coarse shifts from 0.8 to 1.2 at the tt fit
 all 75 cold starts lock, the slowest in 229.3 us. The new steps cost time: a start with ideal
 branches went from 140 to 178 us. Choosing m through the branch gains puts comparators after
 the multiplier, so the coder now forms the fine code in a second stage at the same latency, and
