@@ -6,6 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := dco mmd tadr fine_dtc tdc bias driver
 RTL := $(wildcard rtl/*.sv)
 JOBS ?= 8
+# Start every run at once: signoff takes its jobs in the order of the locked rows, which puts the
+# transistor loop, the longest run, behind the block decks, and the host then shares its cores.
+SIGNOFF_JOBS ?= 24
 
 .PHONY: all typical check setup tools rtl reset models test signoff results clean
 
@@ -64,7 +67,7 @@ signoff: setup
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 clean:
