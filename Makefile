@@ -6,8 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := dco mmd tadr fine_dtc tdc bias driver
 RTL := $(wildcard rtl/*.sv)
 JOBS ?= 8
-# Start every run at once: signoff takes its jobs in the order of the locked rows, which puts the
-# transistor loop, the longest run, behind the block decks, and the host then shares its cores.
+# Start every run at once: signoff takes its jobs in the order of the locked rows, and the long
+# runs (TADR decks, model and loop) then overlap instead of queueing behind the block decks.
 SIGNOFF_JOBS ?= 24
 
 .PHONY: all typical check setup tools rtl reset models test signoff results clean

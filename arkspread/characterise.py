@@ -268,7 +268,6 @@ def loaded_dco(corner, folder):
 TADR_CYCLE = 30 / TARGET_HZ
 TADR_FIRST_RISE = 2e-9 + 60e-12
 TADR_SETUP = 1e-9
-TADR_TRIM_GROUP = 4
 TADR_WARMUP = dict(code=0, sign=0, offset=0.0, trim_mode=False)
 
 
@@ -374,38 +373,59 @@ def tadr_cycles(corner, path, count):
     return found
 
 
+TRIM_CODES = 16
+
+
+def first_clear_code(read, workers):
+    """First trim code whose reading has early = 0, where every code below it reads 1.
+
+    read(codes) returns a reading with an `early` field for each code. The codes still in doubt
+    are split at `workers` codes a round. Returns the code (TRIM_CODES where none reads 0) and
+    every reading taken.
+    """
+    found = {}
+    low, high = 0, TRIM_CODES
+    while low < high:
+        width = high - low
+        codes = sorted({low + width * (index + 1) // (workers + 1) for index in range(workers)})
+        found.update(read(codes))
+        for code in codes:
+            if found[code].early:
+                low = max(low, code + 1)
+            else:
+                high = min(high, code)
+    return low, found
+
+
 def tadr_trim(corner, folder, workers=1):
     """Trim code by the sequencer's rule, and t_div after the div rise.
 
     The rule keeps the first code, counted up from 0, whose main-ramp crossing in trim mode reads
-    ramp_time[1] = 0 and ramp_time[4] = 1. It runs four decks of four codes, workers at a time.
+    ramp_time[1] = 0 and ramp_time[4] = 1. A code reads ramp_time[1] = 1 below some code and 0
+    from it on, so the search splits the codes still in doubt at `workers` codes a round, each
+    code in a deck of its own, until it finds the first code that reads 0.
     """
     from concurrent.futures import ThreadPoolExecutor
     guess = 10 / TARGET_HZ + 0.3e-9
-    groups = [list(range(first, first + TADR_TRIM_GROUP)) for first in range(0, 16, TADR_TRIM_GROUP)]
 
-    def sweep(group):
-        name = f"tadr_trim_{group[0]}"
-        schedule = [dict(TADR_WARMUP, trim_mode=True, trim=group[0])]
-        schedule += [dict(TADR_WARMUP, trim_mode=True, trim=code) for code in group]
-        run_ngspice(tadr_deck(corner, folder, schedule, group[0], guess, name),
-                    f"TADR trim codes {group[0]} to {group[-1]}")
-        return tadr_cycles(corner, folder / f"{name}.txt", len(schedule))[1:]
+    def probe(code):
+        name = f"tadr_trim_{code}"
+        schedule = [dict(TADR_WARMUP, trim_mode=True, trim=code)] * 2
+        run_ngspice(tadr_deck(corner, folder, schedule, code, guess, name), f"TADR trim code {code}")
+        return tadr_cycles(corner, folder / f"{name}.txt", len(schedule))[1]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(sweep, groups))
-    readings, delays = {}, []
-    for group, cycles in zip(groups, found):
-        for code, cycle in zip(group, cycles):
-            readings[code] = (cycle.early, cycle.late)
-            delays.append(cycle.tdiv_delay)
+        def read(codes):
+            return dict(zip(codes, pool.map(probe, codes)))
+        trim, found = first_clear_code(read, workers)
+    readings = {code: (cycle.early, cycle.late) for code, cycle in found.items()}
+    delays = [cycle.tdiv_delay for cycle in found.values()]
     tdiv_delay = float(np.median(delays))
-    log("TADR trim codes: " + ", ".join(f"{code} reads {early}{late}" for code, (early, late) in readings.items()))
+    log("TADR trim codes: " + ", ".join(f"{code} reads {early}{late}"
+                                        for code, (early, late) in sorted(readings.items())))
 
-    later = [code for code, (early, _) in readings.items() if not early]
-    if not later:
+    if trim >= TRIM_CODES:
         raise MeasureError("TADR: every trim code fires before ramp_time instant 1")
-    trim = min(later)
     early, late = readings[trim]
     if not late:
         raise MeasureError(f"TADR: no trim code reads inside the ramp window (code {trim} reads "
@@ -619,7 +639,7 @@ def loop(corner, behavioural=False):
     log(f"{instances} MOSFET instances ({devices} with multipliers)")
 
     # preset runs side by side, each in its own folder
-    # The TADR fit runs its four trim decks at once here, because it lies on the bench's
+    # The TADR fit searches its trim codes four at a time here, because it lies on the bench's
     # critical path.
     jobs = {"tadr": partial(tadr_gains, workers=4), "tdc": tdc_fit, "fine_dtc": fine_dtc_lsb}
     if behavioural:

@@ -47,6 +47,10 @@ xla out_aux 0 0 vdd vdd tdc_stop sky130_fd_sc_hd__inv_1
 cw_out_main out_main 0 5f $ wire estimate
 cw_out_aux out_aux 0 5f $ wire estimate
 
+* mismatch flag, 1 in signoff's mismatch samples
+vsampled sampled 0 {MC_MM_SWITCH}
+rsampled sampled 0 1k
+
 * logic inputs for the ramp time
 xb5 ramp_time5 0 0 vdd vdd rt5_in sky130_fd_sc_hd__inv_1
 xb4 ramp_time4 0 0 vdd vdd rt4_in sky130_fd_sc_hd__inv_1
@@ -73,6 +77,17 @@ compose kinds values 0 5 5 1 2 2 3 3 4
 * nominal codes in pairs of cycles: m and sign
 compose mcode values 0 0 9 (-9) 4 (-4) 1 (-1)
 compose scode values 0 1 0 1 0 1 0 1
+compose runcodes values 0 1 2 3 4 5 6 7
+
+* Mismatch samples judge only the supply row, so they run the codes at m = +9 and -9 that its
+* search starts from, and leave out the other nominal codes and the shortest cycle.
+let sampled = @vsampled[dc]
+if sampled > 0.5
+  compose kinds values 0 5 5 1 2 2 3 3
+  compose runcodes values 2 3
+  echo "tadr: mismatch sample, supply steps only"
+  echo "supply steps only" > tadr_sample.txt
+end
 compose msupply values 9 (-9)
 compose ssupply values 0 1
 
@@ -131,16 +146,16 @@ while step < length(kinds)
   end
   if kind eq 1
     * two points 16 ps apart about each expected null
-    let cycles = 17
+    let cycles = 1 + 2*length(runcodes)
     let mv = vector(cycles)*0
     let sv = vector(cycles)*0
     let target = vector(cycles)*0 + nullzero
     let k = 0
-    while k < 16
-      let code = floor(k/2)
+    while k < cycles - 1
+      let code = runcodes[floor(k/2)]
       let mv[k+1] = mcode[code]
       let sv[k+1] = scode[code]
-      let target[k+1] = nullzero + mcode[code]*tnom/8 + 8e-12*(2*(k - 2*code) - 1)
+      let target[k+1] = nullzero + mcode[code]*tnom/8 + 8e-12*(2*(k - 2*floor(k/2)) - 1)
       let k = k + 1
     end
     let tv = vector(cycles)*0 + trimsel
@@ -384,13 +399,14 @@ while step < length(kinds)
   * nominal nulls for the supply steps
   if kind eq 1
     let k = 0
-    while k < 8
+    while k < length(runcodes)
       let a = 1 + 2*k
+      let code = runcodes[k]
       let slope = (diff[a+1] - diff[a])/(einput[a+1] - einput[a] + 1e-18)
       if slope < -3 and slope > -20
-        let nullnom[k] = einput[a] - diff[a]/slope
+        let nullnom[code] = einput[a] - diff[a]/slope
       else
-        echo "tadr: no null found for code pair $&k, slope $&slope"
+        echo "tadr: no null found for code pair $&code, slope $&slope"
         let failed = failed + 1
       end
       let k = k + 1

@@ -277,3 +277,10 @@ def test_missing_files_fail(tmp_path):
     (tmp_path / "tadr_trim.txt").write_text("time v(div)\n0 1\nx 2\n")
     result, failures = tadr.figures(tmp_path, 1.8)
     assert result == {} and any("not a number" in failure for failure in failures)
+
+
+def test_mismatch_sample_measures_trim_and_supply_only(tmp_path):
+    (tmp_path / "tadr_sample.txt").write_text("supply steps only\n")
+    result, failures = tadr.figures(tmp_path, 1.8)
+    assert result == {} and len(failures) == 3
+    assert not any("tadr_nom" in failure or "tadr_short" in failure for failure in failures)

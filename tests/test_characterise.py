@@ -82,3 +82,24 @@ def test_edges_reads_each_cycle():
 def test_edges_without_reference_fails():
     with pytest.raises(MeasureError):
         characterise.edges(edge_waves(drop_ref=True), 1.8, 0.5e-9)
+
+
+@pytest.mark.parametrize("workers", [1, 3, 4])
+def test_trim_search_finds_the_first_clear_code(workers):
+    # each threshold, from code 0 clear to no code clear
+    for threshold in range(characterise.TRIM_CODES + 1):
+        asked = []
+
+        def read(codes):
+            asked.extend(codes)
+            return {code: characterise.TadrCycle(3.5e-9, None, None, int(code < threshold), 1)
+                    for code in codes}
+
+        trim, found = characterise.first_clear_code(read, workers)
+        assert trim == threshold
+        assert len(asked) == len(set(asked))
+        assert len(asked) <= {1: 5, 3: 7, 4: 7}[workers]
+        if threshold < characterise.TRIM_CODES:
+            assert not found[trim].early
+        if threshold > 0:
+            assert found[threshold - 1].early

@@ -352,7 +352,11 @@ def figures(folder, vdd):
         margins = short_margins(data, found["short"], vdd)
         return window_figures(state["sweep"][state["code"]]["ramp"], result["overlap_ps"] * 1e-12, margins)
 
-    for group in (trim, nominal, supply, pfd, window):
+    # A mismatch sample runs the trim sweep and the supply steps alone.
+    groups = (trim, nominal, supply, pfd, window)
+    if (folder / "tadr_sample.txt").is_file():
+        groups = (trim, supply, pfd)
+    for group in groups:
         attempt(group)
     return result, failures
 
