@@ -10,7 +10,8 @@ xl2 iout2 iout2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4
 
 * band and fine controls
 * Each source drives the inverse of its bit into a kit inverter, as the logic's output stage would.
-* All bits start low (band 0, fine code 0) and the loop below alters the sources.
+* All bits start low (band 0, fine code 0) and the loop below alters the sources. A pulse source in
+* series with each fine source stays at zero except in the code-step runs.
 vb4 nb4 0 {vdd}
 xib4 nb4 0 0 vdd vdd band4 sky130_fd_sc_hd__inv_1
 vb3 nb3 0 {vdd}
@@ -21,23 +22,32 @@ vb1 nb1 0 {vdd}
 xib1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
 vb0 nb0 0 {vdd}
 xib0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
-vf8 nf8 0 {vdd}
+vf8 nf8 sf8 {vdd}
+vs8 sf8 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif8 nf8 0 0 vdd vdd fine8 sky130_fd_sc_hd__inv_1
-vf7 nf7 0 {vdd}
+vf7 nf7 sf7 {vdd}
+vs7 sf7 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif7 nf7 0 0 vdd vdd fine7 sky130_fd_sc_hd__inv_1
-vf6 nf6 0 {vdd}
+vf6 nf6 sf6 {vdd}
+vs6 sf6 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif6 nf6 0 0 vdd vdd fine6 sky130_fd_sc_hd__inv_1
-vf5 nf5 0 {vdd}
+vf5 nf5 sf5 {vdd}
+vs5 sf5 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif5 nf5 0 0 vdd vdd fine5 sky130_fd_sc_hd__inv_1
-vf4 nf4 0 {vdd}
+vf4 nf4 sf4 {vdd}
+vs4 sf4 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif4 nf4 0 0 vdd vdd fine4 sky130_fd_sc_hd__inv_1
-vf3 nf3 0 {vdd}
+vf3 nf3 sf3 {vdd}
+vs3 sf3 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif3 nf3 0 0 vdd vdd fine3 sky130_fd_sc_hd__inv_1
-vf2 nf2 0 {vdd}
+vf2 nf2 sf2 {vdd}
+vs2 sf2 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif2 nf2 0 0 vdd vdd fine2 sky130_fd_sc_hd__inv_1
-vf1 nf1 0 {vdd}
+vf1 nf1 sf1 {vdd}
+vs1 sf1 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif1 nf1 0 0 vdd vdd fine1 sky130_fd_sc_hd__inv_1
-vf0 nf0 0 {vdd}
+vf0 nf0 sf0 {vdd}
+vs0 sf0 0 dc 0 pulse(0 0 12n 40p 40p 1 2)
 xif0 nf0 0 0 vdd vdd fine0 sky130_fd_sc_hd__inv_1
 
 * oscillator
@@ -68,7 +78,7 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-save vdd clk clk_out v(outp) v(outn) v(xdco.tail) v(iout0) v(xdco.vmid) v(xdco.vlow) v(xdco.fs0) v(xdco.fs1) v(xdco.fs2) v(xdco.fs3) v(xdco.fs4) v(xdco.fs5) v(xdco.fs6) v(xdco.fs7) v(xdco.fs8) v(band0) v(band1) v(band2) v(band3) v(band4) v(xdco.bandb0) v(xdco.bandb1) v(xdco.bandb2) v(xdco.bandb3) v(xdco.bandb4) v(xdco.ba0) v(xdco.ba1) v(xdco.ba2) v(xdco.ba3) v(xdco.ba4) v(xdco.bb0) v(xdco.bb1) v(xdco.bb2) v(xdco.bb3) v(xdco.bb4) v(xdco.pk0) v(xdco.pk1) v(xdco.pk2) v(xdco.pk3) v(xdco.pk4)
+save vdd clk clk_out v(outp) v(outn) v(xdco.tail) v(iout0) v(xdco.vmid) v(xdco.vlow) v(xdco.fs0) v(xdco.fs1) v(xdco.fs2) v(xdco.fs3) v(xdco.fs4) v(xdco.fs5) v(xdco.fs6) v(xdco.fs7) v(xdco.fs8) v(band0) v(band1) v(band2) v(band3) v(band4) v(xdco.bandb0) v(xdco.bandb1) v(xdco.bandb2) v(xdco.bandb3) v(xdco.bandb4) v(xdco.ba0) v(xdco.ba1) v(xdco.ba2) v(xdco.ba3) v(xdco.ba4) v(xdco.bb0) v(xdco.bb1) v(xdco.bb2) v(xdco.bb3) v(xdco.bb4) v(xdco.pk0) v(xdco.pk1) v(xdco.pk2) v(xdco.pk3) v(xdco.pk4) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(xdco.vmref) v(xdco.vmg) v(xdco.vrep)
 
 * declare loop vectors
 * Vectors made after the first analysis live in its plot and vanish from view at the next one, so every
@@ -85,6 +95,13 @@ let freq = 0
 let best = 0
 let centre = 0
 let supply = 0
+let first = vector(4)
+let second = vector(4)
+let carry = 0
+let run = 0
+let delta = 0
+let from = 0
+let to = 0
 
 * read the supply
 op
@@ -165,6 +182,48 @@ while fine <= centre + 16
   let vd = v(outp) - v(outn)
   wrdata dco_step_band{$&band}_fine{$&fine}.txt vd v(clk)
   let fine = fine + 32
+end
+
+* step the fine code from a settled operating point
+* Each run starts from the operating point at one code, with the tank kicked as above, and steps
+* to the next code at 12 ns. A run and its reverse hand each other the settled frequency. The carry
+* across bit 8 moves the most charge, and the carry near the preset is the loop's usual case.
+let carry = floor(centre / 8 + 0.5) * 8
+if carry = 256
+  let carry = 248
+end
+let first[0] = 255
+let second[0] = 256
+let first[1] = 256
+let second[1] = 255
+let first[2] = carry - 1
+let second[2] = carry
+let first[3] = carry
+let second[3] = carry - 1
+let run = 0
+while run < 4
+  let from = first[run]
+  let to = second[run]
+  echo dco: code step at band $&band from $&from to $&to
+  let k = 8
+  while k >= 0
+    let level = supply * (1 - floor(from / 2^k) + 2 * floor(from / 2^(k + 1)))
+    alter vf$&k dc = $&level
+    let delta = supply * (floor(from / 2^k) - 2 * floor(from / 2^(k + 1)) - floor(to / 2^k) + 2 * floor(to / 2^(k + 1)))
+    alter @vs{$&k}[pulse] = [ 0 $&delta 12n 40p 40p 1 2 ]
+    let k = k - 1
+  end
+  tran 3p 32n 2.2n 3p
+  let vd = v(outp) - v(outn)
+  wrdata dco_codestep_band{$&band}_fine{$&from}_to{$&to}.txt vd v(clk) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(xdco.vmid) v(xdco.vmref) v(xdco.vmg) v(xdco.vrep) v(xdco.fs0) v(xdco.fs7) v(xdco.fs8)
+  let run = run + 1
+end
+
+* clear the steps
+let k = 8
+while k >= 0
+  alter @vs{$&k}[pulse] = [ 0 0 12n 40p 40p 1 2 ]
+  let k = k - 1
 end
 
 * hold band and preset, step temperature and supply

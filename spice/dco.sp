@@ -125,61 +125,94 @@ xfp0 fs0 outp fs0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 as=0.244 ad=0.24
 xfn0 fs0 outn fs0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
 
 * fine bit drivers
-* The second inverter pulls down to vmid. Its sizes only set how fast a bit settles.
-xfa8p fb8 fine8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
-xfa8n fb8 fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd8p fs8 fb8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xfd8n fs8 fb8 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xfa7p fb7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
-xfa7n fb7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd7p fs7 fb7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfd7n fs7 fb7 vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfa6p fb6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
-xfa6n fb6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd6p fs6 fb6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xfd6n fs6 fb6 vmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* The pull-downs sit in an isolated p-well tied to vmid, in a deep n-well at vdd. With their body
+* at vss they would keep 0.9 V of source bias and pass a few microamps near vmid, and a low bit
+* would then take 15 ns to reach its level. Pull-downs scale with the bit, so that every node
+* settles about 1 ns after the logic edge. Pull-ups are half as wide, since the depleted array
+* is small.
+xfa8p fb8 fine8 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xfa8n fb8 fine8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfd8p fs8 fb8 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xfd8n fs8 fb8 vmid vmid sky130_fd_pr__nfet_01v8 w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xfa7p fb7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfa7n fb7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfd7p fs7 fb7 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xfd7n fs7 fb7 vmid vmid sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xfa6p fb6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfa6n fb6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xfd6p fs6 fb6 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xfd6n fs6 fb6 vmid vmid sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xfa5p fb5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
 xfa5n fb5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd5p fs5 fb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd5n fs5 fb5 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd5p fs5 fb5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xfd5n fs5 fb5 vmid vmid sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xfa4p fb4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
 xfa4n fb4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd4p fs4 fb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd4n fs4 fb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd4p fs4 fb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 as=0.217 ad=0.217 ps=2.08 pd=2.08
+xfd4n fs4 fb4 vmid vmid sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xfa3p fb3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
 xfa3n fb3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfd3p fs3 fb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd3n fs3 fb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd3n fs3 fb3 vmid vmid sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.217 ad=0.217 ps=2.08 pd=2.08
 xfa2p fb2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
 xfa2n fb2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfd2p fs2 fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd2n fs2 fb2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd2n fs2 fb2 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfa1p fb1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
 xfa1n fb1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfd1p fs1 fb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd1n fs1 fb1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd1n fs1 fb1 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfa0p fb0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
 xfa0n fb0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfd0p fs0 fb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfd0n fs0 fb0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xfd0n fs0 fb0 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * mid rail
-* Eleven equal resistors put vmid at 5/11 of vdd, so it has no temperature coefficient of its own
-* and moves with the tank's centre. The 4 pF MIM holds it while a fine code step returns charge.
-* vlow, at 1/11 of vdd, holds the plates of a band bit that is on.
+* Eleven equal resistors put vmref at 5/11 of vdd, so it has no temperature coefficient of its own
+* and moves with the tank's centre. vlow, at 1/11 of vdd, holds the plates of a band bit that is on.
 xmr1 vdd vm10 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr2 vm10 vm9 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr3 vm9 vm8 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr4 vm8 vm7 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr5 vm7 vm6 vss sky130_fd_pr__res_high_po_0p35 l=5
-xmr6 vm6 vmid vss sky130_fd_pr__res_high_po_0p35 l=5
-xmr7 vmid vm4 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr6 vm6 vmref vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr7 vmref vm4 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr8 vm4 vm3 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr9 vm3 vm2 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr10 vm2 vlow vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr11 vlow vss vss sky130_fd_pr__res_high_po_0p35 l=5
-xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcl vlow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* mid rail sink
+* A low bit's channel inverts as its node falls from vdd, and that charge arrives at vmid, about
+* 0.4 pC for a carry into bit 8. A PMOS source follower sinks it, so vmid is back within 3 mV, or
+* 260 kHz, about 3.5 ns after the step. A replica of one follower unit, fed by one unit of the
+* pull-up, sits at vrep with its drain at vss like the follower. A slow amplifier holds vrep on
+* vmref by setting the shared gate vmg, so the follower units see the replica's currents and
+* voltages and vmid lands on vmref over process, temperature and supply. Low-threshold followers
+* leave vmg about 0.3 V above vss for the amplifier's output.
+xmm1 pmb ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xmm2 pmb pmb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* replica unit at 10 uA
+xmrp vrep pmb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmrf vss vmg vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* gate amplifier
+* 10 uA tail and 5 uA a side. Its pole on the 4 pF gate capacitor sets a loop near 2 MHz, slow
+* enough that a code step's kick on vmg never reaches the replica's loop. Long low-threshold devices
+* give it a gain near 35, which leaves vmid a few millivolts above vmref, up to 13 mV at ss and
+* -40 C, as vmg moves.
+xmat atail pmb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmaa amir vmref atail atail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmab vmg vrep atail atail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmac amir amir vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmad vmg amir vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* 1.2 mA pull-up and its follower, 120 units, for about 5 mS
+xmup vmid pmb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=120 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmsf vss vmg vmid vmid sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=120 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 2 pF on vmid makes a carry's step about 80 mV, which the follower's extra current clears at
+* large signal. 4 pF on the gate keeps it within 8 mV of its level while vmid moves.
+xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcg vmg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * clock buffer
 * Three AC-coupled inverters, each held at its own trip point by a 55 kOhm feedback resistor, give
@@ -226,6 +259,11 @@ cw_b1b b1b vss 3f
 cw_bid2 bid2 vss 2f
 cw_b2d b2d vss 3f
 cw_vmid vmid vss 10f
+cw_vmref vmref vss 5f
+cw_vmg vmg vss 5f
+cw_vrep vrep vss 3f
+cw_atail atail vss 2f
+cw_amir amir vss 2f
 cw_vlow vlow vss 10f
 .ends
 

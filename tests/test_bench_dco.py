@@ -241,6 +241,8 @@ def write_folder(folder, drift_values=(3.05e9, 3.051e9, 3.058e9, 3.053e9)):
     runs = [(t, v) for t in ("-40", "125") for v in ("1.71", "1.89")]
     for (temperature, supply), frequency in zip(runs, drift_values):
         write_run(folder / f"dco_drift_band{band}_fine{fine}_{temperature}C_{supply}V.txt", frequency, nets=True)
+    for first, second in ((255, 256), (239, 240)):
+        write_step_pair(folder, band, first, second, 3.05e9, 3.05e9 + lsb, 5e6, 1e-9)
     return low, high, band, fine, lsb
 
 
@@ -256,6 +258,9 @@ def test_whole_folder(tmp_path):
     assert result["stress_v"] == pytest.approx(1.6, abs=0.01)
     assert result["clock_high_pct"] == pytest.approx(100.0)
     assert result["clock_low_pct"] == pytest.approx(0.0)
+    assert result["code_settle_ns"] == pytest.approx(np.log(5e6 / 260e3), abs=0.8)
+    # four periods average a 5 MHz move that decays with 1 ns to about 2.6 MHz
+    assert result["code_move_mhz"] == pytest.approx(2.6, rel=0.1)
 
 
 def test_folder_missing_a_drift_run_fails(tmp_path):
@@ -272,3 +277,147 @@ def test_folder_missing_a_band_fails(tmp_path):
         write_run(tmp_path / f"dco_band{band}_fine511.txt", high[band], nets=True)
     with pytest.raises(MeasureError, match="dco_band31_fine0"):
         dco.figures(tmp_path, 1.8)
+
+
+STEP_AT = 8e-9
+
+
+def step_waveform(before_hz, after_hz, excursion_hz, tau, at=STEP_AT, stop=28e-9, before=255, after=256,
+                  vdd=1.8, sample=2e-12):
+    """Tank and fine inputs of a code step whose frequency jumps by excursion and decays to after_hz."""
+    time = np.arange(2.2e-9, stop, sample)
+    late = np.clip(time - at, 0.0, None)
+    frequency = np.where(time < at, before_hz, after_hz + excursion_hz * np.exp(-late / tau))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    data = {"time": time, "vd": np.sin(phase), "v(clk)": np.where(np.sin(phase) > 0, vdd, 0.0)}
+    for k in range(9):
+        bit_before, bit_after = (before >> k) & 1, (after >> k) & 1
+        data[f"v(fine{k})"] = np.where(time < at + 20e-12, vdd * bit_before, vdd * bit_after)
+    return data
+
+
+def save(path, data):
+    names = list(data)
+    np.savetxt(path, np.column_stack([data[name] for name in names]), fmt="%.12e", header=" ".join(names),
+               comments="")
+
+
+def write_step_pair(folder, band, first, second, first_hz, second_hz, excursion_hz, tau):
+    save(folder / f"dco_codestep_band{band}_fine{first}_to{second}.txt",
+         step_waveform(first_hz, second_hz, excursion_hz, tau, before=first, after=second))
+    save(folder / f"dco_codestep_band{band}_fine{second}_to{first}.txt",
+         step_waveform(second_hz, first_hz, excursion_hz, tau, before=second, after=first))
+
+
+def test_window_frequencies_of_a_steady_tank():
+    data = step_waveform(3.05e9, 3.05e9, 0.0, 1e-9)
+    start, end, frequency = dco.window_frequencies(data["time"], data["vd"])
+    assert np.allclose(frequency, 3.05e9, rtol=2e-6)
+    assert np.allclose(end - start, 4 / 3.05e9, rtol=2e-6)
+
+
+def test_code_settle_of_a_known_decay():
+    # 10 MHz decaying with 2 ns is inside 260 kHz after 2 ln(38.5) = 7.3 ns, and a window lags by up to 1.3 ns
+    for excursion in (10e6, -10e6):
+        data = step_waveform(3.05e9, 3.05026e9, excursion, 2e-9)
+        settle, move = dco.code_settle(data["time"], data["vd"], STEP_AT, 3.05026e9)
+        assert 7.0e-9 < settle < 8.8e-9
+        # four periods average the move to about 7 MHz
+        assert move == pytest.approx(7e6, rel=0.1)
+
+
+def test_code_settle_of_a_clean_step_is_one_window():
+    data = step_waveform(3.05e9, 3.05026e9, 0.0, 1e-9)
+    settle, move = dco.code_settle(data["time"], data["vd"], STEP_AT, 3.05026e9)
+    assert settle < 1.7e-9
+    assert move < 30e3
+
+
+def test_code_settle_against_a_wrong_final_never_settles():
+    data = step_waveform(3.05e9, 3.05026e9, 0.0, 1e-9)
+    settle, move = dco.code_settle(data["time"], data["vd"], STEP_AT, 3.0515e9)
+    assert settle > 18e-9
+    assert move == pytest.approx(1.24e6, rel=0.05)
+
+
+def test_code_settle_of_a_short_run_fails():
+    data = step_waveform(3.05e9, 3.05026e9, 0.0, 1e-9, stop=18e-9)
+    with pytest.raises(MeasureError, match="ends"):
+        dco.code_settle(data["time"], data["vd"], STEP_AT, 3.05026e9)
+
+
+def test_code_step_reads_the_time_and_codes():
+    data = step_waveform(3.05e9, 3.05e9, 0.0, 1e-9, before=103, after=104)
+    at, before, after = dco.code_step(data, 1.8)
+    assert at == pytest.approx(STEP_AT + 20e-12, abs=3e-12)
+    assert (before, after) == (103, 104)
+    data["v(fine5)"][:] = 0.9
+    with pytest.raises(MeasureError, match="between the thresholds"):
+        dco.code_step(data, 1.8)
+    del data["v(fine3)"]
+    with pytest.raises(MeasureError, match="fine3"):
+        dco.code_step(data, 1.8)
+
+
+def test_settled_frequency_of_a_steady_tank():
+    data = step_waveform(3.05e9, 3.07e9, 0.0, 1e-9)
+    assert dco.settled_frequency(data["time"], data["vd"], STEP_AT) == pytest.approx(3.05e9, rel=2e-6)
+
+
+def test_settled_frequency_that_still_moves_fails():
+    # the tank moves 2 MHz over the 3 ns before the step
+    time = np.arange(2.2e-9, 28e-9, 2e-12)
+    frequency = 3.05e9 + 2e6 * (time - 5e-9) / 3e-9
+    tank = np.sin(2 * np.pi * np.cumsum(frequency) * 2e-12)
+    with pytest.raises(MeasureError, match="had not settled"):
+        dco.settled_frequency(time, tank, STEP_AT)
+
+
+def test_code_steps_pair_runs_and_keep_each_result(tmp_path):
+    write_step_pair(tmp_path, 20, 255, 256, 3.05e9, 3.05026e9, 10e6, 2e-9)
+    write_step_pair(tmp_path, 20, 239, 240, 3.04e9, 3.04026e9, 1e6, 0.5e-9)
+    results = dco.code_steps(tmp_path, 1.8, 20)
+    assert set(results) == {(255, 256), (256, 255), (239, 240), (240, 239)}
+    assert results[(255, 256)][0] > 6e-9
+    assert results[(239, 240)][0] < 3e-9
+
+
+def test_worst_code_step_in_both_orders(tmp_path):
+    for slow in ((255, 256), (239, 240)):
+        folder = tmp_path / f"slow{slow[0]}"
+        folder.mkdir()
+        for pair in ((255, 256), (239, 240)):
+            tau = 2e-9 if pair == slow else 0.5e-9
+            write_step_pair(folder, 20, *pair, 3.05e9, 3.05026e9, 10e6, tau)
+        results = dco.code_steps(folder, 1.8, 20)
+        worst = max(results, key=lambda pair: results[pair][0])
+        assert worst in (slow, slow[::-1])
+        assert 7.0e-9 < results[worst][0] < 8.8e-9
+
+
+def test_code_steps_missing_the_reverse_run_fails(tmp_path):
+    write_step_pair(tmp_path, 20, 255, 256, 3.05e9, 3.05026e9, 10e6, 2e-9)
+    (tmp_path / "dco_codestep_band20_fine256_to255.txt").unlink()
+    with pytest.raises(MeasureError, match="no step from 256 to 255"):
+        dco.code_steps(tmp_path, 1.8, 20)
+
+
+def test_code_steps_with_mislabelled_or_absent_runs_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no code-step runs"):
+        dco.code_steps(tmp_path, 1.8, 20)
+    write_step_pair(tmp_path, 20, 239, 240, 3.05e9, 3.05026e9, 1e6, 1e-9)
+    with pytest.raises(MeasureError, match="255 to 256"):
+        dco.code_steps(tmp_path, 1.8, 20)
+    save(tmp_path / "dco_codestep_band20_fine255_to256.txt",
+         step_waveform(3.05e9, 3.05e9, 0.0, 1e-9, before=256, after=255))
+    with pytest.raises(MeasureError, match="step from 256 to 255"):
+        dco.code_steps(tmp_path, 1.8, 20)
+    (tmp_path / "dco_codestep_band20_fine255_to256.txt").write_text("time vd\n1e-9 0.1\n2e-9 x\n")
+    with pytest.raises(MeasureError):
+        dco.code_steps(tmp_path, 1.8, 20)
+
+
+def test_code_steps_at_a_far_band_fail(tmp_path):
+    write_step_pair(tmp_path, 5, 255, 256, 3.05e9, 3.05026e9, 10e6, 2e-9)
+    with pytest.raises(MeasureError, match="far from the preset band"):
+        dco.code_steps(tmp_path, 1.8, 20)

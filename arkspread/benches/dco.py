@@ -21,6 +21,13 @@ FINE_MARGIN_MHZ = 15.25 + 2 * 4
 DRIFT_TEMPERATURES = ("-40", "125")
 DRIFT_SUPPLIES = ("1.71", "1.89")
 
+# code steps
+STEP_WINDOW = 4
+STEP_TOLERANCE_HZ = 260e3
+STEP_SPAN_AFTER = 15e-9
+STEP_SPAN_BEFORE = 3e-9
+FINE_BITS = 9
+
 
 def _tank_devices():
     """Drain, gate and source nets of every tank device type, as wrdata columns; "0" is ground."""
@@ -186,6 +193,105 @@ def fine_lsb(steps):
     return lsb
 
 
+def window_frequencies(time, tank):
+    """Frequency over each run of STEP_WINDOW periods of tank, with each window's start and end."""
+    rises = measure.crossings(time, tank, 0.0, "rise")
+    if rises.size < STEP_WINDOW + 1:
+        raise measure.MeasureError(f"{rises.size} tank cycles, at least {STEP_WINDOW + 1} needed")
+    start, end = rises[:-STEP_WINDOW], rises[STEP_WINDOW:]
+    return start, end, STEP_WINDOW / (end - start)
+
+
+def fine_code(levels, vdd):
+    """Fine code from the nine fine input levels, bit 0 first."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (FINE_BITS,):
+        raise measure.MeasureError(f"{levels.size} fine bit levels, {FINE_BITS} needed")
+    bits = measure.logic_levels(levels, vdd)
+    return int(sum(int(bit) << k for k, bit in enumerate(bits)))
+
+
+def code_step(data, vdd):
+    """Time of the fine-code step and the codes before and after it, read from the fine inputs."""
+    time = np.asarray(data["time"], dtype=float)
+    names = [f"v(fine{k})" for k in range(FINE_BITS)]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise measure.MeasureError(f"no column {missing[0]}")
+    edges = []
+    for name in names:
+        edges.extend(measure.crossings(time, data[name], vdd / 2, "both"))
+    if not edges:
+        raise measure.MeasureError("no fine input changes")
+    at = min(edges)
+    if max(edges) - at > 0.5e-9:
+        raise measure.MeasureError(f"the fine inputs change over {(max(edges) - at) * 1e9:.2f} ns, not at once")
+    before = fine_code([data[name][0] for name in names], vdd)
+    after = fine_code([data[name][-1] for name in names], vdd)
+    return at, before, after
+
+
+def settled_frequency(time, tank, at):
+    """Mean window frequency over the STEP_SPAN_BEFORE before time at, checked to be steady."""
+    start, end, frequency = window_frequencies(time, tank)
+    inside = (start >= at - STEP_SPAN_BEFORE) & (end <= at)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"fewer than two whole windows in the {STEP_SPAN_BEFORE * 1e9:g} ns before the step")
+    spread = np.ptp(frequency[inside])
+    if spread > STEP_TOLERANCE_HZ:
+        raise measure.MeasureError(f"the frequency moves {spread / 1e3:.0f} kHz before the step, so it had not settled")
+    return float(frequency[inside].mean())
+
+
+def code_settle(time, tank, at, final):
+    """Time after the step at until every window frequency stays within STEP_TOLERANCE_HZ of final,
+    and the largest window frequency's distance from final after the step."""
+    start, end, frequency = window_frequencies(time, tank)
+    if end[-1] - at < STEP_SPAN_AFTER:
+        raise measure.MeasureError(f"the run ends {(end[-1] - at) * 1e9:.1f} ns after the step, "
+                                   f"{STEP_SPAN_AFTER * 1e9:g} ns needed")
+    after = start >= at
+    error = np.abs(frequency[after] - final)
+    outside = np.nonzero(error > STEP_TOLERANCE_HZ)[0]
+    settle = end[after][outside[-1]] if outside.size else end[after][0]
+    return float(settle - at), float(error.max())
+
+
+def code_steps(folder, vdd, band):
+    """Settling time and largest move of every code step, each pair of steps giving the other its final frequency."""
+    pattern = re.compile(r"dco_codestep_band(\d+)_fine(\d+)_to(\d+)\.txt")
+    runs = {}
+    for path in sorted(folder.glob("dco_codestep_*.txt")):
+        match = pattern.fullmatch(path.name)
+        if not match:
+            raise measure.MeasureError(f"{path.name}: unexpected code-step file name")
+        if abs(int(match.group(1)) - band) > 1:
+            raise measure.MeasureError(f"code steps ran at band {match.group(1)}, far from the preset band {band}")
+        data = measure.read_wrdata(path)
+        if "vd" not in data:
+            raise measure.MeasureError(f"{path.name}: no column vd")
+        at, before, after = code_step(data, vdd)
+        if (before, after) != (int(match.group(2)), int(match.group(3))):
+            raise measure.MeasureError(f"{path.name}: the fine inputs step from {before} to {after}")
+        runs[(before, after)] = (data, at)
+    if not runs:
+        raise measure.MeasureError("no code-step runs")
+    if (255, 256) not in runs:
+        raise measure.MeasureError("no code step from 255 to 256, the carry into bit 8")
+
+    results = {}
+    for (before, after), (data, at) in sorted(runs.items()):
+        if (after, before) not in runs:
+            raise measure.MeasureError(f"no step from {after} to {before} to give the settled frequency at {after}")
+        back, back_at = runs[(after, before)]
+        final = settled_frequency(back["time"], back["vd"], back_at)
+        settle, move = code_settle(data["time"], data["vd"], at, final)
+        print(f"dco: code {before} to {after} settles in {settle * 1e9:.2f} ns, largest move "
+              f"{move / 1e6:.3f} MHz, final {final / 1e9:.6f} GHz", file=sys.stderr)
+        results[(before, after)] = (settle, move)
+    return results
+
+
 def figures(folder, vdd):
     # read the band sweep, with clock levels and device voltages
     low = np.empty(BANDS)
@@ -247,6 +353,11 @@ def figures(folder, vdd):
         raise measure.MeasureError(f"fine steps ran at band {step_band}, far from the preset band {band}")
 
     result.update(preset_band=band, preset_fine=fine, fine_lsb_khz=fine_lsb(steps) / 1e3)
+
+    # read the code steps at the preset band
+    settling = code_steps(folder, vdd, band)
+    result["code_settle_ns"] = max(settle for settle, _ in settling.values()) * 1e9
+    result["code_move_mhz"] = max(move for _, move in settling.values()) / 1e6
     return result
 
 
