@@ -549,20 +549,40 @@ Whole loop: the DCO's mid rail moves after start
 ------------------------------------------------
 
 In every open-loop probe of the whole loop at tt the DCO ran fast at first and slowed for the
-whole run. At band 20 and code 244 it fell from 3.106 GHz (3 to 6 ns) to 3.081 GHz (18 to 20 ns),
-and at code 104 from 3.086 GHz (15 to 18 ns) to 3.054 GHz (42 to 45 ns), still falling by about
-1 MHz a ns. Over the same time the DCO's mid rail rose from 0.824 to 0.913 V and its low rail
-settled from 0.469 to 0.282 V. The DCO with its stand-in loads at the same band and code held
-3.0461 GHz within 0.3 MHz from 10 to 150 ns, with vmid at 0.820 V and vlow at 0.164 V, the
-ladder's own levels. Setting the two rails and the band plates to those levels at the start of
-the loop deck left the drift as it was (vmid 0.830 to 0.913 V and the DCO 3.109 to 3.076 GHz from
-2 to 20 ns), and setting the control bits at the logic's outputs made the operating point fail,
-so the rail is pumped by something the whole loop adds, and the cause was not found. The loop
-model with the blocks fitted at tt does not lock within 38 cycles once the DCO starts 250 kHz
-off, and this DCO moves tens of MHz in the run, so the transistor loop cannot lock on this state.
-The one closed-loop run made on it was stopped before its end to free the host. The tuning deck
-and the dco deck measure within the first 8 ns, and whether the settled DCO in the whole loop
-still meets their rows is not known.
+whole run. At code 104 it fell from 3.086 GHz (15 to 18 ns) to 3.054 GHz (42 to 45 ns), still
+falling by about 1 MHz a ns, while its mid rail rose from 0.824 to 0.913 V. The DCO with stand-in
+loads held its frequency at the same band and code, because its operating point was already at
+that code. In the whole loop the co-simulated logic's outputs are 0 at the operating point (a
+d_cosim output starts at 0 whatever the Verilog drives), so the DCO starts at band 31 and fine
+code 511 and steps to the preset 0.1 ns later. Scratch decks of the DCO alone with the same step
+reproduced the drift, and a carry from 255 to 256 held from the operating point showed the fault
+plainly: the DCO jumped 55 MHz instead of 260 kHz and was still 13 MHz fast 40 ns later.
+
+Two faults added up. A bit going low inverts its MOS capacitors' channels, and that charge, about
+0.4 pC for a carry into bit 8, lands on vmid, which was the tap of a resistor ladder (about
+14 kOhm) with 4 pF and a 56 ns time constant. The fine drivers' pull-downs to vmid had their body
+at vss, so with the source at 0.82 V they sat at threshold and a low bit took about 15 ns to reach
+its level. The frequency moves by several hundred MHz per volt of vmid, so a one-LSB step down
+moved the frequency up for tens of nanoseconds, against the loop's sign.
+
+The pull-downs now sit in an isolated p-well tied to vmid inside a deep n-well at vdd, scaled
+with the bit, and vmid is held by a low-threshold PMOS follower (120 units, 1.2 mA pull-up)
+whose gate a slow amplifier sets from a replica so that vmid lands on the ladder tap. vlow, which
+shared that ladder, has a ladder of its own: a band change kicks it by 0.24 V, and through the
+shared ladder and the slow replica loop that kick left vmid 20 mV high and the DCO 2 MHz fast for
+over 100 ns after the start. The dco deck now steps the fine code at the preset band (255 to 256
+and a carry near the preset, each way) and prints dco.code_settle_ns, judged by the row
+dco_code_settle. ``signoff sim signoff/arkspread.toml dco --corner tt,ss_hot,ff_cold``
+(schematic) gives 3.20, 4.18 and 2.56 ns, with every dco row met. On a scratch deck at tt the start
+from band 31 and code 511 to band 16 and code 104 now holds 2.9617 GHz within 70 kHz from 10 to
+150 ns, the same frequency as the DCO started at that code, and a carry into bit 8 settles within
+3 ns. The fix adds 11 MOSFET instances, ten resistors and about 1.2 mA.
+
+The drift row got worse at tt and ff_cold (18.0 and 28.9 MHz against 13.1 and 25.7), because the
+old 7 ns drift runs ended while vmid still held the charge of the tank's start, which hid part of
+the tank's supply term. Headroom still holds (34.5, 32.6 and 37.3 MHz). A carry into bit 8 still
+leaves the clock about 6 ps ahead of an ideal step at tt, so the loop sees a phase kick whenever
+the fine word crosses 255 and 256.
 
 Calibration with unequal coarse branches
 ----------------------------------------
@@ -617,3 +637,37 @@ of 213, 168 and 184 ps, so the span and the window now hold at ss_hot. The gain 
 at m = 0 (-11.1, -11.0, -12.4), the gain at m = -9 at ss_hot (-5.36), the overlap at ss_hot
 (129.4 ps) and the INL (13.7, 14.3, 12.4 ps) stay unmet. The count stays at 578 MOSFET
 instances.
+
+TADR: time step
+---------------
+
+The tadr deck costs 1,407 CPU s at tt on a quiet host (``ngspice -b`` on the deck that ``signoff
+sim signoff/arkspread.toml tadr --corner tt`` writes), and with its six mismatch samples it was the
+largest part of CI. A step limit of 25 ps instead of 10 ps cut that by a third, but moved the
+figures far: supply 118 ps/V instead of 12.7, INL 28.1 ps instead of 13.7 and the gain at m = -9
+-4.28 instead of -6.96. At 50 ps the supply read 72.8 ps/V. A run at 5 ps (2,254 CPU s) read
+10.2 ps/V, 13.5 ps, -7.58 and a span of 720.3 ps against 719.6, so the 10 ps figures are not
+fully converged either: the gain at m = -9 and the supply figure move by 9% and 25% between 10
+and 5 ps, both in the direction that the rows favour. The deck keeps 10 ps. Its mismatch samples
+now run only the trim sweep and the supply steps, with the nominal codes at m = +9 and -9 that the
+supply search starts from, which cuts a sample from about 1,580 to 1,230 CPU s with the same
+supply figures (13.66 and 40.41 ps/V for samples 1 and 2 at tt).
+
+The loop and model benches pick the TADR trim code by the sequencer's rule. Instead of sweeping
+all sixteen codes in four decks, they now split the codes still in doubt, one two-cycle deck a
+code, since every code below the chosen one reads ramp_time[1] = 1 and every code from it reads
+0. The model bench at tt then probes four or five codes instead of sixteen, picks the same code
+(6) and the same t_div. Its fits had taken about 2,000 CPU s, and the whole bench now takes 1,098.
+
+CI time
+-------
+
+The last submission's CI ended in SIGNOFF FAIL after 5,309 s, where a local run of the same
+commit on a clean clone had ended SIGNOFF OPEN after 5,295 s. The part of CI's output on record
+does not show which item failed. In the local run the dco deck took 28 of its 30 default minutes
+at each corner, with all 24 sign-off jobs sharing 8 cores, so a slightly slower host times it
+out, and its rows are not on the pending list. Every deck that takes more than a few minutes now
+has its own minutes, set from its CPU time under the load of a whole run, the loop bench is cut
+at 30 minutes instead of 80 (its closed-loop run cannot finish within CI's budget, see
+loop_cpu_budget), and the model bench is no longer niced, which had starved it until the TADR
+runs ended.

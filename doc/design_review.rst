@@ -267,8 +267,9 @@ the logic was synthesised with register-fed gains. Each finding was shown by a s
      - KLU for every transient, preset runs side by side, TADR preset decks that measure every cycle
        they run, time-zero presets in the co-simulation wrapper. The loop bench now runs its four
        fits at once with a 20 ns probe in the DCO fit, one open-loop probe, 38 cycles and a relative
-       tolerance of 2e-3, and ``make check`` starts every sign-off run at once so that the loop is not
-       queued behind the block decks.
+       tolerance of 2e-3, and ``make check`` starts every sign-off run at once so that no bench waits
+       behind the long runs. The loop's closed-loop run still needs over an hour of CPU, so CI cuts
+       the bench at 30 minutes and its rows stay listed.
      - Each transistor bench prints its probe's CPU seconds per simulated ns. CI's wall time is in
        the closing note of each change. The loop still misses its budget (``loop_cpu_budget`` on
        the pending list).

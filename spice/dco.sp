@@ -167,9 +167,9 @@ xfa0n fb0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 
 xfd0p fs0 fb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xfd0n fs0 fb0 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* mid rail
+* mid rail reference
 * Eleven equal resistors put vmref at 5/11 of vdd, so it has no temperature coefficient of its own
-* and moves with the tank's centre. vlow, at 1/11 of vdd, holds the plates of a band bit that is on.
+* and moves with the tank's centre.
 xmr1 vdd vm10 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr2 vm10 vm9 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr3 vm9 vm8 vss sky130_fd_pr__res_high_po_0p35 l=5
@@ -179,8 +179,23 @@ xmr6 vm6 vmref vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr7 vmref vm4 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr8 vm4 vm3 vss sky130_fd_pr__res_high_po_0p35 l=5
 xmr9 vm3 vm2 vss sky130_fd_pr__res_high_po_0p35 l=5
-xmr10 vm2 vlow vss sky130_fd_pr__res_high_po_0p35 l=5
-xmr11 vlow vss vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr10 vm2 vm1 vss sky130_fd_pr__res_high_po_0p35 l=5
+xmr11 vm1 vss vss sky130_fd_pr__res_high_po_0p35 l=5
+
+* low rail
+* vlow, near 1/11 of vdd, holds the plates of a band bit that is on. It has a ladder of its own,
+* because a band change kicks it by 0.24 V, and on the shared ladder that kick moved vmref and, through
+* the slow replica loop, left vmid 20 mV high and the DCO 2 MHz fast for over 100 ns.
+xlr10 vdd vl9 vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr9 vl9 vl8 vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr8 vl8 vl7 vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr7 vl7 vl6 vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr6 vl6 vl5 vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr5 vl5 vl4 vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr4 vl4 vl3 vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr3 vl3 vl2 vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr2 vl2 vlow vss sky130_fd_pr__res_high_po_0p35 l=5
+xlr1 vlow vss vss sky130_fd_pr__res_high_po_0p35 l=5
 xcl vlow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * mid rail sink
