@@ -25,7 +25,8 @@ Blocks
      - NMOS cross-coupled pair with a 44x tail mirror, 2 nH coil (pi model, Q 10), 5-bit MIM band
        bank (a band bit high disconnects capacitance), 9-bit MOS-capacitor fine array (a fine bit
        high raises the frequency), off plates returned to mid and low rails so that no oxide sees
-       the tank peak, and a clock buffer of three AC-coupled self-biased stages and three plain
+       the tank peak, a mid rail held by a replica-set PMOS follower and fine-bit pull-downs in an
+       isolated p-well, so that a fine-code step settles within a few nanoseconds, and a clock buffer of three AC-coupled self-biased stages and three plain
        stages sized for the divider, TADR and driver.
    * - ``mmd``
      - vdd vss clk modulus5..modulus0 div
@@ -101,35 +102,39 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - Source, run
    * - DCO lowest frequency
      - at most 2.96 GHz
-     - 2.758 / 2.619 / 2.905 GHz
+     - 2.759 / 2.618 / 2.907 GHz
      - schematic, ``dco`` deck
    * - DCO highest frequency
      - at least 3.096 GHz
-     - 3.285 / 3.132 / 3.456 GHz
+     - 3.287 / 3.133 / 3.458 GHz
      - schematic, ``dco`` deck
    * - DCO band overlap
      - at least 30%
-     - 89.7 / 87.1 / 91.9%
+     - 89.7 / 87.3 / 92.0%
      - schematic, ``dco`` deck
    * - DCO fine range, largest band step
      - at least 50 MHz, at most 18 MHz at tt
-     - 109.5, 16.0 / 89.8, 16.5 / 134.8, 15.9 MHz
+     - 109.8, 16.1 / 90.3, 16.5 / 134.3, 16.0 MHz
      - schematic, ``dco`` deck
    * - DCO drift with band and code held
      - counted twice in the headroom
-     - 13.1 / 13.0 / 25.7 MHz
+     - 18.0 / 9.0 / 28.9 MHz
      - schematic, ``dco`` deck
    * - DCO fine headroom
      - at least 0
-     - 44.0 / 24.0 / 44.3 MHz
+     - 34.5 / 32.6 / 37.3 MHz
      - schematic, ``dco`` deck
    * - DCO fine step
      - at most 100 kHz after the sigma-delta
-     - 266 / 258 / 282 kHz a code, 1/16 of a code through the loop filter's sigma-delta
+     - 260 / 250 / 279 kHz a code, 1/16 of a code through the loop filter's sigma-delta
      - schematic, ``dco`` deck; RTL
    * - Largest device voltage in the tank
      - at most 1.98 V
-     - 1.780 / 1.827 / 1.901 V
+     - 1.756 / 1.748 / 1.887 V
+     - schematic, ``dco`` deck
+   * - DCO settling after a fine-code step
+     - at most 10 ns
+     - 3.20 / 4.18 / 2.56 ns (255 to 256 and a carry near the preset, both ways)
      - schematic, ``dco`` deck
    * - Forwarded-clock duty cycle at 0.4 pF
      - 45 to 55%

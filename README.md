@@ -23,14 +23,15 @@ names its run. No block is drawn yet.
 
 | Row | Limit | tt / ss_hot / ff_cold | Source, run |
 |---|---|---|---|
-| DCO lowest frequency | at most 2.96 GHz | 2.758 / 2.619 / 2.905 GHz | schematic, `dco` deck |
-| DCO highest frequency | at least 3.096 GHz | 3.285 / 3.132 / 3.456 GHz | schematic, `dco` deck |
-| DCO band overlap | at least 30% | 89.7 / 87.1 / 91.9% | schematic, `dco` deck |
-| DCO largest band step | at most 18 MHz at tt, 20 MHz elsewhere | 16.0 / 16.5 / 15.9 MHz | schematic, `dco` deck |
-| DCO fine range | at least 50 MHz | 109.5 / 89.8 / 134.8 MHz | schematic, `dco` deck |
-| DCO drift, band and code held | counted twice in the headroom | 13.1 / 13.0 / 25.7 MHz | schematic, `dco` deck |
-| DCO fine headroom | at least 0 | 44.0 / 24.0 / 44.3 MHz | schematic, `dco` deck |
-| DCO device stress | at most 1.98 V | 1.780 / 1.827 / 1.901 V | schematic, `dco` deck |
+| DCO lowest frequency | at most 2.96 GHz | 2.759 / 2.618 / 2.907 GHz | schematic, `dco` deck |
+| DCO highest frequency | at least 3.096 GHz | 3.287 / 3.133 / 3.458 GHz | schematic, `dco` deck |
+| DCO band overlap | at least 30% | 89.7 / 87.3 / 92.0% | schematic, `dco` deck |
+| DCO largest band step | at most 18 MHz at tt, 20 MHz elsewhere | 16.1 / 16.5 / 16.0 MHz | schematic, `dco` deck |
+| DCO fine range | at least 50 MHz | 109.8 / 90.3 / 134.3 MHz | schematic, `dco` deck |
+| DCO drift, band and code held | counted twice in the headroom | 18.0 / 9.0 / 28.9 MHz | schematic, `dco` deck |
+| DCO fine headroom | at least 0 | 34.5 / 32.6 / 37.3 MHz | schematic, `dco` deck |
+| DCO device stress | at most 1.98 V | 1.756 / 1.748 / 1.887 V | schematic, `dco` deck |
+| DCO settling after a fine-code step | at most 10 ns | 3.20 / 4.18 / 2.56 ns | schematic, `dco` deck |
 | Forwarded-clock duty at 0.4 pF | 45 to 55% | 52.4 / 50.0 / 53.1% | schematic, `driver` deck |
 | Bias current after a supply ramp | -40% to +60% | -30.8% to +52.6% over the three corners | schematic, `bias` deck |
 | TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck |
