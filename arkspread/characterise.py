@@ -738,11 +738,9 @@ def loop(corner, behavioural=False):
     locked = float(np.mean(errors[-10:]))
     settled = errors[SKIPPED_EDGES:] - locked
     initial = float(settled[0])
-    if held:
-        span = np.arange(held)
-        drift = float(np.polyfit(span, errors[-held:], 1)[0]) if held > 1 else 0.0
-    else:
-        drift = float("nan")
+    drift = None
+    if held > 1:
+        drift = float(np.polyfit(np.arange(held), errors[-held:], 1)[0])
 
     # model from the same initial error, with the blocks measured here
     from arkspread import model
@@ -757,17 +755,20 @@ def loop(corner, behavioural=False):
         model.step_response(blocks, presets.parameters(), 0.0, settled.size)
     for index, (run_error, model_error) in enumerate(zip(settled, predicted)):
         log(f"step response {index:2d}: run {run_error * 1e12:6.2f} ps, model {model_error * 1e12:6.2f} ps")
-    return {
+    # The drift over the held cycles exists only where the lock flag held.
+    figures = {
         "held_cycles": held,
         "initial_error_ps": abs(initial) * 1e12,
         "final_error_ps": float(np.max(np.abs(errors[-10:] - locked))) * 1e12,
-        "drift_ps_per_cycle": drift * 1e12,
         "model_error_pct": model.agreement_pct(predicted, settled, initial),
         "mosfets": instances,
         "mosfet_devices": devices,
         "probe_cpu_s_per_ns": probe_cpu / (PROBE_S * 1e9),
         "cpu_minutes": cpu / 60,
     }
+    if drift is not None:
+        figures["drift_ps_per_cycle"] = drift * 1e12
+    return figures
 
 
 # model bench

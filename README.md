@@ -37,27 +37,31 @@ names its run. No block is drawn yet.
 | TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck |
 | Fine-DTC range, LSB | at least 55 ps, at most 0.5 ps | met at the three corners (LSB 0.293 ps at tt) | schematic, `fine_dtc` deck |
 | Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck |
-| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 719.6 / 706.7 / 726.6 ps, 12.7 / 6.95 / 16.8 ps/V (nominal runs; one mismatch sample at tt read 14.0), -11.1 / -11.0 / -12.4 | schematic, `tadr` deck |
+| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 719.6 / 706.7 / 726.6 ps, 12.7 / 6.95 / 16.8 ps/V (nominal runs; mismatch samples 13.7 and 40.4 at tt, 13.2 at ss_hot with the other's search not closed, 9.7 and 7.5 at ff_cold), -11.1 / -11.0 / -12.4 | schematic, `tadr` deck |
 | TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 95.9 / 129.4 / 72.6 ps, 213 / 168 / 184 ps, 13.7 / 14.3 / 12.4 ps, 0.17 / 0.23 / 0.13 ns | schematic, `tadr` deck |
 | Logic bench failures | 0 | 0 (18 cases) | RTL around the model, `logic` bench |
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
-| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.521 / 1.563 / 1.560 MHz, 0.577 / 0.569 / 0.568 dB, 0.485 / 0.629 / 0.540 ppm, 198.6 / 167.3 / 198.3 us | model, `model` bench |
-| Whole loop on transistors, lock held | at least 10 cycles | not met: the DCO drifts for the whole run (tt only) | schematic, `loop` bench |
+| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.540 / 1.506 / 1.559 MHz, 0.573 / 0.580 / 0.569 dB, 0.946 / 0.479 / 0.563 ppm, 198.6 / 167.1 / 208.0 us | model, `model` bench |
+| Whole loop on transistors, lock held | at least 10 cycles | not measured in CI: the bench is cut at 30 minutes (tt only) | schematic, `loop` bench |
 
 The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
-band search, trim, gain measurements and LMS. It gives 1.52 to 1.56 MHz of bandwidth, at most
-0.577 dB of peaking, at most 0.629 ppm of frequency error and 167 to 199 us to lock over tt,
-ss_hot and ff_cold (`signoff sim signoff/arkspread.toml model --corner tt,ss_hot,ff_cold`, model
-with blocks fitted on the schematic). With every pair of coarse branch shifts from 0.8 to 1.2 at
-the tt fit, all 75 cold starts of the model lock, the slowest in 229.3 us.
+band search, trim, gain measurements and LMS. On the DCO with its held mid rail it gives 1.51 to
+1.56 MHz of bandwidth, at most 0.580 dB of peaking, at most 0.946 ppm of frequency error and 167
+to 208 us to lock over tt, ss_hot and ff_cold (`model` bench in a local run of `.ci/run` on a
+clean clone, model with blocks fitted on the schematic). With every pair of coarse branch shifts
+from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold starts of the model
+lock, the slowest in 229.3 us.
 
-The transistor loop holds 1,432 MOSFET instances, over the 1,100 that the plan allows for its CPU
-time, and its 45 ns open-loop probe took 443 to 495 CPU s at tt on a loaded host (`loop` bench,
-schematic). In those probes the DCO slowed by about 1 MHz a ns for the whole run while its mid
-rail rose, which the loop cannot follow, so the loop does not lock on this state (see the design
-notes). `signoff/pending` lists every row that is not met, and every part not
+The transistor loop holds 1,443 MOSFET instances, over the 1,100 that the plan allows for its CPU
+time. Its fits and probes take about 23 minutes at tt on a shared host, and its probe puts the
+392 ns closed-loop run at about 61 CPU minutes, so CI cuts the `loop` bench at 30 minutes. In the
+whole loop the DCO now holds 3.05005 to 3.05010 GHz from 15 to 45 ns of its open-loop probe
+(schematic), where it used to slow by about 1 MHz a ns. With a Verilog-A DCO and divider around the
+transistor TADR, fine DTC and TDC, the loop holds its phase but the TDC word repeats +5, -8, +4,
+-3 with the coarse codes, outside the lock detector's window, so the lock flag does not rise
+(see the design notes). `signoff/pending` lists every row that is not met, and every part not
 built, with its reason.
 
 ## Using it
