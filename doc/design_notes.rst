@@ -678,15 +678,26 @@ Behavioural loop after the DCO change
 -------------------------------------
 
 With the DCO's start drift gone, the behavioural loop (``python -m arkspread.characterise
-behavioural`` at tt outside CI, Verilog-A DCO and divider, transistor TADR, fine DTC, TDC, bias
-and driver) was run to see whether the rest of the loop locks. Its closed-loop run of 392 ns took
-39 CPU minutes. The phase error stayed between 8.9 and 11.1 ps for all 36 cycles after
-the first, and the DCO's fine code moved between 253 and 261, but the TDC word repeated +5, -8,
-+4, -3 every four cycles. The lock detector counts only words within 4 LSB, so the lock flag never
-rose. The coarse code ran 0, -5, 0, +4 in the same four cycles, and the TDC read about +5 at
-m = 0, -8 at m = -5 and -3 at m = +4, so the coarse codes land 8 and 13 LSB (about 90 and 150 ps
-at the TDC, 10 and 17 ps at the TADR's input) away from m = 0. The preset branch gains come from
-two points on each side of the balance at m = +4 and -4 alone, and the TADR bows 13.7 ps from its
-best line at tt, so the coarse path carries that error into every cycle with m other than 0. In preset
-mode the LMS is held, so nothing trims it within the run. The loop printed its held count of 0 and then stopped on a drift figure that has no value
-without a held stretch; the drift is now left out in that case, so the row reads 0 cycles instead of an error.
+behavioural`` at tt outside CI, Verilog-A DCO and divider, transistor TADR, fine DTC, TDC, bias and
+driver) was run to see whether the rest of the loop locks. Its closed-loop run of 392 ns took 39
+CPU minutes. The phase error stayed between 8.9 and 11.1 ps for all 36 cycles after the first, and
+the DCO's fine code moved between 253 and 261, but the TDC word repeated +5, -8, +4, -3 every four
+cycles. The lock detector counts only words within 4 LSB, so the lock flag never rose. The coarse
+code ran 0, -5, 0, +4 in the same four cycles, and the TDC read about +5 at m = 0, -8 at m = -5 and
+-3 at m = +4, so the coarse codes land 8 and 13 LSB (about 90 and 150 ps at the TDC, 10 and 17 ps
+at the TADR's input) away from m = 0. The preset branch gains come from two points on each side of
+the balance at m = +4 and -4 alone, and the TADR bows 13.7 ps from its best line at tt, so the
+coarse path carries that error into every cycle with m other than 0. In preset mode the LMS is
+held, so nothing trims it within the run. The loop printed its held count of 0 and then stopped on
+a drift figure that has no value without a held stretch; the drift is now left out in that case, so
+the row reads 0 cycles instead of an error.
+
+The transistor loop on the new DCO was run at tt outside CI the same way (``python -m
+arkspread.characterise loop`` on the netlist that ``signoff sim`` writes for the loop bench). Its
+closed-loop run took 2,679 CPU s. The phase error went from 185 ps at the first divider edge to
+-13.6 ps and then -197 ps at the third, with the DCO's fine code still at its preset 252, and
+from there the TDC read its full +8 LSB in every cycle. The loop then slewed at about 1.8 ps a
+cycle on two codes of proportional step, and reached -139 ps after 36 cycles, so the lock flag
+never rose. The jump of about 190 ps in each of the first two cycles after release is not
+explained yet. The behavioural loop, whose TADR, TDC and fine-DTC fits and phase placement follow
+the same steps, did not show it.

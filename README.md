@@ -60,8 +60,10 @@ time. Its fits and probes take about 23 minutes at tt on a shared host, and its 
 whole loop the DCO now holds 3.05005 to 3.05010 GHz from 15 to 45 ns of its open-loop probe
 (schematic), where it used to slow by about 1 MHz a ns. With a Verilog-A DCO and divider around the
 transistor TADR, fine DTC and TDC, the loop holds its phase but the TDC word repeats +5, -8, +4,
--3 with the coarse codes, outside the lock detector's window, so the lock flag does not rise
-(see the design notes). `signoff/pending` lists every row that is not met, and every part not
+-3 with the coarse codes, outside the lock detector's window, so the lock flag does not rise.
+Run to its end outside CI, the transistor loop's phase jumped about 190 ps in each of the first
+two cycles after release, and the loop then slewed with the TDC at full scale and did not lock
+within its 36 cycles (see the design notes). `signoff/pending` lists every row that is not met, and every part not
 built, with its reason.
 
 ## Using it
