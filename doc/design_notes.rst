@@ -584,6 +584,33 @@ the tank's supply term. Headroom still holds (34.5, 32.6 and 37.3 MHz). A carry 
 leaves the clock about 6 ps ahead of an ideal step at tt, so the loop sees a phase kick whenever
 the fine word crosses 255 and 256.
 
+DCO at the crossings after the mid-rail change
+----------------------------------------------
+
+``signoff sim build/clock/crossings.toml dco`` (a scratch configuration that adds the four
+crossing corners to the locked limits, not committed) ran the dco deck on the new DCO, schematic.
+
+==================  =============  =============  =============  =============
+Figure              ss, 1.71 V     ff, 1.71 V     ss, 1.71 V     ff, 1.89 V
+                    -40 C, high    125 C, low     125 C, low     -40 C, high
+==================  =============  =============  =============  =============
+low, high (GHz)     no value       2.903, 3.421   2.915, 3.414   2.600, 3.164
+fine range (MHz)    no value       113.5          109.8          112.5
+headroom (MHz)      no value       19.2           19.5           35.1
+stress (V)          no value       1.940          2.264          1.980
+code_settle_ns      no value       2.91           3.52           19.95
+code_move_mhz       no value       9.76           15.09          11.42
+==================  =============  =============  =============  =============
+
+At ss, 1.71 V, -40 C with high passives the clock buffer drops edges at band 0 (clk at
+2.446 GHz on a 2.626 GHz tank), so the deck stops there; the DCO before the change did the same
+(2.547 GHz, same configuration on 70d2584). The cross pair carries 2.264 V at band 31 at ss,
+1.71 V, 125 C with low passives, and a band switch 1.980 V in the drift runs at ff with high
+passives (1.988 V before the change). At ff, 1.89 V, -40 C with high passives the frequency
+after each fine step stays 0.27 to 0.35 MHz from its settled value, about one LSB of 316 kHz,
+until the last window of the run, so its 19.95 ns is the length of the run after the step, not
+a settling time. None of these is mended; they stand in corner_crossings on the pending list.
+
 Calibration with unequal coarse branches
 ----------------------------------------
 
