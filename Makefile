@@ -9,6 +9,8 @@ JOBS ?= 8
 # Start every run at once: signoff takes its jobs in the order of the locked rows, and the long
 # runs (TADR decks, model and loop) then overlap instead of queueing behind the block decks.
 SIGNOFF_JOBS ?= 24
+# Benches at one corner share their block fits through this folder, emptied before each run.
+FITS := $(CURDIR)/build/fits
 
 .PHONY: all typical check setup tools rtl reset models test signoff results clean
 
@@ -51,7 +53,8 @@ build/osdi/dco_model.osdi: benches/behavioural/dco_model.va | tools
 typical: setup rtl models
 	@mkdir -p build/typical
 	@echo "== block decks and model at tt, side by side"
-	$(SIGNOFF) sim signoff/arkspread.toml $(BLOCK_BENCHES) model --corner tt -j $(JOBS) | tee build/typical/sim.log
+	rm -rf $(FITS)
+	ARKSPREAD_FITS=$(FITS) $(SIGNOFF) sim signoff/arkspread.toml $(BLOCK_BENCHES) model --corner tt -j $(JOBS) | tee build/typical/sim.log
 	@$(MAKE) --no-print-directory results
 
 results:
@@ -67,7 +70,8 @@ signoff: setup
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	    rm -rf $(FITS); \
+	    ARKSPREAD_FITS=$(FITS) $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 clean:

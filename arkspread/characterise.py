@@ -1,7 +1,10 @@
 """Loop characterisation"""
 
 import argparse
+import fcntl
+import hashlib
 import os
+import pickle
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -25,13 +28,14 @@ LOOP_GAIN = 0.16
 INTEGRAL_SHARE = 128
 LOCK_COUNT = 16
 FINE_OFFSET_S = 45e-12
-SKIPPED_EDGES = 3
 SETTLED_S = 20e-9
-INITIAL_ERROR_S = 10e-12
+# The loop settles 3 to 5 ps from the fitted balance, so 13 ps leaves the whole loop at least
+# 8 ps from the settled phase. The settle run starts from 10 ps, which saves it four cycles.
+INITIAL_ERROR_S = {"loop": 13e-12, "settle": 10e-12}
 RELEASE_S = 12e-9
 RATE_S = 20e-9
-PROBE_S = 45e-9
-LOOP_CYCLES = 38
+PROBE_S = 66e-9
+LOOP_CYCLES = {"loop": 50, "settle": 48}
 STEP_S = 5e-12
 
 
@@ -126,8 +130,9 @@ def build_logic(presets, folder, behavioural=False):
         raise BenchError(f"iverilog failed: {result.stderr.strip()[:500]}")
 
 
-def behavioural_cells(corner, folder):
-    """The corner's cells and top level with the DCO and divider swapped for behavioural models."""
+def behavioural_cells(corner, folder, dco):
+    """The corner's cells and top level with the DCO and divider swapped for behavioural models,
+    the DCO taking the band, code, frequency and steps that `fitted_dco` found."""
     kept, skipping = [], False
     for line in corner.cells.read_text().splitlines():
         words = line.split()
@@ -161,7 +166,14 @@ def behavioural_cells(corner, folder):
     if not any("d_div_model ] arkspread_logic" in line for line in top):
         raise BenchError("the top level's logic instance was not found for the behavioural swap")
     cells = folder / "behavioural_cells.sp"
-    cells.write_text("\n".join(kept + top) + "\n" + (ROOT / "benches" / "behavioural" / "blocks.sp").read_text())
+    band, code, centre, step, band_step = dco
+    blocks = (ROOT / "benches" / "behavioural" / "blocks.sp").read_text()
+    default = "+ f_preset=3.05e9 band_preset=16 fine_preset=256 band_step=15e6 fine_step=110e3"
+    if default not in blocks:
+        raise BenchError("the behavioural DCO's parameter line was not found")
+    blocks = blocks.replace(default, f"+ f_preset={centre:.6e} band_preset={band} fine_preset={code} "
+                                     f"band_step={band_step:.6e} fine_step={step:.6e}")
+    cells.write_text("\n".join(kept + top) + "\n" + blocks)
 
     osdi = folder / "dco_model.osdi"
     result = subprocess.run(["openvaf", str(ROOT / "benches" / "behavioural" / "dco_model.va"), "-o", str(osdi)],
@@ -249,10 +261,22 @@ def choose_band(corner, folder):
     return best
 
 
+def fitted_dco(corner, folder):
+    """Preset band and code, frequency there, fine step and band step for the behavioural DCO."""
+    band, code, step = shared(choose_band, ["dco", "bias", "driver"])(corner, folder)
+    runs = [(neighbour, code) for neighbour in (band - 1, band, band + 1) if 0 <= neighbour <= 31]
+    found = tuning(corner, folder, runs, "tune_band")
+    centre = found[[neighbour for neighbour, _ in runs].index(band)]
+    band_step = (found[-1] - found[0]) / (runs[-1][0] - runs[0][0])
+    log(f"behavioural DCO: band {band}, code {code}, {centre / 1e9:.5f} GHz, "
+        f"{step / 1e3:.0f} kHz a code, {band_step / 1e6:.1f} MHz a band")
+    return band, code, centre, step, band_step
+
+
 def loaded_dco(corner, folder):
     """Band, fine code and step from the tuning deck, and the frequency at that code in a 20 ns
     open-loop run of the whole loop, whose loads the tuning deck only stands in for."""
-    band, code, step = choose_band(corner, folder)
+    band, code, step = shared(choose_band, ["dco", "bias", "driver"])(corner, folder)
     presets = Presets(band=band, dco_fine=code, kp=0, ki=0)
     build_logic(presets, folder)
     run_ngspice(loop_deck(corner, folder, "rate", RELEASE_S, RATE_S), "20 ns probe")
@@ -374,6 +398,7 @@ def tadr_cycles(corner, path, count):
 
 
 TRIM_CODES = 16
+NEAR_RUNS = 3
 
 
 def first_clear_code(read, workers):
@@ -434,46 +459,111 @@ def tadr_trim(corner, folder, workers=1):
     return trim, tdiv_delay
 
 
-def tadr_gains(corner, folder, workers=1):
-    """Trim code, gain through zero error, and the input that balances each coarse code used at
-    N = 30.5.
+def codes_used(positive, negative, fractions, cycles=256):
+    """How often the logic's dtc_code picks each coarse step over `cycles` reference cycles of
+    each channel fraction (24 bits), for branch shifts `positive` and `negative` of the ideal."""
+    from collections import Counter
+    from arkspread import model
+    scale = 1024
+    counts = Counter()
+    for fraction in fractions:
+        mash = model.Mash11()
+        for _ in range(cycles):
+            _, tq = mash.clock(fraction)
+            counts[model.DtcCode.step_of(tq, scale, round(scale * positive), round(scale * negative))] += 1
+    return counts
 
-    The balance is found at m = 0, +4 and -4 from two points a side, because the transfer is
-    not linear far from zero: a gain taken at +-15 ps predicted the balance at m = +-4 about
-    130 ps off on the output.
+
+def tadr_balance(found, name):
+    """Balance input and local slope from the two points of one code."""
+    first, second = found
+    for cycle in found:
+        if cycle.x is None or cycle.y is None:
+            raise MeasureError(f"TADR {name}: a cycle lacks a reference or comparator edge")
+    slope = (second.y - first.y) / (second.x - first.x)
+    if not -14 < slope < -4:
+        raise MeasureError(f"TADR {name}: slope {slope:.2f} between {first.x * 1e12:.1f} and "
+                           f"{second.x * 1e12:.1f} ps")
+    return first.x - first.y / slope, slope
+
+
+def branch_shifts(balances, counts, period):
+    """Coarse shift of each branch, in ideal T/8 steps, as the count-weighted least-squares line
+    through the balance at m = 0 and the balances of that branch's codes."""
+    zero = balances[0]
+    shifts = []
+    for side in (1, -1):
+        codes = [m for m in balances if m * side > 0]
+        if not codes:
+            raise MeasureError(f"TADR: no {'positive' if side > 0 else 'negative'} code was measured")
+        weights = np.array([counts.get(m, 1) for m in codes], dtype=float)
+        steps = np.array(codes, dtype=float) * period / 8
+        moved = np.array([balances[m] - zero for m in codes])
+        shifts.append(float(np.sum(weights * steps * moved) / np.sum(weights * steps * steps)))
+    return tuple(shifts)
+
+
+def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
+    """Trim code, gain, and branch shifts fitted at the coarse codes that the channels use.
+
+    A first run finds the balance at m = 0, +4 and -4 from two points 30 ps apart. Those points
+    lie far enough from the balance that the TADR's curvature puts the estimate up to 12 ps off,
+    so a second run takes two points 8 ps apart about each estimate, at m = 0 and at the codes
+    that the logic picks for the channels with the first shifts. Where the new shifts make the
+    logic pick other codes, it runs again at those.
     """
     period = 1 / TARGET_HZ
     trim, tdiv_delay = tadr_trim(corner, folder, workers)
 
+    # first estimate
     shift = 4 * period / 8 * 0.85
-    points = [(0, 0, -15e-12), (0, 0, 15e-12), (4, 0, shift - 15e-12), (4, 0, shift + 15e-12),
-              (4, 1, -shift - 15e-12), (4, 1, -shift + 15e-12)]
-    schedule = [dict(TADR_WARMUP)] + [dict(TADR_WARMUP, code=code, sign=sign, offset=offset)
-                                      for code, sign, offset in points]
+    points = [(0, -15e-12), (0, 15e-12), (4, shift - 15e-12), (4, shift + 15e-12),
+              (-4, -shift - 15e-12), (-4, -shift + 15e-12)]
+
+    def schedule_of(points):
+        return [dict(TADR_WARMUP)] + [dict(TADR_WARMUP, code=abs(m), sign=int(m < 0), offset=offset)
+                                      for m, offset in points]
+
+    schedule = schedule_of(points)
     run_ngspice(tadr_deck(corner, folder, schedule, trim, tdiv_delay, "tadr_gains"), "TADR gains")
     found = tadr_cycles(corner, folder / "tadr_gains.txt", len(schedule))[1:]
-    for index, cycle in enumerate(found):
-        if cycle.x is None or cycle.y is None:
-            raise MeasureError(f"TADR gains: cycle {index + 1} lacks a reference or comparator edge")
-    log("TADR points: " + ", ".join(f"({cycle.x * 1e12:.1f}, {cycle.y * 1e12:.1f}) ps" for cycle in found))
+    rough = {m: tadr_balance(found[2 * index:2 * index + 2], f"m = {m:+d}")[0]
+             for index, m in enumerate((0, 4, -4))}
+    moved = float(np.mean([cycle.x - offset for cycle, (_, offset) in zip(found, points)]))
+    positive, negative = branch_shifts(rough, {}, period)
+    log("TADR first estimate: " + ", ".join(f"m = {m:+d} at {x * 1e12:.1f} ps" for m, x in rough.items()))
 
-    # balance inputs by linear interpolation between the two points of each code
-    balances, slopes = [], []
-    for first, second in ((0, 1), (2, 3), (4, 5)):
-        xa, ya, xb, yb = found[first].x, found[first].y, found[second].x, found[second].y
-        slope = (yb - ya) / (xb - xa)
-        if not -14 < slope < -4:
-            raise MeasureError(f"TADR slope {slope:.2f} between {xa * 1e12:.1f} and {xb * 1e12:.1f} ps")
-        slopes.append(slope)
-        balances.append(xa - ya / slope)
-    zero, plus, minus = balances
-    positive = (plus - zero) / (period / 2)
-    negative = (zero - minus) / (period / 2)
-    gain = -slopes[0]
-    offset = -slopes[0] * zero
-    log(f"TADR gain {gain:.2f} through zero, balance at {zero * 1e12:.1f} ps (m = 0), "
-        f"{plus * 1e12:.1f} ps (m = +4) and {minus * 1e12:.1f} ps (m = -4): coarse shifts of "
-        f"{positive:.3f} and {negative:.3f} of the ideal")
+    # near the balance at the codes used, again where the new shifts change the codes
+    estimate = dict(rough)
+    for attempt in range(NEAR_RUNS):
+        counts = codes_used(positive, negative, fractions)
+        codes = [0] + sorted(m for m in counts if m != 0)
+        for m in codes:
+            if m not in estimate:
+                estimate[m] = estimate[0] + (positive if m > 0 else negative) * m * period / 8
+        points = [(m, estimate[m] - moved + side * 4e-12) for m in codes for side in (-1, 1)]
+        schedule = schedule_of(points)
+        name = f"tadr_near{attempt}"
+        run_ngspice(tadr_deck(corner, folder, schedule, trim, tdiv_delay, name), "TADR near balance")
+        found = tadr_cycles(corner, folder / f"{name}.txt", len(schedule))[1:]
+        balances, slopes = {}, {}
+        for index, m in enumerate(codes):
+            balances[m], slopes[m] = tadr_balance(found[2 * index:2 * index + 2], f"m = {m:+d}")
+        estimate.update(balances)
+        positive, negative = branch_shifts(balances, counts, period)
+        if set(codes_used(positive, negative, fractions)) == set(codes):
+            break
+        log(f"TADR: the shifts {positive:.3f} and {negative:.3f} change the codes used, so the fit runs again")
+    else:
+        log(f"TADR: the codes used still change after {NEAR_RUNS} runs near the balance, so the last "
+            f"run's shifts stand")
+    total = sum(counts.get(m, 0) for m in codes)
+    gain = -sum(counts.get(m, 0) * slopes[m] for m in codes) / total
+    offset = gain * balances[0]
+    log("TADR near balance: " + ", ".join(f"m = {m:+d} at {balances[m] * 1e12:.1f} ps, slope {slopes[m]:.2f}, "
+                                          f"{counts.get(m, 0)} uses" for m in codes))
+    log(f"TADR gain {gain:.2f} over the codes used, coarse shifts of {positive:.3f} and {negative:.3f} "
+        f"of the ideal")
     if not (0.6 < positive < 1.3 and 0.6 < negative < 1.3):
         raise MeasureError(f"TADR coarse shifts out of range: {positive:.3f}, {negative:.3f}")
     return TadrFit(trim, gain, positive, negative, offset)
@@ -557,6 +647,12 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
     return deck
 
 
+# The TADR latches its coarse code at the div rise, so the code is read just before it. The TDC
+# resolves a comparison's word 0.15 to 0.5 ns after the next div rise and holds it for the cycle.
+CODE_READ_S = -0.3e-9
+WORD_READ_S = 1.5e-9
+
+
 @dataclass
 class Edges:
     """Per divider edge: retimed edge, reference edge, coarse code, TDC word, lock, DCO code."""
@@ -593,12 +689,12 @@ def edges(data, vdd, start):
         ref = ref_all[np.abs(ref_all - tdiv[0]) < 0.5 / REFERENCE_HZ]
         if ref.size != 1:
             raise MeasureError(f"no single reference edge within half a period of t_div at {tdiv[0] * 1e9:.3f} ns")
-        sign = sample(data, "v(xchip.sign)", [edge + 0.2e-9], vdd)[0]
-        coarse = sample(data, "v(xchip.coarse3)", [edge + 0.2e-9], vdd)[0] * 8
-        coarse += sample(data, "v(xchip.coarse2)", [edge + 0.2e-9], vdd)[0] * 4
-        coarse += sample(data, "v(xchip.coarse1)", [edge + 0.2e-9], vdd)[0] * 2
-        coarse += sample(data, "v(xchip.coarse0)", [edge + 0.2e-9], vdd)[0]
-        bits = [sample(data, f"v(xchip.q{bit})", [next_edge + 0.3e-9], vdd)[0] for bit in range(16)]
+        sign = sample(data, "v(xchip.sign)", [edge + CODE_READ_S], vdd)[0]
+        coarse = sample(data, "v(xchip.coarse3)", [edge + CODE_READ_S], vdd)[0] * 8
+        coarse += sample(data, "v(xchip.coarse2)", [edge + CODE_READ_S], vdd)[0] * 4
+        coarse += sample(data, "v(xchip.coarse1)", [edge + CODE_READ_S], vdd)[0] * 2
+        coarse += sample(data, "v(xchip.coarse0)", [edge + CODE_READ_S], vdd)[0]
+        bits = [sample(data, f"v(xchip.q{bit})", [next_edge + WORD_READ_S], vdd)[0] for bit in range(16)]
         lock = sample(data, "v(lock)", [edge + 3e-9], vdd)[0]
         fine = sum(sample(data, f"v(xchip.fine{bit})", [edge + 3e-9], vdd)[0] << bit for bit in range(9))
         rows.append((tdiv[0], ref[0], -coarse if sign else coarse, measure.tdc_decode(bits), lock, fine))
@@ -613,6 +709,83 @@ def phase_errors(cycles, gains):
     gain, positive, negative, offset = gains
     shift = np.where(cycles.m >= 0, positive, negative) * cycles.m * cycles.period / 8
     return cycles.tdiv - cycles.tref - offset / gain - shift
+
+
+def first_running(errors, period):
+    """Index of the first cycle from which every error stays within a quarter DCO period of the
+    last, at least two cycles before the end.
+
+    After release the logic starts its fractional sequence a few divider edges late, one edge
+    later on the transistor divider than on the behavioural one, and the cycles before it lie
+    half a period or more away.
+    """
+    far = np.flatnonzero(np.abs(np.asarray(errors) - errors[-1]) >= period / 4)
+    index = int(far[-1]) + 1 if far.size else 0
+    if index > len(errors) - 2:
+        raise MeasureError("the phase holds for fewer than two divider cycles, so the fractional "
+                           "sequence is not running")
+    return index
+
+
+def fit_key(corner, cells, name, options):
+    """Digest of what a block fit depends on: the corner's header, the named cells and every cell
+    below them, the bench code and the fit's options."""
+    bodies = netlist.read_subcircuits([corner.cells])
+    found, wanted = set(), list(cells)
+    while wanted:
+        cell = wanted.pop()
+        if cell in found or cell not in bodies:
+            continue
+        found.add(cell)
+        wanted += [netlist.instance_of(words)[0] for words in bodies[cell] if words[0].lower().startswith("x")]
+    missing = set(cells) - found
+    if missing:
+        raise BenchError(f"the netlist has no {', '.join(sorted(missing))} for the {name} fit")
+    digest = hashlib.sha256(corner.header.read_bytes())
+    for path in sorted((ROOT / "arkspread").rglob("*.py")):
+        digest.update(path.read_bytes())
+    for cell in sorted(found):
+        digest.update(repr(bodies[cell]).encode())
+    digest.update(f"{name} {corner.name} {corner.vdd} {sorted(options.items())}".encode())
+    return digest.hexdigest()[:20]
+
+
+def shared(job, cells, **options):
+    """A block fit that benches running side by side make once.
+
+    Where ARKSPREAD_FITS names a folder, the first bench to ask for a fit runs it while holding a
+    lock, and every other bench with the same key waits for it and reads its result. The key
+    covers the netlist, header and code, so a result is never taken across a change. Without the
+    variable each bench runs its own fit. `workers` is left out of the key because it changes
+    only how a fit's runs are spread.
+    """
+    keyed = {name: value for name, value in options.items() if name != "workers"}
+
+    def run(corner, folder):
+        place = os.environ.get("ARKSPREAD_FITS")
+        if not place:
+            return job(corner, folder, **options)
+        name = job.__name__
+        key = fit_key(corner, cells, name, keyed)
+        store = Path(place)
+        store.mkdir(parents=True, exist_ok=True)
+        result = store / f"{name}-{key}.pickle"
+        with open(store / f"{name}-{key}.lock", "w") as lock:
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                log(f"{name}: waiting for the fit that another bench is making")
+                fcntl.flock(lock, fcntl.LOCK_EX)
+            if result.is_file():
+                log(f"{name}: taken from the fit that another bench made ({result.name})")
+                return pickle.loads(result.read_bytes())
+            found = job(corner, folder, **options)
+            partial_file = result.with_suffix(".part")
+            partial_file.write_bytes(pickle.dumps(found))
+            partial_file.rename(result)
+            return found
+
+    return run
 
 
 def side_by_side(corner, jobs, prefix, workers=2):
@@ -632,34 +805,32 @@ def loop(corner, behavioural=False):
     presets = Presets()
     cells = osdi = None
 
-    # count the transistors
-    bodies = netlist.read_subcircuits([Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS,
-                                       corner.cells, ROOT / "spice" / "arkspread.sp"])
-    instances, devices = netlist.mosfets(bodies, "arkspread")
-    log(f"{instances} MOSFET instances ({devices} with multipliers)")
-
     # preset runs side by side, each in its own folder
     # The TADR fit searches its trim codes four at a time here, because it lies on the bench's
     # critical path.
-    jobs = {"tadr": partial(tadr_gains, workers=4), "tdc": tdc_fit, "fine_dtc": fine_dtc_lsb}
-    if behavioural:
-        cells, osdi = behavioural_cells(corner, folder)
-    else:
-        jobs["dco"] = loaded_dco
+    jobs = {"tadr": shared(tadr_gains, ["tadr"], workers=4), "tdc": shared(tdc_fit, ["tdc"]),
+            "fine_dtc": shared(fine_dtc_lsb, ["fine_dtc", "bias"]),
+            "dco": fitted_dco if behavioural else loaded_dco}
     results = side_by_side(corner, jobs, "preset", workers=len(jobs))
     if behavioural:
-        band, code, step, loaded = 16, 256, 110e3, TARGET_HZ
+        band, code, loaded, step, _ = results["dco"]
+        cells, osdi = behavioural_cells(corner, folder, results["dco"])
     else:
         band, code, step, loaded = results["dco"]
     presets.band, presets.dco_fine = band, code
+
+    # count the transistors of the netlist that runs
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    bodies = netlist.read_subcircuits([kit, cells] if cells else [kit, corner.cells, ROOT / "spice" / "arkspread.sp"])
+    instances, devices = netlist.mosfets(bodies, "arkspread")
+    log(f"{instances} MOSFET instances ({devices} with multipliers)")
     log(f"preset band {band}, fine {code}, {step / 1e3:.0f} kHz a code")
 
     # retune to the frequency that the loaded DCO gave
-    if not behavioural:
-        presets.dco_fine = code + int(round((TARGET_HZ - loaded) / step))
-        if not 0 <= presets.dco_fine <= 511:
-            raise BenchError(f"the loaded DCO needs fine code {presets.dco_fine}, outside 0 to 511")
-        log(f"loaded DCO at {loaded / 1e9:.5f} GHz, fine preset now {presets.dco_fine}")
+    presets.dco_fine = code + int(round((TARGET_HZ - loaded) / step))
+    if not 0 <= presets.dco_fine <= 511:
+        raise BenchError(f"the loaded DCO needs fine code {presets.dco_fine}, outside 0 to 511")
+    log(f"loaded DCO at {loaded / 1e9:.5f} GHz, fine preset now {presets.dco_fine}")
 
     # DTC gains from the blocks at this corner
     fit, lsb = results["tadr"], results["fine_dtc"]
@@ -690,31 +861,32 @@ def loop(corner, behavioural=False):
                             "open-loop probe")
     data = measure.read_wrdata(folder / "probe.txt")
     cycles = edges(data, corner.vdd, RELEASE_S)
-    edge = min(SKIPPED_EDGES, cycles.tdiv.size - 1)
-    first = phase_errors(cycles, gains)[edge]
+    errors = phase_errors(cycles, gains)
+    edge = first_running(errors, cycles.period)
+    first = errors[edge]
     log(f"probe: t_div {cycles.tdiv[edge] * 1e9:.4f} ns, error {first * 1e12:.1f} ps with the guessed reference")
 
     # Set the last fraction of a code, which the loop's integral would otherwise take longer to
     # find than the run lasts, and move the probe's edge to where the retuned DCO puts it.
-    if not behavioural:
-        measured = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=SETTLED_S)
-        wanted = presets.dco_fine + (TARGET_HZ - measured) / step
-        if not 0 <= wanted < 511:
-            raise BenchError(f"the loaded DCO needs fine code {wanted:.2f}, outside 0 to 511")
-        presets.dco_fine = int(np.floor(wanted))
-        presets.fraction = min(255, int(round((wanted - presets.dco_fine) * 256)))
-        retuned = measured + (presets.dco_fine + presets.fraction / 256 - probe.dco_fine) * step
-        first += cycles.tdiv[edge] * (measured / retuned - 1)
-        log(f"probe DCO at {measured / 1e9:.6f} GHz, fine preset now {presets.dco_fine} and "
-            f"{presets.fraction}/256, error {first * 1e12:.1f} ps with the guessed reference")
+    measured = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=SETTLED_S)
+    wanted = presets.dco_fine + (TARGET_HZ - measured) / step
+    if not 0 <= wanted < 511:
+        raise BenchError(f"the loaded DCO needs fine code {wanted:.2f}, outside 0 to 511")
+    presets.dco_fine = int(np.floor(wanted))
+    presets.fraction = min(255, int(round((wanted - presets.dco_fine) * 256)))
+    retuned = measured + (presets.dco_fine + presets.fraction / 256 - probe.dco_fine) * step
+    first += cycles.tdiv[edge] * (measured / retuned - 1)
+    log(f"probe DCO at {measured / 1e9:.6f} GHz, fine preset now {presets.dco_fine} and "
+        f"{presets.fraction}/256, error {first * 1e12:.1f} ps with the guessed reference")
 
     # place the reference for the initial error
-    ref_delay = guess + first - INITIAL_ERROR_S
+    mode = "settle" if behavioural else "loop"
+    ref_delay = guess + first - INITIAL_ERROR_S[mode]
     while ref_delay > RELEASE_S:
         ref_delay -= 1 / REFERENCE_HZ
     while ref_delay < RELEASE_S - 1 / REFERENCE_HZ:
         ref_delay += 1 / REFERENCE_HZ
-    stop = RELEASE_S + LOOP_CYCLES / REFERENCE_HZ
+    stop = RELEASE_S + LOOP_CYCLES[mode] / REFERENCE_HZ
     minutes = probe_cpu / 60 * stop / PROBE_S
     log(f"main run {stop * 1e9:.0f} ns, about {minutes:.0f} CPU minutes from the probe")
 
@@ -736,7 +908,7 @@ def loop(corner, behavioural=False):
     # Errors are taken from the phase the loop settles to, because the TADR balances a few
     # picoseconds away from its standalone deck with the fine DTC's edge at its input.
     locked = float(np.mean(errors[-10:]))
-    settled = errors[SKIPPED_EDGES:] - locked
+    settled = errors[first_running(errors, cycles.period):] - locked
     initial = float(settled[0])
     drift = None
     if held > 1:
@@ -845,7 +1017,8 @@ def fit_blocks(corner):
     """Every block fit at this corner, two simulations at a time, each in its own folder."""
     from arkspread import model
     # longest first, so the two workers finish together
-    jobs = {"tadr": tadr_gains, "tdc": tdc_fit, "dco": dco_fit, "fine_dtc": fine_dtc_lsb}
+    jobs = {"tadr": shared(tadr_gains, ["tadr"]), "tdc": shared(tdc_fit, ["tdc"]), "dco": dco_fit,
+            "fine_dtc": shared(fine_dtc_lsb, ["fine_dtc", "bias"])}
     results = side_by_side(corner, jobs, "fit")
     bands, gains, curvature = results["dco"]
     tadr = results["tadr"]
@@ -885,14 +1058,14 @@ def model_bench(corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m arkspread.characterise")
-    parser.add_argument("mode", choices=["loop", "behavioural", "model"])
+    parser.add_argument("mode", choices=["loop", "settle", "model"])
     arguments = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
         if arguments.mode == "model":
             figures = model_bench(corner)
         else:
-            figures = loop(corner, behavioural=arguments.mode == "behavioural")
+            figures = loop(corner, behavioural=arguments.mode == "settle")
         measure.print_figures(figures)
     except (BenchError, MeasureError, ModelError) as error:
         sys.exit(f"{arguments.mode}: {error}")

@@ -45,7 +45,7 @@ def read_subcircuits(paths):
     return bodies
 
 
-def _instance(words):
+def instance_of(words):
     """Model name and multiplier of an X line."""
     names = [word for word in words[1:] if "=" not in word]
     if not names:
@@ -75,7 +75,7 @@ def mosfets(bodies, top):
         for words in bodies[name]:
             if not words[0].lower().startswith("x"):
                 continue
-            model, multiplier = _instance(words)
+            model, multiplier = instance_of(words)
             if MOSFET_MODEL.match(model):
                 instances += 1
                 devices += multiplier

@@ -182,8 +182,20 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - model, ``model`` bench
    * - Whole loop on transistors, lock held
      - at least 10 cycles
-     - not measured in CI: the bench is cut at 30 minutes (tt only)
+     - 7 at tt in a 38-cycle run, outside CI
      - schematic, ``loop`` bench
+   * - Settling run, lock held
+     - at least 10 cycles
+     - 6 / 14 / 4 in 38-cycle runs, outside CI
+     - Verilog-A DCO and divider, the rest schematic, ``settle`` bench
+   * - Model against the loop runs
+     - at most 20%
+     - 31.2% (whole loop, tt), 26.6% and 25.4% (settle, tt and ff_cold)
+     - model and schematic, ``loop`` and ``settle`` benches
+   * - Ten cycles in lock: count errors, wrong corrections, power
+     - 0, 0, at most 90 mW
+     - 0, 1, 26.1 mW at tt, outside CI
+     - schematic, ``cycles`` bench
    * - Jitter, spurs, power
      - specification
      - not built yet
@@ -198,15 +210,12 @@ from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold start
 lock, the slowest in 229.3 us.
 
 The transistor loop holds 1,443 MOSFET instances, over the 1,100 that the plan allows for its CPU
-time. Its fits and probes take about 23 minutes at tt on a shared host, and its probe puts the
-392 ns closed-loop run at about 61 CPU minutes, so CI cuts the ``loop`` bench at 30 minutes. In the
-whole loop the DCO now holds 3.05005 to 3.05010 GHz from 15 to 45 ns of its open-loop probe
-(schematic), where it used to slow by about 1 MHz a ns. With a Verilog-A DCO and divider around the
-transistor TADR, fine DTC and TDC, the loop holds its phase but the TDC word repeats +5, -8, +4,
--3 with the coarse codes, outside the lock detector's window, so the lock flag does not rise.
-Run to its end outside CI, the transistor loop's phase jumped about 190 ps in each of the first
-two cycles after release, and the loop then slewed with the TDC at full scale and did not lock
-within its 36 cycles (see the design notes).
+time. The closed-loop benches (``loop``, ``settle`` and ``cycles``) each take about an hour of CPU
+at a corner, so they are run outside CI from ``benches/closed_loop.toml``, and their rows stay on
+the pending list. Both the whole loop and the settling run lock once the bench places its
+reference from a running divider edge and fits the TADR near its balance at the coarse codes in
+use, but the first 38-cycle runs held fewer than the 10 cycles that the rows ask for, and the
+model's step response differs from the runs by 25 to 31% of the step (see the design notes).
 
 Plots
 -----

@@ -728,3 +728,178 @@ cycle on two codes of proportional step, and reached -139 ps after 36 cycles, so
 never rose. The jump of about 190 ps in each of the first two cycles after release is not
 explained yet. The behavioural loop, whose TADR, TDC and fine-DTC fits and phase placement follow
 the same steps, did not show it.
+
+Whole loop: the jump after release
+----------------------------------
+
+The 190 ps jump came from the bench, not the loop. After release the logic starts its fractional
+sequence (the divider's modulus offsets and the coarse codes that cancel them) a few divider edges
+late, and on the transistor divider one edge later than on the behavioural one. The bench read the
+probe's phase error at the third divider edge it found, which on the transistor divider fell
+before the sequence ran, and placed the reference for that edge. The sequence then added one
+30-period cycle without its coarse code, a slip of half a DCO period, and the closed loop started
+197 ps from its balance with the TDC saturated. The probe now runs to 66 ns, and both the probe's error and the closed
+loop's step response are taken from the first divider edge from which the phase stays within a
+quarter DCO period of its last value, which skips the cycles before the sequence on either
+divider. A first cut that simply skipped the edges before 50 ns also skipped two cycles that the
+behavioural loop had already used, so its run led the model by two cycles.
+
+TADR fit far from the balance
+-----------------------------
+
+The coarse codes' 10 and 17 ps in the behavioural loop were the fit's error, not the TADR's
+memory. The fit took two points 30 ps apart at m = 0, +4 and -4, guessed from the ideal shifts,
+and the points at m = 0 fell 65 to 95 ps from the balance, where the TADR's gain is 8.9 against
+10.4 at the balance. The line through them put the balance at m = 0 10.9 ps early, and the
+negative branch, fitted at m = -4 and used at m = -5, put the balance there 11.8 ps late. A scratch
+deck at tt with two points 8 ps apart about each balance found them at -18.0 ps (m = 0), 124.0 ps
+(m = +4), -169.5 ps (m = -4) and -211.5 ps (m = -5). The same deck with the loop's code sequence
+0, -5, 0, +4 read the same outputs within 0.6 ps (0.07 ps at the input), so no cycle carries the
+previous code's charge. The fit now makes a second run with two points 8 ps apart about each
+estimated balance, at m = 0 and at the codes that the logic picks for the channel, weighs each
+branch's codes by their use, and takes the loop's gain as the use-weighted slope. At tt it reads
+gain 9.22 and coarse shifts of 0.867 and 0.944 of the ideal, against 8.92, 0.926 and 0.834 from
+the first run alone.
+
+Loop benches: reading the TDC word and the coarse code
+------------------------------------------------------
+
+The settle bench at ss_hot stopped on a TDC bit at 0.72 V. The TDC resolves a comparison's word
+0.15 to 0.5 ns after the next div rise and holds it for the cycle, and at ss_hot the upper bits
+glitch towards the rail for about 200 ps while it resolves. The bench read the word 0.3 ns after
+that rise, inside the glitch, and read the coarse code 0.2 ns after its own div rise, where a slow
+corner's kit inverter can still be switching. It now reads the word 1.5 ns after the next div
+rise and the coarse code 0.3 ns before its div rise, where the TADR latches it. Both read the same
+words and codes as before at tt. The same 0.15 ns bears on the logic. The plan captures
+comparison j's word on clk_fb edge j + 2, so each word must still stand at the logic's edge that
+comes with the div rise replacing it, and that edge lags the div rise by the clock's insertion
+delay. The co-simulation's clock bridge stands for
+that delay with 0.5 ns, longer than the 0.15 ns, so there the logic takes the word one edge early
+(see the cycles bench's notes below and cosim_latency on the pending list). The q inputs need a
+hold delay of their own, and the timing constraints now allow only 0.1 ns of input delay on them
+where they had allowed 0.3 ns; the flow that will check them is not built yet, and the other
+corners were not looked at.
+
+Closed loops after the bench fixes
+----------------------------------
+
+With the reference placed from a running divider edge and the TADR fitted near its balance at
+the codes used, both closed loops lock. First runs at tt outside CI, with the earlier run length
+of 38 cycles and the earlier 10 ps initial error (``python -m arkspread.characterise loop`` and
+``settle`` on the netlists that ``signoff sim`` writes, schematic):
+
+- Whole loop on transistors: the TDC word fell from -8 to 0 or +1 by cycle 13, the lock flag rose
+  at cycle 30 and held the last 7 cycles. The initial error was 7.9 ps from the settled phase.
+  The closed-loop run took 2,973 CPU s.
+- Settle run (Verilog-A DCO): lock from cycle 31, held 6 cycles, at ss_hot lock from cycle 23 and
+  held 14, at ff_cold lock from cycle 33 and held 4. The closed-loop runs took 2,326, 2,316 and
+  2,633 CPU s.
+
+Neither run was long enough for 10 held cycles, and the whole loop started under the 8 ps that
+its bench must apply, so the settle run now lasts 48 cycles and the whole loop 50, from 10 and
+13 ps. The model's step response agreed within 26.6% (settle, tt) and 31.2% (whole loop, tt)
+against 20%. Two things part them. The fraction of a code that the bench presets reaches the DCO
+only once the loop filter leaves its warm-up, so for the first four cycles the DCO runs at the
+integer code and the phase drifts about 0.6 ps a cycle, which the model does not see. Near zero,
+the TDC's 1.25 ps and the DCO's 0.86 ps steps set where each loop stops, and the model undershot
+to -2.4 ps where the run stopped at -0.6 ps.
+
+At ff_cold the TADR's trim search settled on code 14 of 15, so the trim range leaves one code of
+margin there.
+
+Cycles bench
+------------
+The cycles bench (``python3 -m arkspread.cycles``) runs the whole loop on transistors, started in
+lock, on two channels side by side: the product channel N = 30.5 and N = 30.639, whose coarse
+codes reach +8 and -7 within the checked cycles at the tt fit. Each channel has a 70 ns open-loop
+probe and a closed run of about 190 ns, and ten comparisons from the first divider rise after
+55 ns are checked.
+
+Cycles bench: coarse codes of +-9 are out of the modulator's reach
+------------------------------------------------------------------
+
+A MASH 1-1 keeps TQ inside (-1, 1) DCO periods, so at nominal branch gains ``dtc_code`` picks
+-8 to +7, and +-9 needs a branch shift below 8/9 of the ideal. At the tt fit of the codes used
+(0.885 and 0.951) a channel can reach +8 and -9, and N = 30.639 reached -7 to +8 in its ten
+checked comparisons. A search of N from 30.2 to 30.8 with ``model.Mash11`` and
+``DtcCode.step_of`` found no channel that reaches -8 and +7 at nominal gains, and -9 and +8 at
+the first tt fit, within the first 19 steps of its sequence.
+
+Cycles bench: probe error taken with the fine code still moving
+---------------------------------------------------------------
+
+The loop bench's probe puts the reference at the release (12 ns), which lands each reference edge
+about 1 ns after its divider rise. The fine code of that comparison leaves the logic about 0.7 ns
+after the rise and the fine DTC needs it 1.5 ns after the rise, so the probe's fine DTC delays
+part of its edges by the previous comparison's code. At tt the N = 30.5 closed run, placed from
+such a probe for 6 TDC steps, started at 20.4 ps (15.7 steps) and the TDC stayed at -8 for seven
+cycles. The cycles bench now places its probe reference at 16 ns, about 5 ns after the divider
+rises, and takes the probe's error from the divider and reference edges with the modulator's TQ
+removed, so neither the stale code nor the TADR's coarse line enters it. The loop bench's probe
+has the same hazard.
+
+Cycles bench: ss_hot probe stops at the loop deck's tolerance
+-------------------------------------------------------------
+
+With the loop deck's ``option reltol=2e-3`` every ss_hot probe stopped with "timestep too small"
+on the second falling edge of the reference source, at 24, 23.7 and 26 ns for references placed
+at 14, 13.7 and 16 ns, with the trouble reported at ``vref#branch`` or at a bias NMOS
+(``xchip.xbias.xnm``). The same deck ran to 30 ns with ``reltol=1e-3``, and still stopped at
+26 ns without KLU at 2e-3. The cycles bench now sets 1e-3 in its copy of the deck. The tt runs
+below were made at 2e-3, and no ss_hot or ff_cold closed run was made.
+
+Cycles bench: phase error free of the TADR's coarse line
+--------------------------------------------------------
+
+The error that judges the sign of a correction is the divider edge less the bench's reference
+edge less TQ times the DCO period, with its zero set where the TADR's fit balances at m = 0. The
+TDC words of the N = 30.639 run show why the TADR line cannot be used for each cycle: at tt the
+TDC read +8 at m = +8 against a divider edge 7.7 ps late, +2 at m = -2 against 10.0 ps late and 0
+at m = -3 against 10.5 ps late, while the m = 0 cycles read 3 to 4 ps less than the edges, an
+offset of the TADR's null in the loop. The
+near-balance fit puts the nulls of m = +8, +2 and -2 at 25.6, 9.4 and 8.5 ps off the two-gain
+line, which is the INL of the pending ``tadr_inl`` row. The logic acts on those words, so on that
+channel its DCO code moved by up to 2.6 codes the wrong way for one cycle (interval 13, after
+m = +8).
+
+Cycles bench: loop latency on transistors is one cycle shorter than the model's
+-------------------------------------------------------------------------------
+
+The TDC word changes 0.13 to 0.22 ns after the divider rise that retimes it, and the clock bridge
+delays clk_fb by 0.5 ns, so the logic captures comparison j's word on rise j + 1 instead of
+j + 2. At tt the DCO code of interval j + 3 follows comparison j's word on every cycle of the
+N = 30.639 run (for example +8 at comparison 10 and code 303 in interval 13), where the model's
+latency is 4. The bench uses 3.
+
+Cycles bench: results at tt
+---------------------------
+
+Both runs are at tt. The first ran the whole bench (``python3 -m arkspread.cycles`` with the
+loop bench's netlist, probe reference at 12 ns) and was judged again offline with the final
+measurement code. The second reran the N = 30.5 channel alone from the same fits, with its probe
+reference at 13.7 ns.
+
+============================  ================  ================  =============
+Figure                        N = 30.5, first   N = 30.639        N = 30.5, rerun
+============================  ================  ================  =============
+checked cycles                10                10                10
+count errors                  0                 0                 0
+wrong corrections             0                 1                 0
+initial error, TDC steps      15.7              8.1               9.4
+coarse codes                  -5 to +4          -7 to +8          -5 to +4
+power, mW                     26.05             26.08             26.04
+closed-run CPU, s             1577              1595              1488
+probe CPU, s                  621               633               642
+============================  ================  ================  =============
+
+The fits took 40 CPU minutes (1109 s of it the TADR's near-balance run at both channels' codes)
+and the whole first run 113 CPU minutes and 67 minutes of wall time on a shared host. In every
+run the loop moved the DCO code up against a late divider edge and the error fell, from 12.1 to
+4.0 ps over the ten cycles of the rerun. The one wrong correction is the first checked comparison
+of N = 30.639: its TDC read 0 at m = -3 for an edge 10.5 ps late, so after its word arrived the
+DCO code had moved 0.84 codes in all, less than the one code that the sigma-delta alone can
+swing. The placement aimed at 6 TDC steps (7.7 ps) and missed by 12.7 ps with the first probe
+and by 4.4 ps with the rerun's. What is left was not traced. The fine DTC's delay was still
+settling in the probes (402 ps at the first divider edge to 438 ps at the third), and the loop's
+TDC reads 3 to 4 ps less than the edges at m = 0, so the loop settles about 3.5 ps from the fit's
+null.

@@ -278,7 +278,9 @@ the logic was synthesised with register-fed gains. Each finding was shown by a s
        phase.
      - major
      - The loop bench takes the initial error from the settled phase, prints the phase drift over
-       the held cycles and normalizes its gains by the TDC LSB measured at its corner.
+       the held cycles and normalizes its gains by the TDC LSB measured at its corner. It places
+       the reference from the first divider edge after the fractional sequence has started, and
+       fits the TADR's branch shifts near the balance at the coarse codes that the channel uses.
      - ``loop`` bench figures ``initial_error_ps``, ``drift_ps_per_cycle`` and row ``lock_typical``.
    * - F16
      - The DCO fine LSB was 183 to 190 kHz against 100 kHz, with no sigma-delta.
@@ -323,7 +325,9 @@ The plan revised for F1 to F16 was read once more against its own numbers.
      - A retimer modelled with the divider jitters t_div by a time step.
      - major
      - The settle run keeps the TADR whole on transistors.
-     - The settle bench is not built yet.
+     - ``settle`` bench (Verilog-A DCO fitted at the corner, divider in the logic's image, TADR with
+       its retimer, fine DTC, TDC, bias and driver on transistors), rows ``lock_settle`` and
+       ``model_agreement``.
    * - V5
      - Whole-period ramp_time bins and 0.4 ns trim steps can leave no code inside the window.
      - major

@@ -13,9 +13,10 @@ set_clock_groups -asynchronous -group {clk_fb} -group {ref_clk}
 set_false_path -from [get_ports rst]
 
 # TDC word, retimed by the TDC on div rise j + 1 and captured on edge j + 2,
-# settles within 3.0 ns of the retiming edge.
+# settles within 3.0 ns of the retiming edge. The next word starts to move
+# 0.15 ns after a div rise at ss_hot, so the hold side allows only 0.1 ns.
 set_input_delay -clock clk_fb -max 3.0 [get_ports {q[*]}]
-set_input_delay -clock clk_fb -min 0.3 [get_ports {q[*]}]
+set_input_delay -clock clk_fb -min 0.1 [get_ports {q[*]}]
 
 # ramp_time is sampled by the TADR's retimer before the next div rise.
 set_input_delay -clock clk_fb -max 6.0 [get_ports {ramp_time[*]}]

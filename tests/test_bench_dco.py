@@ -263,6 +263,15 @@ def test_whole_folder(tmp_path):
     assert result["code_move_mhz"] == pytest.approx(2.6, rel=0.1)
 
 
+def test_folder_with_an_unsettled_step_has_no_settling_figure(tmp_path):
+    _, _, band, _, lsb = write_folder(tmp_path)
+    # a decay of 20 ns is still 2 MHz off when the run ends
+    write_step_pair(tmp_path, band, 255, 256, 3.05e9, 3.05e9 + lsb, 5e6, 20e-9)
+    result = dco.figures(tmp_path, 1.8)
+    assert "code_settle_ns" not in result
+    assert result["code_move_mhz"] > 1.0
+
+
 def test_folder_missing_a_drift_run_fails(tmp_path):
     _, _, band, fine, _ = write_folder(tmp_path)
     (tmp_path / f"dco_drift_band{band}_fine{fine}_125C_1.89V.txt").unlink()
@@ -336,7 +345,7 @@ def test_code_settle_of_a_clean_step_is_one_window():
 def test_code_settle_against_a_wrong_final_never_settles():
     data = step_waveform(3.05e9, 3.05026e9, 0.0, 1e-9)
     settle, move = dco.code_settle(data["time"], data["vd"], STEP_AT, 3.0515e9)
-    assert settle > 18e-9
+    assert settle is None
     assert move == pytest.approx(1.24e6, rel=0.05)
 
 

@@ -244,8 +244,9 @@ def settled_frequency(time, tank, at):
 
 
 def code_settle(time, tank, at, final):
-    """Time after the step at until every window frequency stays within STEP_TOLERANCE_HZ of final,
-    and the largest window frequency's distance from final after the step."""
+    """Time after the step at until every window frequency stays within STEP_TOLERANCE_HZ of final
+    (None where the last window is still outside), and the largest window frequency's distance
+    from final after the step."""
     start, end, frequency = window_frequencies(time, tank)
     if end[-1] - at < STEP_SPAN_AFTER:
         raise measure.MeasureError(f"the run ends {(end[-1] - at) * 1e9:.1f} ns after the step, "
@@ -253,6 +254,8 @@ def code_settle(time, tank, at, final):
     after = start >= at
     error = np.abs(frequency[after] - final)
     outside = np.nonzero(error > STEP_TOLERANCE_HZ)[0]
+    if outside.size and outside[-1] == error.size - 1:
+        return None, float(error.max())
     settle = end[after][outside[-1]] if outside.size else end[after][0]
     return float(settle - at), float(error.max())
 
@@ -286,7 +289,8 @@ def code_steps(folder, vdd, band):
         back, back_at = runs[(after, before)]
         final = settled_frequency(back["time"], back["vd"], back_at)
         settle, move = code_settle(data["time"], data["vd"], at, final)
-        print(f"dco: code {before} to {after} settles in {settle * 1e9:.2f} ns, largest move "
+        settled = "does not settle in the run" if settle is None else f"settles in {settle * 1e9:.2f} ns"
+        print(f"dco: code {before} to {after} {settled}, largest move "
               f"{move / 1e6:.3f} MHz, final {final / 1e9:.6f} GHz", file=sys.stderr)
         results[(before, after)] = (settle, move)
     return results
@@ -355,8 +359,10 @@ def figures(folder, vdd):
     result.update(preset_band=band, preset_fine=fine, fine_lsb_khz=fine_lsb(steps) / 1e3)
 
     # read the code steps at the preset band
+    # A step that never settles leaves its row without a figure, which fails it.
     settling = code_steps(folder, vdd, band)
-    result["code_settle_ns"] = max(settle for settle, _ in settling.values()) * 1e9
+    if all(settle is not None for settle, _ in settling.values()):
+        result["code_settle_ns"] = max(settle for settle, _ in settling.values()) * 1e9
     result["code_move_mhz"] = max(move for _, move in settling.values()) / 1e6
     return result
 

@@ -44,7 +44,10 @@ names its run. No block is drawn yet.
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
 | Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.540 / 1.506 / 1.559 MHz, 0.573 / 0.580 / 0.569 dB, 0.946 / 0.479 / 0.563 ppm, 198.6 / 167.1 / 208.0 us | model, `model` bench |
-| Whole loop on transistors, lock held | at least 10 cycles | not measured in CI: the bench is cut at 30 minutes (tt only) | schematic, `loop` bench |
+| Whole loop on transistors, lock held | at least 10 cycles | 7 at tt in a 38-cycle run (outside CI) | schematic, `loop` bench |
+| Settling run, lock held | at least 10 cycles | 6 / 14 / 4 in 38-cycle runs (outside CI) | Verilog-A DCO and divider, the rest schematic, `settle` bench |
+| Model against the loop runs | at most 20% | 31.2% (whole loop, tt); 26.6% / not read / 25.4% (settle) | model and schematic, `loop` and `settle` benches |
+| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 1, 26.1 mW at tt (outside CI) | schematic, `cycles` bench |
 
 The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
 band search, trim, gain measurements and LMS. On the DCO with its held mid rail it gives 1.51 to
@@ -55,15 +58,13 @@ from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold start
 lock, the slowest in 229.3 us.
 
 The transistor loop holds 1,443 MOSFET instances, over the 1,100 that the plan allows for its CPU
-time. Its fits and probes take about 23 minutes at tt on a shared host, and its probe puts the
-392 ns closed-loop run at about 61 CPU minutes, so CI cuts the `loop` bench at 30 minutes. In the
-whole loop the DCO now holds 3.05005 to 3.05010 GHz from 15 to 45 ns of its open-loop probe
-(schematic), where it used to slow by about 1 MHz a ns. With a Verilog-A DCO and divider around the
-transistor TADR, fine DTC and TDC, the loop holds its phase but the TDC word repeats +5, -8, +4,
--3 with the coarse codes, outside the lock detector's window, so the lock flag does not rise.
-Run to its end outside CI, the transistor loop's phase jumped about 190 ps in each of the first
-two cycles after release, and the loop then slewed with the TDC at full scale and did not lock
-within its 36 cycles (see the design notes). `signoff/pending` lists every row that is not met, and every part not
+time. The closed-loop benches (`loop`, `settle` and `cycles`) each take about an hour of CPU at a
+corner, more than CI can afford, so they live in `benches/closed_loop.toml` and are run outside
+CI; their rows stay on the pending list with the figures of those runs. With the reference placed
+from a running divider edge and the TADR fitted near its balance at the coarse codes in use, both
+the whole loop and the settling run lock: the whole loop at tt from cycle 30, the settling run at
+every corner, though the first 38-cycle runs held fewer than the 10 cycles the rows ask for (see
+the design notes). `signoff/pending` lists every row that is not met, and every part not
 built, with its reason.
 
 ## Using it
@@ -78,6 +79,7 @@ matplotlib, cocotb) are installed on first use from `requirements.txt`.
 | `make` | Runs every block deck and the loop model at the typical corner and prints the results table. |
 | `make check` | Runs everything that CI runs: builds the logic and the behavioural DCO model from source, runs pytest, then `signoff run` on each configuration in `signoff/`. |
 | `signoff sim signoff/arkspread.toml BENCH --corner tt` | Runs one bench at one corner while you design. |
+| `ARKSPREAD_FITS=build/fits signoff sim benches/closed_loop.toml settle --corner tt` | Runs a closed-loop bench (`loop`, `settle` or `cycles`) outside CI; benches at one corner share their block fits through the named folder. |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
@@ -87,10 +89,10 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and `arkspread.sp`, the top level with the bridges to the logic |
-| `benches/` | ngspice decks of the blocks, and the behavioural DCO used while closing the loop |
+| `benches/` | ngspice decks of the blocks, the Verilog-A DCO of the settle bench, and `closed_loop.toml`, the configuration of the closed-loop benches that CI does not run |
 | `rtl/` | The logic in SystemVerilog, top module `arkspread_logic` |
 | `tb/` | Icarus unit benches, the reset test, the cocotb logic bench (`tb/logic_bench/`) and the co-simulation wrappers |
-| `arkspread/` | Measurements, the block decks' post scripts, the loop model (`model.py`) and the loop and model benches (`python -m arkspread.characterise loop` or `model`) |
+| `arkspread/` | Measurements, the block decks' post scripts, the loop model (`model.py`), the loop, settle and model benches (`python -m arkspread.characterise loop`, `settle` or `model`) and the cycles bench (`python -m arkspread.cycles`) |
 | `flow/` | Timing constraints of the logic |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, register guide, design review and design notes |
