@@ -631,9 +631,9 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
              f".ic v(xchip.outp)={corner.vdd + 0.05} v(xchip.outn)={corner.vdd - 0.05}",
              ".control"] + ([f"pre_osdi {osdi}"] if osdi else []) + [
              "set num_threads=1", "option klu", "option method=trap",
-             # Loosen the relative tolerance to 2e-3: it saves about 13% of the whole loop's CPU
-             # and moved the DCO by 35 ppm and the reference edge by 0.07 ps in a 20 ns probe.
-             "option reltol=2e-3",
+             # A relative tolerance of 2e-3 saved about 13% of the whole loop's CPU, but probes at
+             # ss_hot and ff_cold stopped there without convergence, so the loop decks keep 1e-3.
+             "option reltol=1e-3",
              f"tran {STEP_S:.3e} {stop:.6e}",
              "set wr_singlescale", "set wr_vecnames"]
     probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",

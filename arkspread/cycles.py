@@ -282,14 +282,10 @@ def cycles_deck(corner, folder, name, ref_delay, stop):
     text = deck.read_text()
     old_ref = "xref ref_src 0 0 vdd vdd ref_clk"
     old_write = f"wrdata {name}.txt "
-    old_tolerance = "option reltol=2e-3"
-    if (text.count(old_ref) != 1 or text.count(old_write) != 1 or text.count(old_tolerance) != 1
-            or "vsup vdd 0" not in text):
-        raise BenchError("the loop deck no longer has the reference inverter, supply, tolerance or wrdata line "
+    if text.count(old_ref) != 1 or text.count(old_write) != 1 or "vsup vdd 0" not in text:
+        raise BenchError("the loop deck no longer has the reference inverter, supply or wrdata line "
                          "expected")
 
-    # At 2e-3 every ss_hot probe stopped on its second reference edge with a time step too small.
-    text = text.replace(old_tolerance, "option reltol=1e-3")
     text = text.replace(old_ref, f"vsup_ref vdd_ref 0 {corner.vdd}\nxref ref_src 0 0 vdd_ref vdd_ref ref_clk")
     text = text.replace(old_write, old_write + " ".join([SUPPLY, REFERENCE] + MODULUS_BITS) + " ")
     deck.write_text(text)

@@ -845,7 +845,7 @@ With the loop deck's ``option reltol=2e-3`` every ss_hot probe stopped with "tim
 on the second falling edge of the reference source, at 24, 23.7 and 26 ns for references placed
 at 14, 13.7 and 16 ns, with the trouble reported at ``vref#branch`` or at a bias NMOS
 (``xchip.xbias.xnm``). The same deck ran to 30 ns with ``reltol=1e-3``, and still stopped at
-26 ns without KLU at 2e-3. The cycles bench now sets 1e-3 in its copy of the deck. The tt runs
+26 ns without KLU at 2e-3. The loop decks now use 1e-3 (see below). The tt runs
 below were made at 2e-3, and no ss_hot or ff_cold closed run was made.
 
 Cycles bench: phase error free of the TADR's coarse line
@@ -903,3 +903,27 @@ and by 4.4 ps with the rerun's. What is left was not traced. The fine DTC's dela
 settling in the probes (402 ps at the first divider edge to 438 ps at the third), and the loop's
 TDC reads 3 to 4 ps less than the edges at m = 0, so the loop settles about 3.5 ps from the fit's
 null.
+
+Closed loops: the 48- and 50-cycle runs
+---------------------------------------
+
+Outside CI (``ARKSPREAD_FITS=... signoff sim benches/closed_loop.toml settle --corner
+tt,ss_hot,ff_cold -j 3`` and ``loop --corner tt``, schematic, relative tolerance 2e-3, on a host
+that a CI run shared for most of the time):
+
+============================  ===============  ==============  ==============
+Figure                        whole loop, tt   settle, tt      settle, ss_hot
+============================  ===============  ==============  ==============
+initial error from settled    12.4 ps          8.8 ps          7.2 ps
+held cycles (at least 10)     17               16              24
+model agreement (at most 20)  19.8%            28.0%           27.7%
+closed-run CPU                71.1 min         57.3 min        56.2 min
+============================  ===============  ==============  ==============
+
+At ff_cold the settle run's open-loop probe stopped after 7,140 s of analysis with "too many
+iterations without convergence", amid convergence warnings on the co-simulation's TDC and
+ramp-time nodes. An earlier ff_cold run of the same design with other preset codes had run
+through. The cycles bench had stopped twice the same way at ss_hot, and ran through at 1e-3, so
+the loop decks now use a relative tolerance of 1e-3. No closed-loop run was repeated at 1e-3.
+The whole loop's model agreement of 19.8% meets its row only just. The settle run's 28% comes
+from the same causes as in the first runs, latency 3 in the co-simulation among them.

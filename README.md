@@ -43,17 +43,17 @@ names its run. No block is drawn yet.
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
-| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.540 / 1.506 / 1.559 MHz, 0.573 / 0.580 / 0.569 dB, 0.946 / 0.479 / 0.563 ppm, 198.6 / 167.1 / 208.0 us | model, `model` bench |
-| Whole loop on transistors, lock held | at least 10 cycles | 7 at tt in a 38-cycle run (outside CI) | schematic, `loop` bench |
-| Settling run, lock held | at least 10 cycles | 6 / 14 / 4 in 38-cycle runs (outside CI) | Verilog-A DCO and divider, the rest schematic, `settle` bench |
-| Model against the loop runs | at most 20% | 31.2% (whole loop, tt); 26.6% / not read / 25.4% (settle) | model and schematic, `loop` and `settle` benches |
-| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 1, 26.1 mW at tt (outside CI) | schematic, `cycles` bench |
+| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.530 / 1.556 / 1.500 MHz, 0.575 / 0.570 / 0.580 dB, 1.040 / 0.465 / 0.383 ppm, 177.7 / 166.8 / 166.6 us | model, `model` bench |
+| Whole loop on transistors, lock held | at least 10 cycles | 17 at tt (outside CI) | schematic, `loop` bench |
+| Settling run, lock held | at least 10 cycles | 16 / 24 / probe did not converge (outside CI) | Verilog-A DCO and divider, the rest schematic, `settle` bench |
+| Model against the loop runs | at most 20% | 19.8% (whole loop, tt); 28.0% / 27.7% / not measured (settle) | model and schematic, `loop` and `settle` benches |
+| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 1, 26.1 mW at tt (outside CI, before the bench's last edits) | schematic, `cycles` bench |
 
 The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
-band search, trim, gain measurements and LMS. On the DCO with its held mid rail it gives 1.51 to
-1.56 MHz of bandwidth, at most 0.580 dB of peaking, at most 0.946 ppm of frequency error and 167
-to 208 us to lock over tt, ss_hot and ff_cold (`model` bench in a local run of `.ci/run` on a
-clean clone, model with blocks fitted on the schematic). With every pair of coarse branch shifts
+band search, trim, gain measurements and LMS. With the TADR fitted near its balance at the coarse
+codes in use it gives 1.50 to 1.56 MHz of bandwidth, at most 0.580 dB of peaking, at most 1.04 ppm
+of frequency error and 166.6 to 177.7 us to lock over tt, ss_hot and ff_cold (`model` bench in a
+local run of `.ci/run` on a clean clone, model with blocks fitted on the schematic). With every pair of coarse branch shifts
 from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold starts of the model
 lock, the slowest in 229.3 us.
 
@@ -62,9 +62,10 @@ time. The closed-loop benches (`loop`, `settle` and `cycles`) each take about an
 corner, more than CI can afford, so they live in `benches/closed_loop.toml` and are run outside
 CI; their rows stay on the pending list with the figures of those runs. With the reference placed
 from a running divider edge and the TADR fitted near its balance at the coarse codes in use, both
-the whole loop and the settling run lock: the whole loop at tt from cycle 30, the settling run at
-every corner, though the first 38-cycle runs held fewer than the 10 cycles the rows ask for (see
-the design notes). `signoff/pending` lists every row that is not met, and every part not
+the whole loop and the settling run lock. The whole loop at tt locked from 12.4 ps off its settled
+phase and held 17 cycles, and the model's step response agreed within 19.8%; the settling run held
+16 and 24 cycles at tt and ss_hot, but its model agreement is 28% there, and its ff_cold probe did
+not converge (see the design notes). `signoff/pending` lists every row that is not met, and every part not
 built, with its reason.
 
 ## Using it
