@@ -28,10 +28,9 @@ PROBE_REFERENCE_S = 16e-9
 CHECKED = 10
 INITIAL_STEPS = 6           # TDC steps of initial error, so that at least 4 survive placement
 LEAST_STEPS = 4
-# The co-simulation's clock bridge delays clk_fb by 0.5 ns, past the TDC's retiming, so the logic
-# takes comparison j's word on div rise j + 1 and the DCO answers in interval j + 3, a cycle
-# sooner than the model's latency (seen at tt on both channels).
-LATENCY = model.LATENCY - 1
+# The top level's word bridge holds the TDC word past clk_fb edge j + 1, so the logic takes
+# comparison j's word on edge j + 2 and the DCO answers in interval j + 4, the model's latency.
+LATENCY = model.LATENCY
 SETTLED_S = bench.SETTLED_S
 WORD_BEFORE_S = 0.25e-9
 WORD_HELD_S = 2e-9

@@ -1,9 +1,12 @@
 * arkspread top level
 
 * logic bridges
-* The clock bridge's 0.5 ns stands for the logic's clock insertion delay. It lets the TDC word
-* retimed on the same div edge settle before the logic samples it.
+* The clock bridge's 0.5 ns stands for the logic's clock insertion delay. The TDC word of
+* comparison j changes 0.13 to 0.5 ns after div rise j + 1, inside that delay, so the word bridge's
+* 1 ns stands for the hold delay that the logic's flow adds on q[15:0]: the logic then captures
+* the word on clk_fb edge j + 2, as the plan's clocking rules set, with 8 ns of setup to spare.
 .model arkspread_to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+.model arkspread_word_to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n)
 .model arkspread_clock_to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=0.5n fall_delay=0.5n)
 .model arkspread_from_logic dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=40p t_fall=40p)
 .model arkspread_logic d_cosim(simulation="ivlng" sim_args=["arkspread_logic.vvp"] delay=0.1n)
@@ -29,10 +32,10 @@ xtdc vdd vss out_main out_aux div q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q
 
 * co-simulated logic
 aclock [ div ref_clk ] [ d_div d_ref_clk ] arkspread_clock_to_logic
-aadc [ rst q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ramp_time5 ramp_time4 ramp_time3
-+ ramp_time2 ramp_time1 ramp_time0 ] [ d_rst d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7
-+ d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_ramp_time5 d_ramp_time4 d_ramp_time3 d_ramp_time2
-+ d_ramp_time1 d_ramp_time0 ] arkspread_to_logic
+aadc [ rst ramp_time5 ramp_time4 ramp_time3 ramp_time2 ramp_time1 ramp_time0 ] [ d_rst
++ d_ramp_time5 d_ramp_time4 d_ramp_time3 d_ramp_time2 d_ramp_time1 d_ramp_time0 ] arkspread_to_logic
+aword [ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ] [ d_q15 d_q14 d_q13 d_q12 d_q11
++ d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 ] arkspread_word_to_logic
 alogic [ d_rst d_div d_ref_clk d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4
 + d_q3 d_q2 d_q1 d_q0 d_ramp_time5 d_ramp_time4 d_ramp_time3 d_ramp_time2 d_ramp_time1
 + d_ramp_time0 ]
