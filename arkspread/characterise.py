@@ -631,6 +631,10 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
              f".ic v(xchip.outp)={corner.vdd + 0.05} v(xchip.outn)={corner.vdd - 0.05}",
              ".control"] + ([f"pre_osdi {osdi}"] if osdi else []) + [
              "set num_threads=1", "option klu", "option method=trap",
+             # At ff_cold every Newton, gmin and source step of the operating point failed, and the
+             # co-simulation repeated all of them at each of its event alternations for over an
+             # hour, so the operating point comes from a 10 ns pseudo-transient alone.
+             "optran 0 0 0 100p 10n 0",
              # A relative tolerance of 2e-3 saved about 13% of the whole loop's CPU, but probes at
              # ss_hot and ff_cold stopped there without convergence, so the loop decks keep 1e-3.
              "option reltol=1e-3",
@@ -1051,9 +1055,9 @@ def model_bench(corner):
     result = model.figures(blocks, report=lambda step, loop: log(f"model: {step}"))
     log(f"model: band {result['band']}, {result['fine_clipped_cycles']} cycles with the fine word clipped, "
         f"{result['lost_lock_cycles']} cycles out of lock over three triangles")
-    if result["lost_lock_cycles"]:
-        raise BenchError("the model lost lock during the spread triangles")
-    return {name: result[name] for name in ("bandwidth_mhz", "peaking_db", "freq_error_ppm", "lock_time_us")}
+    # A loop that loses lock still prints its frequency error, which is the figure that shows it.
+    names = ("bandwidth_mhz", "peaking_db", "freq_error_ppm", "lock_time_us", "lost_lock_cycles")
+    return {name: result[name] for name in names}
 
 
 def main(argv=None):

@@ -927,3 +927,69 @@ through. The cycles bench had stopped twice the same way at ss_hot, and ran thro
 the loop decks now use a relative tolerance of 1e-3. No closed-loop run was repeated at 1e-3.
 The whole loop's model agreement of 19.8% meets its row only just. The settle run's 28% comes
 from the same causes as in the first runs, latency 3 in the co-simulation among them.
+
+Model bench: circuit faults
+---------------------------
+
+The model bench sees the blocks only through the figures it fits: the band table, the fine-DCO gain
+and its curvature, the TADR's gain, branch shifts and null, the fine-DTC LSB, and the TDC's LSB and
+offset. Before it locks, the sequencer measures the DCO gain, the fine-DTC and branch gains and the
+TDC gain, and the loop filter divides its gains by them. A planted fault that is to move a model
+row therefore needs a slip that the calibration cannot remove.
+
+The model was run on the blocks fitted at each corner (``signoff sim signoff/arkspread.toml model
+--corner tt,ss_hot,ff_cold`` with ``ARKSPREAD_FITS`` set, schematic) with one fitted figure scaled
+at a time, through ``model.figures`` with seed 1 as the bench runs it. Unscaled, the fits give the
+bench's own figures again. The table gives the range over which every row stays met, and what
+happens beyond it.
+
+====================  ==============================  ============================================
+Fitted figure         Every row met at every corner   Further out
+====================  ==============================  ============================================
+fine-DCO gain         0.5 to 2 times                  ACQUIRE times out (failure 6) at 0.4 times at
+                                                      tt and at 3 times at ff_cold
+fine-DCO curvature    -60 to +60 Hz a code squared    lock is lost in the spread triangles at +-100
+                                                      at ff_cold and at +-150 at tt
+fine-DTC LSB          0.6 to 1.9 times                the LMS range check stops the start
+                                                      (failure 9) at 0.5 times at tt and ff_cold
+                                                      and at 2 times at tt and ss_hot
+TDC LSB               1 to 2 times                    below, ff_cold goes first: 2.56 MHz at 0.6
+                                                      times, failure 10 at 0.7 and failure 6 at
+                                                      0.5; above, the bandwidth passes 2.5 MHz at
+                                                      one corner only (4.60 MHz at ss_hot at 3
+                                                      times, 5.18 MHz at tt at 5 times)
+TDC offset            -5 to +20 LSB                   no change seen
+band table            moved by -60 to +60 MHz         ACQUIRE times out at -100 MHz at ss_hot and
+                                                      at +150 MHz at ff_cold
+====================  ==============================  ============================================
+
+A slip that only scales the gain of the DCO, the fine DTC or the TDC is therefore calibrated out.
+Far out, the TDC LSB passes the bandwidth's limit where the TDC-gain measurement reads low and the
+filter's 16-bit gain ratio saturates, but the LSB moves threefold between ff_cold and ss_hot (6.9
+to 20.9 ps), so no one slip puts all three corners there, and the TDC fit needs four whole codes
+inside its sweep of -160 to +160 ps.
+
+A bend in the fine-DCO curve is not calibrated, because the filter and the spread's feed-forward
+use one DCO gain, measured near the training word, while the spread sweeps the fine word over some
+60 codes. With bit 8 of the fine array drawn at 128 units instead of 256 (the same command at one
+corner a run, on a copy of the project with that change and with ``ARKSPREAD_FITS`` set to the
+unpatched runs' folder), the fit reads a curvature of 266, 249 and 288 Hz a code squared at tt,
+ss_hot and ff_cold (29 to 30 unpatched), and the model loses lock for 9,294, 9,263 and 9,328 cycles
+of the three triangles. The bench then stopped with "the model lost lock during the spread
+triangles" and printed no figure, which is a crash and not a catch for a planted fault. The same fits through
+``model.figures`` read 619, 1,019 and 628 ppm of frequency error against 25. With the curvature set
+to zero they lock and meet every row, so the slip's loss of gain is calibrated out and the bend
+alone loses lock. While the loop holds lock its phase stays inside the TDC's range, and no run
+above that held lock read more than 2.8 ppm.
+
+The bench now prints its figures when the model loses lock, with the cycles out of lock as a
+figure of its own (row ``model_lock_held``, none allowed), because a loop that loses lock in the
+spread is a result of the design and not a failure of the bench. The fine-array slip is the planted
+fault ``fault_circuit_model``, aimed at ``frequency_accuracy``.
+
+A bench in a copy of the project takes the fits that another bench made at its corner wherever the
+fit's key is unchanged, because the key covers the contents of the header, the fitted cells and the
+code, and not their paths. In the patched runs the TDC, fine-DTC and TADR fits came from the
+unpatched runs and only the DCO fit ran, for 144, 230 and 215 s of CPU at tt, ss_hot and ff_cold.
+The unpatched bench took 930, 1,492 and 1,352 s, of which the TADR fit took 661, 1,061 and 875 s,
+on a host that other simulations shared.
