@@ -435,6 +435,12 @@ while step < length(kinds)
       else
         echo "tadr: no null found at $&vrun V for code pair $&k, slope $&slope"
         let failed = failed + 1
+        * move a failed wide pair's centre by how far t_div moved, so the narrow pair still lands on the null
+        * At ss_hot t_div moves about 77 ps with the supply, and a wide pair that far beyond the null at
+        * m = -9 puts the main crossing inside the DN pulse, where the chord is too flat to use.
+        if supplyhalf[side] > 10e-12
+          let supplynull[2*side + k] = supplynull[2*side + k] - offset
+        end
       end
       let k = k + 1
     end

@@ -927,3 +927,93 @@ through. The cycles bench had stopped twice the same way at ss_hot, and ran thro
 the loop decks now use a relative tolerance of 1e-3. No closed-loop run was repeated at 1e-3.
 The whole loop's model agreement of 19.8% meets its row only just. The settle run's 28% comes
 from the same causes as in the first runs, latency 3 in the co-simulation among them.
+
+TADR: where the INL came from
+-----------------------------
+
+The INL was split at tt with a scratch copy of the tadr deck that runs only the null search at
+m = 0 and the nominal codes, at a fixed trim code, and also saves the switch gates, the run
+latches and both ramps. On the netlist before the change, at trim code 6, it read the same INL
+(13.69 ps), gain through the null (-11.09) and span (720.6 ps) as the sign-off run. At each code's
+null the null input was split into four parts, and their residuals from the two-gain line add up
+to the INL:
+
+=========================================================  =====================  ============
+Part, taken at each code's null                            Offset                 Share of INL
+=========================================================  =====================  ============
+INP: R_o switch gates, main against aux, less m T_DCO      1.5, 4.1 and 9.1 ps    0.07 ps
+                                                           short at m = 1, 4, 9
+PFD: UP width less DN width, less the input                -8.0 to +7.8 ps        5.05 ps
+Drivers: switch-gate width difference less UP less DN      -10.4 to +15.7 ps      8.89 ps
+Ramps: switch-gate width difference less m T_DCO / 8       -10.6 to +8.8 ps       2.16 ps
+=========================================================  =====================  ============
+
+The INP and ramp parts grow nearly in proportion to m, so the fit takes most of them up as gain.
+The ramps' part holds the R_o/8 branches acting on a main ramp that stands at 1.22 V at t_div at
+m = +9 against 1.86 V at m = 0, the trim segments and the comparators. The trim segments were not
+measured apart from the rest of it. The PFD and its drivers together give 13.1 ps. At every null
+the later PFD pulse lasts only the overlap, and the two-stage driver on UP and DN did not bring
+the switch gate to full conductance within so short a pulse. The short pulse therefore delivered
+less charge than its width, and near the null the switch-gate width moved by 1.3 to 1.4 ps for
+each picosecond of input, against 1 far from it. Between m = 0 and m = +-4 that bends the transfer
+by about 20 ps at the input, and it also set the gain of -11 through the null.
+
+A scratch deck of the PFD, its drivers and both ramps, with the R_o branches held off and the input
+swept from -400 to +400 ps at a 10 ps step, reproduces this without the rest of the TADR. It read
+overlaps of 96.9, 129.7 and 73.5 ps and a bend of 13.4, 15.5 and 12.7 ps at tt, ss_hot and
+ff_cold. With an ideal buffer from UP and DN to the switch gates it read 2.9 ps at tt, which is
+about what the R_o/8 branches themselves leave at that step.
+
+Each switch gate is now driven by one inverter (10 um PMOS, 20 um NMOS) from its flop's qb, and
+UP and DN only close the reset loop. The gate then reaches full conduction inside the shortest
+pulse at every corner, and near the null its width moves 0.93 to 1.07 ps for each picosecond of
+input in the scratch deck. The scratch copy of the tadr deck at tt then split the INL of 3.48 ps
+into 3.09 ps from the PFD and drivers, 0.39 ps from the ramps and 0.04 ps from the INP. The
+shorter overlap leaves the m = 0 crossing later, so the shortest-cycle margin at ss_hot fell from
+168 ps to 33 ps (the tadr_ramp_window row).
+
+TADR: PFD reset overlap
+-----------------------
+
+The drivers on qb put about 30 um of gate on a node that the reset loop switches, so the flop grew
+with them. Each change below was tried in the scratch PFD deck at ss_hot at nominal supply, with
+the drivers on qb. The deck reads the overlap of UP and DN, which the tadr_overlap row judges, and
+the overlap of the two switch gates, which is what the ramps lose.
+
+===============================================================  ==========  ====================
+Change                                                           UP and DN   Switch gates
+===============================================================  ==========  ====================
+Flop scaled up: qb pull-up 12 um, set pair 5 um, reset pair 4 um  140.9 ps    163.1 ps
+Low-threshold reset pair of 10 um, qb pull-up 24 um, q 5 and 5 um  109.8 ps    107.9 ps
+Second qb stage for the drivers, the loop's own qb kept small    119.6 ps    68.4 ps, peak 1.35 V
+Both gate pulses ended by a NOR of the two qb, through a buffer  198.9 ps    198.9 ps
+Switch gates used as UP and DN, without a separate q             105.7 ps    105.7 ps, peak 1.48 V
+===============================================================  ==========  ====================
+
+The second line, refined by a sweep of the q inverter, the reset pair and the qb pull-up, is the
+netlist: a reset pair of 12 um low-threshold NMOS, a 36 um qb pull-up, a q inverter of 6 um and
+7 um, and the clock input device kept at 2 um. The scratch deck reads 99.0 ps on UP and DN and
+101.3 ps on the gates for it. The reset loop is three stages (node a, qb and q), each loaded with
+about twice its own gate, and at ss_hot each takes 30 to 45 ps, so sizing alone does not reach
+100 ps. Sizes that read under 100 ps on UP and DN, such as 94.7 ps with a 9 um q pull-down, leave
+the gates overlapping for 112 ps, so the netlist keeps the two overlaps within a few picoseconds.
+Node a now carries about 45 um of gate, and the trim-mode block device that empties it is 2 um
+wide instead of 0.42 um.
+
+A first cut widened the clock input device to 8 um as well. That loaded t_div more and moved the
+trim-mode crossings at ss_hot by about 20 ps against the ramp-time clock. At trim code 1 the
+main comparator then fired about 170 ps before a rising edge of the gated clock, seen fell 11 ps
+before that edge, and the cut-short clock pulse (76 ps instead of 131 ps) left ramp_time[0] at
+0.8 to 1.05 V until the next div rise. The trim sweep then failed at ss_hot. The 2 um device keeps
+t_div's load, and the sweep reads clean words again, but the ramp-time sampler still truncates its
+clock whenever out_main fires just before a rising clock edge. That race is not mended.
+
+TADR: supply search at ss_hot
+-----------------------------
+
+At ss_hot t_div comes about 77 ps earlier at VDD + 50 mV, where the deck had allowed for up to
+35 ps. The wide pair then lay beyond the null, where the main crossing falls
+inside the DN pulse, its chord read -2.9 and the deck kept the nominal null for the narrow pair,
+which landed 77 ps off and gave no supply figure. A wide pair whose chord fails now moves its
+centre by the measured t_div movement before the narrow pair. The change acts only when a wide
+pair fails, so runs without a search failure read as before.

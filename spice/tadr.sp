@@ -180,15 +180,14 @@ xpd tdiv up dn tm dn dnb vdd vss tadr_pfd_flop
 cw_up up vss 2f $ wire estimate
 cw_dn dn vss 2f $ wire estimate
 
-* branch drivers, UP to aux and DN to main
-xud1p upd up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ follows the shortest UP pulse
-xud1n upd up vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.8 pd=5.8
-xud2p fast_aux upd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ full swing inside the shortest overlap
-xud2n fast_aux upd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
-xdd1p dnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ follows the shortest DN pulse
-xdd1n dnd dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.8 pd=5.8
-xdd2p fast_main dnd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ full swing inside the shortest overlap
-xdd2n fast_main dnd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3
+* branch drivers, one stage from each flop's qb, UP to aux and DN to main
+* Each switch gate is one inverter from qb. A two-stage driver on UP and DN left the shortest pulse
+* short of full conductance, so its gate width moved 1.3 to 1.4 ps for each picosecond of input,
+* which was most of the INL.
+xud2p fast_aux upb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 $ rises inside the shortest pulse
+xud2n fast_aux upb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=4 $ twice the pull-up, so the gates overlap no longer than UP and DN
+xdd2p fast_main dnb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2
+xdd2n fast_main dnb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=4
 cw_fast_aux fast_aux vss 6f $ wire estimate
 cw_fast_main fast_main vss 6f $ wire estimate
 
@@ -289,14 +288,14 @@ xa1 a1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=
 xa2 a2 reset_a a1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xa2b a2 reset_b a1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xa3 a block a2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xa4 a reset_a a4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ stacked pair, a fast reset
-xa4b a4 reset_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xa5 a block vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xb1 qb a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ the reset loop's slowest edge
-xb2 qb ck b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xb3 b1 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xq1 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xq2 q qb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.8 pd=5.8 $ strong fall ends the overlap early
+xa4 a reset_a a4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 $ low threshold, so the reset starts early in the rise of UP and DN
+xa4b a4 reset_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3
+xa5 a block vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ empties node a within the trim-mode set-up
+xb1 qb a vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58 m=8 $ the reset loop's slowest edge, into the branch driver
+xb2 qb ck b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the clock input keeps the load that t_div was timed with
+xb3 b1 a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
+xq1 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=2
+xq2 q qb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58 m=2 $ strong fall ends the overlap early
 .ends tadr_pfd_flop
 
 * set-reset latch, reset wins
@@ -364,9 +363,9 @@ xr0 ramp mid0 vss sky130_fd_pr__res_high_po_0p35 l=4.0 $ crossing about 4.9 ns a
 xs0 mid0 run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * R_o/8 branch, eight unit resistors, because m does not multiply the kit resistor
-* The units are 4% longer than R_o, which centres the span. A pulse as short as the PFD overlap
-* never brings its driver to full swing and delivers about 18 ps less than a long one at tt, so
-* equal units left the span at the bottom of its range once the segment lag was gone.
+* The units are 4% longer than R_o. They were lengthened while the shortest branch pulse still
+* fell short of full swing, and with the single-stage drivers they keep the span inside its limits
+* at every corner.
 xr1a ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 xr1b ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
 xr1c ramp mid1 vss sky130_fd_pr__res_high_po_0p35 l=4.15
