@@ -154,11 +154,11 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - schematic, ``fine_dtc`` deck
    * - TADR span, supply sensitivity, gain at m = 0
      - 700.8 to 774.6 ps, at most 40 ps/V, -6 to -10
-     - 719.6 / 706.7 / 726.6 ps, 12.7 / 6.95 / 16.8 ps/V (nominal runs; mismatch samples 13.7 and 40.4 at tt, 13.2 at ss_hot with the other's search not closed, 9.7 and 7.5 at ff_cold), -11.1 / -11.0 / -12.4
+     - 752.5 / 742.6 / 761.8 ps, 1.09 / 11.1 / 6.70 ps/V (nominal runs; the mismatch samples were not rerun after the branch-driver change), -8.58 / -8.83 / -8.18
      - schematic, ``tadr`` deck
    * - TADR reset overlap, ramp window, INL, trim step
      - at most 100 ps, at least 0, at most 0.15 ps, at most 0.25 ns
-     - 95.9 / 129.4 / 72.6 ps, 213 / 168 / 184 ps, 13.7 / 14.3 / 12.4 ps, 0.17 / 0.23 / 0.13 ns
+     - 73.5 / 101.0 / 53.3 ps, 332 / 33 / 128 ps, 3.12 / 2.90 / 2.56 ps, 0.17 / 0.23 / 0.13 ns
      - schematic, ``tadr`` deck
    * - Logic bench
      - no failed check

@@ -965,11 +965,11 @@ ff_cold. With an ideal buffer from UP and DN to the switch gates it read 2.9 ps 
 about what the R_o/8 branches themselves leave at that step.
 
 Each switch gate is now driven by one inverter (10 um PMOS, 20 um NMOS) from its flop's qb, and
-UP and DN only close the reset loop. The gate then reaches full conduction inside the shortest
-pulse at every corner, and near the null its width moves 0.93 to 1.07 ps for each picosecond of
-input in the scratch deck. The scratch copy of the tadr deck at tt then split the INL of 3.48 ps
-into 3.09 ps from the PFD and drivers, 0.39 ps from the ramps and 0.04 ps from the INP. The
-shorter overlap leaves the m = 0 crossing later, so the shortest-cycle margin at ss_hot fell from
+UP and DN only close the reset loop. In the scratch PFD deck the gate then rises to at least 90%
+of VDD inside the shortest pulse at every corner, and near the null its width moves 0.93 to
+1.07 ps for each picosecond of input. The scratch copy of the tadr deck on the final netlist at tt
+and trim code 5 reads the sign-off run's INL of 3.12 ps, and taken alone the PFD and drivers give
+2.36 ps of it, the ramps 0.90 ps and the INP 0.29 ps. The shorter overlap leaves the m = 0 crossing later, so the shortest-cycle margin at ss_hot fell from
 168 ps to 33 ps (the tadr_ramp_window row).
 
 TADR: PFD reset overlap
@@ -980,15 +980,15 @@ with them. Each change below was tried in the scratch PFD deck at ss_hot at nomi
 the drivers on qb. The deck reads the overlap of UP and DN, which the tadr_overlap row judges, and
 the overlap of the two switch gates, which is what the ramps lose.
 
-===============================================================  ==========  ====================
-Change                                                           UP and DN   Switch gates
-===============================================================  ==========  ====================
-Flop scaled up: qb pull-up 12 um, set pair 5 um, reset pair 4 um  140.9 ps    163.1 ps
-Low-threshold reset pair of 10 um, qb pull-up 24 um, q 5 and 5 um  109.8 ps    107.9 ps
-Second qb stage for the drivers, the loop's own qb kept small    119.6 ps    68.4 ps, peak 1.35 V
-Both gate pulses ended by a NOR of the two qb, through a buffer  198.9 ps    198.9 ps
-Switch gates used as UP and DN, without a separate q             105.7 ps    105.7 ps, peak 1.48 V
-===============================================================  ==========  ====================
+====================================================================  ==========  =====================
+Change                                                                UP and DN   Switch gates
+====================================================================  ==========  =====================
+Flop scaled up: qb pull-up 12 um, set pair 5 um, reset pair 4 um      140.9 ps    163.1 ps
+Low-threshold reset pair of 10 um, qb pull-up 24 um, q of 5 and 5 um  109.8 ps    107.9 ps
+Second qb stage for the drivers, the loop's own qb kept small         119.6 ps    68.4 ps, peak 1.35 V
+Both gate pulses ended by a NOR of the two qb, through a buffer       198.9 ps    198.9 ps
+Switch gates used as UP and DN, without a separate q                  105.7 ps    105.7 ps, peak 1.48 V
+====================================================================  ==========  =====================
 
 The second line, refined by a sweep of the q inverter, the reset pair and the qb pull-up, is the
 netlist: a reset pair of 12 um low-threshold NMOS, a 36 um qb pull-up, a q inverter of 6 um and
@@ -1017,3 +1017,32 @@ inside the DN pulse, its chord read -2.9 and the deck kept the nominal null for 
 which landed 77 ps off and gave no supply figure. A wide pair whose chord fails now moves its
 centre by the measured t_div movement before the narrow pair. The change acts only when a wide
 pair fails, so runs without a search failure read as before.
+
+TADR: figures after the driver change
+-------------------------------------
+
+Each corner was run on its own with ``signoff sim signoff/arkspread.toml tadr --corner CORNER
+--samples 0 -j 1`` (schematic, 10 ps step), tt and ff_cold with the deck before its supply-search
+change, which did not act there because neither had a search failure. The mismatch samples, the
+crossings and the loop, model and cycles benches, whose TADR fits and branch-gain presets follow
+this block, were not rerun.
+
+=======================================  ===================  ===================  ===================
+Figure                                   tt                   ss_hot               ff_cold
+=======================================  ===================  ===================  ===================
+trim code selected                       5                    1                    14
+span                                     752.5 ps (719.6)     742.6 ps (706.7)     761.8 ps (726.6)
+supply, nominal                          1.09 ps/V (12.7)     11.1 ps/V (6.95)     6.70 ps/V (16.8)
+gain through the null at m = 0           -8.57 to -8.58       -8.83                -8.18
+                                         (-11.1)              (-11.0)              (-12.4)
+gain at m = +9 and -9, least and most    -7.74, -8.20         -7.08, -8.01         -7.76, -8.10
+                                                              (-5.36 least)
+reset overlap                            73.5 ps (95.9)       101.0 ps (129.4)     53.3 ps (72.6)
+ramp window                              332 ps (213)         33 ps (168)          128 ps (184)
+INL                                      3.12 ps (13.7)       2.90 ps (14.3)       2.56 ps (12.4)
+trim step                                0.173 ns             0.234 ns             0.131 ns
+=======================================  ===================  ===================  ===================
+
+The figures in brackets are the last CI run's before the change. The overlap at ss_hot and the
+INL stay unmet. At ss_hot the first supply pass at m = -9 still fails its chord (``no null found
+at 1.76 V for code pair 1``) and the narrow pass then closes.
