@@ -1000,7 +1000,9 @@ the gates overlapping for 112 ps, so the netlist keeps the two overlaps within a
 Node a now carries about 45 um of gate, and the trim-mode block device that empties it is 2 um
 wide instead of 0.42 um.
 
-A first cut widened the clock input device to 8 um as well. That loaded t_div more and moved the
+A first cut widened the clock input device to 8 um as well. In the tadr deck (``signoff sim
+signoff/arkspread.toml tadr --corner tt`` and ``--corner ss_hot``, ``--samples 0 -j 1``) it read
+overlaps of 75.7 and 103.3 ps and INLs of 3.77 and 3.61 ps. It also loaded t_div more and moved the
 trim-mode crossings at ss_hot by about 20 ps against the ramp-time clock. At trim code 1 the
 main comparator then fired about 170 ps before a rising edge of the gated clock, seen fell 11 ps
 before that edge, and the cut-short clock pulse (76 ps instead of 131 ps) left ramp_time[0] at
