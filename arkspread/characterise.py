@@ -927,8 +927,7 @@ def loop(corner, behavioural=False):
     blocks = model.Blocks(band_hz=bands, fine_hz_per_code=(step,) * 32, tadr_gain=gain, tadr_positive=positive,
                           tadr_negative=negative, tadr_null_s=offset / gain, fine_dtc_lsb_s=lsb,
                           tdc_lsb_s=tdc_lsb, tdc_offset_s=tdc_offset)
-    predicted = model.step_response(blocks, presets.parameters(), initial, settled.size) - \
-        model.step_response(blocks, presets.parameters(), 0.0, settled.size)
+    predicted = model.step_response(blocks, presets.parameters(), initial, settled.size)
     for index, (run_error, model_error) in enumerate(zip(settled, predicted)):
         log(f"step response {index:2d}: run {run_error * 1e12:6.2f} ps, model {model_error * 1e12:6.2f} ps")
     # The drift over the held cycles exists only where the lock flag held.

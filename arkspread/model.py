@@ -1069,10 +1069,12 @@ def fine_clipping(fine_raw):
 def step_response(blocks, presets, initial_error_s, cycles, latency=LATENCY, frequency_error_hz=0.0):
     """The model's input-referred phase error per reference cycle after an initial error.
 
-    presets holds the loop bench's logic parameters (NINT, FRAC, BAND, DCO_FINE_PRESET, KP and KI
-    with 12 fraction bits, LOOP_SIGN, FINE_GAIN, GAIN_POS, GAIN_NEG and FINE_OFFSET in whole
-    codes). The DCO sits frequency_error_hz from the commanded frequency at the preset code, and
-    the first comparison sees initial_error_s on top of the TADR's null. No noise is added.
+    presets holds the loop bench's logic parameters (NINT, FRAC, BAND, DCO_FINE_PRESET,
+    DCO_FINE_FRACTION in 1/256 of a code, KP and KI with 12 fraction bits, LOOP_SIGN, FINE_GAIN,
+    GAIN_POS, GAIN_NEG and FINE_OFFSET in whole codes). The DCO sits frequency_error_hz from the
+    commanded frequency at the preset code and its fraction, and the first comparison sees
+    initial_error_s on top of the TADR's null. The errors are taken from the phase where the loop
+    settles, the mean of the last ten cycles, as the benches take the run's. No noise is added.
     """
     missing = [key for key in ("NINT", "FRAC", "BAND", "DCO_FINE_PRESET", "KP", "KI", "LOOP_SIGN",
                                "FINE_GAIN") if key not in presets]
@@ -1088,24 +1090,36 @@ def step_response(blocks, presets, initial_error_s, cycles, latency=LATENCY, fre
                           loop_sign=1 if presets["LOOP_SIGN"] < 0 else 0,
                           lock_count=presets.get("LOCK_COUNT", 64), spread=False)
 
-    # move the preset band so that the preset code gives the commanded frequency plus the error
+    # move the preset band so that the preset code and fraction give the commanded frequency
+    # plus the error
     band, code = presets["BAND"], presets["DCO_FINE_PRESET"]
+    fraction = presets.get("DCO_FINE_FRACTION", 0)
+    if not 0 <= fraction < 256:
+        raise ModelError(f"fine fraction {fraction} is outside 0 to 255")
     quiet = replace(blocks, noise_s=0.0)
     target = word / FRACTION_ONE * REFERENCE_HZ + frequency_error_hz
     shifted = list(quiet.band_hz)
-    shifted[band] += target - quiet.dco_hz(band, code)
+    shifted[band] += target - quiet.dco_hz(band, code + fraction / 256)
     quiet = replace(quiet, band_hz=tuple(shifted))
 
     loop = Loop(quiet, registers, band=band, latency=latency, capture=min(CAPTURE, latency))
     loop.normalize = False
     null = quiet.tadr_null_s + quiet.tdc_offset_s / -quiet.tadr_gain
     loop.lag = initial_error_s + null + registers.fine_offset * quiet.fine_dtc_lsb_s
-    loop.run(cycles)
+
+    # The fraction is held in the integral, which the filter clears until its warm-up ends, so it
+    # reaches the DCO one edge before the first word's proportional step, as in the co-simulation.
+    lead = min(max(latency - 1, 0), cycles)
+    loop.run(lead)
+    held = fraction << (FILTER_FRACTION_BITS - 8)
+    loop.filter.integral = -held if registers.loop_sign else held
+    loop.run(cycles - lead)
 
     trace = loop.trace
     shifts = [(quiet.tadr_positive if m >= 0 else quiet.tadr_negative) * m * period / 8
               for m, period in zip(trace.m, trace.period)]
-    return np.array(trace.x) - null - np.array(shifts)
+    errors = np.array(trace.x) - null - np.array(shifts)
+    return errors - float(np.mean(errors[-10:]))
 
 
 def agreement_pct(model_errors, run_errors, step):
