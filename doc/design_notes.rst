@@ -993,3 +993,72 @@ code, and not their paths. In the patched runs the TDC, fine-DTC and TADR fits c
 unpatched runs and only the DCO fit ran, for 144, 230 and 215 s of CPU at tt, ss_hot and ff_cold.
 The unpatched bench took 930, 1,492 and 1,352 s, of which the TADR fit took 661, 1,061 and 875 s,
 on a host that other simulations shared.
+
+TDC retiming latch at mid-rail
+------------------------------
+
+In a settle run at ss_hot (schematic TDC in the loop, Verilog-A DCO), q8 rose during the retiming
+pulse, fell to 0.67 V about 1.0 ns after the div edge and stayed at 0.62 to 0.64 V for the whole
+cycle, once in about 45 cycles. In that cycle the start and stop edges came 1.52 ns before the div
+edge instead of the usual 3 ns.
+
+The cause is a decision that arrives as the latch shuts, not the clear. It was reproduced in a
+scratch deck of the TDC alone at ss_hot, on the header that ``signoff sim signoff/arkspread.toml
+tdc --corner ss_hot`` writes, with 0.73 ns start and stop pulses 1.52 ns ahead of each clk edge,
+16 kit inverters on q and the stop offset stepped by 12.5 fs around the tie of stage 8 (run with
+``ngspice -b``, one thread, schematic). At offsets of 28.4125, 28.425 and 28.4375 ps the arbiter's
+qb was still at 0.76 V at the clk edge, because its cross-coupled pair regenerates slowly from a
+near tie at ss_hot, and it rose through 0.8 to 1.2 ns while pulse fell through half supply at
+1.02 ns. q8 then stayed at 0.30, 0.87 and 0.50 V until the next pulse. q8 had already left the
+rail at 1.0 ns, and rst rises only at 1.30 ns, so the clear plays no part.
+
+Each retiming latch now has a keeper on q that is clocked off while the pulse is high, so it never
+fights the latch and cannot overturn a driven bit. Once the pulse ends it pulls a level left
+between the rails to the nearer rail. With a first keeper of this kind, no q in the same sweep
+stayed between 10% and 90% of vdd later than 1.27 ns after the clk edge.
+
+The keepers load q and the pulse lines, and the TDC deck reads each word 0.3 ns after the clk edge
+at 30% and 70% of vdd, which needs a falling q 0.34 V below mid-supply at ss_hot. The design
+without a keeper has only about 20 ps of slack there. With the first keeper (0.84 um pull-up,
+0.42 um pull-down, both clocked from pulse and pulseb), ``signoff sim signoff/arkspread.toml tdc
+--corner tt,ss_hot,ff_cold -j 3`` met every row at tt and ff_cold and gave no figure at ss_hot,
+because the word retimed at 11.058 ns changed within its cycle: q8 read 1.37 V where the design
+without a keeper reads 0.38 V. The attempts that followed ran in a second scratch deck at ss_hot
+that steps the word between all zeros and all ones (schematic). The table gives the lowest level
+of a falling q, as a margin below mid-supply, 0.3 ns after the clk edge.
+
+======================================================================  ===========
+Keeper                                                                   Margin
+======================================================================  ===========
+none                                                                     +0.61 V
+clocked, pull-up 0.42 um at 0.15 um length                               -0.23 V
+clocked, pull-up 0.42 um at 0.5 um length                                -0.55 V
+clocked, pull-up 0.42 um at 1.0 um length                                -0.73 V
+clocked, 0.42 um at 0.15 um, pulse PMOS 5.04 um                          +0.15 V
+unclocked, both inverters 0.42 um at 1.0 um length                       +0.15 V
+pull-up clocked by its own inverter from pulseb                          -0.03 V
+the same, pulse PMOS 5.04 um                                             +0.33 V
+the same, pulse PMOS 6.72 um and pulse NAND NMOS 3.36 um (the design)    +0.68 V
+======================================================================  ===========
+
+So the keepers are all minimum size, their PMOS clock comes from an inverter of its own off
+pulseb, and a wider pulse inverter and NAND open the latches' pull-down about 0.15 ns after clk at
+ss_hot. The pulse is longer for it, about 1.1 ns at ss_hot, and the clear ends about 2.2 ns after
+clk there, still ahead of the earliest start 3.5 ns after clk.
+
+The TDC deck with the design (``signoff sim signoff/arkspread.toml tdc --corner tt,ss_hot,ff_cold
+-j 3``, schematic) gives:
+
+========  ==========  ============  ===============  ==========  =======
+Corner    LSB         Zero input    Distinct words   Monotonic   Bubbles
+========  ==========  ============  ===============  ==========  =======
+tt        11.42 ps    -0.47 LSB     17               yes         0
+ss_hot    21.33 ps    +0.74 LSB     17               yes         0
+ff_cold   6.96 ps     -1.32 LSB     16               yes         0
+========  ==========  ============  ===============  ==========  =======
+
+Before the change they were 11.4, 21.4 and 7.0 ps with zero input at -0.48, +0.75 and -1.35 LSB.
+In the same runs the lowest margin of any q past mid-supply at the word's read 0.3 ns after clk is
+0.80, 0.61 and 0.89 V at tt, ss_hot and ff_cold, against 0.55 V at ss_hot before the change. The
+near-tie sweep was run on the design at ss_hot only, and the settle run in the loop was not
+repeated.

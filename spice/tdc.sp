@@ -26,39 +26,46 @@ cw_p0 p0 vss 0.5f $ wire estimate
 xsd sq s0 vdd vss tdc_stop_delay
 
 * Vernier stages, decision 0 first
-xs0 vdd vss s0 s1 p0 p1 pulse pulseb rst q0 tdc_stage
-xs1 vdd vss s1 s2 p1 p2 pulse pulseb rst q1 tdc_stage
-xs2 vdd vss s2 s3 p2 p3 pulse pulseb rst q2 tdc_stage
-xs3 vdd vss s3 s4 p3 p4 pulse pulseb rst q3 tdc_stage
-xs4 vdd vss s4 s5 p4 p5 pulse pulseb rst q4 tdc_stage
-xs5 vdd vss s5 s6 p5 p6 pulse pulseb rst q5 tdc_stage
-xs6 vdd vss s6 s7 p6 p7 pulse pulseb rst q6 tdc_stage
-xs7 vdd vss s7 s8 p7 p8 pulse pulseb rst q7 tdc_stage
-xs8 vdd vss s8 s9 p8 p9 pulse pulseb rst q8 tdc_stage
-xs9 vdd vss s9 s10 p9 p10 pulse pulseb rst q9 tdc_stage
-xs10 vdd vss s10 s11 p10 p11 pulse pulseb rst q10 tdc_stage
-xs11 vdd vss s11 s12 p11 p12 pulse pulseb rst q11 tdc_stage
-xs12 vdd vss s12 s13 p12 p13 pulse pulseb rst q12 tdc_stage
-xs13 vdd vss s13 s14 p13 p14 pulse pulseb rst q13 tdc_stage
-xs14 vdd vss s14 s15 p14 p15 pulse pulseb rst q14 tdc_stage
-xs15 vdd vss s15 s16 p15 pulse pulseb rst q15 tdc_last
+xs0 vdd vss s0 s1 p0 p1 pulse pulseb keep rst q0 tdc_stage
+xs1 vdd vss s1 s2 p1 p2 pulse pulseb keep rst q1 tdc_stage
+xs2 vdd vss s2 s3 p2 p3 pulse pulseb keep rst q2 tdc_stage
+xs3 vdd vss s3 s4 p3 p4 pulse pulseb keep rst q3 tdc_stage
+xs4 vdd vss s4 s5 p4 p5 pulse pulseb keep rst q4 tdc_stage
+xs5 vdd vss s5 s6 p5 p6 pulse pulseb keep rst q5 tdc_stage
+xs6 vdd vss s6 s7 p6 p7 pulse pulseb keep rst q6 tdc_stage
+xs7 vdd vss s7 s8 p7 p8 pulse pulseb keep rst q7 tdc_stage
+xs8 vdd vss s8 s9 p8 p9 pulse pulseb keep rst q8 tdc_stage
+xs9 vdd vss s9 s10 p9 p10 pulse pulseb keep rst q9 tdc_stage
+xs10 vdd vss s10 s11 p10 p11 pulse pulseb keep rst q10 tdc_stage
+xs11 vdd vss s11 s12 p11 p12 pulse pulseb keep rst q11 tdc_stage
+xs12 vdd vss s12 s13 p12 p13 pulse pulseb keep rst q12 tdc_stage
+xs13 vdd vss s13 s14 p13 p14 pulse pulseb keep rst q13 tdc_stage
+xs14 vdd vss s14 s15 p14 p15 pulse pulseb keep rst q14 tdc_stage
+xs15 vdd vss s15 s16 p15 pulse pulseb keep rst q15 tdc_last
 cw_s16 s16 vss 0.5f $ wire estimate
 
 * Retiming pulse on the rising edge of clk
-* 1.2 um NMOS length for a pulse of 0.4 ns (ff_cold) to 0.75 ns (ss_hot). Below 1 um the pulse no longer reaches full swing.
+* 1.2 um NMOS length for a pulse of about 1.1 ns at ss_hot. Below 1 um the pulse no longer reaches full swing.
 xpdly clk pdly vdd vss tdc_inv wn=0.42 wp=0.42 nlength=1.2
-* 2.52 um series NMOS pulls pulseb down in about 0.1 ns at ss_hot
-xpnand clk pdly pulseb vdd vss tdc_nand2 wn=2.52 wp=0.84
-* drives 16 latch gates, the hold and clear inputs and 8 fF of wire
-xpinv pulseb pulse vdd vss tdc_inv wn=1.68 wp=3.36
+* 3.36 um series NMOS pulls pulseb down early enough for the wide pulse inverter
+xpnand clk pdly pulseb vdd vss tdc_nand2 wn=3.36 wp=0.84
+* The pulse inverter drives 16 latch gates, the hold and clear inputs and 8 fF of wire. Its 6.72 um
+* PMOS opens the latches' pull-down about 0.15 ns after clk at ss_hot, which the word's read 0.3 ns
+* after clk needs once the keepers load q.
+xpinv pulseb pulse vdd vss tdc_inv wn=1.68 wp=6.72
 cw_pdly pdly vss 0.5f $ wire estimate
 cw_pulseb pulseb vss 8f $ wire estimate, spans 16 stages
 cw_pulse pulse vss 8f $ wire estimate, spans 16 stages
 
+* Keeper clock
+* The keepers' PMOS gates get their own inverter, so that their load stays off pulse.
+xkdrv pulseb keep vdd vss tdc_inv wn=0.84 wp=1.68 $ drives 16 minimum gates and 8 fF of wire
+cw_keep keep vss 8f $ wire estimate, spans 16 stages
+
 * Clear the decisions after the retiming pulse
 * rst rises only once pulse has fallen, and pulseb has risen one gate earlier, so every latch is
-* shut before its decision is cleared. The clear ends 1.0 ns (ff_cold) to 2.05 ns (ss_hot) after
-* clk rises, ahead of the earliest start 3.5 ns after clk.
+* shut before its decision is cleared. The clear ends about 2.2 ns after clk rises at ss_hot, ahead
+* of the earliest start 3.5 ns after clk.
 xrdly pulse rdly vdd vss tdc_inv wn=0.42 wp=0.42 plength=1.4 $ long PMOS sets the clear width
 * The NOR drives one small gate and two inverters drive the clear line. Driving the 16 clear gates
 * itself, its series PMOS pair reached only 0.96 V at ss, 1.71 V and -40 C before rdly shut it off.
@@ -72,7 +79,7 @@ cw_rst rst vss 8f $ wire estimate, spans 16 stages
 .ends tdc
 
 * One decision: two Vernier inverter pairs, arbiter and retiming latch
-.subckt tdc_stage vdd vss sin sout pin pout pulse pulseb rst q
+.subckt tdc_stage vdd vss sin sout pin pout pulse pulseb keep rst q
 * Start line, slow
 * minimum inverters, about 33 ps each
 xsa sin sa vdd vss tdc_inv wn=0.42 wp=0.84
@@ -89,7 +96,7 @@ xpb pa pout vdd vss tdc_inv wn=1.61 wp=3.22
 xarb sa pin rst qb vdd vss tdc_arbiter
 
 * Retime on the clk pulse
-xlatch qb pulse pulseb q vdd vss tdc_latch
+xlatch qb pulse pulseb keep q vdd vss tdc_latch
 
 cw_sa sa vss 0.5f $ wire estimate
 cw_sout sout vss 0.5f $ wire estimate
@@ -99,7 +106,7 @@ cw_qb qb vss 0.5f $ wire estimate
 .ends tdc_stage
 
 * Last decision, with dummy loads in place of the next stage
-.subckt tdc_last vdd vss sin sout pin pulse pulseb rst q
+.subckt tdc_last vdd vss sin sout pin pulse pulseb keep rst q
 * Start line
 xsa sin sa vdd vss tdc_inv wn=0.42 wp=0.84
 xsb sa sout vdd vss tdc_inv wn=0.42 wp=0.84 $ load on sa only
@@ -109,7 +116,7 @@ xpa pin pa vdd vss tdc_inv wn=1.61 wp=3.22 $ load on pin only
 
 * Decide and retime
 xarb sa pin rst qb vdd vss tdc_arbiter
-xlatch qb pulse pulseb q vdd vss tdc_latch
+xlatch qb pulse pulseb keep q vdd vss tdc_latch
 
 cw_sa sa vss 0.5f $ wire estimate
 cw_sout sout vss 0.5f $ wire estimate
@@ -151,14 +158,25 @@ cw_y y vss 0.3f $ wire estimate
 .ends tdc_arbiter
 
 * Clocked-inverter latch, transparent during the pulse
-* q is held only on its own capacitance between pulses (about 9 ns), so keep the logic input close
-* and the wire free of aggressors.
-.subckt tdc_latch d ck ckb q vdd vss
+* A clocked keeper holds q between pulses. At a near tie the arbiter can still be resolving when
+* the pulse ends, and a decision that arrives as the latch shuts would otherwise leave q between
+* the rails for the whole cycle.
+.subckt tdc_latch d ck ckb kck q vdd vss
 * 3x the NMOS width for a balanced series pull-up
 xmpd nup d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xmpc q ckb nup vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xmnc q ck ndn vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86
 xmnd ndn d vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86
+
+* Keeper, off while the pulse is high
+* It never fights the latch, so it cannot overturn a driven bit. Once the pulse ends it pulls a
+* level left between the rails to the nearer rail.
+* all minimum, since every gate it adds slows q and the pulse
+xkinv q qk vdd vss tdc_inv wn=0.42 wp=0.42
+xkpd kup qk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkpc q kck kup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ clock devices next to q, so no inner node shares charge onto it
+xknc q ckb kdn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xknd kdn qk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends tdc_latch
 
 .subckt tdc_inv a y vdd vss wn=0.42 wp=0.84 nlength=0.15 plength=0.15
