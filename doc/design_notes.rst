@@ -1060,5 +1060,6 @@ ff_cold   6.96 ps     -1.32 LSB     16               yes         0
 Before the change they were 11.4, 21.4 and 7.0 ps with zero input at -0.48, +0.75 and -1.35 LSB.
 In the same runs the lowest margin of any q past mid-supply at the word's read 0.3 ns after clk is
 0.80, 0.61 and 0.89 V at tt, ss_hot and ff_cold, against 0.55 V at ss_hot before the change. The
-near-tie sweep was run on the design at ss_hot only, and the settle run in the loop was not
-repeated.
+near-tie sweep was run on the design at ss_hot only, from 28.30 to 28.61 ps in steps of 12.5 fs.
+There the arbiter of stage 8 crossed mid-supply as late as 1.0 to 1.2 ns after clk, and every q
+was within 10% of a rail by 1.41 ns after clk. The settle run in the loop was not repeated.
