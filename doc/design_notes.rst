@@ -1184,3 +1184,76 @@ In the same runs the lowest margin of any q past mid-supply at the word's read 0
 near-tie sweep was run on the design at ss_hot only, from 28.30 to 28.61 ps in steps of 12.5 fs.
 There the arbiter of stage 8 crossed mid-supply as late as 1.0 to 1.2 ns after clk, and every q
 was within 10% of a rail by 1.41 ns after clk. The settle run in the loop was not repeated.
+
+Co-simulation: the TDC word one edge early
+------------------------------------------
+
+The TDC word of comparison j changes 0.13 to 0.5 ns after div rise j + 1, inside the 0.5 ns by
+which the clock bridge delays clk_fb, so the co-simulated logic captured it on edge j + 1 and the
+DCO answered a cycle sooner than the model, whose latency follows the clocking rules (capture on
+edge j + 2). The q inputs now pass through a bridge of their own with 1 ns of delay, which stands
+for the hold delay that the logic's flow must add on them. The logic then captures the word on
+edge j + 2 with about 8 ns of setup left, and the cycles bench judges its corrections at the
+model's latency of 4. In every closed run below the first correction reaches the phase at the
+fifth comparison, as it does in the model.
+
+Closed loops: the preset fraction of a DCO code
+-----------------------------------------------
+
+The loop benches preset the DCO's fine word and a fraction of a code, which the co-simulation
+holds in the filter's integral. The filter clears its integral until its warm-up ends, so for the
+first four comparisons the DCO runs at the whole code, and the phase drifts by up to 0.6 ps a
+cycle before the loop answers. The model's step response started at the commanded frequency and
+was taken as the difference of two runs, with and without the initial error, so it never showed
+that drift, which alone was about a quarter of the step at tt. The step response now places the
+DCO so that the code and its fraction give the commanded frequency, puts the fraction in the
+integral one edge before the first word's proportional step, as the filter does, and takes its
+errors from the phase where it settles, the mean of the last ten cycles, as the bench takes the
+run's.
+
+Closed loops: runs after the bridge and fraction changes
+--------------------------------------------------------
+
+The runs below were made with the word bridge above and the TADR before its driver change
+(``ARKSPREAD_FITS=... signoff sim benches/closed_loop.toml settle cycles --corner tt,ss_hot
+-j 6`` and ``loop --corner tt``, schematic, relative tolerance 1e-3, on a host shared with two
+helpers' simulations). Their model agreement was judged again offline from the runs' waveforms
+with the step response as now committed. The figure that the bench printed during the run, with
+the earlier comparison, is given beside it.
+
+=============================  ===============  ==============  ==================
+Figure                         whole loop, tt   settle, tt      settle, ss_hot
+=============================  ===============  ==============  ==================
+initial error from settled     10.98 ps         8.37 ps         7.25 ps
+held cycles (at least 10)      16               17              24 (see below)
+model agreement (at most 20)   14.7% (16.3%)    14.3% (29.9%)   12.3% (see below)
+closed-run CPU                 85.4 min         72.8 min        96.1 min (ngspice)
+probe                          9.18 s/ns        6.97 s/ns       6.91 s/ns
+MOSFET instances               1,443            1,082           1,082
+=============================  ===============  ==============  ==================
+
+The settle run at ss_hot stopped at its end on a TDC output at 0.62 V. Bit 8 of the TDC word
+went high in the retiming pulse after the div rise at 439.2 ns and then fell to 0.67 V about
+1 ns after the rise, where it stayed for the whole cycle (see TDC retiming latch at mid-rail,
+which gave the latch a keeper after these runs). The bench refuses
+a level between the thresholds, so it printed no figure. Read offline as the logic's bridge read
+it (a threshold of 0.9 V), the run held 24 cycles and agreed with the model within 19.5% by the
+earlier comparison and 12.3% by the present one. Those figures are not a pass, because the logic
+took an undefined level into its flops.
+
+Cycles bench at ss_hot, the same run: 10 cycles checked on each channel, 0 count errors, 0 wrong
+corrections (10 comparisons judged on N = 30.639 and 9 on N = 30.5), coarse codes -7 to +8,
+24.0 mW, initial error at least 7.6 TDC steps, 30.6 CPU minutes for the closed runs and 114.8 for
+the whole bench with its fits.
+
+Loop decks: operating point at ff_cold
+--------------------------------------
+
+The settle run's probe at ff_cold spent over an hour in its operating point. Every Newton, gmin
+and source step failed there, ngspice fell back to a transient operating point, and the
+co-simulation's event alternation repeated the whole sequence at each of its steps (19 times
+after 41 CPU minutes). The whole loop's 20 ns rate run at ff_cold, which the cycles bench makes
+first, had spent 62 CPU minutes in the first transient operating point when it was stopped. The
+loop decks now take the operating point from a 10 ns pseudo-transient alone (``optran 0 0 0
+100p 10n 0``). The same probe deck then passed its operating point in two alternations and ran
+its first nanosecond in 39 s of analysis. The cycles bench was not run at ff_cold.

@@ -70,14 +70,26 @@ def test_fit_failure_reaches_the_bench(tmp_path, monkeypatch):
         characterise.fit_blocks(corner(tmp_path))
 
 
-def test_model_bench_prints_the_four_figures(tmp_path, monkeypatch):
+def test_model_bench_prints_its_figures(tmp_path, monkeypatch):
     centre = 30.42375e8
     bands = tuple(centre + 18e6 * (band - 16) for band in range(32))
     monkeypatch.setattr(characterise, "fit_blocks", lambda corner: model.Blocks(band_hz=bands))
     figures = characterise.model_bench(corner(tmp_path))
     print(f"model fit test: {figures}")
-    assert set(figures) == {"bandwidth_mhz", "peaking_db", "freq_error_ppm", "lock_time_us"}
+    assert set(figures) == {"bandwidth_mhz", "peaking_db", "freq_error_ppm", "lock_time_us", "lost_lock_cycles"}
     assert 1 <= figures["bandwidth_mhz"] <= 2.5
+    assert figures["lost_lock_cycles"] == 0
+
+
+def test_model_bench_prints_a_lost_lock(tmp_path, monkeypatch):
+    lost = {"bandwidth_mhz": 2.2, "peaking_db": 0.5, "freq_error_ppm": 619.0, "lock_time_us": 200.0,
+            "band": 16, "fine_clipped_cycles": 0, "lost_lock_cycles": 9294}
+    monkeypatch.setattr(characterise, "fit_blocks", lambda corner: model.Blocks())
+    monkeypatch.setattr(model, "figures", lambda blocks, report=None: dict(lost))
+    figures = characterise.model_bench(corner(tmp_path))
+    print(f"model fit test, lock lost: {figures}")
+    assert figures["lost_lock_cycles"] == 9294
+    assert figures["freq_error_ppm"] == 619.0
 
 
 def test_model_mode_without_signoff_fails(monkeypatch):

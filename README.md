@@ -43,11 +43,11 @@ names its run. No block is drawn yet.
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
-| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.530 / 1.556 / 1.500 MHz, 0.575 / 0.570 / 0.580 dB, 1.040 / 0.465 / 0.383 ppm, 177.7 / 166.8 / 166.6 us | model, `model` bench |
-| Whole loop on transistors, lock held | at least 10 cycles | 17 at tt (outside CI) | schematic, `loop` bench |
-| Settling run, lock held | at least 10 cycles | 16 / 24 / probe did not converge (outside CI) | Verilog-A DCO and divider, the rest schematic, `settle` bench |
-| Model against the loop runs | at most 20% | 19.8% (whole loop, tt); 28.0% / 27.7% / not measured (settle) | model and schematic, `loop` and `settle` benches |
-| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 1, 26.1 mW at tt (outside CI, before the bench's last edits) | schematic, `cycles` bench |
+| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.530 / 1.556 / 1.500 MHz, 0.575 / 0.570 / 0.580 dB, 1.040 / 0.465 / 0.383 ppm, 177.7 / 166.8 / 166.6 us on the TADR before its driver change (CI run); on the present TADR 1.506 MHz, 0.580 dB, 0.697 ppm and 167.4 us at ss_hot (`signoff sim ... model --corner ss_hot`) | model, `model` bench |
+| Whole loop on transistors, lock held | at least 10 cycles | 16 at tt (outside CI, TADR before its driver change) | schematic, `loop` bench |
+| Settling run, lock held | at least 10 cycles | 17 / no figure (a TDC output left at 0.62 V; 24 read as the logic read it) / not finished (outside CI, TADR before its driver change) | Verilog-A DCO and divider, the rest schematic, `settle` bench |
+| Model against the loop runs | at most 20% | 14.7% (whole loop, tt); 14.3% / no figure (12.3% read as the logic read it) / not finished (settle), judged offline with the committed step response | model and schematic, `loop` and `settle` benches |
+| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 1, 26.1 mW at tt and 10, 0, 0, 24.0 mW at ss_hot, ff_cold not run (outside CI, TADR before its driver change) | schematic, `cycles` bench |
 
 The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
 band search, trim, gain measurements and LMS. With the TADR fitted near its balance at the coarse
@@ -58,15 +58,22 @@ from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold start
 lock, the slowest in 229.3 us.
 
 The transistor loop holds 1,443 MOSFET instances, over the 1,100 that the plan allows for its CPU
-time. The closed-loop benches (`loop`, `settle` and `cycles`) each take about an hour of CPU at a
+time. The closed-loop benches (`loop`, `settle` and `cycles`) each take over an hour of CPU at a
 corner, more than CI can afford, so they live in `benches/closed_loop.toml` and are run outside
-CI; their rows stay on the pending list with the figures of those runs. With the reference placed
-from a running divider edge and the TADR fitted near its balance at the coarse codes in use, both
-the whole loop and the settling run lock. The whole loop at tt locked from 12.4 ps off its settled
-phase and held 17 cycles, and the model's step response agreed within 19.8%; the settling run held
-16 and 24 cycles at tt and ss_hot, but its model agreement is 28% there, and its ff_cold probe did
-not converge (see the design notes). `signoff/pending` lists every row that is not met, and every part not
-built, with its reason.
+CI; their rows stay on the pending list with the figures of those runs. With the TDC word bridged
+into the co-simulated logic at the latency that the clocking rules set, the whole loop at tt
+locked from 11.0 ps off its settled phase and held 16 cycles, and the settling run held 17 cycles
+at tt. The model's step response, which now carries the drift of the preset fraction of a DCO
+code, agrees with those runs within 14.7% and 14.3%. At ss_hot the settling run left a TDC output
+at 0.62 V for a whole cycle, so it gives no figure. Those runs were made on the TADR before its
+branch-driver change, which brought its INL from 13.7 to 3.1 ps and its coarse steps to within
+0.3% of T_DCO/8. `signoff/pending` lists every row that is not met, and every part not built, with
+its reason.
+
+Three planted faults, each a patch in `tests/faults/` that `signoff run` applies to a copy, must
+each fail the row it is aimed at: the TDC word decoded one clk_fb edge early (`fault_logic`, logic bench), the
+bias start-up kick drawn from the wrong node (`fault_circuit`, bias deck) and bit 8 of the DCO fine
+array drawn at half its size (`fault_circuit_model`, frequency accuracy in the model bench).
 
 ## Using it
 
