@@ -154,7 +154,7 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - schematic, ``fine_dtc`` deck
    * - TADR span, supply sensitivity, gain at m = 0
      - 700.8 to 774.6 ps, at most 40 ps/V, -6 to -10
-     - 752.5 / 742.6 / 761.8 ps, 1.09 / 11.1 / 6.70 ps/V (nominal runs; the mismatch samples were not rerun after the branch-driver change), -8.58 / -8.83 / -8.18
+     - 752.5 / 742.6 / 761.8 ps, 1.09 / 11.1 / 6.70 ps/V (nominal runs; mismatch samples 4.87 and 6.88 at tt, 7.83 and 9.75 at ss_hot, 13.2 and 16.5 at ff_cold in a local CI run), -8.58 / -8.83 / -8.18
      - schematic, ``tadr`` deck
    * - TADR reset overlap, ramp window, INL, trim step
      - at most 100 ps, at least 0, at most 0.15 ps, at most 0.25 ns

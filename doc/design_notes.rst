@@ -1257,3 +1257,12 @@ first, had spent 62 CPU minutes in the first transient operating point when it w
 loop decks now take the operating point from a 10 ns pseudo-transient alone (``optran 0 0 0
 100p 10n 0``). The same probe deck then passed its operating point in two alternations and ran
 its first nanosecond in 39 s of analysis. The cycles bench was not run at ff_cold.
+
+TADR: supply over the mismatch samples
+--------------------------------------
+
+With the single-stage branch drivers, a local ``.ci/run`` on a clean clone read the supply figure
+of the two mismatch samples as 4.87 and 6.88 ps/V at tt, 7.83 and 9.75 at ss_hot and 13.2 and 16.5
+at ff_cold, with the nominal runs at 1.09, 11.1 and 6.70 (schematic). Every figure is inside the
+40 ps/V of ``tadr_supply``, which has left the pending list. Before the change sample 2 read
+40.4 ps/V at tt and gave no figure at ss_hot.

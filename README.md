@@ -37,7 +37,7 @@ names its run. No block is drawn yet.
 | TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck |
 | Fine-DTC range, LSB | at least 55 ps, at most 0.5 ps | met at the three corners (LSB 0.293 ps at tt) | schematic, `fine_dtc` deck |
 | Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck |
-| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 752.5 / 742.6 / 761.8 ps, 1.09 / 11.1 / 6.70 ps/V (nominal runs; the mismatch samples were not rerun after the branch-driver change), -8.58 / -8.83 / -8.18 | schematic, `tadr` deck |
+| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 752.5 / 742.6 / 761.8 ps, 1.09 / 11.1 / 6.70 ps/V (nominal runs; mismatch samples 4.87 and 6.88 at tt, 7.83 and 9.75 at ss_hot, 13.2 and 16.5 at ff_cold in a local CI run), -8.58 / -8.83 / -8.18 | schematic, `tadr` deck |
 | TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 73.5 / 101.0 / 53.3 ps, 332 / 33 / 128 ps, 3.12 / 2.90 / 2.56 ps, 0.17 / 0.23 / 0.13 ns | schematic, `tadr` deck |
 | Logic bench failures | 0 | 0 (18 cases) | RTL around the model, `logic` bench |
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
