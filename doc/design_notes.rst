@@ -1266,3 +1266,23 @@ of the two mismatch samples as 4.87 and 6.88 ps/V at tt, 7.83 and 9.75 at ss_hot
 at ff_cold, with the nominal runs at 1.09, 11.1 and 6.70 (schematic). Every figure is inside the
 40 ps/V of ``tadr_supply``, which has left the pending list. Before the change sample 2 read
 40.4 ps/V at tt and gave no figure at ss_hot.
+
+TDC with keepers at the crossings
+---------------------------------
+
+``signoff sim`` of the tdc deck at the four crossings (a scratch configuration that adds them to
+the locked limits, not committed; schematic, TDC with the latch keepers) gives:
+
+======================  ==========  ============  ===============  ==========  =======
+Crossing                LSB         Zero input    Distinct words   Monotonic   Bubbles
+======================  ==========  ============  ===============  ==========  =======
+ss, 1.71 V, -40 C, high 22.25 ps    +2.54 LSB     15               yes         0
+ff, 1.71 V, 125 C, low  5.62 ps     -9.00 LSB     17               yes         1
+ss, 1.71 V, 125 C, low  21.33 ps    +0.74 LSB     17               yes         0
+ff, 1.89 V, -40 C, high 6.96 ps     -1.32 LSB     16               yes         0
+======================  ==========  ============  ===============  ==========  =======
+
+The zero input misses its 2 LSB at the first two, as it did without the keepers (+2.5 and
+-9.1 LSB), and the ff, 1.71 V, 125 C crossing still shows a bubble. At ff with high passives the
+zero moved from -3.4 LSB with bubbles to -1.32 LSB with none. These misses stay on the pending
+list under corner_crossings.
