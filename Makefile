@@ -6,11 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 BLOCK_BENCHES := dco mmd tadr fine_dtc tdc bias driver
 RTL := $(wildcard rtl/*.sv)
 JOBS ?= 8
-# Start every run at once: signoff takes its jobs in the order of the locked rows, and the long
-# runs (TADR decks, model and loop) then overlap instead of queueing behind the block decks.
-SIGNOFF_JOBS ?= 24
-# Benches at one corner share their block fits through this folder, emptied before each run.
-FITS := $(CURDIR)/build/fits
+# signoff takes its runs in the order of the locked rows, closed loops first, so the long runs
+# start at once and the block decks fill the other cores.
+SIGNOFF_JOBS ?= 8
 
 .PHONY: all typical check setup tools rtl reset models test signoff results clean
 
@@ -53,8 +51,7 @@ build/osdi/dco_model.osdi: benches/behavioural/dco_model.va | tools
 typical: setup rtl models
 	@mkdir -p build/typical
 	@echo "== block decks and model at tt, side by side"
-	rm -rf $(FITS)
-	ARKSPREAD_FITS=$(FITS) $(SIGNOFF) sim signoff/arkspread.toml $(BLOCK_BENCHES) model --corner tt -j $(JOBS) | tee build/typical/sim.log
+	$(SIGNOFF) sim signoff/arkspread.toml $(BLOCK_BENCHES) model --corner tt -j $(JOBS) | tee build/typical/sim.log
 	@$(MAKE) --no-print-directory results
 
 results:
@@ -70,8 +67,7 @@ signoff: setup
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
-	    rm -rf $(FITS); \
-	    ARKSPREAD_FITS=$(FITS) $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 clean:

@@ -7,12 +7,13 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
-from arkspread import characterise as bench, measure, model, netlist
-from arkspread.characterise import BenchError, Corner, Presets
+from arkspread import bench, closed_loop, decks, fits, measure, model, netlist
+from arkspread.bench import BenchError, Corner, Presets
 from arkspread.measure import MeasureError
 from arkspread.model import ModelError
 
@@ -31,7 +32,7 @@ LEAST_STEPS = 4
 # The top level's word bridge holds the TDC word past clk_fb edge j + 1, so the logic takes
 # comparison j's word on edge j + 2 and the DCO answers in interval j + 4, the model's latency.
 LATENCY = model.LATENCY
-SETTLED_S = bench.SETTLED_S
+SETTLED_S = closed_loop.SETTLED_S
 WORD_BEFORE_S = 0.25e-9
 WORD_HELD_S = 2e-9
 MODULUS_BITS = [f"v(xchip.modulus{bit})" for bit in range(5, -1, -1)]
@@ -158,7 +159,7 @@ def comparison_phase(data, found, rows, words, n, presets, fit, vdd):
         if before.size != 1:
             raise MeasureError(f"N = {n}: {before.size} reference edges ahead of the fine DTC's at {edge * 1e9:.3f} ns")
         tref.append(before[0])
-    balanced = bench.phase_errors(found.edges, fit.gains)[rows]
+    balanced = closed_loop.phase_errors(found.edges, fit.gains)[rows]
     errors = divider_phase(found.edges.tdiv[rows], tref, tq, found.edges.period, balanced, steps)
     return errors, -offset
 
@@ -223,7 +224,7 @@ class Fit:
     loaded: float
     lsb: float
     tdc_lsb: float
-    tadr: bench.TadrFit
+    tadr: fits.TadrFit
 
     @property
     def gains(self):
@@ -231,15 +232,14 @@ class Fit:
 
 
 def fine_dtc_and_tdc(corner, folder):
-    lsb = bench.shared(bench.fine_dtc_lsb, ["fine_dtc", "bias"])(corner, folder)
-    return lsb, bench.shared(bench.tdc_fit, ["tdc"])(corner, folder)
+    return fits.fine_dtc_lsb(corner, folder), fits.tdc_fit(corner, folder)
 
 
 def preset_fits(corner):
     """Block fits at this corner, three simulations at a time, the TADR's at both channels' codes."""
     fractions = tuple(model.word_of(n) & model.FRACTION_MASK for n in CHANNELS.values())
-    jobs = {"tadr": bench.shared(bench.tadr_gains, ["tadr"], workers=1, fractions=fractions),
-            "dco": bench.loaded_dco, "small": fine_dtc_and_tdc}
+    jobs = {"tadr": partial(fits.tadr_gains, workers=1, fractions=fractions),
+            "dco": closed_loop.loaded_dco, "small": fine_dtc_and_tdc}
     results = bench.side_by_side(corner, jobs, "preset", workers=3)
     band, code, step, loaded = results["dco"]
     lsb, (tdc_lsb, _) = results["small"]
@@ -265,19 +265,19 @@ def channel_presets(fit, n):
     presets.fine_gain = int(round(1 / target / fit.lsb))
     presets.extra["GAIN_POS"] = int(round(presets.fine_gain * fit.tadr.positive))
     presets.extra["GAIN_NEG"] = int(round(presets.fine_gain * fit.tadr.negative))
-    presets.extra["FINE_OFFSET"] = int(round(bench.FINE_OFFSET_S / fit.lsb))
+    presets.extra["FINE_OFFSET"] = int(round(closed_loop.FINE_OFFSET_S / fit.lsb))
 
     # acquisition gear normalized by the TDC LSB
     per_code = fit.step / target / bench.REFERENCE_HZ
-    presets.kp = int(round(4096 * bench.LOOP_GAIN / (per_code * fit.tadr.gain / fit.tdc_lsb)))
-    presets.ki = max(1, presets.kp // bench.INTEGRAL_SHARE)
+    presets.kp = int(round(4096 * closed_loop.LOOP_GAIN / (per_code * fit.tadr.gain / fit.tdc_lsb)))
+    presets.ki = max(1, presets.kp // closed_loop.INTEGRAL_SHARE)
     return presets
 
 
 def cycles_deck(corner, folder, name, ref_delay, stop):
     """The loop bench's deck, with the reference inverter on a supply of its own and the supply
     current and modulus pins recorded."""
-    deck = bench.loop_deck(corner, folder, name, ref_delay, stop)
+    deck = decks.loop_deck(corner, folder, name, ref_delay, stop)
     text = deck.read_text()
     old_ref = "xref ref_src 0 0 vdd vdd ref_clk"
     old_write = f"wrdata {name}.txt "
@@ -298,17 +298,17 @@ class Table:
     A rise's TDC word is read after the next rise, so the last rise's word is NaN.
     """
     rises: np.ndarray
-    edges: bench.Edges
+    edges: closed_loop.Edges
 
 
 def table(data, vdd):
     time, level = data["time"], vdd / 2
     div = measure.crossings(time, data["v(xchip.div)"], level, "rise")
-    div = div[div >= bench.RELEASE_S]
+    div = div[div >= decks.RELEASE_S]
     tdiv_all = measure.crossings(time, data["v(xchip.xtadr.tdiv)"], level, "rise")
     ref_all = measure.crossings(time, data["v(xchip.ref_d)"], level, "rise")
     if div.size < 2:
-        raise MeasureError(f"fewer than two divider rises after {bench.RELEASE_S * 1e9:.0f} ns")
+        raise MeasureError(f"fewer than two divider rises after {decks.RELEASE_S * 1e9:.0f} ns")
     rows = []
     for k, rise in enumerate(div):
         tdiv = tdiv_all[(tdiv_all > rise) & (tdiv_all < rise + 6e-9)]
@@ -319,18 +319,18 @@ def table(data, vdd):
         ref = ref_all[np.abs(ref_all - tdiv[0]) < 0.5 / bench.REFERENCE_HZ]
         if ref.size != 1:
             raise MeasureError(f"no single reference edge within half a period of t_div at {tdiv[0] * 1e9:.3f} ns")
-        sign = bench.sample(data, "v(xchip.sign)", [rise + bench.CODE_READ_S], vdd)[0]
-        coarse = sum(bench.sample(data, f"v(xchip.coarse{bit})", [rise + bench.CODE_READ_S], vdd)[0] << bit for bit in range(4))
-        fine = sum(bench.sample(data, f"v(xchip.fine{bit})", [rise + 3e-9], vdd)[0] << bit for bit in range(9))
+        sign = closed_loop.sample(data, "v(xchip.sign)", [rise + closed_loop.CODE_READ_S], vdd)[0]
+        coarse = sum(closed_loop.sample(data, f"v(xchip.coarse{bit})", [rise + closed_loop.CODE_READ_S], vdd)[0] << bit for bit in range(4))
+        fine = sum(closed_loop.sample(data, f"v(xchip.fine{bit})", [rise + 3e-9], vdd)[0] << bit for bit in range(9))
         word = math.nan
         if k + 1 < div.size:
-            bits = [bench.sample(data, f"v(xchip.q{bit})", [div[k + 1] + bench.WORD_READ_S], vdd)[0] for bit in range(16)]
+            bits = [closed_loop.sample(data, f"v(xchip.q{bit})", [div[k + 1] + closed_loop.WORD_READ_S], vdd)[0] for bit in range(16)]
             word = measure.tdc_decode(bits)
-        lock = bench.sample(data, "v(lock)", [rise + 3e-9], vdd)[0]
+        lock = closed_loop.sample(data, "v(lock)", [rise + 3e-9], vdd)[0]
         rows.append((tdiv[0], ref[0], -coarse if sign else coarse, word, lock, fine))
     columns = [np.array(column) for column in zip(*rows)]
-    period = 1 / measure.frequency(time, data["v(xchip.clk)"], level, start=bench.RELEASE_S)
-    return Table(div[:len(rows)], bench.Edges(*columns, period=period))
+    period = 1 / measure.frequency(time, data["v(xchip.clk)"], level, start=decks.RELEASE_S)
+    return Table(div[:len(rows)], closed_loop.Edges(*columns, period=period))
 
 
 def first_checked(rises):
@@ -384,9 +384,9 @@ def run_channel(corner, fit, name, n):
     # place the reference for the initial error, divider late
     step = fit.tdc_lsb / fit.tadr.gain
     ref_delay = PROBE_REFERENCE_S + error - INITIAL_STEPS * step
-    while ref_delay > bench.RELEASE_S:
+    while ref_delay > decks.RELEASE_S:
         ref_delay -= 1 / bench.REFERENCE_HZ
-    while ref_delay < bench.RELEASE_S - 1 / bench.REFERENCE_HZ:
+    while ref_delay < decks.RELEASE_S - 1 / bench.REFERENCE_HZ:
         ref_delay += 1 / bench.REFERENCE_HZ
     stop = rise + (CHECKED + LATENCY + 0.1) / bench.REFERENCE_HZ
     log(f"N = {n}: closed run to {stop * 1e9:.0f} ns, about {probe_cpu / PROBE_STOP_S * stop / 60:.0f} CPU minutes")
@@ -424,7 +424,7 @@ def judge(data, corner, fit, presets, n, index, rise):
     errors = np.full(found.rises.size, np.nan)
     rows = np.arange(index, index + CHECKED)
     errors[window], offset = comparison_phase(data, found, rows, words, n, presets, fit, vdd)
-    balanced = bench.phase_errors(found.edges, fit.gains)
+    balanced = closed_loop.phase_errors(found.edges, fit.gains)
     step = fit.tdc_lsb / fit.tadr.gain
 
     # corrections against that error

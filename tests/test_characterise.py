@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from arkspread import characterise
+from arkspread import bench, closed_loop, decks, fits, loop
 from arkspread.measure import MeasureError
 
 VARIABLES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
@@ -13,7 +13,7 @@ def test_missing_environment_exits_with_a_message(monkeypatch, capsys):
     for name in VARIABLES:
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit) as stop:
-        characterise.main(["loop"])
+        loop.main()
     assert "SIGNOFF_HEADER" in str(stop.value.code)
 
 
@@ -26,26 +26,26 @@ def test_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(SystemExit) as stop:
-        characterise.main(["loop"])
+        loop.main()
     assert "absent.spice" in str(stop.value.code)
 
 
 def test_ngspice_failure_is_reported(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("broken deck\nx1 a b undefined_subcircuit\n.control\ntran 1p 1n\n.endc\n.end\n")
-    with pytest.raises(characterise.BenchError):
-        characterise.run_ngspice(deck, "broken deck")
+    with pytest.raises(bench.BenchError):
+        bench.run_ngspice(deck, "broken deck")
 
 
 def cycles(tdiv, tref, m, period=328e-12):
     count = len(tdiv)
-    return characterise.Edges(np.array(tdiv), np.array(tref), np.array(m), np.zeros(count),
+    return closed_loop.Edges(np.array(tdiv), np.array(tref), np.array(m), np.zeros(count),
                               np.zeros(count), np.zeros(count), period)
 
 
 def test_phase_error_known_answer_and_branch_choice():
     gains = (8.0, 1.0, 0.5, 16e-12)
-    found = characterise.phase_errors(cycles([10e-9, 20e-9, 30e-9], [10e-9 - 10e-12, 20e-9, 30e-9], [0, 4, -4]), gains)
+    found = closed_loop.phase_errors(cycles([10e-9, 20e-9, 30e-9], [10e-9 - 10e-12, 20e-9, 30e-9], [0, 4, -4]), gains)
     assert found[0] == pytest.approx(10e-12 - 2e-12)
     assert found[1] == pytest.approx(-2e-12 - 1.0 * 4 * 328e-12 / 8)
     assert found[2] == pytest.approx(-2e-12 + 0.5 * 4 * 328e-12 / 8)
@@ -55,13 +55,13 @@ def test_first_running_skips_the_edges_before_the_sequence():
     period = 328e-12
     # the transistor divider's start: two cycles before the sequence, half a period apart
     errors = np.array([185e-12, -13.6e-12, -197e-12, -196.5e-12, -196e-12])
-    assert characterise.first_running(errors, period) == 2
+    assert closed_loop.first_running(errors, period) == 2
     # a closed loop that pulls in from 10 ps
     errors = np.array([176e-12, 12.6e-12, 13.5e-12, 9e-12, 5e-12, 4e-12])
-    assert characterise.first_running(errors, period) == 1
-    assert characterise.first_running(np.zeros(4), period) == 0
+    assert closed_loop.first_running(errors, period) == 1
+    assert closed_loop.first_running(np.zeros(4), period) == 0
     with pytest.raises(MeasureError):
-        characterise.first_running(np.array([0.0, 0.0, 200e-12, 0.0]), period)
+        closed_loop.first_running(np.array([0.0, 0.0, 200e-12, 0.0]), period)
 
 
 def edge_waves(shift_ref=0.0, drop_ref=False):
@@ -84,7 +84,7 @@ def edge_waves(shift_ref=0.0, drop_ref=False):
 
 
 def test_edges_reads_each_cycle():
-    found = characterise.edges(edge_waves(shift_ref=12e-12), 1.8, 0.5e-9)
+    found = closed_loop.edges(edge_waves(shift_ref=12e-12), 1.8, 0.5e-9)
     assert len(found.tdiv) >= 2
     assert found.tdiv - found.tref == pytest.approx(np.full(len(found.tdiv), 12e-12), abs=0.5e-12)
     assert set(found.tdc) == {0}
@@ -94,70 +94,70 @@ def test_edges_reads_each_cycle():
 
 def test_edges_without_reference_fails():
     with pytest.raises(MeasureError):
-        characterise.edges(edge_waves(drop_ref=True), 1.8, 0.5e-9)
+        closed_loop.edges(edge_waves(drop_ref=True), 1.8, 0.5e-9)
 
 
 @pytest.mark.parametrize("workers", [1, 3, 4])
 def test_trim_search_finds_the_first_clear_code(workers):
     # each threshold, from code 0 clear to no code clear
-    for threshold in range(characterise.TRIM_CODES + 1):
+    for threshold in range(fits.TRIM_CODES + 1):
         asked = []
 
         def read(codes):
             asked.extend(codes)
-            return {code: characterise.TadrCycle(3.5e-9, None, None, int(code < threshold), 1)
+            return {code: fits.TadrCycle(3.5e-9, None, None, int(code < threshold), 1)
                     for code in codes}
 
-        trim, found = characterise.first_clear_code(read, workers)
+        trim, found = fits.first_clear_code(read, workers)
         assert trim == threshold
         assert len(asked) == len(set(asked))
         assert len(asked) <= {1: 5, 3: 7, 4: 7}[workers]
-        if threshold < characterise.TRIM_CODES:
+        if threshold < fits.TRIM_CODES:
             assert not found[trim].early
         if threshold > 0:
             assert found[threshold - 1].early
 
 
 def test_codes_used_at_half_fraction_follow_the_branch_shifts():
-    counts = characterise.codes_used(1.0, 1.0, (1 << 23,))
+    counts = fits.codes_used(1.0, 1.0, (1 << 23,))
     assert dict(counts) == {0: 128, 4: 64, -4: 64}
     # a short negative branch needs one more step to reach half a period
-    counts = characterise.codes_used(1.0, 0.9, (1 << 23,))
+    counts = fits.codes_used(1.0, 0.9, (1 << 23,))
     assert set(counts) == {0, 4, -5}
 
 
 def balance_cycles(balance, slope, spacing=8e-12):
-    return [characterise.TadrCycle(3.7e-9, x, slope * (x - balance), 0, 1)
+    return [fits.TadrCycle(3.7e-9, x, slope * (x - balance), 0, 1)
             for x in (balance - spacing / 2, balance + spacing / 2)]
 
 
 def test_tadr_balance_known_answer():
-    balance, slope = characterise.tadr_balance(balance_cycles(-18e-12, -10.3), "m = 0")
+    balance, slope = fits.tadr_balance(balance_cycles(-18e-12, -10.3), "m = 0")
     assert balance == pytest.approx(-18e-12)
     assert slope == pytest.approx(-10.3)
 
 
 def test_tadr_balance_rejects_a_flat_or_missing_cycle():
     with pytest.raises(MeasureError):
-        characterise.tadr_balance(balance_cycles(0.0, -1.0), "flat")
+        fits.tadr_balance(balance_cycles(0.0, -1.0), "flat")
     broken = balance_cycles(0.0, -8.0)
     broken[1].y = None
     with pytest.raises(MeasureError):
-        characterise.tadr_balance(broken, "missing")
+        fits.tadr_balance(broken, "missing")
 
 
 def test_branch_shifts_weigh_each_code_by_its_use():
     period = 328e-12
     balances = {0: 0.0, 4: 0.9 * 4 * period / 8, -5: -0.8 * 5 * period / 8}
-    positive, negative = characterise.branch_shifts(balances, {0: 2, 4: 1, -5: 1}, period)
+    positive, negative = fits.branch_shifts(balances, {0: 2, 4: 1, -5: 1}, period)
     assert (positive, negative) == (pytest.approx(0.9), pytest.approx(0.8))
     # two negative codes off a straight line: the more used one dominates
     balances = {0: 0.0, 4: 0.9 * 4 * period / 8, -4: -0.8 * 4 * period / 8, -5: -1.0 * 5 * period / 8}
-    _, heavy_four = characterise.branch_shifts(balances, {-4: 100, -5: 1}, period)
-    _, heavy_five = characterise.branch_shifts(balances, {-4: 1, -5: 100}, period)
+    _, heavy_four = fits.branch_shifts(balances, {-4: 100, -5: 1}, period)
+    _, heavy_five = fits.branch_shifts(balances, {-4: 1, -5: 100}, period)
     assert 0.8 < heavy_four < 0.82 and 0.98 < heavy_five < 1.0
     with pytest.raises(MeasureError):
-        characterise.branch_shifts({0: 0.0, 4: 1e-12}, {}, period)
+        fits.branch_shifts({0: 0.0, 4: 1e-12}, {}, period)
 
 
 def fit_corner(tmp_path, tadr_body="xm1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"):
@@ -165,69 +165,15 @@ def fit_corner(tmp_path, tadr_body="xm1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.
     (tmp_path / "cells.spice").write_text(
         f".subckt tadr a b\nxinner a b inner\n.ends\n.subckt inner a b\n{tadr_body}\n.ends\n"
         ".subckt tdc a b\nr1 a b 1k\n.ends\n")
-    return characterise.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-
-
-def counting_fit():
-    calls = []
-
-    def tadr_fit(corner, folder, workers=1, fractions=(1 << 23,)):
-        calls.append(workers)
-        return ("fit", len(calls), fractions)
-
-    return tadr_fit, calls
-
-
-def test_shared_fit_without_a_store_runs_each_time(tmp_path, monkeypatch):
-    monkeypatch.delenv("ARKSPREAD_FITS", raising=False)
-    fit, calls = counting_fit()
-    corner = fit_corner(tmp_path)
-    characterise.shared(fit, ["tadr"])(corner, tmp_path)
-    characterise.shared(fit, ["tadr"])(corner, tmp_path)
-    assert len(calls) == 2
-
-
-def test_shared_fit_runs_once_for_the_same_netlist(tmp_path, monkeypatch):
-    monkeypatch.setenv("ARKSPREAD_FITS", str(tmp_path / "fits"))
-    fit, calls = counting_fit()
-    corner = fit_corner(tmp_path)
-    first = characterise.shared(fit, ["tadr"], workers=4)(corner, tmp_path)
-    second = characterise.shared(fit, ["tadr"], workers=1)(corner, tmp_path)
-    assert first == second == ("fit", 1, (1 << 23,))
-    assert calls == [4]
-    # another channel is another fit
-    third = characterise.shared(fit, ["tadr"], fractions=(1 << 22,))(corner, tmp_path)
-    assert third == ("fit", 2, (1 << 22,))
-
-
-def test_shared_fit_reruns_when_a_cell_below_changes(tmp_path, monkeypatch):
-    monkeypatch.setenv("ARKSPREAD_FITS", str(tmp_path / "fits"))
-    fit, calls = counting_fit()
-    characterise.shared(fit, ["tadr"])(fit_corner(tmp_path), tmp_path)
-    characterise.shared(fit, ["tadr"])(fit_corner(tmp_path, tadr_body="xm1 a b c d sky130_fd_pr__nfet_01v8 w=2 l=0.15"),
-                                       tmp_path)
-    assert len(calls) == 2
-    # the first netlist again, and then with a change in a cell that the fit does not use
-    corner = fit_corner(tmp_path)
-    characterise.shared(fit, ["tadr"])(corner, tmp_path)
-    corner.cells.write_text(corner.cells.read_text().replace("r1 a b 1k", "r1 a b 2k"))
-    characterise.shared(fit, ["tadr"])(corner, tmp_path)
-    assert len(calls) == 2
-
-
-def test_shared_fit_of_a_missing_cell_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("ARKSPREAD_FITS", str(tmp_path / "fits"))
-    fit, _ = counting_fit()
-    with pytest.raises(characterise.BenchError):
-        characterise.shared(fit, ["fine_dtc"])(fit_corner(tmp_path), tmp_path)
+    return bench.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
 def test_behavioural_cells_carry_the_fitted_dco(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt dco a b\nr1 a b 1k\n.ends\n.subckt mmd a b\nr1 a b 1k\n.ends\n"
                      ".subckt tadr a b\nr1 a b 1k\n.ends\n")
-    corner = characterise.Corner("tt", 1.8, tmp_path / "header.spice", cells, tmp_path)
-    netlist, osdi = characterise.behavioural_cells(corner, tmp_path, (21, 250, 3.04819e9, 262e3, 13.2e6))
+    corner = bench.Corner("tt", 1.8, tmp_path / "header.spice", cells, tmp_path)
+    netlist, osdi = decks.behavioural_cells(corner, tmp_path, (21, 250, 3.04819e9, 262e3, 13.2e6))
     text = netlist.read_text()
     assert "f_preset=3.048190e+09 band_preset=21 fine_preset=250" in text
     assert "fine_step=2.620000e+05" in text and "band_step=1.320000e+07" in text
@@ -238,11 +184,10 @@ def test_behavioural_cells_carry_the_fitted_dco(tmp_path):
 
 
 def test_fitted_dco_reads_the_band_step(tmp_path, monkeypatch):
-    monkeypatch.delenv("ARKSPREAD_FITS", raising=False)
-    monkeypatch.setattr(characterise, "choose_band", lambda corner, folder: (20, 242, 262e3))
-    monkeypatch.setattr(characterise, "tuning",
+    monkeypatch.setattr(fits, "choose_band", lambda corner, folder: (20, 242, 262e3))
+    monkeypatch.setattr(fits, "tuning",
                         lambda corner, folder, runs, name: np.array([3.0e9 + 13e6 * (band - 20) for band, _ in runs]))
-    band, code, centre, step, band_step = characterise.fitted_dco(fit_corner(tmp_path), tmp_path)
+    band, code, centre, step, band_step = fits.fitted_dco(fit_corner(tmp_path), tmp_path)
     assert (band, code, step) == (20, 242, 262e3)
     assert centre == pytest.approx(3.0e9)
     assert band_step == pytest.approx(13e6)
