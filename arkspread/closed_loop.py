@@ -17,12 +17,34 @@ LOOP_GAIN = 0.16
 INTEGRAL_SHARE = 128
 FINE_OFFSET_S = 45e-12
 SETTLED_S = 20e-9
-# The loop settles 3 to 5 ps from the fitted balance, so 13 ps leaves the whole loop at least
-# 8 ps from the settled phase. The settle run starts from 10 ps, which saves it four cycles.
-INITIAL_ERROR_S = {"loop": 13e-12, "settle": 10e-12}
 RATE_S = 20e-9
 PROBE_S = 66e-9
-LOOP_CYCLES = {"loop": 50, "settle": 48}
+
+
+@dataclass
+class Plant:
+    """The DCO preset that a closed-loop run starts from, and the netlist it runs."""
+    band: int
+    code: int
+    step: float
+    loaded: float
+    cells: Path = None
+    osdi: Path = None
+    behavioural: bool = False
+
+
+@dataclass
+class Mode:
+    """A closed-loop bench: its cycles, initial error, plant fit and deck writer.
+
+    plant(corner, folder) returns a Plant, and deck(corner, folder, name, ref_delay, stop, plant)
+    writes a deck whose waveform file is folder / f"{name}.txt".
+    """
+    name: str
+    cycles: int
+    initial_error_s: float
+    plant: object
+    deck: object
 
 
 def loaded_dco(corner, folder):
@@ -34,7 +56,16 @@ def loaded_dco(corner, folder):
     run_ngspice(loop_deck(corner, folder, "rate", RELEASE_S, RATE_S), "20 ns probe")
     data = measure.read_wrdata(folder / "rate.txt")
     loaded = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=RATE_S / 2)
-    return band, code, step, loaded
+    return Plant(band, code, step, loaded)
+
+
+def transistor_deck(corner, folder, name, ref_delay, stop, plant):
+    return loop_deck(corner, folder, name, ref_delay, stop)
+
+
+# The loop settles 3 to 5 ps from the fitted balance, so 13 ps leaves the whole loop at least
+# 8 ps from the settled phase.
+WHOLE_LOOP = Mode("loop", 50, 13e-12, loaded_dco, transistor_deck)
 
 
 
@@ -119,27 +150,23 @@ def first_running(errors, period):
 
 
 
-def loop(corner, behavioural=False):
+def loop(corner, mode=WHOLE_LOOP):
     folder = corner.folder
     presets = Presets()
-    cells = osdi = None
 
     # preset runs side by side, each in its own folder
     # The TADR fit searches its trim codes four at a time here, because it lies on the bench's
     # critical path.
     jobs = {"tadr": partial(fits.tadr_gains, workers=4), "tdc": fits.tdc_fit, "fine_dtc": fits.fine_dtc_lsb,
-            "dco": fits.fitted_dco if behavioural else loaded_dco}
+            "dco": mode.plant}
     results = side_by_side(corner, jobs, "preset", workers=len(jobs))
-    if behavioural:
-        band, code, loaded, step, _ = results["dco"]
-        cells, osdi = decks.behavioural_cells(corner, folder, results["dco"])
-    else:
-        band, code, step, loaded = results["dco"]
+    plant = results["dco"]
+    band, code, step, loaded = plant.band, plant.code, plant.step, plant.loaded
     presets.band, presets.dco_fine = band, code
 
     # count the transistors of the netlist that runs
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-    bodies = netlist.read_subcircuits([kit, cells] if cells else [kit, corner.cells, ROOT / "spice" / "arkspread.sp"])
+    bodies = netlist.read_subcircuits([kit, plant.cells] if plant.cells else [kit, corner.cells, ROOT / "spice" / "arkspread.sp"])
     instances, devices = netlist.mosfets(bodies, "arkspread")
     log(f"{instances} MOSFET instances ({devices} with multipliers)")
     log(f"preset band {band}, fine {code}, {step / 1e3:.0f} kHz a code")
@@ -173,9 +200,9 @@ def loop(corner, behavioural=False):
 
     # open-loop probe: the retuned DCO's frequency, the divider's phase and the CPU rate
     probe = Presets(**{**presets.__dict__, "kp": 0, "ki": 0})
-    build_logic(probe, folder, behavioural)
+    build_logic(probe, folder, plant.behavioural)
     guess = RELEASE_S
-    probe_cpu = run_ngspice(loop_deck(corner, folder, "probe", guess, PROBE_S, cells, osdi),
+    probe_cpu = run_ngspice(mode.deck(corner, folder, "probe", guess, PROBE_S, plant),
                             "open-loop probe")
     data = measure.read_wrdata(folder / "probe.txt")
     cycles = edges(data, corner.vdd, RELEASE_S)
@@ -198,19 +225,18 @@ def loop(corner, behavioural=False):
         f"{presets.fraction}/256, error {first * 1e12:.1f} ps with the guessed reference")
 
     # place the reference for the initial error
-    mode = "settle" if behavioural else "loop"
-    ref_delay = guess + first - INITIAL_ERROR_S[mode]
+    ref_delay = guess + first - mode.initial_error_s
     while ref_delay > RELEASE_S:
         ref_delay -= 1 / REFERENCE_HZ
     while ref_delay < RELEASE_S - 1 / REFERENCE_HZ:
         ref_delay += 1 / REFERENCE_HZ
-    stop = RELEASE_S + LOOP_CYCLES[mode] / REFERENCE_HZ
+    stop = RELEASE_S + mode.cycles / REFERENCE_HZ
     minutes = probe_cpu / 60 * stop / PROBE_S
     log(f"main run {stop * 1e9:.0f} ns, about {minutes:.0f} CPU minutes from the probe")
 
     # closed loop
-    build_logic(presets, folder, behavioural)
-    cpu = run_ngspice(loop_deck(corner, folder, "loop", ref_delay, stop, cells, osdi), "closed loop")
+    build_logic(presets, folder, plant.behavioural)
+    cpu = run_ngspice(mode.deck(corner, folder, "loop", ref_delay, stop, plant), "closed loop")
     data = measure.read_wrdata(folder / "loop.txt")
     cycles = edges(data, corner.vdd, RELEASE_S)
     errors = phase_errors(cycles, gains)

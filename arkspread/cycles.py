@@ -241,7 +241,8 @@ def preset_fits(corner):
     jobs = {"tadr": partial(fits.tadr_gains, workers=1, fractions=fractions),
             "dco": closed_loop.loaded_dco, "small": fine_dtc_and_tdc}
     results = bench.side_by_side(corner, jobs, "preset", workers=3)
-    band, code, step, loaded = results["dco"]
+    plant = results["dco"]
+    band, code, step, loaded = plant.band, plant.code, plant.step, plant.loaded
     lsb, (tdc_lsb, _) = results["small"]
     fit = Fit(band, code, step, loaded, lsb, tdc_lsb, results["tadr"])
     log(f"band {band}, fine {code}, {step / 1e3:.0f} kHz a code, loaded DCO at {loaded / 1e9:.5f} GHz")
