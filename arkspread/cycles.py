@@ -5,7 +5,6 @@ import math
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
@@ -17,31 +16,55 @@ from arkspread.bench import BenchError, Corner, Presets
 from arkspread.measure import MeasureError
 from arkspread.model import ModelError
 
-# The second channel's codes reach +7 and -7 two cycles apart at nominal branch gains, early
-# in the sequence. A MASH 1-1 keeps TQ inside one period, so nominal gains never reach +-9.
-CHANNELS = {"product": 30.5, "coarse": 30.639}
+# N = 30.639 reaches coarse codes -7 and +8 within its checked cycles at the fitted branch gains.
+# A MASH 1-1 keeps TQ inside one period, so nominal gains never reach +-9.
+CHANNEL = 30.639
 
-WINDOW_START_S = 55e-9      # first divider edge of the checked cycles, once the sequence runs
-PROBE_STOP_S = 70e-9
-# The probe's reference edges land about 5 ns after the divider rises, where the fine code has
-# settled, so the fine DTC delays them by the code of their own comparison.
-PROBE_REFERENCE_S = 16e-9
+# The filter's warm-up holds it for five clk_fb edges and the filter takes comparison j's word on
+# edge j + 3, so the loop answers comparisons from edge 3 on. The first checked comparison is the
+# next, so that the answer to the one before it, which sees the same initial error, is counted.
+FIRST_EDGE = 4
+# The probe ends before the first checked comparison. Its divider edge is projected from the
+# second rise's by the counts loaded since, and its modulus word and coarse step, which the logic
+# launches on the clk_fb edge of the rise before it, are read PIN_READ_S after that rise.
+PROBE_STOP_S = 44e-9
+BASE_EDGE = 2
+PIN_READ_S = 1.5e-9
+PIN_HELD_S = 0.5e-9
+# The probe's reference follows the divider, so that its edges reach the TADR near t_div as in
+# lock, whatever the phase of the divider's first cycle. The fine DTC's delay there is what the
+# closed run sees: with the reference 1.3 to 1.9 ns after t_div it read 2.1 to 2.9 ps more at tt.
+PROBE_FOLLOW_S = 3.1e-9
+PROBE_NEAR_S = 0.4e-9       # reference edges of the probe at most this far from t_div
 CHECKED = 10
 INITIAL_STEPS = 6           # TDC steps of initial error, so that at least 4 survive placement
 LEAST_STEPS = 4
 # The top level's word bridge holds the TDC word past clk_fb edge j + 1, so the logic takes
 # comparison j's word on edge j + 2 and the DCO answers in interval j + 4, the model's latency.
 LATENCY = model.LATENCY
+# The modulator starts a few clk_fb edges after the logic, and until then the divider counts N's
+# whole part with the coarse step and TQ at 0.
+IDLE = 4
 SETTLED_S = closed_loop.SETTLED_S
+# The closed run ends once the last answering interval's fine code, t_div and reference edge
+# are written, 1 ns after the probe's t_div lies from its divider rise.
+TAIL_S = 1e-9
+FIT_WORKERS = 2
+# The whole loop's DCO ran 2.4 to 2.8 MHz below the tuning deck at the same band and code at tt,
+# ss_hot and ff_cold.
+LOADED_OFFSET_HZ = -2.6e6
 WORD_BEFORE_S = 0.25e-9
 WORD_HELD_S = 2e-9
 MODULUS_BITS = [f"v(xchip.modulus{bit})" for bit in range(5, -1, -1)]
+SIGN = "v(xchip.sign)"
+COARSE_BITS = [f"v(xchip.coarse{bit})" for bit in range(3, -1, -1)]
 SUPPLY = "i(vsup)"
 REFERENCE = "v(ref_clk)"
+SOURCE = "v(ref_src)"
+SOURCE_EDGE_S = 30e-12
 
 
-def log(message):
-    print(f"cycles: {message}", file=sys.stderr, flush=True)
+log = bench.log
 
 
 # Measurements
@@ -79,6 +102,37 @@ def modulus_words(data, rises, vdd):
     return words
 
 
+def coarse_step(data, instant, vdd):
+    """Signed coarse step on the TADR's pins at an instant."""
+    bits = closed_loop.sample(data, SIGN, [instant], vdd) + [closed_loop.sample(data, name, [instant], vdd)[0]
+                                                             for name in COARSE_BITS]
+    coarse = int("".join(str(bit) for bit in bits[1:]), 2)
+    return -coarse if bits[0] else coarse
+
+
+def pins_after(data, rise, vdd):
+    """Modulus word and coarse step that the logic launches on the clk_fb edge of a divider rise,
+    for the comparison after the next rise, read PIN_READ_S after the rise and PIN_HELD_S before.
+    """
+    names = MODULUS_BITS + [SIGN] + COARSE_BITS
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise MeasureError(f"waveform lacks {', '.join(missing)}")
+    if rise + PIN_READ_S > data["time"][-1]:
+        raise MeasureError(f"the waveform ends before the pins are read {PIN_READ_S * 1e9:.1f} ns after the "
+                           f"divider rise at {rise * 1e9:.3f} ns")
+    found = []
+    for instant in (rise + PIN_READ_S - PIN_HELD_S, rise + PIN_READ_S):
+        bits = measure.logic_levels([float(np.interp(instant, data["time"], data[name])) for name in names], vdd)
+        word = int("".join(str(bit) for bit in bits[:6]), 2)
+        coarse = int("".join(str(bit) for bit in bits[7:]), 2)
+        found.append((word, -coarse if bits[6] else coarse))
+    if found[0] != found[1]:
+        raise MeasureError(f"the pins after the divider rise at {rise * 1e9:.3f} ns change from {found[0]} to "
+                           f"{found[1]} while they are read")
+    return found[1]
+
+
 def count_errors(counts, words):
     """Cycles whose count differs from the word loaded at the rise that starts them.
 
@@ -89,13 +143,13 @@ def count_errors(counts, words):
     return sum(1 for count, word in zip(counts, words) if word is None or count != word)
 
 
-def commanded_sequence(n, fine_gain, gain_pos, gain_neg, length):
+def commanded_sequence(n, fine_gain, gain_pos, gain_neg, length, idle=0):
     """Modulus, coarse step and TQ (DCO periods) of the logic's modulator from its reset, at
-    whole-code gains."""
+    whole-code gains, after idle cycles of the held modulator (N's whole part, step 0, TQ 0)."""
     word = model.word_of(n)
     whole, fraction = word >> model.FRACTION_BITS, word & model.FRACTION_MASK
     mash = model.Mash11()
-    found = []
+    found = [(whole, 0, 0.0)] * idle
     for _ in range(length):
         y, tq = mash.clock(fraction)
         step = model.DtcCode.step_of(tq, fine_gain << model.GAIN_FRACTION_BITS,
@@ -140,10 +194,14 @@ def divider_phase(tdiv, tref, tq, period, balanced, steps):
 
 
 def comparison_phase(data, found, rows, words, n, presets, fit, vdd):
-    """divider_phase of the comparisons in rows, with TQ from the modulator aligned on the pins."""
+    """divider_phase of the comparisons in rows, with TQ from the modulator aligned on the pins.
+
+    Returns the errors, the modulator's step at the first row (negative while it is held) and the
+    bench's reference edges.
+    """
     steps = [int(found.edges.m[k]) for k in rows]
     commanded = commanded_sequence(n, presets.fine_gain, presets.extra["GAIN_POS"], presets.extra["GAIN_NEG"],
-                                   rows[-1] + 8)
+                                   rows[-1] + 8, IDLE)
     offset = sequence_offset(list(zip(words, steps)), commanded)
     if offset is None:
         raise MeasureError(f"N = {n}: the pins' modulus and coarse codes {list(zip(words, steps))} follow no "
@@ -161,7 +219,7 @@ def comparison_phase(data, found, rows, words, n, presets, fit, vdd):
         tref.append(before[0])
     balanced = closed_loop.phase_errors(found.edges, fit.gains)[rows]
     errors = divider_phase(found.edges.tdiv[rows], tref, tq, found.edges.period, balanced, steps)
-    return errors, -offset
+    return errors, -offset - IDLE, np.array(tref)
 
 
 def wrong_corrections(errors, codes, start_level, slope, first, count, dead_band, latency=LATENCY):
@@ -221,7 +279,6 @@ class Fit:
     band: int
     code: int
     step: float
-    loaded: float
     lsb: float
     tdc_lsb: float
     tadr: fits.TadrFit
@@ -235,29 +292,47 @@ def fine_dtc_and_tdc(corner, folder):
     return fits.fine_dtc_lsb(corner, folder), fits.tdc_fit(corner, folder)
 
 
-def preset_fits(corner):
-    """Block fits at this corner, three simulations at a time, the TADR's at both channels' codes."""
-    fractions = tuple(model.word_of(n) & model.FRACTION_MASK for n in CHANNELS.values())
-    jobs = {"tadr": partial(fits.tadr_gains, workers=1, fractions=fractions),
-            "dco": closed_loop.loaded_dco, "small": fine_dtc_and_tdc}
-    results = bench.side_by_side(corner, jobs, "preset", workers=3)
-    plant = results["dco"]
-    band, code, step, loaded = plant.band, plant.code, plant.step, plant.loaded
+def channel_dco(corner, folder, n):
+    """Band and fine code for channel n, and the band's mean step, from the tuning deck.
+
+    The code is taken LOADED_OFFSET_HZ above the channel's frequency, so that the probe's loaded
+    DCO lands within about a code of it and the closed run's retuned code differs from the probe's
+    by little more than the fraction: the loaded DCO's step was 2.4% below the band's mean step in
+    the tuning deck at tt and ss_hot, which moved the first checked edge 1 to 2 ps from where the
+    bench placed it after a retune of ten codes.
+    """
+    band, code, step = fits.choose_band(corner, folder)
+    code += int(round((n * bench.REFERENCE_HZ - LOADED_OFFSET_HZ - bench.TARGET_HZ) / step))
+    if not 0 <= code <= 511:
+        raise BenchError(f"N = {n} needs DCO fine code {code} in band {band}, outside 0 to 511")
+    log(f"band {band}, fine {code} for N = {n}, {step / 1e3:.1f} kHz a code")
+    return band, code, step
+
+
+def preset_fits(corner, n):
+    """Block fits at this corner side by side, the TADR's at the channel's coarse codes.
+
+    The DCO's band and code come from the tuning deck alone, because the open-loop probe measures
+    the loaded DCO at the channel's code.
+    """
+    fraction = model.word_of(n) & model.FRACTION_MASK
+
+    # longest first, so the workers finish together
+    jobs = {"tadr": partial(fits.tadr_gains, workers=1, fractions=(fraction,)),
+            "dco": partial(channel_dco, n=n), "small": fine_dtc_and_tdc}
+    results = bench.side_by_side(corner, jobs, "preset", workers=FIT_WORKERS)
+    band, code, step = results["dco"]
     lsb, (tdc_lsb, _) = results["small"]
-    fit = Fit(band, code, step, loaded, lsb, tdc_lsb, results["tadr"])
-    log(f"band {band}, fine {code}, {step / 1e3:.0f} kHz a code, loaded DCO at {loaded / 1e9:.5f} GHz")
+    fit = Fit(band, code, step, lsb, tdc_lsb, results["tadr"])
     log(f"TADR gain {fit.tadr.gain:.2f}, coarse shifts {fit.tadr.positive:.3f} and {fit.tadr.negative:.3f}, "
         f"trim {fit.tadr.trim}, fine DTC LSB {lsb * 1e12:.3f} ps, TDC LSB {tdc_lsb * 1e12:.2f} ps")
     return fit
 
 
 def channel_presets(fit, n):
-    """Logic presets for channel n, as the loop bench sets them for 3.05 GHz."""
+    """Logic presets for channel n, from the fits made for it."""
     target = n * bench.REFERENCE_HZ
-    presets = Presets(band=fit.band, trim=fit.tadr.trim)
-    presets.dco_fine = fit.code + int(round((target - fit.loaded) / fit.step))
-    if not 0 <= presets.dco_fine <= 511:
-        raise BenchError(f"N = {n} needs DCO fine code {presets.dco_fine}, outside 0 to 511")
+    presets = Presets(band=fit.band, dco_fine=fit.code, trim=fit.tadr.trim)
     word = model.word_of(n)
     presets.extra["NINT"] = word >> model.FRACTION_BITS
     presets.extra["FRAC"] = word & model.FRACTION_MASK
@@ -275,19 +350,40 @@ def channel_presets(fit, n):
     return presets
 
 
-def cycles_deck(corner, folder, name, ref_delay, stop):
+def cycles_deck(corner, folder, name, ref_delay, stop, follow=None):
     """The loop bench's deck, with the reference inverter on a supply of its own and the supply
-    current and modulus pins recorded."""
-    deck = decks.loop_deck(corner, folder, name, ref_delay, stop)
-    text = deck.read_text()
-    old_ref = "xref ref_src 0 0 vdd vdd ref_clk"
-    old_write = f"wrdata {name}.txt "
-    if text.count(old_ref) != 1 or text.count(old_write) != 1 or "vsup vdd 0" not in text:
-        raise BenchError("the loop deck no longer has the reference inverter, supply or wrdata line "
-                         "expected")
+    current, reference source and modulus pins recorded.
 
-    text = text.replace(old_ref, f"vsup_ref vdd_ref 0 {corner.vdd}\nxref ref_src 0 0 vdd_ref vdd_ref ref_clk")
-    text = text.replace(old_write, old_write + " ".join([SUPPLY, REFERENCE] + MODULUS_BITS) + " ")
+    Given follow, the reference source falls that long after each divider rise instead, through
+    an event-driven delay with the pulse source's 30 ps edges.
+    """
+    deck = decks.loop_deck(corner, folder, name, ref_delay, stop)
+    lines = deck.read_text().splitlines()
+    old_ref = "xref ref_src 0 0 vdd vdd ref_clk "
+    old_write = f"wrdata {name}.txt "
+    inverters = [index for index, line in enumerate(lines) if line.startswith(old_ref)]
+    sources = [index for index, line in enumerate(lines) if line.startswith("vref ref_src 0 pulse(")]
+    writes = [index for index, line in enumerate(lines) if line.startswith(old_write)]
+    if len(inverters) != 1 or len(sources) != 1 or len(writes) != 1 or f"vsup vdd 0 {corner.vdd}" not in lines:
+        raise BenchError("the loop deck no longer has the reference source, reference inverter, supply or "
+                         "wrdata line expected")
+    if f"{ref_delay:.6e} 30p 30p " not in lines[sources[0]] or SOURCE_EDGE_S != 30e-12:
+        raise BenchError("the loop deck's reference source no longer has the 30 ps edges that the probe copies")
+
+    lines[inverters[0]] = (f"vsup_ref vdd_ref 0 {corner.vdd}\n"
+                           + lines[inverters[0]].replace(old_ref, "xref ref_src 0 0 vdd_ref vdd_ref ref_clk "))
+    if follow:
+        lines[sources[0]] = "\n".join([
+            f".model follow_sense adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 "
+            f"fall_delay=1e-12)",
+            f".model follow_delay d_inverter(rise_delay={follow:.6e} fall_delay={follow:.6e})",
+            f".model follow_drive dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} "
+            f"t_rise={SOURCE_EDGE_S:.3e} t_fall={SOURCE_EDGE_S:.3e})",
+            "afollow_sense [ xchip.div ] [ follow_div ] follow_sense",
+            "afollow_delay follow_div follow_late follow_delay",
+            "afollow_drive [ follow_late ] [ ref_src ] follow_drive"])
+    lines[writes[0]] = lines[writes[0]].replace(old_write, old_write + " ".join([SUPPLY, REFERENCE, SOURCE] + MODULUS_BITS) + " ")
+    text = "\n".join(lines) + "\n"
     deck.write_text(text)
     return deck
 
@@ -319,6 +415,8 @@ def table(data, vdd):
             raise MeasureError(f"{tdiv.size} t_div edges after the divider rise at {rise * 1e9:.3f} ns")
         ref = ref_all[np.abs(ref_all - tdiv[0]) < 0.5 / bench.REFERENCE_HZ]
         if ref.size != 1:
+            if k == div.size - 1:
+                break
             raise MeasureError(f"no single reference edge within half a period of t_div at {tdiv[0] * 1e9:.3f} ns")
         sign = closed_loop.sample(data, "v(xchip.sign)", [rise + closed_loop.CODE_READ_S], vdd)[0]
         coarse = sum(closed_loop.sample(data, f"v(xchip.coarse{bit})", [rise + closed_loop.CODE_READ_S], vdd)[0] << bit for bit in range(4))
@@ -334,79 +432,177 @@ def table(data, vdd):
     return Table(div[:len(rows)], closed_loop.Edges(*columns, period=period))
 
 
-def first_checked(rises):
-    later = np.nonzero(rises > WINDOW_START_S)[0]
-    if not later.size:
-        raise MeasureError(f"no divider rise after {WINDOW_START_S * 1e9:.0f} ns")
-    return int(later[0])
+def first_checked(every, rises):
+    """Index in rises of the first checked comparison, FIRST_EDGE divider rises into the run.
+
+    every holds every divider rise of the run and rises those with a whole comparison.
+    """
+    every = np.asarray(every, dtype=float)
+    if every.size < FIRST_EDGE:
+        raise MeasureError(f"{every.size} divider rises, fewer than the {FIRST_EDGE} before the first checked one")
+    found = np.flatnonzero(np.abs(np.asarray(rises, dtype=float) - every[FIRST_EDGE - 1]) < 1e-12)
+    if found.size != 1:
+        raise MeasureError(f"divider rise {FIRST_EDGE} at {every[FIRST_EDGE - 1] * 1e9:.3f} ns has no whole "
+                           f"comparison")
+    return int(found[0])
 
 
-def run_probe(corner, folder, presets, fit, n):
-    """Open loop to PROBE_STOP_S: the error at the first checked edge, the DCO's frequency, and the
-    fine preset refined from it."""
+def closed_stop(rise, tdiv):
+    """End of the closed run: the t_div of the last interval that answers a checked comparison,
+    CHECKED + LATENCY - 1 reference periods after the first checked rise, and TAIL_S more."""
+    if not (math.isfinite(rise) and math.isfinite(tdiv) and 0 < tdiv - rise < 1 / bench.REFERENCE_HZ):
+        raise MeasureError(f"t_div at {tdiv * 1e9:.3f} ns does not follow its divider rise at {rise * 1e9:.3f} ns")
+    return tdiv + (CHECKED + LATENCY - 1) / bench.REFERENCE_HZ + TAIL_S
+
+
+def edge_shift(edge, frequency, changes):
+    """How much later a divider edge at time edge comes when the DCO, running at frequency, moves
+    by each (start, hertz) of changes from start on.
+
+    The edge lies a fixed count of DCO periods after each start, so a faster DCO brings it earlier.
+    """
+    shift = 0.0
+    for start, hertz in sorted(changes):
+        if not (math.isfinite(start) and math.isfinite(hertz) and 0 <= start <= edge and frequency + hertz > 0):
+            raise MeasureError(f"a DCO change of {hertz:g} Hz from {start:g} s does not precede the edge "
+                               f"at {edge:g} s")
+        shift += (edge - start) * (frequency / (frequency + hertz) - 1)
+        frequency += hertz
+    return shift
+
+
+def run_probe(corner, folder, presets, fit, n, initial):
+    """Open loop to PROBE_STOP_S, read by read_probe."""
     probe = Presets(**{**presets.__dict__, "kp": 0, "ki": 0, "extra": dict(presets.extra)})
     bench.build_logic(probe, folder)
-    cpu = bench.run_ngspice(cycles_deck(corner, folder, "probe", PROBE_REFERENCE_S, PROBE_STOP_S), f"N = {n} probe")
-    data = measure.read_wrdata(folder / "probe.txt")
-    found = table(data, corner.vdd)
-    index = first_checked(found.rises)
-    rows = np.arange(index - 2, index + 1)
-    if rows[0] < 0:
-        raise MeasureError(f"N = {n}: the probe's first checked edge {index} has too few edges ahead of it")
-    words = modulus_words(data, found.rises[rows], corner.vdd)
-    errors, step = comparison_phase(data, found, rows, words, n, presets, fit, corner.vdd)
-    error = errors[-1]
+    deck = cycles_deck(corner, folder, "probe", decks.RELEASE_S, PROBE_STOP_S, PROBE_FOLLOW_S)
+    cpu = bench.run_ngspice(deck, f"N = {n} probe")
+    return read_probe(measure.read_wrdata(folder / "probe.txt"), corner, presets, fit, n, initial) + (cpu,)
 
-    # refine the preset to the channel's frequency and move the edge to where that DCO puts it
+
+def preset_code(wanted):
+    """DCO fine preset and fraction (1/256 of a code) nearest a code, the fraction in sixteenths,
+    because the filter's sigma-delta takes the top four fraction bits of its level and drops the
+    rest, so a finer fraction would not reach the DCO."""
+    if not (math.isfinite(wanted) and 0 <= wanted <= 511):
+        raise BenchError(f"the DCO needs fine code {wanted:.2f}, outside 0 to 511")
+    code = int(math.floor(wanted))
+    sixteenths = int(round((wanted - code) * 16))
+    if sixteenths == 16:
+        code, sixteenths = code + 1, 0
+    if code > 511 or (code == 511 and sixteenths):
+        raise BenchError(f"the DCO needs fine code {wanted:.2f}, outside 0 to 511")
+    return code, 16 * sixteenths
+
+
+def read_probe(data, corner, presets, fit, n, initial):
+    """The refined presets, the first checked rise and its t_div as the closed run will have them,
+    and the start of the fall of the reference source that puts that comparison initial late."""
+    vdd = corner.vdd
+    found = table(data, vdd)
+    every = measure.crossings(data["time"], data["v(xchip.div)"], vdd / 2, "rise")
+    if every.size < FIRST_EDGE - 1:
+        raise MeasureError(f"N = {n}: the probe has {every.size} divider rises, fewer than {FIRST_EDGE - 1}")
+    base = np.flatnonzero(np.abs(found.rises - every[BASE_EDGE - 1]) < 1e-12)
+    if base.size != 1:
+        raise MeasureError(f"N = {n}: divider rise {BASE_EDGE} of the probe has no whole comparison")
+    base = int(base[0])
+    tdiv, tref_d, step = found.edges.tdiv[base], found.edges.tref[base], int(found.edges.m[base])
+    if abs(tref_d - tdiv) > PROBE_NEAR_S:
+        raise MeasureError(f"N = {n}: the probe's reference edge lies {(tref_d - tdiv) * 1e12:.0f} ps from t_div, "
+                           f"more than {PROBE_NEAR_S * 1e12:.0f} ps")
+
+    # words and coarse steps from the base comparison to the first checked one
+    rises = every[BASE_EDGE - 1:FIRST_EDGE - 1]
+    words = modulus_words(data, rises, vdd)
+    if None in words:
+        raise MeasureError(f"N = {n}: the probe's modulus words {words} are not all held")
+    steps = [step] + [coarse_step(data, rise + closed_loop.CODE_READ_S, vdd) for rise in rises[1:]]
+    seen = list(zip(words, steps)) + [pins_after(data, rises[-1], vdd)]
+    commanded = commanded_sequence(n, presets.fine_gain, presets.extra["GAIN_POS"], presets.extra["GAIN_NEG"],
+                                   len(seen) + 8, IDLE)
+    offset = sequence_offset(seen, commanded)
+    if offset is None:
+        raise MeasureError(f"N = {n}: the probe's modulus words and coarse steps {seen} follow no offset of the "
+                           f"modulator's sequence")
+    tq = [commanded[k - offset][2] for k in range(len(seen))]
+
+    # zero from the base comparison, where the TADR's fitted line places it
+    measured = measure.frequency(data["time"], data["v(xchip.clk)"], vdd / 2, start=SETTLED_S)
+    references = measure.crossings(data["time"], data[REFERENCE], vdd / 2, "rise")
+    tref = references[(references < tref_d) & (references > tref_d - 1.5e-9)]
+    falls = measure.crossings(data["time"], data[SOURCE], vdd / 2, "fall")
+    falls = falls[(falls < tref_d) & (falls > tref_d - 2e-9)]
+    if tref.size != 1 or falls.size != 1:
+        raise MeasureError(f"N = {n}: {tref.size} reference edges and {falls.size} source falls ahead of the fine "
+                           f"DTC's edge at {tref_d * 1e9:.3f} ns")
+    balanced = closed_loop.phase_errors(found.edges, fit.gains)[[base]]
+    error = divider_phase([tdiv], tref, [tq[0]], 1 / measured, balanced, [step])[0]
+    zero = tdiv - tref[0] - tq[0] / measured - error
+
+    # refine the preset to the channel's frequency
     target = n * bench.REFERENCE_HZ
-    measured = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=SETTLED_S)
     wanted = presets.dco_fine + (target - measured) / fit.step
-    if not 0 <= wanted < 511:
-        raise BenchError(f"N = {n} needs DCO fine code {wanted:.2f}, outside 0 to 511")
     tuned = replace(presets, extra=dict(presets.extra))
-    tuned.dco_fine = int(np.floor(wanted))
-    tuned.fraction = min(255, int(round((wanted - tuned.dco_fine) * 256)))
-    retuned = measured + (tuned.dco_fine + tuned.fraction / 256 - presets.dco_fine) * fit.step
-    error += found.edges.tdiv[index] * (measured / retuned - 1)
-    log(f"N = {n} probe: DCO at {measured / 1e9:.6f} GHz, fine preset {tuned.dco_fine} and "
-        f"{tuned.fraction}/256, edge {index} at {found.rises[index] * 1e9:.3f} ns carries the modulator's "
-        f"step {step + 2}, error {error * 1e12:.1f} ps")
-    return tuned, index, found.rises[index], error, cpu
+    tuned.dco_fine, tuned.fraction = preset_code(wanted)
+
+    # Project the first checked edge by the counts since the base, then move it as the retuned DCO
+    # will, the whole code from the operating point and the fraction from the first clk_fb edge.
+    count = sum(words)
+    changes = [(0.0, (tuned.dco_fine - presets.dco_fine) * fit.step), (every[0], tuned.fraction / 256 * fit.step)]
+    first = tdiv + count / measured
+    shift = edge_shift(first, measured, changes)
+    rise = every[BASE_EDGE - 1] + count / measured + shift
+
+    # reference edge for the initial error, and the source fall behind it
+    reference = first + shift - tq[-1] / target - zero - initial
+    source = reference - (tref[0] - falls[0]) - SOURCE_EDGE_S / 2
+    log(f"N = {n} probe: DCO at {measured / 1e9:.6f} GHz, fine preset {tuned.dco_fine} and {tuned.fraction}/256; "
+        f"the first checked comparison carries the modulator's step {len(seen) - 1 - offset - IDLE}, TQ "
+        f"{tq[-1]:+.3f} and coarse step {seen[-1][1]:+d}, its t_div {(first + shift) * 1e9:.4f} ns in the closed run "
+        f"({shift * 1e12:+.1f} ps for the retuned DCO), zero {zero * 1e12:.2f} ps")
+    return tuned, rise, first + shift, source
 
 
-def run_channel(corner, fit, name, n):
-    folder = corner.folder / name
+def reference_delay(source):
+    """Delay of the closed run's reference source, within the reference period before the release,
+    whose train has an edge at source."""
+    if not math.isfinite(source):
+        raise MeasureError("the reference placement needs a finite time")
+    period = 1 / bench.REFERENCE_HZ
+    return source - math.ceil((source - decks.RELEASE_S) / period) * period
+
+
+def run_channel(corner, fit, n):
+    folder = corner.folder / "channel"
     folder.mkdir(parents=True, exist_ok=True)
     presets = channel_presets(fit, n)
     log(f"N = {n}: fine preset {presets.dco_fine}, fine gain {presets.fine_gain}, branch gains "
         f"{presets.extra['GAIN_POS']} and {presets.extra['GAIN_NEG']}, KP {presets.kp}, KI {presets.ki}")
-    presets, index, rise, error, probe_cpu = run_probe(corner, folder, presets, fit, n)
+    initial = INITIAL_STEPS * fit.tdc_lsb / fit.tadr.gain
+    presets, rise, tdiv, source, probe_cpu = run_probe(corner, folder, presets, fit, n, initial)
 
-    # place the reference for the initial error, divider late
-    step = fit.tdc_lsb / fit.tadr.gain
-    ref_delay = PROBE_REFERENCE_S + error - INITIAL_STEPS * step
-    while ref_delay > decks.RELEASE_S:
-        ref_delay -= 1 / bench.REFERENCE_HZ
-    while ref_delay < decks.RELEASE_S - 1 / bench.REFERENCE_HZ:
-        ref_delay += 1 / bench.REFERENCE_HZ
-    stop = rise + (CHECKED + LATENCY + 0.1) / bench.REFERENCE_HZ
-    log(f"N = {n}: closed run to {stop * 1e9:.0f} ns, about {probe_cpu / PROBE_STOP_S * stop / 60:.0f} CPU minutes")
+    # reference for the initial error, divider late
+    ref_delay = reference_delay(source)
+    stop = closed_stop(rise, tdiv)
+    log(f"N = {n}: closed run to {stop * 1e9:.1f} ns, about {probe_cpu / PROBE_STOP_S * stop / 60:.0f} CPU minutes")
 
     bench.build_logic(presets, folder)
     cpu = bench.run_ngspice(cycles_deck(corner, folder, "cycles", ref_delay, stop), f"N = {n} closed loop")
     data = measure.read_wrdata(folder / "cycles.txt")
-    result = judge(data, corner, fit, presets, n, index, rise)
-    result.update(probe_cpu=probe_cpu, cpu=cpu)
+    result = judge(data, corner, fit, presets, n, rise)
+    result.update(probe_cpu_s=probe_cpu, closed_cpu_s=cpu)
     return result
 
 
-def judge(data, corner, fit, presets, n, index, rise):
+def judge(data, corner, fit, presets, n, rise):
     """Counts, corrections and power over the checked cycles of one closed run."""
     vdd = corner.vdd
     missing = [name for name in [SUPPLY, REFERENCE, "v(xchip.clk)"] + MODULUS_BITS if name not in data]
     if missing:
         raise MeasureError(f"N = {n}: waveform lacks {', '.join(missing)}")
     found = table(data, vdd)
+    index = first_checked(measure.crossings(data["time"], data["v(xchip.div)"], vdd / 2, "rise"), found.rises)
     if found.rises.size < index + CHECKED + LATENCY:
         raise MeasureError(f"N = {n}: {found.rises.size} divider cycles, too few for {CHECKED} checked cycles")
     if abs(found.rises[index] - rise) > 1e-9:
@@ -424,7 +620,7 @@ def judge(data, corner, fit, presets, n, index, rise):
     # phase error of each divider edge against the bench's reference edge
     errors = np.full(found.rises.size, np.nan)
     rows = np.arange(index, index + CHECKED)
-    errors[window], offset = comparison_phase(data, found, rows, words, n, presets, fit, vdd)
+    errors[window], offset, _ = comparison_phase(data, found, rows, words, n, presets, fit, vdd)
     balanced = closed_loop.phase_errors(found.edges, fit.gains)
     step = fit.tdc_lsb / fit.tadr.gain
 
@@ -433,7 +629,7 @@ def judge(data, corner, fit, presets, n, index, rise):
     wrong, judged = wrong_corrections(errors, found.edges.fine, start_level, fit.step, index, CHECKED, step)
     initial = errors[index] / step
 
-    for k in range(index - 2, index + CHECKED + LATENCY):
+    for k in range(max(0, index - 2), index + CHECKED + LATENCY):
         checked = index <= k < index + CHECKED
         count = f"count {counts[k - index]:2d} word {words[k - index]}, " if checked else ""
         error = f"error {errors[k] * 1e12:6.2f} ps, " if checked else ""
@@ -444,29 +640,23 @@ def judge(data, corner, fit, presets, n, index, rise):
     log(f"N = {n}: edge {index} carries the modulator's step {offset}; initial error {initial:.2f} TDC "
         f"steps, {miscounts} count errors, {len(wrong)} wrong corrections of {judged} judged, coarse "
         f"{min(steps):+d} to {max(steps):+d}, {power:.2f} mW")
-    return {"cycles": CHECKED, "count_errors": miscounts, "wrong_corrections": len(wrong), "judged": judged,
+    return {"cycles": CHECKED, "count_errors": miscounts, "wrong_corrections": len(wrong), "judged_cycles": judged,
             "power_mw": power, "initial_steps": initial, "coarse_low": min(steps), "coarse_high": max(steps)}
 
 
-def combine(results):
-    """Bench figures from the channels' results: the fewest cycles, the sum of the failures and
-    the highest power."""
-    if not results:
-        raise MeasureError("no channel results")
-    product, coarse = results.get("product"), results.get("coarse")
-    if product is None or coarse is None:
-        raise MeasureError("both channels must report")
-    figures = {
-        "cycles": min(result["cycles"] for result in results.values()),
-        "count_errors": sum(result["count_errors"] for result in results.values()),
-        "wrong_corrections": sum(result["wrong_corrections"] for result in results.values()),
-        "sign_cycles": min(result["judged"] for result in results.values()),
-        "power_mw": max(result["power_mw"] for result in results.values()),
-        "initial_steps_least": min(abs(result["initial_steps"]) for result in results.values()),
-        "coarse_low": coarse["coarse_low"],
-        "coarse_high": coarse["coarse_high"],
-    }
-    return figures
+def check_start(result):
+    """Refuse a run that did not start as planned or left too few cycles to judge a sign by."""
+    if not abs(result["initial_steps"]) >= LEAST_STEPS:
+        raise BenchError(f"the initial error was {result['initial_steps']:.2f} TDC steps, fewer than "
+                         f"{LEAST_STEPS}, so the run did not start as planned")
+    if not result["judged_cycles"] >= CHECKED // 2:
+        raise BenchError(f"only {result['judged_cycles']} cycles had an error of a TDC step or more to judge "
+                         f"the correction's sign by")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def cycles(corner):
@@ -475,38 +665,24 @@ def cycles(corner):
     instances, devices = netlist.mosfets(bodies, "arkspread")
     log(f"{instances} MOSFET instances ({devices} with multipliers)")
 
-    fit = preset_fits(corner)
+    before = children_cpu()
+    fit = preset_fits(corner, CHANNEL)
+    fit_cpu = children_cpu() - before
+    log(f"fits took {fit_cpu:.0f} s of CPU")
 
-    # both channels side by side, one thread each
-    with ThreadPoolExecutor(max_workers=len(CHANNELS)) as pool:
-        futures = {name: pool.submit(run_channel, corner, fit, name, n) for name, n in CHANNELS.items()}
-        results = {name: future.result() for name, future in futures.items()}
-
-    figures = combine(results)
+    result = run_channel(corner, fit, CHANNEL)
+    check_start(result)
+    figures = dict(result, mosfets=instances, mosfet_devices=devices, fit_cpu_s=fit_cpu)
     log("figures: " + ", ".join(f"{name} = {value:.6g}" for name, value in figures.items()))
-    if figures["initial_steps_least"] < LEAST_STEPS:
-        raise BenchError(f"the initial error was {figures['initial_steps_least']:.2f} TDC steps, "
-                         f"fewer than {LEAST_STEPS}, so the run did not start as planned")
-    if figures["sign_cycles"] < CHECKED // 2:
-        raise BenchError(f"only {figures['sign_cycles']} cycles had an error of a TDC step or more to judge "
-                         f"the correction's sign by")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures.update({
-        "mosfets": instances,
-        "mosfet_devices": devices,
-        "probe_cpu_s_per_ns": max(result["probe_cpu"] for result in results.values()) / (PROBE_STOP_S * 1e9),
-        "closed_cpu_minutes": max(result["cpu"] for result in results.values()) / 60,
-        "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
-    })
     return figures
 
 
 def main(argv=None):
+    bench.NAME[0] = "cycles"
     parser = argparse.ArgumentParser(prog="python -m arkspread.cycles")
     parser.parse_args(argv)
     try:
-        corner = Corner.from_environment()
-        measure.print_figures(cycles(corner))
+        measure.print_figures(bench.timed(cycles, Corner.from_environment()))
     except (BenchError, MeasureError, ModelError) as error:
         sys.exit(f"cycles: {error}")
 

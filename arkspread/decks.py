@@ -8,9 +8,24 @@ RELEASE_S = 12e-9
 STEP_S = 5e-12
 
 
-def behavioural_cells(corner, folder, dco):
-    """The corner's cells and top level with the DCO and divider swapped for behavioural models,
-    the DCO taking the band, code, frequency and steps that `fitted_dco` found."""
+DCO_EDGE_S = 40e-12
+
+
+def logical_lines(text):
+    """SPICE lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def behavioural_cells(corner, folder, dco, edge_s=DCO_EDGE_S):
+    """The corner's cells and top level with the DCO swapped for the event-exact oscillator and the
+    divider moved into the logic image. dco holds the band, code, frequency and steps that
+    `fitted_dco` found, and edge_s is the 0 to 100% edge of the DCO buffer."""
     kept, skipping = [], False
     for line in corner.cells.read_text().splitlines():
         words = line.split()
@@ -21,36 +36,47 @@ def behavioural_cells(corner, folder, dco):
         if words and words[0].lower() == ".ends":
             skipping = False
 
-    # divider inside the logic image, because Icarus serves one image a run
-    top = []
-    lines = (ROOT / "spice" / "arkspread.sp").read_text().splitlines()
-    index = 0
-    while index < len(lines):
-        line = lines[index]
-        if line.startswith("xmmd "):
-            while index + 1 < len(lines) and lines[index + 1].startswith("+"):
-                index += 1
+    # swap the blocks in the top level
+    # The divider sits in the logic image, because Icarus serves one image a run, and counts the
+    # oscillator's events directly, so no analog-to-digital bridge lies on the clock's path.
+    top, found = [], set()
+    for line in logical_lines((ROOT / "spice" / "arkspread.sp").read_text()):
+        words = line.split()
+        if words and words[0].lower() == "xdco":
+            top.append(" ".join(words[:-1] + ["d_dco_clk", words[-1]]))
+            found.add("dco")
+        elif words and words[0].lower() == "xmmd":
             top += ["xdivider1 div_model vss vss vdd vdd div_model_b sky130_fd_sc_hd__inv_2",
                     "xdivider2 div_model_b vss vss vdd vdd div sky130_fd_sc_hd__inv_4",
-                    "adco_clock [ clk ] [ d_dco_clk ] arkspread_to_logic",
-                    "adivider [ d_div_model ] [ div_model ] arkspread_from_logic"]
-        elif line.startswith("alogic ["):
-            top.append(line.replace("alogic [", "alogic [ d_dco_clk", 1))
-        elif "] arkspread_logic" in line:
-            top.append(line.replace("] arkspread_logic", "d_div_model ] arkspread_logic"))
+                    "adivider [ d_div_model ] [ div_model ] divider_bridge"]
+            found.add("mmd")
+        elif words and words[0].lower() == "alogic" and line.rstrip().endswith("arkspread_logic"):
+            inputs, outputs = line.index("["), line.rindex("]")
+            line = line[:inputs + 1] + " d_dco_clk" + line[inputs + 1:outputs] + "d_div_model " + line[outputs:]
+            top.append(line)
+            found.add("logic")
         else:
             top.append(line)
-        index += 1
-    if not any("d_div_model ] arkspread_logic" in line for line in top):
-        raise BenchError("the top level's logic instance was not found for the behavioural swap")
-    cells = folder / "behavioural_cells.sp"
+    missing = {"dco", "mmd", "logic"} - found
+    if missing:
+        raise BenchError(f"the top level lacks {', '.join(sorted(missing))} for the behavioural swap")
+
+    # fitted DCO, bridges at the corner's supply
     band, code, centre, step, band_step = dco
     blocks = (ROOT / "benches" / "behavioural" / "blocks.sp").read_text()
-    default = "+ f_preset=3.05e9 band_preset=16 fine_preset=256 band_step=15e6 fine_step=110e3"
-    if default not in blocks:
-        raise BenchError("the behavioural DCO's parameter line was not found")
-    blocks = blocks.replace(default, f"+ f_preset={centre:.6e} band_preset={band} fine_preset={code} "
-                                     f"band_step={band_step:.6e} fine_step={step:.6e}")
+    replacements = {
+        "+ f_preset=3.05e9 band_preset=16 fine_preset=256 band_step=15e6 fine_step=110e3":
+            f"+ f_preset={centre:.6e} band_preset={band} fine_preset={code} band_step={band_step:.6e} "
+            f"fine_step={step:.6e}",
+        "dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=40p t_fall=40p)":
+            f"dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} input_load=1f "
+            f"t_rise={edge_s:.4e} t_fall={edge_s:.4e})",
+    }
+    for default, fitted in replacements.items():
+        if default not in blocks:
+            raise BenchError(f"the behavioural blocks lack the line '{default}'")
+        blocks = blocks.replace(default, fitted)
+    cells = folder / "behavioural_cells.sp"
     cells.write_text("\n".join(kept + top) + "\n" + blocks)
 
     osdi = folder / "dco_model.osdi"
@@ -105,93 +131,78 @@ def tuning_deck(corner, folder, runs, name):
 
 # TADR
 
-TADR_CYCLE = 30 / TARGET_HZ
-TADR_FIRST_RISE = 2e-9 + 60e-12
-TADR_SETUP = 1e-9
-TADR_WARMUP = dict(code=0, sign=0, offset=0.0, trim_mode=False)
+TADR_BENCH = ROOT / "benches" / "tadr.sp"
+TADR_SEARCHES = ("* null searches in order", "* end of the searches")
+TADR_STEP = "tran $&tstep 2e-6"
+TADR_COLUMNS = ("m", "sign", "rough", "ia", "ib", "ic", "ca", "cb", "cd", "cc")
 
 
-def tadr_deck(corner, folder, cycles, trim, tdiv_delay, name):
-    """One TADR transient on a stand-in DCO clock, one reference cycle a schedule entry.
+def _values(numbers):
+    return " ".join(f"({number})" if number < 0 else f"{number}" for number in numbers)
 
-    Each entry sets code, sign, offset, trim_mode and optionally trim for its cycle. The controls
-    change TADR_SETUP before the cycle's div rise, where the TADR latches them, and the reference
-    edge lies offset before the expected t_div, which is tdiv_delay after the div rise.
-    """
-    period = 1 / TARGET_HZ
-    vdd = corner.vdd
-    rises = [TADR_FIRST_RISE + index * TADR_CYCLE for index in range(len(cycles))]
-    stop = rises[-1] + TADR_CYCLE + 0.5e-9
 
-    def steps(values):
-        points = [f"0 {values[0]}"]
-        for rise, previous, value in zip(rises[1:], values, values[1:]):
-            if value != previous:
-                points += [f"{rise - TADR_SETUP - 30e-12:.6e} {previous}", f"{rise - TADR_SETUP:.6e} {value}"]
-        return "pwl(" + " ".join(points) + ")"
-
-    # reference edges: the inverter's input falls at each edge and rises half a cycle later
-    edges = [rise + tdiv_delay - entry["offset"] for rise, entry in zip(rises, cycles)]
-    points = [f"0 {vdd}"]
-    for edge in edges:
-        points += [f"{edge - 30e-12:.6e} {vdd}", f"{edge:.6e} 0",
-                   f"{edge + TADR_CYCLE / 2 - 30e-12:.6e} 0", f"{edge + TADR_CYCLE / 2:.6e} {vdd}"]
-
-    lines = [f"arkspread TADR fit at {corner.name}",
-             f".include {corner.header}", f".include {corner.cells}",
-             f"vsup vdd 0 {vdd}",
-             f"vclk clk_src 0 pulse(0 {vdd} 2e-9 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
-             "rclk clk_src clk 50",
-             f"vdiv div_src 0 pulse({vdd} 0 {TADR_FIRST_RISE:.6e} 30p 30p {12 * period - 30e-12:.6e} "
-             f"{TADR_CYCLE:.6e})",
-             "xdiv div_src 0 0 vdd vdd div sky130_fd_sc_hd__inv_4",
-             f"vref ref_src 0 pwl({' '.join(points)})",
-             "xref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4"]
-
-    # controls through kit inverters, so the source is the inverse of the bit
-    bits = {f"coarse{index}": [entry["code"] >> index & 1 for entry in cycles] for index in range(4)}
-    bits["sign"] = [entry["sign"] for entry in cycles]
-    for index in range(4):
-        bits[f"trim{index}"] = [entry.get("trim", trim) >> index & 1 for entry in cycles]
-    bits["trim_mode"] = [int(entry["trim_mode"]) for entry in cycles]
-    for control, values in bits.items():
-        lines += [f"v{control} {control}_n 0 {steps([0 if bit else vdd for bit in values])}",
-                  f"x{control} {control}_n 0 0 vdd vdd {control} sky130_fd_sc_hd__inv_1"]
-
-    ramp_time = " ".join(f"ramp_time{k}" for k in range(5, -1, -1))
-    lines += ["xtadr vdd 0 clk ref div coarse3 coarse2 coarse1 coarse0 sign trim3 trim2 trim1 trim0 trim_mode",
-              f"+ out_main out_aux {ramp_time} tadr",
-              "xload_main out_main 0 0 vdd vdd load_main sky130_fd_sc_hd__inv_1",
-              "xload_aux out_aux 0 0 vdd vdd load_aux sky130_fd_sc_hd__inv_1"]
-    lines += [f"xload_time{k} ramp_time{k} 0 0 vdd vdd time_in{k} sky130_fd_sc_hd__inv_1" for k in range(6)]
-    lines += [".control", "set num_threads=1", "option klu", "option method=trap",
-              f"tran 5p {stop:.6e}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.txt v(xtadr.tdiv) v(ref) v(out_main) v(out_aux) v(div) v(ramp_time1) v(ramp_time4)",
-              ".endc", ".end"]
+def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12, stride=4):
+    """The tadr deck with its null searches swapped for `searches`, at nominal supply and without
+    the shortest cycles. Each search is a dict of TADR_COLUMNS: code, sign, whether a single point
+    goes first, and the first estimate ca*null[ia] + cb*null[ib] + cd*null[ic] + cc, where a first
+    search at m = 0 starts from the deck's own single point. The deck searches the trim code by
+    the sequencer's rule, stepping `stride` codes at a time while they fire early, or takes `trim`
+    when given, with a 10 ps step limit, and searches the nulls with a step limit of `step`."""
+    template = TADR_BENCH.read_text()
+    first, last = (template.find(marker) for marker in TADR_SEARCHES)
+    if first < 0 or last < first or TADR_STEP not in template:
+        raise BenchError(f"{TADR_BENCH}: the search table or the transient was not found")
+    if not searches:
+        raise BenchError("the TADR deck needs at least one search")
+    columns = {column: [search[column] for search in searches] for column in TADR_COLUMNS}
+    lines = ["* searches of the fit", f"compose im values {_values(columns['m'])}",
+             f"compose is values {_values(columns['sign'])}",
+             f"compose iv values {_values([0] * len(searches))}",
+             f"compose ipass values {_values([1] * len(searches))}",
+             f"compose irough values {_values(columns['rough'])}",
+             f"compose ia values {_values(columns['ia'])}", f"compose ib values {_values(columns['ib'])}",
+             f"compose ic values {_values(columns['ic'])}",
+             f"compose ca values {_values(columns['ca'])}", f"compose cb values {_values(columns['cb'])}",
+             f"compose cd values {_values(columns['cd'])}",
+             f"let cc = vector({len(searches)})*0"]
+    lines += [f"let cc[{index}] = {value:.6e}" for index, value in enumerate(columns["cc"]) if value]
+    lines += [f"let half = {half:.3e}", "let fullsweep = 0", f"let stride = {int(stride)}", "let shortest = 0",
+              f"let knowntrim = {-1 if trim is None else int(trim)}", "let steplimits = vector(3)*0 + 10e-12",
+              f"let steplimits[1] = {step:.3e}", ""]
+    body = template[:first] + "\n".join(lines) + template[last + len(TADR_SEARCHES[1]):]
+    body = body.split("\n", 1)[1]
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join([f"arkspread TADR fit at {corner.name}", f".include {corner.header}",
+                                f".include {corner.cells}"]) + "\n" + body)
     return deck
 
 
 # TDC and fine DTC
 
+TDC_SWEEP_S = 100e-12
+TDC_STEP_S = 10e-12
+
+
 def tdc_fit_deck(corner, folder):
-    """A sweep of t_stop - t_start from -160 to +160 ps in 10 ps steps."""
+    """A sweep of t_stop - t_start from -TDC_SWEEP_S to +TDC_SWEEP_S in TDC_STEP_S steps, one
+    comparison every 10 ns."""
     vdd = corner.vdd
+    comparisons = int(round(2 * TDC_SWEEP_S / TDC_STEP_S)) + 1
     lines = [f"arkspread TDC fit at {corner.name}",
              f".include {corner.header}", f".include {corner.cells}",
              f"vsup vdd 0 {vdd}",
              f"vck ckn 0 pulse({vdd} 0 1n 25p 25p 5n 10n)",
              f"vst stn 0 pulse({vdd} 0 5n 25p 25p 0.8n 10n)",
-             f"vsp spn 0 pulse({vdd} 0 4.84n 25p 25p 0.8n 10.01n)",
+             f"vsp spn 0 pulse({vdd} 0 {5e-9 - TDC_SWEEP_S:.4e} 25p 25p 0.8n {10e-9 + TDC_STEP_S:.4e})",
              "xbck ckn 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
              "xbst stn 0 0 vdd vdd start sky130_fd_sc_hd__inv_2",
              "xbsp spn 0 0 vdd vdd stop sky130_fd_sc_hd__inv_2",
              "xdut vdd 0 start stop clk " + " ".join(word("q", 16)) + " tdc"]
     lines += [f"xl{bit} q{bit} 0 0 vdd vdd l{bit} sky130_fd_sc_hd__inv_1" for bit in range(16)]
     # same tolerance and step cap as the tdc deck, which keep the word monotonic
+    # The run ends 1 ns after the clock edge that follows the last retiming edge.
     lines += [".option reltol=1e-4", ".control", "set num_threads=1", "option klu",
-              "tran 10p 342n 0 20p", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {(comparisons + 1) * 10 + 2}n 0 20p", "set wr_singlescale", "set wr_vecnames",
               "wrdata tdc.txt v(start) v(stop) v(clk) " + " ".join(f"v(q{bit})" for bit in range(15, -1, -1)),
               ".endc", ".end"]
     deck = folder / "tdc_fit.sp"
@@ -225,7 +236,9 @@ def fine_dtc_deck(corner, folder):
 
 # whole loop
 
-def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
+def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None, checkpoint_s=None):
+    """The whole loop from the operating point to stop. With checkpoint_s the run pauses at that
+    time, saves its CPU time so far to folder / f"{name}_cpu.txt" and goes on."""
     period = 1 / REFERENCE_HZ
     top = [] if cells else [f".include {ROOT / 'spice' / 'arkspread.sp'}"]
     lines = [f"arkspread loop at {corner.name}",
@@ -239,17 +252,39 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
              "cload clk_out 0 0.4p",
              "* start the tank from a small differential kick, near its final energy",
              f".ic v(xchip.outp)={corner.vdd + 0.05} v(xchip.outn)={corner.vdd - 0.05}",
+             "* hold the TADR comparators low through the operating point, as between comparisons",
+             ".ic v(xchip.out_main)=0 v(xchip.out_aux)=0",
              ".control"] + ([f"pre_osdi {osdi}"] if osdi else []) + [
              "set num_threads=1", "option klu", "option method=trap",
-             # At ff_cold every Newton, gmin and source step of the operating point failed, and the
-             # co-simulation repeated all of them at each of its event alternations for over an
-             # hour, so the operating point comes from a 10 ns pseudo-transient alone.
-             "optran 0 0 0 100p 10n 0",
+             # The operating point must be a DC solution. A pseudo-transient ends with the bias and
+             # the DCO still moving, the bridges then read new levels, and the co-simulation's event
+             # alternation restarts the solution from that state until it fails. With static clocks
+             # the ramps, comparators and fired latch close a loop with no settled level, which
+             # defeated Newton at ff_cold, so the .ic above holds the comparators instead, and the
+             # 10 ns pseudo-transient is only the last resort.
+             "optran 1 1 1 100p 10n 0",
              # A relative tolerance of 2e-3 saved about 13% of the whole loop's CPU, but probes at
              # ss_hot and ff_cold stopped there without convergence, so the loop decks keep 1e-3.
-             "option reltol=1e-3",
-             f"tran {STEP_S:.3e} {stop:.6e}",
-             "set wr_singlescale", "set wr_vecnames"]
+             "option reltol=1e-3"]
+    if checkpoint_s:
+        # Walk up from the shell to the ngspice process that called it and save its /proc stat
+        # line, whose user and system times are the CPU that the run has taken so far.
+        script = folder / f"{name}_checkpoint.sh"
+        script.write_text('pid=$$\n'
+                          'while [ "$pid" -gt 1 ]; do\n'
+                          '    read -r line < /proc/$pid/stat || exit 1\n'
+                          '    case "$line" in\n'
+                          '        *"(ngspice)"*) echo "$line" > "$1"; exit 0 ;;\n'
+                          '    esac\n'
+                          '    rest="${line##*) }"\n'
+                          '    pid=$(echo "$rest" | cut -d " " -f 2)\n'
+                          'done\n'
+                          'exit 1\n')
+        lines += [f"stop when time > {checkpoint_s:.6e}", f"tran {STEP_S:.3e} {stop:.6e}",
+                  f"shell sh {script.name} {name}_cpu.txt", "delete all", "resume"]
+    else:
+        lines += [f"tran {STEP_S:.3e} {stop:.6e}"]
+    lines += ["set wr_singlescale", "set wr_vecnames"]
     probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
                "v(xchip.out_main)", "v(xchip.out_aux)", "v(xchip.sign)"]
               + [f"v(xchip.coarse{bit})" for bit in range(3, -1, -1)]
@@ -260,3 +295,41 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None):
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
+
+
+# settling run
+
+SETTLE_STEP_S = 10e-12
+
+
+def settle_deck(corner, folder, name, ref_delay, stop, cells, osdi, step_s=SETTLE_STEP_S):
+    """The loop with the event-exact DCO and the divider in the logic image, the rest on transistors.
+
+    step_s is the step limit. The clock bridges place their edges on the oscillator's events only
+    at 10 ps or less.
+    """
+    period = 1 / REFERENCE_HZ
+    lines = [f"arkspread settling run at {corner.name}",
+             f".include {corner.header}", f".include {cells}",
+             f"vsup vdd 0 {corner.vdd}",
+             "* reference through a kit inverter, reset from the bench",
+             f"vref ref_src 0 pulse({corner.vdd} 0 {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
+             "xref ref_src 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_4",
+             f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE_S:.6e} {corner.vdd} {RELEASE_S + 50e-12:.6e} 0)",
+             "xchip vdd 0 ref_clk rst clk_out lock lol arkspread",
+             "cload clk_out 0 0.4p",
+             "* comparators at their idle level, where the operating point finds the TADR's ramps",
+             ".ic v(xchip.out_main)=0 v(xchip.out_aux)=0",
+             ".control", f"pre_osdi {osdi}",
+             "set num_threads=1", "option klu", "option method=trap", "option reltol=1e-3",
+             f"tran {step_s:.3e} {stop:.6e}",
+             "set wr_singlescale", "set wr_vecnames"]
+    probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
+               "v(xchip.out_main)", "v(xchip.out_aux)", "v(xchip.sign)"]
+              + [f"v(xchip.coarse{bit})" for bit in range(3, -1, -1)]
+              + [f"v(xchip.q{bit})" for bit in range(15, -1, -1)]
+              + [f"v(xchip.fine{bit})" for bit in range(8, -1, -1)])
+    lines += [f"wrdata {name}.txt " + " ".join(probes), "rusage", ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck

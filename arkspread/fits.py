@@ -68,40 +68,33 @@ class TadrCycle:
     y: float
     early: int
     late: int
+    row: dict = None
 
 
-def tadr_cycles(corner, path, count):
-    """Per scheduled cycle: t_div after its div rise, t_div - t_ref, t_aux - t_main, and the
-    ramp_time[1] and ramp_time[4] read just after the next div rise (None where a cycle's
-    comparators or reference edge are missing, as in trim mode)."""
-    data = measure.read_wrdata(path)
-    time, level = data["time"], corner.vdd / 2
-    div = measure.crossings(time, data["v(div)"], level, "rise")
-    if div.size < count + 1:
-        raise MeasureError(f"TADR {path.name}: {div.size} div rises for {count} cycles")
-    tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise")
-    ref = measure.crossings(time, data["v(ref)"], level, "rise")
-    main = measure.crossings(time, data["v(out_main)"], level, "rise")
-    aux = measure.crossings(time, data["v(out_aux)"], level, "rise")
-    found = []
-    for index in range(count):
-        rise, following = div[index], div[index + 1]
-        edge = tdiv[(tdiv > rise) & (tdiv < following)]
-        if edge.size != 1:
-            raise MeasureError(f"TADR {path.name}: cycle {index} has {edge.size} t_div edges")
-        edge = edge[0]
-        near = ref[np.abs(ref - edge) < 1e-9]
-        first_main = main[(main > edge) & (main < following + 0.1e-9)]
-        first_aux = aux[(aux > edge) & (aux < following + 0.1e-9)]
-        x = edge - near[0] if near.size == 1 else None
-        y = first_aux[0] - first_main[0] if first_main.size and first_aux.size else None
-        levels = [float(np.interp(following + 0.2e-9, time, data[name])) for name in ("v(ramp_time1)", "v(ramp_time4)")]
-        early, late = measure.logic_levels(levels, corner.vdd)
-        found.append(TadrCycle(edge - rise, x, y, early, late))
-    return found
+def tadr_cycles(corner, folder):
+    """Per cycle of the TADR deck run in folder: t_div after its div rise, t_div - t_ref,
+    t_aux - t_main (None where an edge is missing or in trim mode), the trim-mode readings of
+    ramp_time[1] and ramp_time[4] (0 outside trim mode), and the schedule row it ran."""
+    from arkspread.benches import tadr as tadr_bench
+    found = tadr_bench.load(folder, corner.vdd)
+    words = {}
+    if any(cycle["row"]["role"] == tadr_bench.TRIM for cycle in found):
+        words = {reading["cycle"]: reading["word"] for reading in tadr_bench.trim_readings(found, corner.vdd)}
+    result = []
+    for cycle in found:
+        point, row = cycle["point"], cycle["row"]
+        word = words.get(row["cycle"]) if row["role"] == tadr_bench.TRIM else None
+        word = word or [0] * len(tadr_bench.RAMP_TIME)
+        tdiv = point["tdiv"] - cycle["start"] if point else None
+        x, y = (point["error"], point["aux"] - point["main"]) if point else (None, None)
+        result.append(TadrCycle(tdiv, x, y, word[tadr_bench.WINDOW_FIRST], word[tadr_bench.WINDOW_LAST], row))
+    return result
 
 
 TRIM_CODES = 16
+SHIFT_SPREAD = (0.97, 1.03)
+FIT_HALF = 4e-12
+FIT_STEP = 10e-12
 NEAR_RUNS = 3
 
 
@@ -126,41 +119,50 @@ def first_clear_code(read, workers):
     return low, found
 
 
-def tadr_trim(corner, folder, workers=1):
-    """Trim code by the sequencer's rule, and t_div after the div rise.
+def tadr_trim(cycles, workers=1):
+    """Trim code by the sequencer's rule from the trim-mode cycles of a TADR deck.
 
     The rule keeps the first code, counted up from 0, whose main-ramp crossing in trim mode reads
-    ramp_time[1] = 0 and ramp_time[4] = 1. A code reads ramp_time[1] = 1 below some code and 0
-    from it on, so the search splits the codes still in doubt at `workers` codes a round, each
-    code in a deck of its own, until it finds the first code that reads 0.
+    ramp_time[1] = 0 and ramp_time[4] = 1. The deck reads only the codes its search needs, so a
+    code it did not read takes the reading that a code below it read 0 or a code above it read 1
+    implies, and a reading against that order fails.
     """
-    from concurrent.futures import ThreadPoolExecutor
-    guess = 10 / TARGET_HZ + 0.3e-9
+    read = {}
+    for cycle in cycles:
+        if cycle.row["role"] == 1:
+            read[cycle.row["trim"]] = cycle
+    if not read:
+        raise MeasureError("TADR: no trim code was read")
+    early = [code for code, cycle in read.items() if cycle.early]
+    clear = [code for code, cycle in read.items() if not cycle.early]
+    if early and clear and max(early) > min(clear):
+        raise MeasureError(f"TADR: trim code {max(early)} fires before instant 1 and code {min(clear)} after it")
 
-    def probe(code):
-        name = f"tadr_trim_{code}"
-        schedule = [dict(TADR_WARMUP, trim_mode=True, trim=code)] * 2
-        run_ngspice(decks.tadr_deck(corner, folder, schedule, code, guess, name), f"TADR trim code {code}")
-        return tadr_cycles(corner, folder / f"{name}.txt", len(schedule))[1]
+    def implied(codes):
+        found = {}
+        for code in codes:
+            if code in read:
+                found[code] = read[code]
+            elif early and code < max(early):
+                found[code] = TadrCycle(None, None, None, 1, 1)
+            elif clear and code > min(clear):
+                found[code] = TadrCycle(None, None, None, 0, 1)
+            else:
+                raise MeasureError(f"TADR: trim code {code} was not read and no reading implies it")
+        return found
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        def read(codes):
-            return dict(zip(codes, pool.map(probe, codes)))
-        trim, found = first_clear_code(read, workers)
-    readings = {code: (cycle.early, cycle.late) for code, cycle in found.items()}
-    delays = [cycle.tdiv_delay for cycle in found.values()]
-    tdiv_delay = float(np.median(delays))
-    log("TADR trim codes: " + ", ".join(f"{code} reads {early}{late}"
-                                        for code, (early, late) in sorted(readings.items())))
-
+    trim, _ = first_clear_code(implied, workers)
     if trim >= TRIM_CODES:
         raise MeasureError("TADR: every trim code fires before ramp_time instant 1")
-    early, late = readings[trim]
-    if not late:
+    if trim not in read:
+        raise MeasureError(f"TADR: the first clear trim code {trim} was not read")
+    if not read[trim].late:
         raise MeasureError(f"TADR: no trim code reads inside the ramp window (code {trim} reads "
-                           f"ramp_time[1] = {early}, ramp_time[4] = {late})")
-    log(f"TADR trim code {trim}, t_div {tdiv_delay * 1e9:.3f} ns after div rise")
-    return trim, tdiv_delay
+                           f"ramp_time[1] = 0, ramp_time[4] = 0)")
+    delays = [cycle.tdiv_delay for cycle in cycles if cycle.tdiv_delay is not None]
+    log("TADR trim codes: " + ", ".join(f"{code} reads {cycle.early}{cycle.late}" for code, cycle in sorted(read.items())))
+    log(f"TADR trim code {trim}, t_div {np.median(delays) * 1e9:.3f} ns after div rise")
+    return trim
 
 
 def codes_used(positive, negative, fractions, cycles=256):
@@ -178,6 +180,44 @@ def codes_used(positive, negative, fractions, cycles=256):
     return counts
 
 
+def fit_codes(fractions):
+    """Non-zero coarse codes that the logic picks for the channels at branch shifts within 3% of
+    the ideal, so that one deck covers the codes of any shift the TADR is likely to have."""
+    codes = set()
+    for positive in SHIFT_SPREAD:
+        for negative in SHIFT_SPREAD:
+            codes |= set(codes_used(positive, negative, fractions))
+    codes.discard(0)
+    return sorted(codes)
+
+
+def fit_searches(codes, period, estimates=None):
+    """The deck's searches for the codes, at nominal supply.
+
+    Without estimates, m = 0 comes first from a single point, then the largest code of each side
+    from a single point at its ideal null, and the other codes as pairs about the line through
+    the nulls at m = 0 and at the largest code of their side. With estimates, every code is a
+    pair about its estimate.
+    """
+    def row(m, rough=0, ia=0, ib=0, ca=0.0, cb=0.0, cc=0.0):
+        return {"m": m, "sign": int(m < 0), "rough": rough, "ia": ia, "ib": ib, "ic": 0,
+                "ca": ca, "cb": cb, "cd": 0.0, "cc": cc}
+
+    if estimates is not None:
+        return [row(m, cc=estimates[m]) for m in codes]
+    searches = [row(0, rough=1)]
+    for side in (1, -1):
+        own = sorted((m for m in codes if m * side > 0), key=abs, reverse=True)
+        if not own:
+            continue
+        reference = len(searches)
+        searches.append(row(own[0], rough=1, ca=1.0, cc=own[0] * period / 8))
+        for m in own[1:]:
+            share = m / own[0]
+            searches.append(row(m, ib=reference, ca=1 - share, cb=share))
+    return searches
+
+
 def tadr_balance(found, name):
     """Balance input and local slope from the two points of one code."""
     first, second = found
@@ -189,6 +229,22 @@ def tadr_balance(found, name):
         raise MeasureError(f"TADR {name}: slope {slope:.2f} between {first.x * 1e12:.1f} and "
                            f"{second.x * 1e12:.1f} ps")
     return first.x - first.y / slope, slope
+
+
+def tadr_pairs(cycles, trim):
+    """Balance and local slope of every code from the last pair the deck took for it."""
+    pending, pairs = {}, {}
+    for cycle in cycles:
+        row = cycle.row
+        if row["search"] < 0 or row["role"] not in (3, 4):
+            continue
+        if row["trim"] != trim or row["supply"] != 0:
+            raise MeasureError(f"TADR: cycle {row['cycle']} ran at trim code {row['trim']}, supply step {row['supply']}")
+        if row["role"] == 3:
+            pending[row["m"]] = cycle
+        elif row["m"] in pending:
+            pairs[row["m"]] = (pending.pop(row["m"]), cycle)
+    return {m: tadr_balance(pair, f"m = {m:+d}") for m, pair in pairs.items()}
 
 
 def branch_shifts(balances, counts, period):
@@ -207,65 +263,68 @@ def branch_shifts(balances, counts, period):
     return tuple(shifts)
 
 
+def used_shifts(found, fractions, period):
+    """Codes the logic picks, and the branch shifts fitted over those codes alone, repeated until
+    the codes settle; None for the shifts where a code picked was not measured."""
+    balances = {m: value[0] for m, value in found.items()}
+    positive, negative = branch_shifts(balances, {}, period)
+    for _ in range(NEAR_RUNS):
+        counts = codes_used(positive, negative, fractions)
+        if not set(counts) <= set(balances):
+            return counts, None
+        used = {m: balances[m] for m in counts}
+        used[0] = balances[0]
+        shifts = branch_shifts(used, counts, period)
+        if set(codes_used(*shifts, fractions)) == set(counts):
+            return counts, shifts
+        positive, negative = shifts
+    log(f"TADR: the codes used still change after {NEAR_RUNS} fits, so the last shifts stand")
+    return counts, shifts
+
+
 def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
     """Trim code, gain, and branch shifts fitted at the coarse codes that the channels use.
 
-    A first run finds the balance at m = 0, +4 and -4 from two points 30 ps apart. Those points
-    lie far enough from the balance that the TADR's curvature puts the estimate up to 12 ps off,
-    so a second run takes two points 8 ps apart about each estimate, at m = 0 and at the codes
-    that the logic picks for the channels with the first shifts. Where the new shifts make the
-    logic pick other codes, it runs again at those.
+    One TADR deck searches the trim code by the sequencer's rule and then the null of m = 0 and of
+    every code that the logic picks at branch shifts within 3% of the ideal, each from a pair of
+    points 8 ps apart about it, one reference cycle a point. Where the fitted shifts make the
+    logic pick a code outside that set, a second deck at the same trim code adds it. The deck
+    runs on one thread, and `workers` sets the split that checks its trim search.
     """
     period = 1 / TARGET_HZ
-    trim, tdiv_delay = tadr_trim(corner, folder, workers)
-
-    # first estimate
-    shift = 4 * period / 8 * 0.85
-    points = [(0, -15e-12), (0, 15e-12), (4, shift - 15e-12), (4, shift + 15e-12),
-              (-4, -shift - 15e-12), (-4, -shift + 15e-12)]
-
-    def schedule_of(points):
-        return [dict(TADR_WARMUP)] + [dict(TADR_WARMUP, code=abs(m), sign=int(m < 0), offset=offset)
-                                      for m, offset in points]
-
-    schedule = schedule_of(points)
-    run_ngspice(decks.tadr_deck(corner, folder, schedule, trim, tdiv_delay, "tadr_gains"), "TADR gains")
-    found = tadr_cycles(corner, folder / "tadr_gains.txt", len(schedule))[1:]
-    rough = {m: tadr_balance(found[2 * index:2 * index + 2], f"m = {m:+d}")[0]
-             for index, m in enumerate((0, 4, -4))}
-    moved = float(np.mean([cycle.x - offset for cycle, (_, offset) in zip(found, points)]))
-    positive, negative = branch_shifts(rough, {}, period)
-    log("TADR first estimate: " + ", ".join(f"m = {m:+d} at {x * 1e12:.1f} ps" for m, x in rough.items()))
-
-    # near the balance at the codes used, again where the new shifts change the codes
-    estimate = dict(rough)
+    codes = fit_codes(fractions)
+    run_ngspice(decks.tadr_deck(corner, folder, "tadr_fit", fit_searches(codes, period), half=FIT_HALF, step=FIT_STEP),
+                f"TADR fit ({len(codes) + 1} codes)")
+    cycles = tadr_cycles(corner, folder)
+    trim = tadr_trim(cycles, workers)
+    found = tadr_pairs(cycles, trim)
+    missing = [m for m in [0] + codes if m not in found]
+    if missing:
+        raise MeasureError(f"TADR: the deck closed in on no null at m = {missing}")
+    counts, shifts = used_shifts(found, fractions, period)
     for attempt in range(NEAR_RUNS):
-        counts = codes_used(positive, negative, fractions)
-        codes = [0] + sorted(m for m in counts if m != 0)
-        for m in codes:
-            if m not in estimate:
-                estimate[m] = estimate[0] + (positive if m > 0 else negative) * m * period / 8
-        points = [(m, estimate[m] - moved + side * 4e-12) for m in codes for side in (-1, 1)]
-        schedule = schedule_of(points)
-        name = f"tadr_near{attempt}"
-        run_ngspice(decks.tadr_deck(corner, folder, schedule, trim, tdiv_delay, name), "TADR near balance")
-        found = tadr_cycles(corner, folder / f"{name}.txt", len(schedule))[1:]
-        balances, slopes = {}, {}
-        for index, m in enumerate(codes):
-            balances[m], slopes[m] = tadr_balance(found[2 * index:2 * index + 2], f"m = {m:+d}")
-        estimate.update(balances)
-        positive, negative = branch_shifts(balances, counts, period)
-        if set(codes_used(positive, negative, fractions)) == set(codes):
+        if shifts is not None:
             break
-        log(f"TADR: the shifts {positive:.3f} and {negative:.3f} change the codes used, so the fit runs again")
-    else:
-        log(f"TADR: the codes used still change after {NEAR_RUNS} runs near the balance, so the last "
-            f"run's shifts stand")
-    total = sum(counts.get(m, 0) for m in codes)
-    gain = -sum(counts.get(m, 0) * slopes[m] for m in codes) / total
-    offset = gain * balances[0]
-    log("TADR near balance: " + ", ".join(f"m = {m:+d} at {balances[m] * 1e12:.1f} ps, slope {slopes[m]:.2f}, "
-                                          f"{counts.get(m, 0)} uses" for m in codes))
+        extra = sorted(m for m in counts if m not in found)
+        positive, negative = branch_shifts({m: value[0] for m, value in found.items()}, {}, period)
+        estimates = {m: found[0][0] + (positive if m > 0 else negative) * m * period / 8 for m in extra}
+        log(f"TADR: the logic also picks m = {extra}, so a second deck adds them")
+        name = f"tadr_more{attempt}"
+        more = folder / name
+        more.mkdir(exist_ok=True)
+        run_ngspice(decks.tadr_deck(corner, more, name, fit_searches(extra, period, estimates), trim, FIT_HALF,
+                                    FIT_STEP),
+                    f"TADR fit at {len(extra)} more codes")
+        found.update(tadr_pairs(tadr_cycles(corner, more), trim))
+        counts, shifts = used_shifts(found, fractions, period)
+    if shifts is None:
+        raise MeasureError(f"TADR: the codes used {sorted(counts)} were not all measured")
+    positive, negative = shifts
+    total = sum(counts.values())
+    gain = -sum(count * found[m][1] for m, count in counts.items()) / total
+    offset = gain * found[0][0]
+    log("TADR near balance: " + ", ".join(f"m = {m:+d} at {found[m][0] * 1e12:.1f} ps, slope {found[m][1]:.2f}, "
+                                          f"{counts.get(m, 0)} uses" for m in sorted(found)))
     log(f"TADR gain {gain:.2f} over the codes used, coarse shifts of {positive:.3f} and {negative:.3f} "
         f"of the ideal")
     if not (0.6 < positive < 1.3 and 0.6 < negative < 1.3):
@@ -301,9 +360,10 @@ def fine_dtc_lsb(corner, folder):
 
 
 def tdc_fit(corner, folder):
-    """TDC LSB and offset from a sweep of t_stop - t_start from -160 to +160 ps in 10 ps steps.
+    """TDC LSB and offset from a sweep of t_stop - t_start from -100 to +100 ps in 10 ps steps.
 
-    The sweep spans at least 14 words at the slowest corner (21 ps LSB).
+    The sweep spans about ten words at the slowest corner (21 ps LSB) and runs past the +-8 LSB
+    range at the fastest (7 ps), which is enough for the slope and the zero that the model takes.
     """
     from arkspread.benches import tdc as tdc_bench
     vdd = corner.vdd

@@ -1107,13 +1107,10 @@ def step_response(blocks, presets, initial_error_s, cycles, latency=LATENCY, fre
     null = quiet.tadr_null_s + quiet.tdc_offset_s / -quiet.tadr_gain
     loop.lag = initial_error_s + null + registers.fine_offset * quiet.fine_dtc_lsb_s
 
-    # The fraction is held in the integral, which the filter clears until its warm-up ends, so it
-    # reaches the DCO one edge before the first word's proportional step, as in the co-simulation.
-    lead = min(max(latency - 1, 0), cycles)
-    loop.run(lead)
-    held = fraction << (FILTER_FRACTION_BITS - 8)
-    loop.filter.integral = -held if registers.loop_sign else held
-    loop.run(cycles - lead)
+    # The fraction rides beside the preset from the first edge, as the co-simulation feeds it
+    # forward, because the integral is cleared until the filter's warm-up ends.
+    loop.filter.preset += fraction << (FILTER_FRACTION_BITS - 8)
+    loop.run(cycles)
 
     trace = loop.trace
     shifts = [(quiet.tadr_positive if m >= 0 else quiet.tadr_negative) * m * period / 8

@@ -66,9 +66,18 @@ def lock(folder, output):
     axes[1].set_ylabel("TDC (LSB)")
     axes[2].step(cycle, [int(row["dco_fine"]) for row in rows], where="post")
     axes[2].set_ylabel("DCO fine")
-    axes[3].step(cycle, [int(row["lock"]) for row in rows], where="post")
+    flags = [int(row["lock"]) for row in rows]
+    axes[3].step(cycle, flags, where="post")
     axes[3].set_ylabel("lock")
     axes[3].set_xlabel("reference cycle after reset")
+
+    # mark where the lock flag rose for the last time
+    held = measure.held_cycles(flags) if 0 in flags else 0
+    if held:
+        for axis in axes:
+            axis.axvline(cycle[-held], color="tab:green", linestyle="--", linewidth=0.8)
+        axes[3].annotate(f"lock flag from cycle {cycle[-held]}", (cycle[-held], 0.5), fontsize=7,
+                         xytext=(4, 0), textcoords="offset points")
     kind = "Verilog-A DCO and divider, the rest" if "settle" in run_name(folder) else "every block"
     axes[0].set_title(f"Lock, {kind} on transistors, schematic, {run_name(folder)}", fontsize=8)
     figure.text(0.01, 0.005, NOTE, fontsize=6)

@@ -1,7 +1,7 @@
 TADR bench
 
 * supplies, the stimulus drivers keep their own supply during the supply steps
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 {vdd} 1 {vdd})
 vdrv vdrv 0 {vdd}
 
 * DCO clock, period set in the control block
@@ -13,20 +13,20 @@ vdiv div_src 0 pulse({vdd} 0 1n 25p 25p 3.9n 9.8n)
 xdiv div_src 0 0 vdrv vdrv div sky130_fd_sc_hd__inv_2
 
 * reference, edges set cycle by cycle in the control block
-vref ref_src 0 pwl(0 {vdd} 1n {vdd})
+vref ref_src 0 pwl(0 {vdd} 1 {vdd})
 xref ref_src 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
 
 * code, trim and trim mode, also set in the control block
-vc3 c3_src 0 pwl(0 {vdd} 1n {vdd})
-vc2 c2_src 0 pwl(0 {vdd} 1n {vdd})
-vc1 c1_src 0 pwl(0 {vdd} 1n {vdd})
-vc0 c0_src 0 pwl(0 {vdd} 1n {vdd})
-vsg sg_src 0 pwl(0 {vdd} 1n {vdd})
-vt3 t3_src 0 pwl(0 {vdd} 1n {vdd})
-vt2 t2_src 0 pwl(0 {vdd} 1n {vdd})
-vt1 t1_src 0 pwl(0 {vdd} 1n {vdd})
-vt0 t0_src 0 pwl(0 {vdd} 1n {vdd})
-vtm tm_src 0 pwl(0 {vdd} 1n {vdd})
+vc3 c3_src 0 pwl(0 {vdd} 1 {vdd})
+vc2 c2_src 0 pwl(0 {vdd} 1 {vdd})
+vc1 c1_src 0 pwl(0 {vdd} 1 {vdd})
+vc0 c0_src 0 pwl(0 {vdd} 1 {vdd})
+vsg sg_src 0 pwl(0 {vdd} 1 {vdd})
+vt3 t3_src 0 pwl(0 {vdd} 1 {vdd})
+vt2 t2_src 0 pwl(0 {vdd} 1 {vdd})
+vt1 t1_src 0 pwl(0 {vdd} 1 {vdd})
+vt0 t0_src 0 pwl(0 {vdd} 1 {vdd})
+vtm tm_src 0 pwl(0 {vdd} 1 {vdd})
 xc3 c3_src 0 0 vdrv vdrv coarse3 sky130_fd_sc_hd__inv_1
 xc2 c2_src 0 0 vdrv vdrv coarse2 sky130_fd_sc_hd__inv_1
 xc1 c1_src 0 0 vdrv vdrv coarse1 sky130_fd_sc_hd__inv_1
@@ -66,407 +66,753 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 
-let vnom = @vsup[dc]
-let tstart = 1e-9
+* Three transients run every point: the trim sweep, the null searches at nominal supply, and
+* the supply steps with the shortest cycles. The nominal searches take a 5 ps step limit,
+* because between 10 and 5 ps the gain at m = -9 moved 0.37 and the INL 0.58 ps, more than a
+* tenth of their margins, while the figures of the other two moved less and they keep 10 ps.
+* Each transient pauses 80 ps before every div source edge, measures the cycle that has just
+* ended and rewrites the sources for the cycles ahead, so a search point costs one reference
+* cycle. The TADR latches code and trim at div rise, so the codes of cycle k + 2 are written
+* 1 ns into cycle k + 1, while the reference edge, the trim mode and the supply of cycle k + 1
+* follow the measurement of cycle k.
+
+* timing and levels
+let vnom = @vdrv[dc]
+let vh = vnom/2
 let tnom = 1/3.05e9
+let tfast = 1/3.096e9
+let tcycle = 30*tnom
+let tfirst = 1e-9
+let clockphase = tfirst - floor(tfirst/tnom)*tnom
+let tpause = 80e-12
+let tread = 100e-12
+let tlatch = 1e-9
+let newton = -8
+let far = 1
+let most = 90
 
-* steps: trim sweep, null at m = 0 twice, all codes, each supply step twice, shortest cycle
-* kind 0 trim, 5 null at m = 0, 1 nominal, 2 high supply, 3 low supply, 4 shortest cycle
-compose kinds values 0 5 5 1 2 2 3 3 4
-
-* nominal codes in pairs of cycles: m and sign
-compose mcode values 0 0 9 (-9) 4 (-4) 1 (-1)
-compose scode values 0 1 0 1 0 1 0 1
-compose runcodes values 0 1 2 3 4 5 6 7
-
-* Mismatch samples judge only the supply row, so they run the codes at m = +9 and -9 that its
-* search starts from, and leave out the other nominal codes and the shortest cycle.
 let sampled = @vsampled[dc]
+
+* null searches in order: code, sign, supply (0 nominal, 1 high, 2 low), transient, whether a
+* single point goes first, and the first estimate ca*null[ia] + cb*null[ib] + cd*null[ic] + cc
+* A supply step moves the nulls at m = +9 and -9 alike by about 9 ps, so the second code at each
+* supply starts from the first one's move.
+compose im values 0 0 9 (-9) 4 (-4) 1 (-1) 9 (-9) 9 (-9)
+compose is values 0 1 0 1 0 1 0 1 0 1 0 1
+compose iv values 0 0 0 0 0 0 0 0 1 1 2 2
+compose ipass values 1 1 1 1 1 1 1 1 2 2 2 2
+compose irough values 1 0 1 0 0 0 0 0 1 0 1 0
+compose ia values 0 0 0 0 0 0 0 0 2 3 2 3
+compose ib values 0 0 0 2 2 3 2 3 0 8 0 10
+compose ic values 0 0 0 0 0 0 0 0 0 2 0 2
+compose ca values 0 1 1 2 0.555555555556 0.555555555556 0.888888888889 0.888888888889 1 1 1 1
+compose cb values 0 0 0 (-1) 0.444444444444 0.444444444444 0.111111111111 0.111111111111 0 1 0 1
+compose cd values 0 0 0 0 0 0 0 0 0 (-1) 0 (-1)
+let cc = vector(length(im))*0
+let cc[2] = 9*tnom/8
+let half = 8e-12
+let fullsweep = 1
+let stride = 1
+let shortest = 1
+let knowntrim = -1
+let steplimits = vector(3)*0 + 10e-12
+let steplimits[1] = 5e-12
+
+* Mismatch samples judge only the supply row, so their trim sweep ends at the code that the
+* sequencer's rule picks, and they run the supply steps alone.
 if sampled > 0.5
-  compose kinds values 0 5 5 1 2 2 3 3
-  compose runcodes values 2 3
-  echo "tadr: mismatch sample, supply steps only"
-  echo "supply steps only" > tadr_sample.txt
+  compose im values 9 (-9) 9 (-9)
+  compose is values 0 1 0 1
+  compose iv values 1 1 2 2
+  compose ipass values 2 2 2 2
+  compose irough values 1 1 1 0
+  compose ia values 0 0 0 1
+  compose ib values 0 0 0 2
+  compose ic values 0 0 0 0
+  compose ca values 0 (-1) 1 1
+  compose cb values 0 0 0 1
+  compose cd values 0 0 0 (-1)
+  let cc = vector(4)*0
+  let cc[0] = 9*tnom/8
+  let fullsweep = 0
+  let shortest = 0
+  echo "tadr: mismatch sample, trim sweep to the selected code and supply steps only"
 end
-compose msupply values 9 (-9)
-compose ssupply values 0 1
+* end of the searches
+let count = length(im)
 
-* search state, input t_div - t_ref in s
-let nullnom = mcode*tnom/8
-let nullzero = 0
-let zerohalf = 20e-12
-let supplynull = vector(4)*0
-let supplyhalf = vector(2)*0 + 24e-12
-let leadzero = 10*tnom + 290e-12
-let trimsel = 8
+* search state: stage 0 new, 1 single point out, 2 ready for a pair, 3 first of the pair out,
+* 4 second of the pair out
+let stage = vector(count)*0
+let est = vector(count)*0
+let nulls = vector(count)*0
+let slopes = vector(count)*0
+let done = vector(count)*0
+let pairs = vector(count)*0
+let firstx = vector(count)*0
+let firsty = vector(count)*0
+
+* measurements by cycle of the present transient
+let xin = vector(most)*0
+let yout = vector(most)*0
+let rt1 = vector(most)*0
+let rt4 = vector(most)*0
+
+* lead of the reference source edge over the div source edge for t_div - t_ref = 0, per supply
+let lead = vector(3)*0 + 10*tnom + 290e-12
+let leadset = vector(3)*0
+let supplies = vector(3)*0 + vnom
+let supplies[1] = vnom + 0.05
+let supplies[2] = vnom - 0.05
+
+* source levels now: c3 c2 c1 c0 sign t3 t2 t1 t0, then trim mode and supply
+let srcnow = vector(9)*0 + vnom
+let srcnew = vector(9)*0 + vnom
+let tmnow = vnom
+let vnow = vnom
+let edge = vector(most)*0
+
+let phaseno = 0
+let selected = -1
+let coarse = 1
+let lastearly = -1
+let recovery = -1
 let failed = 0
+let total = 0
+let passno = 0
+let refnow = 0
+let refpwl = vector(12)*0
 
-let step = 0
-while step < length(kinds)
-  let kind = kinds[step]
-  let tclk = tnom
-  let modulus = 30
-  let vrun = vnom
-  if kind eq 2
-    let vrun = vnom + 0.05
-  end
-  if kind eq 3
-    let vrun = vnom - 0.05
-  end
-  if kind eq 4
-    let tclk = 1/3.096e9
-    let modulus = 28
-  end
-  let tcycle = modulus*tclk
+* a trim code given in advance skips the trim sweep
+if knowntrim ge 0
+  let selected = knowntrim
+  let passno = 1
+end
+echo "run cycle edge role search m sign trim mode supply" > tadr_cycles.txt
 
-  * schedule per cycle: code, sign, trim, trim mode and target input, one idle cycle first
-  if kind eq 0
-    * trim codes 0 to 15 in trim mode after one idle cycle
-    let cycles = 17
-    let mv = vector(cycles)*0
-    let sv = vector(cycles)*0
-    let tv = vector(cycles) - 1
-    let tv[0] = 0
-    let tmv = vector(cycles)*0 + 1
-    let tmv[0] = 0
-    let target = vector(cycles)*0
-  end
-  if kind eq 5
-    * two points about the null at m = 0 at the selected code, first 40 ps apart, then 16 ps apart
-    * The transfer bends near the null, so a wide pair about the design guess places it up to
-    * 36 ps off, and the second pass finds it as the nominal codes will.
-    let cycles = 3
-    let mv = vector(cycles)*0
-    let sv = vector(cycles)*0
-    let tv = vector(cycles)*0 + trimsel
-    let tmv = vector(cycles)*0
-    let target = vector(cycles)*0 + nullzero
-    let target[1] = nullzero - zerohalf
-    let target[2] = nullzero + zerohalf
-  end
-  if kind eq 1
-    * two points 16 ps apart about each expected null
-    let cycles = 1 + 2*length(runcodes)
-    let mv = vector(cycles)*0
-    let sv = vector(cycles)*0
-    let target = vector(cycles)*0 + nullzero
-    let k = 0
-    while k < cycles - 1
-      let code = runcodes[floor(k/2)]
-      let mv[k+1] = mcode[code]
-      let sv[k+1] = scode[code]
-      let target[k+1] = nullzero + mcode[code]*tnom/8 + 8e-12*(2*(k - 2*floor(k/2)) - 1)
-      let k = k + 1
+while passno lt 2.5
+  let pick = -1
+  let jj = count - 1
+  while jj ge 0
+    if ipass[jj] eq passno
+      let pick = jj
     end
-    let tv = vector(cycles)*0 + trimsel
-    let tmv = vector(cycles)*0
+    let jj = jj - 1
   end
-  if kind eq 2 or kind eq 3
-    * two points about the nulls at m = +9 and -9, first 48 ps apart about the nominal nulls, then
-    * 16 ps apart about the first result
-    * t_div moves with the supply by up to 35 ps, which the first lead ignores, so the wide pair can
-    * leave the null outside it, and a chord across the bend of the transfer misplaces it by up to 2 ps.
-    let side = kind - 2
-    let cycles = 5
-    let mv = vector(cycles)*0
-    let sv = vector(cycles)*0
-    let target = vector(cycles)*0 + nullzero
-    let k = 0
-    while k < 4
-      let code = floor(k/2)
-      let mv[k+1] = msupply[code]
-      let sv[k+1] = ssupply[code]
-      let target[k+1] = supplynull[2*side + code] + supplyhalf[side]*(2*(k - 2*code) - 1)
-      let k = k + 1
+  if passno gt 0.5 and pick lt 0
+    let passno = passno + 1
+    continue
+  end
+  * cycle records: role 0 idle, 1 trim, 2 single point, 3 and 4 a pair, 5 shortest cycle
+  * The trim transient starts with an idle cycle and then the first trim code in trim mode. The
+  * other two start from the lead that the trim transient measured, with a single point of
+  * their first search in cycle 0.
+  let edge = vector(most)*0
+  let role = vector(most)*0
+  let item = vector(most)*0 - 1
+  let mcyc = vector(most)*0
+  let scyc = vector(most)*0
+  let tcyc = vector(most)*0
+  let modecyc = vector(most)*0
+  let vcyc = vector(most)*0
+  let target = vector(most)*0
+  let edge[0] = tfirst
+  let edge[1] = tfirst + tcycle
+  let srcnow = vector(9)*0 + vnom
+  let tmnow = vnom
+  let vnow = vnom
+  let tstep = steplimits[passno]
+  let srcnew = vector(9)*0 + vnom
+  if passno gt 0.5
+    let phaseno = 1
+    let ja = ia[pick]
+    let jb = ib[pick]
+    let jc = ic[pick]
+    let est[pick] = ca[pick]*nulls[ja] + cb[pick]*nulls[jb] + cd[pick]*nulls[jc] + cc[pick]
+    let stage[pick] = 1
+    let role[0] = 2
+    let target[0] = est[pick]
+    let jj = 0
+    while jj lt 2
+      let item[jj] = pick
+      let mcyc[jj] = im[pick]
+      let scyc[jj] = is[pick]
+      let tcyc[jj] = selected
+      let vcyc[jj] = iv[pick]
+      let jj = jj + 1
     end
-    let tv = vector(cycles)*0 + trimsel
-    let tmv = vector(cycles)*0
-  end
-  if kind eq 4
-    * m = 0, +9 and -9 at their nulls, scaled to the faster clock
-    compose mv values 0 0 9 (-9)
-    compose sv values 0 0 0 1
-    let cycles = length(mv)
-    let target = vector(cycles)*0 + nullzero
-    let target[2] = nullzero + 9*tclk/8
-    let target[3] = nullzero - 9*tclk/8
-    let tv = vector(cycles)*0 + trimsel
-    let tmv = vector(cycles)*0
-  end
-
-  * reference lead after the div source edge for each target, t_div moving with the clock period
-  * t_div is the tenth clock edge from the first one after the div edge
-  let lead = leadzero + (floor(tstart/tclk) + 10)*tclk - (floor(tstart/tnom) + 10)*tnom + nullzero - target
-
-  * clock and divider
-  let clkhigh = tclk/2 - 25e-12
-  let divhigh = 12*tclk - 25e-12
-  alter vsup dc = $&vrun
-  alter @vclk[pulse] = [ $&vnom 0 0 25p 25p $&clkhigh $&tclk ]
-  alter @vdiv[pulse] = [ $&vnom 0 $&tstart 25p 25p $&divhigh $&tcycle ]
-
-  * code bits per cycle, each source changes 1 ns after the previous div rise
-  * Trim mode is not latched, so it changes 1 ns after the div rise of its own cycle instead.
-  let am = abs(mv)
-  let bits = vector(10*cycles)
-  let k = 0
-  while k < cycles
-    let bits[10*k] = floor(am[k]/8) - 2*floor(am[k]/16)
-    let bits[10*k+1] = floor(am[k]/4) - 2*floor(am[k]/8)
-    let bits[10*k+2] = floor(am[k]/2) - 2*floor(am[k]/4)
-    let bits[10*k+3] = am[k] - 2*floor(am[k]/2)
-    let bits[10*k+4] = sv[k]
-    let bits[10*k+5] = floor(tv[k]/8) - 2*floor(tv[k]/16)
-    let bits[10*k+6] = floor(tv[k]/4) - 2*floor(tv[k]/8)
-    let bits[10*k+7] = floor(tv[k]/2) - 2*floor(tv[k]/4)
-    let bits[10*k+8] = tv[k] - 2*floor(tv[k]/2)
-    let bits[10*k+9] = tmv[k]
-    let k = k + 1
-  end
-  let n = 2 + 4*(cycles - 1)
-  let pwl0 = vector(n)
-  let pwl1 = vector(n)
-  let pwl2 = vector(n)
-  let pwl3 = vector(n)
-  let pwl4 = vector(n)
-  let pwl5 = vector(n)
-  let pwl6 = vector(n)
-  let pwl7 = vector(n)
-  let pwl8 = vector(n)
-  let pwl9 = vector(n)
-  let pwl0[1] = vnom*(1 - bits[0])
-  let pwl1[1] = vnom*(1 - bits[1])
-  let pwl2[1] = vnom*(1 - bits[2])
-  let pwl3[1] = vnom*(1 - bits[3])
-  let pwl4[1] = vnom*(1 - bits[4])
-  let pwl5[1] = vnom*(1 - bits[5])
-  let pwl6[1] = vnom*(1 - bits[6])
-  let pwl7[1] = vnom*(1 - bits[7])
-  let pwl8[1] = vnom*(1 - bits[8])
-  let pwl9[1] = vnom*(1 - bits[9])
-  let k = 1
-  while k < cycles
-    let i = 4*k - 2
-    let tc = tstart + (k - 1)*tcycle + 1e-9
-    let was = 10*(k - 1)
-    let now = 10*k
-    let pwl0[i] = tc
-    let pwl0[i+1] = vnom*(1 - bits[was])
-    let pwl0[i+2] = tc + 30e-12
-    let pwl0[i+3] = vnom*(1 - bits[now])
-    let pwl1[i] = tc
-    let pwl1[i+1] = vnom*(1 - bits[was+1])
-    let pwl1[i+2] = tc + 30e-12
-    let pwl1[i+3] = vnom*(1 - bits[now+1])
-    let pwl2[i] = tc
-    let pwl2[i+1] = vnom*(1 - bits[was+2])
-    let pwl2[i+2] = tc + 30e-12
-    let pwl2[i+3] = vnom*(1 - bits[now+2])
-    let pwl3[i] = tc
-    let pwl3[i+1] = vnom*(1 - bits[was+3])
-    let pwl3[i+2] = tc + 30e-12
-    let pwl3[i+3] = vnom*(1 - bits[now+3])
-    let pwl4[i] = tc
-    let pwl4[i+1] = vnom*(1 - bits[was+4])
-    let pwl4[i+2] = tc + 30e-12
-    let pwl4[i+3] = vnom*(1 - bits[now+4])
-    let pwl5[i] = tc
-    let pwl5[i+1] = vnom*(1 - bits[was+5])
-    let pwl5[i+2] = tc + 30e-12
-    let pwl5[i+3] = vnom*(1 - bits[now+5])
-    let pwl6[i] = tc
-    let pwl6[i+1] = vnom*(1 - bits[was+6])
-    let pwl6[i+2] = tc + 30e-12
-    let pwl6[i+3] = vnom*(1 - bits[now+6])
-    let pwl7[i] = tc
-    let pwl7[i+1] = vnom*(1 - bits[was+7])
-    let pwl7[i+2] = tc + 30e-12
-    let pwl7[i+3] = vnom*(1 - bits[now+7])
-    let pwl8[i] = tc
-    let pwl8[i+1] = vnom*(1 - bits[was+8])
-    let pwl8[i+2] = tc + 30e-12
-    let pwl8[i+3] = vnom*(1 - bits[now+8])
-    let pwl9[i] = tc + tcycle
-    let pwl9[i+1] = vnom*(1 - bits[was+9])
-    let pwl9[i+2] = tc + tcycle + 30e-12
-    let pwl9[i+3] = vnom*(1 - bits[now+9])
-    let k = k + 1
+    let sup = iv[pick]
+    let vnow = supplies[sup]
+    if leadset[sup] lt 0.5
+      let lead[sup] = lead[0]
+    end
+    let am = abs(im[pick])
+    let srcnow[0] = vnom*(1 - (floor(am/8) - 2*floor(am/16)))
+    let srcnow[1] = vnom*(1 - (floor(am/4) - 2*floor(am/8)))
+    let srcnow[2] = vnom*(1 - (floor(am/2) - 2*floor(am/4)))
+    let srcnow[3] = vnom*(1 - (am - 2*floor(am/2)))
+    let srcnow[4] = vnom*(1 - is[pick])
+    let srcnow[5] = vnom*(1 - (floor(selected/8) - 2*floor(selected/16)))
+    let srcnow[6] = vnom*(1 - (floor(selected/4) - 2*floor(selected/8)))
+    let srcnow[7] = vnom*(1 - (floor(selected/2) - 2*floor(selected/4)))
+    let srcnow[8] = vnom*(1 - (selected - 2*floor(selected/2)))
+    let srcnew = srcnow
   end
 
-  * reference rises lead seconds after each div source edge and falls 4 ns later
-  let refpwl = vector(2 + 8*cycles)
+  * sources at cycle 0, the codes of cycle 1 and the supply of both
+  let steps = vector(8)*0
+  let steps[2] = edge[0] + tlatch
+  let steps[4] = edge[0] + tlatch + 30e-12
+  let steps[6] = far
+  let n = 0
+  foreach src vc3 vc2 vc1 vc0 vsg vt3 vt2 vt1 vt0
+    let steps[1] = srcnow[n]
+    let steps[3] = srcnow[n]
+    let steps[5] = srcnew[n]
+    let steps[7] = srcnew[n]
+    alter $src pwl = steps
+    let srcnow[n] = srcnew[n]
+    let n = n + 1
+  end
+  let steps[1] = vnom
+  let steps[3] = vnom
+  let steps[5] = vnom
+  let steps[7] = vnom
+  alter vtm pwl = steps
+  let steps[1] = vnow
+  let steps[3] = vnow
+  let steps[5] = vnow
+  let steps[7] = vnow
+  alter vsup pwl = steps
+
+  * reference edge of cycle 0
+  let sup = vcyc[0]
+  let refnow = edge[0] + lead[sup] - target[0]
   let refpwl[1] = vnom
+  let refpwl[2] = refnow - 25e-12
+  let refpwl[3] = vnom
+  let refpwl[4] = refnow
+  let refpwl[6] = refnow + 4e-9
+  let refpwl[8] = refnow + 4e-9 + 25e-12
+  let refpwl[9] = vnom
+  let refpwl[10] = far
+  let refpwl[11] = vnom
+  alter vref pwl = refpwl
+
+  * clock at 3.05 GHz and modulus 30
+  let tclockhigh = tnom/2 - 25e-12
+  let tdivhigh = 12*tnom - 25e-12
+  alter @vclk[pulse] = [ $&vnom 0 0 25p 25p $&tclockhigh $&tnom ]
+  alter @vdiv[pulse] = [ $&vnom 0 $&tfirst 25p 25p $&tdivhigh $&tcycle ]
+
   let k = 0
-  while k < cycles
-    let j = 8*k + 2
-    let tr = tstart + k*tcycle + lead[k]
-    let refpwl[j] = tr - 25e-12
-    let refpwl[j+1] = vnom
-    let refpwl[j+2] = tr
-    let refpwl[j+3] = 0
-    let refpwl[j+4] = tr + 4e-9
-    let refpwl[j+5] = 0
-    let refpwl[j+6] = tr + 4e-9 + 25e-12
-    let refpwl[j+7] = vnom
-    let k = k + 1
-  end
+  let running = 1
+  let pauseat = edge[1] - tpause
+  stop when time > $&pauseat
+  tran $&tstep 2e-6
+  while running > 0.5
+    let tnow = time[length(time)-1]
+    let tone = edge[k]
+    let knext = k + 1
+    let kafter = k + 2
+    let sup = vcyc[k]
 
-  alter @vc3[pwl] = pwl0
-  alter @vc2[pwl] = pwl1
-  alter @vc1[pwl] = pwl2
-  alter @vc0[pwl] = pwl3
-  alter @vsg[pwl] = pwl4
-  alter @vt3[pwl] = pwl5
-  alter @vt2[pwl] = pwl6
-  alter @vt1[pwl] = pwl7
-  alter @vt0[pwl] = pwl8
-  alter @vtm[pwl] = pwl9
-  alter @vref[pwl] = refpwl
-
-  * simulate
-  let tend = tstart + cycles*tcycle + 0.3e-9
-  let steps = length(kinds)
-  echo "tadr: step $&step of $&steps, vdd $&vrun V, trim code $&trimsel, $&cycles cycles"
-  tran 10p $&tend
-
-  * measure the searched cycles
-  let vh = vrun/2
-  let vhref = vnom/2
-  let einput = vector(cycles)*0
-  let diff = vector(cycles)*0
-  let rt1 = vector(cycles)*0
-  let rt4 = vector(cycles)*0
-  let k = 1
-  while k < cycles
-    let t1 = tstart + k*tcycle
-    let t2 = t1 + tcycle
-    if kind > 0
-      meas tran tdv when v(xtadr.tdiv)=$&vh rise=1 from=$&t1 to=$&t2
-      meas tran trf when v(ref)=$&vhref rise=1 from=$&t1 to=$&t2
-      meas tran tmn when v(out_main)=$&vh rise=1 from=$&t1 to=$&t2
-      meas tran tax when v(out_aux)=$&vh rise=1 from=$&t1 to=$&t2
-      let good = (tdv gt t1) and (tdv lt t2) and (trf gt t1) and (trf lt t2) and (tmn gt tdv) and (tmn lt t2) and (tax gt tdv) and (tax lt t2)
-      if good
-        let einput[k] = tdv - trf
-        let diff[k] = tax - tmn
-      else
-        echo "tadr: cycle $&k lacks an edge"
-        let failed = failed + 1
-      end
-    else
-      * ramp_time holds from the crossing until the next div rise restarts the chain, so read it before
-      let ts = t2 - 0.1e-9
+    * measure cycle k
+    let ok = 0
+    let tdv = -1
+    let trf = -1
+    meas tran tdv when v(xtadr.tdiv)=$&vh rise=1 from=$&tone to=$&tnow
+    meas tran trf when v(ref)=$&vh rise=1 from=$&tone to=$&tnow
+    let edges = (tdv gt tone) and (trf gt tone)
+    if edges
+      let lead[sup] = tdv - trf + (refnow - tone)
+      let leadset[sup] = 1
+    end
+    if role[k] eq 1
+      let ts = edge[knext] - tread
       meas tran rtone find v(ramp_time1) at=$&ts
       meas tran rtfour find v(ramp_time4) at=$&ts
-      let rt1[k] = rtone
-      let rt4[k] = rtfour
+      let rt1[k] = rtone gt vh
+      let rt4[k] = rtfour gt vh
+      let code = tcyc[k]
+      let one = rt1[k]
+      let four = rt4[k]
+      echo "tadr: trim code $&code reads ramp_time[1] $&one, ramp_time[4] $&four"
+    else
+      let tmn = -1
+      let tax = -1
+      if edges
+        meas tran tmn when v(out_main)=$&vh rise=1 from=$&tdv to=$&tnow
+        meas tran tax when v(out_aux)=$&vh rise=1 from=$&tdv to=$&tnow
+        let ok = (tmn gt tdv) and (tax gt tdv)
+      end
+      if ok
+        let xin[k] = tdv - trf
+        let yout[k] = tax - tmn
+      else
+        if role[k] gt 1
+          echo "tadr: cycle $&k lacks an edge"
+          let failed = failed + 1
+        end
+      end
+    end
+
+    * search state after cycle k
+    let it = item[k]
+    if it ge 0 and role[k] gt 1
+      if role[k] eq 2
+        let stage[it] = 0
+        if ok
+          let est[it] = xin[k] - yout[k]/newton
+          let stage[it] = 2
+        end
+      end
+      if role[k] eq 3
+        if ok
+          let firstx[it] = xin[k]
+          let firsty[it] = yout[k]
+        else
+          let stage[it] = 2
+        end
+      end
+      if role[k] eq 4
+        let stage[it] = 2
+        let pairs[it] = pairs[it] + 1
+        if ok
+          let slope = (yout[k] - firsty[it])/(xin[k] - firstx[it] + 1e-18)
+          if slope lt -3 and slope gt -20
+            let found = firstx[it] - firsty[it]/slope
+            if abs(found - est[it]) le half/2
+              let nulls[it] = found
+              let slopes[it] = slope
+              let done[it] = 1
+            else
+              let est[it] = found
+            end
+          else
+            echo "tadr: no null between the pair of search $&it, slope $&slope"
+            let failed = failed + 1
+          end
+        end
+        if done[it] lt 0.5 and pairs[it] ge 3
+          echo "tadr: search $&it has not closed in after three pairs"
+          let failed = failed + 1
+          let nulls[it] = est[it]
+          let done[it] = 1
+        end
+        if done[it] gt 0.5
+          let mv = im[it]
+          let sv = is[it]
+          let vv = iv[it]
+          let nv = nulls[it]
+          let sl = slopes[it]
+          echo "tadr: null of m = $&mv, sign $&sv, supply $&vv at $&nv s, slope $&sl"
+        end
+      end
+    end
+
+    * trim sweep: read the code of cycle k, then take the next code in cycle k + 2
+    * The codes only go up, because a code past the window crosses too late to be precharged
+    * before the next cycle, which shortens that cycle's crossing. A full sweep stops at the first
+    * code past the window, and a sample's at the first code clear of instant 1. With a stride,
+    * the sweep steps that far while the codes fire early, and then goes up one code at a time
+    * from the last early one. The two cycles after the first code clear of instant 1 are not
+    * read, because that code or the one after it may lie past the window.
+    let nextcode = -1
+    if phaseno eq 0
+      if k ge 1 and (recovery lt 0 or k gt recovery)
+        let last = (rt4[k] lt 0.5) or (tcyc[k] ge 15)
+        if fullsweep lt 0.5
+          let last = last or (rt1[k] lt 0.5)
+        end
+        if coarse gt 0.5 and stride gt 1.5 and last and tcyc[k] gt 0
+          let coarse = 0
+          let last = 0
+          let recovery = kafter
+          let role[knext] = 0
+        else
+          if coarse gt 0.5 and rt1[k] gt 0.5
+            let lastearly = tcyc[k]
+          end
+        end
+        if last
+          let jj = 1
+          while jj le k
+            if selected lt 0 and rt1[jj] lt 0.5 and rt4[jj] gt 0.5 and jj gt recovery
+              let selected = tcyc[jj]
+            end
+            let jj = jj + 1
+          end
+          let phaseno = 1
+        end
+      end
+      if phaseno eq 0
+        let nextcode = tcyc[knext] + 1
+        if coarse gt 0.5
+          let nextcode = tcyc[knext] + stride
+        end
+        if kafter eq recovery or kafter eq recovery + 1
+          let nextcode = lastearly + 1
+        end
+        if nextcode gt 15
+          let nextcode = 15
+        end
+        if role[knext] gt 0.5 or knext ne recovery - 1
+          let role[knext] = 1
+        end
+        if knext eq recovery
+          let role[knext] = 0
+        end
+        let modecyc[knext] = 1
+      else
+        if selected lt 0
+          echo "tadr: no trim code reads inside the window, code 8 used"
+          let selected = 8
+          let failed = failed + 1
+        end
+        echo "tadr: trim code $&selected selected"
+        let running = 0
+      end
+    end
+
+    * null searches: cycle k + 1 from the state of its search, then the search of cycle k + 2
+    if phaseno eq 1 and running gt 0.5
+      let alldone = 1
+      let jj = 0
+      while jj lt count
+        if done[jj] lt 0.5 and ipass[jj] eq passno
+          let alldone = 0
+        end
+        let jj = jj + 1
+      end
+      if alldone
+        let phaseno = 2
+      end
+    end
+    if phaseno eq 1 and running gt 0.5
+      let it = item[knext]
+      if it ge 0
+        let role[knext] = 0
+        if stage[it] eq 0 and done[it] lt 0.5
+          let ja = ia[it]
+          let jb = ib[it]
+          let na = est[ja]
+          if done[ja] gt 0.5
+            let na = nulls[ja]
+          end
+          let nb = est[jb]
+          if done[jb] gt 0.5
+            let nb = nulls[jb]
+          end
+          let jc = ic[it]
+          let nc = est[jc]
+          if done[jc] gt 0.5
+            let nc = nulls[jc]
+          end
+          let est[it] = ca[it]*na + cb[it]*nb + cd[it]*nc + cc[it]
+          if irough[it]
+            let role[knext] = 2
+            let target[knext] = est[it]
+            let stage[it] = 1
+          else
+            let stage[it] = 2
+          end
+        end
+        if stage[it] eq 3 and done[it] lt 0.5
+          let role[knext] = 4
+          let target[knext] = est[it] + half
+          let stage[it] = 4
+        end
+        if stage[it] eq 2 and done[it] lt 0.5
+          let role[knext] = 3
+          let target[knext] = est[it] - half
+          let stage[it] = 3
+        end
+      end
+
+      * the search of cycle k + 2, taking a pair that ends in cycle k + 1 as closed in
+      * The supply changes only once every search at the present one has closed in, because the
+      * first cycle after a step only guides the next point.
+      let pick = -1
+      let held = -1
+      let present = vcyc[knext]
+      let jj = count - 1
+      while jj ge 0
+        let busy = (item[knext] eq jj) and (role[knext] eq 4)
+        if done[jj] lt 0.5 and iv[jj] eq present and ipass[jj] eq passno
+          if busy
+            let held = jj
+          else
+            let pick = jj
+          end
+        end
+        let jj = jj - 1
+      end
+      if pick lt 0
+        let pick = held
+      end
+      if pick lt 0
+        let jj = count - 1
+        while jj ge 0
+          if done[jj] lt 0.5 and ipass[jj] eq passno
+            let pick = jj
+          end
+          let jj = jj - 1
+        end
+      end
+      if pick lt 0
+        let pick = item[knext]
+      end
+      let item[kafter] = pick
+      let mcyc[kafter] = im[pick]
+      let scyc[kafter] = is[pick]
+      let vcyc[kafter] = iv[pick]
+      let tcyc[kafter] = selected
+    end
+
+    * cycle k + 1: reference edge and trim mode
+    if phaseno lt 1.5 and running gt 0.5
+      let sup = vcyc[knext]
+      let refnow = edge[knext] + lead[sup] - target[knext]
+      let refpwl[2] = refnow - 25e-12
+      let refpwl[4] = refnow
+      let refpwl[6] = refnow + 4e-9
+      let refpwl[8] = refnow + 4e-9 + 25e-12
+      alter vref pwl = refpwl
+      let tmnew = vnom*(1 - modecyc[knext])
+      if tmnew ne tmnow
+        let steps = vector(8)*0
+        let steps[1] = tmnow
+        let steps[2] = edge[knext] + tlatch
+        let steps[3] = tmnow
+        let steps[4] = edge[knext] + tlatch + 30e-12
+        let steps[5] = tmnew
+        let steps[6] = far
+        let steps[7] = tmnew
+        alter vtm pwl = steps
+        let tmnow = tmnew
+      end
+
+      * cycle k + 2: codes written once cycle k + 1 has latched its own
+      let edge[kafter] = edge[knext] + tcycle
+      if nextcode ge 0
+        let tcyc[kafter] = nextcode
+      end
+      let am = abs(mcyc[kafter])
+      let tv = tcyc[kafter]
+      let srcnew[0] = vnom*(1 - (floor(am/8) - 2*floor(am/16)))
+      let srcnew[1] = vnom*(1 - (floor(am/4) - 2*floor(am/8)))
+      let srcnew[2] = vnom*(1 - (floor(am/2) - 2*floor(am/4)))
+      let srcnew[3] = vnom*(1 - (am - 2*floor(am/2)))
+      let srcnew[4] = vnom*(1 - scyc[kafter])
+      let srcnew[5] = vnom*(1 - (floor(tv/8) - 2*floor(tv/16)))
+      let srcnew[6] = vnom*(1 - (floor(tv/4) - 2*floor(tv/8)))
+      let srcnew[7] = vnom*(1 - (floor(tv/2) - 2*floor(tv/4)))
+      let srcnew[8] = vnom*(1 - (tv - 2*floor(tv/2)))
+      let tchange = edge[knext] + tlatch
+      let n = 0
+      foreach src vc3 vc2 vc1 vc0 vsg vt3 vt2 vt1 vt0
+        if srcnew[n] ne srcnow[n]
+          let steps = vector(8)*0
+          let steps[1] = srcnow[n]
+          let steps[2] = tchange
+          let steps[3] = srcnow[n]
+          let steps[4] = tchange + 30e-12
+          let steps[5] = srcnew[n]
+          let steps[6] = far
+          let steps[7] = srcnew[n]
+          alter $src pwl = steps
+          let srcnow[n] = srcnew[n]
+        end
+        let n = n + 1
+      end
+
+      * supply of cycle k + 2, stepped once cycle k + 1 has fired, while its ramps precharge
+      let sup = vcyc[kafter]
+      let vnew = supplies[sup]
+      if vnew ne vnow
+        let steps = vector(8)*0
+        let steps[1] = vnow
+        let steps[2] = edge[kafter] - 0.6e-9
+        let steps[3] = vnow
+        let steps[4] = edge[kafter] - 0.5e-9
+        let steps[5] = vnew
+        let steps[6] = far
+        let steps[7] = vnew
+        alter vsup pwl = steps
+        let vnow = vnew
+        if leadset[sup] lt 0.5
+          let lead[sup] = lead[0]
+        end
+      end
+
+      * progress
+      let rk = role[knext]
+      let ik = item[knext]
+      let mk = mcyc[knext]
+      let tk = tcyc[knext]
+      let vk = vcyc[knext]
+      let gk = target[knext]
+      echo "tadr: cycle $&knext role $&rk search $&ik m $&mk trim $&tk supply $&vk target $&gk s"
+    end
+
+    * next pause, or the end of the transient
+    delete all
+    if phaseno lt 1.5 and running gt 0.5
+      if kafter ge most - 4
+        echo "tadr: the searches did not end within $&most cycles"
+        let failed = failed + 1
+        let running = 0
+      else
+        let pauseat = edge[kafter] - tpause
+        stop when time > $&pauseat
+        resume
+      end
+    else
+      let running = 0
     end
     let k = k + 1
   end
+  let cycles = k
 
-  * pick the trim code by the sequencer's rule
-  if kind eq 0
-    let trimsel = -1
-    let k = 1
-    while k < cycles
-      if trimsel < 0 and rt1[k] < vh and rt4[k] > vh
-        let trimsel = k - 1
+  * shortest cycles: modulus 28 at 3.096 GHz with m = 0, +9 and -9 at their nulls
+  * The div edge that was due moves four fast periods past the falling clock edge after the pause,
+  * where the clock changes period. The pause lands while the clock source is high, so the new
+  * pulse takes over without a glitch.
+  if shortest gt 0.5 and phaseno eq 2 and passno eq 2
+    let tnow = time[length(time)-1]
+    let tclock = (floor((tnow + 0.1e-9)/tnom) + 1)*tnom
+    let startfast = tclock + 4*tfast + clockphase
+    let tdivhigh = 12*tfast - 25e-12
+    let tshort = 28*tfast
+    alter @vdiv[pulse] = [ $&vnom 0 $&startfast 25p 25p $&tdivhigh $&tshort ]
+    let leadfast = lead[0] + 10*(tfast - tnom)
+    compose mshort values 0 9 (-9)
+    compose sshort values 0 0 1
+    let tshorts = vector(3)*0
+    let tshorts[0] = nulls[0]
+    let tshorts[1] = nulls[0] + (nulls[2] - nulls[0])*tfast/tnom
+    let tshorts[2] = nulls[0] + (nulls[3] - nulls[0])*tfast/tnom
+    let jj = 0
+    while jj lt 3
+      let edge[k + jj] = startfast + jj*tshort
+      let role[k + jj] = 5
+      let item[k + jj] = -1
+      let mcyc[k + jj] = mshort[jj]
+      let scyc[k + jj] = sshort[jj]
+      let tcyc[k + jj] = selected
+      let modecyc[k + jj] = 0
+      let vcyc[k + jj] = 0
+      let target[k + jj] = tshorts[jj]
+      let jj = jj + 1
+    end
+
+    * codes of the first short cycle now, through the open latches, the others 1 ns into the
+    * cycle before theirs
+    let ta = tnow + 50e-12
+    let tb = edge[k] + tlatch
+    let tc = edge[k + 1] + tlatch
+    let n = 0
+    foreach src vc3 vc2 vc1 vc0 vsg
+      let steps = vector(16)*0
+      let steps[1] = srcnow[n]
+      let steps[2] = ta
+      let steps[3] = srcnow[n]
+      let steps[4] = ta + 30e-12
+      let steps[6] = tb
+      let steps[8] = tb + 30e-12
+      let steps[10] = tc
+      let steps[12] = tc + 30e-12
+      let steps[14] = far
+      let jj = 0
+      while jj lt 3
+        let am = abs(mshort[jj])
+        let bits = vector(5)*0
+        let bits[0] = floor(am/8) - 2*floor(am/16)
+        let bits[1] = floor(am/4) - 2*floor(am/8)
+        let bits[2] = floor(am/2) - 2*floor(am/4)
+        let bits[3] = am - 2*floor(am/2)
+        let bits[4] = sshort[jj]
+        let steps[4*jj + 5] = vnom*(1 - bits[n])
+        let steps[4*jj + 7] = vnom*(1 - bits[n])
+        let jj = jj + 1
       end
-      let k = k + 1
+      alter $src pwl = steps
+      let n = n + 1
     end
-    if trimsel < 0
-      echo "tadr: no trim code reads inside the window, code 8 used"
-      let trimsel = 8
-      let failed = failed + 1
+    let steps = vector(8)*0
+    let steps[1] = vnow
+    let steps[2] = ta
+    let steps[3] = vnow
+    let steps[4] = ta + 100e-12
+    let steps[5] = vnom
+    let steps[6] = far
+    let steps[7] = vnom
+    alter vsup pwl = steps
+    let vnow = vnom
+    let refs = vector(26)*0
+    let refs[1] = vnom
+    let jj = 0
+    while jj lt 3
+      let refnow = edge[k + jj] + leadfast - tshorts[jj]
+      let refs[8*jj + 2] = refnow - 25e-12
+      let refs[8*jj + 3] = vnom
+      let refs[8*jj + 4] = refnow
+      let refs[8*jj + 6] = refnow + 4e-9
+      let refs[8*jj + 8] = refnow + 4e-9 + 25e-12
+      let refs[8*jj + 9] = vnom
+      let jj = jj + 1
     end
-    echo "tadr: trim code $&trimsel selected"
+    let refs[24] = far
+    let refs[25] = vnom
+    alter vref pwl = refs
+
+    * clock period change at the falling edge after the pause
+    let pauseat = tclock - 100e-12
+    delete all
+    stop when time > $&pauseat
+    resume
+    let tclockhigh = tfast/2 - 25e-12
+    alter @vclk[pulse] = [ $&vnom 0 $&tclock 25p 25p $&tclockhigh $&tfast ]
+    let tend = startfast + 3*tshort + 0.3e-9
+    delete all
+    stop when time > $&tend
+    resume
+    let cycles = k + 3
+    echo "tadr: shortest cycles from $&startfast s"
   end
 
-  * place the null at m = 0
-  if kind eq 5
-    let slope = (diff[2] - diff[1])/(einput[2] - einput[1] + 1e-18)
-    if slope < -3 and slope > -20
-      let nullzero = einput[1] - diff[1]/slope
-      let leadzero = lead[1] + einput[1] - nullzero
-    else
-      echo "tadr: no null found at m = 0, slope $&slope"
-      let failed = failed + 1
-    end
-    echo "tadr: null at m = 0 near $&nullzero s at trim code $&trimsel"
-    let zerohalf = 8e-12
+  * keep the waveforms and the schedule for the post script
+  if passno eq 0
+    wrdata tadr_trim.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(vdd) v(xtadr.ramp_main) v(xtadr.ramp_aux) v(ramp_time0) v(ramp_time1) v(ramp_time2) v(ramp_time3) v(ramp_time4) v(ramp_time5) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn) v(xtadr.t3) v(xtadr.t2) v(xtadr.t1) v(xtadr.t0)
   end
-
-  * nominal nulls for the supply steps
-  if kind eq 1
-    let k = 0
-    while k < length(runcodes)
-      let a = 1 + 2*k
-      let code = runcodes[k]
-      let slope = (diff[a+1] - diff[a])/(einput[a+1] - einput[a] + 1e-18)
-      if slope < -3 and slope > -20
-        let nullnom[code] = einput[a] - diff[a]/slope
-      else
-        echo "tadr: no null found for code pair $&code, slope $&slope"
-        let failed = failed + 1
-      end
-      let k = k + 1
-    end
-    let supplynull[0] = nullnom[2]
-    let supplynull[1] = nullnom[3]
-    let supplynull[2] = nullnom[2]
-    let supplynull[3] = nullnom[3]
+  if passno eq 1
+    wrdata tadr_run.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(vdd) v(xtadr.ramp_main) v(xtadr.ramp_aux) v(ramp_time0) v(ramp_time1) v(ramp_time2) v(ramp_time3) v(ramp_time4) v(ramp_time5) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn) v(xtadr.t3) v(xtadr.t2) v(xtadr.t1) v(xtadr.t0)
   end
-
-  * place the nulls at each supply for the narrow pass
-  * The targets are corrected by the input error of this pass, which is how far t_div moved.
-  if kind eq 2 or kind eq 3
-    let offset = 0
-    let k = 1
-    while k < cycles
-      let offset = offset + (einput[k] - target[k])/(cycles - 1)
-      let k = k + 1
-    end
-    let k = 0
-    while k < 2
-      let a = 1 + 2*k
-      let slope = (diff[a+1] - diff[a])/(einput[a+1] - einput[a] + 1e-18)
-      if slope < -3 and slope > -20
-        let supplynull[2*side + k] = einput[a] - diff[a]/slope - offset
-      else
-        echo "tadr: no null found at $&vrun V for code pair $&k, slope $&slope"
-        let failed = failed + 1
-        * move a failed wide pair's centre by how far t_div moved, so the narrow pair still lands on the null
-        * At ss_hot t_div moves about 77 ps with the supply, and a wide pair that far beyond the null at
-        * m = -9 puts the main crossing inside the DN pulse, where the chord is too flat to use.
-        if supplyhalf[side] > 10e-12
-          let supplynull[2*side + k] = supplynull[2*side + k] - offset
-        end
-      end
-      let k = k + 1
-    end
-    let supplyhalf[side] = 8e-12
+  if passno eq 2
+    wrdata tadr_supply.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(vdd) v(xtadr.ramp_main) v(xtadr.ramp_aux) v(ramp_time0) v(ramp_time1) v(ramp_time2) v(ramp_time3) v(ramp_time4) v(ramp_time5) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn) v(xtadr.t3) v(xtadr.t2) v(xtadr.t1) v(xtadr.t0)
   end
-
-  * keep the waveforms for the post script
-  if kind eq 0
-    wrdata tadr_trim.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.ramp_main) v(ramp_time0) v(ramp_time1) v(ramp_time2) v(ramp_time3) v(ramp_time4) v(ramp_time5) v(xtadr.t3) v(xtadr.t2) v(xtadr.t1) v(xtadr.t0)
+  let jj = 0
+  while jj lt cycles
+    let ej = edge[jj]
+    let rj = role[jj]
+    let ij = item[jj]
+    let mj = mcyc[jj]
+    let sj = scyc[jj]
+    let tj = tcyc[jj]
+    let oj = modecyc[jj]
+    let vj = vcyc[jj]
+    echo "$&passno $&jj $&ej $&rj $&ij $&mj $&sj $&tj $&oj $&vj" >> tadr_cycles.txt
+    let jj = jj + 1
   end
-  if kind eq 1
-    wrdata tadr_nom.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn) v(xtadr.t3) v(xtadr.t2) v(xtadr.t1) v(xtadr.t0)
-  end
-  if kind eq 2
-    wrdata tadr_high.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn)
-  end
-  if kind eq 3
-    wrdata tadr_low.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.c3) v(xtadr.c2) v(xtadr.c1) v(xtadr.c0) v(xtadr.sgn)
-  end
-  if kind eq 4
-    wrdata tadr_short.txt v(xtadr.tdiv) v(div) v(ref) v(out_main) v(out_aux) v(xtadr.up) v(xtadr.dn) v(xtadr.ramp_main) v(xtadr.ramp_aux)
-  end
+  let total = total + cycles
   destroy all
-  let step = step + 1
+  let passno = passno + 1
 end
-echo "tadr: $&failed search failures"
+if sampled gt 0.5
+  echo "supply steps only" > tadr_sample.txt
+end
+echo "tadr: $&failed search failures in $&total cycles"
 rusage time
 .endc
 .end

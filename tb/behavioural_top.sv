@@ -22,7 +22,7 @@ module behavioural_top #(
     output logic [24:0] out_low,
     output logic [0:0]  out_div
 );
-    // in_bits: [25] DCO clock, [24:0] as cosim_top; out_div: divider output
+    // in_bits: [25] the oscillator's event clock, [24:0] as cosim_top; out_div: divider output
     cosim_top #(
         .NINT(NINT), .FRAC(FRAC), .BAND(BAND), .DCO_FINE_PRESET(DCO_FINE_PRESET),
         .DCO_FINE_FRACTION(DCO_FINE_FRACTION),

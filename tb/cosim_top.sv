@@ -17,13 +17,15 @@
 // ACQUIRE. Writing them over APB and waiting for the sequencer would cost about
 // 28 reference cycles of transistor time before the loop runs, and holding the
 // logic in reset would turn the bias, and so the DCO, off while the deck starts.
-// The deposits are the values that those writes would leave.
+// The deposits are the values that those writes would leave. While it resets,
+// the wrapper reports the bias on and the preset band, DCO word and trim, so the
+// blocks see those controls step once, from the operating point to the presets.
 module cosim_top #(
     parameter int NINT            = 30,
     parameter int FRAC            = 'h800000,
     parameter int BAND            = 16,
     parameter int DCO_FINE_PRESET = 256,
-    parameter int DCO_FINE_FRACTION = 0,    // 1/256 of a code, held in the integral
+    parameter int DCO_FINE_FRACTION = 0,    // 1/256 of a code, fed forward
     parameter int FINE_GAIN       = 1640,
     parameter int GAIN_POS        = FINE_GAIN,
     parameter int GAIN_NEG        = FINE_GAIN,
@@ -64,8 +66,9 @@ module cosim_top #(
         .coarse(coarse), .modulus(modulus), .lock(lock), .lol(lol)
     );
 
-    assign out_high = {lock, lol, ~bias_en, ~band, ~dco_fine};
-    assign out_low  = {~fine_dtc, ~trim, ~trim_mode, ~sign, ~coarse, ~modulus};
+    assign out_high = logic_rst ? {lock, lol, 1'b0, ~5'(BAND), ~9'(DCO_FINE_PRESET)}
+                                : {lock, lol, ~bias_en, ~band, ~dco_fine};
+    assign out_low  = {~fine_dtc, logic_rst ? ~4'(TRIM) : ~trim, ~trim_mode, ~sign, ~coarse, ~modulus};
 
     // check the presets as the register block would
     initial begin
@@ -122,19 +125,14 @@ module cosim_top #(
         dut.levels_to_fb.first  = dut.levels_to_fb.level;
         dut.levels_to_fb.synced = dut.levels_to_fb.level;
 
-        // DCO word at its preset from the start, not from the second clk_fb edge
-        dut.core.filter.offset   = 36'(DCO_FINE_PRESET) <<< 20;
+        // DCO word at its preset and fraction from the first clk_fb edge
+        // The fraction rides on the feed-forward, which enters the level beside the preset,
+        // because the integral is cleared until the filter's warm-up ends, and the DCO would run
+        // a fraction of a code off for the first comparisons.
+        force dut.core.filter.feed_forward = 24'(DCO_FINE_FRACTION) <<< 4;
+        dut.core.filter.offset   = (36'(DCO_FINE_PRESET) <<< 20) + (36'(DCO_FINE_FRACTION) <<< 12);
         dut.core.filter.dco_fine = 9'(DCO_FINE_PRESET);
         configured = 1'b1;
-    end
-
-    // Put the part of a code that an earlier integral would hold into the integral once the
-    // filter runs, because the integral is cleared while the filter is held.
-    initial begin
-        wait (configured === 1'b1);
-        wait (dut.core.filter.enable === 1'b1);
-        #0.01 dut.core.filter.integral = LOOP_SIGN < 0 ? -(36'(DCO_FINE_FRACTION) <<< 12)
-                                                      : 36'(DCO_FINE_FRACTION) <<< 12;
     end
 
 endmodule

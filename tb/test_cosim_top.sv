@@ -62,7 +62,13 @@ module test_cosim_top #(
     // same timeline as the smoke deck: rst from 1 ns to 243 ns, clk_fb rising from 31 ns
     initial begin
         #1 rst = 1'b1;
-        #20;
+        #0.05;
+        band_pins = ~word[38:34];
+        trim_pins = ~word[15:12];
+        check(wrapper.logic_rst && !word[39] && band_pins == BAND && trim_pins == TRIM &&
+              9'(~word[33:25]) == 9'(wrapper.DCO_FINE_PRESET),
+              "bias on and preset band, DCO word and trim while the wrapper resets the logic");
+        #19.95;
         check((^word) !== 1'bx, "every output known during reset");
         #10 clk_fb = 1'b1;
         #5 clk_fb = 1'b0;

@@ -1,5 +1,7 @@
 """Loop bench"""
 
+import os
+
 import numpy as np
 import pytest
 
@@ -191,3 +193,139 @@ def test_fitted_dco_reads_the_band_step(tmp_path, monkeypatch):
     assert (band, code, step) == (20, 242, 262e3)
     assert centre == pytest.approx(3.0e9)
     assert band_step == pytest.approx(13e6)
+
+
+def test_edges_without_words_keep_the_last_divider_edge():
+    waves = edge_waves(shift_ref=12e-12)
+    with_words = closed_loop.edges(waves, 1.8, 0.5e-9)
+    without = closed_loop.edges(waves, 1.8, 0.5e-9, words=False)
+    assert len(without.tdiv) == len(with_words.tdiv) + 1
+    assert set(without.tdc) == {0}
+    assert without.tdiv[:-1] == pytest.approx(with_words.tdiv)
+
+
+def test_settled_phase_known_answer_and_sign():
+    # words of +3 and -2 LSB at 1 and 2 ps, 12 ps LSB through a gain of 8: 5.5 and -1 ps
+    found = closed_loop.settled_phase([1e-12, 2e-12], [3, -2], 8.0, 12e-12)
+    assert found == pytest.approx(2.25e-12)
+    # a late edge reads a negative word and settles earlier
+    assert closed_loop.settled_phase([4e-12], [-2], 8.0, 12e-12) == pytest.approx(1e-12)
+
+
+def test_settled_phase_leaves_out_saturated_words():
+    assert closed_loop.settled_phase([30e-12, 2e-12], [-8, 1], 8.0, 12e-12) == pytest.approx(3.5e-12)
+    assert closed_loop.settled_phase([2e-12, -30e-12], [1, 8], 8.0, 12e-12) == pytest.approx(3.5e-12)
+    with pytest.raises(MeasureError):
+        closed_loop.settled_phase([30e-12, -30e-12], [-8, 8], 8.0, 12e-12)
+
+
+def test_settled_phase_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        closed_loop.settled_phase([1e-12, 2e-12], [1], 8.0, 12e-12)
+    with pytest.raises(MeasureError):
+        closed_loop.settled_phase([], [], 8.0, 12e-12)
+    with pytest.raises(MeasureError):
+        closed_loop.settled_phase([1e-12], [1], -8.0, 12e-12)
+
+
+def test_place_reference_moves_the_error_and_wraps():
+    # a later reference lowers the error by as much
+    assert closed_loop.place_reference(8e-9, 30e-12, 9.5e-12) == pytest.approx(8e-9 + 20.5e-12)
+    # kept within the period before the release
+    assert closed_loop.place_reference(12e-9, 30e-12, 9.5e-12) == pytest.approx(2.0205e-9)
+    assert closed_loop.place_reference(5e-9, -3.5e-9, 0.0) == pytest.approx(11.5e-9)
+    assert closed_loop.place_reference(3e-9, 1e-9, 11e-9) == pytest.approx(3e-9)
+
+
+def test_retune_sets_the_code_and_fraction():
+    presets = bench.Presets(dco_fine=240)
+    expected = closed_loop.retune(presets, bench.TARGET_HZ - 2.5 * 260e3, 260e3)
+    assert (presets.dco_fine, presets.fraction) == (242, 128)
+    assert expected == pytest.approx(bench.TARGET_HZ)
+    # a fast DCO moves the code down
+    presets = bench.Presets(dco_fine=240, fraction=64)
+    closed_loop.retune(presets, bench.TARGET_HZ + 260e3, 260e3)
+    assert (presets.dco_fine, presets.fraction) == (239, 64)
+    with pytest.raises(bench.BenchError):
+        closed_loop.retune(bench.Presets(dco_fine=2), bench.TARGET_HZ + 10 * 260e3, 260e3)
+
+
+def stat_line(pid, name, utime, stime):
+    fields = ["S", "1", str(pid), str(pid), "0", "-1", "4194304", "780", "0", "0", "0", str(utime), str(stime)]
+    return f"{pid} ({name}) " + " ".join(fields + ["0"] * 30) + "\n"
+
+
+def test_checkpoint_cpu_known_answer(tmp_path):
+    ticks = os.sysconf("SC_CLK_TCK")
+    path = tmp_path / "probe_cpu.txt"
+    path.write_text(stat_line(4242, "ngspice", 100 * ticks, 3 * ticks))
+    assert closed_loop.read_checkpoint_cpu(path) == pytest.approx(103.0)
+    # user and system times in the other order give the same sum, a name with spaces too
+    path.write_text(stat_line(4242, "ng spice) x", 3 * ticks, 100 * ticks))
+    assert closed_loop.read_checkpoint_cpu(path) == pytest.approx(103.0)
+
+
+def test_checkpoint_cpu_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        closed_loop.read_checkpoint_cpu(tmp_path / "absent.txt")
+    path = tmp_path / "probe_cpu.txt"
+    path.write_text("4242 (ngspice) S 1\n")
+    with pytest.raises(MeasureError):
+        closed_loop.read_checkpoint_cpu(path)
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        closed_loop.read_checkpoint_cpu(path)
+
+
+def deck_corner(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    return bench.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_loop_deck_operating_point_and_checkpoint(tmp_path):
+    corner = deck_corner(tmp_path)
+    text = decks.loop_deck(corner, tmp_path, "probe", 12e-9, 57e-9, checkpoint_s=20e-9).read_text()
+    # comparators held at their idle level, DC methods before the pseudo-transient
+    assert ".ic v(xchip.out_main)=0 v(xchip.out_aux)=0" in text
+    assert "optran 1 1 1 100p 10n 0" in text
+    lines = text.splitlines()
+    stop = lines.index("stop when time > 2.000000e-08")
+    assert lines[stop + 1].startswith("tran 5.000e-12 5.700000e-08")
+    assert lines[stop + 2:stop + 5] == ["shell sh probe_checkpoint.sh probe_cpu.txt", "delete all", "resume"]
+    assert "(ngspice)" in (tmp_path / "probe_checkpoint.sh").read_text()
+    plain = decks.loop_deck(corner, tmp_path, "loop", 12e-9, 412e-9).read_text()
+    assert "stop when" not in plain and "resume" not in plain
+
+
+def code_waves(codes, times, vdd=1.8):
+    data = {"time": np.array(times, dtype=float)}
+    for bit in range(9):
+        data[f"v(xchip.fine{bit})"] = np.array([vdd if code >> bit & 1 else 0.0 for code in codes])
+    return data
+
+
+def test_mean_code_weighs_each_code_by_its_time():
+    # code 100 for 30 ns, then 104 for 10 ns, with uneven time steps
+    times = [0, 10e-9, 25e-9, 29.999e-9, 30e-9, 35e-9, 40e-9]
+    codes = [100, 100, 100, 100, 104, 104, 104]
+    assert closed_loop.mean_code(code_waves(codes, times), 1.8, 0.0) == pytest.approx(101.0, abs=1e-3)
+    # from 30 ns on only code 104 counts
+    assert closed_loop.mean_code(code_waves(codes, times), 1.8, 30e-9) == pytest.approx(104.0)
+    # bit 8 alone reads 256
+    assert closed_loop.mean_code(code_waves([256, 256], [0, 1e-9]), 1.8, 0.0) == pytest.approx(256.0)
+
+
+def test_mean_code_needs_samples():
+    with pytest.raises(MeasureError):
+        closed_loop.mean_code(code_waves([100, 100], [0, 1e-9]), 1.8, 2e-9)
+
+
+def test_preset_for_holds_the_fraction_to_sixteenths():
+    step = 260e3
+    assert closed_loop.preset_for(240, bench.TARGET_HZ - 2.5 * step, step) == (242, 128)
+    # a remainder of 0.97 rounds up to the next whole code
+    assert closed_loop.preset_for(240, bench.TARGET_HZ - 2.97 * step, step) == (243, 0)
+    assert closed_loop.preset_for(240, bench.TARGET_HZ + 0.3 * step, step) == (239, 176)
+    with pytest.raises(bench.BenchError):
+        closed_loop.preset_for(1, bench.TARGET_HZ + 5 * step, step)

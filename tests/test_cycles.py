@@ -104,6 +104,17 @@ def test_sequence_offset_found_and_swapped_sign_caught():
     assert cycles.sequence_offset(flipped, commanded) is None
 
 
+def test_rows_before_the_modulator_starts_align_as_held():
+    commanded = cycles.commanded_sequence(30.639, 1640, 1640, 1640, 20, idle=4)
+    assert commanded[:4] == [(30, 0, 0.0)] * 4
+    assert commanded[4:] == cycles.commanded_sequence(30.639, 1640, 1640, 1640, 20)
+    # two held cycles, then the first two of the sequence
+    seen = [(30, 0), (30, 0)] + [(modulus, step) for modulus, step, _ in commanded[4:6]]
+    offset = cycles.sequence_offset(seen, commanded)
+    assert offset == -2
+    assert [commanded[k - offset][2] for k in range(2)] == [0.0, 0.0]
+
+
 def loop_codes(errors_lsb, start_code, kp_codes, latency, count, sign=1):
     """DCO codes of a proportional loop: each comparison's error reaches the DCO latency cycles later."""
     codes = [start_code] * (len(errors_lsb) + latency)
@@ -209,26 +220,156 @@ def test_supply_power_rejects_bad_input():
         cycles.supply_power_mw(time, np.full(time.size - 1, -0.01), 0, 100e-9, 1.8)
 
 
-def channel(cycles_checked, count_errors, wrong, power, judged=10, initial=5.0):
-    return {"cycles": cycles_checked, "count_errors": count_errors, "wrong_corrections": wrong, "judged": judged,
-            "power_mw": power, "initial_steps": initial, "coarse_low": -7, "coarse_high": 7}
+def test_closed_run_ends_after_the_last_answer():
+    # ten checked comparisons answered four intervals on: 13 periods after the first t_div
+    stop = cycles.closed_stop(60e-9, 63.7e-9)
+    assert stop == pytest.approx(63.7e-9 + 13e-8 + cycles.TAIL_S, abs=1e-15)
+    assert cycles.closed_stop(50e-9, 53.7e-9) == pytest.approx(stop - 10e-9, abs=1e-15)
 
 
-def test_combine_picks_the_worst_in_both_orders():
-    first = cycles.combine({"product": channel(10, 0, 1, 40.0, 9, -6.0), "coarse": channel(12, 2, 0, 42.0, 7, 4.5)})
-    second = cycles.combine({"product": channel(12, 2, 0, 42.0, 7, 4.5), "coarse": channel(10, 0, 1, 40.0, 9, -6.0)})
-    for figures in (first, second):
-        assert figures["cycles"] == 10
-        assert figures["sign_cycles"] == 7
-        assert figures["initial_steps_least"] == 4.5
-        assert figures["count_errors"] == 2
-        assert figures["wrong_corrections"] == 1
-        assert figures["power_mw"] == 42.0
-
-
-def test_combine_needs_both_channels():
+def test_closed_run_end_rejects_a_t_div_off_its_rise():
     with pytest.raises(MeasureError):
-        cycles.combine({"product": channel(10, 0, 0, 40.0)})
+        cycles.closed_stop(60e-9, 59e-9)
+    with pytest.raises(MeasureError):
+        cycles.closed_stop(60e-9, 71e-9)
+    with pytest.raises(MeasureError):
+        cycles.closed_stop(60e-9, float("nan"))
+
+
+def test_faster_dco_brings_the_edge_earlier():
+    # 300 kHz faster at 3 GHz is 100 ppm, so an edge 60 ns after the start comes 6 ps early
+    assert cycles.edge_shift(60e-9, 3e9, [(0.0, 300e3)]) == pytest.approx(-6.0e-12, rel=1e-3)
+    assert cycles.edge_shift(60e-9, 3e9, [(0.0, -300e3)]) == pytest.approx(6.0e-12, rel=1e-3)
+    # a change from 10 ns on moves the edge by its last 50 ns only
+    assert cycles.edge_shift(60e-9, 3e9, [(10e-9, 300e3)]) == pytest.approx(-5.0e-12, rel=1e-3)
+
+
+def test_edge_shifts_add_in_either_order():
+    changes = [(0.0, 520e3), (4e-9, 130e3)]
+    expected = -60e-9 * 520e3 / 3e9 - 56e-9 * 130e3 / 3e9
+    assert cycles.edge_shift(60e-9, 3e9, changes) == pytest.approx(expected, rel=1e-3)
+    assert cycles.edge_shift(60e-9, 3e9, changes[::-1]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_edge_shift_rejects_a_change_after_the_edge():
+    with pytest.raises(MeasureError):
+        cycles.edge_shift(60e-9, 3e9, [(70e-9, 300e3)])
+    with pytest.raises(MeasureError):
+        cycles.edge_shift(60e-9, 3e9, [(0.0, float("nan"))])
+
+
+def test_first_checked_is_the_fourth_divider_rise():
+    every = [23.1e-9, 33.2e-9, 43.0e-9, 53.1e-9, 63.0e-9]
+    # the table starts at the release, so its rises begin with the second
+    assert cycles.first_checked(every, every[1:]) == 2
+    assert cycles.first_checked(every, every) == 3
+
+
+def test_first_checked_needs_its_rise_and_comparison():
+    every = [23.1e-9, 33.2e-9, 43.0e-9, 53.1e-9]
+    with pytest.raises(MeasureError):
+        cycles.first_checked(every[:3], every[:3])
+    with pytest.raises(MeasureError):
+        cycles.first_checked(every, every[:3])
+
+
+def test_reference_train_keeps_its_edge_within_the_period_before_the_release():
+    # an edge wanted at 56.0075 ns comes from a train that starts 5 periods earlier
+    assert cycles.reference_delay(56.0075e-9) == pytest.approx(6.0075e-9, abs=1e-16)
+    assert cycles.reference_delay(12e-9) == pytest.approx(12e-9, abs=1e-16)
+    assert cycles.reference_delay(12.001e-9) == pytest.approx(2.001e-9, abs=1e-16)
+    for source in (21.9e-9, 47.3e-9, 60e-9):
+        assert 2e-9 < cycles.reference_delay(source) <= 12e-9 + 1e-16
+    with pytest.raises(MeasureError):
+        cycles.reference_delay(float("nan"))
+
+
+def pin_waves(word, step, change=None):
+    """Modulus, sign and coarse pins holding word and step, or changing to change at 1.7 ns."""
+    time = np.linspace(0, 3e-9, 301)
+    data = {"time": time}
+    later = time >= 1.7e-9
+    for instant, (value, signed) in ((None, (word, step)), (later, change or (word, step))):
+        mask = np.ones_like(time, dtype=bool) if instant is None else instant
+        bits = [(value >> bit) & 1 for bit in range(5, -1, -1)] + [int(signed < 0)]
+        bits += [(abs(signed) >> bit) & 1 for bit in range(3, -1, -1)]
+        for name, bit in zip(cycles.MODULUS_BITS + [cycles.SIGN] + cycles.COARSE_BITS, bits):
+            data.setdefault(name, np.zeros_like(time))
+            data[name] = np.where(mask, VDD * bit, data[name])
+    return data
+
+
+def test_pins_after_a_rise_read_word_and_signed_step():
+    assert cycles.pins_after(pin_waves(31, -6), 0.5e-9, VDD) == (31, -6)
+    assert cycles.pins_after(pin_waves(29, 7), 0.5e-9, VDD) == (29, 7)
+    assert cycles.coarse_step(pin_waves(32, -3), 1e-9, VDD) == -3
+    assert cycles.coarse_step(pin_waves(30, 5), 1e-9, VDD) == 5
+
+
+def test_pins_changing_while_read_or_missing_fail():
+    with pytest.raises(MeasureError):
+        cycles.pins_after(pin_waves(31, -6, change=(30, 0)), 0.5e-9, VDD)
+    data = pin_waves(31, -6)
+    with pytest.raises(MeasureError):
+        cycles.pins_after(data, 2e-9, VDD)
+    del data[cycles.SIGN]
+    with pytest.raises(MeasureError):
+        cycles.pins_after(data, 0.5e-9, VDD)
+
+
+def test_deck_gives_the_reference_its_own_supply(tmp_path):
+    corner = cycles.Corner("tt", 1.8, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    closed = cycles.cycles_deck(corner, tmp_path, "closed", 6e-9, 150e-9).read_text()
+    assert "vsup_ref vdd_ref 0 1.8" in closed and "xref ref_src 0 0 vdd_ref vdd_ref ref_clk" in closed
+    assert "vref ref_src 0 pulse(1.8 0 6.000000e-09 30p 30p 4.970000e-09 1.000000e-08)" in closed
+    assert "afollow" not in closed
+    written = next(line for line in closed.splitlines() if line.startswith("wrdata closed.txt"))
+    assert all(name in written for name in [cycles.SUPPLY, cycles.REFERENCE, cycles.SOURCE] + cycles.MODULUS_BITS)
+
+
+def test_probe_reference_follows_the_divider(tmp_path):
+    corner = cycles.Corner("ss_hot", 1.71, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    probe = cycles.cycles_deck(corner, tmp_path, "probe", 12e-9, 60e-9, 3.1e-9).read_text()
+    assert "vref ref_src" not in probe
+    assert "afollow_sense [ xchip.div ] [ follow_div ] follow_sense" in probe
+    assert "d_inverter(rise_delay=3.100000e-09 fall_delay=3.100000e-09)" in probe
+    assert "afollow_drive [ follow_late ] [ ref_src ] follow_drive" in probe
+    assert "out_high=1.71" in probe and "in_low=0.855" in probe
+
+
+def test_preset_fraction_in_sixteenths_of_a_code():
+    assert cycles.preset_code(304.992) == (305, 0)
+    assert cycles.preset_code(304.96) == (304, 240)
+    assert cycles.preset_code(314.98) == (315, 0)
+    assert cycles.preset_code(295.03) == (295, 0)
+    assert cycles.preset_code(295.04) == (295, 16)
+    assert cycles.preset_code(300.5) == (300, 128)
+
+
+def test_preset_outside_the_fine_range_fails():
+    for wanted in (-0.5, 511.2, float("nan")):
+        with pytest.raises(cycles.BenchError):
+            cycles.preset_code(wanted)
+
+
+def result(initial, judged):
+    return {"initial_steps": initial, "judged_cycles": judged}
+
+
+def test_start_of_either_sign_beyond_four_steps_passes():
+    cycles.check_start(result(6.2, 10))
+    cycles.check_start(result(-4.0, 5))
+
+
+def test_small_start_or_few_judged_cycles_fail():
+    with pytest.raises(cycles.BenchError):
+        cycles.check_start(result(3.9, 10))
+    with pytest.raises(cycles.BenchError):
+        cycles.check_start(result(-2.0, 10))
+    with pytest.raises(cycles.BenchError):
+        cycles.check_start(result(6.0, 4))
+    with pytest.raises(cycles.BenchError):
+        cycles.check_start(result(float("nan"), 10))
 
 
 def test_missing_environment_exits_with_a_message(monkeypatch):

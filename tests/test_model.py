@@ -591,14 +591,16 @@ def test_step_response_starts_at_the_step_and_settles():
     assert flipped[0] == pytest.approx(-10e-12, abs=0.5e-12)
 
 
-def test_step_response_drifts_until_the_fraction_arrives():
+def test_step_response_holds_the_fraction_from_the_first_edge():
     blocks = blocks_about(3.05e9)
     presets = dict(LOOP_PRESETS, DCO_FINE_FRACTION=128)
     errors = model.step_response(blocks, presets, 0.0, 300)
     drift = 0.5 * blocks.fine_hz_per_code[16] / 3.05e9 / model.REFERENCE_HZ
-    rises = np.diff(errors[:model.LATENCY])
-    say(f"drift before the fraction arrives: {np.round(rises * 1e12, 3)} ps a cycle, {drift * 1e12:.3f} expected")
-    assert np.abs(np.abs(rises[:model.LATENCY - 2]) - drift).max() < 0.2 * drift
+    # the fine word's sigma-delta alternates at half a code, so compare every other cycle
+    moved = errors[2:model.LATENCY + 2:2] - errors[0]
+    say(f"phase moved by every other cycle before the loop answers: {np.round(moved * 1e12, 3)} ps, "
+        f"{2 * drift * 1e12:.3f} a pair if the fraction were missing")
+    assert np.abs(moved).max() < 0.2 * drift
     assert np.abs(errors[-50:]).max() < 2e-12
 
 

@@ -1,6 +1,7 @@
 """TADR deck figures"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,25 +11,35 @@ from arkspread import measure
 
 T_DCO = 1 / 3.05e9
 T_SHORT = 1 / 3.096e9
-GAIN = 8
 SUPPLY_STEP = 0.1
+SUPPLY_OFFSETS = (0.0, 0.05, -0.05)
+SUPPLY_TOLERANCE = 5e-3
 RAMP_BUDGET = 3.42e-9
 WINDOW_MARGIN = 0.2e-9
 PRECHARGED = 1e-3
-IDLE = 1
-TRIM_FIRST = 1
 TRIM_CODES = 16
 WINDOW_FIRST = 1
 WINDOW_LAST = 4
 RAMP_TIME_LEAD = 0.1e-9
+EDGE_SLIP = 0.1e-9
 
-# Cycle schedules, in the order of the deck's compose lines, two cycles a code after the idle ones
+# Cycle roles in the deck's schedule
+IDLE, TRIM, SINGLE, PAIR_FIRST, PAIR_SECOND, SHORT = range(6)
+NOMINAL, HIGH, LOW = range(3)
+
 NOMINAL_CODES = [(0, 0), (0, 1), (9, 0), (-9, 1), (4, 0), (-4, 1), (1, 0), (-1, 1)]
 SUPPLY_CODES = [(9, 0), (-9, 1)]
 SHORT_CODES = [(0, 0), (9, 0), (-9, 1)]
 INL_CODES = [-9, -4, -1, 0, 1, 4, 9]
 
-WAVES = ["v(xtadr.tdiv)", "v(ref)", "v(out_main)", "v(out_aux)", "v(xtadr.up)", "v(xtadr.dn)", "v(div)"]
+# The deck runs the trim sweep, the nominal null searches and the supply steps as three
+# transients, each with its own file.
+RUN_FILES = ("tadr_trim.txt", "tadr_run.txt", "tadr_supply.txt")
+SCHEDULE_FILE = "tadr_cycles.txt"
+SAMPLE_FILE = "tadr_sample.txt"
+SCHEDULE_COLUMNS = ["run", "cycle", "edge", "role", "search", "m", "sign", "trim", "mode", "supply"]
+
+WAVES = ["v(xtadr.tdiv)", "v(ref)", "v(out_main)", "v(out_aux)", "v(xtadr.up)", "v(xtadr.dn)", "v(div)", "v(vdd)"]
 CODE_BITS = ["v(xtadr.c3)", "v(xtadr.c2)", "v(xtadr.c1)", "v(xtadr.c0)"]
 TRIM_BITS = ["v(xtadr.t3)", "v(xtadr.t2)", "v(xtadr.t1)", "v(xtadr.t0)"]
 RAMP_TIME = [f"v(ramp_time{k})" for k in range(6)]
@@ -66,65 +77,130 @@ def _overlap(data, start, stop, level):
     return longest
 
 
-def cycles(data, vdd, vdd_drive=None):
-    """Per divider cycle: input error, comparator times after t_div and PFD overlap."""
-    _require(data, WAVES)
-    vdd_drive = vdd if vdd_drive is None else vdd_drive
+# Schedule
+
+def read_schedule(path):
+    """The deck's record of every cycle it ran, one row a cycle in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such schedule file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != SCHEDULE_COLUMNS:
+        raise measure.MeasureError(f"{path}: first line must name the columns {' '.join(SCHEDULE_COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(SCHEDULE_COLUMNS):
+            raise measure.MeasureError(f"{path}:{number}: {len(fields)} values for {len(SCHEDULE_COLUMNS)} columns")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        row = dict(zip(SCHEDULE_COLUMNS, values))
+        for name in SCHEDULE_COLUMNS:
+            if name != "edge":
+                if row[name] != round(row[name]):
+                    raise measure.MeasureError(f"{path}:{number}: {name} {row[name]} is not a whole number")
+                row[name] = int(round(row[name]))
+        same = [earlier for earlier in rows if earlier["run"] == row["run"]]
+        if row["run"] not in range(len(RUN_FILES)) or (rows and row["run"] < rows[-1]["run"]) \
+                or row["cycle"] != len(same):
+            raise measure.MeasureError(f"{path}:{number}: run {row['run']} cycle {row['cycle']} out of order")
+        if row["role"] not in range(6) or row["supply"] not in range(3) or not 0 <= row["trim"] < TRIM_CODES:
+            raise measure.MeasureError(f"{path}:{number}: role, supply or trim out of range")
+        rows.append(row)
+    if not rows:
+        raise measure.MeasureError(f"{path}: no cycles")
+    return rows
+
+
+def supply_of(row, vdd):
+    return vdd + SUPPLY_OFFSETS[row["supply"]]
+
+
+def div_rises(data, schedule, vdd):
+    """One div rise for each scheduled cycle, each following its scheduled source edge."""
     time = data["time"]
-    level = vdd / 2
-    div = measure.crossings(time, data["v(div)"], vdd_drive / 2, "rise")
-    if div.size == 0:
-        raise measure.MeasureError("the divider never rises")
-    bounds = list(div) + [time[-1]]
-    tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise")
-    ref = measure.crossings(time, data["v(ref)"], vdd_drive / 2, "rise")
-    main = measure.crossings(time, data["v(out_main)"], level, "rise")
-    aux = measure.crossings(time, data["v(out_aux)"], level, "rise")
-    result = []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        edge = tdiv[(tdiv > start) & (tdiv < stop)]
-        near = ref[(ref > start) & (ref < stop)]
-        if edge.size != 1 or near.size != 1:
-            result.append(None)
-            continue
-        fired_main = main[(main > edge[0]) & (main < stop)]
-        fired_aux = aux[(aux > edge[0]) & (aux < stop)]
-        if fired_main.size == 0 or fired_aux.size == 0:
-            result.append(None)
-            continue
-        result.append({
-            "start": start, "stop": stop, "tdiv": edge[0],
-            "error": edge[0] - near[0],
-            "main": fired_main[0] - edge[0],
-            "aux": fired_aux[0] - edge[0],
-            "overlap": _overlap(data, start, stop, level),
-        })
-    return result
+    rises = measure.crossings(time, data["v(div)"], vdd / 2, "rise")
+    if rises.size < len(schedule):
+        raise measure.MeasureError(f"{rises.size} div rises for {len(schedule)} scheduled cycles")
+    slips = rises[:len(schedule)] - np.array([row["edge"] for row in schedule])
+    if np.any(slips < 0) or np.any(slips > EDGE_SLIP):
+        worst = int(np.argmax(np.abs(slips)))
+        raise measure.MeasureError(f"cycle {worst}: div rises {slips[worst] * 1e12:.1f} ps after its scheduled edge")
+    return rises[:len(schedule) + 1]
 
 
-def _scheduled(found, codes, label):
-    """The searched cycles, two a code, checked for presence."""
-    needed = IDLE + 2 * len(codes)
-    if len(found) < needed:
-        raise measure.MeasureError(f"{label}: {len(found)} cycles found, {needed} needed")
-    points = found[IDLE:needed]
-    for index, point in enumerate(points):
-        if point is None:
-            raise measure.MeasureError(f"{label}: cycle {IDLE + index} lacks a reference edge or a comparator output")
-    return points
+def cycle_point(data, start, stop, vdd, crossings):
+    """Input error, comparator times after t_div and PFD overlap of one cycle, or None where an
+    edge is missing."""
+    tdiv, ref, main, aux = crossings
+    edge = tdiv[(tdiv > start) & (tdiv < stop)]
+    near = ref[(ref > start) & (ref < stop)]
+    if edge.size != 1 or near.size != 1:
+        return None
+    fired_main = main[(main > edge[0]) & (main < stop)]
+    fired_aux = aux[(aux > edge[0]) & (aux < stop)]
+    if fired_main.size == 0 or fired_aux.size == 0:
+        return None
+    return {"stop": stop, "tdiv": edge[0], "error": edge[0] - near[0],
+            "main": fired_main[0] - edge[0], "aux": fired_aux[0] - edge[0],
+            "overlap": _overlap(data, start, stop, vdd / 2)}
 
 
-def check_codes(data, found, codes, vdd, label):
-    """The latched code and sign at each t_div must be the scheduled ones."""
-    _require(data, CODE_BITS + ["v(xtadr.sgn)"])
-    for index, (m, sign) in enumerate([code for code in codes for _ in range(2)]):
-        point = found[IDLE + index]
-        code = _word(data, CODE_BITS, point["tdiv"], vdd)
-        latched = _level(data, "v(xtadr.sgn)", point["tdiv"], vdd)
-        if code != abs(m) or latched != sign:
-            raise measure.MeasureError(f"{label}: cycle {IDLE + index} latched code {code} sign {latched}, "
-                                       f"scheduled {abs(m)} sign {sign}")
+def cycles(data, schedule, vdd):
+    """Per scheduled cycle of one transient: its div rise and, outside trim mode, its measured
+    point, with the transient's waveforms."""
+    _require(data, WAVES)
+    time = data["time"]
+    bounds = list(div_rises(data, schedule, vdd))
+    if len(bounds) == len(schedule):
+        bounds.append(time[-1])
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    by_level = {}
+    found = []
+    for index, row in enumerate(schedule):
+        supply = supply_of(row, vdd)
+        if supply not in by_level:
+            level = supply / 2
+            by_level[supply] = (measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise"), ref,
+                                measure.crossings(time, data["v(out_main)"], level, "rise"),
+                                measure.crossings(time, data["v(out_aux)"], level, "rise"))
+        start, stop = bounds[index], bounds[index + 1]
+        point = None
+        if row["mode"] == 0:
+            point = cycle_point(data, start, stop, supply, by_level[supply])
+        found.append({"row": row, "start": start, "stop": stop, "point": point, "data": data})
+    return found
 
+
+def load(folder, vdd):
+    """Every cycle of the deck's transients in folder, in order."""
+    schedule = read_schedule(Path(folder) / SCHEDULE_FILE)
+    found = []
+    for run, name in enumerate(RUN_FILES):
+        rows = [row for row in schedule if row["run"] == run]
+        if rows:
+            found += cycles(measure.read_wrdata(Path(folder) / name), rows, vdd)
+    return found
+
+
+def check_cycle(cycle, vdd, label):
+    """The latched code, sign and trim and the supply at t_div must be the scheduled ones."""
+    data, row, point = cycle["data"], cycle["row"], cycle["point"]
+    _require(data, CODE_BITS + TRIM_BITS + ["v(xtadr.sgn)"])
+    supply = supply_of(row, vdd)
+    code = _word(data, CODE_BITS, point["tdiv"], supply)
+    sign = _level(data, "v(xtadr.sgn)", point["tdiv"], supply)
+    trim = _word(data, TRIM_BITS, point["tdiv"], supply)
+    if code != abs(row["m"]) or sign != row["sign"] or trim != row["trim"]:
+        raise measure.MeasureError(f"{label}: cycle {row['cycle']} latched code {code} sign {sign} trim {trim}, "
+                                   f"scheduled {abs(row['m'])} sign {row['sign']} trim {row['trim']}")
+    measured = float(np.interp(point["tdiv"], data["time"], data["v(vdd)"]))
+    if abs(measured - supply) > SUPPLY_TOLERANCE:
+        raise measure.MeasureError(f"{label}: cycle {row['cycle']} ran at {measured:.3f} V, scheduled {supply:.3f} V")
+
+
+# Null searches
 
 def null_point(first, second, label):
     """Input at which aux - main crosses zero, and the local slope, from two points about it."""
@@ -143,12 +219,38 @@ def null_point(first, second, label):
     return null, slope
 
 
-def nulls(found, codes, label):
-    """Null input and local slope for each scheduled code."""
-    points = _scheduled(found, codes, label)
+def final_pairs(found):
+    """The last pair of each search: {(m, sign, supply): (first cycle, second cycle)}."""
+    pairs, pending = {}, {}
+    for cycle in found:
+        row = cycle["row"]
+        if row["search"] < 0:
+            continue
+        if row["role"] == PAIR_FIRST:
+            pending[row["search"]] = cycle
+        elif row["role"] == PAIR_SECOND and row["search"] in pending:
+            pairs[(row["m"], row["sign"], row["supply"])] = (pending.pop(row["search"]), cycle)
+    return pairs
+
+
+def nulls(found, codes, supply, label, check=None):
+    """Null input and local slope for each code at one supply, from its last searched pair;
+    check(cycle, label) vets each cycle of a pair."""
+    pairs = final_pairs(found)
     result = {}
-    for index, code in enumerate(codes):
-        result[code] = null_point(points[2 * index], points[2 * index + 1], f"{label} code {code}")
+    for code in codes:
+        key = (code[0], code[1], supply)
+        if key not in pairs:
+            raise measure.MeasureError(f"{label}: no searched pair for code {code}")
+        points = []
+        for cycle in pairs[key]:
+            if cycle["point"] is None:
+                raise measure.MeasureError(f"{label}: cycle {cycle['row']['cycle']} lacks a reference edge or "
+                                           f"a comparator output")
+            if check:
+                check(cycle, label)
+            points.append(cycle["point"])
+        result[code] = null_point(points[0], points[1], f"{label} code {code}")
     return result
 
 
@@ -183,44 +285,71 @@ def supply_figures(high_nulls, low_nulls):
     return {"supply_ps_per_v": abs(span(high_nulls) - span(low_nulls)) / SUPPLY_STEP * 1e12}
 
 
-def overlap(*groups):
+def overlap(found):
     """Largest PFD reset overlap over every searched cycle."""
-    values = [point["overlap"] for found in groups for point in found[IDLE:] if point is not None]
+    values = [cycle["point"]["overlap"] for cycle in found
+              if cycle["row"]["search"] >= 0 and cycle["row"]["role"] in (SINGLE, PAIR_FIRST, PAIR_SECOND)
+              and cycle["point"] is not None]
     if not values or max(values) <= 0:
         raise measure.MeasureError("no PFD reset overlap was seen")
     return max(values)
 
 
-def trim_sweep(data, vdd):
-    """Ramp time, comparator delay and ramp_time word at each trim code, in trim mode."""
-    _require(data, ["v(xtadr.tdiv)", "v(out_main)", "v(xtadr.ramp_main)", "v(div)"] + RAMP_TIME + TRIM_BITS)
+# Trim
+
+def trim_readings(found, vdd):
+    """Ramp time, comparator delay and ramp_time word of every trim-mode cycle, in order."""
+    found = [cycle for cycle in found if cycle["row"]["role"] == TRIM]
+    if not found:
+        raise measure.MeasureError("trim sweep: no trim-mode cycle was run")
+    data = found[0]["data"]
+    _require(data, ["v(xtadr.tdiv)", "v(out_main)", "v(xtadr.ramp_main)"] + RAMP_TIME + TRIM_BITS)
     time = data["time"]
     level = vdd / 2
-    div = measure.crossings(time, data["v(div)"], level, "rise")
     tdiv = measure.crossings(time, data["v(xtadr.tdiv)"], level, "rise")
     main = measure.crossings(time, data["v(out_main)"], level, "rise")
     ramp = measure.crossings(time, data["v(xtadr.ramp_main)"], level, "fall")
-    if div.size < TRIM_FIRST + TRIM_CODES:
-        raise measure.MeasureError(f"trim sweep: {div.size} divider edges, {TRIM_FIRST + TRIM_CODES} needed")
-    sweep = []
-    for code in range(TRIM_CODES):
-        index = TRIM_FIRST + code
-        start = div[index]
-        stop = div[index + 1] if index + 1 < div.size else time[-1]
+    readings = []
+    for cycle in found:
+        row = cycle["row"]
+        if cycle["data"] is not data:
+            raise measure.MeasureError("trim sweep: the trim-mode cycles span two transients")
+        if row["mode"] != 1 or row["supply"] != NOMINAL:
+            raise measure.MeasureError(f"trim sweep: cycle {row['cycle']} is not in trim mode at nominal supply")
+        start, stop = cycle["start"], cycle["stop"]
         edge = tdiv[(tdiv > start) & (tdiv < stop)]
         fired = main[(main > start) & (main < stop)]
         crossed = ramp[(ramp > start) & (ramp < stop)]
         if edge.size != 1 or fired.size == 0 or crossed.size == 0:
-            if sweep and _past_window(sweep[-1]):
-                break
-            raise measure.MeasureError(f"trim sweep: code {code} lacks t_div, a ramp crossing or out_main")
+            readings.append({"code": row["trim"], "ramp": None, "word": None, "cycle": row["cycle"]})
+            continue
         latched = _word(data, TRIM_BITS, edge[0], vdd)
-        if latched != code:
-            raise measure.MeasureError(f"trim sweep: code {code} scheduled, {latched} latched")
+        if latched != row["trim"]:
+            raise measure.MeasureError(f"trim sweep: code {row['trim']} scheduled, {latched} latched")
         sample = min(stop - RAMP_TIME_LEAD, time[-1])
         word = [_level(data, name, sample, vdd) for name in RAMP_TIME]
-        sweep.append({"ramp": crossed[0] - edge[0], "crossing": fired[0] - edge[0],
-                      "comparator": fired[0] - crossed[0], "word": word})
+        readings.append({"code": row["trim"], "ramp": crossed[0] - edge[0], "crossing": fired[0] - edge[0],
+                         "comparator": fired[0] - crossed[0], "word": word, "cycle": row["cycle"]})
+    for reading in readings:
+        word = reading["word"]
+        if word is not None and any(later < earlier for earlier, later in zip(word, word[1:])):
+            raise measure.MeasureError(f"trim sweep: ramp_time word {word} at code {reading['code']} is not a "
+                                       f"thermometer code")
+    return readings
+
+
+def trim_sweep(readings):
+    """The readings of a sweep from code 0 up, which may end at a silent code past the window."""
+    codes = [reading["code"] for reading in readings]
+    if codes != list(range(len(codes))):
+        raise measure.MeasureError(f"trim sweep: codes {codes} do not run up from 0")
+    sweep = []
+    for reading in readings:
+        if reading["ramp"] is None:
+            if sweep and _past_window(sweep[-1]):
+                break
+            raise measure.MeasureError(f"trim sweep: code {reading['code']} lacks t_div, a ramp crossing or out_main")
+        sweep.append(reading)
     return sweep
 
 
@@ -230,10 +359,6 @@ def _past_window(point):
 
 def select_trim(sweep):
     """First code, counted up from 0, whose crossing reads inside the window."""
-    for code, point in enumerate(sweep):
-        word = point["word"]
-        if any(later < earlier for earlier, later in zip(word, word[1:])):
-            raise measure.MeasureError(f"trim sweep: ramp_time word {word} at code {code} is not a thermometer code")
     for code, point in enumerate(sweep):
         if point["word"][WINDOW_FIRST] == 0 and point["word"][WINDOW_LAST] == 1:
             return code
@@ -260,6 +385,16 @@ def trim_figures(sweep):
             "trim_codes_stepped": last + 1}
 
 
+def used_trim(found):
+    """The trim code of every searched cycle."""
+    codes = {cycle["row"]["trim"] for cycle in found if cycle["row"]["role"] in (PAIR_FIRST, PAIR_SECOND, SHORT)}
+    if len(codes) != 1:
+        raise measure.MeasureError(f"the searched cycles ran at trim codes {sorted(codes)}")
+    return codes.pop()
+
+
+# Ramp window
+
 def precharge_end(data, start, stop, vdd):
     """Time after start at which both ramps are back within 1 mV of VDD."""
     time = data["time"]
@@ -277,16 +412,26 @@ def precharge_end(data, start, stop, vdd):
     return max(ends)
 
 
-def short_margins(data, found, vdd):
+def short_margins(found, vdd):
     """Margin of the next div rise over precharge end plus 0.2 ns, shortest cycle, m = 0, +9, -9."""
-    _require(data, ["v(xtadr.ramp_main)", "v(xtadr.ramp_aux)"])
-    if len(found) < IDLE + len(SHORT_CODES) + 1:
-        raise measure.MeasureError(f"shortest cycle: {len(found)} cycles found")
+    short = [cycle for cycle in found if cycle["row"]["role"] == SHORT]
+    codes = [(cycle["row"]["m"], cycle["row"]["sign"]) for cycle in short]
+    if codes != SHORT_CODES:
+        raise measure.MeasureError(f"shortest cycle: codes {codes} run, {SHORT_CODES} needed")
     margins = []
-    for index in range(IDLE, IDLE + len(SHORT_CODES)):
-        point = found[index]
+    for cycle in short:
+        point = cycle["point"]
         if point is None:
-            raise measure.MeasureError(f"shortest cycle: cycle {index} lacks a reference edge or a comparator output")
+            raise measure.MeasureError(f"shortest cycle: cycle {cycle['row']['cycle']} lacks a reference edge or "
+                                       f"a comparator output")
+        data = cycle["data"]
+        _require(data, ["v(xtadr.ramp_main)", "v(xtadr.ramp_aux)"])
+        if cycle["stop"] >= data["time"][-1]:
+            raise measure.MeasureError(f"shortest cycle: cycle {cycle['row']['cycle']} has no next div rise")
+        length = cycle["stop"] - cycle["start"]
+        if abs(length - 28 * T_SHORT) > EDGE_SLIP:
+            raise measure.MeasureError(f"shortest cycle: cycle {cycle['row']['cycle']} lasts {length * 1e9:.3f} ns")
+        check_cycle(cycle, vdd, "shortest cycle")
         latest = point["tdiv"] + max(point["main"], point["aux"])
         margins.append(point["stop"] - WINDOW_MARGIN - precharge_end(data, latest, point["stop"], vdd))
     return margins
@@ -297,9 +442,24 @@ def window_figures(ramp, pfd_overlap, margins):
     return {"window_ps": min([lower] + list(margins)) * 1e12}
 
 
+# Figures
+
+def cpu_seconds(folder):
+    """ngspice's own count of the analysis time, from the deck's log."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no ngspice log")
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))
+    if not found:
+        raise measure.MeasureError(f"{log}: no analysis time")
+    return {"cpu_s": float(found[-1])}
+
+
 def figures(folder, vdd):
     """Every figure that can be measured, and the reasons for those that cannot."""
-    result, failures, found = {}, [], {}
+    folder = Path(folder)
+    result, failures, state = {}, [], {}
+    sampled = (folder / SAMPLE_FILE).is_file()
 
     def attempt(group):
         try:
@@ -309,55 +469,53 @@ def figures(folder, vdd):
             failures.append(str(error))
             return False
 
-    def load(name, supply, codes=None):
-        data = measure.read_wrdata(folder / f"tadr_{name}.txt")
-        found[name] = cycles(data, supply, vdd)
-        if codes:
-            check_codes(data, found[name], codes, supply, name)
-        return data
-
-    state = {}
+    def cycles_run():
+        if "found" not in state:
+            state["found"] = load(folder, vdd)
+        return state["found"]
 
     def trim():
-        state["sweep"] = trim_sweep(measure.read_wrdata(folder / "tadr_trim.txt"), vdd)
-        state["code"] = select_trim(state["sweep"])
-        figures = trim_figures(state["sweep"])
-        figures["trim_code"] = state["code"]
-        figures["ramp_ns"] = state["sweep"][state["code"]]["ramp"] * 1e9
-        figures["comparator_ps"] = state["sweep"][state["code"]]["comparator"] * 1e12
+        found = cycles_run()
+        sweep = trim_sweep(trim_readings(found, vdd))
+        state["code"] = select_trim(sweep)
+        if sampled:
+            figures = {"trim_code": state["code"]}
+        else:
+            state["ramp"] = sweep[state["code"]]["ramp"]
+            figures = trim_figures(sweep)
+            figures["trim_code"] = state["code"]
+            figures["ramp_ns"] = sweep[state["code"]]["ramp"] * 1e9
+            figures["comparator_ps"] = sweep[state["code"]]["comparator"] * 1e12
+        used = used_trim(found)
+        if used != state["code"]:
+            raise measure.MeasureError(f"the searches used trim code {used}, the rule selects {state['code']}")
         return figures
 
+    def check(cycle, label):
+        check_cycle(cycle, vdd, label)
+
     def nominal():
-        data = load("nom", vdd, NOMINAL_CODES)
-        if "code" in state:
-            used = _word(data, TRIM_BITS, found["nom"][IDLE]["tdiv"], vdd)
-            if used != state["code"]:
-                raise measure.MeasureError(f"the nominal runs used trim code {used}, the rule selects {state['code']}")
-        state["nulls"] = nulls(found["nom"], NOMINAL_CODES, "nominal")
-        return nominal_figures(state["nulls"])
+        return nominal_figures(nulls(cycles_run(), NOMINAL_CODES, NOMINAL, "nominal", check))
 
     def supply():
-        load("high", vdd + 0.05, SUPPLY_CODES)
-        load("low", vdd - 0.05, SUPPLY_CODES)
-        return supply_figures(nulls(found["high"], SUPPLY_CODES, "high supply"),
-                              nulls(found["low"], SUPPLY_CODES, "low supply"))
+        found = cycles_run()
+        return supply_figures(nulls(found, SUPPLY_CODES, HIGH, "high supply", check),
+                              nulls(found, SUPPLY_CODES, LOW, "low supply", check))
 
     def pfd():
-        return {"overlap_ps": overlap(*[found[name] for name in ("nom", "high", "low") if name in found]) * 1e12}
+        return {"overlap_ps": overlap(cycles_run()) * 1e12}
 
     def window():
-        if "sweep" not in state or "overlap_ps" not in result:
+        if "ramp" not in state or "overlap_ps" not in result:
             raise measure.MeasureError("the window needs the trim sweep and the PFD overlap")
-        data = load("short", vdd)
-        margins = short_margins(data, found["short"], vdd)
-        return window_figures(state["sweep"][state["code"]]["ramp"], result["overlap_ps"] * 1e-12, margins)
+        margins = short_margins(cycles_run(), vdd)
+        return window_figures(state["ramp"], result["overlap_ps"] * 1e-12, margins)
 
-    # A mismatch sample runs the trim sweep and the supply steps alone.
-    groups = (trim, nominal, supply, pfd, window)
-    if (folder / "tadr_sample.txt").is_file():
-        groups = (trim, supply, pfd)
+    # A mismatch sample sweeps the trim codes up to the one selected and runs the supply steps alone.
+    groups = (trim, supply, pfd) if sampled else (trim, nominal, supply, pfd, window)
     for group in groups:
         attempt(group)
+    attempt(lambda: cpu_seconds(folder))
     return result, failures
 
 
