@@ -16,8 +16,8 @@ from arkspread.bench import BenchError, Corner, Presets
 from arkspread.measure import MeasureError
 from arkspread.model import ModelError
 
-# N = 30.639 reaches coarse codes -7 and +8 within its checked cycles at the fitted branch gains.
-# A MASH 1-1 keeps TQ inside one period, so nominal gains never reach +-9.
+# N = 30.639 steps through coarse codes -7 to +7 in its ten checked comparisons at the fitted
+# branch gains. A MASH 1-1 keeps TQ inside one period, so nominal gains never reach +-9.
 CHANNEL = 30.639
 
 # The filter's warm-up holds it for five clk_fb edges and the filter takes comparison j's word on
@@ -46,8 +46,8 @@ LATENCY = model.LATENCY
 # whole part with the coarse step and TQ at 0.
 IDLE = 4
 SETTLED_S = closed_loop.SETTLED_S
-# The closed run ends once the last answering interval's fine code, t_div and reference edge
-# are written, 1 ns after the probe's t_div lies from its divider rise.
+# The closed run ends this long after the t_div of the last interval that answers a checked
+# comparison, once that interval's fine code and reference edge are written.
 TAIL_S = 1e-9
 FIT_WORKERS = 2
 # The whole loop's DCO ran 2.4 to 2.8 MHz below the tuning deck at the same band and code at tt,
@@ -62,7 +62,6 @@ SUPPLY = "i(vsup)"
 REFERENCE = "v(ref_clk)"
 SOURCE = "v(ref_src)"
 SOURCE_EDGE_S = 30e-12
-
 
 log = bench.log
 
@@ -382,7 +381,15 @@ def cycles_deck(corner, folder, name, ref_delay, stop, follow=None):
             "afollow_sense [ xchip.div ] [ follow_div ] follow_sense",
             "afollow_delay follow_div follow_late follow_delay",
             "afollow_drive [ follow_late ] [ ref_src ] follow_drive"])
-    lines[writes[0]] = lines[writes[0]].replace(old_write, old_write + " ".join([SUPPLY, REFERENCE, SOURCE] + MODULUS_BITS) + " ")
+    extra = " ".join([SUPPLY, REFERENCE, SOURCE] + MODULUS_BITS)
+    lines[writes[0]] = lines[writes[0]].replace(old_write, f"{old_write}{extra} ")
+
+    # save them too where the deck saves only what it writes
+    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
+    if len(saves) > 1:
+        raise BenchError("the loop deck has more than one save line")
+    for index in saves:
+        lines[index] = f"{lines[index]} {extra}"
     text = "\n".join(lines) + "\n"
     deck.write_text(text)
     return deck

@@ -240,6 +240,11 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None, chec
     """The whole loop from the operating point to stop. With checkpoint_s the run pauses at that
     time, saves its CPU time so far to folder / f"{name}_cpu.txt" and goes on."""
     period = 1 / REFERENCE_HZ
+    probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
+               "v(xchip.out_main)", "v(xchip.out_aux)", "v(xchip.sign)"]
+              + [f"v(xchip.coarse{bit})" for bit in range(3, -1, -1)]
+              + [f"v(xchip.q{bit})" for bit in range(15, -1, -1)]
+              + [f"v(xchip.fine{bit})" for bit in range(8, -1, -1)])
     top = [] if cells else [f".include {ROOT / 'spice' / 'arkspread.sp'}"]
     lines = [f"arkspread loop at {corner.name}",
              f".include {corner.header}", f".include {cells or corner.cells}"] + top + [
@@ -265,7 +270,9 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None, chec
              "optran 1 1 1 100p 10n 0",
              # A relative tolerance of 2e-3 saved about 13% of the whole loop's CPU, but probes at
              # ss_hot and ff_cold stopped there without convergence, so the loop decks keep 1e-3.
-             "option reltol=1e-3"]
+             "option reltol=1e-3",
+             # Keep only the probed nodes, because a 400 ns run holding every node took 4.5 GB.
+             "save " + " ".join(probes)]
     if checkpoint_s:
         # Walk up from the shell to the ngspice process that called it and save its /proc stat
         # line, whose user and system times are the CPU that the run has taken so far.
@@ -285,11 +292,6 @@ def loop_deck(corner, folder, name, ref_delay, stop, cells=None, osdi=None, chec
     else:
         lines += [f"tran {STEP_S:.3e} {stop:.6e}"]
     lines += ["set wr_singlescale", "set wr_vecnames"]
-    probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
-               "v(xchip.out_main)", "v(xchip.out_aux)", "v(xchip.sign)"]
-              + [f"v(xchip.coarse{bit})" for bit in range(3, -1, -1)]
-              + [f"v(xchip.q{bit})" for bit in range(15, -1, -1)]
-              + [f"v(xchip.fine{bit})" for bit in range(8, -1, -1)])
     lines += [f"wrdata {name}.txt " + " ".join(probes), "rusage", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -321,15 +323,18 @@ def settle_deck(corner, folder, name, ref_delay, stop, cells, osdi, step_s=SETTL
              "* comparators at their idle level, where the operating point finds the TADR's ramps",
              ".ic v(xchip.out_main)=0 v(xchip.out_aux)=0",
              ".control", f"pre_osdi {osdi}",
-             "set num_threads=1", "option klu", "option method=trap", "option reltol=1e-3",
-             f"tran {step_s:.3e} {stop:.6e}",
-             "set wr_singlescale", "set wr_vecnames"]
+             "set num_threads=1", "option klu", "option method=trap", "option reltol=1e-3"]
     probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
                "v(xchip.out_main)", "v(xchip.out_aux)", "v(xchip.sign)"]
               + [f"v(xchip.coarse{bit})" for bit in range(3, -1, -1)]
               + [f"v(xchip.q{bit})" for bit in range(15, -1, -1)]
               + [f"v(xchip.fine{bit})" for bit in range(8, -1, -1)])
-    lines += [f"wrdata {name}.txt " + " ".join(probes), "rusage", ".endc", ".end"]
+
+    # Keep only the probed nodes, because every node of a 450 ns run took 4 GB and the host's
+    # memory ran out with a few runs side by side.
+    lines += ["save " + " ".join(probes), f"tran {step_s:.3e} {stop:.6e}",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.txt " + " ".join(probes), "rusage", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck

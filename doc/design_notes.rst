@@ -1286,3 +1286,536 @@ The zero input misses its 2 LSB at the first two, as it did without the keepers 
 -9.1 LSB), and the ff, 1.71 V, 125 C crossing still shows a bubble. At ff with high passives the
 zero moved from -3.4 LSB with bubbles to -1.32 LSB with none. These misses stay on the pending
 list under corner_crossings.
+
+
+TADR deck: one reference cycle a search point
+---------------------------------------------
+
+The tadr deck runs three transients, and each pauses 80 ps before every div source edge,
+measures the cycle that has just ended with ``meas`` and rewrites the sources for the cycles
+ahead with ``alter`` before ``resume``. A search point therefore costs one reference cycle. The
+TADR latches code and trim at div rise, so the codes of cycle k + 2 are written 1 ns into cycle
+k + 1, and only the reference edge, the trim mode and the supply of cycle k + 1 follow the
+measurement of cycle k. The first transient sweeps the trim codes in trim mode from code 0 up to
+the first code past the window (a mismatch sample stops at the code that the sequencer's rule
+picks). The second finds the nulls at m = 0 (both signs), +-1, +-4 and +-9 at nominal supply.
+Each search takes a single point and a Newton step with a gain of -8 where its estimate is rough,
+then a pair 16 ps apart about the estimate, which is taken again until the null lies within
+4 ps of its centre. The third finds the nulls at m = +9 and -9 at VDD + 50 mV and VDD - 50 mV and
+runs the three shortest cycles, for which the clock changes period at one of its own edges. The
+model bench's TADR fit runs the same deck with the searches of the codes that the logic picks
+swapped in, and strides its trim sweep four codes at a time.
+
+The first version lost a clock period every few cycles. The clock and divider kept the 328 ps
+and 9.8 ns of the netlist while the schedule assumed 327.9 ps and 9.836 ns, so t_div slid 40 ps a
+cycle against the schedule and then jumped back by a period. Both pulses are now set before
+each transient. Three control-language traps cost a run each: ``vector(n)`` holds 0 to n - 1
+rather than zeros, so the first reference waveform had no edge; ``alter @$src[pwl]`` inside
+``foreach`` changes nothing and reports no error, while ``alter $src pwl = vector`` works; and
+``a > b ? a : b`` returned a wrong value, so the deck uses ``if``.
+
+A trim search that stepped four codes at a time and then went back down read code 5 as silent
+in a mismatch sample at tt, and a copy of the same search at ss_hot read code 8 as early after
+code 4 had read past the window. A code past the window crosses too late to be precharged before
+the next cycle, so the cycle after it reads wrong. The sweep now only goes up. Where it strides,
+the two cycles after the first code clear of instant 1 are not read, and the sweep goes on one
+code at a time from the last early code.
+
+A search interleaved with a search at another supply read a gain of -12.0 at m = -9 (VDD + 50 mV,
+tt), because its second point was the first cycle after the supply had stepped back. The deck
+now changes the supply only once every search at the present supply has closed in, and the
+first cycle at a new supply is a single point that only guides the pair.
+
+With pairs centred on the null, the gain at m = -9 reads lower than before, because the transfer
+at m = -9 is flatter on the far side of the null, where the earlier deck's pairs sat up to 8 ps
+off centre. ``signoff sim signoff/arkspread.toml tadr --corner CORNER --samples 0`` (schematic)
+gives the figures below, with those recorded before this change in brackets (TADR: figures
+after the driver change) and ngspice's own count of CPU, where P is 139 s on this host.
+
+=======================================  ===================  ===================  ===================
+Figure                                   tt                   ss_hot               ff_cold
+=======================================  ===================  ===================  ===================
+trim code selected                       5 (5)                1 (1)                14 (14)
+span                                     752.7 ps (752.5)     742.0 ps (742.6)     762.4 ps (761.8)
+supply, nominal                          4.80 ps/V (1.09)     4.56 ps/V (11.1)     9.10 ps/V (6.70)
+gain through the null at m = 0           -8.38, -8.47         -8.51, -8.56         -8.52, -8.53
+                                         (-8.57, -8.58)       (-8.83)              (-8.18)
+gain at m = +9 and -9, least and most    -7.72, -7.74         -6.57, -7.82         -7.58, -7.69
+                                         (-7.74, -8.20)       (-7.08, -8.01)       (-7.76, -8.10)
+reset overlap                            73.3 ps (73.5)       101.1 ps (101.0)     54.5 ps (53.3)
+ramp window                              320 ps (332)         37 ps (33)           118 ps (128)
+INL                                      2.55 ps (3.12)       2.58 ps (2.90)       2.24 ps (2.56)
+trim step                                0.173 ns (0.17)      0.234 ns (0.23)      0.131 ns (0.13)
+cycles run                               42                   39                   49
+CPU                                      428 s, 3.1 P         349 s, 2.5 P         534 s, 3.8 P
+=======================================  ===================  ===================  ===================
+
+Both mismatch samples meet the supply row at every corner (schematic, seeds 1 and 2, tt through
+``signoff sim ... --samples 2``, ss_hot and ff_cold from the same deck run by ``ngspice -b``
+on signoff's sample header):
+
+=======================================  ===================  ===================  ===================
+Sample                                   tt                   ss_hot               ff_cold
+=======================================  ===================  ===================  ===================
+1: trim code, supply, overlap, CPU       6, 5.74 ps/V,        0, 16.5 ps/V,        13, 15.3 ps/V,
+                                         72.4 ps, 129 s       95.7 ps, 109 s       51.1 ps, 203 s
+2: trim code, supply, overlap, CPU       5, 7.97 ps/V,        3, 11.7 ps/V,        15, 2.44 ps/V,
+                                         70.8 ps, 128 s       97.2 ps, 129 s       51.7 ps, 232 s
+=======================================  ===================  ===================  ===================
+
+The overlap at ss_hot and the INL stay unmet. The gain at m = -9 at ss_hot meets its row by
+0.57. The supply figure is the difference of two spans that each carry about 0.3 ps of chord
+error, so it moves by several picoseconds per volt between runs that place their pairs
+differently. A nominal run costs more than the plan's 2 P because its nominal searches need the
+5 ps step limit (TADR deck: step limits): they take about 13 CPU s a cycle at tt against 7 s at
+10 ps, and the 18 cycles they need, with 10 trim cycles (17 at ff_cold) and 14 for the supply
+steps and the shortest cycles, do not fit in 278 s. A sample costs 0.8 to 1.7 P.
+
+TADR deck: step limits
+----------------------
+
+Each limit was compared at tt on the same netlist (schematic). The trim sweep and the supply
+transient keep 10 ps, and the nominal searches take 5 ps. A margin is the distance of the finer
+run's figure from its limit, or for the INL, which misses its row, the distance by which it
+misses. The 10 and 5 ps columns come from a single-transient version of the deck run throughout
+at that limit.
+
+=======================================  ==========  ==========  ================
+Figure, 10 ps against 5 ps               10 ps       5 ps        tenth of margin
+=======================================  ==========  ==========  ================
+span                                     752.66 ps   752.71 ps   2.2 ps
+INL                                      3.13 ps     2.55 ps     0.24 ps
+gain at m = 0, least and most            -8.51       -8.46       0.25
+                                         -8.53       -8.49       0.15
+gain at m = +-9, least and most          -7.35       -7.72       0.17
+                                         -7.64       -7.74       0.23
+supply                                   4.52 ps/V   5.44 ps/V   3.5 ps/V
+reset overlap                            75.4 ps     76.2 ps     2.4 ps
+ramp window                              318.7 ps    318.0 ps    32 ps
+trim step, trim code                     0.1730 ns   0.1730 ns   0.008 ns
+                                         5           5
+=======================================  ==========  ==========  ================
+
+The gain at m = -9 moved 0.37 against 0.17 and the INL 0.58 ps against 0.24 ps, as W3 found, so
+the nominal searches need 5 ps. Every figure of the trim sweep and of the supply transient moved
+by less than a tenth of its margin, so those keep 10 ps.
+
+=======================================  ==========  ==========  ================
+Figure, 5 ps against 2.5 ps              5 ps        2.5 ps      tenth of margin
+=======================================  ==========  ==========  ================
+span                                     752.69 ps   752.92 ps   2.2 ps
+INL                                      2.55 ps     2.44 ps     0.23 ps
+gain at m = 0, least and most            -8.35       -8.41       0.24
+                                         -8.48       -8.43       0.16
+gain at m = +-9, least and most          -7.72       -7.74       0.17
+                                         -7.74       -7.81       0.22
+=======================================  ==========  ==========  ================
+
+These come from a two-transient version of the deck (trim sweep at 10 ps, every search at 5 or
+2.5 ps; 502 and 725 CPU s). Every figure of the nominal searches moved by less than a tenth of
+its margin. Its supply figure, which the deck now takes at 10 ps, moved from 5.48 to 1.65 ps/V,
+within the chord spread above.
+
+The model bench's TADR fit runs its searches at 10 ps. Between 10 and 5 ps the fit at tt moved
+its gain from 8.13 to 7.93, its branch shifts from 1.0012 to 1.0047 and from 1.0083 to 1.0090,
+and its null from -28.1 to -27.7 ps. With the same DCO, TDC and fine-DTC fits, the model's
+figures moved from 1.517 to 1.513 MHz, 0.578 to 0.579 dB, 1.19 to 1.12 ppm and 166.7 to
+166.8 us, all under a tenth of their margins, with no cycle out of lock in either. Two fits at
+10 ps with their pairs placed differently read gains of 8.13 and 8.56 at tt, so the fitted gain
+carries about 3% of chord spread.
+
+Model bench: its own fits
+-------------------------
+
+The model bench fits the TADR with the tadr deck (above), the TDC from a sweep of -100 to
++100 ps instead of -160 to +160 ps, and the DCO and fine DTC as before, two simulations at a
+time. The narrower TDC sweep read 11.51 ps and -4.92 ps at tt against 11.52 ps and -4.95 ps, in
+68 s instead of 105 s. ``signoff sim signoff/arkspread.toml model --corner CORNER`` gives the
+figures below (model, on fits of the schematic), with the TADR fit sweeping its trim codes one
+at a time. The striding sweep that followed cut the fit at ff_cold from 244 to 173 CPU s in a run
+of the fit alone (trim code 14 in both).
+
+=======================================  ==========  ==========  ==========
+Figure                                   tt          ss_hot      ff_cold
+=======================================  ==========  ==========  ==========
+bandwidth                                1.542 MHz   1.533 MHz   1.563 MHz
+peaking                                  0.573 dB    0.575 dB    0.569 dB
+frequency error                          1.16 ppm    0.51 ppm    0.66 ppm
+cold start to lock                       167.5 us    167.7 us    179.0 us
+cycles out of lock                       0           0           0
+TADR fit CPU                             200 s       141 s       244 s
+bench CPU                                405 s       283 s       421 s
+=======================================  ==========  ==========  ==========
+
+Before this change the bench took 510 CPU s at tt with fits of its own, of which 335 s were the
+TADR fit, and read 1.557 MHz, 0.570 dB, 0.93 ppm and 167.5 us.
+
+The planted fault's rerun makes its own fits. A copy of the project with the patch of
+``fault_circuit_model`` applied, run with ``signoff sim signoff/arkspread.toml model --corner
+ff_cold``, logged its own TDC sweep, DCO tuning (curvature 288 Hz a code squared against 29),
+fine-DTC slope and TADR fit (striding trim sweep, trim code 14, the same nulls as the unpatched
+bench), and read 723 ppm and 9,318 cycles out of lock in 387 CPU s, 2.8 P.
+
+
+Loop decks: operating point
+---------------------------
+
+The whole-loop decks took their operating point from a 10 ns pseudo-transient alone (``optran 0 0
+0``). That transient ends with the bias core and the DCO still moving: in one rerun of the 20 ns
+rate deck at tt the bias core sat in its off state at the end of it, with the tail node near the
+supply, and the DCO never started. The bridges then read new levels from that state, so the
+co-simulation's event alternation asked for another analog solution. A DC Newton step from a
+state that is not a DC solution fails, and the next pseudo-transient starts from what the failed
+step left, which stopped with "timestep too small" at the reference source's branch in the
+signoff run and at a bias device in a rerun. The Icarus logic plays no part in it: it never runs
+during the operating point (a debug image that writes a file at time zero left no file), and the
+logic's outputs stay at the zero that the co-simulation starts from.
+
+A DC operating point avoids the alternation, because the second analog solution then starts from
+a converged state and the bridges read the same levels. Newton's method, gmin stepping and source
+stepping all failed at ff_cold, however. Decks of single blocks at ff_cold found the cause in the
+TADR: with its clocks static, the ramps, the comparators and the fired latch close a loop with no
+settled level, and the comparators sit between the rails. The TADR alone at ff_cold failed with
+its clock at 0.87 or 1.89 V and converged with the comparators' outputs held, and removing the
+fired and seen latches, the retimer chain or the ramps had the same effect. The loop decks now
+hold ``out_main`` and ``out_aux`` at 0 V through the operating point with ``.ic`` (their level
+between comparisons) and use Newton, gmin and source stepping before the pseudo-transient
+(``optran 1 1 1 100p 10n 0``). The 20 ns rate run then passes its operating point and runs the DCO
+from 2 ns at every corner (schematic, ``closed_loop.loaded_dco`` on the corner headers of
+``signoff sim``):
+
+=========  =========================  ===================================  ===========
+Corner     Operating point            DCO from 2 to 20 ns                  CPU
+=========  =========================  ===================================  ===========
+tt         dynamic gmin stepping      3.0471 to 3.0473 GHz (band 20, 242)  139 s
+ss_hot     dynamic gmin stepping      3.0468 to 3.0476 GHz (band 30, 250)  127 s
+ff_cold    true gmin stepping         3.0471 to 3.0500 GHz (band 7, 250)   176 s
+=========  =========================  ===================================  ===========
+
+Holding the modulus inputs at the preset modulus through the operating point, to shorten the
+divider's first cycle, changed nothing: the first div rise stayed at 21.2 ns at tt, because the
+divider's own state at the operating point sets that cycle (about 58 DCO periods after its first
+fall). Every loop run therefore spends its first 21 ns before the first comparison.
+
+Co-simulation wrapper: start from the presets
+---------------------------------------------
+
+The wrapper resets the logic for 0.1 ns at the deck's first event, and the logic's reset values
+reached the blocks for that time: the bias off, band 16 and DCO word 256. The wrapper now reports
+the bias on and the preset band, DCO word and trim while it resets, so the blocks see those
+controls step once, from the operating point's all-ones word to the presets.
+
+The preset fraction of a DCO code was written into the loop filter's integral once the filter's
+warm-up ended, because the filter clears its integral until then, so the DCO ran at the whole
+code for the first four comparisons. The wrapper now puts the fraction on the filter's
+feed-forward input, which enters the level beside the preset, from the deposit on, and deposits
+the filter's offset with it, so the fraction reaches the DCO word from the first clk_fb edge.
+``test_cosim_fraction`` averages the DCO word over the first 16 edges and over two later windows
+for both loop signs, and fails on the earlier wrapper (300.500 against 300.8125 over the first
+16 edges). The model's step response must follow: it now puts the fraction in the integral after
+LATENCY - 1 cycles, and must add it to the filter's preset before the first cycle instead. With
+that change the step response of the whole loop's run 1 (below) agrees within 14.3%, against
+27.7% with the model as it stands.
+
+Loop bench: the settled phase and the start
+-------------------------------------------
+
+The loop settles where the TDC word averages zero, which is a few picoseconds from the TADR
+balance that the tadr fit finds, because in the loop the fine DTC drives the TADR's reference input
+and the TDC loads its outputs. An open-loop probe cannot see that point: its reference is placed
+before the divider's phase is known and lands nanoseconds away, where the TDC saturates. The
+bench therefore runs two short open-loop probes before the closed run. The first, at the tuning
+deck's code and a guessed reference, measures the loaded DCO and the divider's running phase (the
+fractional sequence runs from the third divider edge, about 44.5 ns at tt). The second runs at
+the retuned code with its reference at the fitted balance and stops once the TDC word of the first
+running comparison has been read. Its error and word give the settled phase through the TADR's
+gain and the TDC's LSB, and its time-averaged DCO code against the first probe's gives the DCO's
+gain in the loop. The closed run then starts at that code and fraction, with its reference placed
+for the initial error against the settled phase.
+
+The fraction is held to sixteenths of a code, which is all that the logic's sigma-delta resolves.
+In run 1 the second probe's frequency was compared with its preset code, but its dithered code
+averaged 0.08 code below the preset over the 3.4 cycles measured, and the correction that followed
+left the closed run's DCO 0.19 code fast. The loop then settled 1.2 ps before the point that the
+probe had found, with the TDC reading +1 on most held cycles, because its integral gain moves the
+frequency by only 0.002 code an LSB a cycle and acts like a proportional loop for 40 cycles.
+
+Where the lock flag rises is set by the loop's latency more than by the step. The first
+correction reaches the phase at the sixth comparison, an initial error of 8 ps lies outside the
++-4 LSB lock window (5.8 ps at tt), and the flag rises 22 cycles after the first comparison inside
+the window (16 for the count, two for the word's capture and about four for the level's crossing
+to the reference clock). In the model (the run 1 fits, the fraction fed forward) the flag rises at
+cycle 24 for initial errors from 9 to 11 ps at the loop gain of 0.16 and at cycle 23 for 8 ps,
+which is cycle 29 or 30 of a run. A gain of 0.21 (KP 1.3 times) raises it at cycle 23 for every
+initial error from 8 to 11 ps, 0.22 keeps that only up to 10.5 ps, and 0.32 rings out of the
+window. The whole-loop bench uses 0.21 and places its initial error at 9.5 ps.
+
+
+Settling run: event-exact DCO and divider
+-----------------------------------------
+
+The settling run now drives the control input of an XSPICE ``d_osc`` from the fitted tuning law,
+a Verilog-A module that turns the band and fine word into a frequency (``benches/behavioural``).
+The oscillator's events go straight into the divider in the logic image, so no analog-to-digital
+bridge lies on the path from the DCO to the divider. A ``dac_bridge`` gives the analog clock of the
+TADR retimer and the driver, with the corner's supply as its high level and the edge of the DCO
+buffer as its ramp. The bench times that edge on the tuning runs it already makes (10 to 90% over
+0.8): 36.0 ps at tt and 47.6 ps at ss_hot from 0 to 100%. The TADR stays whole on transistors. The
+divider's output reaches the TADR and TDC through a bridge and two kit inverters, as before, and
+clk_fb still reaches the logic through the top level's clock bridge, which times only the logic's
+registers. A 30 ns run at tt (default presets) put every clock period at 327.8687 to 327.8689 ps,
+and ``test_event_dco_runs_at_the_fitted_law`` checks the frequency at band 17 and fine code 266
+against the law within 10 ppm.
+
+The deck (``decks.settle_deck``) has a 10 ps step limit, trapezoidal integration, KLU and a
+relative tolerance of 1e-3. Its operating point holds out_main and out_aux at their idle level, as
+the whole-loop decks do. Without that the DC operating point failed at ff_cold and ngspice fell
+back to its transient operating point (scratch run of 16 ns, schematic). With it, true gmin
+stepping finds the operating point at ff_cold and plain Newton at tt and ss_hot (runs C to E below).
+
+Settling run: CPU cost with the TADR whole
+------------------------------------------
+
+The event-exact deck costs about 2.6 CPU s a simulated ns at tt, 2.8 at ss_hot and 4.4 at
+ff_cold (1,176 MOSFET instances), against 7.0 for the Verilog-A DCO with a 5 ps limit. The step
+limit does not set that cost. In the 452 ns closed run at tt only 20% of the 84,630 time points
+sit at 10 ps, 12% are under 1 ps and 15% between 1 and 3 ps: every clock edge is two breakpoints
+of the bridge, after each of which ngspice cuts the step to a tenth and grows it again, while the
+TADR's retimer switches. The TADR's DCO-rate part therefore sets the cost, not the oscillator.
+
+The runs below are ``signoff sim signoff/arkspread.toml settle --corner C`` (schematic, 44 cycles,
+lock count 16). Run A (tt) and run B (ss_hot) ran the bench before the balance probe, from 13 ps off
+the fitted balance. Runs C to F set the initial error against the balance probe's settled phase (9.5
+ps, and 14 ps at ss_hot). The later runs shared the host with more simulations (a load of up to 17
+on 8 cores during runs E and F), which stretched their CPU counts: run E's closed run took 1,831 s
+against run A's 1,193 s for the same 85,000 time points. Model errors are those the bench printed,
+then judged again offline with the model as committed (the preset fraction fed forward from the
+first comparison), then with the DCO's frequency error at the presets, measured on the run's own
+clock, passed to the model.
+
+===============================  =========  =========  ==========  =========  =========  ==========
+Figure                           A, tt      B, ss_hot  C, ff_cold  D, ss_hot  E, tt      F, ff_cold
+===============================  =========  =========  ==========  =========  =========  ==========
+initial error                    10.18 ps   8.69 ps    10.76 ps    14.63 ps   9.37 ps    10.64 ps
+lock flag up at cycle            30         23         31          28         29         33
+held cycles (at least 10)        13         20         12          15         14         10
+model error, printed             22.4%      14.1%      36.6%       14.5%      29.3%      17.6%
+model error, model as committed                        28.8%       14.8%      16.5%      17.2%
+DCO error at the presets                               +42.8 kHz   -0.2 kHz   -23.7 kHz  -1.0 kHz
+model error with that error                            17.7%       14.9%      14.9%      17.6%
+fits CPU                         537 s      745 s      475 s       759 s      465 s      429 s
+probes CPU                       160 s      198 s      518 s       458 s      390 s      508 s
+closed-run CPU                   1,195 s    1,249 s    1,995 s     1,492 s    1,831 s    2,286 s
+whole bench (cpu_s)              1,892 s    2,192 s    2,988 s     2,709 s    2,687 s    3,224 s
+in P (139 s)                     13.6       15.8       21.5        19.5       19.3       23.2
+===============================  =========  =========  ==========  =========  =========  ==========
+
+Run A is in ``/tmp/settle/scratch_run1``, B in ``scratch_run2``, C in ``scratch_run3`` and D in
+``scratch_run5`` (copies of the tree with the fit and crash fixes that landed later, and for D the
+TADR fit as committed before), E and F in ``/tmp/arkspread_helpers/settle/run3`` and ``run4`` (the
+working tree just before the last commit, E still judged by the model before its fraction
+change). Runs A and B ran the
+co-simulation before the preset fraction was fed forward, so the committed model does not apply
+to them. Every run used 1,176 MOSFET instances (2,231 with multipliers). Run F meets both rows at
+ff_cold with nothing to spare: its lock flag rose at cycle 33, the last that leaves 10 held cycles.
+
+The plan budgets 10 P a run (P = 139 s on this host, the whole loop's 20 ns probe at tt). The
+closed run alone takes about 8.6 P at tt and 14.4 P at ff_cold, so a settling run with the TADR
+whole cannot meet it. The remedy is the plan's own: the TADR's DCO-rate part (retimer chain, INP
+select, steering and ramp-time sampler) as a leaf cell of its own, modelled with the divider in
+the logic image, so that the analog blocks see only reference-rate edges. Its flops, TSPC stages
+and multiplexers alone hold 240 of the TADR's 574 MOSFET instances, and without a clock edge
+every 164 ps the time points would fall to about the 100 a ns that the 10 ps limit sets, against
+187 now, so the closed run would take well under half its present cost.
+
+Settling run: step limit
+------------------------
+
+The closed run of the first tt settling run (``signoff sim signoff/arkspread.toml settle --corner
+tt``, schematic, scratch copy of the tree before the balance probe) was run again from the same
+deck, logic image and presets with a 5 ps limit:
+
+=============================  ==============  ==============
+Figure                         10 ps           5 ps
+=============================  ==============  ==============
+held cycles (at least 10)      13              13
+model error (at most 20)       22.43%          21.98%
+initial error                  10.18 ps        10.17 ps
+time points                    84,630          111,078
+analysis CPU                   1,193 s         1,522 s
+=============================  ==============  ==============
+
+The lock flags and the coarse codes agree cycle by cycle. The retimed divider edge and the
+reference edge moved by up to 0.2 ps in the first cycles, which flipped a TDC word near a
+threshold, and from there the two runs part by up to 1.03 ps (0.38 ps rms) in phase and in some
+DCO codes. The held cycles meet the rule (no change against a margin of 3). The model error moved
+0.45 points against a margin of 2.4, more than a tenth of it, so by the rule the 10 ps limit is
+not shown for that figure. The move comes from one TDC word that flipped when the edges moved by
+0.2 ps, and no run at 2.5 ps was made to show that 5 ps holds either. The deck keeps 10 ps, the
+largest limit at which the bridges place their edges on the oscillator's events, because 5 ps
+costs 28% more on a run that is already over its budget. A second comparison, on run E's closed
+run, was stopped by the host's out-of-memory killer at 330 ns (see below).
+
+Settling run: memory
+--------------------
+
+ngspice keeps every node of a transient unless told otherwise. The 5 ps rerun of run E's closed
+run reached 3.9 GB and another helper's loop run 4.6 GB, and the out-of-memory killer stopped
+both while the host ran some fifteen simulations. The settling decks now save only the vectors
+that they write. A 40 ns cut of run F's closed deck wrote identical waveforms either way and
+peaked at 1.25 GB against 1.53 GB, and without the full node set the memory no longer grows with
+the run. The whole-loop and cycles decks would gain the same from a ``save`` line.
+
+Settling run: model agreement at ss_hot
+---------------------------------------
+
+The settling run with the Verilog-A DCO, replayed at ss_hot at the last review, agreed with the
+model within 40.3% from an initial error of 6.4 ps. The TDC's 21 ps LSB is 2.57 ps at the loop input
+(TADR gain 8.18), and 2.57 ps is 40.2% of 6.4 ps, so the figure was one TDC word of difference
+between the model and the run in one cycle. The agreement figure moves in steps of one input-
+referred word over the step. At ss_hot a word is 30 to 40% of a step of 6 to 9 ps, against 9 to 14%
+at tt and ff_cold, and which cycle carries a word of difference turns on small model errors. Run B
+(event-exact DCO, schematic, 8.69 ps from the settled phase) agreed within 14.1%, but the same model
+with its TADR gain or TDC LSB changed by 1.5% read 26.5%, and by 3% 27.4%. At tt the same changes
+moved its figure between 18.5 and 22.4%.
+
+The model's gain measurement plays a smaller part. In run B the TADR's gain through its in-loop
+null, fitted from the comparisons at m = 0, was 9.19 against 8.18 from the TADR fit, because the
+loop's null sits 7 ps from the fit's (-41.4 against -48.4 ps), where the TADR is steeper. At tt the
+two gains agree (8.03 and 8.02) with a 5 ps offset. The TDC's LSB in the loop, read from its word
+thresholds, is 20.4 to 21.6 ps against 20.99 ps from the TDC fit.
+
+The settling run now starts 14 ps from the settled phase at ss_hot (5.4 input-referred words,
+inside the TDC's range of 8) and 9.5 ps at tt and ff_cold. In run D, from 14.6 ps, it agreed
+within 14.5%, and within 14.8% with the committed model for every change of its TADR gain or TDC
+LSB from -3% to +3%.
+
+Settling run: model agreement at ff_cold
+----------------------------------------
+
+In run C at ff_cold the settling run agreed with the model within 36.6% from 10.8 ps, although a
+word is only 0.87 ps at the loop input there, and the figure hardly moved (28.0 to 28.8% with the
+committed model) for any change of the model's gains within 3%. The run's phase held still for the
+first four cycles while the model's rose by 1.5 ps, and the model then trailed the run by 2 to 4 ps
+until cycle 14. Two things part them. The run fed the preset fraction of a DCO code forward from the
+first comparison, while the model it was judged with still put it into the integral after the
+filter's warm-up (28.8% with the committed model, which feeds it forward too). And the DCO ran 42.8
+kHz (0.15 code) above 3.05 GHz at the preset code and fraction, measured on the run's own clock,
+while the model is told the DCO sits at the target. The two probes that set the fraction read
+3.050006 GHz at 65/256 of a code and 3.049951 GHz at 59/256, 55 kHz apart for a change that moves
+the event-exact DCO by 6.6 kHz, so their window averages of the dithered fine word set it wrong.
+With the frequency error passed to the committed model, the agreement is 17.7%. The bench now takes
+the balance probe's DCO frequency over its mean fine code, and run F at ff_cold, on the same blocks,
+sat 1.0 kHz from the target and agreed within 17.6%.
+
+
+Cycles bench: one channel
+-------------------------
+
+The cycles bench now runs one channel, N = 30.639, whose coarse codes reach -6 to +7 within the
+ten checked comparisons at the fitted branch gains. It makes its own fits side by side on two
+threads: the TADR fit at the channel's fraction on one, the DCO tuning deck, the fine-DTC slope and
+the TDC sweep on the other. The DCO's band and code come from the tuning deck alone, at the
+channel's frequency, because the open-loop probe measures the loaded DCO there, so the 20 ns rate
+run of the whole loop is no longer made. The probe runs to 60 ns, the closed run from the
+operating point to 1 ns after the t_div of the last interval that answers a checked comparison,
+13 reference periods after the first checked one (about 185 ns at tt).
+
+The first checked comparison is the fourth divider rise of the run. The filter's warm-up holds
+it for five clk_fb edges and it takes comparison j's word on edge j + 3, so the loop answers
+comparisons from the third rise on, and the sum of code changes that judges a comparison starts
+with the answer to the one before it. The old window began at the first rise after 55 ns, which
+depended on the phase of the divider's first cycle.
+
+Cycles bench: the modulator starts at the third rise
+----------------------------------------------------
+
+The probe at tt read modulus 30 and coarse code 0 at the second and third divider rises and
+(31, -6) at the fourth, the modulator's second step, so its rows matched no offset of the
+modulator's sequence and the bench stopped. Until the modulator runs the divider counts the
+channel's whole part with the coarse step and TQ at 0. The sequence that the pins are matched
+against now begins with four such cycles.
+
+Cycles bench: the probe's reference follows the divider
+-------------------------------------------------------
+
+The error that places the closed run's reference is zeroed, as in the closed run, where the
+TADR's fitted line balances at m = 0, and that zero holds the fine DTC's delay. With the probe's
+reference 1.3 to 1.9 ns after t_div (a 5 ns reference period, which kept the fine code settled at
+every reference edge), the fine DTC's delay read 2.1 to 2.9 ps more than in the closed run at tt,
+and growing with the distance. In the closed run it is flat within 0.3 ps while the reference
+moves from 280 ps before t_div to 260 ps after it. The probe's reference source now falls 3.1 ns
+after each divider rise through an event-driven delay with the pulse source's 30 ps edges, so its
+edges reach the TADR within 0.2 ps ... of t_div whatever the phase of the divider's first cycle,
+and the probe's zero agreed with the closed run's within 0.1 ps at tt (run 2). The divider does
+not see the reference in open loop, so the probe's edges are those of the closed run until the
+loop answers.
+
+Cycles bench: the loaded DCO's step
+-----------------------------------
+
+The closed run's DCO runs about ten codes above the probe's, and the bench moves the first checked
+edge by the DCO periods gained since the start, the whole codes from the operating point and the
+fraction from the first clk_fb edge. The step is the tuning deck's. At tt the loaded DCO moved
+255.3 to 256.9 kHz a code between the probe's code and the closed run's, against 261.6 kHz for
+the band's mean step in the tuning deck and 268.6 kHz for the tuning deck's own step over the 16
+codes above the channel's code. The mean step put the first checked edge 1.9 ps later than
+predicted, and the local step 3.3 ps, so the bench keeps the mean step. With the zero fixed the
+closed run starts about 1.5 TDC steps above the 6 aimed at, at tt.
+
+
+Closed loops in CI
+------------------
+
+The loop, settle and cycles benches are back in ``signoff/arkspread.toml`` and every bench makes
+its own block fits. A local ``.ci/run`` on a clean clone of the submitted tree (schematic, every
+figure below from that run) gave:
+
+=========================  ===================  ===================  ===================
+Figure                     tt                   ss_hot               ff_cold
+=========================  ===================  ===================  ===================
+loop: held cycles          9, flag at 30        not run              not run
+loop: model error          19.4%, from 9.1 ps   not run              not run
+settle: held cycles        not measured (below)  15, flag at 28       10, flag at 33
+settle: model error        not measured (below)  19.4%, from 12.9 ps  17.2%, from 10.6 ps
+cycles: checked cycles     10                   10                   10
+cycles: count errors       0                    0                    0
+cycles: wrong corrections  0                    0                    0
+cycles: power              26.2 mW              24.0 mW              28.4 mW
+cycles: coarse codes       -6 to +7             -7 to +7             -6 to +6
+=========================  ===================  ===================  ===================
+
+The settle run at tt was stopped by the host's out-of-memory killer in its closed run, because its
+deck then kept every node and the host also carried other simulations. The loop, settle and
+cycles decks now save only the vectors that they write. The same commit's settle run at tt
+outside CI (the settle bench, schematic) held 14 cycles with the flag up at cycle 29, and agreed
+with the model within 16.5% when judged with the committed step response.
+
+CI budget
+---------
+
+P is the CPU time of the whole loop's 20 ns probe at tt, 139 s on this host. The table gives each
+run's CPU (``cpu_s``, the children of the bench that it waited on, one thread each) in the local CI
+run above, in which up to 23 simulations shared 8 cores while the closed-loop benches made their
+fits.
+
+=================================  ============  ==============================  ==============
+Run                                Plan a run    tt / ss_hot / ff_cold           Sum
+=================================  ============  ==============================  ==============
+loop                               24 P          27.3 P (tt only)                27.3 P
+settle                             10 P          not measured / 18.6 / 25.8 P    about 63 P
+cycles                             12 P          17.7 / 16.1 / 20.2 P            54.0 P
+tadr deck, nominal                 2 P           3.5 / 3.2 / 4.1 P               10.8 P
+tadr deck, two samples             2 P each      5.8, 2.9 / 4.1, 2.7 / 5.0, 5.0  25.6 P
+model bench                        3 P           3.7 / 3.5 / 3.5 P               10.7 P
+model fault's rerun                3 P           about 3.5 P a corner            about 10.7 P
+=================================  ============  ==============================  ==============
+
+Settle at tt is counted at the ss_hot figure. The closed-loop runs alone come to about 145 P
+against the plan's 90, because settle with the TADR whole costs about twice its budget (the
+TADR's DCO-rate part sets its time points; the plan's remedy is a ``retimer`` leaf modelled with
+the divider), the cycles bench's TADR fit at the channel's codes costs 6.5 to 7.5 P, and CPU
+counted under heavy contention runs 20 to 40% above the same run on a quiet host. The wall time
+of that CI run was about 110 minutes, set by the whole loop, which started first and ended last
+(96 minutes for 63 CPU minutes). The loop bench now raises its own priority where the host
+allows it, so that the other benches fill the remaining cores around it.

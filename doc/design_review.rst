@@ -333,3 +333,144 @@ The plan revised for F1 to F16 was read once more against its own numbers.
      - major
      - ramp_time sampled on both DCO edges, and trim steps of at most 0.25 ns.
      - ``tadr`` row ``tadr_trim_step``. Logic-bench ramp-time sweep in 1% steps.
+
+Corner-work review
+------------------
+
+What landed after the first-loop review was read as a designer would read it, CI was replayed on
+a clean clone, and the logic and the model were tried on cases that their own benches do not
+contain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The closed-loop rows had left CI for a configuration outside ``signoff/``, at 73 to 178
+       CPU minutes a corner, and ff_cold was never run.
+     - critical
+     - The loop, settle and cycles benches are back in ``signoff/arkspread.toml`` with budgets a
+       run (design notes, CI budget).
+     - Every closed-loop row in ``signoff/arkspread.toml`` at every corner it names.
+   * - C2
+     - Benches shared block fits through a folder of pickles, so the model fault's rerun took the
+       unpatched TADR, TDC and fine-DTC fits.
+     - major
+     - The shared folder is gone. Every bench and every fault rerun makes its own fits.
+     - CI run with no shared folder. The model fault's log shows its own fits.
+   * - C3
+     - A frequency-word write while locked moves the modulator but not the fine word, and the
+       loop never relocks without a reset.
+     - major
+     - Not mended yet (pending row ``logic_word_step``).
+     - No case yet.
+   * - C4
+     - A write to CONTROL with a reserved bit set is accepted with no flag.
+     - minor
+     - Not mended yet (pending row ``logic_reserved_bits``).
+     - No case yet.
+   * - C5
+     - The ramp-time sampler leaves ramp_time[0] at 0.8 to 1.05 V for a cycle when out_main fires
+       about 170 ps before a gated-clock edge.
+     - major
+     - Not mended yet (pending row ``tadr_ramp_time_level``).
+     - No row yet.
+   * - C6
+     - The model's bandwidth and peaking are the linear formula at the measured gains, not
+       measured on its own loop.
+     - major
+     - Not mended yet (pending row ``model_bandwidth_measured``).
+     - No row yet.
+   * - C7
+     - At the crossings the DCO buffer drops edges, the driver's duty reaches 78%, the TDC zero lies
+       9 LSB off and a cross-pair device sees 2.264 V.
+     - major
+     - Not mended yet (pending row ``corner_crossings``).
+     - Crossing runs outside CI, in the design notes.
+   * - C8
+     - ``signoff run -j 24`` on 8 cores ran every deck at a third of a core.
+     - minor
+     - ``make check`` runs ``signoff run -j 8``, and the closed-loop rows come first.
+     - CI time in the design notes.
+   * - C9
+     - One module of 1,078 lines held the block fits, the fit store, the deck writers and three
+       benches.
+     - minor
+     - Split into ``bench``, ``decks``, ``fits``, ``closed_loop`` and one module a bench.
+     - Reading.
+   * - C10
+     - The ramp trim fails at skewed process corners and the tadr post script crashes with skewed
+       passives. The bias current reaches +64% with low resistance at 125 C and 1.89 V.
+     - major
+     - Not mended yet (pending row ``corner_crossings``).
+     - No row yet.
+   * - C11
+     - The whole-transistor loop decks stopped in their operating point after the co-simulation's
+       event alternation.
+     - critical
+     - The loop decks start the comparators at their idle level (``.ic`` on out_main and out_aux,
+       which with static clocks had no settled level at ff_cold) and try Newton, gmin and source
+       stepping before the pseudo-transient. The co-simulation wrapper reports the preset
+       controls while it resets, so the blocks see them step once.
+     - ``loop`` at tt and ``cycles`` at every corner in CI.
+   * - C12
+     - Settle agreed with the model within 40.3% at ss_hot, from initial errors under 8 ps, at
+       about 16 P a run.
+     - major
+     - At ss_hot one TDC word is 2.57 ps at the loop input, 40% of a 6.4 ps step, so the figure was
+       one word of difference in one cycle. Settle now starts 14 ps from its settled phase at
+       ss_hot and 9.5 ps elsewhere, and runs on an event-exact DCO and divider.
+     - ``settle`` rows ``lock_settle`` and ``model_agreement`` at every corner in CI.
+   * - C13
+     - ``make`` on a fresh clone looked for one results folder a bench and for the loop bench, and
+       ended 2.
+     - major
+     - Not mended yet (pending row ``make_first_command``).
+     - No case yet.
+
+Review of the revised verification plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With a lock count of 16 the recorded runs raised the flag at cycles 30 to 33, so runs of 36
+       and 40 cycles would hold 2 to 9.
+     - critical
+     - The preset fraction of a DCO code is fed forward from the first edge, and a balance probe
+       finds the settled phase that the initial error is set against.
+     - Rows ``lock_typical`` and ``lock_settle``.
+   * - W2
+     - Two channels in the cycles bench cost 37 P at tt.
+     - major
+     - One channel, N = 30.639.
+     - Rows ``lock_cycles``, ``lock_count`` and ``lock_sign``.
+   * - W3
+     - The TADR's gain at m = -9 moved 0.62 between 10 and 5 ps step limits, against a margin of
+       0.96.
+     - major
+     - The tadr deck's null searches run at 5 ps (their figures hold at 2.5 ps) and its trim and
+       supply transients at 10 ps. Settle keeps 10 ps after a comparison at 5 ps.
+     - Step-limit comparisons in the design notes.
+   * - W4
+     - The named budgets summed to 135 P and the measured costs to about 275 P.
+     - critical
+     - One budget table that sums every run (design notes, CI budget).
+     - CI wall time and each bench's printed ``cpu_s``.
+   * - W5
+     - Without shared fits the model fault reruns the whole model bench at three corners.
+     - major
+     - The TADR fit runs the tadr deck's one-cycle searches, and the TDC fit sweeps +-100 ps.
+     - The model bench's printed ``cpu_s``.

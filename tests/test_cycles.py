@@ -324,7 +324,9 @@ def test_deck_gives_the_reference_its_own_supply(tmp_path):
     assert "vref ref_src 0 pulse(1.8 0 6.000000e-09 30p 30p 4.970000e-09 1.000000e-08)" in closed
     assert "afollow" not in closed
     written = next(line for line in closed.splitlines() if line.startswith("wrdata closed.txt"))
-    assert all(name in written for name in [cycles.SUPPLY, cycles.REFERENCE, cycles.SOURCE] + cycles.MODULUS_BITS)
+    saved = [line for line in closed.splitlines() if line.startswith("save ")]
+    for line in [written] + saved:
+        assert all(name in line for name in [cycles.SUPPLY, cycles.REFERENCE, cycles.SOURCE] + cycles.MODULUS_BITS)
 
 
 def test_probe_reference_follows_the_divider(tmp_path):

@@ -128,6 +128,10 @@ def test_settle_deck_step_limit(tmp_path):
     assert "tran 1.000e-11 4.520000e-07" in text and "pre_osdi" in text
     assert ".ic v(xchip.out_main)=0 v(xchip.out_aux)=0" in text and "xchip.outp" not in text
     assert "wrdata loop.txt v(xchip.div)" in text and "set num_threads=1" in text
+    saved = [line for line in text.splitlines() if line.startswith("save ")]
+    written = [line for line in text.splitlines() if line.startswith("wrdata ")]
+    assert len(saved) == 1 and saved[0].split()[1:] == written[0].split()[2:]
+    assert text.index("save ") < text.index("tran ")
     half = decks.settle_deck(corner, tmp_path, "half", 11.9e-9, 452e-9, tmp_path / "cells.sp", tmp_path / "dco.osdi",
                              step_s=5e-12)
     assert "tran 5.000e-12 4.520000e-07" in half.read_text()

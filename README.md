@@ -37,37 +37,33 @@ names its run. No block is drawn yet.
 | TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck |
 | Fine-DTC range, LSB | at least 55 ps, at most 0.5 ps | met at the three corners (LSB 0.293 ps at tt) | schematic, `fine_dtc` deck |
 | Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck |
-| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 752.5 / 742.6 / 761.8 ps, 1.09 / 11.1 / 6.70 ps/V (nominal runs; mismatch samples 4.87 and 6.88 at tt, 7.83 and 9.75 at ss_hot, 13.2 and 16.5 at ff_cold in a local CI run), -8.58 / -8.83 / -8.18 | schematic, `tadr` deck |
-| TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 73.5 / 101.0 / 53.3 ps, 332 / 33 / 128 ps, 3.12 / 2.90 / 2.56 ps, 0.17 / 0.23 / 0.13 ns | schematic, `tadr` deck |
+| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 752.7 / 742.0 / 762.4 ps, 4.80 / 4.56 / 9.10 ps/V (nominal runs; every mismatch sample within 16.5 ps/V), -8.38 / -8.51 / -8.52 | schematic, `tadr` deck |
+| TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 73.3 / 101.1 / 54.5 ps, 320 / 37 / 118 ps, 2.55 / 2.58 / 2.24 ps, 0.17 / 0.23 / 0.13 ns | schematic, `tadr` deck |
 | Logic bench failures | 0 | 0 (18 cases) | RTL around the model, `logic` bench |
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
-| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.530 / 1.556 / 1.500 MHz, 0.575 / 0.570 / 0.580 dB, 1.040 / 0.465 / 0.383 ppm, 177.7 / 166.8 / 166.6 us on the TADR before its driver change (CI run); on the present TADR 1.506 MHz, 0.580 dB, 0.697 ppm and 167.4 us at ss_hot (`signoff sim ... model --corner ss_hot`) | model, `model` bench |
-| Whole loop on transistors, lock held | at least 10 cycles | 16 at tt (outside CI, TADR before its driver change) | schematic, `loop` bench |
-| Settling run, lock held | at least 10 cycles | 17 / no figure (a TDC output left at 0.62 V; 24 read as the logic read it) / not finished (outside CI, TADR before its driver change) | Verilog-A DCO and divider, the rest schematic, `settle` bench |
-| Model against the loop runs | at most 20% | 14.7% (whole loop, tt); 14.3% / no figure (12.3% read as the logic read it) / not finished (settle), judged offline with the committed step response | model and schematic, `loop` and `settle` benches |
-| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 1, 26.1 mW at tt and 10, 0, 0, 24.0 mW at ss_hot, ff_cold not run (outside CI, TADR before its driver change) | schematic, `cycles` bench |
+| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.542 / 1.533 / 1.563 MHz, 0.573 / 0.575 / 0.569 dB, 1.16 / 0.51 / 0.66 ppm, 167.5 / 167.7 / 179.0 us | model, `model` bench (`signoff sim`, one corner a run) |
+| Whole loop on transistors, lock held | at least 10 cycles | 9 at tt, flag up at cycle 30 (not met) | schematic, `loop` bench in a local CI run |
+| Settling run, lock held | at least 10 cycles | 14 (outside CI, same deck) / 15 / 10 | event-driven DCO and divider, the rest schematic, `settle` bench in a local CI run |
+| Model against the loop runs | at most 20% | 19.4% (whole loop, tt); 16.5% (outside CI, same deck) / 19.4% / 17.2% (settle) | model and schematic, `loop` and `settle` benches in a local CI run |
+| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 0 at every corner, 26.2 / 24.0 / 28.4 mW, N = 30.639 | schematic, `cycles` bench in a local CI run |
 
 The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
-band search, trim, gain measurements and LMS. With the TADR fitted near its balance at the coarse
-codes in use it gives 1.50 to 1.56 MHz of bandwidth, at most 0.580 dB of peaking, at most 1.04 ppm
-of frequency error and 166.6 to 177.7 us to lock over tt, ss_hot and ff_cold (`model` bench in a
-local run of `.ci/run` on a clean clone, model with blocks fitted on the schematic). With every pair of coarse branch shifts
-from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold starts of the model
-lock, the slowest in 229.3 us.
+band search, trim, gain measurements and LMS. Every bench makes its own block fits, and no bench
+reads another's results.
 
-The transistor loop holds 1,443 MOSFET instances, over the 1,100 that the plan allows for its CPU
-time. The closed-loop benches (`loop`, `settle` and `cycles`) each take over an hour of CPU at a
-corner, more than CI can afford, so they live in `benches/closed_loop.toml` and are run outside
-CI; their rows stay on the pending list with the figures of those runs. With the TDC word bridged
-into the co-simulated logic at the latency that the clocking rules set, the whole loop at tt
-locked from 11.0 ps off its settled phase and held 16 cycles, and the settling run held 17 cycles
-at tt. The model's step response, which now carries the drift of the preset fraction of a DCO
-code, agrees with those runs within 14.7% and 14.3%. At ss_hot the settling run left a TDC output
-at 0.62 V for a whole cycle, so it gives no figure. Those runs were made on the TADR before its
-branch-driver change, which brought its INL from 13.7 to 3.1 ps and its coarse steps to within
-0.3% of T_DCO/8. `signoff/pending` lists every row that is not met, and every part not built, with
+The closed-loop benches (`loop`, `settle` and `cycles`) run in CI at every corner that their rows
+name. The whole loop holds 1,537 MOSFET instances and locks at tt from 9.1 ps off its settled
+phase, but its flag rises at cycle 30 of 40, so it holds 9 cycles against 10. The settling run
+drives an XSPICE oscillator from the DCO's fitted tuning law, with the divider in the logic's
+image and the TADR, fine DTC, TDC, bias and driver on transistors. The cycles bench checks ten
+comparisons on N = 30.639 with every block on transistors. The CPU of every run is counted in P,
+the whole loop's 20 ns probe at tt (139 s on the host of the last local CI run), and the design
+notes give the budget table. The specification aims CI at 30 minutes. The closed-loop runs on
+transistors at every corner cannot meet that on 8 cores, so the plan holds CI to 90 minutes. A
+local `.ci/run` on a clean clone took about 110 minutes on a host shared with other simulations.
+`signoff/pending` lists every row that is not met, and every part not built, with
 its reason.
 
 Three planted faults, each a patch in `tests/faults/` that `signoff run` applies to a copy, must
@@ -87,7 +83,6 @@ matplotlib, cocotb) are installed on first use from `requirements.txt`.
 | `make` | Runs every block deck and the loop model at the typical corner and prints the results table. |
 | `make check` | Runs everything that CI runs: builds the logic and the behavioural DCO model from source, runs pytest, then `signoff run` on each configuration in `signoff/`. |
 | `signoff sim signoff/arkspread.toml BENCH --corner tt` | Runs one bench at one corner while you design. |
-| `ARKSPREAD_FITS=build/fits signoff sim benches/closed_loop.toml settle --corner tt` | Runs a closed-loop bench (`loop`, `settle` or `cycles`) outside CI; benches at one corner share their block fits through the named folder. |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
@@ -97,10 +92,10 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and `arkspread.sp`, the top level with the bridges to the logic |
-| `benches/` | ngspice decks of the blocks, the Verilog-A DCO of the settle bench, and `closed_loop.toml`, the configuration of the closed-loop benches that CI does not run |
+| `benches/` | ngspice decks of the blocks, and the event-driven DCO and divider of the settle bench (`behavioural/`) |
 | `rtl/` | The logic in SystemVerilog, top module `arkspread_logic` |
 | `tb/` | Icarus unit benches, the reset test, the cocotb logic bench (`tb/logic_bench/`) and the co-simulation wrappers |
-| `arkspread/` | Measurements, the block decks' post scripts, the loop model (`model.py`), the loop, settle and model benches (`python -m arkspread.characterise loop`, `settle` or `model`) and the cycles bench (`python -m arkspread.cycles`) |
+| `arkspread/` | Measurements, the block decks' post scripts (`benches/`), the loop model (`model.py`), bench plumbing (`bench.py`), deck writers (`decks.py`), block fits (`fits.py`), the closed-loop run (`closed_loop.py`) and one module a command bench (`loop.py`, `settle.py`, `cycles.py`, `model_bench.py`) |
 | `flow/` | Timing constraints of the logic |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, register guide, design review and design notes |
