@@ -247,22 +247,6 @@ def mean_code(data, vdd, start):
     return float(np.sum((code[1:] + code[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
 
 
-def preset_frequency_error(data, vdd, code, fraction, step, start=SETTLED_S):
-    """DCO frequency at the preset code and fraction less the target, measured from start to the
-    first fine word outside the sigma-delta's two codes, where the loop's first correction begins."""
-    time = np.asarray(data["time"], dtype=float)
-    words = sum((np.asarray(data[f"v(xchip.fine{bit})"]) > vdd / 2).astype(int) * (1 << bit) for bit in range(9))
-    outside = np.flatnonzero((time > start) & ((words < code) | (words > code + 1)))
-    end = time[outside[0]] if outside.size else time[-1]
-    if end - start < 2 / REFERENCE_HZ:
-        raise MeasureError(f"the DCO holds its preset for only {(end - start) * 1e9:.1f} ns after "
-                           f"{start * 1e9:.0f} ns, too short to measure")
-    window = (time >= start) & (time <= end)
-    frequency = measure.frequency(time[window], data["v(xchip.clk)"][window], vdd / 2)
-    averaged = mean_code({name: np.asarray(values)[window] for name, values in data.items()}, vdd, start)
-    return frequency + (code + fraction / 256 - averaged) * step - TARGET_HZ
-
-
 def open_probe(corner, folder, mode, plant, presets, name, ref_delay, stop, gains, words, checkpoint_s=None):
     """Run the loop with its gains at zero; return its data, cycles and errors, its CPU and the
     CPU at the checkpoint."""
@@ -440,19 +424,11 @@ def loop(corner, mode=WHOLE_LOOP):
     blocks = model.Blocks(band_hz=bands, fine_hz_per_code=(step,) * 32, tadr_gain=gain, tadr_positive=positive,
                           tadr_negative=negative, tadr_null_s=offset / gain, fine_dtc_lsb_s=lsb,
                           tdc_lsb_s=tdc_lsb, tdc_offset_s=tdc_offset)
-    # The model starts from the DCO's own frequency where the preset missed the target by more
-    # than the sixteenth of a code that the preset resolves, and from the target otherwise.
-    frequency_error = preset_frequency_error(data, corner.vdd, presets.dco_fine, presets.fraction, step)
-    missed = abs(frequency_error) > step / 16
-    log(f"the DCO ran {frequency_error / 1e3:+.1f} kHz from the target at its preset before the first "
-        f"correction, " + ("which the model takes up" if missed else "inside the preset's resolution"))
-    predicted = model.step_response(blocks, presets.parameters(), initial, settled_errors.size,
-                                    frequency_error_hz=frequency_error if missed else 0.0)
+    predicted = model.step_response(blocks, presets.parameters(), initial, settled_errors.size)
     record = {"blocks": {name: getattr(blocks, name) for name in ("tadr_gain", "tadr_positive", "tadr_negative",
                                                                   "tadr_null_s", "fine_dtc_lsb_s", "tdc_lsb_s",
                                                                   "tdc_offset_s")},
               "step": step, "presets": presets.parameters(), "initial_error_s": initial,
-              "frequency_error_hz": frequency_error,
               "run_errors_s": [float(error) for error in settled_errors]}
     (folder / "step_response.json").write_text(json.dumps(record, indent=1) + "\n")
     for index, (run_error, model_error) in enumerate(zip(settled_errors, predicted)):
@@ -478,7 +454,6 @@ def loop(corner, mode=WHOLE_LOOP):
         "fits_cpu_s": parts["fits"],
         "probes_cpu_s": parts["probe"] + parts["balance"],
         "closed_cpu_s": parts["closed"],
-        "preset_error_khz": frequency_error / 1e3,
     }
     if held > 0:
         figures["lock_cycle"] = len(cycles.lock) - held

@@ -335,36 +335,3 @@ def test_preset_for_holds_the_fraction_to_sixteenths():
     assert closed_loop.preset_for(240, bench.TARGET_HZ + 0.3 * step, step) == (239, 176)
     with pytest.raises(bench.BenchError):
         closed_loop.preset_for(1, bench.TARGET_HZ + 5 * step, step)
-
-
-def dco_waves(frequency, codes, switch_s=None, stop=120e-9, vdd=1.8):
-    time = np.arange(0, stop, 5e-12)
-    data = {"time": time, "v(xchip.clk)": vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time))}
-    word = np.full(time.size, codes[0])
-    if switch_s is not None:
-        word[time >= switch_s] = codes[1]
-    for bit in range(9):
-        data[f"v(xchip.fine{bit})"] = np.where(word >> bit & 1, vdd, 0.0)
-    return data
-
-
-def test_preset_frequency_error_known_answer():
-    # 40 kHz fast at code 252 with a preset of 252 and 128/256: the fraction adds half a step
-    data = dco_waves(bench.TARGET_HZ + 40e3, [252])
-    found = closed_loop.preset_frequency_error(data, 1.8, 252, 128, 260e3)
-    assert found == pytest.approx(40e3 + 130e3, abs=3e3)
-    # a slow DCO reads negative
-    data = dco_waves(bench.TARGET_HZ - 50e3, [252])
-    assert closed_loop.preset_frequency_error(data, 1.8, 252, 0, 260e3) == pytest.approx(-50e3, abs=3e3)
-
-
-def test_preset_frequency_error_stops_at_the_first_correction():
-    # the word leaves the preset at 70 ns, after which the clock would read 1 MHz off
-    data = dco_waves(bench.TARGET_HZ, [252, 256], switch_s=70e-9)
-    fast = dco_waves(bench.TARGET_HZ + 1e6, [252])
-    late = data["time"] >= 70e-9
-    data["v(xchip.clk)"][late] = fast["v(xchip.clk)"][late]
-    assert closed_loop.preset_frequency_error(data, 1.8, 252, 0, 260e3) == pytest.approx(0.0, abs=5e3)
-    # a correction before two reference periods have passed leaves nothing to measure
-    with pytest.raises(MeasureError):
-        closed_loop.preset_frequency_error(dco_waves(bench.TARGET_HZ, [252, 256], switch_s=30e-9), 1.8, 252, 0, 260e3)
