@@ -1551,6 +1551,27 @@ initial error from 8 to 11 ps, 0.22 keeps that only up to 10.5 ps, and 0.32 ring
 window. The whole-loop bench uses 0.21 and places its initial error at 9.5 ps.
 
 
+Loop bench: the lock pin a cycle sooner
+---------------------------------------
+
+Two runs of the whole loop at tt at that gain and start held 9 cycles, with the flag up at cycle
+30 of 40. The loop was inside the lock window from cycle 8, and the detector's count ended at
+cycle 23, so the rest of the delay lay in the path from the detector to the pin. The detector's
+lock crosses to the reference clock twice: through ``lock_to_ref`` to the pin's gate, and through
+the status synchronizer to the sequencer, whose move to LOCKED then set ``tracking`` one edge
+later, and ``tracking`` arms the pin. The pin therefore waited three reference edges after the
+detector where two would do.
+
+The sequencer now sets ``tracking`` in the same edge as its move to LOCKED, and clears it on reset,
+on disable and on the loss of the DCO. The co-simulation wrapper bench checks that the pin follows
+the detector's lock by at most two edges (three before the change). The third run of the loop
+bench (``signoff sim signoff/arkspread.toml loop --corner tt``, schematic, host shared with three
+helper runs) repeated the earlier run's errors and TDC words cycle for cycle, raised the flag at
+cycle 29 and held 10 cycles, with a model error of 19.4% from 9.07 ps. It cost 3,591 s of CPU
+(fits 385 s, probes 791 s, closed run 2,415 s), 20.96 P against the 171 s that its own 20 ns probe
+took on the loaded host and 25.8 P against the quiet host's 139 s.
+
+
 Settling run: event-exact DCO and divider
 -----------------------------------------
 

@@ -450,8 +450,10 @@ Review of the revised verification plan
        and 40 cycles would hold 2 to 9.
      - critical
      - The preset fraction of a DCO code is fed forward from the first edge, and a balance probe
-       finds the settled phase that the initial error is set against.
-     - Rows ``lock_typical`` and ``lock_settle``.
+       finds the settled phase that the initial error is set against. The sequencer arms the lock
+       pin with its move to LOCKED, a reference edge sooner than before.
+     - Rows ``lock_typical`` and ``lock_settle``, and the co-simulation wrapper bench's check of
+       the pin's delay after the detector.
    * - W2
      - Two channels in the cycles bench cost 37 P at tt.
      - major

@@ -73,6 +73,9 @@ module sequencer (
 
     assign state_code = state;
 
+    // tracking is set with the move to LOCKED rather than decoded from the state a cycle later,
+    // because it arms the lock pin and would otherwise hold it back a reference cycle.
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             state        <= IDLE;
@@ -87,6 +90,7 @@ module sequencer (
             search_start <= 1'b0;
             use_dco_measured <= 1'b0;
             use_measured <= 1'b0;
+            tracking     <= 1'b0;
         end else if (!enable) begin
             state        <= IDLE;
             timer        <= '0;
@@ -97,13 +101,15 @@ module sequencer (
             search_start <= 1'b0;
             use_dco_measured <= 1'b0;
             use_measured <= 1'b0;
+            tracking     <= 1'b0;
             preset_mode  <= preset_start;
             band         <= preset_band;
             trim         <= preset_trim;
         end else if (state != IDLE && state != BIAS && state != DCO_START && state != FAILED &&
                      dco_stopped) begin
-            state   <= FAILED;
-            failure <= DCO_LOST;
+            state    <= FAILED;
+            failure  <= DCO_LOST;
+            tracking <= 1'b0;
         end else begin
             timer <= timer + 16'd1;
             case (state)
@@ -175,9 +181,10 @@ module sequencer (
                 ACQUIRE:
                     if (locked && (preset_mode || timer > 16'(PULL_CYCLES))) begin
                         timer <= '0;
-                        if (preset_mode)
-                            state <= LOCKED;
-                        else
+                        if (preset_mode) begin
+                            state    <= LOCKED;
+                            tracking <= 1'b1;
+                        end else
                             state <= MEASURE_DCO;
                     end else if (timer == 16'(ACQUIRE_TIMEOUT)) begin
                         state   <= FAILED;
@@ -236,8 +243,9 @@ module sequencer (
                     end
                 TRACK:
                     if (locked && timer > 16'(PULL_CYCLES)) begin
-                        timer <= '0;
-                        state <= LOCKED;
+                        timer    <= '0;
+                        state    <= LOCKED;
+                        tracking <= 1'b1;
                     end else if (timer == 16'(ACQUIRE_TIMEOUT)) begin
                         state   <= FAILED;
                         failure <= NO_TRACK;
@@ -263,7 +271,6 @@ module sequencer (
             lms_run     <= 1'b0;
             lms_load    <= 1'b1;
             training    <= 1'b0;
-            tracking    <= 1'b0;
             normalize   <= 1'b0;
         end else begin
             loop_run    <= state >= ACQUIRE && state <= LOCKED;
@@ -283,7 +290,6 @@ module sequencer (
             lms_load    <= preset_mode || state < MEASURE_TDC || (state == MEASURE_DCO && !trained) ||
                            state == FAILED;
             training    <= state == TRAIN || state == MEASURE_TDC || (state == MEASURE_DCO && trained);
-            tracking    <= state == LOCKED;
             normalize   <= !preset_mode;
         end
     end

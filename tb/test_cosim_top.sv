@@ -22,6 +22,7 @@ module test_cosim_top #(
     int bad = 0;
     int moduli [64];
     int first_lock = -1;
+    int first_detect = -1;
     logic [4:0] band_pins;
     logic [3:0] trim_pins;
 
@@ -55,6 +56,7 @@ module test_cosim_top #(
             bad++;
         if (edge_index >= 0) moduli[edge_index] = 6'(~word[5:0]);
         if (first_lock < 0 && word[41]) first_lock = edge_index;
+        if (first_detect < 0 && wrapper.dut.lock_fb) first_detect = edge_index;
     endtask
 
     always #5 ref_clk = ~ref_clk;
@@ -87,6 +89,9 @@ module test_cosim_top #(
         check(moduli[EDGES - 1] != moduli[EDGES - 2] || moduli[EDGES - 2] != moduli[EDGES - 3],
               "the modulus moves on a fractional channel");
         check(first_lock > 20 && first_lock < EDGES, $sformatf("lock after the preset start (edge %0d)", first_lock));
+        // two synchronizer flops, with the pin armed on the move to LOCKED
+        check(first_detect >= 0 && first_lock - first_detect <= 2,
+              $sformatf("lock pin %0d cycles after the detector's lock (at most 2)", first_lock - first_detect));
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "test_cosim_top failed");
         $finish(0);

@@ -44,7 +44,7 @@ names its run. No block is drawn yet.
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
 | Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.542 / 1.533 / 1.563 MHz, 0.573 / 0.575 / 0.569 dB, 1.16 / 0.51 / 0.66 ppm, 167.5 / 167.7 / 179.0 us | model, `model` bench (`signoff sim`, one corner a run) |
-| Whole loop on transistors, lock held | at least 10 cycles | 9 at tt, flag up at cycle 30 (not met) | schematic, `loop` bench in a local CI run |
+| Whole loop on transistors, lock held | at least 10 cycles | 10 at tt, flag up at cycle 29 | schematic, `loop` bench (`signoff sim`, tt) |
 | Settling run, lock held | at least 10 cycles | 14 (outside CI, same deck) / 15 / 10 | event-driven DCO and divider, the rest schematic, `settle` bench in a local CI run |
 | Model against the loop runs | at most 20% | 19.4% (whole loop, tt); 16.5% (outside CI, same deck) / 19.4% / 17.2% (settle) | model and schematic, `loop` and `settle` benches in a local CI run |
 | Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 0 at every corner, 26.2 / 24.0 / 28.4 mW, N = 30.639 | schematic, `cycles` bench in a local CI run |
@@ -55,7 +55,7 @@ reads another's results.
 
 The closed-loop benches (`loop`, `settle` and `cycles`) run in CI at every corner that their rows
 name. The whole loop holds 1,537 MOSFET instances and locks at tt from 9.1 ps off its settled
-phase, but its flag rises at cycle 30 of 40, so it holds 9 cycles against 10. The settling run
+phase, with its flag up at cycle 29 of 40, so it holds 10 cycles. The settling run
 drives an XSPICE oscillator from the DCO's fitted tuning law, with the divider in the logic's
 image and the TADR, fine DTC, TDC, bias and driver on transistors. The cycles bench checks ten
 comparisons on N = 30.639 with every block on transistors. The CPU of every run is counted in P,
