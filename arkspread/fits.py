@@ -11,13 +11,14 @@ from arkspread.measure import MeasureError
 
 # DCO tuning
 
-def tuning(corner, folder, runs, name):
-    """DCO frequency of each (band, fine code) pair, stand-in loads."""
-    run_ngspice(decks.tuning_deck(corner, folder, runs, name), f"DCO tuning ({len(runs)} runs)")
+def tuning(corner, folder, runs, name, stop=decks.TUNING_STOP_S, step=decks.TUNING_STEP_S, start=4e-9):
+    """DCO frequency of each (band, fine code) pair, stand-in loads, over the whole periods from
+    `start` to the end of a transient to `stop` with a step limit of `step`."""
+    run_ngspice(decks.tuning_deck(corner, folder, runs, name, stop, step), f"DCO tuning ({len(runs)} runs)")
     frequencies = []
     for run in range(len(runs)):
         data = measure.read_wrdata(folder / f"{name}{run}.txt")
-        frequencies.append(measure.frequency(data["time"], data["v(clk)"], corner.vdd / 2, start=4e-9))
+        frequencies.append(measure.frequency(data["time"], data["v(clk)"], corner.vdd / 2, start=start))
     return np.array(frequencies)
 
 
@@ -377,13 +378,18 @@ def tdc_fit(corner, folder):
     return found["lsb_ps"] * 1e-12, found["offset_ps"] * 1e-12
 
 
+FIT_BANDS = (0, 8, 16, 24, 31)
+FIT_TUNING = {"stop": 6e-9, "step": 4e-12, "start": 3e-9}
+
+
 def dco_fit(corner, folder):
-    """Band frequencies at mid-code (every fourth band, the rest by 1/f^2) and fine gains."""
+    """Band frequencies at mid-code (every eighth band, the rest by 1/f^2) and fine gains."""
     from arkspread import model
-    measured = list(range(0, 32, 4)) + [31]
-    middle = tuning(corner, folder, [(band, model.FINE_MID) for band in measured], "fit_bands")
+    measured = list(FIT_BANDS)
+    middle = tuning(corner, folder, [(band, model.FINE_MID) for band in measured], "fit_bands", **FIT_TUNING)
     if not np.all(np.diff(middle) > 0):
         raise BenchError("the DCO frequency does not rise with the band code")
+    known = {(band, model.FINE_MID): frequency for band, frequency in zip(measured, middle)}
 
     # Band capacitance is linear in the code, so interpolate 1/f^2.
     inverse = np.interp(np.arange(32), measured, 1 / middle ** 2)
@@ -394,7 +400,11 @@ def dco_fit(corner, folder):
     pair = sorted({index, min(index + 1, 31) if bands[index] < TARGET_HZ else max(index - 1, 0)})
     codes = [0, model.FINE_MID, 511]
     runs = [(band, code) for band in pair for code in codes]
-    found = tuning(corner, folder, runs, "fit_fine").reshape(len(pair), len(codes))
+
+    # run only the pairs that the band runs did not cover
+    needed = [run for run in runs if run not in known]
+    known.update(zip(needed, tuning(corner, folder, needed, "fit_fine", **FIT_TUNING)))
+    found = np.array([known[run] for run in runs]).reshape(len(pair), len(codes))
     slopes, curvatures = [], []
     for band, row in zip(pair, found):
         offsets = np.array(codes) - model.FINE_MID

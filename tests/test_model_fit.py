@@ -22,14 +22,15 @@ def lc_frequency(band, code):
 def test_dco_fit_interpolates_the_bands(tmp_path, monkeypatch):
     calls = []
 
-    def fake_tuning(corner, folder, runs, name):
+    def fake_tuning(corner, folder, runs, name, **settings):
         calls.append(len(runs))
+        assert settings == fits.FIT_TUNING
         return np.array([lc_frequency(band, code) for band, code in runs])
 
     monkeypatch.setattr(fits, "tuning", fake_tuning)
     bands, gains, curvature = fits.dco_fit(corner(tmp_path), tmp_path)
     print(f"model fit test: {calls} runs, bands {bands[0] / 1e9:.4f} to {bands[-1] / 1e9:.4f} GHz")
-    assert calls == [9, 6]
+    assert calls == [5, 6]
     for band in (5, 13, 22):
         assert bands[band] == pytest.approx(lc_frequency(band, 256), rel=2e-4)
     index = int(np.argmin(np.abs(np.array(bands) - fits.TARGET_HZ)))
@@ -38,9 +39,44 @@ def test_dco_fit_interpolates_the_bands(tmp_path, monkeypatch):
     assert gains[31] > gains[0]
 
 
+def test_dco_fit_reuses_a_band_run_at_mid_code(tmp_path, monkeypatch):
+    # move the target next to band 16, which the band runs measure at mid-code
+    runs_made = []
+
+    def fake_tuning(corner, folder, runs, name, **settings):
+        runs_made.extend(runs)
+        return np.array([lc_frequency(band, code) for band, code in runs])
+
+    monkeypatch.setattr(fits, "tuning", fake_tuning)
+    monkeypatch.setattr(fits, "TARGET_HZ", lc_frequency(16, 256) + 1e6)
+    bands, gains, curvature = fits.dco_fit(corner(tmp_path), tmp_path)
+    print(f"model fit test: runs {runs_made}")
+    assert len(runs_made) == len(set(runs_made)) == 10
+    assert (16, 256) in runs_made and (16, 0) in runs_made and (17, 256) in runs_made
+    assert bands[16] == pytest.approx(lc_frequency(16, 256), rel=1e-6)
+
+
+def test_tuning_deck_takes_its_length_and_step(tmp_path):
+    deck = fits.decks.tuning_deck(corner(tmp_path), tmp_path, [(16, 256), (17, 0)], "tune", 6e-9, 4e-12)
+    text = deck.read_text()
+    assert text.count("tran 4.000e-12 6.000e-09") == 2 and "wrdata tune1.txt v(clk)" in text
+    deck = fits.decks.tuning_deck(corner(tmp_path), tmp_path, [(16, 256)], "tune")
+    assert "tran 2.000e-12 8.000e-09" in deck.read_text()
+
+
+def test_tdc_fit_deck_sweeps_at_its_period(tmp_path):
+    text = fits.decks.tdc_fit_deck(corner(tmp_path), tmp_path).read_text()
+    # 17 comparisons from -80 to +80 ps, each retimed 3 ns after its start, and one clock edge more
+    assert "vck ckn 0 pulse(1.8 0 1n 25p 25p 5n 7.0000e-09)" in text
+    assert "vst stn 0 pulse(1.8 0 5n 25p 25p 0.8n 7.0000e-09)" in text
+    assert "vsp spn 0 pulse(1.8 0 4.9200e-09 25p 25p 0.8n 7.0100e-09)" in text
+    assert "tran 10p 1.2800e-07 0 20p" in text
+
+
 def test_dco_fit_refuses_a_falling_band_table(tmp_path, monkeypatch):
     monkeypatch.setattr(fits, "tuning",
-                        lambda corner, folder, runs, name: np.array([lc_frequency(31 - band, code) for band, code in runs]))
+                        lambda corner, folder, runs, name, **settings: np.array([lc_frequency(31 - band, code)
+                                                                                  for band, code in runs]))
     with pytest.raises(BenchError):
         fits.dco_fit(corner(tmp_path), tmp_path)
 
