@@ -146,13 +146,13 @@ def _values(numbers):
     return " ".join(f"({number})" if number < 0 else f"{number}" for number in numbers)
 
 
-def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12, stride=4):
+def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12, stride=4, trim_step=10e-12):
     """The tadr deck with its null searches swapped for `searches`, at nominal supply and without
     the shortest cycles. Each search is a dict of TADR_COLUMNS: code, sign, whether a single point
     goes first, and the first estimate ca*null[ia] + cb*null[ib] + cd*null[ic] + cc, where a first
     search at m = 0 starts from the deck's own single point. The deck searches the trim code by
     the sequencer's rule, stepping `stride` codes at a time while they fire early, or takes `trim`
-    when given, with a 10 ps step limit, and searches the nulls with a step limit of `step`."""
+    when given, with a step limit of `trim_step`, and searches the nulls with a step limit of `step`."""
     template = TADR_BENCH.read_text()
     first, last = (template.find(marker) for marker in TADR_SEARCHES)
     if first < 0 or last < first or TADR_STEP not in template:
@@ -172,7 +172,7 @@ def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12
              f"let cc = vector({len(searches)})*0"]
     lines += [f"let cc[{index}] = {value:.6e}" for index, value in enumerate(columns["cc"]) if value]
     lines += [f"let half = {half:.3e}", "let fullsweep = 0", f"let stride = {int(stride)}", "let shortest = 0",
-              f"let knowntrim = {-1 if trim is None else int(trim)}", "let steplimits = vector(3)*0 + 10e-12",
+              f"let knowntrim = {-1 if trim is None else int(trim)}", f"let steplimits = vector(3)*0 + {trim_step:.3e}",
               f"let steplimits[1] = {step:.3e}", ""]
     body = template[:first] + "\n".join(lines) + template[last + len(TADR_SEARCHES[1]):]
     body = body.split("\n", 1)[1]

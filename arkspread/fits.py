@@ -96,6 +96,7 @@ TRIM_CODES = 16
 SHIFT_SPREAD = (0.97, 1.03)
 FIT_HALF = 4e-12
 FIT_STEP = 10e-12
+FIT_TRIM_STEP = 20e-12
 NEAR_RUNS = 3
 
 
@@ -294,7 +295,8 @@ def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
     """
     period = 1 / TARGET_HZ
     codes = fit_codes(fractions)
-    run_ngspice(decks.tadr_deck(corner, folder, "tadr_fit", fit_searches(codes, period), half=FIT_HALF, step=FIT_STEP),
+    run_ngspice(decks.tadr_deck(corner, folder, "tadr_fit", fit_searches(codes, period), half=FIT_HALF, step=FIT_STEP,
+                                trim_step=FIT_TRIM_STEP),
                 f"TADR fit ({len(codes) + 1} codes)")
     cycles = tadr_cycles(corner, folder)
     trim = tadr_trim(cycles, workers)

@@ -1840,3 +1840,61 @@ counted under heavy contention runs 20 to 40% above the same run on a quiet host
 of that CI run was about 110 minutes, set by the whole loop, which started first and ended last
 (96 minutes for 63 CPU minutes). The loop bench now raises its own priority where the host
 allows it, so that the other benches fill the remaining cores around it.
+
+Model bench: cost of its fits
+-----------------------------
+
+The model bench spends nearly all of its CPU in its block fits. Before this change, at tt
+(``signoff sim signoff/arkspread.toml model --corner tt``, schematic, one simulation at a time on
+a quiet host), the TADR fit took 145 s, the TDC sweep 66 s, the DCO tuning 78 s in fifteen runs
+and the fine-DTC slope 7 s, 296 s in all. The fits now run as follows.
+
+- The DCO fit measures bands 0, 8, 16, 24 and 31 at mid-code instead of every fourth band, and
+  interpolates the others in 1/f² as before. On the earlier tt runs, the five bands reproduce
+  bands 4, 12, 20 and 28 within 0.46 MHz. A fine-code run that the band runs have already made
+  is not repeated (band 31 at mid-code at ss_hot).
+- Each tuning run lasts 6 ns instead of 8 ns, its frequency is taken from 3 ns on instead of 4 ns,
+  and its step limit is 4 ps instead of 2 ps. The kicked oscillator is still speeding up by about
+  0.3 MHz a nanosecond at 8 ns, so the shorter runs read the band table 1 to 3 MHz lower. The
+  settle, loop and cycles benches pick their preset codes with the earlier 8 ns and 2 ps runs.
+- The TDC sweep runs from -80 to +80 ps (17 comparisons instead of 21), one comparison every 7 ns
+  instead of 10 ns. The clock still stays high for 5 ns and every start still comes 4 ns after
+  its clock edge, so only the low phase is shorter, and each word is retimed 3 ns after its
+  start. The words beyond ±80 ps were clipped at tt and at ff_cold already.
+- The TADR fit's trim sweep runs at a step limit of 20 ps instead of 10 ps. Its null searches keep
+  10 ps.
+
+Step limits
+~~~~~~~~~~~
+
+Both new limits were compared with runs at half the limit at every corner, on the netlists that
+``signoff sim`` wrote for the bench (schematic). A tenth of a margin comes from the section "Model
+bench: circuit faults", where every row is met from -60 to +60 Hz a code squared of fine-DCO
+curvature, from 0.5 to 2 times the fine-DCO gain and with the band table moved by up to 60 MHz.
+
+=======================================  ============  ============  ============  ===============
+DCO tuning, 4 ps against 2 ps            tt            ss_hot        ff_cold       tenth of margin
+=======================================  ============  ============  ============  ===============
+curvature, Hz a code squared             29.99, 28.73  26.97, 26.82  29.98, 29.84  3
+fine gain at 3.05 GHz, kHz a code        260.50,       247.68,       280.27,       5%
+                                         260.85        247.55        280.34
+band table, 4 ps less 2 ps               -1.39 to      -1.24 to      -1.39 to      6 MHz
+                                         -0.89 MHz     -0.79 MHz     -1.07 MHz
+=======================================  ============  ============  ============  ===============
+
+The trim sweep at 20 ps read the same two bits at every trim code that the sweep at 10 ps read
+(codes 0, 4, 8 and 5 at tt, 0, 4 and 1 at ss_hot, and 0, 4, 8, 12, 15, 13 and 14 at ff_cold) and
+picked the same code (5, 1 and 14), with 35% fewer time points. The searches that follow at 10 ps
+start from the reference lead that the sweep measured, so their pairs land slightly differently.
+
+=======================================  ==================  ==================  ==================
+TADR fit, trim sweep at 20 ps and 10 ps  tt                  ss_hot              ff_cold
+=======================================  ==================  ==================  ==================
+gain                                     8.535, 8.512        8.381, 8.381        7.980, 7.944
+branch shift, m > 0                      0.9993, 0.9992      0.9915, 0.9915      1.0132, 1.0129
+branch shift, m < 0                      1.0060, 1.0061      0.9991, 0.9991      1.0156, 1.0158
+null                                     -28.20, -28.18 ps   -42.23, -42.23 ps   -18.61, -18.57 ps
+=======================================  ==================  ==================  ==================
+
+Every move is far inside the chord spread of the fit at 10 ps, where two fits with their pairs
+placed differently read gains 3% apart (TADR deck: step limits).

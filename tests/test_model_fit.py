@@ -219,12 +219,13 @@ def test_gains_from_one_deck(tmp_path, monkeypatch):
     cycles = trim_cycles([(0, 1, 1), (4, 1, 1), (8, 0, 0), (5, 1, 1), (6, 0, 1)]) + pair_cycles(balances, slopes)
     decks = []
     monkeypatch.setattr(fits.decks, "tadr_deck",
-                        lambda corner, folder, name, searches, trim=None, half=0, step=0: decks.append((name, trim)) or folder)
+                        lambda corner, folder, name, searches, trim=None, half=0, step=0, **settings:
+                        decks.append((name, trim, settings)) or folder)
     monkeypatch.setattr(fits, "run_ngspice", lambda deck, name: 1.0)
     monkeypatch.setattr(fits, "tadr_cycles", lambda corner, folder: cycles)
     fit = fits.tadr_gains(corner(tmp_path), tmp_path)
     print(f"model fit test: {fit}")
-    assert decks == [("tadr_fit", None)]
+    assert decks == [("tadr_fit", None, {"trim_step": fits.FIT_TRIM_STEP})]
     assert fit.trim == 6
     assert fit.positive == pytest.approx(1.02) and fit.negative == pytest.approx(0.98)
     # gain weighed by use: 128 at m = 0, 64 each at +3 and -5
@@ -241,7 +242,7 @@ def test_gains_add_a_deck_for_a_code_outside_the_first(tmp_path, monkeypatch):
     runs = []
     monkeypatch.setattr(fits, "fit_codes", lambda fractions: [-5, -4, 4])
     monkeypatch.setattr(fits.decks, "tadr_deck",
-                        lambda corner, folder, name, searches, trim=None, half=0, step=0: runs.append((name, trim, searches)) or folder)
+                        lambda corner, folder, name, searches, trim=None, half=0, step=0, **settings: runs.append((name, trim, searches)) or folder)
     monkeypatch.setattr(fits, "run_ngspice", lambda deck, name: 1.0)
     monkeypatch.setattr(fits, "tadr_cycles", lambda corner, folder: first if len(runs) == 1 else second)
     fit = fits.tadr_gains(corner(tmp_path), tmp_path)
@@ -258,10 +259,13 @@ def test_tadr_deck_takes_the_fit_searches(tmp_path):
     assert "compose im values 0 4 3 (-5) (-4)" in text and "compose irough values 1 1 0 1 0" in text
     assert "let knowntrim = -1" in text and "let half = 4.000e-12" in text and "let shortest = 0" in text
     assert "let stride = 4" in text and "let fullsweep = 0" in text
+    assert "let steplimits = vector(3)*0 + 1.000e-11" in text and "let steplimits[1] = 1.000e-11" in text
     assert 'echo "tadr: mismatch sample' not in text
     assert text.count("compose im values") == 1
     deck = fits.decks.tadr_deck(corner(tmp_path), tmp_path, "more", fits.fit_searches([3], PERIOD, {3: 1e-10}), 6)
     assert "let knowntrim = 6" in deck.read_text() and "let cc[0] = 1.000000e-10" in deck.read_text()
+    deck = fits.decks.tadr_deck(corner(tmp_path), tmp_path, "tadr_fit", fits.fit_searches([4], PERIOD), trim_step=20e-12)
+    assert "let steplimits = vector(3)*0 + 2.000e-11" in deck.read_text()
 
 
 def test_tadr_deck_needs_its_search_table(tmp_path, monkeypatch):
