@@ -363,9 +363,9 @@ def fine_dtc_lsb(corner, folder):
 
 
 def tdc_fit(corner, folder):
-    """TDC LSB and offset from a sweep of t_stop - t_start from -100 to +100 ps in 10 ps steps.
+    """TDC LSB and offset from a sweep of t_stop - t_start from -80 to +80 ps in 10 ps steps.
 
-    The sweep spans about ten words at the slowest corner (21 ps LSB) and runs past the +-8 LSB
+    The sweep spans about eight words at the slowest corner (21 ps LSB) and runs past the +-8 LSB
     range at the fastest (7 ps), which is enough for the slope and the zero that the model takes.
     """
     from arkspread.benches import tdc as tdc_bench

@@ -1898,3 +1898,61 @@ null                                     -28.20, -28.18 ps   -42.23, -42.23 ps  
 
 Every move is far inside the chord spread of the fit at 10 ps, where two fits with their pairs
 placed differently read gains 3% apart (TADR deck: step limits).
+
+Results
+~~~~~~~
+
+``signoff sim signoff/arkspread.toml model --corner CORNER`` (model, on fits of the schematic) gave
+the figures below before and after the change, with the fits run one simulation at a time. The
+earlier tt run had the host to itself, and every other run shared it with simulations that held a
+load of 4 to 7 on its 8 cores, which stretched their CPU: the unchanged TADR deck took 145 s at tt
+alone and 151 s at a load of 3. The estimate scales each fit's earlier CPU by its count of time
+points.
+
+=======================================  ==================  ==================  ==================
+Figure, before and after                 tt                  ss_hot              ff_cold
+=======================================  ==================  ==================  ==================
+bandwidth                                1.532, 1.544 MHz    1.510, 1.506 MHz    1.563, 1.506 MHz
+peaking                                  0.574, 0.573 dB     0.579, 0.580 dB     0.569, 0.580 dB
+frequency error                          1.05, 1.12 ppm      0.47, 0.42 ppm      0.66, 0.30 ppm
+cold start to lock                       166.9, 177.6 us     167.8, 166.5 us     179.0, 188.2 us
+cycles out of lock                       0, 0                0, 0                0, 0
+TADR fit CPU                             145, 147 s          145, 178 s          225, 206 s
+TDC sweep CPU                            66, 56 s            58, 52 s            92, 69 s
+DCO tuning CPU, both decks               78, 22 s            75, 21 s            82, 32 s
+fine-DTC slope CPU                       7, 5 s              7, 6 s              6, 5 s
+bench CPU (``cpu_s``)                    296, 229 s          286, 257 s          405, 313 s
+time points, all fits                    112,901, 60,458     112,893, 59,661     118,140, 62,893
+estimate by time points                  296, 198 s (1.4 P)  286, 193 s (1.4 P)  405, 280 s (2.0 P)
+=======================================  ==================  ==================  ==================
+
+The fitted figures moved as below. A tenth of the margin is 3 Hz a code squared of curvature, 5% of
+fine-DCO gain and 6 MHz of band table (see above). The TDC rows are met from 1 to 2 times its
+fitted LSB, and ff_cold fails at 0.7 times, so a tenth is 3%. Its offset has -5 to +20 LSB, a
+tenth being 0.5 LSB. The TADR's figures are in the table above and the fine-DTC deck is unchanged.
+
+=======================================  ==================  ==================  ==================
+Fitted figure, before and after          tt                  ss_hot              ff_cold
+=======================================  ==================  ==================  ==================
+band table, after less before            -2.6 to -1.6 MHz    -1.9 to -1.2 MHz    -2.9 to -1.9 MHz
+fine-DCO gain at 3.05 GHz                261.4, 260.5 kHz    249.9, 247.7 kHz    280.7, 280.3 kHz
+fine-DCO curvature                       29.24, 29.99        29.10, 26.97        29.61, 29.98
+TDC LSB                                  11.518, 11.515 ps   20.912, 20.751 ps   6.906, 6.923 ps
+TDC offset                               -4.95, -4.93 ps     13.96, 14.63 ps     -9.25, -9.27 ps
+=======================================  ==================  ==================  ==================
+
+Every fitted figure moved by less than a tenth of its margin. The model's bandwidth and cold start
+do not follow the fitted figures smoothly, so they moved by more than a tenth of their rows'
+margins (0.056 MHz and 8.3 us). Scaling one figure of the earlier ff_cold fits at a time, by 0.1%
+(TADR gain, TDC LSB, fine-DCO gain) or by 1% (TDC offset, TADR null, fine-DCO curvature), moved
+the bandwidth between 1.492 and 1.568 MHz and the cold start between 168.8 and 198.6 us. The cold
+start moves in whole LMS training blocks of 1,024 reference cycles (10.24 us): the new fits
+trained for 7,168 cycles against 6,144 at tt and for 8,192 against 7,168 at ff_cold, and at tt
+0.5% more or less TADR gain or TDC LSB alone takes the earlier fits to 177 us. Neither figure
+comes near its limit.
+
+With the planted fault ``fault_circuit_model`` applied to a copy of the project, the bench still
+fails ``frequency_accuracy``. At ff_cold it fitted a curvature of 287 Hz a code squared and read
+685.0 ppm and 9,320 cycles out of lock in 262 CPU s. At tt, before the trim sweep's step limit
+changed, it fitted 264 Hz a code squared and read 577.9 ppm and 9,286 cycles out of lock in 250
+CPU s. The fault was not rerun at ss_hot.
