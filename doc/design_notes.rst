@@ -1922,14 +1922,14 @@ TDC sweep CPU                            66, 56 s            58, 52 s           
 DCO tuning CPU, both decks               78, 22 s            75, 21 s            82, 32 s
 fine-DTC slope CPU                       7, 5 s              7, 6 s              6, 5 s
 bench CPU (``cpu_s``)                    296, 229 s          286, 257 s          405, 313 s
-time points, all fits                    112,901, 60,458     112,893, 59,661     118,140, 62,893
+time points, all fits                    112.9 k, 60.5 k     112.9 k, 59.7 k     118.1 k, 62.9 k
 estimate by time points                  296, 198 s (1.4 P)  286, 193 s (1.4 P)  405, 280 s (2.0 P)
 =======================================  ==================  ==================  ==================
 
 The fitted figures moved as below. A tenth of the margin is 3 Hz a code squared of curvature, 5% of
-fine-DCO gain and 6 MHz of band table (see above). The TDC rows are met from 1 to 2 times its
-fitted LSB, and ff_cold fails at 0.7 times, so a tenth is 3%. Its offset has -5 to +20 LSB, a
-tenth being 0.5 LSB. The TADR's figures are in the table above and the fine-DTC deck is unchanged.
+fine-DCO gain and 6 MHz of band table (see above). The model's rows are met from 1 to 2 times the
+fitted TDC LSB and fail at ff_cold at 0.7 times, so a tenth is 3%. They are met with the TDC
+offset anywhere from -5 to +20 LSB, so a tenth is 0.5 LSB. The TADR's figures are in the table above and the fine-DTC deck is unchanged.
 
 =======================================  ==================  ==================  ==================
 Fitted figure, before and after          tt                  ss_hot              ff_cold
@@ -1942,8 +1942,8 @@ TDC offset                               -4.95, -4.93 ps     13.96, 14.63 ps    
 =======================================  ==================  ==================  ==================
 
 Every fitted figure moved by less than a tenth of its margin. The model's bandwidth and cold start
-do not follow the fitted figures smoothly, so they moved by more than a tenth of their rows'
-margins (0.056 MHz and 8.3 us). Scaling one figure of the earlier ff_cold fits at a time, by 0.1%
+do not follow the fitted figures smoothly, and at tt and ff_cold they moved by more than a tenth
+of their rows' margins (0.056 MHz and 8.3 us). Scaling one figure of the earlier ff_cold fits at a time, by 0.1%
 (TADR gain, TDC LSB, fine-DCO gain) or by 1% (TDC offset, TADR null, fine-DCO curvature), moved
 the bandwidth between 1.492 and 1.568 MHz and the cold start between 168.8 and 198.6 us. The cold
 start moves in whole LMS training blocks of 1,024 reference cycles (10.24 us): the new fits
