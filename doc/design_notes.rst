@@ -1273,14 +1273,14 @@ TDC with keepers at the crossings
 ``signoff sim`` of the tdc deck at the four crossings (a scratch configuration that adds them to
 the locked limits, not committed; schematic, TDC with the latch keepers) gives:
 
-======================  ==========  ============  ===============  ==========  =======
-Crossing                LSB         Zero input    Distinct words   Monotonic   Bubbles
-======================  ==========  ============  ===============  ==========  =======
-ss, 1.71 V, -40 C, high 22.25 ps    +2.54 LSB     15               yes         0
-ff, 1.71 V, 125 C, low  5.62 ps     -9.00 LSB     17               yes         1
-ss, 1.71 V, 125 C, low  21.33 ps    +0.74 LSB     17               yes         0
-ff, 1.89 V, -40 C, high 6.96 ps     -1.32 LSB     16               yes         0
-======================  ==========  ============  ===============  ==========  =======
+=======================  ==========  ============  ===============  ==========  =======
+Crossing                 LSB         Zero input    Distinct words   Monotonic   Bubbles
+=======================  ==========  ============  ===============  ==========  =======
+ss, 1.71 V, -40 C, high  22.25 ps    +2.54 LSB     15               yes         0
+ff, 1.71 V, 125 C, low   5.62 ps     -9.00 LSB     17               yes         1
+ss, 1.71 V, 125 C, low   21.33 ps    +0.74 LSB     17               yes         0
+ff, 1.89 V, -40 C, high  6.96 ps     -1.32 LSB     16               yes         0
+=======================  ==========  ============  ===============  ==========  =======
 
 The zero input misses its 2 LSB at the first two, as it did without the keepers (+2.5 and
 -9.1 LSB), and the ff, 1.71 V, 125 C crossing still shows a bubble. At ff with high passives the
@@ -1792,19 +1792,19 @@ The loop, settle and cycles benches are back in ``signoff/arkspread.toml`` and e
 its own block fits. A local ``.ci/run`` on a clean clone of the submitted tree (schematic, every
 figure below from that run) gave:
 
-=========================  ===================  ===================  ===================
-Figure                     tt                   ss_hot               ff_cold
-=========================  ===================  ===================  ===================
-loop: held cycles          9, flag at 30        not run              not run
-loop: model error          19.4%, from 9.1 ps   not run              not run
-settle: held cycles        not measured (below)  15, flag at 28       10, flag at 33
-settle: model error        not measured (below)  19.4%, from 12.9 ps  17.2%, from 10.6 ps
-cycles: checked cycles     10                   10                   10
-cycles: count errors       0                    0                    0
-cycles: wrong corrections  0                    0                    0
-cycles: power              26.2 mW              24.0 mW              28.4 mW
-cycles: coarse codes       -6 to +7             -7 to +7             -6 to +6
-=========================  ===================  ===================  ===================
+=========================  =====================  =====================  ===================
+Figure                     tt                     ss_hot                 ff_cold
+=========================  =====================  =====================  ===================
+loop: held cycles          9, flag at 30          not run                not run
+loop: model error          19.4%, from 9.1 ps     not run                not run
+settle: held cycles        not measured (below)   15, flag at 28         10, flag at 33
+settle: model error        not measured (below)   19.4%, from 12.9 ps    17.2%, from 10.6 ps
+cycles: checked cycles     10                     10                     10
+cycles: count errors       0                      0                      0
+cycles: wrong corrections  0                      0                      0
+cycles: power              26.2 mW                24.0 mW                28.4 mW
+cycles: coarse codes       -6 to +7               -7 to +7               -6 to +6
+=========================  =====================  =====================  ===================
 
 The settle run at tt was stopped by the host's out-of-memory killer in its closed run, because its
 deck then kept every node and the host also carried other simulations. The loop, settle and

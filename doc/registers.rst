@@ -30,8 +30,9 @@ Address  Name             Access  Fields                                        
 0x28     TRIM_RULE        RW      [2:0] early bit (1), [6:4] late bit (4)                        early < late <= 5
 0x2C     GAIN_PRESETS     RW      [15:0] DCO gain (6324), [31:16] TDC gain (793)                 both nonzero
 0x30     MONITOR_LIMITS   RW      [7:0] mean limit (32), [23:8] mean-square limit (4096)         reserved bits zero
-0x40     STATUS           RO      [3:0] state, [7:4] failure, [8] lock, [9] lol, [10] refused,
-                                  [11] fine word at an end, [12] mean flag, [13] square flag,
+0x40     STATUS           RO      [3:0] state, [7:4] failure, [8] lock, [9] lol,
+                                  [10] refused, [11] fine word at an end, [12] mean flag,
+                                  [13] square flag,
                                   [14] LMS failed, [15] reference stopped, [16] DCO stopped
 0x44     MONITOR          RO      [15:0] mean, [31:16] mean square
 0x48     MEASURED         RO      [15:0] DCO gain, [31:16] TDC gain
@@ -103,7 +104,7 @@ BAND          3       8192, and 16 for clk_fb to follow a window     2, 3, 4
 TRIM          4       64 a code, 16 codes                            5
 ACQUIRE       5       4096, lock counted after 1024 cycles of pull   6
 MEASURE_DCO   7       2048, or a zero gain                           8
-TRAIN         8       16384, 1024 of pull, settled after 6144       9, 10
+TRAIN         8       16384, 1024 of pull, settled after 6144        9, 10
 MEASURE_TDC   6       2048, or a zero gain                           7
 MEASURE_DCO   7       2048, or a zero gain, on the training word     8
 TRACK         9       4096, lock counted after 1024 cycles of pull   11
@@ -166,23 +167,23 @@ clk_fb cycles, read 64 reference cycles after each step.
 Clock-domain crossings
 ----------------------
 
-==================================================  ================  ========================================
-Signal                                              Direction         Scheme
-==================================================  ================  ========================================
-register settings (one word)                        ref_clk to clk_fb held word, toggle request and acknowledge
-sequencer levels, count window, trim and trim mode  ref_clk to clk_fb two-flop synchronizer
-trim code                                           ref_clk to clk_fb two-flop synchronizer, read after 64 cycles
-fine start word                                     ref_clk to clk_fb two-flop synchronizer, stable 64 cycles before use
-lock, ramp result, done and fail flags, count busy  clk_fb to ref_clk two-flop synchronizer
-band count                                          clk_fb to ref_clk held word, count busy as handshake
-monitor and measured gains (one word)               clk_fb to ref_clk held word, toggle request and acknowledge
-reference edges (watchdog)                          ref_clk to clk_fb toggle synchronizer
-clk_fb edges (watchdog)                             clk_fb to ref_clk toggle synchronizer
-clear flags                                         ref_clk to clk_fb toggle synchronizer
-start-up finished (arms loss of lock)               ref_clk to clk_fb two-flop synchronizer
-measured gains for the sequencer's zero check       clk_fb to ref_clk held word, dco_done or tdc_done as handshake
-lol and reference stopped, for STATUS               clk_fb to ref_clk two-flop synchronizer
-==================================================  ================  ========================================
+==================================================  ==================  ========================================
+Signal                                              Direction           Scheme
+==================================================  ==================  ========================================
+register settings (one word)                        ref_clk to clk_fb   held word, toggle request and acknowledge
+sequencer levels, count window, trim and trim mode  ref_clk to clk_fb   two-flop synchronizer
+trim code                                           ref_clk to clk_fb   two-flop synchronizer, read after 64 cycles
+fine start word                                     ref_clk to clk_fb   two-flop synchronizer, stable 64 cycles before use
+lock, ramp result, done and fail flags, count busy  clk_fb to ref_clk   two-flop synchronizer
+band count                                          clk_fb to ref_clk   held word, count busy as handshake
+monitor and measured gains (one word)               clk_fb to ref_clk   held word, toggle request and acknowledge
+reference edges (watchdog)                          ref_clk to clk_fb   toggle synchronizer
+clk_fb edges (watchdog)                             clk_fb to ref_clk   toggle synchronizer
+clear flags                                         ref_clk to clk_fb   toggle synchronizer
+start-up finished (arms loss of lock)               ref_clk to clk_fb   two-flop synchronizer
+measured gains for the sequencer's zero check       clk_fb to ref_clk   held word, dco_done or tdc_done as handshake
+lol and reference stopped, for STATUS               clk_fb to ref_clk   two-flop synchronizer
+==================================================  ==================  ========================================
 
 Loop arithmetic
 ---------------
@@ -272,7 +273,7 @@ change of the error, c = e - e_before, against the change of each branch's
 step, ``dp = max(m, 0) - max(m_before, 0)`` and
 ``dn = min(m, 0) - min(m_before, 0)``. The previous error and step are
 registered on every edge. A phase offset that the loop holds cancels in c.
-Branches that err in opposite directions leave an error that grows with |m|
+Branches that err in opposite directions leave an error that grows with ``|m|``
 and has a mean, and with the error itself as data the loop's integral
 absorbed that mean until as many cycles pushed each branch one way as the
 other, so the LMS never left the presets. A loop that lost lock, with every
