@@ -393,7 +393,7 @@ def settle_deck(corner, folder, name, ref_delay, stop, cells, osdi, step_s=SETTL
 
 # TADR retimer
 
-RETIMER_PERIODS = 16
+RETIMER_PERIODS = 20
 RETIMER_HIGH = 4
 RETIMER_LEAD = 8
 RETIMER_STEP_S = 5e-12

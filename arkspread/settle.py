@@ -53,6 +53,11 @@ def buffer_edge(corner, folder):
     return float(np.median(edges))
 
 
+# An output's edge is looked for within this many periods of the event that launches it. The
+# falling edges reach 2.5 periods at ss_hot.
+RETIMER_REACH = 8
+
+
 def retimer_timing(data, frequency, vdd):
     """Delays and edges of the retimer's outputs in a run of the retimer deck.
 
@@ -75,14 +80,13 @@ def retimer_timing(data, frequency, vdd):
     found, edges = {}, {}
     for index, (sign, code) in enumerate(decks.RETIMER_CYCLES):
         start = decks.RETIMER_LEAD + index * decks.RETIMER_PERIODS
-        window = (start * period, (start + decks.RETIMER_PERIODS) * period)
         for output, tap in decks.retimer_launches(sign, code).items():
             wave = data[f"v({output})"]
             for direction in ("rise", "fall"):
                 follows = (direction == "rise") != (output == "tap11b")
                 launch = (start + tap - 0.5 + (0 if follows else decks.RETIMER_HIGH)) * period
                 crossing = measure.crossings(time, wave, vdd / 2, direction)
-                crossing = crossing[(crossing > window[0]) & (crossing < window[1])]
+                crossing = crossing[(crossing > launch) & (crossing < launch + RETIMER_REACH * period)]
                 if crossing.size != 1:
                     raise MeasureError(f"retimer cycle {index} (sign {sign}, code {code}) has {crossing.size} "
                                        f"{direction} edges of {output}")
