@@ -493,11 +493,12 @@ def retimer_model(delays, edges, vdd):
     for code in range(10):
         bits = " ".join(("" if code >> bit & 1 else "~") + f"d_c{bit}" for bit in (3, 2, 1, 0))
         lines.append(f"asel{code} [ {bits} ] sel{code} retimer_and")
+    lines.append("aunpicked [ " + " ".join(f"sel{code}" for code in range(10)) + " ] unpicked retimer_nor")
 
     # one delayed path for each sign and code
-    def delay_model(name, key_rise, key_fall, output, latency):
-        rise = delays[key_rise] - edges[(output, "rise")] / 2 - latency
-        fall = delays[key_fall] - edges[(output, "fall")] / 2 - latency
+    def delay_model(name, key_rise, key_fall, output, latency, table=delays):
+        rise = table[key_rise] - edges[(output, "rise")] / 2 - latency
+        fall = table[key_fall] - edges[(output, "fall")] / 2 - latency
         if rise <= 0 or fall <= 0:
             raise BenchError(f"the retimer's {output} edge comes before its bridge can start it")
         return f".model {name} d_buffer(rise_delay={rise:.6e} fall_delay={fall:.6e})"
@@ -516,6 +517,16 @@ def retimer_model(delays, edges, vdd):
                 models.append(delay_model(f"delay_{name}", (output, sign, code, "rise"), (output, sign, code, "fall"),
                                           output, FLOP_S + 2 * DIGITAL_STEP_S))
                 paths.append(name)
+
+        # A code above 9 picks no tap, but the replica edge still passes the steering.
+        sign = 1 if output == "start_main" else 0
+        name = f"{output}_unpicked"
+        lines += [f"a{name} [ tap10 unpicked {'d_sgn' if sign else '~d_sgn'} ] {name}_gated retimer_and",
+                  f"a{name}_delay {name}_gated {name} delay_{name}"]
+        mean = {direction: sum(delays[(output, sign, code, direction)] for code in range(10)) / 10
+                for direction in ("rise", "fall")}
+        models.append(delay_model(f"delay_{name}", "rise", "fall", output, FLOP_S + 2 * DIGITAL_STEP_S, mean))
+        paths.append(name)
         lines.append(f"a{output}_any [ {' '.join(paths)} ] d_{output} retimer_or")
 
     # outputs that do not follow the code
@@ -556,6 +567,7 @@ def retimer_model(delays, edges, vdd):
               f".model retimer_latch d_dlatch(data_delay=1e-15 enable_delay=1e-15 set_delay=1e-15 "
               f"reset_delay=1e-15 ic=0 {quick})",
               f".model retimer_and d_and({quick})", f".model retimer_or d_or({quick})",
+              f".model retimer_nor d_nor({quick})",
               f".model retimer_inverter d_inverter({quick})",
               f".model retimer_level adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
               f".model retimer_word dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f "

@@ -304,6 +304,10 @@ def test_retimer_model_starts_each_bridge_half_an_edge_early():
     assert ".model delay_start_main_1_4 d_buffer(rise_delay=4.579000e-10 fall_delay=6.079000e-10)" in text
     assert ".model delay_tdiv d_buffer(rise_delay=4.380000e-10 fall_delay=5.880000e-10)" in text
     assert "astart_aux_0_4 [ tap10 sel4 ~d_sgn ]" in text and "astart_main_0_4 [ tap6 sel4 ~d_sgn ]" in text
+    # a code above 9 still lets the replica edge through, at the mean delay of its paths
+    assert "aunpicked [ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 ] unpicked retimer_nor" in text
+    assert "astart_main_unpicked [ tap10 unpicked d_sgn ]" in text
+    assert ".model delay_start_main_unpicked d_buffer(rise_delay=4.580500e-10 fall_delay=6.080500e-10)" in text
     edges[("tdiv", "rise")] = 1e-9
     with pytest.raises(bench.BenchError, match="tdiv"):
         decks.retimer_model(delays, edges, VDD)
