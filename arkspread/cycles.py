@@ -5,6 +5,7 @@ import math
 import os
 import resource
 import sys
+from collections import Counter
 from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
@@ -24,13 +25,12 @@ CHANNEL = 30.639
 # edge j + 3, so the loop answers comparisons from edge 3 on. The first checked comparison is the
 # next, so that the answer to the one before it, which sees the same initial error, is counted.
 FIRST_EDGE = 4
-# The probe ends before the first checked comparison. Its divider edge is projected from the
-# second rise's by the counts loaded since, and its modulus word and coarse step, which the logic
-# launches on the clk_fb edge of the rise before it, are read PIN_READ_S after that rise.
-PROBE_STOP_S = 44e-9
+# The probe ends once the second divider rise's comparison is whole. The first checked divider
+# edge is projected from that rise's by the moduli of the modulator's sequence, whose first step
+# the third rise carries. The closed run checks that start.
+PROBE_STOP_S = 37.5e-9
 BASE_EDGE = 2
-PIN_READ_S = 1.5e-9
-PIN_HELD_S = 0.5e-9
+MODULATOR_RISE = 3
 # The probe's reference follows the divider, so that its edges reach the TADR near t_div as in
 # lock, whatever the phase of the divider's first cycle. The fine DTC's delay there is what the
 # closed run sees: with the reference 1.3 to 1.9 ns after t_div it read 2.1 to 2.9 ps more at tt.
@@ -45,6 +45,9 @@ LATENCY = model.LATENCY
 # The modulator starts a few clk_fb edges after the logic, and until then the divider counts N's
 # whole part with the coarse step and TQ at 0.
 IDLE = 4
+# The comparisons that the checked intervals answer, from the third divider rise on, carry the
+# modulator's first CHECKED + 1 steps, and the TADR is fitted at their coarse codes alone.
+FIT_STEPS = CHECKED + 1
 SETTLED_S = closed_loop.SETTLED_S
 # The closed run ends this long after the t_div of the last interval that answers a checked
 # comparison, once that interval's fine code and reference edge are written.
@@ -56,8 +59,6 @@ LOADED_OFFSET_HZ = -2.6e6
 WORD_BEFORE_S = 0.25e-9
 WORD_HELD_S = 2e-9
 MODULUS_BITS = [f"v(xchip.modulus{bit})" for bit in range(5, -1, -1)]
-SIGN = "v(xchip.sign)"
-COARSE_BITS = [f"v(xchip.coarse{bit})" for bit in range(3, -1, -1)]
 SUPPLY = "i(vsup)"
 REFERENCE = "v(ref_clk)"
 SOURCE = "v(ref_src)"
@@ -99,37 +100,6 @@ def modulus_words(data, rises, vdd):
             found.append(int("".join(str(bit) for bit in bits), 2))
         words.append(found[1] if found[0] == found[1] else None)
     return words
-
-
-def coarse_step(data, instant, vdd):
-    """Signed coarse step on the TADR's pins at an instant."""
-    bits = closed_loop.sample(data, SIGN, [instant], vdd) + [closed_loop.sample(data, name, [instant], vdd)[0]
-                                                             for name in COARSE_BITS]
-    coarse = int("".join(str(bit) for bit in bits[1:]), 2)
-    return -coarse if bits[0] else coarse
-
-
-def pins_after(data, rise, vdd):
-    """Modulus word and coarse step that the logic launches on the clk_fb edge of a divider rise,
-    for the comparison after the next rise, read PIN_READ_S after the rise and PIN_HELD_S before.
-    """
-    names = MODULUS_BITS + [SIGN] + COARSE_BITS
-    missing = [name for name in names if name not in data]
-    if missing:
-        raise MeasureError(f"waveform lacks {', '.join(missing)}")
-    if rise + PIN_READ_S > data["time"][-1]:
-        raise MeasureError(f"the waveform ends before the pins are read {PIN_READ_S * 1e9:.1f} ns after the "
-                           f"divider rise at {rise * 1e9:.3f} ns")
-    found = []
-    for instant in (rise + PIN_READ_S - PIN_HELD_S, rise + PIN_READ_S):
-        bits = measure.logic_levels([float(np.interp(instant, data["time"], data[name])) for name in names], vdd)
-        word = int("".join(str(bit) for bit in bits[:6]), 2)
-        coarse = int("".join(str(bit) for bit in bits[7:]), 2)
-        found.append((word, -coarse if bits[6] else coarse))
-    if found[0] != found[1]:
-        raise MeasureError(f"the pins after the divider rise at {rise * 1e9:.3f} ns change from {found[0]} to "
-                           f"{found[1]} while they are read")
-    return found[1]
 
 
 def count_errors(counts, words):
@@ -287,6 +257,14 @@ class Fit:
         return self.tadr.gain, self.tadr.positive, self.tadr.negative, self.tadr.offset
 
 
+def window_codes(n, positive, negative):
+    """Coarse codes, with their uses, of the first FIT_STEPS steps of the modulator on channel n
+    at branch shifts positive and negative of the ideal."""
+    scale = 1024
+    sequence = commanded_sequence(n, scale, round(scale * positive), round(scale * negative), FIT_STEPS)
+    return Counter(step for _, step, _ in sequence)
+
+
 def fine_dtc_and_tdc(corner, folder):
     return fits.fine_dtc_lsb(corner, folder), fits.tdc_fit(corner, folder)
 
@@ -309,7 +287,7 @@ def channel_dco(corner, folder, n):
 
 
 def preset_fits(corner, n):
-    """Block fits at this corner side by side, the TADR's at the channel's coarse codes.
+    """Block fits at this corner side by side, the TADR's at the coarse codes of the run.
 
     The DCO's band and code come from the tuning deck alone, because the open-loop probe measures
     the loaded DCO at the channel's code.
@@ -317,7 +295,7 @@ def preset_fits(corner, n):
     fraction = model.word_of(n) & model.FRACTION_MASK
 
     # longest first, so the workers finish together
-    jobs = {"tadr": partial(fits.tadr_gains, workers=1, fractions=(fraction,)),
+    jobs = {"tadr": partial(fits.tadr_gains, workers=1, fractions=(fraction,), uses=partial(window_codes, n)),
             "dco": partial(channel_dco, n=n), "small": fine_dtc_and_tdc}
     results = bench.side_by_side(corner, jobs, "preset", workers=FIT_WORKERS)
     band, code, step = results["dco"]
@@ -508,8 +486,8 @@ def read_probe(data, corner, presets, fit, n, initial):
     vdd = corner.vdd
     found = table(data, vdd)
     every = measure.crossings(data["time"], data["v(xchip.div)"], vdd / 2, "rise")
-    if every.size < FIRST_EDGE - 1:
-        raise MeasureError(f"N = {n}: the probe has {every.size} divider rises, fewer than {FIRST_EDGE - 1}")
+    if every.size < BASE_EDGE:
+        raise MeasureError(f"N = {n}: the probe has {every.size} divider rises, fewer than {BASE_EDGE}")
     base = np.flatnonzero(np.abs(found.rises - every[BASE_EDGE - 1]) < 1e-12)
     if base.size != 1:
         raise MeasureError(f"N = {n}: divider rise {BASE_EDGE} of the probe has no whole comparison")
@@ -519,20 +497,16 @@ def read_probe(data, corner, presets, fit, n, initial):
         raise MeasureError(f"N = {n}: the probe's reference edge lies {(tref_d - tdiv) * 1e12:.0f} ps from t_div, "
                            f"more than {PROBE_NEAR_S * 1e12:.0f} ps")
 
-    # words and coarse steps from the base comparison to the first checked one
-    rises = every[BASE_EDGE - 1:FIRST_EDGE - 1]
-    words = modulus_words(data, rises, vdd)
-    if None in words:
-        raise MeasureError(f"N = {n}: the probe's modulus words {words} are not all held")
-    steps = [step] + [coarse_step(data, rise + closed_loop.CODE_READ_S, vdd) for rise in rises[1:]]
-    seen = list(zip(words, steps)) + [pins_after(data, rises[-1], vdd)]
+    # held modulator at the base rise, and its sequence up to the first checked rise
     commanded = commanded_sequence(n, presets.fine_gain, presets.extra["GAIN_POS"], presets.extra["GAIN_NEG"],
-                                   len(seen) + 8, IDLE)
-    offset = sequence_offset(seen, commanded)
-    if offset is None:
-        raise MeasureError(f"N = {n}: the probe's modulus words and coarse steps {seen} follow no offset of the "
-                           f"modulator's sequence")
-    tq = [commanded[k - offset][2] for k in range(len(seen))]
+                                   FIRST_EDGE - MODULATOR_RISE + 1, IDLE)
+    rows = [IDLE + rise - MODULATOR_RISE for rise in range(BASE_EDGE, FIRST_EDGE + 1)]
+    word = modulus_words(data, every[BASE_EDGE - 1:BASE_EDGE], vdd)[0]
+    if (word, step) != commanded[rows[0]][:2]:
+        raise MeasureError(f"N = {n}: the probe reads modulus {word} and coarse step {step} at divider rise "
+                           f"{BASE_EDGE}, not the held modulator's {commanded[rows[0]][0]} and "
+                           f"{commanded[rows[0]][1]}")
+    tq = [commanded[row][2] for row in rows]
 
     # zero from the base comparison, where the TADR's fitted line places it
     measured = measure.frequency(data["time"], data["v(xchip.clk)"], vdd / 2, start=SETTLED_S)
@@ -555,7 +529,7 @@ def read_probe(data, corner, presets, fit, n, initial):
 
     # Project the first checked edge by the counts since the base, then move it as the retuned DCO
     # will, the whole code from the operating point and the fraction from the first clk_fb edge.
-    count = sum(words)
+    count = sum(commanded[row][0] for row in rows[:-1])
     changes = [(0.0, (tuned.dco_fine - presets.dco_fine) * fit.step), (every[0], tuned.fraction / 256 * fit.step)]
     first = tdiv + count / measured
     shift = edge_shift(first, measured, changes)
@@ -565,8 +539,8 @@ def read_probe(data, corner, presets, fit, n, initial):
     reference = first + shift - tq[-1] / target - zero - initial
     source = reference - (tref[0] - falls[0]) - SOURCE_EDGE_S / 2
     log(f"N = {n} probe: DCO at {measured / 1e9:.6f} GHz, fine preset {tuned.dco_fine} and {tuned.fraction}/256; "
-        f"the first checked comparison carries the modulator's step {len(seen) - 1 - offset - IDLE}, TQ "
-        f"{tq[-1]:+.3f} and coarse step {seen[-1][1]:+d}, its t_div {(first + shift) * 1e9:.4f} ns in the closed run "
+        f"the first checked comparison carries the modulator's step {FIRST_EDGE - MODULATOR_RISE}, TQ "
+        f"{tq[-1]:+.3f} and coarse step {commanded[rows[-1]][1]:+d}, its t_div {(first + shift) * 1e9:.4f} ns in the closed run "
         f"({shift * 1e12:+.1f} ps for the retuned DCO), zero {zero * 1e12:.2f} ps")
     return tuned, rise, first + shift, source
 
@@ -628,6 +602,9 @@ def judge(data, corner, fit, presets, n, rise):
     errors = np.full(found.rises.size, np.nan)
     rows = np.arange(index, index + CHECKED)
     errors[window], offset, _ = comparison_phase(data, found, rows, words, n, presets, fit, vdd)
+    if offset != FIRST_EDGE - MODULATOR_RISE:
+        raise MeasureError(f"N = {n}: edge {index} carries the modulator's step {offset}, not the step "
+                           f"{FIRST_EDGE - MODULATOR_RISE} that the probe placed the reference for")
     balanced = closed_loop.phase_errors(found.edges, fit.gains)
     step = fit.tdc_lsb / fit.tadr.gain
 

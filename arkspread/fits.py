@@ -1,6 +1,7 @@
 """Block fits"""
 
 from dataclasses import dataclass
+from functools import partial
 
 import numpy as np
 
@@ -263,26 +264,30 @@ def branch_shifts(balances, counts, period):
     return tuple(shifts)
 
 
-def used_shifts(found, fractions, period):
+def used_shifts(found, fractions, period, uses=None):
     """Codes the logic picks, and the branch shifts fitted over those codes alone, repeated until
-    the codes settle; None for the shifts where a code picked was not measured."""
+    the codes settle; None for the shifts where a code picked was not measured.
+
+    uses(positive, negative) counts the codes picked at those shifts, by default over 256 cycles of
+    each fraction."""
+    uses = uses or partial(codes_used, fractions=fractions)
     balances = {m: value[0] for m, value in found.items()}
     positive, negative = branch_shifts(balances, {}, period)
     for _ in range(NEAR_RUNS):
-        counts = codes_used(positive, negative, fractions)
+        counts = uses(positive, negative)
         if not set(counts) <= set(balances):
             return counts, None
         used = {m: balances[m] for m in counts}
         used[0] = balances[0]
         shifts = branch_shifts(used, counts, period)
-        if set(codes_used(*shifts, fractions)) == set(counts):
+        if set(uses(*shifts)) == set(counts):
             return counts, shifts
         positive, negative = shifts
     log(f"TADR: the codes used still change after {NEAR_RUNS} fits, so the last shifts stand")
     return counts, shifts
 
 
-def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
+def tadr_gains(corner, folder, workers=1, fractions=(FRAC,), uses=None):
     """Trim code, gain, and branch shifts fitted at the coarse codes that the channels use.
 
     One TADR deck searches the trim code by the sequencer's rule and then the null of m = 0 and of
@@ -290,9 +295,13 @@ def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
     points 8 ps apart about it, one reference cycle a point. Where the fitted shifts make the
     logic pick a code outside that set, a second deck at the same trim code adds it. The deck
     runs on one thread, and `workers` sets the split that checks its trim search.
+
+    Given uses, a function of the branch shifts that counts the coarse codes a run picks at them
+    (as `codes_used` does for the channels), the first deck searches the codes that it picks at the
+    ideal shifts instead, and those counts weigh the fit.
     """
     period = 1 / TARGET_HZ
-    codes = fit_codes(fractions)
+    codes = fit_codes(fractions) if uses is None else sorted(set(uses(1.0, 1.0)) - {0})
     run_ngspice(decks.tadr_deck(corner, folder, "tadr_fit", fit_searches(codes, period), half=FIT_HALF, step=FIT_STEP),
                 f"TADR fit ({len(codes) + 1} codes)")
     cycles = tadr_cycles(corner, folder)
@@ -301,7 +310,7 @@ def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
     missing = [m for m in [0] + codes if m not in found]
     if missing:
         raise MeasureError(f"TADR: the deck closed in on no null at m = {missing}")
-    counts, shifts = used_shifts(found, fractions, period)
+    counts, shifts = used_shifts(found, fractions, period, uses)
     for attempt in range(NEAR_RUNS):
         if shifts is not None:
             break
@@ -316,7 +325,7 @@ def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
                                     FIT_STEP),
                     f"TADR fit at {len(extra)} more codes")
         found.update(tadr_pairs(tadr_cycles(corner, more), trim))
-        counts, shifts = used_shifts(found, fractions, period)
+        counts, shifts = used_shifts(found, fractions, period, uses)
     if shifts is None:
         raise MeasureError(f"TADR: the codes used {sorted(counts)} were not all measured")
     positive, negative = shifts

@@ -1,9 +1,11 @@
 """Cycles bench measurements"""
 
+from collections import Counter
+
 import numpy as np
 import pytest
 
-from arkspread import cycles
+from arkspread import cycles, fits
 from arkspread.measure import MeasureError
 
 VDD = 1.8
@@ -284,39 +286,6 @@ def test_reference_train_keeps_its_edge_within_the_period_before_the_release():
         cycles.reference_delay(float("nan"))
 
 
-def pin_waves(word, step, change=None):
-    """Modulus, sign and coarse pins holding word and step, or changing to change at 1.7 ns."""
-    time = np.linspace(0, 3e-9, 301)
-    data = {"time": time}
-    later = time >= 1.7e-9
-    for instant, (value, signed) in ((None, (word, step)), (later, change or (word, step))):
-        mask = np.ones_like(time, dtype=bool) if instant is None else instant
-        bits = [(value >> bit) & 1 for bit in range(5, -1, -1)] + [int(signed < 0)]
-        bits += [(abs(signed) >> bit) & 1 for bit in range(3, -1, -1)]
-        for name, bit in zip(cycles.MODULUS_BITS + [cycles.SIGN] + cycles.COARSE_BITS, bits):
-            data.setdefault(name, np.zeros_like(time))
-            data[name] = np.where(mask, VDD * bit, data[name])
-    return data
-
-
-def test_pins_after_a_rise_read_word_and_signed_step():
-    assert cycles.pins_after(pin_waves(31, -6), 0.5e-9, VDD) == (31, -6)
-    assert cycles.pins_after(pin_waves(29, 7), 0.5e-9, VDD) == (29, 7)
-    assert cycles.coarse_step(pin_waves(32, -3), 1e-9, VDD) == -3
-    assert cycles.coarse_step(pin_waves(30, 5), 1e-9, VDD) == 5
-
-
-def test_pins_changing_while_read_or_missing_fail():
-    with pytest.raises(MeasureError):
-        cycles.pins_after(pin_waves(31, -6, change=(30, 0)), 0.5e-9, VDD)
-    data = pin_waves(31, -6)
-    with pytest.raises(MeasureError):
-        cycles.pins_after(data, 2e-9, VDD)
-    del data[cycles.SIGN]
-    with pytest.raises(MeasureError):
-        cycles.pins_after(data, 0.5e-9, VDD)
-
-
 def test_deck_gives_the_reference_its_own_supply(tmp_path):
     corner = cycles.Corner("tt", 1.8, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
     closed = cycles.cycles_deck(corner, tmp_path, "closed", 6e-9, 150e-9).read_text()
@@ -352,6 +321,72 @@ def test_preset_outside_the_fine_range_fails():
     for wanted in (-0.5, 511.2, float("nan")):
         with pytest.raises(cycles.BenchError):
             cycles.preset_code(wanted)
+
+
+def test_fit_window_holds_the_codes_of_the_checked_comparisons():
+    uses = cycles.window_codes(30.639, 1.0, 1.0)
+    assert sum(uses.values()) == cycles.FIT_STEPS == cycles.CHECKED + 1
+    assert sorted(uses) == [-7, -6, -4, -3, -2, 0, 1, 3, 4, 7]
+    sequence = cycles.commanded_sequence(30.639, 1113, 1113, 1113, cycles.FIT_STEPS)
+    assert uses == Counter(step for _, step, _ in sequence)
+    # a longer negative branch reaches TQ near -7/8 with -6
+    longer = cycles.window_codes(30.639, 1.0, 1.03)
+    assert -7 not in longer and longer[-6] == 1 and longer[-5] == 1
+
+
+def tadr_run(balances, slopes, trim=6, half=4e-12):
+    """Trim cycles that select trim, then a pair about each code's balance on lines of the given slopes."""
+    readings = [(0, 1, 1), (4, 1, 1), (8, 0, 0), (5, 1, 1), (6, 0, 1)]
+    found = [fits.TadrCycle(3.7e-9, None, None, early, late, {"role": 1, "search": -1, "trim": code, "cycle": index})
+             for index, (code, early, late) in enumerate(readings)]
+    for search, (m, balance) in enumerate(balances.items()):
+        for role, x in ((3, balance - half), (4, balance + half)):
+            row = {"cycle": len(found), "role": role, "search": search, "m": m, "trim": trim, "supply": 0}
+            found.append(fits.TadrCycle(3.7e-9, x, slopes[m] * (x - balance), 0, 0, row))
+    return found
+
+
+def balances_at(positive, negative, codes, zero=-28e-12):
+    return {m: zero + (positive if m > 0 else negative) * m * PERIOD / 8 if m else zero for m in codes}
+
+
+def fake_tadr_decks(monkeypatch, runs):
+    """Record each TADR deck's name, trim and searches, and hand back runs' cycles in turn."""
+    decks = []
+    monkeypatch.setattr(fits.decks, "tadr_deck",
+                        lambda corner, folder, name, searches, trim=None, half=0, step=0:
+                        decks.append((name, trim, [row["m"] for row in searches])) or folder)
+    monkeypatch.setattr(fits, "run_ngspice", lambda deck, name: 1.0)
+    monkeypatch.setattr(fits, "tadr_cycles", lambda corner, folder: runs[len(decks) - 1])
+    return decks
+
+
+def test_tadr_fit_takes_the_run_codes_and_their_uses(tmp_path, monkeypatch):
+    corner = cycles.Corner("tt", 1.8, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    slopes = {0: -8.5, 3: -8.0, -5: -8.2}
+    decks = fake_tadr_decks(monkeypatch, [tadr_run(balances_at(1.02, 0.98, slopes), slopes)])
+    fit = fits.tadr_gains(corner, tmp_path, uses=lambda positive, negative: Counter({0: 2, 3: 1, -5: 1}))
+    print(f"cycles fit test: {fit}")
+    assert decks == [("tadr_fit", None, [0, 3, -5])]
+    assert fit.trim == 6
+    assert fit.positive == pytest.approx(1.02) and fit.negative == pytest.approx(0.98)
+    assert fit.gain == pytest.approx((2 * 8.5 + 8.0 + 8.2) / 4)
+    assert fit.offset == pytest.approx(fit.gain * -28e-12)
+
+
+def test_tadr_fit_adds_a_run_code_that_the_fitted_shifts_pick(tmp_path, monkeypatch):
+    corner = cycles.Corner("tt", 1.8, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    slopes = {m: -8.0 for m in (0, 3, 4, -5)}
+    balances = balances_at(1.06, 1.0, slopes)
+    runs = [tadr_run({m: balances[m] for m in (0, 3, -5)}, slopes), tadr_run({4: balances[4]}, slopes)[5:]]
+    decks = fake_tadr_decks(monkeypatch, runs)
+
+    def uses(positive, negative):
+        return Counter({0: 2, 4 if positive > 1.04 else 3: 1, -5: 1})
+
+    fit = fits.tadr_gains(corner, tmp_path, uses=uses)
+    assert decks == [("tadr_fit", None, [0, 3, -5]), ("tadr_more0", 6, [4])]
+    assert fit.positive == pytest.approx(1.06) and fit.negative == pytest.approx(1.0)
 
 
 def result(initial, judged):
