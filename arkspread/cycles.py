@@ -52,7 +52,9 @@ SETTLED_S = closed_loop.SETTLED_S
 # The closed run ends this long after the t_div of the last interval that answers a checked
 # comparison, once that interval's fine code and reference edge are written.
 TAIL_S = 1e-9
-FIT_WORKERS = 2
+# The fits run one at a time. The bench ends well inside the whole loop's time in CI, and a
+# second thread only adds to the contention that inflates every run's CPU count there.
+FIT_WORKERS = 1
 # The whole loop's DCO ran 2.4 to 2.8 MHz below the tuning deck at the same band and code at tt,
 # ss_hot and ff_cold.
 LOADED_OFFSET_HZ = -2.6e6
@@ -287,14 +289,13 @@ def channel_dco(corner, folder, n):
 
 
 def preset_fits(corner, n):
-    """Block fits at this corner side by side, the TADR's at the coarse codes of the run.
+    """Block fits at this corner, each in its own folder, the TADR's at the coarse codes of the run.
 
     The DCO's band and code come from the tuning deck alone, because the open-loop probe measures
     the loaded DCO at the channel's code.
     """
     fraction = model.word_of(n) & model.FRACTION_MASK
 
-    # longest first, so the workers finish together
     jobs = {"tadr": partial(fits.tadr_gains, workers=1, fractions=(fraction,), uses=partial(window_codes, n)),
             "dco": partial(channel_dco, n=n), "small": fine_dtc_and_tdc}
     results = bench.side_by_side(corner, jobs, "preset", workers=FIT_WORKERS)
