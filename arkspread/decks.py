@@ -154,11 +154,16 @@ def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12
         raise BenchError(f"{TADR_BENCH}: the search table or the transient was not found")
     if not searches:
         raise BenchError("the TADR deck needs at least one search")
+
+    # ngspice cannot index a vector of one element, so a lone search gets a copy that no pass runs
+    passes = [1] * len(searches)
+    if len(searches) == 1:
+        searches, passes = searches * 2, [1, 3]
     columns = {column: [search[column] for search in searches] for column in TADR_COLUMNS}
     lines = ["* searches of the fit", f"compose im values {_values(columns['m'])}",
              f"compose is values {_values(columns['sign'])}",
              f"compose iv values {_values([0] * len(searches))}",
-             f"compose ipass values {_values([1] * len(searches))}",
+             f"compose ipass values {_values(passes)}",
              f"compose irough values {_values(columns['rough'])}",
              f"compose ia values {_values(columns['ia'])}", f"compose ib values {_values(columns['ib'])}",
              f"compose ic values {_values(columns['ic'])}",

@@ -389,6 +389,17 @@ def test_tadr_fit_adds_a_run_code_that_the_fitted_shifts_pick(tmp_path, monkeypa
     assert fit.positive == pytest.approx(1.06) and fit.negative == pytest.approx(1.0)
 
 
+def test_tadr_deck_of_one_search_gets_an_inert_second_row(tmp_path):
+    corner = cycles.Corner("ff_cold", 1.89, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    searches = fits.fit_searches([6], PERIOD, {6: 2.3e-10})
+    text = fits.decks.tadr_deck(corner, tmp_path, "more", searches, 14).read_text()
+    assert "compose im values 6 6" in text and "compose ipass values 1 3" in text
+    assert "let cc = vector(2)*0" in text and "let knowntrim = 14" in text
+    text = fits.decks.tadr_deck(corner, tmp_path, "more", fits.fit_searches([5, 6], PERIOD, {5: 2e-10, 6: 2.3e-10}),
+                                14).read_text()
+    assert "compose im values 5 6" in text and "compose ipass values 1 1" in text
+
+
 def result(initial, judged):
     return {"initial_steps": initial, "judged_cycles": judged}
 
