@@ -25,17 +25,26 @@ CHANNEL = 30.639
 # edge j + 3, so the loop answers comparisons from edge 3 on. The first checked comparison is the
 # next, so that the answer to the one before it, which sees the same initial error, is counted.
 FIRST_EDGE = 4
-# The probe ends once the second divider rise's comparison is whole. The first checked divider
-# edge is projected from that rise's by the moduli of the modulator's sequence, whose first step
-# the third rise carries. The closed run checks that start.
-PROBE_STOP_S = 37.5e-9
+# The run's lead-in serves as the open-loop probe, because the filter takes no word before the
+# sixth clk_fb edge, so the DCO holds its preset through the first two comparisons. The run pauses
+# every LEAD_POLL_S from the release until it has seen the first divider rise, and LEAD_AFTER_S
+# after the second, whose comparison places the reference. The first checked divider edge is
+# projected from the second rise's by the moduli of the modulator's sequence, whose first step the
+# third rise carries, and the run is refused where it starts otherwise.
 BASE_EDGE = 2
 MODULATOR_RISE = 3
-# The probe's reference follows the divider, so that its edges reach the TADR near t_div as in
-# lock, whatever the phase of the divider's first cycle. The fine DTC's delay there is what the
-# closed run sees: with the reference 1.3 to 1.9 ns after t_div it read 2.1 to 2.9 ps more at tt.
+LEAD_POLL_S = 0.5e-9
+LEAD_LAST_S = 40e-9
+LEAD_AFTER_S = 4.5e-9
+LEAD_FAR_S = 400e-9         # nominal end of the transient, which stops at its last pause
+LEAD_DCO_EDGES = 36         # DCO rises from SETTLED_S that time the DCO in the lead-in
+LEAD_PPM = 300              # largest move of the reference from 100 MHz
+# The lead-in's reference falls PROBE_FOLLOW_S after each of the first two divider rises, so that
+# its edges reach the TADR near t_div as in lock, whatever the phase of the divider's first cycle.
+# The fine DTC's delay there is what the closed run sees: with the reference 1.3 to 1.9 ns after
+# t_div it read 2.1 to 2.9 ps more at tt.
 PROBE_FOLLOW_S = 3.1e-9
-PROBE_NEAR_S = 0.4e-9       # reference edges of the probe at most this far from t_div
+PROBE_NEAR_S = 0.4e-9       # reference edges of the lead-in at most this far from t_div
 CHECKED = 10
 INITIAL_STEPS = 6           # TDC steps of initial error, so that at least 4 survive placement
 LEAST_STEPS = 4
@@ -274,11 +283,8 @@ def fine_dtc_and_tdc(corner, folder):
 def channel_dco(corner, folder, n):
     """Band and fine code for channel n, and the band's mean step, from the tuning deck.
 
-    The code is taken LOADED_OFFSET_HZ above the channel's frequency, so that the probe's loaded
-    DCO lands within about a code of it and the closed run's retuned code differs from the probe's
-    by little more than the fraction: the loaded DCO's step was 2.4% below the band's mean step in
-    the tuning deck at tt and ss_hot, which moved the first checked edge 1 to 2 ps from where the
-    bench placed it after a retune of ten codes.
+    The code is taken LOADED_OFFSET_HZ above the channel's frequency, so that the loaded DCO lands
+    within about a code of it and the reference that holds it in lock moves little from 100 MHz.
     """
     band, code, step = fits.choose_band(corner, folder)
     code += int(round((n * bench.REFERENCE_HZ - LOADED_OFFSET_HZ - bench.TARGET_HZ) / step))
@@ -328,50 +334,213 @@ def channel_presets(fit, n):
     return presets
 
 
-def cycles_deck(corner, folder, name, ref_delay, stop, follow=None):
-    """The loop bench's deck, with the reference inverter on a supply of its own and the supply
-    current, reference source and modulus pins recorded.
+@dataclass
+class Lead:
+    """What the lead-in needs from the bench: the moduli loaded at the first divider rise and at
+    the second and third together, the first checked comparison's TQ in DCO periods, the TADR's
+    null at m = 0 and the initial error."""
+    word: int
+    count: int
+    tq: float
+    null: float
+    initial: float
 
-    Given follow, the reference source falls that long after each divider rise instead, through
-    an event-driven delay with the pulse source's 30 ps edges.
+
+def lead_for(n, presets, fit, initial):
+    """Lead-in constants for channel n, the modulator's first step at MODULATOR_RISE."""
+    commanded = commanded_sequence(n, presets.fine_gain, presets.extra["GAIN_POS"], presets.extra["GAIN_NEG"],
+                                   FIRST_EDGE - MODULATOR_RISE + 1, IDLE)
+    rows = [IDLE + rise - MODULATOR_RISE for rise in range(1, FIRST_EDGE + 1)]
+    count = sum(commanded[row][0] for row in rows[BASE_EDGE - 1:FIRST_EDGE - 1])
+    return Lead(commanded[rows[0]][0], count, commanded[rows[-1]][2], fit.tadr.offset / fit.tadr.gain, initial)
+
+
+def reference_edges(start, name, edges, half, top):
+    """Control lines that write a falling edge of the reference source at each of edges (control
+    expressions), high again half later, into the PWL vector name from the value at index start
+    (an expression) on."""
+    lines = []
+    for index, edge in enumerate(edges):
+        values = [edge, top, f"{edge} + {SOURCE_EDGE_S:.3e}", 0, f"{edge} + {half}", 0,
+                  f"{edge} + {half} + {SOURCE_EDGE_S:.3e}", top]
+        lines += [f"let {name}[{start} + {8 * index + offset}] = {value}" for offset, value in enumerate(values)]
+    return lines
+
+
+def lead_in_program(corner, n, lead):
+    """Control lines that run the loop to its end through a lead-in that serves as the probe.
+
+    The reference source falls PROBE_FOLLOW_S after each of the first two divider rises, as the
+    open-loop probe's did, and the run pauses after the second rise's comparison. The DCO's
+    frequency, the zero and the divider's phase there place a reference train whose period holds
+    the DCO at its preset in lock, with the first checked comparison `initial` late. The run then
+    goes on to the end of the interval that answers the last checked comparison, TAIL_S past its
+    t_div. A lead-in that cannot place the train echoes an error line and ends the run there.
     """
-    deck = decks.loop_deck(corner, folder, name, ref_delay, stop)
+    top, half = corner.vdd, 0.5 / bench.REFERENCE_HZ
+    release = decks.RELEASE_S
+    lines = ["* lead-in: wait for the first divider rise after the release",
+             f"let vh = {top / 2}", f"let nominal = {1 / (n * bench.REFERENCE_HZ):.9e}", "let ok = 1", "let low = 0",
+             "let waiting = 1", "let rise1 = 0", f"let tpause = {release + LEAD_POLL_S:.4e}",
+             "stop when time > $&tpause", f"tran {decks.STEP_S:.3e} {LEAD_FAR_S:.4e}",
+             "while waiting gt 0.5",
+             "  let divlevel = v(xchip.div)",
+             "  let present = divlevel[length(divlevel) - 1]",
+             "  if present lt vh",
+             "    let low = 1",
+             "  end",
+             "  if low gt 0.5 and present gt vh",
+             f"    meas tran rise1 when v(xchip.div)=$&vh rise=1 from={release:.4e}",
+             "    let waiting = 0",
+             "  else",
+             f"    let tpause = tpause + {LEAD_POLL_S:.4e}",
+             f"    if tpause gt {LEAD_LAST_S:.4e}",
+             '      echo "error: cycles lead-in: no divider rise by $&tpause s"',
+             "      let ok = 0",
+             "      let waiting = 0",
+             "    else",
+             "      delete all",
+             "      stop when time > $&tpause",
+             "      resume",
+             "    end",
+             "  end",
+             "end",
+             "",
+             "* reference edges of the first two comparisons",
+             "if ok gt 0.5",
+             f"  let rise2 = rise1 + {lead.word}*nominal",
+             f"  let edge1 = rise1 + {PROBE_FOLLOW_S:.4e}",
+             f"  let edge2 = rise2 + {PROBE_FOLLOW_S:.4e}",
+             "  if edge1 lt tpause + 0.1e-9",
+             '    echo "error: cycles lead-in: the first divider rise at $&rise1 s was seen too late"',
+             "    let ok = 0",
+             "  end",
+             "end",
+             "if ok gt 0.5",
+             "  let refpwl = vector(20)*0",
+             f"  let refpwl[1] = {top}"]
+    lines += ["  " + line for line in reference_edges(2, "refpwl", ["edge1", "edge2"], half, top)]
+    lines += [f"  let refpwl[18] = {LEAD_FAR_S:.4e}", f"  let refpwl[19] = {top}",
+              "  alter vref pwl = refpwl",
+              f"  let tpause = rise2 + {LEAD_AFTER_S:.4e}",
+              "  delete all",
+              "  stop when time > $&tpause",
+              "  resume",
+              "end",
+              "",
+              "* the second rise's comparison, the DCO's frequency and the zero",
+              "if ok gt 0.5",
+              "  let r2 = 0", "  let td2 = 0", "  let trd2 = 0", "  let tr2 = 0", "  let tf2 = 0", "  let ca = 0",
+              "  let cb = 0",
+              "  let after = rise1 + 1e-9",
+              "  meas tran r2 when v(xchip.div)=$&vh rise=1 from=$&after",
+              "  meas tran td2 when v(xchip.xtadr.tdiv)=$&vh rise=1 from=$&r2",
+              f"  let after = td2 - {PROBE_NEAR_S:.4e}",
+              "  meas tran trd2 when v(xchip.ref_d)=$&vh rise=1 from=$&after",
+              "  let after = trd2 - 1.5e-9",
+              "  meas tran tr2 when v(ref_clk)=$&vh rise=1 from=$&after",
+              "  let after = trd2 - 2e-9",
+              "  meas tran tf2 when v(ref_src)=$&vh fall=1 from=$&after",
+              f"  meas tran ca when v(xchip.clk)=$&vh rise=1 from={SETTLED_S:.4e}",
+              f"  meas tran cb when v(xchip.clk)=$&vh rise={LEAD_DCO_EDGES} from={SETTLED_S:.4e}",
+              f"  let frequency = {LEAD_DCO_EDGES - 1}/(cb - ca + 1e-30)",
+              "  let whole = (r2 gt rise1) and (td2 gt r2) and (td2 lt r2 + 6e-9) and (tr2 gt trd2 - 1.5e-9)",
+              f"  let whole = whole and (abs(trd2 - td2) le {PROBE_NEAR_S:.4e}) and (tr2 lt trd2)",
+              "  let whole = whole and (tf2 gt trd2 - 2e-9) and (tf2 lt tr2) and (cb gt ca) and (cb lt tpause)",
+              "  if whole lt 0.5",
+              '    echo "error: cycles lead-in: the second divider rise at $&r2 s has no whole comparison, or '
+              'the DCO no edges to time"',
+              "    let ok = 0",
+              "  end",
+              "end",
+              "",
+              "* reference train for the initial error, and the end of the run",
+              "if ok gt 0.5",
+              f"  let zero = trd2 - tr2 + ({lead.null:.6e})",
+              f"  let risefirst = r2 + {lead.count}/frequency",
+              f"  let tdivfirst = td2 + {lead.count}/frequency",
+              f"  let refperiod = {n}/frequency",
+              f"  let placed = tdivfirst - ({lead.tq:.9f})/frequency - zero - {lead.initial:.6e} - (tr2 - tf2)"
+              f" - {SOURCE_EDGE_S / 2:.3e}",
+              f"  let runend = tdivfirst + {CHECKED + LATENCY - 1}*refperiod + {TAIL_S:.3e}",
+              "  let ppm = (1/(refperiod*1e8) - 1)*1e6",
+              f"  if abs(ppm) gt {LEAD_PPM} or placed - refperiod lt tpause + 0.2e-9",
+              '    echo "error: cycles lead-in: a reference $&ppm ppm off 100 MHz, or its train starting at '
+              '$&placed s, cannot be placed"',
+              "    let ok = 0",
+              "  end",
+              "end",
+              "if ok gt 0.5",
+              f"  let falls = {CHECKED + LATENCY + 2}",
+              "  let refpwl = vector(20 + 8*falls)*0",
+              f"  let refpwl[1] = {top}"]
+    lines += ["  " + line for line in reference_edges(2, "refpwl", ["edge1", "edge2"], half, top)]
+    lines += ["  let jj = 0",
+              "  while jj lt falls",
+              "    let falltime = placed + (jj - 1)*refperiod",
+              "    let slot = 18 + 8*jj"]
+    lines += ["    " + line for line in reference_edges("slot", "refpwl", ["falltime"], "refperiod/2", top)]
+    lines += ["    let jj = jj + 1",
+              "  end",
+              f"  let refpwl[18 + 8*falls] = {LEAD_FAR_S:.4e}",
+              f"  let refpwl[19 + 8*falls] = {top}",
+              "  alter vref pwl = refpwl",
+              '  echo "cycles lead-in: rise $&risefirst tdiv $&tdivfirst period $&refperiod frequency $&frequency zero '
+              '$&zero source $&placed stop $&runend ppm $&ppm"',
+              "  delete all",
+              "  stop when time > $&runend",
+              "  resume",
+              "end"]
+    return lines
+
+
+def cycles_deck(corner, folder, name, n, lead):
+    """The loop bench's deck with the reference inverter on a supply of its own, the supply
+    current, reference source and modulus pins recorded, and the lead-in's reference source and
+    transient."""
+    deck = decks.loop_deck(corner, folder, name, decks.RELEASE_S, LEAD_FAR_S)
     lines = deck.read_text().splitlines()
     old_ref = "xref ref_src 0 0 vdd vdd ref_clk "
     old_write = f"wrdata {name}.txt "
+    old_tran = f"tran {decks.STEP_S:.3e} {LEAD_FAR_S:.6e}"
     inverters = [index for index, line in enumerate(lines) if line.startswith(old_ref)]
     sources = [index for index, line in enumerate(lines) if line.startswith("vref ref_src 0 pulse(")]
     writes = [index for index, line in enumerate(lines) if line.startswith(old_write)]
-    if len(inverters) != 1 or len(sources) != 1 or len(writes) != 1 or f"vsup vdd 0 {corner.vdd}" not in lines:
-        raise BenchError("the loop deck no longer has the reference source, reference inverter, supply or "
-                         "wrdata line expected")
-    if f"{ref_delay:.6e} 30p 30p " not in lines[sources[0]] or SOURCE_EDGE_S != 30e-12:
-        raise BenchError("the loop deck's reference source no longer has the 30 ps edges that the probe copies")
+    trans = [index for index, line in enumerate(lines) if line == old_tran]
+    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
+    if (len(inverters) != 1 or len(sources) != 1 or len(writes) != 1 or len(trans) != 1 or len(saves) != 1
+            or f"vsup vdd 0 {corner.vdd}" not in lines):
+        raise BenchError("the loop deck no longer has the reference source, reference inverter, supply, save, "
+                         "transient or wrdata line expected")
 
     lines[inverters[0]] = (f"vsup_ref vdd_ref 0 {corner.vdd}\n"
                            + lines[inverters[0]].replace(old_ref, "xref ref_src 0 0 vdd_ref vdd_ref ref_clk "))
-    if follow:
-        lines[sources[0]] = "\n".join([
-            f".model follow_sense adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 "
-            f"fall_delay=1e-12)",
-            f".model follow_delay d_inverter(rise_delay={follow:.6e} fall_delay={follow:.6e})",
-            f".model follow_drive dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} "
-            f"t_rise={SOURCE_EDGE_S:.3e} t_fall={SOURCE_EDGE_S:.3e})",
-            "afollow_sense [ xchip.div ] [ follow_div ] follow_sense",
-            "afollow_delay follow_div follow_late follow_delay",
-            "afollow_drive [ follow_late ] [ ref_src ] follow_drive"])
+    lines[sources[0]] = f"vref ref_src 0 pwl(0 {corner.vdd} 1 {corner.vdd})"
+    lines[trans[0]] = "\n".join(lead_in_program(corner, n, lead))
     extra = " ".join([SUPPLY, REFERENCE, SOURCE] + MODULUS_BITS)
     lines[writes[0]] = lines[writes[0]].replace(old_write, f"{old_write}{extra} ")
-
-    # save them too where the deck saves only what it writes
-    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
-    if len(saves) > 1:
-        raise BenchError("the loop deck has more than one save line")
-    for index in saves:
-        lines[index] = f"{lines[index]} {extra}"
-    text = "\n".join(lines) + "\n"
-    deck.write_text(text)
+    lines[saves[0]] = f"{lines[saves[0]]} {extra}"
+    deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+LEAD_LINE = "cycles lead-in:"
+LEAD_FIELDS = ("rise", "tdiv", "period", "frequency", "zero", "source", "stop", "ppm")
+
+
+def read_lead(text):
+    """The lead-in's placement from the run's log, as a dict of LEAD_FIELDS."""
+    found = [line for line in text.splitlines() if line.startswith(LEAD_LINE)]
+    if len(found) != 1:
+        raise MeasureError(f"the run's log holds {len(found)} lead-in lines, not one")
+    words = found[0][len(LEAD_LINE):].split()
+    try:
+        values = {name: float(value) for name, value in zip(words[::2], words[1::2])}
+    except ValueError:
+        raise MeasureError(f"unreadable lead-in line: {found[0]}") from None
+    if list(values) != list(LEAD_FIELDS) or not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError(f"unreadable lead-in line: {found[0]}")
+    return values
 
 
 @dataclass
@@ -433,148 +602,41 @@ def first_checked(every, rises):
     return int(found[0])
 
 
-def closed_stop(rise, tdiv):
-    """End of the closed run: the t_div of the last interval that answers a checked comparison,
-    CHECKED + LATENCY - 1 reference periods after the first checked rise, and TAIL_S more."""
-    if not (math.isfinite(rise) and math.isfinite(tdiv) and 0 < tdiv - rise < 1 / bench.REFERENCE_HZ):
-        raise MeasureError(f"t_div at {tdiv * 1e9:.3f} ns does not follow its divider rise at {rise * 1e9:.3f} ns")
-    return tdiv + (CHECKED + LATENCY - 1) / bench.REFERENCE_HZ + TAIL_S
-
-
-def edge_shift(edge, frequency, changes):
-    """How much later a divider edge at time edge comes when the DCO, running at frequency, moves
-    by each (start, hertz) of changes from start on.
-
-    The edge lies a fixed count of DCO periods after each start, so a faster DCO brings it earlier.
-    """
-    shift = 0.0
-    for start, hertz in sorted(changes):
-        if not (math.isfinite(start) and math.isfinite(hertz) and 0 <= start <= edge and frequency + hertz > 0):
-            raise MeasureError(f"a DCO change of {hertz:g} Hz from {start:g} s does not precede the edge "
-                               f"at {edge:g} s")
-        shift += (edge - start) * (frequency / (frequency + hertz) - 1)
-        frequency += hertz
-    return shift
-
-
-def run_probe(corner, folder, presets, fit, n, initial):
-    """Open loop to PROBE_STOP_S, read by read_probe."""
-    probe = Presets(**{**presets.__dict__, "kp": 0, "ki": 0, "extra": dict(presets.extra)})
-    bench.build_logic(probe, folder)
-    deck = cycles_deck(corner, folder, "probe", decks.RELEASE_S, PROBE_STOP_S, PROBE_FOLLOW_S)
-    cpu = bench.run_ngspice(deck, f"N = {n} probe")
-    return read_probe(measure.read_wrdata(folder / "probe.txt"), corner, presets, fit, n, initial) + (cpu,)
-
-
-def preset_code(wanted):
-    """DCO fine preset and fraction (1/256 of a code) nearest a code, the fraction in sixteenths,
-    because the filter's sigma-delta takes the top four fraction bits of its level and drops the
-    rest, so a finer fraction would not reach the DCO."""
-    if not (math.isfinite(wanted) and 0 <= wanted <= 511):
-        raise BenchError(f"the DCO needs fine code {wanted:.2f}, outside 0 to 511")
-    code = int(math.floor(wanted))
-    sixteenths = int(round((wanted - code) * 16))
-    if sixteenths == 16:
-        code, sixteenths = code + 1, 0
-    if code > 511 or (code == 511 and sixteenths):
-        raise BenchError(f"the DCO needs fine code {wanted:.2f}, outside 0 to 511")
-    return code, 16 * sixteenths
-
-
-def read_probe(data, corner, presets, fit, n, initial):
-    """The refined presets, the first checked rise and its t_div as the closed run will have them,
-    and the start of the fall of the reference source that puts that comparison initial late."""
-    vdd = corner.vdd
-    found = table(data, vdd)
-    every = measure.crossings(data["time"], data["v(xchip.div)"], vdd / 2, "rise")
-    if every.size < BASE_EDGE:
-        raise MeasureError(f"N = {n}: the probe has {every.size} divider rises, fewer than {BASE_EDGE}")
-    base = np.flatnonzero(np.abs(found.rises - every[BASE_EDGE - 1]) < 1e-12)
-    if base.size != 1:
-        raise MeasureError(f"N = {n}: divider rise {BASE_EDGE} of the probe has no whole comparison")
-    base = int(base[0])
-    tdiv, tref_d, step = found.edges.tdiv[base], found.edges.tref[base], int(found.edges.m[base])
-    if abs(tref_d - tdiv) > PROBE_NEAR_S:
-        raise MeasureError(f"N = {n}: the probe's reference edge lies {(tref_d - tdiv) * 1e12:.0f} ps from t_div, "
-                           f"more than {PROBE_NEAR_S * 1e12:.0f} ps")
-
-    # held modulator at the base rise, and its sequence up to the first checked rise
-    commanded = commanded_sequence(n, presets.fine_gain, presets.extra["GAIN_POS"], presets.extra["GAIN_NEG"],
-                                   FIRST_EDGE - MODULATOR_RISE + 1, IDLE)
-    rows = [IDLE + rise - MODULATOR_RISE for rise in range(BASE_EDGE, FIRST_EDGE + 1)]
-    word = modulus_words(data, every[BASE_EDGE - 1:BASE_EDGE], vdd)[0]
-    if (word, step) != commanded[rows[0]][:2]:
-        raise MeasureError(f"N = {n}: the probe reads modulus {word} and coarse step {step} at divider rise "
-                           f"{BASE_EDGE}, not the held modulator's {commanded[rows[0]][0]} and "
-                           f"{commanded[rows[0]][1]}")
-    tq = [commanded[row][2] for row in rows]
-
-    # zero from the base comparison, where the TADR's fitted line places it
-    measured = measure.frequency(data["time"], data["v(xchip.clk)"], vdd / 2, start=SETTLED_S)
-    references = measure.crossings(data["time"], data[REFERENCE], vdd / 2, "rise")
-    tref = references[(references < tref_d) & (references > tref_d - 1.5e-9)]
-    falls = measure.crossings(data["time"], data[SOURCE], vdd / 2, "fall")
-    falls = falls[(falls < tref_d) & (falls > tref_d - 2e-9)]
-    if tref.size != 1 or falls.size != 1:
-        raise MeasureError(f"N = {n}: {tref.size} reference edges and {falls.size} source falls ahead of the fine "
-                           f"DTC's edge at {tref_d * 1e9:.3f} ns")
-    balanced = closed_loop.phase_errors(found.edges, fit.gains)[[base]]
-    error = divider_phase([tdiv], tref, [tq[0]], 1 / measured, balanced, [step])[0]
-    zero = tdiv - tref[0] - tq[0] / measured - error
-
-    # refine the preset to the channel's frequency
-    target = n * bench.REFERENCE_HZ
-    wanted = presets.dco_fine + (target - measured) / fit.step
-    tuned = replace(presets, extra=dict(presets.extra))
-    tuned.dco_fine, tuned.fraction = preset_code(wanted)
-
-    # Project the first checked edge by the counts since the base, then move it as the retuned DCO
-    # will, the whole code from the operating point and the fraction from the first clk_fb edge.
-    count = sum(commanded[row][0] for row in rows[:-1])
-    changes = [(0.0, (tuned.dco_fine - presets.dco_fine) * fit.step), (every[0], tuned.fraction / 256 * fit.step)]
-    first = tdiv + count / measured
-    shift = edge_shift(first, measured, changes)
-    rise = every[BASE_EDGE - 1] + count / measured + shift
-
-    # reference edge for the initial error, and the source fall behind it
-    reference = first + shift - tq[-1] / target - zero - initial
-    source = reference - (tref[0] - falls[0]) - SOURCE_EDGE_S / 2
-    log(f"N = {n} probe: DCO at {measured / 1e9:.6f} GHz, fine preset {tuned.dco_fine} and {tuned.fraction}/256; "
-        f"the first checked comparison carries the modulator's step {FIRST_EDGE - MODULATOR_RISE}, TQ "
-        f"{tq[-1]:+.3f} and coarse step {commanded[rows[-1]][1]:+d}, its t_div {(first + shift) * 1e9:.4f} ns in the closed run "
-        f"({shift * 1e12:+.1f} ps for the retuned DCO), zero {zero * 1e12:.2f} ps")
-    return tuned, rise, first + shift, source
-
-
-def reference_delay(source):
-    """Delay of the closed run's reference source, within the reference period before the release,
-    whose train has an edge at source."""
-    if not math.isfinite(source):
-        raise MeasureError("the reference placement needs a finite time")
-    period = 1 / bench.REFERENCE_HZ
-    return source - math.ceil((source - decks.RELEASE_S) / period) * period
-
-
 def run_channel(corner, fit, n):
     folder = corner.folder / "channel"
     folder.mkdir(parents=True, exist_ok=True)
     presets = channel_presets(fit, n)
     log(f"N = {n}: fine preset {presets.dco_fine}, fine gain {presets.fine_gain}, branch gains "
         f"{presets.extra['GAIN_POS']} and {presets.extra['GAIN_NEG']}, KP {presets.kp}, KI {presets.ki}")
-    initial = INITIAL_STEPS * fit.tdc_lsb / fit.tadr.gain
-    presets, rise, tdiv, source, probe_cpu = run_probe(corner, folder, presets, fit, n, initial)
+    lead = lead_for(n, presets, fit, INITIAL_STEPS * fit.tdc_lsb / fit.tadr.gain)
 
-    # reference for the initial error, divider late
-    ref_delay = reference_delay(source)
-    stop = closed_stop(rise, tdiv)
-    log(f"N = {n}: closed run to {stop * 1e9:.1f} ns, about {probe_cpu / PROBE_STOP_S * stop / 60:.0f} CPU minutes")
-
+    # one run: the lead-in places the reference, then the loop runs through the checked cycles
     bench.build_logic(presets, folder)
-    cpu = bench.run_ngspice(cycles_deck(corner, folder, "cycles", ref_delay, stop), f"N = {n} closed loop")
+    deck = cycles_deck(corner, folder, "cycles", n, lead)
+    cpu = bench.run_ngspice(deck, f"N = {n} lead-in and closed loop")
+    placed = read_lead(deck.with_suffix(".log").read_text(errors="replace"))
+    log(f"N = {n} lead-in: DCO at {placed['frequency'] / 1e9:.6f} GHz, so the reference period is "
+        f"{placed['period'] * 1e9:.6f} ns ({placed['ppm']:+.1f} ppm from 100 MHz); zero {placed['zero'] * 1e12:.2f} ps, "
+        f"first checked t_div {placed['tdiv'] * 1e9:.4f} ns, run to {placed['stop'] * 1e9:.1f} ns")
     data = measure.read_wrdata(folder / "cycles.txt")
-    result = judge(data, corner, fit, presets, n, rise)
-    result.update(probe_cpu_s=probe_cpu, closed_cpu_s=cpu)
+    check_base(data, n, presets, corner.vdd)
+    result = judge(data, corner, fit, presets, n, placed["rise"])
+    result.update(closed_cpu_s=cpu, reference_ppm=placed["ppm"])
     return result
+
+
+def check_base(data, n, presets, vdd):
+    """Refuse a run whose divider loaded other than the held modulator's word at the rise whose
+    comparison placed the reference."""
+    commanded = commanded_sequence(n, presets.fine_gain, presets.extra["GAIN_POS"], presets.extra["GAIN_NEG"], 1, IDLE)
+    every = measure.crossings(data["time"], data["v(xchip.div)"], vdd / 2, "rise")
+    every = every[every >= decks.RELEASE_S]
+    if every.size < BASE_EDGE:
+        raise MeasureError(f"N = {n}: {every.size} divider rises, fewer than {BASE_EDGE}")
+    word = modulus_words(data, every[BASE_EDGE - 1:BASE_EDGE], vdd)[0]
+    wanted = commanded[IDLE + BASE_EDGE - MODULATOR_RISE][0]
+    if word != wanted:
+        raise MeasureError(f"N = {n}: the divider loaded {word} at rise {BASE_EDGE}, not the held modulator's {wanted}")
 
 
 def judge(data, corner, fit, presets, n, rise):
@@ -605,7 +667,7 @@ def judge(data, corner, fit, presets, n, rise):
     errors[window], offset, _ = comparison_phase(data, found, rows, words, n, presets, fit, vdd)
     if offset != FIRST_EDGE - MODULATOR_RISE:
         raise MeasureError(f"N = {n}: edge {index} carries the modulator's step {offset}, not the step "
-                           f"{FIRST_EDGE - MODULATOR_RISE} that the probe placed the reference for")
+                           f"{FIRST_EDGE - MODULATOR_RISE} that the lead-in placed the reference for")
     balanced = closed_loop.phase_errors(found.edges, fit.gains)
     step = fit.tdc_lsb / fit.tadr.gain
 

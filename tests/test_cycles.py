@@ -222,44 +222,6 @@ def test_supply_power_rejects_bad_input():
         cycles.supply_power_mw(time, np.full(time.size - 1, -0.01), 0, 100e-9, 1.8)
 
 
-def test_closed_run_ends_after_the_last_answer():
-    # ten checked comparisons answered four intervals on: 13 periods after the first t_div
-    stop = cycles.closed_stop(60e-9, 63.7e-9)
-    assert stop == pytest.approx(63.7e-9 + 13e-8 + cycles.TAIL_S, abs=1e-15)
-    assert cycles.closed_stop(50e-9, 53.7e-9) == pytest.approx(stop - 10e-9, abs=1e-15)
-
-
-def test_closed_run_end_rejects_a_t_div_off_its_rise():
-    with pytest.raises(MeasureError):
-        cycles.closed_stop(60e-9, 59e-9)
-    with pytest.raises(MeasureError):
-        cycles.closed_stop(60e-9, 71e-9)
-    with pytest.raises(MeasureError):
-        cycles.closed_stop(60e-9, float("nan"))
-
-
-def test_faster_dco_brings_the_edge_earlier():
-    # 300 kHz faster at 3 GHz is 100 ppm, so an edge 60 ns after the start comes 6 ps early
-    assert cycles.edge_shift(60e-9, 3e9, [(0.0, 300e3)]) == pytest.approx(-6.0e-12, rel=1e-3)
-    assert cycles.edge_shift(60e-9, 3e9, [(0.0, -300e3)]) == pytest.approx(6.0e-12, rel=1e-3)
-    # a change from 10 ns on moves the edge by its last 50 ns only
-    assert cycles.edge_shift(60e-9, 3e9, [(10e-9, 300e3)]) == pytest.approx(-5.0e-12, rel=1e-3)
-
-
-def test_edge_shifts_add_in_either_order():
-    changes = [(0.0, 520e3), (4e-9, 130e3)]
-    expected = -60e-9 * 520e3 / 3e9 - 56e-9 * 130e3 / 3e9
-    assert cycles.edge_shift(60e-9, 3e9, changes) == pytest.approx(expected, rel=1e-3)
-    assert cycles.edge_shift(60e-9, 3e9, changes[::-1]) == pytest.approx(expected, rel=1e-3)
-
-
-def test_edge_shift_rejects_a_change_after_the_edge():
-    with pytest.raises(MeasureError):
-        cycles.edge_shift(60e-9, 3e9, [(70e-9, 300e3)])
-    with pytest.raises(MeasureError):
-        cycles.edge_shift(60e-9, 3e9, [(0.0, float("nan"))])
-
-
 def test_first_checked_is_the_fourth_divider_rise():
     every = [23.1e-9, 33.2e-9, 43.0e-9, 53.1e-9, 63.0e-9]
     # the table starts at the release, so its rises begin with the second
@@ -275,52 +237,60 @@ def test_first_checked_needs_its_rise_and_comparison():
         cycles.first_checked(every, every[:3])
 
 
-def test_reference_train_keeps_its_edge_within_the_period_before_the_release():
-    # an edge wanted at 56.0075 ns comes from a train that starts 5 periods earlier
-    assert cycles.reference_delay(56.0075e-9) == pytest.approx(6.0075e-9, abs=1e-16)
-    assert cycles.reference_delay(12e-9) == pytest.approx(12e-9, abs=1e-16)
-    assert cycles.reference_delay(12.001e-9) == pytest.approx(2.001e-9, abs=1e-16)
-    for source in (21.9e-9, 47.3e-9, 60e-9):
-        assert 2e-9 < cycles.reference_delay(source) <= 12e-9 + 1e-16
-    with pytest.raises(MeasureError):
-        cycles.reference_delay(float("nan"))
+def lead(initial=8.4e-12):
+    return cycles.Lead(word=30, count=60, tq=-0.639, null=-28.2e-12, initial=initial)
 
 
-def test_deck_gives_the_reference_its_own_supply(tmp_path):
-    corner = cycles.Corner("tt", 1.8, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
-    closed = cycles.cycles_deck(corner, tmp_path, "closed", 6e-9, 150e-9).read_text()
-    assert "vsup_ref vdd_ref 0 1.8" in closed and "xref ref_src 0 0 vdd_ref vdd_ref ref_clk" in closed
-    assert "vref ref_src 0 pulse(1.8 0 6.000000e-09 30p 30p 4.970000e-09 1.000000e-08)" in closed
-    assert "afollow" not in closed
-    written = next(line for line in closed.splitlines() if line.startswith("wrdata closed.txt"))
-    saved = [line for line in closed.splitlines() if line.startswith("save ")]
+def test_deck_gives_the_reference_its_own_supply_and_the_lead_in(tmp_path):
+    corner = cycles.Corner("ss_hot", 1.71, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    deck = cycles.cycles_deck(corner, tmp_path, "closed", 30.639, lead()).read_text()
+    lines = deck.splitlines()
+    assert "vsup_ref vdd_ref 0 1.71" in lines and "xref ref_src 0 0 vdd_ref vdd_ref ref_clk sky130_fd_sc_hd__inv_4" in lines
+    assert "vref ref_src 0 pwl(0 1.71 1 1.71)" in lines and "pulse(" not in deck.split("vref", 1)[1].split("\n")[0]
+    written = next(line for line in lines if line.startswith("wrdata closed.txt"))
+    saved = [line for line in lines if line.startswith("save ")]
     for line in [written] + saved:
         assert all(name in line for name in [cycles.SUPPLY, cycles.REFERENCE, cycles.SOURCE] + cycles.MODULUS_BITS)
 
-
-def test_probe_reference_follows_the_divider(tmp_path):
-    corner = cycles.Corner("ss_hot", 1.71, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
-    probe = cycles.cycles_deck(corner, tmp_path, "probe", 12e-9, 60e-9, 3.1e-9).read_text()
-    assert "vref ref_src" not in probe
-    assert "afollow_sense [ xchip.div ] [ follow_div ] follow_sense" in probe
-    assert "d_inverter(rise_delay=3.100000e-09 fall_delay=3.100000e-09)" in probe
-    assert "afollow_drive [ follow_late ] [ ref_src ] follow_drive" in probe
-    assert "out_high=1.71" in probe and "in_low=0.855" in probe
-
-
-def test_preset_fraction_in_sixteenths_of_a_code():
-    assert cycles.preset_code(304.992) == (305, 0)
-    assert cycles.preset_code(304.96) == (304, 240)
-    assert cycles.preset_code(314.98) == (315, 0)
-    assert cycles.preset_code(295.03) == (295, 0)
-    assert cycles.preset_code(295.04) == (295, 16)
-    assert cycles.preset_code(300.5) == (300, 128)
+    # one transient, paused by the lead-in, which writes the reference and the end of the run
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert "tran 5.000e-12 4.0000e-07" in lines
+    assert lines.index("tran 5.000e-12 4.0000e-07") < lines.index(written)
+    assert "  let rise2 = rise1 + 30*nominal" in lines and "let vh = 0.855" in lines
+    assert "  let tdivfirst = td2 + 60/frequency" in lines and "  let refperiod = 30.639/frequency" in lines
+    assert "  let placed = tdivfirst - (-0.639000000)/frequency - zero - 8.400000e-12 - (tr2 - tf2) - 1.500e-11" in lines
+    assert "  let zero = trd2 - tr2 + (-2.820000e-11)" in lines
+    assert f"  let runend = tdivfirst + {cycles.CHECKED + cycles.LATENCY - 1}*refperiod + 1.000e-09" in lines
+    assert lines.count("  alter vref pwl = refpwl") == 2
+    assert "    let refpwl[slot + 2] = falltime + 3.000e-11" in lines and "    let refpwl[slot + 4] = falltime + refperiod/2" in lines
+    assert any(line.startswith('  echo "cycles lead-in: rise $&risefirst') for line in lines)
+    assert sum(line.strip().startswith('echo "error: cycles lead-in:') for line in lines) == 4
 
 
-def test_preset_outside_the_fine_range_fails():
-    for wanted in (-0.5, 511.2, float("nan")):
-        with pytest.raises(cycles.BenchError):
-            cycles.preset_code(wanted)
+def test_lead_in_takes_the_held_modulator_and_the_first_checked_tq():
+    fit = cycles.Fit(20, 305, 261.6e3, 0.293e-12, 11.52e-12, fits.TadrFit(5, 8.2, 1.0, 1.0, 8.2 * -28.2e-12))
+    presets = cycles.channel_presets(fit, 30.639)
+    found = cycles.lead_for(30.639, presets, fit, 8.4e-12)
+    sequence = cycles.commanded_sequence(30.639, presets.fine_gain, presets.extra["GAIN_POS"],
+                                         presets.extra["GAIN_NEG"], 2)
+    # the first two rises load the held word; the third carries the first step, the fourth the second
+    assert found.word == 30 and found.count == 30 + sequence[0][0]
+    assert found.tq == pytest.approx(sequence[1][2]) and found.tq == pytest.approx(-0.639, abs=1e-6)
+    assert found.null == pytest.approx(-28.2e-12) and found.initial == 8.4e-12
+
+
+LEAD_TEXT = ("cycles lead-in: rise 5.048251e-08 tdiv 5.410270e-08 period 1.000018e-08 frequency 3.063845e+09 "
+             "zero 4.276500e-10 source 5.383640e-08 stop 1.751029e-07 ppm -1.845000e+01\n")
+
+
+def test_lead_in_line_is_read_and_a_missing_or_garbled_one_fails():
+    found = cycles.read_lead("Note: something\n" + LEAD_TEXT + "rusage\n")
+    assert found["rise"] == pytest.approx(50.48251e-9) and found["period"] == pytest.approx(10.00018e-9)
+    assert found["ppm"] == pytest.approx(-18.45) and list(found) == list(cycles.LEAD_FIELDS)
+    for text in ("", LEAD_TEXT * 2, LEAD_TEXT.replace("zero", "nil"), LEAD_TEXT.replace("4.276500e-10", "nan"),
+                 LEAD_TEXT.replace(" ppm -1.845000e+01", ""), LEAD_TEXT.replace("3.063845e+09", "x")):
+        with pytest.raises(MeasureError):
+            cycles.read_lead(text)
 
 
 def test_fit_window_holds_the_codes_of_the_checked_comparisons():
