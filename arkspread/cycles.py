@@ -26,18 +26,19 @@ CHANNEL = 30.639
 # next, so that the answer to the one before it, which sees the same initial error, is counted.
 FIRST_EDGE = 4
 # The run's lead-in serves as the open-loop probe, because the filter takes no word before the
-# sixth clk_fb edge, so the DCO holds its preset through the first two comparisons. The run pauses
-# every LEAD_POLL_S from the release until it has seen the first divider rise, and LEAD_AFTER_S
-# after the second, whose comparison places the reference. The first checked divider edge is
-# projected from the second rise's by the moduli of the modulator's sequence, whose first step the
-# third rise carries, and the run is refused where it starts otherwise.
+# sixth clk_fb edge, so the DCO holds its preset through the first two comparisons. Divider rises
+# count from the operating point, as the logic counts clk_fb edges, and the first came at 21 ns at
+# tt but before the release at ff_cold. The run pauses every LEAD_POLL_S until it has seen the
+# first, and again LEAD_AFTER_S after the third is due, from when the second rise's comparison and
+# the DCO's edges place the reference. The first checked divider edge is projected from the second
+# rise's by the moduli of the modulator's sequence, whose first step the third rise carries, and
+# the run is refused where it starts otherwise.
 BASE_EDGE = 2
 MODULATOR_RISE = 3
 LEAD_POLL_S = 0.5e-9
 LEAD_LAST_S = 40e-9
-LEAD_AFTER_S = 4.5e-9
+LEAD_AFTER_S = 2e-9
 LEAD_FAR_S = 400e-9         # nominal end of the transient, which stops at its last pause
-LEAD_DCO_EDGES = 36         # DCO rises from SETTLED_S that time the DCO in the lead-in
 LEAD_PPM = 300              # largest move of the reference from 100 MHz
 # The lead-in's reference falls PROBE_FOLLOW_S after each of the first two divider rises, so that
 # its edges reach the TADR near t_div as in lock, whatever the phase of the divider's first cycle.
@@ -336,10 +337,11 @@ def channel_presets(fit, n):
 
 @dataclass
 class Lead:
-    """What the lead-in needs from the bench: the moduli loaded at the first divider rise and at
-    the second and third together, the first checked comparison's TQ in DCO periods, the TADR's
-    null at m = 0 and the initial error."""
+    """What the lead-in needs from the bench: the moduli loaded at the first divider rise, at the
+    second, and at the second and third together, the first checked comparison's TQ in DCO periods,
+    the TADR's null at m = 0 and the initial error."""
     word: int
+    second: int
     count: int
     tq: float
     null: float
@@ -352,7 +354,8 @@ def lead_for(n, presets, fit, initial):
                                    FIRST_EDGE - MODULATOR_RISE + 1, IDLE)
     rows = [IDLE + rise - MODULATOR_RISE for rise in range(1, FIRST_EDGE + 1)]
     count = sum(commanded[row][0] for row in rows[BASE_EDGE - 1:FIRST_EDGE - 1])
-    return Lead(commanded[rows[0]][0], count, commanded[rows[-1]][2], fit.tadr.offset / fit.tadr.gain, initial)
+    return Lead(commanded[rows[0]][0], commanded[rows[1]][0], count, commanded[rows[-1]][2],
+                fit.tadr.offset / fit.tadr.gain, initial)
 
 
 def reference_edges(start, name, edges, half, top):
@@ -371,17 +374,17 @@ def lead_in_program(corner, n, lead):
     """Control lines that run the loop to its end through a lead-in that serves as the probe.
 
     The reference source falls PROBE_FOLLOW_S after each of the first two divider rises, as the
-    open-loop probe's did, and the run pauses after the second rise's comparison. The DCO's
-    frequency, the zero and the divider's phase there place a reference train whose period holds
+    open-loop probe's did, and the run pauses before the third rise's reference is due. The DCO's
+    frequency from SETTLED_S, the zero of the second rise's comparison and the divider's phase
+    place a reference train whose period holds
     the DCO at its preset in lock, with the first checked comparison `initial` late. The run then
     goes on to the end of the interval that answers the last checked comparison, TAIL_S past its
     t_div. A lead-in that cannot place the train echoes an error line and ends the run there.
     """
     top, half = corner.vdd, 0.5 / bench.REFERENCE_HZ
-    release = decks.RELEASE_S
-    lines = ["* lead-in: wait for the first divider rise after the release",
+    lines = ["* lead-in: wait for the first divider rise",
              f"let vh = {top / 2}", f"let nominal = {1 / (n * bench.REFERENCE_HZ):.9e}", "let ok = 1", "let low = 0",
-             "let waiting = 1", "let rise1 = 0", f"let tpause = {release + LEAD_POLL_S:.4e}",
+             "let waiting = 1", "let rise1 = 0", f"let tpause = {LEAD_POLL_S:.4e}",
              "stop when time > $&tpause", f"tran {decks.STEP_S:.3e} {LEAD_FAR_S:.4e}",
              "while waiting gt 0.5",
              "  let divlevel = v(xchip.div)",
@@ -390,7 +393,7 @@ def lead_in_program(corner, n, lead):
              "    let low = 1",
              "  end",
              "  if low gt 0.5 and present gt vh",
-             f"    meas tran rise1 when v(xchip.div)=$&vh rise=1 from={release:.4e}",
+             "    meas tran rise1 when v(xchip.div)=$&vh rise=1",
              "    let waiting = 0",
              "  else",
              f"    let tpause = tpause + {LEAD_POLL_S:.4e}",
@@ -422,7 +425,7 @@ def lead_in_program(corner, n, lead):
     lines += ["  " + line for line in reference_edges(2, "refpwl", ["edge1", "edge2"], half, top)]
     lines += [f"  let refpwl[18] = {LEAD_FAR_S:.4e}", f"  let refpwl[19] = {top}",
               "  alter vref pwl = refpwl",
-              f"  let tpause = rise2 + {LEAD_AFTER_S:.4e}",
+              f"  let tpause = rise2 + {lead.second}*nominal + {LEAD_AFTER_S:.4e}",
               "  delete all",
               "  stop when time > $&tpause",
               "  resume",
@@ -442,8 +445,9 @@ def lead_in_program(corner, n, lead):
               "  let after = trd2 - 2e-9",
               "  meas tran tf2 when v(ref_src)=$&vh fall=1 from=$&after",
               f"  meas tran ca when v(xchip.clk)=$&vh rise=1 from={SETTLED_S:.4e}",
-              f"  meas tran cb when v(xchip.clk)=$&vh rise={LEAD_DCO_EDGES} from={SETTLED_S:.4e}",
-              f"  let frequency = {LEAD_DCO_EDGES - 1}/(cb - ca + 1e-30)",
+              "  let after = tpause - 0.5e-9",
+              "  meas tran cb when v(xchip.clk)=$&vh rise=1 from=$&after",
+              "  let frequency = floor((cb - ca)/nominal + 0.5)/(cb - ca + 1e-30)",
               "  let whole = (r2 gt rise1) and (td2 gt r2) and (td2 lt r2 + 6e-9) and (tr2 gt trd2 - 1.5e-9)",
               f"  let whole = whole and (abs(trd2 - td2) le {PROBE_NEAR_S:.4e}) and (tr2 lt trd2)",
               "  let whole = whole and (tf2 gt trd2 - 2e-9) and (tf2 lt tr2) and (cb gt ca) and (cb lt tpause)",
@@ -630,7 +634,6 @@ def check_base(data, n, presets, vdd):
     comparison placed the reference."""
     commanded = commanded_sequence(n, presets.fine_gain, presets.extra["GAIN_POS"], presets.extra["GAIN_NEG"], 1, IDLE)
     every = measure.crossings(data["time"], data["v(xchip.div)"], vdd / 2, "rise")
-    every = every[every >= decks.RELEASE_S]
     if every.size < BASE_EDGE:
         raise MeasureError(f"N = {n}: {every.size} divider rises, fewer than {BASE_EDGE}")
     word = modulus_words(data, every[BASE_EDGE - 1:BASE_EDGE], vdd)[0]

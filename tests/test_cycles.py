@@ -238,7 +238,7 @@ def test_first_checked_needs_its_rise_and_comparison():
 
 
 def lead(initial=8.4e-12):
-    return cycles.Lead(word=30, count=60, tq=-0.639, null=-28.2e-12, initial=initial)
+    return cycles.Lead(word=30, second=30, count=60, tq=-0.639, null=-28.2e-12, initial=initial)
 
 
 def test_deck_gives_the_reference_its_own_supply_and_the_lead_in(tmp_path):
@@ -274,7 +274,7 @@ def test_lead_in_takes_the_held_modulator_and_the_first_checked_tq():
     sequence = cycles.commanded_sequence(30.639, presets.fine_gain, presets.extra["GAIN_POS"],
                                          presets.extra["GAIN_NEG"], 2)
     # the first two rises load the held word; the third carries the first step, the fourth the second
-    assert found.word == 30 and found.count == 30 + sequence[0][0]
+    assert found.word == found.second == 30 and found.count == 30 + sequence[0][0]
     assert found.tq == pytest.approx(sequence[1][2]) and found.tq == pytest.approx(-0.639, abs=1e-6)
     assert found.null == pytest.approx(-28.2e-12) and found.initial == 8.4e-12
 
