@@ -61,7 +61,7 @@ FIT_STEPS = CHECKED + 1
 SETTLED_S = closed_loop.SETTLED_S
 # The closed run ends this long after the t_div of the last interval that answers a checked
 # comparison, once that interval's fine code and reference edge are written.
-TAIL_S = 1e-9
+TAIL_S = 0.5e-9
 # The fits run one at a time. The bench ends well inside the whole loop's time in CI, and a
 # second thread only adds to the contention that inflates every run's CPU count there.
 FIT_WORKERS = 1
@@ -287,7 +287,7 @@ def channel_dco(corner, folder, n):
     The code is taken LOADED_OFFSET_HZ above the channel's frequency, so that the loaded DCO lands
     within about a code of it and the reference that holds it in lock moves little from 100 MHz.
     """
-    band, code, step = fits.choose_band(corner, folder)
+    band, code, step = fits.choose_band(corner, folder, predicted=True)
     code += int(round((n * bench.REFERENCE_HZ - LOADED_OFFSET_HZ - bench.TARGET_HZ) / step))
     if not 0 <= code <= 511:
         raise BenchError(f"N = {n} needs DCO fine code {code} in band {band}, outside 0 to 511")

@@ -22,8 +22,13 @@ def tuning(corner, folder, runs, name):
     return np.array(frequencies)
 
 
-def choose_band(corner, folder):
-    """Band and fine code nearest the target: every fourth band first, then the bands between."""
+def choose_band(corner, folder, predicted=False):
+    """Band and fine code nearest the target: every fourth band first, then the bands between.
+
+    With predicted, only two of the bands between are run: the one whose mid-code frequency, from
+    1/f^2 interpolated linearly in the band code, lies nearest the target, and its neighbour on
+    the target's side.
+    """
     coarse = list(range(0, 32, 4)) + [31]
     middle = tuning(corner, folder, [(band, 256) for band in coarse], "tune_coarse")
     rising = np.all(np.diff(middle) > 0)
@@ -32,6 +37,11 @@ def choose_band(corner, folder):
     index = int(np.searchsorted(middle, TARGET_HZ))
     first, last = coarse[max(index - 1, 0)], coarse[min(index, len(coarse) - 1)]
     bands = list(range(first, last + 1))
+    if predicted:
+        estimated = 1 / np.sqrt(np.interp(np.arange(32), coarse, 1 / middle ** 2))
+        nearest = bands[int(np.argmin(np.abs(estimated[first:last + 1] - TARGET_HZ)))]
+        side = nearest + (1 if estimated[nearest] < TARGET_HZ else -1)
+        bands = sorted({nearest, min(max(side, first), last)})
     runs = [(band, code) for band in bands for code in (0, 511)]
     found = tuning(corner, folder, runs, "tune_fine")
     best = None

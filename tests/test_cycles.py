@@ -260,7 +260,7 @@ def test_deck_gives_the_reference_its_own_supply_and_the_lead_in(tmp_path):
     assert "  let tdivfirst = td2 + 60/frequency" in lines and "  let refperiod = 30.639/frequency" in lines
     assert "  let placed = tdivfirst - (-0.639000000)/frequency - zero - 8.400000e-12 - (tr2 - tf2) - 1.500e-11" in lines
     assert "  let zero = trd2 - tr2 + (-2.820000e-11)" in lines
-    assert f"  let runend = tdivfirst + {cycles.CHECKED + cycles.LATENCY - 1}*refperiod + 1.000e-09" in lines
+    assert f"  let runend = tdivfirst + {cycles.CHECKED + cycles.LATENCY - 1}*refperiod + 5.000e-10" in lines
     assert lines.count("  alter vref pwl = refpwl") == 2
     assert "    let refpwl[slot + 2] = falltime + 3.000e-11" in lines and "    let refpwl[slot + 4] = falltime + refperiod/2" in lines
     assert any(line.startswith('  echo "cycles lead-in: rise $&risefirst') for line in lines)
@@ -368,6 +368,30 @@ def test_tadr_deck_of_one_search_gets_an_inert_second_row(tmp_path):
     text = fits.decks.tadr_deck(corner, tmp_path, "more", fits.fit_searches([5, 6], PERIOD, {5: 2e-10, 6: 2.3e-10}),
                                 14).read_text()
     assert "compose im values 5 6" in text and "compose ipass values 1 1" in text
+
+
+def lc_frequency(band, code):
+    """An LC tank whose capacitance is linear in the band and fine codes."""
+    capacitance = 1.2e-12 + 0.012e-12 * (31 - band) + 0.0001e-12 * (511 - code)
+    return 1 / (2 * np.pi * np.sqrt(2e-9 * capacitance))
+
+
+def test_predicted_band_runs_two_bands_and_picks_as_all_five(tmp_path, monkeypatch):
+    corner = cycles.Corner("tt", 1.8, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    runs = []
+
+    def tuning(corner, folder, pairs, name):
+        runs.append(len(pairs))
+        return np.array([lc_frequency(band, code) for band, code in pairs])
+
+    monkeypatch.setattr(fits, "tuning", tuning)
+    every = fits.choose_band(corner, tmp_path)
+    assert runs == [9, 10]
+    predicted = fits.choose_band(corner, tmp_path, predicted=True)
+    assert runs[2:] == [9, 4]
+    assert predicted == every
+    band, code, step = predicted
+    assert lc_frequency(band, 0) < fits.TARGET_HZ < lc_frequency(band, 511) and abs(code - 256) < 60
 
 
 def result(initial, judged):
