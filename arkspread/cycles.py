@@ -298,7 +298,7 @@ def channel_dco(corner, folder, n):
 def preset_fits(corner, n):
     """Block fits at this corner, each in its own folder, the TADR's at the coarse codes of the run.
 
-    The DCO's band and code come from the tuning deck alone, because the open-loop probe measures
+    The DCO's band and code come from the tuning deck alone, because the run's lead-in measures
     the loaded DCO at the channel's code.
     """
     fraction = model.word_of(n) & model.FRACTION_MASK
@@ -654,7 +654,7 @@ def judge(data, corner, fit, presets, n, rise):
         raise MeasureError(f"N = {n}: {found.rises.size} divider cycles, too few for {CHECKED} checked cycles")
     if abs(found.rises[index] - rise) > 1e-9:
         raise MeasureError(f"N = {n}: checked edge {index} at {found.rises[index] * 1e9:.3f} ns, "
-                           f"{rise * 1e9:.3f} ns in the probe")
+                           f"{rise * 1e9:.3f} ns as the lead-in projected it")
     window = slice(index, index + CHECKED)
     steps = [int(m) for m in found.edges.m[window]]
 

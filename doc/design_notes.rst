@@ -1785,6 +1785,121 @@ predicted, and the local step 3.3 ps, so the bench keeps the mean step. With the
 closed run starts about 1.5 TDC steps above the 6 aimed at, at tt.
 
 
+Cycles bench: where the CPU went
+--------------------------------
+
+The bench as it stood before the changes below (two threads of fits, a 44 ns open-loop probe,
+then the closed run) took 1,679 CPU s at tt (``signoff sim signoff/arkspread.toml cycles --corner tt``,
+schematic), 12.1 P, on a host shared with other simulations:
+
+=================================  ==========  ==========================================
+Part                               CPU         what it runs
+=================================  ==========  ==========================================
+TADR fit                           489 s       m = 0 and 15 codes, 53 reference cycles
+DCO tuning                         89 s        19 transients of 8 ns
+TDC sweep                          80 s        21 comparisons
+fine-DTC slope                     5 s         two transients
+open-loop probe                    219 s       44 ns of the whole loop
+closed run                         796 s       185 ns of the whole loop
+=================================  ==========  ==========================================
+
+The whole loop costs 4.3 to 4.7 CPU s a simulated ns at tt, and its time step sits at the 5 ps
+limit (38,398 points in 185 ns), so its cost follows the simulated time. The closed run cannot be
+shorter: the first checked comparison is the fourth divider rise, and the run must reach the
+interval that answers the tenth. The probe repeated the closed run's first 44 ns with the loop
+open, and the TADR fit searched every code that the channel picks over 256 reference cycles at
+branch shifts within 3% of the ideal, of which the run uses fewer than two thirds.
+
+Four changes cut this.
+
+- The TADR is fitted at the coarse codes of the comparisons that the checked intervals answer,
+  the modulator's first 11 steps (``fits.tadr_gains`` takes a count of the codes a run picks at
+  given branch shifts), and weighted by their uses there. At tt that is 9 codes and m = 0, and
+  the fit took 343 s instead of 489 s for 38 reference cycles. It found the same trim code and
+  nulls within 0.3 ps of the 16-code fit, a gain of 8.28 against 8.20 and branch shifts of 1.010
+  and 1.012 against 1.005 and 1.011. Where the fitted shifts make the logic pick another code, a
+  second deck adds it, as before (m = +6 at ff_cold).
+- The fits run one at a time, so that the bench holds one core.
+- The run's lead-in serves as the probe (below), which removes the probe's 44 ns.
+- The DCO tuning runs codes 0 and 511 only in the two bands that the coarse bands, through 1/f^2
+  interpolated in the band code, place nearest the target, instead of in all five between
+  (``fits.choose_band`` with ``predicted``), and the run ends 0.5 ns after its last t_div instead of
+  1 ns.
+
+An intermediate version kept the probe, ended it once the second divider rise's comparison was
+whole (37.5 ns), and took the moduli up to the first checked rise from the modulator's sequence.
+At tt it took 1,740 CPU s (fits 567 s, probe 233 s, closed run 941 s) on a host then carrying
+six other simulations on its 8 cores, where the same closed run cost 18% more than before, and
+met every row (0 count errors, 0 wrong corrections of 9 judged, initial error 6.31 TDC steps).
+
+Cycles bench: the lead-in serves as the probe
+---------------------------------------------
+
+The filter takes no TDC word before the sixth clk_fb edge, so through the first two comparisons
+the closed loop is the open-loop probe. The run therefore pauses in one ngspice session: every
+0.5 ns until it has seen the first divider rise, when it writes reference edges 3.1 ns after the
+first two rises (as the probe's event-driven follower did), and again 2 ns after the third rise
+is due. There the control block measures the second rise's comparison (t_div, the fine DTC's
+output edge, the reference edge and the source's fall), times the DCO from 20 ns, places the
+reference train for the initial error as the probe did, writes it into the reference source's PWL
+and resumes to the end of the interval that answers the last checked comparison. It echoes its
+placement, which the bench reads from the log. A lead-in that cannot place the train (no rise by
+40 ns, a second comparison that is not whole, a train that would start before the pause) echoes an
+error line and ends the run there, so the bench fails.
+
+The DCO cannot be retuned in the same session, because its preset is compiled into the logic.
+The reference period is therefore set to N DCO periods at the preset, so that the run starts in
+lock at the tuning deck's code, and the reference moves from 100 MHz by the loaded DCO's offset
+from the channel's frequency. The bench prints that offset (``reference_ppm``) and refuses more
+than 300 ppm. The count and correction rows do not depend on the reference's frequency, and a few
+tens of ppm cannot move the power row's 26 to 28 mW against its 90 mW limit. No retune is made,
+so the loaded DCO's step (above) no longer enters the placement.
+
+Divider rises are counted from the operating point, as the logic counts clk_fb edges. The first
+came at 21.1 ns at tt, but at 5.6 ns at ff_cold, before the release at 12 ns, so the lead-in polls
+from the start of the run. The first version waited for the first rise after the release and
+would have placed the train one comparison late at ff_cold. The DCO is timed up to 0.5 ns before
+the pause, from 20 ns, which leaves about 7 ns at ff_cold.
+
+TADR fit deck: a lone search
+----------------------------
+
+At ff_cold the fitted shifts made the logic pick m = +6 where the 10-code deck held +7, and the
+second deck, with that one search, stopped at once with "indexing a scalar (ipass)": ngspice
+cannot index a vector of one element, and the deck indexes every column of its search table. A
+deck of one search now gets a copy of it that no pass runs.
+
+Cycles bench: figures after the CPU changes
+-------------------------------------------
+
+``signoff sim signoff/arkspread.toml cycles --corner CORNER`` (schematic) with the lead-in as the
+probe, on a host that carried four to six other simulations on its 8 cores for most of the time.
+Run (a) is the bench before the last item of the list above (DCO tuning in five bands, a 1 ns
+tail), run (b) with it:
+
+=================================  ===============  ===============  ===============  ===============
+Figure                             tt (a)           ss_hot (a)       ff_cold (a)      ff_cold (b)
+=================================  ===============  ===============  ===============  ===============
+checked cycles                     10               10               10               10
+count errors                       0                0                0                0
+wrong corrections (judged)         0 (10)           0 (9)            0 (10)           0 (10)
+initial error                      5.79 TDC steps   6.00 TDC steps   5.50 TDC steps   5.50 TDC steps
+coarse codes                       -6 to +7         -7 to +7         -6 to +6         -6 to +6
+power                              26.18 mW         24.04 mW         28.43 mW         28.43 mW
+reference from 100 MHz             -17.8 ppm        +100.2 ppm       -20.5 ppm        -20.5 ppm
+fits CPU                           528 s            492 s            597 s            533 s
+lead-in and closed run CPU         968 s            664 s            1,100 s          902 s
+bench CPU (``cpu_s``)              1,496 s          1,156 s          1,698 s          1,435 s
+=================================  ===============  ===============  ===============  ===============
+
+The TADR fit took 340 s at tt, 322 s at ss_hot, and 349 s and 345 s with a second deck of 50 s
+and 44 s at ff_cold. Run (b) found the same band and code at ff_cold as run (a) from 4 tuning
+transients instead of 10. The CPU counts carry the host's load: the closed run at tt cost 968 s
+against 796 s for the same 185 ns before the changes, and the two ff_cold runs, which simulated
+the same lead-in and closed run to within 0.5 ns, cost 1,100 s and 902 s as the load fell. At
+ss_hot the tuning deck's code left the loaded DCO 310 kHz above the channel's frequency, so the
+reference ran 100 ppm fast. tt was not rerun with the last item.
+
 Closed loops in CI
 ------------------
 
