@@ -1,6 +1,7 @@
 """Block fits"""
 
 from dataclasses import dataclass
+from functools import partial
 
 import numpy as np
 
@@ -22,8 +23,13 @@ def tuning(corner, folder, runs, name, stop=decks.TUNING_STOP_S, step=decks.TUNI
     return np.array(frequencies)
 
 
-def choose_band(corner, folder):
-    """Band and fine code nearest the target: every fourth band first, then the bands between."""
+def choose_band(corner, folder, predicted=False):
+    """Band and fine code nearest the target: every fourth band first, then the bands between.
+
+    With predicted, only two of the bands between are run: the one whose mid-code frequency, from
+    1/f^2 interpolated linearly in the band code, lies nearest the target, and its neighbour on
+    the target's side.
+    """
     coarse = list(range(0, 32, 4)) + [31]
     middle = tuning(corner, folder, [(band, 256) for band in coarse], "tune_coarse")
     rising = np.all(np.diff(middle) > 0)
@@ -32,6 +38,11 @@ def choose_band(corner, folder):
     index = int(np.searchsorted(middle, TARGET_HZ))
     first, last = coarse[max(index - 1, 0)], coarse[min(index, len(coarse) - 1)]
     bands = list(range(first, last + 1))
+    if predicted:
+        estimated = 1 / np.sqrt(np.interp(np.arange(32), coarse, 1 / middle ** 2))
+        nearest = bands[int(np.argmin(np.abs(estimated[first:last + 1] - TARGET_HZ)))]
+        side = nearest + (1 if estimated[nearest] < TARGET_HZ else -1)
+        bands = sorted({nearest, min(max(side, first), last)})
     runs = [(band, code) for band in bands for code in (0, 511)]
     found = tuning(corner, folder, runs, "tune_fine")
     best = None
@@ -265,26 +276,30 @@ def branch_shifts(balances, counts, period):
     return tuple(shifts)
 
 
-def used_shifts(found, fractions, period):
+def used_shifts(found, fractions, period, uses=None):
     """Codes the logic picks, and the branch shifts fitted over those codes alone, repeated until
-    the codes settle; None for the shifts where a code picked was not measured."""
+    the codes settle; None for the shifts where a code picked was not measured.
+
+    uses(positive, negative) counts the codes picked at those shifts, by default over 256 cycles of
+    each fraction."""
+    uses = uses or partial(codes_used, fractions=fractions)
     balances = {m: value[0] for m, value in found.items()}
     positive, negative = branch_shifts(balances, {}, period)
     for _ in range(NEAR_RUNS):
-        counts = codes_used(positive, negative, fractions)
+        counts = uses(positive, negative)
         if not set(counts) <= set(balances):
             return counts, None
         used = {m: balances[m] for m in counts}
         used[0] = balances[0]
         shifts = branch_shifts(used, counts, period)
-        if set(codes_used(*shifts, fractions)) == set(counts):
+        if set(uses(*shifts)) == set(counts):
             return counts, shifts
         positive, negative = shifts
     log(f"TADR: the codes used still change after {NEAR_RUNS} fits, so the last shifts stand")
     return counts, shifts
 
 
-def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
+def tadr_gains(corner, folder, workers=1, fractions=(FRAC,), uses=None):
     """Trim code, gain, and branch shifts fitted at the coarse codes that the channels use.
 
     One TADR deck searches the trim code by the sequencer's rule and then the null of m = 0 and of
@@ -292,9 +307,13 @@ def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
     points 8 ps apart about it, one reference cycle a point. Where the fitted shifts make the
     logic pick a code outside that set, a second deck at the same trim code adds it. The deck
     runs on one thread, and `workers` sets the split that checks its trim search.
+
+    Given uses, a function of the branch shifts that counts the coarse codes a run picks at them
+    (as `codes_used` does for the channels), the first deck searches the codes that it picks at the
+    ideal shifts instead, and those counts weigh the fit.
     """
     period = 1 / TARGET_HZ
-    codes = fit_codes(fractions)
+    codes = fit_codes(fractions) if uses is None else sorted(set(uses(1.0, 1.0)) - {0})
     run_ngspice(decks.tadr_deck(corner, folder, "tadr_fit", fit_searches(codes, period), half=FIT_HALF, step=FIT_STEP,
                                 trim_step=FIT_TRIM_STEP),
                 f"TADR fit ({len(codes) + 1} codes)")
@@ -304,7 +323,7 @@ def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
     missing = [m for m in [0] + codes if m not in found]
     if missing:
         raise MeasureError(f"TADR: the deck closed in on no null at m = {missing}")
-    counts, shifts = used_shifts(found, fractions, period)
+    counts, shifts = used_shifts(found, fractions, period, uses)
     for attempt in range(NEAR_RUNS):
         if shifts is not None:
             break
@@ -319,7 +338,7 @@ def tadr_gains(corner, folder, workers=1, fractions=(FRAC,)):
                                     FIT_STEP),
                     f"TADR fit at {len(extra)} more codes")
         found.update(tadr_pairs(tadr_cycles(corner, more), trim))
-        counts, shifts = used_shifts(found, fractions, period)
+        counts, shifts = used_shifts(found, fractions, period, uses)
     if shifts is None:
         raise MeasureError(f"TADR: the codes used {sorted(counts)} were not all measured")
     positive, negative = shifts
