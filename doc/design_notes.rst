@@ -686,6 +686,59 @@ code, since every code below the chosen one reads ramp_time[1] = 1 and every cod
 0. The model bench at tt then probes four or five codes instead of sixteen, picks the same code
 (6) and the same t_div. Its fits had taken about 2,000 CPU s, and the whole bench now takes 1,098.
 
+TADR deck: step-limit windows
+-----------------------------
+
+The tadr deck now holds its step limit (5 ps in the null searches, 10 ps in the trim sweep and
+the supply steps) only where the TADR times its edges. A Verilog-A device, ``step_window``
+(``benches/behavioural/step_window.va``, built into ``build/osdi`` by ``make models`` and loaded
+by signoff through ``[spice] osdi``), bounds the time step to the voltage of a PWL source, read in
+picoseconds. The control block rewrites that source with the reference edge of each cycle. A
+cycle has four windows at the full limit:
+
+========================  ==========================================================================
+Window                    Span
+========================  ==========================================================================
+div rise                  0.1 ns before to 0.5 ns after the div source edge, from 0.7 ns before after a supply step
+early ramp start          0.3 ns about t_div less (\|m\| - 1.5) periods, where one ramp leaves for \|m\| of 2 or more
+PFD                       0.3 ns before the earlier of t_div and the reference to 0.4 ns after the later
+crossings                 the last cycle's comparator crossings of the same mode and sign, shifted by \|m\|
+                          periods, widened by 0.25 ns (0.5 ns from the other sign, a further 0.5 ns for a
+                          single point, and 0.7 ns later in trim mode)
+========================  ==========================================================================
+
+Between the windows of a cycle the limit doubles, except in the supply steps, and elsewhere it is
+50 ps. An idle cycle has no window, and the shortest cycles keep their last window up to the next
+div rise, because their window margin reads the precharge to 1 mV. The schedule file records the
+PFD and crossing windows of every cycle, and the post script fails every figure if an edge that
+a figure reads (t_div, the reference, both comparator outputs, the main ramp in trim mode) lies
+outside them. If ``build/osdi/step_window.osdi`` is missing, signoff fails every bench of the
+configuration before ngspice starts.
+
+The windows were found on a copy of the deck that runs only the nominal null searches at trim
+code 5 (``ngspice -b`` on the deck that ``signoff sim signoff/arkspread.toml tadr --corner tt``
+writes, schematic), against the same copy with 5 ps everywhere (276 CPU s, 145,834 Newton
+iterations):
+
+- With the PFD, early-ramp and crossing windows alone, the nulls moved inward in proportion to
+  \|m\|, by 1.04 and 1.11 ps at m = +9 and -9 and 0.46 and 0.49 ps at +4 and -4, and the gain at
+  m = 0 by 0.09. Covering the precharge after the crossings changed nothing. Div rises 16 ps after
+  a clock edge, so the retimer's first stage resolves slowly, and its delay follows the step.
+  With the div-rise window every null lies within 0.06 ps and every gain within 0.07 of the 5 ps
+  run, at 174.7 CPU s and 100,649 iterations.
+- Four times the limit between the windows moved the null at m = 4 by 0.39 ps (full deck, tt).
+- Twice the limit between the windows of the supply steps, without the supply-step window, moved
+  the supply figure by -2.8 ps/V at tt and -4.4 ps/V at ss_hot, against a tenth of the margin of
+  3.5 ps/V. With the limit kept there and the supply-step window it moves by less than 0.02 ps/V
+  at tt.
+- Coarse steps through the precharge of the shortest cycles moved the ramp window by 9.9 ps at
+  ss_hot, against a tenth of 3.7 ps.
+- A smooth clock (a tanh of a sine of the phase, with the pulse's 20 ps edges), which sets no
+  breakpoints, took 30% fewer steps but moved the nulls at m = 0 by 0.15 to 0.2 ps and the gains by
+  0.15, so the clock stays a pulse source. Its four corners a period, after each of which ngspice
+  cuts the step to a tenth, set the steps outside the windows to about 13 ps on average, and
+  those steps are now most of the deck's cost.
+
 CI time
 -------
 
