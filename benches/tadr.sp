@@ -77,8 +77,8 @@ set wr_vecnames
 * tenth of their margins, while the figures of the other two moved less and they keep 10 ps.
 * The limit holds only in four windows a cycle, through the step_window device: the div rise,
 * where the retimer samples div 16 ps after a clock edge, the start of a ramp that leaves |m|
-* periods early, the PFD pulses and the comparator crossings. The first window also takes in a
-* supply step, and in the shortest cycles the last one runs on through the precharge. Between
+* periods early, the PFD pulses and the comparator crossings. The last window runs on through a
+* supply step before the next cycle, and through the precharge in the shortest cycles. Between
 * the windows of a cycle the limit doubles, except in the supply steps, whose figure moved by
 * 4 ps/V with it, and elsewhere it is 50 ps. The clock stays a pulse source although its corners
 * cost most of the steps outside the windows, because a smooth clock moved the nulls by 0.2 ps
@@ -110,7 +110,7 @@ let stretches = vector(3)*0 + 2
 let stretches[2] = 1
 let tcoarse = outside*1e-12
 let latchfront = 0.1e-9
-let supplyfront = 0.7e-9
+let supplystep = 0.3e-9
 let latchback = 0.5e-9
 let infront = 0.3e-9
 let behind = 0.4e-9
@@ -397,11 +397,6 @@ while passno lt 2.5
       let wgap[nw - 1] = outside
     end
     let jw = jw + 1
-  end
-
-  * an idle cycle is not read
-  if role[0] eq 0
-    let nw = 0
   end
 
   * limit source, 20 ps ramps
@@ -738,9 +733,6 @@ while passno lt 2.5
       let wmode = modecyc[knext]
       let wshift = abs(mcyc[knext])*tnom
       let wb[0] = edge[knext] - latchfront
-      if vcyc[knext] ne vcyc[k]
-        let wb[0] = edge[knext] - supplyfront
-      end
       let wb[1] = edge[knext] + latchback
       let wb[2] = tdue - wshift + 1.5*tnom - infront
       let wb[3] = tdue - wshift + 1.5*tnom + infront
@@ -766,6 +758,11 @@ while passno lt 2.5
       if crossknown[wm] gt 0.5
         let wb[6] = tdue + crossing[2*wm] - wshift - spread
         let wb[7] = tdue + crossing[2*wm + 1] - wshift + spread + wmode*trimlate
+      end
+
+      * the supply step ahead too, 0.6 ns before the next div rise
+      if vcyc[kafter] ne vcyc[knext]
+        let wb[7] = edge[knext] + tcycle - supplystep
       end
 
       * merge windows less than 50 ps apart
@@ -797,11 +794,6 @@ while passno lt 2.5
           let wgap[nw - 1] = outside
         end
         let jw = jw + 1
-      end
-
-      * an idle cycle is not read
-      if role[knext] eq 0
-        let nw = 0
       end
 
       * limit source, 20 ps ramps
