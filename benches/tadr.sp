@@ -79,10 +79,10 @@ set wr_vecnames
 * where the retimer samples div 16 ps after a clock edge, the start of a ramp that leaves |m|
 * periods early, the PFD pulses and the comparator crossings. The last window runs on through a
 * supply step before the next cycle, and through the precharge in the shortest cycles. Between
-* the windows of a cycle the limit doubles, except in the supply steps, whose figure moved by
-* 4 ps/V with it, and elsewhere it is 50 ps. The clock stays a pulse source although its corners
-* cost most of the steps outside the windows, because a smooth clock moved the nulls by 0.2 ps
-* and the gains by 0.15.
+* the windows of a cycle the limit doubles, and elsewhere it is 50 ps. The supply steps keep
+* 10 ps throughout, because with the windows a mismatch sample at ss_hot read 49.9 ps/V instead
+* of 5.8. The clock stays a pulse source although its corners cost most of the steps outside
+* the windows, because a smooth clock moved the nulls by 0.2 ps and the gains by 0.15.
 * Each transient pauses 80 ps before every div source edge, measures the cycle that has just
 * ended and rewrites the sources for the cycles ahead, so a search point costs one reference
 * cycle. The TADR latches code and trim at div rise, so the codes of cycle k + 2 are written
@@ -105,10 +105,10 @@ let far = 1
 let most = 90
 
 * step limit windows: limits in ps, window edges about the events they cover
-let outside = 50
+let outsides = vector(3)*0 + 50
+let outsides[2] = 10
 let stretches = vector(3)*0 + 2
 let stretches[2] = 1
-let tcoarse = outside*1e-12
 let latchfront = 0.1e-9
 let supplystep = 0.3e-9
 let latchback = 0.5e-9
@@ -333,6 +333,8 @@ while passno lt 2.5
 
   * step limit windows of cycle 0
   let limitps = tstep*1e12
+  let outside = outsides[passno]
+  let tcoarse = outside*1e-12
   let ramping = stretches[passno]*limitps
   let wb = vector(8)*0
   let tdue = refnow + target[0]

@@ -689,8 +689,8 @@ code, since every code below the chosen one reads ramp_time[1] = 1 and every cod
 TADR deck: step-limit windows
 -----------------------------
 
-The tadr deck now holds its step limit (5 ps in the null searches, 10 ps in the trim sweep and
-the supply steps) only where the TADR times its edges. A Verilog-A device, ``step_window``
+The tadr deck now holds its step limit (5 ps in the null searches, 10 ps in the trim sweep) only
+where the TADR times its edges. The supply steps keep 10 ps throughout. A Verilog-A device, ``step_window``
 (``benches/behavioural/step_window.va``, built into ``build/osdi`` by ``make models`` and loaded
 by signoff through ``[spice] osdi``), bounds the time step to the voltage of a PWL source, read in
 picoseconds. The control block rewrites that source with the reference edge of each cycle. A
@@ -708,8 +708,7 @@ crossings                 the last cycle's comparator crossings of the same mode
                           div rise when the supply steps 0.6 ns before it
 ========================  ==========================================================================
 
-Between the windows of a cycle the limit doubles, except in the supply steps, and elsewhere it is
-50 ps. The shortest cycles keep their last window up to the next div rise, because their window
+Between the windows of a cycle the limit doubles, and elsewhere it is 50 ps. The shortest cycles keep their last window up to the next div rise, because their window
 margin reads the precharge to 1 mV. The schedule file records the
 PFD and crossing windows of every cycle, and the post script fails every figure if an edge that
 a figure reads (t_div, the reference, both comparator outputs, the main ramp in trim mode) lies
@@ -728,9 +727,12 @@ iterations):
   With the div-rise window every null lies within 0.06 ps and every gain within 0.07 of the 5 ps
   run, at 174.7 CPU s and 100,649 iterations.
 - Four times the limit between the windows moved the null at m = 4 by 0.39 ps (full deck, tt).
-- Twice the limit between the windows of the supply steps moved the supply figure by -2.8 ps/V
-  at tt and -4.4 ps/V at ss_hot, against a tenth of the margin of 3.5 ps/V, so the limit stays
-  there.
+- In the supply steps, twice the limit between the windows moved the supply figure by -2.8 ps/V
+  at tt and -4.4 ps/V at ss_hot, against a tenth of the margin of 3.5 ps/V. With the full limit
+  between them the nominal runs agreed (table below), but the second mismatch sample at ss_hot,
+  whose trim code is 0, read 49.9 ps/V against 5.77 on main: its nulls at low supply lay 2.7 and
+  2.5 ps further out. Wider div-rise and ramp-start windows (1.0 and 0.4 ns) left 44 ps/V, so
+  the supply steps now run without windows, as on main.
 - Coarse steps through the precharge of the shortest cycles moved the ramp window by 9.9 ps at
   ss_hot, against a tenth of 3.7 ps.
 - A supply step at coarse steps upset the retimer. In the second mismatch sample at ss_hot,
@@ -765,8 +767,10 @@ supply_ps_per_v    4.80             4.74             4.56             3.02      
 CPU s              448.9            292.6            361.8            267.8
 =================  ===============  ===============  ===============  ===============  ===============
 
-At tt the two mismatch samples read 5.75 and 7.37 ps/V against 5.74 and 7.97 on main, at 134 to
-137 CPU s against 134 to 143. At ss_hot they read 4.80 and 49.9 ps/V at 130 and 123 CPU s. The nominal run still costs more than 2 P (278 CPU s) at tt on this host under load, about
+The table is from the deck with windows in the supply steps too. Without them, the mismatch
+samples at ss_hot read 3.60 and 5.02 ps/V against 3.77 and 5.77 on main, at 148 and 130 CPU s
+against 164 and 130. At tt, with windows in the supply steps, the samples read 5.75 and 7.37 ps/V
+against 5.74 and 7.97 on main, at 134 to 137 CPU s against 134 to 143. The nominal run still costs more than 2 P (278 CPU s) at tt on this host under load, about
 0.65 of the deck on main in the same conditions. ff_cold was not run with the windows.
 
 CI time
