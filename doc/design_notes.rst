@@ -761,17 +761,19 @@ slope9_least       -7.717           -7.723           -6.569           -6.574    
 slope9_most        -7.736           -7.735           -7.816           -7.832           0.226 / 0.218
 inl_ps             2.548            2.534            2.583            2.616            0.240 / 0.243
 overlap_ps         73.28            73.28            101.08           101.08           2.67 / 0.108
-window_ps          320.3            320.7            37.41            36.27            32.0 / 3.74
+window_ps          320.3            320.9            37.41            36.47            32.0 / 3.74
 trim_step_ns       0.1730           0.1730           0.2343           0.2343           0.0077 / 0.0016
-supply_ps_per_v    4.80             4.74             4.56             3.02             3.52 / 3.54
-CPU s              448.9            292.6            361.8            267.8
+supply_ps_per_v    4.80             4.75             4.56             4.29             3.52 / 3.54
+CPU s              448.9            313.3            361.8            319.0
 =================  ===============  ===============  ===============  ===============  ===============
 
-The table is from the deck with windows in the supply steps too. Without them, the mismatch
-samples at ss_hot read 3.60 and 5.02 ps/V against 3.77 and 5.77 on main, at 148 and 130 CPU s
-against 164 and 130. At tt, with windows in the supply steps, the samples read 5.75 and 7.37 ps/V
-against 5.74 and 7.97 on main, at 134 to 137 CPU s against 134 to 143. The nominal run still costs more than 2 P (278 CPU s) at tt on this host under load, about
-0.65 of the deck on main in the same conditions. ff_cold was not run with the windows.
+With windows in the supply steps too, the nominal runs had cost 292.6 and 267.8 CPU s. Without
+them, the mismatch samples at ss_hot read 3.60 and 5.02 ps/V against 3.77 and 5.77 on main, at
+148 and 130 CPU s against 164 and 130. At tt, with windows in the supply steps, the samples read
+5.75 and 7.37 ps/V against 5.74 and 7.97 on main, at 134 to 137 CPU s against 134 to 143. The
+nominal run still costs more than 2 P (278 CPU s) on this host under load, 0.70 of the deck on
+main at tt and 0.88 at ss_hot in the same conditions. ff_cold was not run with the windows, and
+the tt samples were not rerun without windows in the supply steps.
 
 CI time
 -------
