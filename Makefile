@@ -42,8 +42,8 @@ reset:
 	iverilog -g2012 -s test_reset -o build/reset/test_reset.vvp tb/test_reset.sv tb/cosim_top.sv $(RTL)
 	vvp -n build/reset/test_reset.vvp
 
-models: build/osdi/dco_model.osdi build/osdi/step_window.osdi
-build/osdi/%.osdi: benches/behavioural/%.va | tools
+models: build/osdi/dco_model.osdi
+build/osdi/dco_model.osdi: benches/behavioural/dco_model.va | tools
 	@mkdir -p build/osdi
 	openvaf $< -o $@
 

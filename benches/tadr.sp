@@ -47,11 +47,6 @@ xla out_aux 0 0 vdd vdd tdc_stop sky130_fd_sc_hd__inv_1
 cw_out_main out_main 0 5f $ wire estimate
 cw_out_aux out_aux 0 5f $ wire estimate
 
-* step limit in ps while the TADR times its edges, none elsewhere
-vlimit limit 0 pwl(0 0 1 0)
-nlimit limit steplimit
-.model steplimit step_window
-
 * mismatch flag, 1 in signoff's mismatch samples
 vsampled sampled 0 {MC_MM_SWITCH}
 rsampled sampled 0 1k
@@ -75,14 +70,6 @@ set wr_vecnames
 * the supply steps with the shortest cycles. The nominal searches take a 5 ps step limit,
 * because between 10 and 5 ps the gain at m = -9 moved 0.37 and the INL 0.58 ps, more than a
 * tenth of their margins, while the figures of the other two moved less and they keep 10 ps.
-* The limit holds only in four windows a cycle, through the step_window device: the div rise,
-* where the retimer samples div 16 ps after a clock edge, the start of a ramp that leaves |m|
-* periods early, the PFD pulses and the comparator crossings. The last window runs on through a
-* supply step before the next cycle, and through the precharge in the shortest cycles. Between
-* the windows of a cycle the limit doubles, and elsewhere it is 50 ps. The supply steps keep
-* 10 ps throughout, because with the windows a mismatch sample at ss_hot read 49.9 ps/V instead
-* of 5.8. The clock stays a pulse source although its corners cost most of the steps outside
-* the windows, because a smooth clock moved the nulls by 0.2 ps and the gains by 0.15.
 * Each transient pauses 80 ps before every div source edge, measures the cycle that has just
 * ended and rewrites the sources for the cycles ahead, so a search point costs one reference
 * cycle. The TADR latches code and trim at div rise, so the codes of cycle k + 2 are written
@@ -103,25 +90,6 @@ let tlatch = 1e-9
 let newton = -8
 let far = 1
 let most = 90
-
-* step limit windows: limits in ps, window edges about the events they cover
-let outsides = vector(3)*0 + 50
-let outsides[2] = 10
-let stretches = vector(3)*0 + 2
-let stretches[2] = 1
-let latchfront = 0.1e-9
-let supplystep = 0.3e-9
-let latchback = 0.5e-9
-let infront = 0.3e-9
-let behind = 0.4e-9
-let around = 0.25e-9
-let trimlate = 0.7e-9
-let rough = 0.5e-9
-
-* comparator delay after t_div plus |m| periods, low and high, by mode and sign: normal and
-* trim mode with sign 0, then the same with sign 1
-let crossing = vector(8)*0
-let crossknown = vector(4)*0
 
 let sampled = @vsampled[dc]
 
@@ -220,7 +188,7 @@ if knowntrim ge 0
   let selected = knowntrim
   let passno = 1
 end
-echo "run cycle edge role search m sign trim mode supply fine_from fine_to cross_from cross_to" > tadr_cycles.txt
+echo "run cycle edge role search m sign trim mode supply" > tadr_cycles.txt
 
 while passno lt 2.5
   let pick = -1
@@ -331,105 +299,9 @@ while passno lt 2.5
   let refpwl[11] = vnom
   alter vref pwl = refpwl
 
-  * step limit windows of cycle 0
-  let limitps = tstep*1e12
-  let outside = outsides[passno]
-  let tcoarse = outside*1e-12
-  let ramping = stretches[passno]*limitps
-  let wb = vector(8)*0
-  let tdue = refnow + target[0]
-
-  * div rise, early ramp start, PFD and crossings
-  let wmode = modecyc[0]
-  let wshift = abs(mcyc[0])*tnom
-  let wb[0] = edge[0] - latchfront
-  let wb[1] = edge[0] + latchback
-  let wb[2] = tdue - wshift + 1.5*tnom - infront
-  let wb[3] = tdue - wshift + 1.5*tnom + infront
-  let wb[4] = refnow - infront
-  let wb[5] = tdue + behind
-  if target[0] lt 0
-    let wb[4] = tdue - infront
-    let wb[5] = refnow + behind
-  end
-
-  * crossings of the last cycle of this mode and sign, or else of the other sign
-  let wm = wmode + 2*scyc[0]
-  let spread = around
-  if crossknown[wm] lt 0.5
-    let wm = wmode + 2*(1 - scyc[0])
-    let spread = 2*around
-  end
-  if role[0] eq 2
-    let spread = spread + rough
-  end
-  let wb[6] = tdue + 0.5e-9
-  let wb[7] = tdue + 6.5e-9
-  if crossknown[wm] gt 0.5
-    let wb[6] = tdue + crossing[2*wm] - wshift - spread
-    let wb[7] = tdue + crossing[2*wm + 1] - wshift + spread + wmode*trimlate
-  end
-
-  * merge windows less than 50 ps apart
-  let wlo = vector(4)*0
-  let whi = vector(4)*0
-  let wgap = vector(4)*0 + outside
-  let nw = 0
-  let jw = 0
-  while jw lt 4
-    let merged = 0
-    if nw gt 0
-      if wb[2*jw] lt whi[nw - 1] + 50e-12
-        let merged = 1
-        if wb[2*jw] lt wlo[nw - 1]
-          let wlo[nw - 1] = wb[2*jw]
-        end
-        if wb[2*jw + 1] gt whi[nw - 1]
-          let whi[nw - 1] = wb[2*jw + 1]
-        end
-      end
-    end
-    if merged lt 0.5
-      let wlo[nw] = wb[2*jw]
-      let whi[nw] = wb[2*jw + 1]
-      let nw = nw + 1
-    end
-    let wgap[nw - 1] = ramping
-    if jw - 4*floor(jw/4) gt 2.5
-      let wgap[nw - 1] = outside
-    end
-    let jw = jw + 1
-  end
-
-  * limit source, 20 ps ramps
-  let wpwl = vector(8*nw + 4)*0 + outside
-  let jw = 0
-  while jw lt nw
-    let jp = 8*jw + 2
-    let wpwl[jp] = wlo[jw] - 20e-12
-    if jw gt 0
-      let wpwl[jp + 1] = wgap[jw - 1]
-    end
-    let wpwl[jp + 2] = wlo[jw]
-    let wpwl[jp + 3] = limitps
-    let wpwl[jp + 4] = whi[jw]
-    let wpwl[jp + 5] = limitps
-    let wpwl[jp + 6] = whi[jw] + 20e-12
-    let wpwl[jp + 7] = wgap[jw]
-    let jw = jw + 1
-  end
-  let wpwl[0] = 0
-  let wpwl[8*nw + 2] = far
-  alter vlimit pwl = wpwl
-  let windows = vector(4*most)*0
-  let windows[0] = wb[4]
-  let windows[1] = wb[5]
-  let windows[2] = wb[6]
-  let windows[3] = wb[7]
-
   * clock at 3.05 GHz and modulus 30
-  let tdivhigh = 12*tnom - 25e-12
   let tclockhigh = tnom/2 - 25e-12
+  let tdivhigh = 12*tnom - 25e-12
   alter @vclk[pulse] = [ $&vnom 0 0 25p 25p $&tclockhigh $&tnom ]
   alter @vdiv[pulse] = [ $&vnom 0 $&tfirst 25p 25p $&tdivhigh $&tcycle ]
 
@@ -437,7 +309,7 @@ while passno lt 2.5
   let running = 1
   let pauseat = edge[1] - tpause
   stop when time > $&pauseat
-  tran $&tstep 2e-6 0 $&tcoarse
+  tran $&tstep 2e-6
   while running > 0.5
     let tnow = time[length(time)-1]
     let tone = edge[k]
@@ -456,27 +328,6 @@ while passno lt 2.5
       let lead[sup] = tdv - trf + (refnow - tone)
       let leadset[sup] = 1
     end
-    let tmn = -1
-    let tax = -1
-    let fired = 0
-    if edges
-      meas tran tmn when v(out_main)=$&vh rise=1 from=$&tdv to=$&tnow
-      meas tran tax when v(out_aux)=$&vh rise=1 from=$&tdv to=$&tnow
-      let fired = (tmn gt tdv) and (tax gt tdv)
-    end
-
-    * crossing delays for the windows ahead, less the code's shift
-    if fired
-      let wm = modecyc[k] + 2*scyc[k]
-      let wshift = abs(mcyc[k])*tnom
-      let crossing[2*wm] = tmn - tdv + wshift
-      let crossing[2*wm + 1] = tax - tdv + wshift
-      if tax lt tmn
-        let crossing[2*wm] = tax - tdv + wshift
-        let crossing[2*wm + 1] = tmn - tdv + wshift
-      end
-      let crossknown[wm] = 1
-    end
     if role[k] eq 1
       let ts = edge[knext] - tread
       meas tran rtone find v(ramp_time1) at=$&ts
@@ -488,7 +339,13 @@ while passno lt 2.5
       let four = rt4[k]
       echo "tadr: trim code $&code reads ramp_time[1] $&one, ramp_time[4] $&four"
     else
-      let ok = fired
+      let tmn = -1
+      let tax = -1
+      if edges
+        meas tran tmn when v(out_main)=$&vh rise=1 from=$&tdv to=$&tnow
+        meas tran tax when v(out_aux)=$&vh rise=1 from=$&tdv to=$&tnow
+        let ok = (tmn gt tdv) and (tax gt tdv)
+      end
       if ok
         let xin[k] = tdv - trf
         let yout[k] = tax - tmn
@@ -614,10 +471,6 @@ while passno lt 2.5
           let failed = failed + 1
         end
         echo "tadr: trim code $&selected selected"
-
-        * forget the crossing delays of the sweep's first, untrimmed cycle
-        let crossknown[0] = 0
-        let crossknown[2] = 0
         let running = 0
       end
     end
@@ -726,103 +579,6 @@ while passno lt 2.5
       let refpwl[6] = refnow + 4e-9
       let refpwl[8] = refnow + 4e-9 + 25e-12
       alter vref pwl = refpwl
-
-      * step limit windows of cycle k + 1
-      let wb = vector(8)*0
-      let tdue = refnow + target[knext]
-
-      * div rise, early ramp start, PFD and crossings
-      let wmode = modecyc[knext]
-      let wshift = abs(mcyc[knext])*tnom
-      let wb[0] = edge[knext] - latchfront
-      let wb[1] = edge[knext] + latchback
-      let wb[2] = tdue - wshift + 1.5*tnom - infront
-      let wb[3] = tdue - wshift + 1.5*tnom + infront
-      let wb[4] = refnow - infront
-      let wb[5] = tdue + behind
-      if target[knext] lt 0
-        let wb[4] = tdue - infront
-        let wb[5] = refnow + behind
-      end
-
-      * crossings of the last cycle of this mode and sign, or else of the other sign
-      let wm = wmode + 2*scyc[knext]
-      let spread = around
-      if crossknown[wm] lt 0.5
-        let wm = wmode + 2*(1 - scyc[knext])
-        let spread = 2*around
-      end
-      if role[knext] eq 2
-        let spread = spread + rough
-      end
-      let wb[6] = tdue + 0.5e-9
-      let wb[7] = tdue + 6.5e-9
-      if crossknown[wm] gt 0.5
-        let wb[6] = tdue + crossing[2*wm] - wshift - spread
-        let wb[7] = tdue + crossing[2*wm + 1] - wshift + spread + wmode*trimlate
-      end
-
-      * the supply step ahead too, 0.6 ns before the next div rise
-      if vcyc[kafter] ne vcyc[knext]
-        let wb[7] = edge[knext] + tcycle - supplystep
-      end
-
-      * merge windows less than 50 ps apart
-      let wlo = vector(4)*0
-      let whi = vector(4)*0
-      let wgap = vector(4)*0 + outside
-      let nw = 0
-      let jw = 0
-      while jw lt 4
-        let merged = 0
-        if nw gt 0
-          if wb[2*jw] lt whi[nw - 1] + 50e-12
-            let merged = 1
-            if wb[2*jw] lt wlo[nw - 1]
-              let wlo[nw - 1] = wb[2*jw]
-            end
-            if wb[2*jw + 1] gt whi[nw - 1]
-              let whi[nw - 1] = wb[2*jw + 1]
-            end
-          end
-        end
-        if merged lt 0.5
-          let wlo[nw] = wb[2*jw]
-          let whi[nw] = wb[2*jw + 1]
-          let nw = nw + 1
-        end
-        let wgap[nw - 1] = ramping
-        if jw - 4*floor(jw/4) gt 2.5
-          let wgap[nw - 1] = outside
-        end
-        let jw = jw + 1
-      end
-
-      * limit source, 20 ps ramps
-      let wpwl = vector(8*nw + 4)*0 + outside
-      let jw = 0
-      while jw lt nw
-        let jp = 8*jw + 2
-        let wpwl[jp] = wlo[jw] - 20e-12
-        if jw gt 0
-          let wpwl[jp + 1] = wgap[jw - 1]
-        end
-        let wpwl[jp + 2] = wlo[jw]
-        let wpwl[jp + 3] = limitps
-        let wpwl[jp + 4] = whi[jw]
-        let wpwl[jp + 5] = limitps
-        let wpwl[jp + 6] = whi[jw] + 20e-12
-        let wpwl[jp + 7] = wgap[jw]
-        let jw = jw + 1
-      end
-      let wpwl[0] = 0
-      let wpwl[8*nw + 2] = far
-      alter vlimit pwl = wpwl
-      let jw = 0
-      while jw lt 4
-        let windows[4*knext + jw] = wb[jw + 4]
-        let jw = jw + 1
-      end
       let tmnew = vnom*(1 - modecyc[knext])
       if tmnew ne tmnow
         let steps = vector(8)*0
@@ -1011,103 +767,6 @@ while passno lt 2.5
     let refs[25] = vnom
     alter vref pwl = refs
 
-    * step limit windows of the shortest cycles
-    let wb = vector(24)*0
-    let jj = 0
-    while jj lt 3
-      let refnow = edge[k + jj] + leadfast - tshorts[jj]
-      let tdue = refnow + tshorts[jj]
-
-      * div rise, early ramp start, PFD and crossings
-      let wmode = 0
-      let wshift = abs(mshort[jj])*tnom
-      let wb[8*jj + 0] = edge[k + jj] - latchfront
-      let wb[8*jj + 1] = edge[k + jj] + latchback
-      let wb[8*jj + 2] = tdue - wshift + 1.5*tnom - infront
-      let wb[8*jj + 3] = tdue - wshift + 1.5*tnom + infront
-      let wb[8*jj + 4] = refnow - infront
-      let wb[8*jj + 5] = tdue + behind
-      if tshorts[jj] lt 0
-        let wb[8*jj + 4] = tdue - infront
-        let wb[8*jj + 5] = refnow + behind
-      end
-
-      * crossings of the last cycle of this mode and sign, or else of the other sign
-      let wm = wmode + 2*sshort[jj]
-      let spread = around
-      if crossknown[wm] lt 0.5
-        let wm = wmode + 2*(1 - sshort[jj])
-        let spread = 2*around
-      end
-      let wb[8*jj + 6] = tdue + 0.5e-9
-      let wb[8*jj + 7] = tdue + 6.5e-9
-      if crossknown[wm] gt 0.5
-        let wb[8*jj + 6] = tdue + crossing[2*wm] - wshift - spread
-        let wb[8*jj + 7] = tdue + crossing[2*wm + 1] - wshift + spread + wmode*trimlate
-      end
-
-      * the precharge too, which the window margin reads to 1 mV
-      let wb[8*jj + 7] = edge[k + jj] + tshort - 50e-12
-      let jj = jj + 1
-    end
-
-    * merge windows less than 50 ps apart
-    let wlo = vector(12)*0
-    let whi = vector(12)*0
-    let wgap = vector(12)*0 + outside
-    let nw = 0
-    let jw = 0
-    while jw lt 12
-      let merged = 0
-      if nw gt 0
-        if wb[2*jw] lt whi[nw - 1] + 50e-12
-          let merged = 1
-          if wb[2*jw] lt wlo[nw - 1]
-            let wlo[nw - 1] = wb[2*jw]
-          end
-          if wb[2*jw + 1] gt whi[nw - 1]
-            let whi[nw - 1] = wb[2*jw + 1]
-          end
-        end
-      end
-      if merged lt 0.5
-        let wlo[nw] = wb[2*jw]
-        let whi[nw] = wb[2*jw + 1]
-        let nw = nw + 1
-      end
-      let wgap[nw - 1] = ramping
-      if jw - 4*floor(jw/4) gt 2.5
-        let wgap[nw - 1] = outside
-      end
-      let jw = jw + 1
-    end
-
-    * limit source, 20 ps ramps
-    let wpwl = vector(8*nw + 4)*0 + outside
-    let jw = 0
-    while jw lt nw
-      let jp = 8*jw + 2
-      let wpwl[jp] = wlo[jw] - 20e-12
-      if jw gt 0
-        let wpwl[jp + 1] = wgap[jw - 1]
-      end
-      let wpwl[jp + 2] = wlo[jw]
-      let wpwl[jp + 3] = limitps
-      let wpwl[jp + 4] = whi[jw]
-      let wpwl[jp + 5] = limitps
-      let wpwl[jp + 6] = whi[jw] + 20e-12
-      let wpwl[jp + 7] = wgap[jw]
-      let jw = jw + 1
-    end
-    let wpwl[0] = 0
-    let wpwl[8*nw + 2] = far
-    alter vlimit pwl = wpwl
-    let jw = 0
-    while jw lt 12
-      let windows[4*k + jw] = wb[jw + 4*floor(jw/4) + 4]
-      let jw = jw + 1
-    end
-
     * clock period change at the falling edge after the pause
     let pauseat = tclock - 100e-12
     delete all
@@ -1143,11 +802,7 @@ while passno lt 2.5
     let tj = tcyc[jj]
     let oj = modecyc[jj]
     let vj = vcyc[jj]
-    let wa = windows[4*jj]
-    let wz = windows[4*jj + 1]
-    let wc = windows[4*jj + 2]
-    let wd = windows[4*jj + 3]
-    echo "$&passno $&jj $&ej $&rj $&ij $&mj $&sj $&tj $&oj $&vj $&wa $&wz $&wc $&wd" >> tadr_cycles.txt
+    echo "$&passno $&jj $&ej $&rj $&ij $&mj $&sj $&tj $&oj $&vj" >> tadr_cycles.txt
     let jj = jj + 1
   end
   let total = total + cycles

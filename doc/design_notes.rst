@@ -686,95 +686,6 @@ code, since every code below the chosen one reads ramp_time[1] = 1 and every cod
 0. The model bench at tt then probes four or five codes instead of sixteen, picks the same code
 (6) and the same t_div. Its fits had taken about 2,000 CPU s, and the whole bench now takes 1,098.
 
-TADR deck: step-limit windows
------------------------------
-
-The tadr deck now holds its step limit (5 ps in the null searches, 10 ps in the trim sweep) only
-where the TADR times its edges. The supply steps keep 10 ps throughout. A Verilog-A device, ``step_window``
-(``benches/behavioural/step_window.va``, built into ``build/osdi`` by ``make models`` and loaded
-by signoff through ``[spice] osdi``), bounds the time step to the voltage of a PWL source, read in
-picoseconds. The control block rewrites that source with the reference edge of each cycle. A
-cycle has four windows at the full limit:
-
-========================  ==========================================================================
-Window                    Span
-========================  ==========================================================================
-div rise                  0.1 ns before to 0.5 ns after the div source edge
-early ramp start          0.3 ns about t_div less (\|m\| - 1.5) periods, where one ramp leaves for \|m\| of 2 or more
-PFD                       0.3 ns before the earlier of t_div and the reference to 0.4 ns after the later
-crossings                 the last cycle's comparator crossings of the same mode and sign, shifted by \|m\|
-                          periods, widened by 0.25 ns (0.5 ns from the other sign, a further 0.5 ns for a
-                          single point, and 0.7 ns later in trim mode), or up to 0.3 ns before the next
-                          div rise when the supply steps 0.6 ns before it
-========================  ==========================================================================
-
-Between the windows of a cycle the limit doubles, and elsewhere it is 50 ps. The shortest cycles keep their last window up to the next div rise, because their window
-margin reads the precharge to 1 mV. The schedule file records the
-PFD and crossing windows of every cycle, and the post script fails every figure if an edge that
-a figure reads (t_div, the reference, both comparator outputs, the main ramp in trim mode) lies
-outside them. If ``build/osdi/step_window.osdi`` is missing, signoff fails every bench of the
-configuration before ngspice starts.
-
-The windows were found on a copy of the deck that runs only the nominal null searches at trim
-code 5 (``ngspice -b`` on the deck that ``signoff sim signoff/arkspread.toml tadr --corner tt``
-writes, schematic), against the same copy with 5 ps everywhere (276 CPU s, 145,834 Newton
-iterations):
-
-- With the PFD, early-ramp and crossing windows alone, the nulls moved inward in proportion to
-  \|m\|, by 1.04 and 1.11 ps at m = +9 and -9 and 0.46 and 0.49 ps at +4 and -4, and the gain at
-  m = 0 by 0.09. Covering the precharge after the crossings changed nothing. Div rises 16 ps after
-  a clock edge, so the retimer's first stage resolves slowly, and its delay follows the step.
-  With the div-rise window every null lies within 0.06 ps and every gain within 0.07 of the 5 ps
-  run, at 174.7 CPU s and 100,649 iterations.
-- Four times the limit between the windows moved the null at m = 4 by 0.39 ps (full deck, tt).
-- In the supply steps, twice the limit between the windows moved the supply figure by -2.8 ps/V
-  at tt and -4.4 ps/V at ss_hot, against a tenth of the margin of 3.5 ps/V. With the full limit
-  between them the nominal runs agreed (table below), but the second mismatch sample at ss_hot,
-  whose trim code is 0, read 49.9 ps/V against 5.77 on main: its nulls at low supply lay 2.7 and
-  2.5 ps further out. Wider div-rise and ramp-start windows (1.0 and 0.4 ns) left 44 ps/V, so
-  the supply steps now run without windows, as on main.
-- Coarse steps through the precharge of the shortest cycles moved the ramp window by 9.9 ps at
-  ss_hot, against a tenth of 3.7 ps.
-- A supply step at coarse steps upset the retimer. In the second mismatch sample at ss_hot,
-  t_div came 0.6 ns early in the first cycle after the step from high to low supply, and neither
-  search at low supply closed in (six search failures). A window that opens with the next cycle
-  comes too late, because the step falls 0.6 ns before that cycle's div rise, so the crossing
-  window of the cycle before runs on through it.
-- A smooth clock (a tanh of a sine of the phase, with the pulse's 20 ps edges), which sets no
-  breakpoints, took 30% fewer steps but moved the nulls at m = 0 by 0.15 to 0.2 ps and the gains by
-  0.15, so the clock stays a pulse source. Its four corners a period, after each of which ngspice
-  cuts the step to a tenth, set the steps outside the windows to about 13 ps on average, and
-  those steps are now most of the deck's cost.
-
-The deck as committed against the deck on main, both from ``signoff sim
-signoff/arkspread.toml tadr --corner tt`` and ``--corner ss_hot`` (schematic, nominal runs, on a
-host that carried other simulations). Every move is less than half of a tenth of its row's
-margin, which the last column gives for tt and ss_hot.
-
-=================  ===============  ===============  ===============  ===============  ===============
-Figure             tt, main         tt, windows      ss_hot, main     ss_hot, windows  Tenth of margin
-=================  ===============  ===============  ===============  ===============  ===============
-span_ps            752.70           752.66           742.01           742.19           2.19 / 3.26
-slope_least        -8.377           -8.374           -8.507           -8.509           0.238 / 0.251
-slope_most         -8.469           -8.458           -8.560           -8.560           0.153 / 0.144
-slope9_least       -7.717           -7.723           -6.569           -6.574           0.172 / 0.057
-slope9_most        -7.736           -7.735           -7.816           -7.832           0.226 / 0.218
-inl_ps             2.548            2.534            2.583            2.616            0.240 / 0.243
-overlap_ps         73.28            73.28            101.08           101.08           2.67 / 0.108
-window_ps          320.3            320.9            37.41            36.47            32.0 / 3.74
-trim_step_ns       0.1730           0.1730           0.2343           0.2343           0.0077 / 0.0016
-supply_ps_per_v    4.80             4.75             4.56             4.29             3.52 / 3.54
-CPU s              448.9            313.3            361.8            319.0
-=================  ===============  ===============  ===============  ===============  ===============
-
-With windows in the supply steps too, the nominal runs had cost 292.6 and 267.8 CPU s. Without
-them, the mismatch samples at ss_hot read 3.60 and 5.02 ps/V against 3.77 and 5.77 on main, at
-148 and 130 CPU s against 164 and 130. At tt, with windows in the supply steps, the samples read
-5.75 and 7.37 ps/V against 5.74 and 7.97 on main, at 134 to 137 CPU s against 134 to 143. The
-nominal run still costs more than 2 P (278 CPU s) on this host under load, 0.70 of the deck on
-main at tt and 0.88 at ss_hot in the same conditions. ff_cold was not run with the windows, and
-the tt samples were not rerun without windows in the supply steps.
-
 CI time
 -------
 

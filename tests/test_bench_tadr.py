@@ -1,8 +1,5 @@
 """TADR deck figures"""
 
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -19,9 +16,9 @@ def point(m, error, gain=8.0, offset=0.0, main=4e-9, overlap=80e-12, span_extra=
     return {"error": error, "main": main, "aux": main + difference, "overlap": overlap, "tdiv": 0.0}
 
 
-def row(cycle, role, search=-1, m=0, sign=0, trim=5, mode=0, supply=0, run=1, windows=(0.0, 1.0, 0.0, 1.0)):
+def row(cycle, role, search=-1, m=0, sign=0, trim=5, mode=0, supply=0, run=1):
     return {"run": run, "cycle": cycle, "edge": 1e-9 + cycle * 30 * T, "role": role, "search": search, "m": m,
-            "sign": sign, "trim": trim, "mode": mode, "supply": supply, **dict(zip(tadr.WINDOW_COLUMNS, windows))}
+            "sign": sign, "trim": trim, "mode": mode, "supply": supply}
 
 
 def searched(codes, supply=0, half=2e-12, first=0, **kwargs):
@@ -226,7 +223,7 @@ def test_trim_sweep_of_a_sample_ends_at_the_selected_code():
 
 
 def schedule_text(rows):
-    lines = [COLUMNS] + [" ".join(f"{r[name]:.6g}" if name == "edge" or name in tadr.WINDOW_COLUMNS else str(r[name])
+    lines = [COLUMNS] + [" ".join(f"{r[name]:.6g}" if name == "edge" else str(r[name])
                                   for name in tadr.SCHEDULE_COLUMNS) for r in rows]
     return "\n".join(lines) + "\n"
 
@@ -241,13 +238,10 @@ def test_schedule_reads_back_and_garbled_rows_fail(tmp_path):
                                                      (1, tadr.PAIR_FIRST)]
     assert read[3]["m"] == -9 and read[3]["supply"] == tadr.LOW
     assert read[1]["edge"] == pytest.approx(1e-9 + 30 * T, rel=1e-5)
-    assert read[1]["cross_to"] == pytest.approx(1.0)
-    wide = " 0 1e-8 0 1e-8"
-    for garbled in (COLUMNS + "\n1 0 1e-9 0 -1 0 0 0 0" + wide + "\n", COLUMNS + "\n1 0 1e-9 x -1 0 0 0 0 0" + wide + "\n",
-                    COLUMNS + "\n1 1 1e-9 0 -1 0 0 0 0 0" + wide + "\n", COLUMNS + "\n1 0 1e-9 7 -1 0 0 0 0 0" + wide + "\n",
-                    COLUMNS + "\n1 0 1e-9 0 -1 0 0 0 0 0" + wide + "\n0 0 1e-9 0 -1 0 0 0 0 0" + wide + "\n",
-                    COLUMNS + "\n3 0 1e-9 0 -1 0 0 0 0 0" + wide + "\n", COLUMNS + "\n1 0 1e-9 0 -1 0 0 0 0 0 0 1e-8 x 1e-8\n",
-                    "cycle edge\n0 1e-9\n", ""):
+    for garbled in (COLUMNS + "\n1 0 1e-9 0 -1 0 0 0 0\n", COLUMNS + "\n1 0 1e-9 x -1 0 0 0 0 0\n",
+                    COLUMNS + "\n1 1 1e-9 0 -1 0 0 0 0 0\n", COLUMNS + "\n1 0 1e-9 7 -1 0 0 0 0 0\n",
+                    COLUMNS + "\n1 0 1e-9 0 -1 0 0 0 0 0\n0 0 1e-9 0 -1 0 0 0 0 0\n",
+                    COLUMNS + "\n3 0 1e-9 0 -1 0 0 0 0 0\n", "cycle edge\n0 1e-9\n", ""):
         path.write_text(garbled)
         with pytest.raises(MeasureError):
             tadr.read_schedule(path)
@@ -285,22 +279,6 @@ def test_cycles_from_waveforms():
     assert [p["error"] * 1e12 for p in points] == pytest.approx([20, -40], abs=1.5)
     assert [(p["aux"] - p["main"]) * 1e12 for p in points] == pytest.approx([-160, 320], abs=1.5)
     assert [p["overlap"] * 1e12 for p in points] == pytest.approx([70, 70], abs=1.5)
-
-
-def test_edges_outside_the_step_limit_windows_fail():
-    print("tadr test: edges against the step-limit windows")
-    edge = 1e-9 + 40e-12 + 3.5e-9
-    inside = (edge - 0.4e-9, edge + 0.8e-9, edge + 3.5e-9, edge + 4.5e-9)
-    rows = [row(0, tadr.PAIR_FIRST, 0, windows=inside)]
-    data = waves([20e-12], [160e-12])
-    assert tadr.cycles(data, rows, 1.8)[0]["point"] is not None
-    for index, value in ((0, edge + 0.05e-9), (1, edge - 0.1e-9), (2, edge + 4.1e-9), (3, edge + 4.1e-9)):
-        narrow = list(inside)
-        narrow[index] = value
-        with pytest.raises(MeasureError, match="step-limit window"):
-            tadr.cycles(data, [row(0, tadr.PAIR_FIRST, 0, windows=narrow)], 1.8)
-    # an idle cycle is not read, so its windows do not matter
-    tadr.cycles(data, [row(0, tadr.IDLE, windows=(0, 0, 0, 0))], 1.8)
 
 
 def test_silent_comparator_or_trim_mode_gives_no_point():
@@ -377,34 +355,3 @@ def test_mismatch_sample_measures_trim_and_supply_only(tmp_path):
     result, failures = tadr.figures(tmp_path, 1.8)
     assert result == {} and len(failures) == 4
     assert not any("window" in failure for failure in failures)
-
-
-def test_step_window_bounds_the_step_only_inside_its_window(tmp_path):
-    print("tadr test: step-window device in a short transient")
-    root = Path(__file__).resolve().parents[1]
-    osdi = tmp_path / "step_window.osdi"
-    subprocess.run(["openvaf", str(root / "benches" / "behavioural" / "step_window.va"), "-o", str(osdi)],
-                   check=True, capture_output=True)
-    deck = tmp_path / "window.sp"
-    deck.write_text(f"""step window
-vlimit limit 0 pwl(0 50 9.98n 50 10n 5 20n 5 20.02n 50)
-nlimit limit steplimit
-.model steplimit step_window
-vin in 0 sin(0 1 100meg)
-rin in out 1k
-cout out 0 1p
-.control
-pre_osdi {osdi}
-set num_threads=1
-tran 1p 30n 0 50p
-wrdata {tmp_path / 'times.txt'} v(out)
-.endc
-.end
-""")
-    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
-    time = np.loadtxt(tmp_path / "times.txt")[:, 0]
-    steps = np.diff(time)
-    inside = steps[(time[1:] > 10.1e-9) & (time[1:] < 19.9e-9)]
-    outside = steps[time[1:] > 21e-9]
-    assert inside.max() <= 5.01e-12
-    assert outside.max() > 20e-12

@@ -37,8 +37,7 @@ INL_CODES = [-9, -4, -1, 0, 1, 4, 9]
 RUN_FILES = ("tadr_trim.txt", "tadr_run.txt", "tadr_supply.txt")
 SCHEDULE_FILE = "tadr_cycles.txt"
 SAMPLE_FILE = "tadr_sample.txt"
-WINDOW_COLUMNS = ["fine_from", "fine_to", "cross_from", "cross_to"]
-SCHEDULE_COLUMNS = ["run", "cycle", "edge", "role", "search", "m", "sign", "trim", "mode", "supply"] + WINDOW_COLUMNS
+SCHEDULE_COLUMNS = ["run", "cycle", "edge", "role", "search", "m", "sign", "trim", "mode", "supply"]
 
 WAVES = ["v(xtadr.tdiv)", "v(ref)", "v(out_main)", "v(out_aux)", "v(xtadr.up)", "v(xtadr.dn)", "v(div)", "v(vdd)"]
 CODE_BITS = ["v(xtadr.c3)", "v(xtadr.c2)", "v(xtadr.c1)", "v(xtadr.c0)"]
@@ -98,7 +97,7 @@ def read_schedule(path):
             raise measure.MeasureError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
         row = dict(zip(SCHEDULE_COLUMNS, values))
         for name in SCHEDULE_COLUMNS:
-            if name != "edge" and name not in WINDOW_COLUMNS:
+            if name != "edge":
                 if row[name] != round(row[name]):
                     raise measure.MeasureError(f"{path}:{number}: {name} {row[name]} is not a whole number")
                 row[name] = int(round(row[name]))
@@ -116,17 +115,6 @@ def read_schedule(path):
 
 def supply_of(row, vdd):
     return vdd + SUPPLY_OFFSETS[row["supply"]]
-
-
-def check_windows(row, edges, crossings):
-    """The deck limits the time step only in two windows a cycle, so every edge that a figure reads
-    must lie in them: t_div and the reference in the first, the comparator crossings in the second."""
-    for (first, last), times in ((("fine_from", "fine_to"), edges), (("cross_from", "cross_to"), crossings)):
-        for name, time in times.items():
-            if not row[first] <= time <= row[last]:
-                raise measure.MeasureError(f"run {row['run']} cycle {row['cycle']}: {name} at {time * 1e9:.3f} ns lies "
-                                           f"outside its step-limit window {row[first] * 1e9:.3f} to "
-                                           f"{row[last] * 1e9:.3f} ns")
 
 
 def div_rises(data, schedule, vdd):
@@ -181,9 +169,6 @@ def cycles(data, schedule, vdd):
         point = None
         if row["mode"] == 0:
             point = cycle_point(data, start, stop, supply, by_level[supply])
-        if point is not None and row["role"] in (SINGLE, PAIR_FIRST, PAIR_SECOND, SHORT):
-            check_windows(row, {"t_div": point["tdiv"], "ref": point["tdiv"] - point["error"]},
-                          {"out_main": point["tdiv"] + point["main"], "out_aux": point["tdiv"] + point["aux"]})
         found.append({"row": row, "start": start, "stop": stop, "point": point, "data": data})
     return found
 
@@ -338,7 +323,6 @@ def trim_readings(found, vdd):
         if edge.size != 1 or fired.size == 0 or crossed.size == 0:
             readings.append({"code": row["trim"], "ramp": None, "word": None, "cycle": row["cycle"]})
             continue
-        check_windows(row, {"t_div": edge[0]}, {"ramp_main": crossed[0], "out_main": fired[0]})
         latched = _word(data, TRIM_BITS, edge[0], vdd)
         if latched != row["trim"]:
             raise measure.MeasureError(f"trim sweep: code {row['trim']} scheduled, {latched} latched")

@@ -81,7 +81,7 @@ matplotlib, cocotb) are installed on first use from `requirements.txt`.
 | Command | What it does |
 |---|---|
 | `make` | Runs every block deck and the loop model at the typical corner and prints the results table. |
-| `make check` | Runs everything that CI runs: builds the logic and the Verilog-A models (the behavioural DCO and the tadr deck's step window) from source, runs pytest, then `signoff run` on each configuration in `signoff/`. |
+| `make check` | Runs everything that CI runs: builds the logic and the behavioural DCO model from source, runs pytest, then `signoff run` on each configuration in `signoff/`. |
 | `signoff sim signoff/arkspread.toml BENCH --corner tt` | Runs one bench at one corner while you design. |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off.
