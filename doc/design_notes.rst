@@ -2088,6 +2088,23 @@ cycles decks now save only the vectors that they write. The same commit's settle
 outside CI (the settle bench, schematic) held 14 cycles with the flag up at cycle 29, and agreed
 with the model within 16.5% when judged with the committed step response.
 
+
+TADR deck: step-limit windows withdrawn
+---------------------------------------
+
+To bring the tadr deck inside 2 P, its 5 ps step limit was held only in four windows a reference
+cycle (the div rise, the early ramp start, the PFD pulses and the comparator crossings predicted
+from the cycle before) through a small Verilog-A device that calls ``$bound_step``, with 50 ps
+elsewhere. The post script failed every figure when an edge that it read fell outside its window.
+On the tadr deck itself the figures stayed within a tenth of their margins at tt, ss_hot and
+ff_cold, and a nominal run cost 313, 319 and 394 CPU s against 449, 362 and 570 on the whole-step
+deck. The same deck is the template of the closed-loop benches' TADR fit, whose searches start
+from estimates at other codes. In a local CI run the fit's crossings fell outside their predicted
+windows at ss_hot (cycle 2, 0.27 ns late) and ff_cold (cycle 8, 65 ps early), so the model,
+settle and cycles benches stopped in their fits at both corners. The windows were taken out
+again. A window that follows each search's own estimate, or a fit deck of its own without
+windows, is still to be tried.
+
 CI budget
 ---------
 
