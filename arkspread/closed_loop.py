@@ -55,7 +55,7 @@ class Mode:
     writes a deck whose waveform file is folder / f"{name}.txt". The initial error is set against
     the phase at which the balance probe finds the loop will settle. With checkpoint set the deck
     also takes checkpoint_s, and the probe's first 20 ns then give the CPU time of the whole loop's
-    20 ns probe. fit_workers caps the fits that run side by side (all of them by default).
+    20 ns probe.
     """
     name: str
     cycles: int
@@ -64,7 +64,6 @@ class Mode:
     deck: object
     checkpoint: bool = False
     loop_gain: float = LOOP_GAIN
-    fit_workers: int = None
 
 
 def loaded_dco(corner, folder):
@@ -113,25 +112,6 @@ class Edges:
     period: float
 
 
-OSCILLATOR_CONTROL = "v(xchip.xdco.tune)"
-
-
-def clock_frequency(data, vdd, start):
-    """DCO frequency after start, from its clock, or where no analog node carries the clock, from
-    the event oscillator's control in GHz averaged over time."""
-    if "v(xchip.clk)" in data:
-        return measure.frequency(data["time"], data["v(xchip.clk)"], vdd / 2, start=start)
-    if OSCILLATOR_CONTROL not in data:
-        raise MeasureError("the run holds neither the DCO clock nor the oscillator's control")
-    time = np.asarray(data["time"], dtype=float)
-    control = np.asarray(data[OSCILLATOR_CONTROL], dtype=float)
-    kept = time >= start
-    if np.count_nonzero(kept) < 2:
-        raise MeasureError(f"fewer than two samples after {start * 1e9:.1f} ns to average the oscillator's control")
-    time, control = time[kept], control[kept]
-    return float(np.sum((control[1:] + control[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0])) * 1e9
-
-
 def sample(data, name, times, vdd):
     values = np.interp(times, data["time"], data[name])
     return measure.logic_levels(values, vdd)
@@ -151,7 +131,7 @@ def edges(data, vdd, start, words=True):
         raise MeasureError(f"fewer than two divider edges after {start * 1e9:.1f} ns")
     tdiv_all = measure.crossings(time, data["v(xchip.xtadr.tdiv)"], level)
     ref_all = measure.crossings(time, data["v(xchip.ref_d)"], level)
-    period = 1 / clock_frequency(data, vdd, start)
+    period = 1 / measure.frequency(time, data["v(xchip.clk)"], level, start=start)
     rows = []
     following = list(div[1:]) + ([] if words else [None])
     for edge, next_edge in zip(div, following):
@@ -305,9 +285,9 @@ def loop(corner, mode=WHOLE_LOOP):
     presets = Presets()
     spent = {"start": children_cpu()}
 
-    # preset fits, each in its own folder, side by side unless the mode caps them
+    # preset fits side by side, three simulations at a time, each in its own folder
     jobs = {"tadr": fits.tadr_gains, "dco": mode.plant, "small": fine_dtc_and_tdc}
-    results = side_by_side(corner, jobs, "preset", workers=mode.fit_workers or len(jobs))
+    results = side_by_side(corner, jobs, "preset", workers=len(jobs))
     spent["fits"] = children_cpu()
     plant = results["dco"]
     band, code, step = plant.band, plant.code, plant.step
@@ -356,7 +336,7 @@ def loop(corner, mode=WHOLE_LOOP):
     rate_cpu = plant.rate_cpu_s or rate_cpu
     spent["probe"] = children_cpu()
     edge = first_running(errors, cycles.period)
-    measured = clock_frequency(data, corner.vdd, SETTLED_S)
+    measured = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=SETTLED_S)
     following = measure.crossings(data["time"], data["v(xchip.div)"], corner.vdd / 2)
     following = following[following > cycles.tdiv[edge]]
     if following.size == 0:
@@ -388,7 +368,7 @@ def loop(corner, mode=WHOLE_LOOP):
 
     # the DCO's gain from both probes, over the codes that the balance probe's DCO took
     averaged = mean_code(data, corner.vdd, SETTLED_S)
-    balanced = clock_frequency(data, corner.vdd, SETTLED_S)
+    balanced = measure.frequency(data["time"], data["v(xchip.clk)"], corner.vdd / 2, start=SETTLED_S)
     if abs(averaged - start_code) >= 2:
         gain_hz = (balanced - measured) / (averaged - start_code)
         if not 0.5 * step < gain_hz < 2 * step:

@@ -22,26 +22,19 @@ def logical_lines(text):
     return lines
 
 
-def behavioural_cells(corner, folder, dco, edge_s=DCO_EDGE_S, retimer=None):
+def behavioural_cells(corner, folder, dco, edge_s=DCO_EDGE_S):
     """The corner's cells and top level with the DCO swapped for the event-exact oscillator and the
     divider moved into the logic image. dco holds the band, code, frequency and steps that
-    `fitted_dco` found, and edge_s is the 0 to 100% edge of the DCO buffer. With `retimer`, the
-    text of an event model of the TADR's retimer, that model replaces the retimer cell, and no
-    analog node carries the oscillator's clock."""
-    swapped = ("dco", "mmd", "retimer") if retimer else ("dco", "mmd")
+    `fitted_dco` found, and edge_s is the 0 to 100% edge of the DCO buffer."""
     kept, skipping = [], False
     for line in corner.cells.read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt" and len(words) > 1:
-            skipping = words[1].lower() in swapped or words[1].lower().startswith(("dco_", "mmd_"))
+            skipping = words[1].lower() in ("dco", "mmd") or words[1].lower().startswith(("dco_", "mmd_"))
         if not skipping:
             kept.append(line)
         if words and words[0].lower() == ".ends":
             skipping = False
-
-    # hand the event clock and divider to the retimer model
-    if retimer:
-        kept = event_retimer(kept)
 
     # swap the blocks in the top level
     # The divider sits in the logic image, because Icarus serves one image a run, and counts the
@@ -57,12 +50,6 @@ def behavioural_cells(corner, folder, dco, edge_s=DCO_EDGE_S, retimer=None):
                     "xdivider2 div_model_b vss vss vdd vdd div sky130_fd_sc_hd__inv_4",
                     "adivider [ d_div_model ] [ div_model ] divider_bridge"]
             found.add("mmd")
-        elif retimer and words and words[0].lower() == "xtadr":
-            top.append(" ".join(words[:-1] + ["d_dco_clk", "d_div_model", words[-1]]))
-            found.add("tadr")
-        elif retimer and words and words[0].lower() == "xdriver":
-            top.append("rdriver clk_out vss 1k")
-            found.add("driver")
         elif words and words[0].lower() == "alogic" and line.rstrip().endswith("arkspread_logic"):
             inputs, outputs = line.index("["), line.rindex("]")
             line = line[:inputs + 1] + " d_dco_clk" + line[inputs + 1:outputs] + "d_div_model " + line[outputs:]
@@ -71,8 +58,6 @@ def behavioural_cells(corner, folder, dco, edge_s=DCO_EDGE_S, retimer=None):
         else:
             top.append(line)
     missing = {"dco", "mmd", "logic"} - found
-    if retimer:
-        missing |= {"tadr", "driver"} - found
     if missing:
         raise BenchError(f"the top level lacks {', '.join(sorted(missing))} for the behavioural swap")
 
@@ -87,14 +72,12 @@ def behavioural_cells(corner, folder, dco, edge_s=DCO_EDGE_S, retimer=None):
             f"dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} input_load=1f "
             f"t_rise={edge_s:.4e} t_fall={edge_s:.4e})",
     }
-    if retimer:
-        replacements[CLOCK_BRIDGE] = "rclock clk vss 1k"
     for default, fitted in replacements.items():
         if default not in blocks:
             raise BenchError(f"the behavioural blocks lack the line '{default}'")
         blocks = blocks.replace(default, fitted)
     cells = folder / "behavioural_cells.sp"
-    cells.write_text("\n".join(kept + top) + "\n" + blocks + ("\n" + retimer if retimer else ""))
+    cells.write_text("\n".join(kept + top) + "\n" + blocks)
 
     osdi = folder / "dco_model.osdi"
     result = subprocess.run(["openvaf", str(ROOT / "benches" / "behavioural" / "dco_model.va"), "-o", str(osdi)],
@@ -102,40 +85,6 @@ def behavioural_cells(corner, folder, dco, edge_s=DCO_EDGE_S, retimer=None):
     if result.returncode != 0:
         raise BenchError(f"openvaf failed: {result.stderr.strip()[:500]}")
     return cells, osdi
-
-
-CLOCK_BRIDGE = "abuffer [ clk_event ] [ clk ] clock_bridge"
-
-
-def event_retimer(lines):
-    """Cell lines with the TADR's retimer instance swapped for the event model, the oscillator's
-    event clock and the divider's event output passed down through the TADR."""
-    out, header, instance = list(lines), None, None
-    for index, line in enumerate(out):
-        words = line.split()
-        if words[:2] == [".subckt", "tadr"]:
-            header = index
-        elif header is not None and instance is None and words and words[0].lower() == "xretimer":
-            instance = index
-        elif words and words[0].lower() == ".ends" and header is not None and instance is None:
-            break
-    if header is None or instance is None:
-        raise BenchError("the cells lack the TADR or its retimer instance for the event model")
-
-    # extend the header and the instance at their last continuation lines
-    def last(start):
-        end = start
-        while end + 1 < len(out) and out[end + 1].startswith("+"):
-            end += 1
-        return end
-    end = last(header)
-    out[end] = out[end].rstrip() + " clk_event div_event"
-    end = last(instance)
-    words = out[end].split()
-    if words[-1].lower() != "retimer":
-        raise BenchError(f"the retimer instance ends in '{words[-1]}', not in the retimer cell")
-    out[end] = " ".join(words[:-1] + ["clk_event", "div_event", "retimer_model"])
-    return out
 
 
 def word(prefix, count):
@@ -388,7 +337,7 @@ def settle_deck(corner, folder, name, ref_delay, stop, cells, osdi, step_s=SETTL
              ".ic v(xchip.out_main)=0 v(xchip.out_aux)=0",
              ".control", f"pre_osdi {osdi}",
              "set num_threads=1", "option klu", "option method=trap", "option reltol=1e-3"]
-    probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.xdco.tune)",
+    probes = (["v(xchip.div)", "v(xchip.xtadr.tdiv)", "v(xchip.ref_d)", "v(lock)", "v(xchip.clk)",
                "v(xchip.out_main)", "v(xchip.out_aux)", "v(xchip.sign)"]
               + [f"v(xchip.coarse{bit})" for bit in range(3, -1, -1)]
               + [f"v(xchip.q{bit})" for bit in range(15, -1, -1)]
@@ -402,187 +351,3 @@ def settle_deck(corner, folder, name, ref_delay, stop, cells, osdi, step_s=SETTL
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-# TADR retimer
-
-RETIMER_PERIODS = 20
-RETIMER_HIGH = 4
-RETIMER_LEAD = 8
-RETIMER_STEP_S = 5e-12
-RETIMER_CYCLES = tuple((sign, code) for sign in (0, 1) for code in range(10))
-RETIMER_OUTPUTS = ("tdiv", "start_main", "start_aux", "tap11b", "tap11c")
-RETIMER_PORTS = ("vdd vss clk div c3 c2 c1 c0 c3b c2b c1b c0b sgn sgnb tm seenb tdiv start_main start_aux "
-                 "tap11b tap11c ramp_time5 ramp_time4 ramp_time3 ramp_time2 ramp_time1 ramp_time0")
-
-
-def retimer_launches(sign, code):
-    """Tap whose rising edge launches each output's rise, counted from the divider edge."""
-    picked = 10 - code
-    return {"tdiv": 10, "start_main": 10 if sign else picked, "start_aux": picked if sign else 10,
-            "tap11b": 11, "tap11c": 11}
-
-
-def retimer_fit_deck(corner, folder, frequency, edge_s, step_s=RETIMER_STEP_S):
-    """The retimer alone on the event oscillator at `frequency`, one divider cycle of
-    RETIMER_PERIODS periods for each sign and code of RETIMER_CYCLES, its outputs loaded as in the
-    TADR. The divider edges fall midway between rising clock events, so each is taken by the next."""
-    vdd, period = corner.vdd, 1 / frequency
-    first = RETIMER_LEAD * period
-    stop = (RETIMER_LEAD + len(RETIMER_CYCLES) * RETIMER_PERIODS) * period + 1e-9
-    lines = [f"arkspread retimer fit at {corner.name}",
-             f".include {corner.header}", f".include {corner.cells}",
-             f"vsup vdd 0 {vdd}", "vtm tm 0 0", f"vseen seenb 0 {vdd}",
-             f"vtune tune 0 {frequency * 1e-9:.9e}",
-             "aoscillator tune clk_event retimer_oscillator",
-             "abuffer [ clk_event ] [ clk ] retimer_clock",
-             ".model retimer_oscillator d_osc(cntl_array=[1 10] freq_array=[1e9 10e9] duty_cycle=0.5 init_phase=0",
-             "+ rise_delay=1e-15 fall_delay=1e-15)",
-             f".model retimer_clock dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f "
-             f"t_rise={edge_s:.4e} t_fall={edge_s:.4e})",
-             f"vdiv div 0 pulse(0 {vdd} {first - 25e-12:.6e} 50p 50p {RETIMER_HIGH * period - 50e-12:.6e} "
-             f"{RETIMER_PERIODS * period:.6e})"]
-
-    # code and sign levels, each set a quarter period before its divider edge
-    levels = {name: [] for name in ("c3", "c2", "c1", "c0", "sgn")}
-    for index, (sign, code) in enumerate(RETIMER_CYCLES):
-        at = first + (index * RETIMER_PERIODS - 0.25) * period
-        bits = {"c3": code >> 3 & 1, "c2": code >> 2 & 1, "c1": code >> 1 & 1, "c0": code & 1, "sgn": sign}
-        for name, bit in bits.items():
-            levels[name].append((at, bit))
-    for name, steps in levels.items():
-        for suffix, invert in (("", 0), ("b", 1)):
-            points, level = [], steps[0][1] ^ invert
-            points.append(f"0 {vdd * level}")
-            for at, bit in steps[1:]:
-                new = bit ^ invert
-                if new != level:
-                    points += [f"{at - 25e-12:.6e} {vdd * level}", f"{at + 25e-12:.6e} {vdd * new}"]
-                    level = new
-            lines.append(f"v{name}{suffix} {name}{suffix} 0 pwl({' '.join(points)})")
-
-    # the retimer and its loads in the TADR
-    lines += [f"xretimer {RETIMER_PORTS.replace('vss', '0', 1)} retimer",
-              "xload_pfd tdiv 0 0 0 pfd_q pfd_qb vdd 0 tadr_pfd_flop",
-              "xload_main start_main 0 run_main vdd 0 tadr_run",
-              "xload_aux start_aux 0 run_aux vdd 0 tadr_run",
-              "xload_tap11bn 0 tap11b 0 0 sky130_fd_pr__nfet_01v8 w=1.95 l=0.15",
-              "xload_tap11bp vdd tap11b vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15",
-              "xload_tap11cn 0 tap11c 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
-              "xload_tap11cp vdd tap11c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15",
-              ".control", "set num_threads=1", "option klu", "option method=trap",
-              f"tran {step_s:.3e} {stop:.6e}", "set wr_singlescale", "set wr_vecnames",
-              "wrdata retimer.txt v(clk) " + " ".join(f"v({name})" for name in RETIMER_OUTPUTS),
-              "rusage", ".endc", ".end"]
-    deck = folder / "retimer_fit.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
-# XSPICE holds every digital delay at 1 ps or more, so a flop's output follows its clock event by
-# 2 ps (clock and output delay) and a gate's by 1 ps. The path delays allow for them.
-DIGITAL_STEP_S = 1e-12
-FLOP_S = 2 * DIGITAL_STEP_S
-
-
-def retimer_model(delays, edges, vdd):
-    """Event model of the retimer as a subcircuit. delays maps (output, sign, code, direction) to
-    the time from the launching clock event to the output's half-swing crossing, with sign and
-    code None for the outputs that do not follow the code, and edges maps (output, direction) to
-    the 0 to 100% edge of its bridge."""
-    quick = f"rise_delay={DIGITAL_STEP_S:g} fall_delay={DIGITAL_STEP_S:g}"
-    lines = ["* Event model of the TADR retimer",
-             f".subckt retimer_model {RETIMER_PORTS} clk_event div_event",
-             "",
-             "* code, sign and trim levels",
-             "alevels [ c3 c2 c1 c0 sgn tm seenb ] [ d_c3 d_c2 d_c1 d_c0 d_sgn d_tm d_seenb ] retimer_level",
-             "",
-             "* retimer chain on the oscillator's events",
-             "atap1 div_event clk_event null null tap1 null retimer_flop"]
-    lines += [f"atap{index} tap{index - 1} clk_event null null tap{index} null retimer_flop" for index in range(2, 12)]
-
-    # code decode
-    lines += ["", "* code decode"]
-    for code in range(10):
-        bits = " ".join(("" if code >> bit & 1 else "~") + f"d_c{bit}" for bit in (3, 2, 1, 0))
-        lines.append(f"asel{code} [ {bits} ] sel{code} retimer_and")
-    lines.append("aunpicked [ " + " ".join(f"sel{code}" for code in range(10)) + " ] unpicked retimer_nor")
-
-    # one delayed path for each sign and code
-    def delay_model(name, key_rise, key_fall, output, latency, table=delays):
-        rise = table[key_rise] - edges[(output, "rise")] / 2 - latency
-        fall = table[key_fall] - edges[(output, "fall")] / 2 - latency
-        if rise <= 0 or fall <= 0:
-            raise BenchError(f"the retimer's {output} edge comes before its bridge can start it")
-        return f".model {name} d_buffer(rise_delay={rise:.6e} fall_delay={fall:.6e})"
-
-    models = []
-    for output in ("start_main", "start_aux"):
-        lines += ["", f"* {output} through the path of each sign and code"]
-        paths = []
-        for sign in (0, 1):
-            for code in range(10):
-                tap = retimer_launches(sign, code)[output]
-                sign_bit = "d_sgn" if sign else "~d_sgn"
-                name = f"{output}_{sign}_{code}"
-                lines += [f"a{name} [ tap{tap} sel{code} {sign_bit} ] {name}_gated retimer_and",
-                          f"a{name}_delay {name}_gated {name} delay_{name}"]
-                models.append(delay_model(f"delay_{name}", (output, sign, code, "rise"), (output, sign, code, "fall"),
-                                          output, FLOP_S + 2 * DIGITAL_STEP_S))
-                paths.append(name)
-
-        # A code above 9 picks no tap, but the replica edge still passes the steering.
-        sign = 1 if output == "start_main" else 0
-        name = f"{output}_unpicked"
-        lines += [f"a{name} [ tap10 unpicked {'d_sgn' if sign else '~d_sgn'} ] {name}_gated retimer_and",
-                  f"a{name}_delay {name}_gated {name} delay_{name}"]
-        mean = {direction: sum(delays[(output, sign, code, direction)] for code in range(10)) / 10
-                for direction in ("rise", "fall")}
-        models.append(delay_model(f"delay_{name}", "rise", "fall", output, FLOP_S + 2 * DIGITAL_STEP_S, mean))
-        paths.append(name)
-        lines.append(f"a{output}_any [ {' '.join(paths)} ] d_{output} retimer_or")
-
-    # outputs that do not follow the code
-    lines += ["", "* divider edge and tap 11 copies",
-              "atdiv_delay tap10 d_tdiv delay_tdiv",
-              "atap11b_invert tap11 tap11b_early retimer_inverter",
-              "atap11b_delay tap11b_early d_tap11b delay_tap11b",
-              "atap11c_delay tap11 d_tap11c delay_tap11c"]
-    models.append(delay_model("delay_tdiv", ("tdiv", None, None, "rise"), ("tdiv", None, None, "fall"), "tdiv", FLOP_S))
-    models.append(delay_model("delay_tap11b", ("tap11b", None, None, "rise"), ("tap11b", None, None, "fall"), "tap11b",
-                              FLOP_S + DIGITAL_STEP_S))
-    models.append(delay_model("delay_tap11c", ("tap11c", None, None, "rise"), ("tap11c", None, None, "fall"), "tap11c",
-                              FLOP_S))
-
-    # ramp-time sampler
-    lines += ["", "* ramp-time sampler on gated clocks, cycle by cycle",
-              "aclock_low clk_event clock_low retimer_inverter",
-              "agated [ clk_event d_tm d_seenb ] gck retimer_and",
-              "agated_low [ clock_low d_tm d_seenb ] gckn retimer_and",
-              "alock tap11 clock_low null null lock null retimer_latch",
-              "alock2 lock gck null null lock2 null retimer_flop",
-              "alock3 lock2 gck null null lock3 null retimer_flop",
-              "aramp0 lock3 gck null null ramp0 null retimer_flop",
-              "aramp2 ramp0 gck null null ramp2 null retimer_flop",
-              "aramp4 ramp2 gck null null ramp4 null retimer_flop",
-              "aramp1 ramp0 gckn null null ramp1 null retimer_latch",
-              "aramp3 ramp2 gckn null null ramp3 null retimer_latch",
-              "aramp5 ramp4 gckn null null ramp5 null retimer_latch",
-              "", "* bridges to the TADR",
-              "aword [ ramp5 ramp4 ramp3 ramp2 ramp1 ramp0 ] [ ramp_time5 ramp_time4 ramp_time3 ramp_time2 "
-              "ramp_time1 ramp_time0 ] retimer_word"]
-    for output in RETIMER_OUTPUTS:
-        lines.append(f"a{output}_bridge [ d_{output} ] [ {output} ] bridge_{output}")
-        models.append(f".model bridge_{output} dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f "
-                      f"t_rise={edges[(output, 'rise')]:.4e} t_fall={edges[(output, 'fall')]:.4e})")
-    lines += [".ends retimer_model", "",
-              f".model retimer_flop d_dff(clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 ic=0 {quick})",
-              f".model retimer_latch d_dlatch(data_delay=1e-15 enable_delay=1e-15 set_delay=1e-15 "
-              f"reset_delay=1e-15 ic=0 {quick})",
-              f".model retimer_and d_and({quick})", f".model retimer_or d_or({quick})",
-              f".model retimer_nor d_nor({quick})",
-              f".model retimer_inverter d_inverter({quick})",
-              f".model retimer_level adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-              f".model retimer_word dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f "
-              "t_rise=1e-10 t_fall=1e-10)"] + models
-    return "\n".join(lines) + "\n"

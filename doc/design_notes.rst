@@ -1586,9 +1586,7 @@ divider's output reaches the TADR and TDC through a bridge and two kit inverters
 clk_fb still reaches the logic through the top level's clock bridge, which times only the logic's
 registers. A 30 ns run at tt (default presets) put every clock period at 327.8687 to 327.8689 ps,
 and ``test_event_dco_runs_at_the_fitted_law`` checks the frequency at band 17 and fine code 266
-against the law within 10 ppm. Since the retimer became a cell of its own, the settling run
-models it on the events too, and the analog clock is gone (Settling run: event model of the
-retimer).
+against the law within 10 ppm.
 
 The deck (``decks.settle_deck``) has a 10 ps step limit, trapezoidal integration, KLU and a
 relative tolerance of 1e-3. Its operating point holds out_main and out_aux at their idle level, as
@@ -1731,165 +1729,6 @@ With the frequency error passed to the committed model, the agreement is 17.7%. 
 the balance probe's DCO frequency over its mean fine code, and run F at ff_cold, on the same blocks,
 sat 1.0 kHz from the target and agreed within 17.6%.
 
-
-TADR: the retimer as a cell of its own
---------------------------------------
-
-The TADR's DCO-rate part (the retimer's clock buffer, the gated clocks, the retimer chain, the tap
-11 copies, the ramp-time sampler, the INP pick tree with its replica path, and the steering) is
-now the cell ``retimer`` in ``spice/retimer.sp``, which ``spice/tadr.sp`` instantiates. The code
-and trim latches, the PFD, the branch drivers, the fired and seen latches, the precharge driver,
-the run latches and the ramps stay in ``tadr``. Flattened, the TADR holds 574 MOSFET
-instances as before (762 with multipliers), 350 of them in the retimer. The retimer keeps its own
-copy of the static latch (``retimer_latch``), because signoff reads every listed cell's schematic
-on its own. The retimer is listed in ``[library] cells`` and in the cell lists of the loop,
-settle, cycles and model benches. The tadr deck keeps
-``cell = "tadr"``, because signoff asks a deck to instantiate every cell that it lists, and the
-retimer reaches the deck through the library's cells.
-
-The first split placed the retimer ahead of the code latches. The flattened device order then
-put the pick tree ahead of the latches, and the tadr deck's second transient (the null searches)
-started with out_main high, ramp_main at 0 V and the trim latches holding code 0, so the first
-search point read no main crossing (``tmn`` unmeasured). The deck's searches recovered from the
-next point, but the TADR fit that the closed-loop benches run stopped on the failed measurement.
-Placed after the code latches, where the pick tree stood, the retimer leaves the deck's operating
-points as they were. Three placements (after the latches, after the ramps, and first with the
-latches last) gave the same fit at tt to 1 fs. The tadr deck at tt (``signoff sim
-signoff/arkspread.toml tadr --corner tt --samples 0``, schematic) on the TADR before the split and
-on the split as committed:
-
-=======================  ==============  ==============
-Figure                   TADR whole      split
-=======================  ==============  ==============
-span_ps                  752.70          752.70
-slope_least              -8.3774         -8.3773
-slope_most               -8.4688         -8.4687
-slope9_least             -7.7170         -7.7169
-slope9_most              -7.7358         -7.7357
-supply_ps_per_v          4.802           4.821
-inl_ps                   2.548           2.550
-overlap_ps               73.278          73.277
-window_ps                320.33          320.25
-trim_step_ns             0.17301         0.17301
-trim_code                5               5
-cpu_s                    441.6           419.9
-=======================  ==============  ==============
-
-Settling run: event model of the retimer
-----------------------------------------
-
-With the TADR whole, its retimer put a 3 GHz waveform on the settling deck's time axis. The
-settling run now replaces the retimer cell with an event model (``decks.retimer_model``) and no
-analog node carries the oscillator's clock. The model runs on the ``d_osc`` events. Eleven XSPICE
-flops clocked by the oscillator take the divider's event output, so tap k rises on the k-th event
-after the one that takes the divider edge, as the transistor chain does. The latched code and sign
-reach the model through level bridges, and they settle more than ten periods before the tap that
-they select. Each output edge then leaves through a delay fitted for its path and a ``dac_bridge``
-with the output's own edge time: t_div from tap 10, start_main and start_aux through one path for
-each sign and code (tap 10 − m for the picked edge, tap 10 for the replica edge), and the tap 11
-copies that open the code latches and clear the fired and seen latches. The ramp-time sampler is
-modelled cycle by cycle on gated event clocks. The settling run starts from presets with trim mode
-off, so that part is not exercised there. The driver, whose input would be the 3 GHz clock, is left
-out and its output rests at ground through 1 kOhm. Without an analog clock the benches read the
-DCO's frequency as the time average of the oscillator's control (``closed_loop.clock_frequency``).
-
-The bench fits the model at its corner in a retimer deck of its own (``decks.retimer_fit_deck``):
-the retimer on transistors, clocked through a bridge with the DCO buffer's edge from an event
-oscillator at the fitted frequency, its outputs loaded by a PFD flop, two run latches and the gate
-loads of the latches that the tap 11 copies drive. The deck runs one divider cycle of 20 periods
-for each sign and code from 0 to 9, with a 5 ps step limit. Each delay is taken from the launching
-clock event to the output's half-swing crossing, and the event is placed half an edge early, so
-that the bridge's ramp crosses half swing at the fitted time. At tt the fit took 95 CPU s, t_div
-followed its event by 546.9 ps, and INP less m periods was −0.81, +0.50, +0.20, +0.52, +0.16,
-+0.52, +0.35, −0.17, −0.62 and −1.51 ps at m = 0 to 9 (sign 0).
-
-The first model put every edge 2 ps late. XSPICE holds a digital delay at 1 ps or more, so the
-flops, which had 1 fs in their models, took 1 ps from the clock and 1 ps to the output, and each
-gate 1 ps. The model now sets those delays to 1 ps and takes them out of the fitted path delays.
-``test_retimer_model_runs_on_the_event_clock`` runs the model on an event clock and finds t_div,
-start_main and start_aux within 0.2 ps of their set delays.
-
-The first fit deck ran cycles of 16 periods. At ss_hot the retimer's falling edges come 2.5 to 3
-periods after their events (t_div rises 777 ps and falls 975 ps after its event), so they ran
-into the next cycle's code and sign change, and the change of sign moved t_div's fall by 36 ps
-through the steering's load. The cycles are now 20 periods long, and each edge is looked for
-within eight periods of the event that launches it. At ss_hot the fit reads INP at m = 9 about
-6 ps longer than at the other codes. The settling run's channel uses m = −5 to +4. The cause was
-not traced. Tap 1 is the only tap that takes the divider edge straight from the deck's source.
-
-The first settling run at ss_hot on the event model stopped in its balance probe with every TDC
-word saturated. The operating point had left the code latches holding a code above 9 with the
-fired latch clear, so the latches stayed closed. A code above 9 picks no tap, and the first model
-then made no start edge at all, so out_main never fired and the TADR never recovered. On transistors
-the steering still passes the replica edge at such a code, because that path does not go through
-the pick tree, and the model now does the same, at the mean delay of that path over the codes. In
-a rerun of the ss_hot probe's first 26 ns the main ramp then fired, the fired latch set and the
-comparators returned low. Note that the TADR itself can power up at such a code, and it then
-depends on that replica edge to recover (not simulated on transistors).
-
-Settling run: step limit with the event retimer
------------------------------------------------
-
-With no clock edge on an analog node the step limit now sets nearly every time point: the 454.5
-ns closed run at tt holds 49,254 points at 10 ps and 95,248 at 4.9 ps. The closed deck of a tt run
-(``signoff sim signoff/arkspread.toml settle --corner tt`` on the commit before the last, schematic)
-was run again from the same deck, logic image and presets with a 4.9 ps limit and judged offline
-with the same model and blocks. A 5 ps limit stopped ngspice with "timestep too small" at the
-reference source at 240 ns, as an exact 2 ps limit did in the fine-DTC deck, so the comparison uses
-4.9 ps, a little under half.
-
-=============================  ==============  ==============
-Figure                         10 ps           4.9 ps
-=============================  ==============  ==============
-held cycles (at least 10)      14              14
-lock flag up at cycle          29              29
-model error (at most 20)       14.52%          11.63%
-initial error                  9.53 ps         9.77 ps
-closed-run analysis time       443 s           661 s
-=============================  ==============  ==============
-
-The lock flags and the coarse codes agree cycle by cycle. The phase of the two runs differs by 0.2
-to 0.4 ps from the first comparison (0.38 ps rms, 0.73 ps at most), and TDC words near a threshold
-flip from the fourth comparison on, so some DCO codes differ too. The held cycles meet the rule (no
-change against a margin of 4). The model error moved 2.9 points against a margin of 5.5, so by the
-rule the 10 ps limit is not shown for that figure, and no run at 2.45 ps was made to show that
-4.9 ps holds either. One input-referred TDC word is 1.4 ps at tt, 15% of the 9.5 ps step, so a
-single flipped word moves the figure by several points whatever the limit. The deck keeps 10 ps,
-the largest limit at which the bridges place their edges on the oscillator's events, because 4.9
-ps costs half as much again on the closed run and would take ff_cold over its budget.
-
-Settling run: runs on the event retimer
----------------------------------------
-
-The three corners ran on the same commit (``signoff sim signoff/arkspread.toml settle --corner
-C``, schematic, 44 cycles, lock count 16, one simulation a corner, the fits one at a time), ss_hot
-and ff_cold side by side and tt a quarter of an hour later, so that tt shared the host less and
-its CPU count is the lowest.
-The deck holds 818 MOSFET instances (1,827 with multipliers), against 1,176 with the TADR whole,
-because the retimer and the driver are gone. P is 139 s.
-
-=============================  ===============  ===============  ===============
-Figure                         tt               ss_hot           ff_cold
-=============================  ===============  ===============  ===============
-initial error                  9.53 ps          13.86 ps         10.33 ps
-lock flag cycle (at most 33)   29               28               32
-held cycles (at least 10)      14               15               11
-model error (at most 20%)      14.52%           19.73%           16.14%
-retimer fit CPU                95 s             81 s             108 s
-fits CPU                       423 s            476 s            569 s
-probes CPU                     89 s             113 s            115 s
-closed-run CPU                 373 s            475 s            557 s
-whole bench (cpu_s)            884 s            1,065 s          1,240 s
-in P                           6.36             7.66             8.92
-=============================  ===============  ===============  ===============
-
-Every run meets its rows and the 10 P budget. The closed run costs about 0.8 to 1.2 CPU s a
-simulated ns, against 2.6 to 4.4 with the TADR whole, and the fits are now almost half of each
-bench. At ss_hot the model agreement of 19.73% meets its row by little, as it did with the TADR
-whole (19.5%), because one input-referred TDC word there is 2.5 ps, 18% of the 14 ps step. At
-ff_cold the flag rose at cycle 32, one before the last that leaves 10 held cycles. The same commit
-less the model's path for a code above 9 gave the same figures at tt and ff_cold, in 1,020 and
-1,143 CPU s.
 
 Cycles bench: one channel
 -------------------------
