@@ -93,13 +93,8 @@ def word(prefix, count):
 
 # DCO tuning
 
-TUNING_STOP_S = 8e-9
-TUNING_STEP_S = 2e-12
-
-
-def tuning_deck(corner, folder, runs, name, stop=TUNING_STOP_S, step=TUNING_STEP_S):
-    """A DCO deck with stand-in loads, one transient to `stop` a (band, fine code) pair, with a
-    step limit of `step`."""
+def tuning_deck(corner, folder, runs, name):
+    """A DCO deck with stand-in loads, one short transient a (band, fine code) pair."""
     lines = [f"arkspread DCO tuning at {corner.name}",
              f".include {corner.header}", f".include {corner.cells}",
              f"vsup vdd 0 {corner.vdd}",
@@ -127,7 +122,7 @@ def tuning_deck(corner, folder, runs, name, stop=TUNING_STOP_S, step=TUNING_STEP
             lines.append(f"alter vb{index} dc = {corner.vdd * (1 - ((band >> (4 - index)) & 1))}")
         for index in range(9):
             lines.append(f"alter vf{index} dc = {corner.vdd * (1 - ((code >> (8 - index)) & 1))}")
-        lines += [f"tran {step:.3e} {stop:.3e}", f"wrdata {name}{run}.txt v(clk)"]
+        lines += ["tran 2p 8n", f"wrdata {name}{run}.txt v(clk)"]
     lines += [".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -146,13 +141,13 @@ def _values(numbers):
     return " ".join(f"({number})" if number < 0 else f"{number}" for number in numbers)
 
 
-def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12, stride=4, trim_step=10e-12):
+def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12, stride=4):
     """The tadr deck with its null searches swapped for `searches`, at nominal supply and without
     the shortest cycles. Each search is a dict of TADR_COLUMNS: code, sign, whether a single point
     goes first, and the first estimate ca*null[ia] + cb*null[ib] + cd*null[ic] + cc, where a first
     search at m = 0 starts from the deck's own single point. The deck searches the trim code by
     the sequencer's rule, stepping `stride` codes at a time while they fire early, or takes `trim`
-    when given, with a step limit of `trim_step`, and searches the nulls with a step limit of `step`."""
+    when given, with a 10 ps step limit, and searches the nulls with a step limit of `step`."""
     template = TADR_BENCH.read_text()
     first, last = (template.find(marker) for marker in TADR_SEARCHES)
     if first < 0 or last < first or TADR_STEP not in template:
@@ -177,7 +172,7 @@ def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12
              f"let cc = vector({len(searches)})*0"]
     lines += [f"let cc[{index}] = {value:.6e}" for index, value in enumerate(columns["cc"]) if value]
     lines += [f"let half = {half:.3e}", "let fullsweep = 0", f"let stride = {int(stride)}", "let shortest = 0",
-              f"let knowntrim = {-1 if trim is None else int(trim)}", f"let steplimits = vector(3)*0 + {trim_step:.3e}",
+              f"let knowntrim = {-1 if trim is None else int(trim)}", "let steplimits = vector(3)*0 + 10e-12",
               f"let steplimits[1] = {step:.3e}", ""]
     body = template[:first] + "\n".join(lines) + template[last + len(TADR_SEARCHES[1]):]
     body = body.split("\n", 1)[1]
@@ -189,24 +184,21 @@ def tadr_deck(corner, folder, name, searches, trim=None, half=4e-12, step=10e-12
 
 # TDC and fine DTC
 
-TDC_SWEEP_S = 80e-12
+TDC_SWEEP_S = 100e-12
 TDC_STEP_S = 10e-12
-TDC_PERIOD_S = 7e-9
 
 
-def tdc_fit_deck(corner, folder, sweep=TDC_SWEEP_S, step=TDC_STEP_S, period=TDC_PERIOD_S):
-    """A sweep of t_stop - t_start from -sweep to +sweep in `step` steps, one comparison every
-    `period`, each started 4 ns after its clock edge."""
+def tdc_fit_deck(corner, folder):
+    """A sweep of t_stop - t_start from -TDC_SWEEP_S to +TDC_SWEEP_S in TDC_STEP_S steps, one
+    comparison every 10 ns."""
     vdd = corner.vdd
-    comparisons = int(round(2 * sweep / step)) + 1
+    comparisons = int(round(2 * TDC_SWEEP_S / TDC_STEP_S)) + 1
     lines = [f"arkspread TDC fit at {corner.name}",
              f".include {corner.header}", f".include {corner.cells}",
              f"vsup vdd 0 {vdd}",
-             # The clock stays high 5 ns, as in the tdc deck, so that every start meets a high clock
-             # and only the low phase, which nothing reads, is shortened.
-             f"vck ckn 0 pulse({vdd} 0 1n 25p 25p 5n {period:.4e})",
-             f"vst stn 0 pulse({vdd} 0 5n 25p 25p 0.8n {period:.4e})",
-             f"vsp spn 0 pulse({vdd} 0 {5e-9 - sweep:.4e} 25p 25p 0.8n {period + step:.4e})",
+             f"vck ckn 0 pulse({vdd} 0 1n 25p 25p 5n 10n)",
+             f"vst stn 0 pulse({vdd} 0 5n 25p 25p 0.8n 10n)",
+             f"vsp spn 0 pulse({vdd} 0 {5e-9 - TDC_SWEEP_S:.4e} 25p 25p 0.8n {10e-9 + TDC_STEP_S:.4e})",
              "xbck ckn 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
              "xbst stn 0 0 vdd vdd start sky130_fd_sc_hd__inv_2",
              "xbsp spn 0 0 vdd vdd stop sky130_fd_sc_hd__inv_2",
@@ -215,7 +207,7 @@ def tdc_fit_deck(corner, folder, sweep=TDC_SWEEP_S, step=TDC_STEP_S, period=TDC_
     # same tolerance and step cap as the tdc deck, which keep the word monotonic
     # The run ends 1 ns after the clock edge that follows the last retiming edge.
     lines += [".option reltol=1e-4", ".control", "set num_threads=1", "option klu",
-              f"tran 10p {(comparisons + 1) * period + 2e-9:.4e} 0 20p", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {(comparisons + 1) * 10 + 2}n 0 20p", "set wr_singlescale", "set wr_vecnames",
               "wrdata tdc.txt v(start) v(stop) v(clk) " + " ".join(f"v(q{bit})" for bit in range(15, -1, -1)),
               ".endc", ".end"]
     deck = folder / "tdc_fit.sp"

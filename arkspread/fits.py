@@ -12,14 +12,13 @@ from arkspread.measure import MeasureError
 
 # DCO tuning
 
-def tuning(corner, folder, runs, name, stop=decks.TUNING_STOP_S, step=decks.TUNING_STEP_S, start=4e-9):
-    """DCO frequency of each (band, fine code) pair, stand-in loads, over the whole periods from
-    `start` to the end of a transient to `stop` with a step limit of `step`."""
-    run_ngspice(decks.tuning_deck(corner, folder, runs, name, stop, step), f"DCO tuning ({len(runs)} runs)")
+def tuning(corner, folder, runs, name):
+    """DCO frequency of each (band, fine code) pair, stand-in loads."""
+    run_ngspice(decks.tuning_deck(corner, folder, runs, name), f"DCO tuning ({len(runs)} runs)")
     frequencies = []
     for run in range(len(runs)):
         data = measure.read_wrdata(folder / f"{name}{run}.txt")
-        frequencies.append(measure.frequency(data["time"], data["v(clk)"], corner.vdd / 2, start=start))
+        frequencies.append(measure.frequency(data["time"], data["v(clk)"], corner.vdd / 2, start=4e-9))
     return np.array(frequencies)
 
 
@@ -107,7 +106,6 @@ TRIM_CODES = 16
 SHIFT_SPREAD = (0.97, 1.03)
 FIT_HALF = 4e-12
 FIT_STEP = 10e-12
-FIT_TRIM_STEP = 20e-12
 NEAR_RUNS = 3
 
 
@@ -314,8 +312,7 @@ def tadr_gains(corner, folder, workers=1, fractions=(FRAC,), uses=None):
     """
     period = 1 / TARGET_HZ
     codes = fit_codes(fractions) if uses is None else sorted(set(uses(1.0, 1.0)) - {0})
-    run_ngspice(decks.tadr_deck(corner, folder, "tadr_fit", fit_searches(codes, period), half=FIT_HALF, step=FIT_STEP,
-                                trim_step=FIT_TRIM_STEP),
+    run_ngspice(decks.tadr_deck(corner, folder, "tadr_fit", fit_searches(codes, period), half=FIT_HALF, step=FIT_STEP),
                 f"TADR fit ({len(codes) + 1} codes)")
     cycles = tadr_cycles(corner, folder)
     trim = tadr_trim(cycles, workers)
@@ -382,9 +379,9 @@ def fine_dtc_lsb(corner, folder):
 
 
 def tdc_fit(corner, folder):
-    """TDC LSB and offset from a sweep of t_stop - t_start from -80 to +80 ps in 10 ps steps.
+    """TDC LSB and offset from a sweep of t_stop - t_start from -100 to +100 ps in 10 ps steps.
 
-    The sweep spans about eight words at the slowest corner (21 ps LSB) and runs past the +-8 LSB
+    The sweep spans about ten words at the slowest corner (21 ps LSB) and runs past the +-8 LSB
     range at the fastest (7 ps), which is enough for the slope and the zero that the model takes.
     """
     from arkspread.benches import tdc as tdc_bench
@@ -399,18 +396,13 @@ def tdc_fit(corner, folder):
     return found["lsb_ps"] * 1e-12, found["offset_ps"] * 1e-12
 
 
-FIT_BANDS = (0, 8, 16, 24, 31)
-FIT_TUNING = {"stop": 6e-9, "step": 4e-12, "start": 3e-9}
-
-
 def dco_fit(corner, folder):
-    """Band frequencies at mid-code (every eighth band, the rest by 1/f^2) and fine gains."""
+    """Band frequencies at mid-code (every fourth band, the rest by 1/f^2) and fine gains."""
     from arkspread import model
-    measured = list(FIT_BANDS)
-    middle = tuning(corner, folder, [(band, model.FINE_MID) for band in measured], "fit_bands", **FIT_TUNING)
+    measured = list(range(0, 32, 4)) + [31]
+    middle = tuning(corner, folder, [(band, model.FINE_MID) for band in measured], "fit_bands")
     if not np.all(np.diff(middle) > 0):
         raise BenchError("the DCO frequency does not rise with the band code")
-    known = {(band, model.FINE_MID): frequency for band, frequency in zip(measured, middle)}
 
     # Band capacitance is linear in the code, so interpolate 1/f^2.
     inverse = np.interp(np.arange(32), measured, 1 / middle ** 2)
@@ -421,11 +413,7 @@ def dco_fit(corner, folder):
     pair = sorted({index, min(index + 1, 31) if bands[index] < TARGET_HZ else max(index - 1, 0)})
     codes = [0, model.FINE_MID, 511]
     runs = [(band, code) for band in pair for code in codes]
-
-    # run only the pairs that the band runs did not cover
-    needed = [run for run in runs if run not in known]
-    known.update(zip(needed, tuning(corner, folder, needed, "fit_fine", **FIT_TUNING)))
-    found = np.array([known[run] for run in runs]).reshape(len(pair), len(codes))
+    found = tuning(corner, folder, runs, "fit_fine").reshape(len(pair), len(codes))
     slopes, curvatures = [], []
     for band, row in zip(pair, found):
         offsets = np.array(codes) - model.FINE_MID

@@ -1972,119 +1972,3 @@ counted under heavy contention runs 20 to 40% above the same run on a quiet host
 of that CI run was about 110 minutes, set by the whole loop, which started first and ended last
 (96 minutes for 63 CPU minutes). The loop bench now raises its own priority where the host
 allows it, so that the other benches fill the remaining cores around it.
-
-Model bench: cost of its fits
------------------------------
-
-The model bench spends nearly all of its CPU in its block fits. Before this change, at tt
-(``signoff sim signoff/arkspread.toml model --corner tt``, schematic, one simulation at a time on
-a quiet host), the TADR fit took 145 s, the TDC sweep 66 s, the DCO tuning 78 s in fifteen runs
-and the fine-DTC slope 7 s, 296 s in all. The fits now run as follows.
-
-- The DCO fit measures bands 0, 8, 16, 24 and 31 at mid-code instead of every fourth band, and
-  interpolates the others in 1/f² as before. On the earlier tt runs, the five bands reproduce
-  bands 4, 12, 20 and 28 within 0.46 MHz. A fine-code run that the band runs have already made
-  is not repeated (band 31 at mid-code at ss_hot).
-- Each tuning run lasts 6 ns instead of 8 ns, its frequency is taken from 3 ns on instead of 4 ns,
-  and its step limit is 4 ps instead of 2 ps. The kicked oscillator is still speeding up by about
-  0.3 MHz a nanosecond at 8 ns, so the shorter runs read the band table 1 to 3 MHz lower. The
-  settle, loop and cycles benches pick their preset codes with the earlier 8 ns and 2 ps runs.
-- The TDC sweep runs from -80 to +80 ps (17 comparisons instead of 21), one comparison every 7 ns
-  instead of 10 ns. The clock still stays high for 5 ns and every start still comes 4 ns after
-  its clock edge, so only the low phase is shorter, and each word is retimed 3 ns after its
-  start. The words beyond ±80 ps were clipped at tt and at ff_cold already.
-- The TADR fit's trim sweep runs at a step limit of 20 ps instead of 10 ps. Its null searches keep
-  10 ps.
-
-Step limits
-~~~~~~~~~~~
-
-Both new limits were compared with runs at half the limit at every corner, on the netlists that
-``signoff sim`` wrote for the bench (schematic). A tenth of a margin comes from the section "Model
-bench: circuit faults", where every row is met from -60 to +60 Hz a code squared of fine-DCO
-curvature, from 0.5 to 2 times the fine-DCO gain and with the band table moved by up to 60 MHz.
-
-=======================================  ============  ============  ============  ===============
-DCO tuning, 4 ps against 2 ps            tt            ss_hot        ff_cold       tenth of margin
-=======================================  ============  ============  ============  ===============
-curvature, Hz a code squared             29.99, 28.73  26.97, 26.82  29.98, 29.84  3
-fine gain at 3.05 GHz, kHz a code        260.50,       247.68,       280.27,       5%
-                                         260.85        247.55        280.34
-band table, 4 ps less 2 ps               -1.39 to      -1.24 to      -1.39 to      6 MHz
-                                         -0.89 MHz     -0.79 MHz     -1.07 MHz
-=======================================  ============  ============  ============  ===============
-
-The trim sweep at 20 ps read the same two bits at every trim code that the sweep at 10 ps read
-(codes 0, 4, 8 and 5 at tt, 0, 4 and 1 at ss_hot, and 0, 4, 8, 12, 15, 13 and 14 at ff_cold) and
-picked the same code (5, 1 and 14), with 35% fewer time points. The searches that follow at 10 ps
-start from the reference lead that the sweep measured, so their pairs land slightly differently.
-
-=======================================  ==================  ==================  ==================
-TADR fit, trim sweep at 20 ps and 10 ps  tt                  ss_hot              ff_cold
-=======================================  ==================  ==================  ==================
-gain                                     8.535, 8.512        8.381, 8.381        7.980, 7.944
-branch shift, m > 0                      0.9993, 0.9992      0.9915, 0.9915      1.0132, 1.0129
-branch shift, m < 0                      1.0060, 1.0061      0.9991, 0.9991      1.0156, 1.0158
-null                                     -28.20, -28.18 ps   -42.23, -42.23 ps   -18.61, -18.57 ps
-=======================================  ==================  ==================  ==================
-
-Every move is far inside the chord spread of the fit at 10 ps, where two fits with their pairs
-placed differently read gains 3% apart (TADR deck: step limits).
-
-Results
-~~~~~~~
-
-``signoff sim signoff/arkspread.toml model --corner CORNER`` (model, on fits of the schematic) gave
-the figures below before and after the change, with the fits run one simulation at a time. The
-earlier tt run had the host to itself, and every other run shared it with simulations that held a
-load of 4 to 7 on its 8 cores, which stretched their CPU: the unchanged TADR deck took 145 s at tt
-alone and 151 s at a load of 3. The estimate scales each fit's earlier CPU by its count of time
-points.
-
-=======================================  ==================  ==================  ==================
-Figure, before and after                 tt                  ss_hot              ff_cold
-=======================================  ==================  ==================  ==================
-bandwidth                                1.532, 1.544 MHz    1.510, 1.506 MHz    1.563, 1.506 MHz
-peaking                                  0.574, 0.573 dB     0.579, 0.580 dB     0.569, 0.580 dB
-frequency error                          1.05, 1.12 ppm      0.47, 0.42 ppm      0.66, 0.30 ppm
-cold start to lock                       166.9, 177.6 us     167.8, 166.5 us     179.0, 188.2 us
-cycles out of lock                       0, 0                0, 0                0, 0
-TADR fit CPU                             145, 147 s          145, 178 s          225, 206 s
-TDC sweep CPU                            66, 56 s            58, 52 s            92, 69 s
-DCO tuning CPU, both decks               78, 22 s            75, 21 s            82, 32 s
-fine-DTC slope CPU                       7, 5 s              7, 6 s              6, 5 s
-bench CPU (``cpu_s``)                    296, 229 s          286, 257 s          405, 313 s
-time points, all fits                    112.9 k, 60.5 k     112.9 k, 59.7 k     118.1 k, 62.9 k
-estimate by time points                  296, 198 s (1.4 P)  286, 193 s (1.4 P)  405, 280 s (2.0 P)
-=======================================  ==================  ==================  ==================
-
-The fitted figures moved as below. A tenth of the margin is 3 Hz a code squared of curvature, 5% of
-fine-DCO gain and 6 MHz of band table (see above). The model's rows are met from 1 to 2 times the
-fitted TDC LSB and fail at ff_cold at 0.7 times, so a tenth is 3%. They are met with the TDC
-offset anywhere from -5 to +20 LSB, so a tenth is 0.5 LSB. The TADR's figures are in the table above and the fine-DTC deck is unchanged.
-
-=======================================  ==================  ==================  ==================
-Fitted figure, before and after          tt                  ss_hot              ff_cold
-=======================================  ==================  ==================  ==================
-band table, after less before            -2.6 to -1.6 MHz    -1.9 to -1.2 MHz    -2.9 to -1.9 MHz
-fine-DCO gain at 3.05 GHz                261.4, 260.5 kHz    249.9, 247.7 kHz    280.7, 280.3 kHz
-fine-DCO curvature                       29.24, 29.99        29.10, 26.97        29.61, 29.98
-TDC LSB                                  11.518, 11.515 ps   20.912, 20.751 ps   6.906, 6.923 ps
-TDC offset                               -4.95, -4.93 ps     13.96, 14.63 ps     -9.25, -9.27 ps
-=======================================  ==================  ==================  ==================
-
-Every fitted figure moved by less than a tenth of its margin. The model's bandwidth and cold start
-do not follow the fitted figures smoothly, and at tt and ff_cold they moved by more than a tenth
-of their rows' margins (0.056 MHz and 8.3 us). Scaling one figure of the earlier ff_cold fits at a time, by 0.1%
-(TADR gain, TDC LSB, fine-DCO gain) or by 1% (TDC offset, TADR null, fine-DCO curvature), moved
-the bandwidth between 1.492 and 1.568 MHz and the cold start between 168.8 and 198.6 us. The cold
-start moves in whole LMS training blocks of 1,024 reference cycles (10.24 us): the new fits
-trained for 7,168 cycles against 6,144 at tt and for 8,192 against 7,168 at ff_cold, and at tt
-0.5% more or less TADR gain or TDC LSB alone takes the earlier fits to 177 us. Neither figure
-comes near its limit.
-
-With the planted fault ``fault_circuit_model`` applied to a copy of the project, the bench still
-fails ``frequency_accuracy``. At ff_cold it fitted a curvature of 287 Hz a code squared and read
-685.0 ppm and 9,320 cycles out of lock in 262 CPU s. At tt, before the trim sweep's step limit
-changed, it fitted 264 Hz a code squared and read 577.9 ppm and 9,286 cycles out of lock in 250
-CPU s. The fault was not rerun at ss_hot.

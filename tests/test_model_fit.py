@@ -22,15 +22,14 @@ def lc_frequency(band, code):
 def test_dco_fit_interpolates_the_bands(tmp_path, monkeypatch):
     calls = []
 
-    def fake_tuning(corner, folder, runs, name, **settings):
+    def fake_tuning(corner, folder, runs, name):
         calls.append(len(runs))
-        assert settings == fits.FIT_TUNING
         return np.array([lc_frequency(band, code) for band, code in runs])
 
     monkeypatch.setattr(fits, "tuning", fake_tuning)
     bands, gains, curvature = fits.dco_fit(corner(tmp_path), tmp_path)
     print(f"model fit test: {calls} runs, bands {bands[0] / 1e9:.4f} to {bands[-1] / 1e9:.4f} GHz")
-    assert calls == [5, 6]
+    assert calls == [9, 6]
     for band in (5, 13, 22):
         assert bands[band] == pytest.approx(lc_frequency(band, 256), rel=2e-4)
     index = int(np.argmin(np.abs(np.array(bands) - fits.TARGET_HZ)))
@@ -39,44 +38,9 @@ def test_dco_fit_interpolates_the_bands(tmp_path, monkeypatch):
     assert gains[31] > gains[0]
 
 
-def test_dco_fit_reuses_a_band_run_at_mid_code(tmp_path, monkeypatch):
-    # move the target next to band 16, which the band runs measure at mid-code
-    runs_made = []
-
-    def fake_tuning(corner, folder, runs, name, **settings):
-        runs_made.extend(runs)
-        return np.array([lc_frequency(band, code) for band, code in runs])
-
-    monkeypatch.setattr(fits, "tuning", fake_tuning)
-    monkeypatch.setattr(fits, "TARGET_HZ", lc_frequency(16, 256) + 1e6)
-    bands, gains, curvature = fits.dco_fit(corner(tmp_path), tmp_path)
-    print(f"model fit test: runs {runs_made}")
-    assert len(runs_made) == len(set(runs_made)) == 10
-    assert (16, 256) in runs_made and (16, 0) in runs_made and (17, 256) in runs_made
-    assert bands[16] == pytest.approx(lc_frequency(16, 256), rel=1e-6)
-
-
-def test_tuning_deck_takes_its_length_and_step(tmp_path):
-    deck = fits.decks.tuning_deck(corner(tmp_path), tmp_path, [(16, 256), (17, 0)], "tune", 6e-9, 4e-12)
-    text = deck.read_text()
-    assert text.count("tran 4.000e-12 6.000e-09") == 2 and "wrdata tune1.txt v(clk)" in text
-    deck = fits.decks.tuning_deck(corner(tmp_path), tmp_path, [(16, 256)], "tune")
-    assert "tran 2.000e-12 8.000e-09" in deck.read_text()
-
-
-def test_tdc_fit_deck_sweeps_at_its_period(tmp_path):
-    text = fits.decks.tdc_fit_deck(corner(tmp_path), tmp_path).read_text()
-    # 17 comparisons from -80 to +80 ps, each retimed 3 ns after its start, and one clock edge more
-    assert "vck ckn 0 pulse(1.8 0 1n 25p 25p 5n 7.0000e-09)" in text
-    assert "vst stn 0 pulse(1.8 0 5n 25p 25p 0.8n 7.0000e-09)" in text
-    assert "vsp spn 0 pulse(1.8 0 4.9200e-09 25p 25p 0.8n 7.0100e-09)" in text
-    assert "tran 10p 1.2800e-07 0 20p" in text
-
-
 def test_dco_fit_refuses_a_falling_band_table(tmp_path, monkeypatch):
     monkeypatch.setattr(fits, "tuning",
-                        lambda corner, folder, runs, name, **settings: np.array([lc_frequency(31 - band, code)
-                                                                                  for band, code in runs]))
+                        lambda corner, folder, runs, name: np.array([lc_frequency(31 - band, code) for band, code in runs]))
     with pytest.raises(BenchError):
         fits.dco_fit(corner(tmp_path), tmp_path)
 
@@ -219,13 +183,12 @@ def test_gains_from_one_deck(tmp_path, monkeypatch):
     cycles = trim_cycles([(0, 1, 1), (4, 1, 1), (8, 0, 0), (5, 1, 1), (6, 0, 1)]) + pair_cycles(balances, slopes)
     decks = []
     monkeypatch.setattr(fits.decks, "tadr_deck",
-                        lambda corner, folder, name, searches, trim=None, half=0, step=0, **settings:
-                        decks.append((name, trim, settings)) or folder)
+                        lambda corner, folder, name, searches, trim=None, half=0, step=0: decks.append((name, trim)) or folder)
     monkeypatch.setattr(fits, "run_ngspice", lambda deck, name: 1.0)
     monkeypatch.setattr(fits, "tadr_cycles", lambda corner, folder: cycles)
     fit = fits.tadr_gains(corner(tmp_path), tmp_path)
     print(f"model fit test: {fit}")
-    assert decks == [("tadr_fit", None, {"trim_step": fits.FIT_TRIM_STEP})]
+    assert decks == [("tadr_fit", None)]
     assert fit.trim == 6
     assert fit.positive == pytest.approx(1.02) and fit.negative == pytest.approx(0.98)
     # gain weighed by use: 128 at m = 0, 64 each at +3 and -5
@@ -242,7 +205,7 @@ def test_gains_add_a_deck_for_a_code_outside_the_first(tmp_path, monkeypatch):
     runs = []
     monkeypatch.setattr(fits, "fit_codes", lambda fractions: [-5, -4, 4])
     monkeypatch.setattr(fits.decks, "tadr_deck",
-                        lambda corner, folder, name, searches, trim=None, half=0, step=0, **settings: runs.append((name, trim, searches)) or folder)
+                        lambda corner, folder, name, searches, trim=None, half=0, step=0: runs.append((name, trim, searches)) or folder)
     monkeypatch.setattr(fits, "run_ngspice", lambda deck, name: 1.0)
     monkeypatch.setattr(fits, "tadr_cycles", lambda corner, folder: first if len(runs) == 1 else second)
     fit = fits.tadr_gains(corner(tmp_path), tmp_path)
@@ -259,13 +222,10 @@ def test_tadr_deck_takes_the_fit_searches(tmp_path):
     assert "compose im values 0 4 3 (-5) (-4)" in text and "compose irough values 1 1 0 1 0" in text
     assert "let knowntrim = -1" in text and "let half = 4.000e-12" in text and "let shortest = 0" in text
     assert "let stride = 4" in text and "let fullsweep = 0" in text
-    assert "let steplimits = vector(3)*0 + 1.000e-11" in text and "let steplimits[1] = 1.000e-11" in text
     assert 'echo "tadr: mismatch sample' not in text
     assert text.count("compose im values") == 1
     deck = fits.decks.tadr_deck(corner(tmp_path), tmp_path, "more", fits.fit_searches([3], PERIOD, {3: 1e-10}), 6)
     assert "let knowntrim = 6" in deck.read_text() and "let cc[0] = 1.000000e-10" in deck.read_text()
-    deck = fits.decks.tadr_deck(corner(tmp_path), tmp_path, "tadr_fit", fits.fit_searches([4], PERIOD), trim_step=20e-12)
-    assert "let steplimits = vector(3)*0 + 2.000e-11" in deck.read_text()
 
 
 def test_tadr_deck_needs_its_search_table(tmp_path, monkeypatch):
