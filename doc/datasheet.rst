@@ -214,7 +214,9 @@ rows name, and every bench makes its own block fits. The whole loop holds 1,537 
 and locks at tt from 9.1 ps off its settled phase, with its flag up at cycle 29 of 40, so it
 holds 10 cycles. The settling run drives an XSPICE oscillator from the DCO's fitted
 tuning law, and the cycles bench checks ten comparisons on N = 30.639 with every block on
-transistors.
+transistors. The cycles run starts in lock at the DCO code that its own tuning runs find, with
+the reference set to N periods of that code, which moves it from 100 MHz by -18, +100 and -20 ppm
+at tt, ss_hot and ff_cold.
 
 Plots
 -----

@@ -1928,6 +1928,48 @@ outside CI (the settle bench, schematic) held 14 cycles with the flag up at cycl
 with the model within 16.5% when judged with the committed step response.
 
 
+Settling run: the retimer as a cell, withdrawn
+----------------------------------------------
+
+To bring settle inside 10 P, the TADR's DCO-rate part (retimer clock buffer, gated clocks,
+retimer chain, tap copies, INP select, steering and ramp-time sampler) was moved into a cell of
+its own, ``retimer``, with the same devices (574 MOSFET instances in the TADR, 350 of them in the
+retimer). Placed after the code latches, the split kept ngspice's operating point, and the tadr
+deck at tt (``signoff sim`` of the tadr deck, ``--samples 0``, schematic) read a span of 752.70
+ps, an INL of 2.548 and 2.550 ps and a supply figure of 4.802 and 4.821 ps/V whole and split. A
+first placement, with the retimer ahead of the latches, started the deck's second transient with
+out_main high, and the closed-loop benches' TADR fit stopped on the missing point.
+
+Settle then ran the retimer as an event model beside the divider, from delays and per-code INP
+widths that the bench fits in a short retimer deck of its own, so no analog node carried the
+3 GHz clock and the deck held 818 MOSFET instances. XSPICE's 1 ps least delay first made the model
+2 ps late, 16-period fit windows let the falling edges at ss_hot run into the next cycle's code
+change, and a model that blocked the replica edge at a code above 9 deadlocked the TADR at ss_hot,
+where the operating point left the code latches at such a code. Each was mended. At 4.9 ps
+against 10 ps the model error at tt moved from 14.52% to 11.63%, more than a tenth of its margin.
+
+In a local CI run that also carried the model bench's fits below, settle cost 880, 828 and 981
+CPU s at tt, ss_hot and ff_cold (8.6, 8.1 and 9.6 P at the run's P of 102 s) and held 14, 15 and
+11 cycles with the flag up at cycles 29, 28 and 32, but its model error at ss_hot read 20.09%
+against 20% (19.73% before the fit changes). In the same run the whole loop on the split TADR
+read a model error of 25.46% at tt (19.43% on the whole TADR), with 10 held cycles and the flag
+at cycle 29, and the tadr deck's first mismatch sample at ss_hot printed no supply figure,
+because its trim sweep lacked a crossing at code 1 and its low-supply null fell outside the
+searched points. The causes were not told apart in the time the run left, so the split and the
+fit changes were taken out again, and the next attempt runs them one at a time.
+
+Model bench: cheaper fits, withdrawn
+------------------------------------
+
+The model bench's fits were cut to five DCO band runs of 6 ns at a 4 ps step limit with no run
+repeated, a TDC sweep from -80 to +80 ps one comparison every 7 ns, and the TADR fit's trim sweep
+at 20 ps. The bench then cost 208, 209 and 267 CPU s at tt, ss_hot and ff_cold in the local CI
+run above (2.0, 2.1 and 2.6 P), and its fitted figures moved by less than a tenth of their
+margins. The model's lock time moved by one LMS block of 1,024 cycles at tt and ff_cold, and its
+bandwidth at ff_cold by 0.057 MHz against a tenth of 0.056, because both figures jump with small
+changes of the fits. The changes were taken out with the retimer cell (above), because the loop's
+and settle's model errors moved with both in the tree.
+
 TADR deck: step-limit windows withdrawn
 ---------------------------------------
 

@@ -424,8 +424,7 @@ contain.
      - major
      - At ss_hot one TDC word is 2.57 ps at the loop input, 40% of a 6.4 ps step, so the figure was
        one word of difference in one cycle. Settle now starts 14 ps from its settled phase at
-       ss_hot and 9.5 ps elsewhere, and runs on an event-exact DCO, divider and retimer, the
-       TADR's DCO-rate part split into a cell of its own.
+       ss_hot and 9.5 ps elsewhere, and runs on an event-exact DCO and divider.
      - ``settle`` rows ``lock_settle`` and ``model_agreement`` at every corner in CI.
    * - C13
      - ``make`` on a fresh clone looked for one results folder a bench and for the loop bench, and
@@ -465,8 +464,8 @@ Review of the revised verification plan
        0.96.
      - major
      - The tadr deck's null searches run at 5 ps (their figures hold at 2.5 ps) and its trim and
-       supply transients at 10 ps. Settle keeps 10 ps, but at 4.9 ps its model error moved
-       2.9 points against a tenth of a 5.5-point margin, so that limit is not shown for the figure
+       supply transients at 10 ps. Settle keeps 10 ps, but at 5 ps its model error moved 0.45
+       points against a tenth of a 2.4-point margin, so that limit is not shown for the figure
        (pending row ``settle_step_limit``).
      - Step-limit comparisons in the design notes.
    * - W4

@@ -58,7 +58,8 @@ name. The whole loop holds 1,537 MOSFET instances and locks at tt from 9.1 ps of
 phase, with its flag up at cycle 29 of 40, so it holds 10 cycles. The settling run
 drives an XSPICE oscillator from the DCO's fitted tuning law, with the divider in the logic's
 image and the TADR, fine DTC, TDC, bias and driver on transistors. The cycles bench checks ten
-comparisons on N = 30.639 with every block on transistors. The CPU of every run is counted in P,
+comparisons on N = 30.639 with every block on transistors, from the DCO code that its own
+tuning runs find and a reference of N periods of that code (-18 to +100 ppm from 100 MHz). The CPU of every run is counted in P,
 the whole loop's 20 ns probe at tt (139 s on the host of the last local CI run), and the design
 notes give the budget table. The specification aims CI at 30 minutes. The closed-loop runs on
 transistors at every corner cannot meet that on 8 cores, so the plan holds CI to 90 minutes. A
