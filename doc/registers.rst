@@ -90,6 +90,9 @@ With preset start set, the band, trim and gains come from the registers, and
 the sequencer goes from the clk_fb check straight to acquisition and stays in
 that gear. You should use preset start for bring-up.
 
+At N = 29.6 the loop model times out in ACQUIRE (failure 6), so the low end of
+the range is not met yet.
+
 Spread, when enabled in CONTROL, runs only in LOCKED. The lock flag is shown only in LOCKED, so it rises at the end of start-up, and
 loss of lock is armed from then on. The dither, the frequency probe and the
 training word all disturb the phase during start-up on purpose.
