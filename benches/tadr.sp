@@ -8,7 +8,7 @@ vdrv vdrv 0 {vdd}
 vclk clk_src 0 pulse({vdd} 0 0 25p 25p 139p 328p)
 xclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_4
 
-* divider output, high for 13 clock periods, as the mmd block holds it at tt and ff_cold
+* divider output, high for 14 clock periods, as the mmd block holds it at every modulus
 vdiv div_src 0 pulse({vdd} 0 1n 25p 25p 3.9n 9.8n)
 xdiv div_src 0 0 vdrv vdrv div sky130_fd_sc_hd__inv_2
 
@@ -301,7 +301,7 @@ while passno lt 2.5
 
   * clock at 3.05 GHz and modulus 30
   let tclockhigh = tnom/2 - 25e-12
-  let tdivhigh = 13*tnom - 25e-12
+  let tdivhigh = 14*tnom - 25e-12
   alter @vclk[pulse] = [ $&vnom 0 0 25p 25p $&tclockhigh $&tnom ]
   alter @vdiv[pulse] = [ $&vnom 0 $&tfirst 25p 25p $&tdivhigh $&tcycle ]
 
@@ -683,7 +683,7 @@ while passno lt 2.5
     let tnow = time[length(time)-1]
     let tclock = (floor((tnow + 0.1e-9)/tnom) + 1)*tnom
     let startfast = tclock + 4*tfast + clockphase
-    let tdivhigh = 13*tfast - 25e-12
+    let tdivhigh = 14*tfast - 25e-12
     let tshort = 28*tfast
     alter @vdiv[pulse] = [ $&vnom 0 $&startfast 25p 25p $&tdivhigh $&tshort ]
     let leadfast = lead[0] + 10*(tfast - tnom)

@@ -31,7 +31,8 @@ Blocks
    * - ``mmd``
      - vdd vss clk modulus5..modulus0 div
      - Five TSPC 2/3 cells with extension (16 to 63). The modulus present at div rising edge k
-       sets the length of cycle k. div is high for about 13.5 clock periods.
+       sets the length of cycle k. div is high for 14 clock periods, because each of its edges
+       leaves a clk flop through one gate.
    * - ``tadr``
      - vdd vss clk ref div coarse3..coarse0 sign trim3..trim0 trim_mode out_main out_aux
        ramp_time5..ramp_time0

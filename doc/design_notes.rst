@@ -2014,3 +2014,53 @@ counted under heavy contention runs 20 to 40% above the same run on a quiet host
 of that CI run was about 110 minutes, set by the whole loop, which started first and ended last
 (96 minutes for 63 CPU minutes). The loop bench now raises its own priority where the host
 allows it, so that the other benches fill the remaining cores around it.
+
+Ramp trim against the divider's pulse
+-------------------------------------
+
+The TADR timed its ramp-time instants from the fall of tap 11, on the assumption, written in its
+netlist, that div is high for 12 clock periods, and the tadr deck, settle's divider model and the
+logic bench's plant all held div high for 12. The mmd block set div from e0 and cleared it
+straight from b1, which runs on the divided clock a0d, so at 3.05 GHz and modulus 30 div fell
+13.36, 13.81 and 14.50 periods after the clk edge that set it at ff_cold, tt and ss_hot (scratch
+runs of the mmd deck's netlist at a constant modulus). The retimer therefore held div for 13
+periods at tt and ff_cold and 14 at ss_hot, and the instants came one or two periods later than
+the trim range was sized for.
+
+With the tadr deck's div held high for 13 periods, the trim sweep at ff_cold read ramp_time[1] = 1
+at every code, so ``tadr_ramp_window`` and ``tadr_trim_step`` were not measured there, and at the
+deck's fallback code 8 the gain through the nulls at m = +9 and -9 fell to -4.05 (``signoff sim
+signoff/arkspread.toml tadr --corner ff_cold --samples 0``, schematic). The model bench at ff_cold
+stopped in its TADR fit, every trim code firing before instant 1, so its cold start was not
+measured (``signoff sim signoff/arkspread.toml model --corner ff_cold``).
+
+A first repair took one gated period out of the ramp-time chain, for a 13-period div. With that
+pulse the deck picked trim codes 5, 1 and 14 at tt, ss_hot and ff_cold and the model locked at
+all three, but the divider's own fall still crossed a retimer edge between the corners, so the
+instants would still have moved by a period. It was not kept.
+
+The divider's clear is now taken by a clk flop at the 14th clk edge and pulls div down directly
+through an OAI gate, so each edge of div leaves a clk flop through one gate. The flop's enable,
+b1 with a2 and hold, arrives 12.9 to 13.7 periods after the setting edge, and its data input, a0,
+is low at the 14th edge and still high at the 13th. Three versions failed on the way:
+
+- A clear flop whose output rests high dipped low at every clk edge, as a TSPC output that holds
+  a one does, and pulled z with it. The clear is now active high, so its output rests low.
+- The request gated by a0n in a four-input NAND in front of the flop reached it too late at
+  ss_hot, and the flop's output stopped at 0.45 V. The request now acts in the flop's precharged
+  stage, where it need only be high at the edge.
+- With a0d as the phase, the flop missed the clear at ss, 1.71 V, -40 C at 3.2 GHz, because a0d
+  falls half a period after its clk edge there, and div then stayed high for good. The phase is
+  now a0 itself, with one minimum gate added to its load. An AOI gate with the set device in
+  series with the clear's pull-up slowed the rise of div, so the set device stands alone again,
+  as in the NAND it replaces.
+
+At 3.05 GHz div now rises 109, 130 and 159 ps after its clk edge and falls 124, 159 and 224 ps
+after the 14th at ff_cold, tt and ss_hot, and 159 and 204 ps at ss, 1.71 V, -40 C with high
+passives (scratch runs as above), so the retimer holds it for 14 periods everywhere, and the
+clear stays below 0.1 V between its pulses. The TADR's ramp-time chain loses its two inverting
+TSPC stages, so tap 11's fall, 15 periods after t_div, reaches instant 0 at 16 periods after
+t_div as before. The tadr deck, the closed-loop benches' TADR fit, which takes that deck as its
+template, settle's divider model and the logic plant hold div high for 14 periods. The mmd grows
+from 254 to 270 MOSFET instances and the TADR shrinks from 574 to 556, so the whole loop holds
+1,535.

@@ -478,3 +478,22 @@ Review of the revised verification plan
      - major
      - The TADR fit runs the tadr deck's one-cycle searches, and the TDC fit sweeps +-100 ps.
      - The model bench's printed ``cpu_s``.
+
+Faults filed against the built blocks
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ramp_time assumed a 12-period div, the divider gave 13 or 14, and at ff_cold no trim code
+       fit the window.
+     - blocking
+     - div cleared by a clk flop at 14 periods; sampler shortened.
+     - Rows ``tadr_ramp_window`` and ``cold_start``.

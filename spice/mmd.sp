@@ -25,7 +25,7 @@ xe0 vdd vss clk xb0 xa0 e1 e0b mmd_flop_and3 wn=1.5 wp=1 wo=2  $ xb0 settles las
 xa1 vdd vss a0d b1 p1 e2 a1 xa1 mmd_toggle wn=1 wp=1.5 wo=2  $ xa1 rises through three PMOS in one 312 ps a0d low phase
 xbuf_a1 vdd vss a1 a1n mmd_inv wn=0.42 wp=0.65  $ light load on a1
 xbuf_a1n vdd vss a1n a1d mmd_inv wn=0.84 wp=1.68  $ clocks the three stage 2 flops
-xb1 vdd vss a0d a1n b1 mmd_flop wn=0.42 wp=0.65 wo=0.84  $ drives the a1 gate and the div clear gate
+xb1 vdd vss a0d a1n b1 mmd_flop wn=0.42 wp=0.65 wo=0.84  $ drives the a1 gate and the clear request gate
 xe1 vdd vss a0d e2 xa1 e1b mmd_flop_and2 wn=0.65 wp=1 wo=0.84  $ e1 must settle within two clk periods
 xinv_e1 vdd vss e1b e1 mmd_inv wn=0.65 wp=1  $ e1 is on the stage 0 decision path
 
@@ -47,12 +47,20 @@ xb4 vdd vss a3 a4 b4b mmd_flop wn=0.42 wp=0.65 wo=0.65  $ minimum
 xinv_b4 vdd vss b4b b4 mmd_inv wn=0.42 wp=0.65  $ minimum
 
 * output pulse
-* div is set by e0 and cleared when b1 rises with a2 high for the second time,
-* which stages 0 to 2 reach twelve clk periods after e0 at every modulus from
-* 24 to 63 because none of them swallows in that span.
-xnand_div vdd vss e0b z div mmd_nand2 wn=1.5 wp=2  $ drives about 25 fF of div load
-xnand_z vdd vss div clear_b z mmd_nand2 wn=0.42 wp=0.65  $ minimum
-xnand_clear vdd vss hold a2 b1 clear_b mmd_nand3 wn=0.65 wp=0.65  $ three-high stack
+* div is set by e0 and cleared by a clk flop, so that each edge leaves a clk flop through one
+* gate and div is high for 14 clk periods at every corner, the width that the TADR's ramp-time
+* instants are timed for. The request, b1 rising with a2 high for the second time, comes 12.9
+* to 13.7 clk periods after the edge that sets div over the corners, because b1 runs on the
+* divided clock a0d, and a clear taken straight from it fell 13.4 to 14.5 periods after that
+* edge, across a retimer edge. The flop takes the request at the 14th clk edge, where a0 is low.
+* a0 is high at the 13th, and the request is still low at the 12th. None of stages 0 to 2
+* swallows in that span at the moduli in use, 28 to 32.
+xnand_request vdd vss b1 a2 hold request_b mmd_nand3 wn=1 wp=0.65  $ b1, the last to arrive, nearest the output
+xinv_request vdd vss request_b request mmd_inv wn=0.65 wp=1
+xclear vdd vss clk a0 request clear mmd_flop_en wd=0.42 wn=1.5 wp=0.65 wo=2  $ a minimum gate on a0, because a0d falls half a period after its clk edge at ss, 1.71 V, -40 C
+xinv_clear vdd vss clear clear_b mmd_inv wn=0.65 wp=1.3
+xoai_div vdd vss z clear e0b div mmd_oai21 wn=2 wp=2 wh=1.3  $ drives about 25 fF of div load, and clear pulls it down directly
+xnand_z vdd vss div clear_b z mmd_nand2 wn=0.65 wp=1  $ holds div low once clear has ended
 xhold vdd vss b2 z hold mmd_flop wn=0.42 wp=0.65 wo=0.65  $ minimum
 
 * wire estimates
@@ -86,6 +94,9 @@ cw_a4 a4 vss 3f  $ wire estimate
 cw_b4 b4 vss 1f  $ wire estimate
 cw_b4b b4b vss 1f  $ wire estimate
 cw_z z vss 1.5f  $ wire estimate
+cw_request_b request_b vss 1f  $ wire estimate
+cw_request request vss 1f  $ wire estimate
+cw_clear clear vss 2f  $ wire estimate
 cw_clear_b clear_b vss 1f  $ wire estimate
 cw_hold hold vss 1f  $ wire estimate
 cw_div div vss 2f  $ wire estimate
@@ -105,6 +116,25 @@ xn1 x d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} 
 * precharged stage
 xp2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
 xn2 y x s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xn2c s2 clk vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+* output latch
+xp3 q y vdd vdd sky130_fd_pr__pfet_01v8 w={wo} l=0.15 as={0.29*wo} ad={0.29*wo} ps={2*(wo+0.29)} pd={2*(wo+0.29)}
+xn3 q y s3 vss sky130_fd_pr__nfet_01v8 w={wo} l=0.15 as={0.29*wo} ad={0.29*wo} ps={2*(wo+0.29)} pd={2*(wo+0.29)}
+xn3c s3 clk vss vss sky130_fd_pr__nfet_01v8 w={wo} l=0.15 as={0.29*wo} ad={0.29*wo} ps={2*(wo+0.29)} pd={2*(wo+0.29)}
+cw_y y vss 0.5f  $ wire estimate
+.ends
+
+* true single-phase flop with an enable, q = (not d) and e
+* e acts in the precharged stage, so it need only be high at the clock edge, and q stays low
+* without a glitch while it is not set.
+.subckt mmd_flop_en vdd vss clk d e q wd=0.42 wn=0.42 wp=0.65 wo=0.65
+xp1 t1 d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+xp1c x clk t1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 as={0.29*wd} ad={0.29*wd} ps={2*(wd+0.29)} pd={2*(wd+0.29)}
+* precharged stage
+xp2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+xn2 y x s1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xn2e s1 e s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 xn2c s2 clk vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 * output latch
 xp3 q y vdd vdd sky130_fd_pr__pfet_01v8 w={wo} l=0.15 as={0.29*wo} ad={0.29*wo} ps={2*(wo+0.29)} pd={2*(wo+0.29)}
@@ -275,6 +305,16 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} p
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
 xna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+.ends
+
+* y = not ((a or b) and c); c sets y high, b pulls it low, a holds it low
+.subckt mmd_oai21 vdd vss a b c y wn=0.42 wp=0.65 wh=0.42
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+xpa h a vdd vdd sky130_fd_pr__pfet_01v8 w={wh} l=0.15 as={0.29*wh} ad={0.29*wh} ps={2*(wh+0.29)} pd={2*(wh+0.29)}
+xpb y b h vdd sky130_fd_pr__pfet_01v8 w={wh} l=0.15 as={0.29*wh} ad={0.29*wh} ps={2*(wh+0.29)} pd={2*(wh+0.29)}
+xnc y c m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xna m a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 .ends
 

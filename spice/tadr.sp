@@ -15,7 +15,7 @@ cw_clki clki vss 8f $ wire estimate
 * The half-period stages are latches open while clk is low, because a TSPC flop on the inverted
 * clock could not precharge in the short clk-high phase and took falling data a period late.
 xgk1 gckb clk tm seenb vdd vss tadr_nand3
-xgk2p gck gckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 $ five TSPC clocks
+xgk2p gck gckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 $ three TSPC clocks
 xgk2n gck gckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
 xgn1 gcknb clkb tm seenb vdd vss tadr_nand3
 xgn2p gckn gcknb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -39,17 +39,15 @@ xf10 tap9 clki tap10 vdd vss tadr_flop
 xf11 tap10 clki tap11 vdd vss tadr_flop
 
 * ramp-time chain
-* div is high for twelve periods at every modulus, so tap 11 falls 13 periods after t_div. A
-* latch open while clk is low carries that edge to the gated clock, half a period from either
-* clock edge, because a flop on the later gated clock took tap 11 in the same edge.
+* The mmd block holds div high for 14 periods at every corner, so tap 11 falls 15 periods after
+* t_div. A latch open while clk is low carries that edge to the gated clock, half a period from
+* either clock edge, because a flop on the later gated clock took tap 11 in the same edge.
 * Instant k is the gated edge 16 + k/2 periods after t_div. ramp_time[k] is still high when
 * the clocks stop before instant k, so the word is a thermometer code with more ones for an
 * earlier crossing. The ramp window lies between instants 1 and 4, and the sequencer keeps the
 * first trim code, counted up from 0, that reads ramp_time[1] = 0 and ramp_time[4] = 1.
 xlk tap11 clkb clki lock lockb vdd vss tadr_latch
-xc2 lock gck lock2b vdd vss tadr_tspc
-xc3 lock2b gck lock3 vdd vss tadr_tspc
-xc4 lock3 gck ramp_time0 vdd vss tadr_flop
+xc4 lock gck ramp_time0 vdd vss tadr_flop
 xc5 ramp_time0 gck ramp_time2 vdd vss tadr_flop
 xc6 ramp_time2 gck ramp_time4 vdd vss tadr_flop
 xh4 ramp_time0 gckn gcknb ramp_time1 half4b vdd vss tadr_latch

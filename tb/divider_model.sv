@@ -3,7 +3,7 @@
 
 module divider_model #(
     parameter int LOAD_LATENCY = 0,
-    parameter logic [5:0] HIGH_PERIODS = 6'd12,
+    parameter logic [5:0] HIGH_PERIODS = 6'd14,    // as the mmd block holds div
     parameter logic [5:0] FIRST_MODULUS = 6'd30
 ) (
     input  logic [6:0] in_bits,

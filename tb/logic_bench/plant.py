@@ -9,7 +9,7 @@ from arkspread import model
 REFERENCE_PERIOD = 1 / model.REFERENCE_HZ
 RETIMER_DELAY = 3.7e-9      # div rise to t_div
 REFERENCE_DELAY = 3.3e-9    # ref_clk rise to the fine DTC's output at code 0
-HIGH_PERIODS = 12           # divider output high time
+HIGH_PERIODS = 14           # divider output high time, as the mmd block holds it
 RAMP_BITS = 6
 
 
