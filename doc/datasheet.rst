@@ -179,23 +179,23 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - RTL, ``reset`` bench
    * - Bandwidth, peaking, frequency accuracy, cold start
      - 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us
-     - 1.542 / 1.533 / 1.563 MHz, 0.573 / 0.575 / 0.569 dB, 1.16 / 0.51 / 0.66 ppm, 167.5 / 167.7 / 179.0 us
-     - model, ``model`` bench (``signoff sim``, one corner a run)
+     - 1.543 / 1.497 / 1.510 MHz, 0.573 / 0.582 / 0.579 dB, 0.88 / 0.58 / 0.77 ppm, 167.3 / 167.3 / 167.9 us
+     - model, ``model`` bench in a local CI run
    * - Whole loop on transistors, lock held
      - at least 10 cycles
-     - 10 at tt, flag up at cycle 29
-     - schematic, ``loop`` bench (``signoff sim``, tt)
+     - 11 at tt, flag up at cycle 28
+     - schematic, ``loop`` bench in a local CI run (tt)
    * - Settling run, lock held
      - at least 10 cycles
-     - 14 (outside CI, same deck) / 15 / 10
+     - 15 / 16 / 11
      - event-driven DCO and divider, the rest schematic, ``settle`` bench in a local CI run
    * - Model against the loop runs
      - at most 20%
-     - 19.4% (whole loop, tt), 16.5% (outside CI, same deck) / 19.4% / 17.2% (settle)
+     - 16.0% (whole loop, tt), 12.8% / 15.4% / 14.0% (settle)
      - model and schematic, ``loop`` and ``settle`` benches in a local CI run
    * - Ten cycles in lock: count errors, wrong corrections, power
      - 0, 0, at most 90 mW
-     - 0, 0 at every corner, 26.2 / 24.0 / 28.4 mW, N = 30.639
+     - 0, 0 at every corner, 26.2 / 24.1 / 28.5 mW, N = 30.639
      - schematic, ``cycles`` bench in a local CI run
    * - Jitter, spurs, power
      - specification
@@ -204,19 +204,19 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
 
 The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
 band search, trim, gain measurements and LMS. With the TADR fitted near its balance at the coarse
-codes in use it gives 1.50 to 1.56 MHz of bandwidth, at most 0.580 dB of peaking, at most 1.04 ppm
-of frequency error and 166.6 to 177.7 us to lock over tt, ss_hot and ff_cold (``model`` bench in a
+codes in use it gives 1.50 to 1.54 MHz of bandwidth, at most 0.582 dB of peaking, at most 0.88 ppm
+of frequency error and 167.3 to 167.9 us to lock over tt, ss_hot and ff_cold (``model`` bench in a
 local run of ``.ci/run`` on a clean clone, model with blocks fitted on the schematic). With every pair of coarse branch shifts
 from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold starts of the model
 lock, the slowest in 229.3 us.
 
 The closed-loop benches (``loop``, ``settle`` and ``cycles``) run in CI at every corner that their
-rows name, and every bench makes its own block fits. The whole loop holds 1,537 MOSFET instances
-and locks at tt from 9.1 ps off its settled phase, with its flag up at cycle 29 of 40, so it
-holds 10 cycles. The settling run drives an XSPICE oscillator from the DCO's fitted
+rows name, and every bench makes its own block fits. The whole loop holds 1,535 MOSFET instances
+and locks at tt from 9.1 ps off its settled phase, with its flag up at cycle 28 of 40, so it
+holds 11 cycles. The settling run drives an XSPICE oscillator from the DCO's fitted
 tuning law, and the cycles bench checks ten comparisons on N = 30.639 with every block on
 transistors. The cycles run starts in lock at the DCO code that its own tuning runs find, with
-the reference set to N periods of that code, which moves it from 100 MHz by -18, +100 and -20 ppm
+the reference set to N periods of that code, which moves it from 100 MHz by -22, +99 and -41 ppm
 at tt, ss_hot and ff_cold.
 
 Plots

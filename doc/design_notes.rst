@@ -495,8 +495,9 @@ devices before the loop fits its CPU budget.
 TADR: ramp-time sampler and t_div copy
 --------------------------------------
 
-The ramp-time sampler was rebuilt to cut the cost above. Tap 11 falls 13 periods after t_div,
-because div is high for 12 periods at every modulus, and a latch that is open while clk is low
+The ramp-time sampler was rebuilt to cut the cost above. Tap 11 falls 13 periods after t_div
+when div is high for 12 periods, as this design assumed (the divider in fact held it for 13 or 14;
+see Ramp trim against the divider's pulse), and a latch that is open while clk is low
 hands that edge to five TSPC stages on a clock that runs only in trim mode and stops once
 out_main has fired. Handing the edge over half a period from either clock edge removes the
 boundary race of the chain it replaces. The TADR now holds 578 MOSFET instances, and a 12 ns
@@ -2064,3 +2065,39 @@ t_div as before. The tadr deck, the closed-loop benches' TADR fit, which takes t
 template, settle's divider model and the logic plant hold div high for 14 periods. The mmd grows
 from 254 to 270 MOSFET instances and the TADR shrinks from 574 to 556, so the whole loop holds
 1,535.
+
+The repaired blocks in ``signoff sim`` runs (schematic; the tadr deck's nominal runs, with
+``--samples 0``; the TADR rows are judged on the deck's 14-period div):
+
+=======================================  ===================  ===================  ===================
+Figure                                   tt                   ss_hot               ff_cold
+=======================================  ===================  ===================  ===================
+trim code selected                       5                    1                    14
+ramp window margin                       360 ps               44 ps                122 ps
+trim step                                0.173 ns             0.234 ns             0.131 ns
+span, supply                             752.6 ps, 2.13 ps/V  741.8 ps, 5.53 ps/V  762.3 ps, 9.61 ps/V
+gain at m = 0, at m = +9 and -9 (least)  -8.40, -7.74         -8.47, -6.59         -8.53, -7.60
+overlap, INL                             73.3 ps, 2.56 ps     101.0 ps, 2.37 ps    54.5 ps, 2.27 ps
+model cold start                         167.29 us            167.29 us            167.87 us
+mmd count errors, width at 3.2 GHz       0, 14.10             0, 14.22             0, 14.05
+=======================================  ===================  ===================  ===================
+
+The trim codes are those the deck picked before with its 12-period div, because the instants
+stand where they stood against t_div. At the four crossings the mmd deck counts without error
+(width 14.05 to 14.22 periods). The tadr deck there picks code 1 at ff, 1.89 V, -40 C with high
+passives, where every TADR row holds (window 502 ps), code 12 at ss, 1.71 V, 125 C with low
+passives, where the main ramp is not precharged before the next div rise in the shortest cycle,
+and code 14 at ff, 1.71 V, 125 C with low passives, where the trim sweep lost a crossing at code
+10. At ss, 1.71 V, -40 C with high passives code 0 already reads past the window, so the trim
+range does not reach that crossing. These stand in corner_crossings on the pending list.
+
+In the local CI runs on the repaired blocks the TADR's mismatch samples picked trim codes 4 and 3
+at tt (6 and 5 before) and 2 and 0 at ss_hot (0 and 3 before) while the nominal codes stayed, so
+the samples drew new mismatch values; the two TSPC stages that left the device list stand ahead of
+the ramps in it. Sample 2 at ss_hot read 40.78 ps/V of supply sensitivity against 40 (pending row
+tadr_supply). No repair was tried in this change.
+
+In the local CI run on the final code (105 minutes, P = 213 s) the whole loop at tt held 11 cycles
+with its flag up at cycle 28 and a model error of 16.0%; settle held 15 / 16 / 11 cycles at tt /
+ss_hot / ff_cold with model errors of 12.8 / 15.4 / 14.0%; the cycles bench counted 0 errors and
+0 wrong corrections at every corner, 26.2 / 24.1 / 28.5 mW.

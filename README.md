@@ -43,27 +43,27 @@ names its run. No block is drawn yet.
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
-| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.542 / 1.533 / 1.563 MHz, 0.573 / 0.575 / 0.569 dB, 1.16 / 0.51 / 0.66 ppm, 167.5 / 167.7 / 179.0 us | model, `model` bench (`signoff sim`, one corner a run) |
-| Whole loop on transistors, lock held | at least 10 cycles | 10 at tt, flag up at cycle 29 | schematic, `loop` bench (`signoff sim`, tt) |
-| Settling run, lock held | at least 10 cycles | 14 (outside CI, same deck) / 15 / 10 | event-driven DCO and divider, the rest schematic, `settle` bench in a local CI run |
-| Model against the loop runs | at most 20% | 19.4% (whole loop, tt); 16.5% (outside CI, same deck) / 19.4% / 17.2% (settle) | model and schematic, `loop` and `settle` benches in a local CI run |
-| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 0 at every corner, 26.2 / 24.0 / 28.4 mW, N = 30.639 | schematic, `cycles` bench in a local CI run |
+| Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.543 / 1.497 / 1.510 MHz, 0.573 / 0.582 / 0.579 dB, 0.88 / 0.58 / 0.77 ppm, 167.3 / 167.3 / 167.9 us | model, `model` bench in a local CI run |
+| Whole loop on transistors, lock held | at least 10 cycles | 11 at tt, flag up at cycle 28 | schematic, `loop` bench in a local CI run (tt) |
+| Settling run, lock held | at least 10 cycles | 15 / 16 / 11 | event-driven DCO and divider, the rest schematic, `settle` bench in a local CI run |
+| Model against the loop runs | at most 20% | 16.0% (whole loop, tt); 12.8% / 15.4% / 14.0% (settle) | model and schematic, `loop` and `settle` benches in a local CI run |
+| Ten cycles in lock: cycles, count errors, wrong corrections, power | 10, 0, 0, 90 mW | 10, 0, 0 at every corner, 26.2 / 24.1 / 28.5 mW, N = 30.639 | schematic, `cycles` bench in a local CI run |
 
 The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the cold start with
 band search, trim, gain measurements and LMS. Every bench makes its own block fits, and no bench
 reads another's results.
 
 The closed-loop benches (`loop`, `settle` and `cycles`) run in CI at every corner that their rows
-name. The whole loop holds 1,537 MOSFET instances and locks at tt from 9.1 ps off its settled
-phase, with its flag up at cycle 29 of 40, so it holds 10 cycles. The settling run
+name. The whole loop holds 1,535 MOSFET instances and locks at tt from 9.1 ps off its settled
+phase, with its flag up at cycle 28 of 40, so it holds 11 cycles (local CI run). The settling run
 drives an XSPICE oscillator from the DCO's fitted tuning law, with the divider in the logic's
 image and the TADR, fine DTC, TDC, bias and driver on transistors. The cycles bench checks ten
 comparisons on N = 30.639 with every block on transistors, from the DCO code that its own
-tuning runs find and a reference of N periods of that code (-18 to +100 ppm from 100 MHz). The CPU of every run is counted in P,
+tuning runs find and a reference of N periods of that code (-41 to +99 ppm from 100 MHz). The CPU of every run is counted in P,
 the whole loop's 20 ns probe at tt (139 s on the host of the last local CI run), and the design
 notes give the budget table. The specification aims CI at 30 minutes. The closed-loop runs on
 transistors at every corner cannot meet that on 8 cores, so the plan holds CI to 90 minutes. A
-local `.ci/run` on a clean clone took about 110 minutes on a host shared with other simulations.
+local `.ci/run` on a clean clone of the code of this change took 105 minutes (P = 213 s on that host).
 `signoff/pending` lists every row that is not met, and every part not built, with
 its reason.
 
