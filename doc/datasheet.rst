@@ -104,27 +104,27 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
    * - DCO lowest frequency
      - at most 2.96 GHz
      - 2.759 / 2.618 / 2.907 GHz
-     - schematic, ``dco`` deck
+     - schematic, ``dco`` deck in a local CI run
    * - DCO highest frequency
      - at least 3.096 GHz
      - 3.287 / 3.133 / 3.458 GHz
-     - schematic, ``dco`` deck
+     - schematic, ``dco`` deck in a local CI run
    * - DCO band overlap
      - at least 30%
      - 89.7 / 87.3 / 92.0%
-     - schematic, ``dco`` deck
+     - schematic, ``dco`` deck in a local CI run
    * - DCO fine range, largest band step
      - at least 50 MHz, at most 18 MHz at tt
      - 109.8, 16.1 / 90.3, 16.5 / 134.3, 16.0 MHz
-     - schematic, ``dco`` deck
+     - schematic, ``dco`` deck in a local CI run
    * - DCO drift with band and code held
      - counted twice in the headroom
      - 18.0 / 9.0 / 28.9 MHz
-     - schematic, ``dco`` deck
+     - schematic, ``dco`` deck in a local CI run
    * - DCO fine headroom
      - at least 0
      - 34.5 / 32.6 / 37.3 MHz
-     - schematic, ``dco`` deck
+     - schematic, ``dco`` deck in a local CI run
    * - DCO fine step
      - at most 100 kHz after the sigma-delta
      - 260 / 250 / 279 kHz a code, 1/16 of a code through the loop filter's sigma-delta
@@ -132,35 +132,35 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
    * - Largest device voltage in the tank
      - at most 1.98 V
      - 1.756 / 1.748 / 1.887 V
-     - schematic, ``dco`` deck
+     - schematic, ``dco`` deck in a local CI run
    * - DCO settling after a fine-code step
      - at most 10 ns
      - 3.20 / 4.18 / 2.56 ns (255 to 256 and a carry near the preset, both ways)
-     - schematic, ``dco`` deck
+     - schematic, ``dco`` deck in a local CI run
    * - Forwarded-clock duty cycle at 0.4 pF
      - 45 to 55%
      - 52.4 / 50.0 / 53.1%
-     - schematic, ``driver`` deck
+     - schematic, ``driver`` deck in a local CI run
    * - Bias current after a supply ramp
      - -40% to +60% of design
      - -30.8% to +52.6% over the three corners at both supply and temperature ends
-     - schematic, ``bias`` deck
+     - schematic, ``bias`` deck in a local CI run
    * - TDC LSB and zero input
      - zero within 2 LSB of mid-range
      - 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB
-     - schematic, ``tdc`` deck
+     - schematic, ``tdc`` deck in a local CI run
    * - Fine-DTC LSB
      - at most 0.5 ps, range at least 55 ps
      - 0.293 ps at tt, met at the three corners
-     - schematic, ``fine_dtc`` deck
+     - schematic, ``fine_dtc`` deck in a local CI run
    * - TADR span, supply sensitivity, gain at m = 0
      - 700.8 to 774.6 ps, at most 40 ps/V, -6 to -10
-     - 752.5 / 742.6 / 761.8 ps, 1.09 / 11.1 / 6.70 ps/V (nominal runs; mismatch samples 4.87 and 6.88 at tt, 7.83 and 9.75 at ss_hot, 13.2 and 16.5 at ff_cold in a local CI run), -8.58 / -8.83 / -8.18
-     - schematic, ``tadr`` deck
+     - 752.6 / 741.8 / 762.3 ps, 2.13 / 5.53 / 9.61 ps/V (nominal runs; mismatch samples 4.00 and 12.1 at tt, 15.7 and 40.8 at ss_hot, 9.73 and 36.0 at ff_cold, 40.8 unmet), -8.40 / -8.47 / -8.53
+     - schematic, ``tadr`` deck in a local CI run
    * - TADR reset overlap, ramp window, INL, trim step
      - at most 100 ps, at least 0, at most 0.15 ps, at most 0.25 ns
-     - 73.5 / 101.0 / 53.3 ps, 332 / 33 / 128 ps, 3.12 / 2.90 / 2.56 ps, 0.17 / 0.23 / 0.13 ns
-     - schematic, ``tadr`` deck
+     - 73.3 / 101.0 / 54.5 ps, 360 / 44 / 122 ps, 2.56 / 2.37 / 2.27 ps, 0.17 / 0.23 / 0.13 ns
+     - schematic, ``tadr`` deck in a local CI run
    * - Logic bench
      - no failed check
      - 0 failures in 18 cases

@@ -23,22 +23,22 @@ names its run. No block is drawn yet.
 
 | Row | Limit | tt / ss_hot / ff_cold | Source, run |
 |---|---|---|---|
-| DCO lowest frequency | at most 2.96 GHz | 2.759 / 2.618 / 2.907 GHz | schematic, `dco` deck |
-| DCO highest frequency | at least 3.096 GHz | 3.287 / 3.133 / 3.458 GHz | schematic, `dco` deck |
-| DCO band overlap | at least 30% | 89.7 / 87.3 / 92.0% | schematic, `dco` deck |
-| DCO largest band step | at most 18 MHz at tt, 20 MHz elsewhere | 16.1 / 16.5 / 16.0 MHz | schematic, `dco` deck |
-| DCO fine range | at least 50 MHz | 109.8 / 90.3 / 134.3 MHz | schematic, `dco` deck |
-| DCO drift, band and code held | counted twice in the headroom | 18.0 / 9.0 / 28.9 MHz | schematic, `dco` deck |
-| DCO fine headroom | at least 0 | 34.5 / 32.6 / 37.3 MHz | schematic, `dco` deck |
-| DCO device stress | at most 1.98 V | 1.756 / 1.748 / 1.887 V | schematic, `dco` deck |
-| DCO settling after a fine-code step | at most 10 ns | 3.20 / 4.18 / 2.56 ns | schematic, `dco` deck |
-| Forwarded-clock duty at 0.4 pF | 45 to 55% | 52.4 / 50.0 / 53.1% | schematic, `driver` deck |
-| Bias current after a supply ramp | -40% to +60% | -30.8% to +52.6% over the three corners | schematic, `bias` deck |
-| TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck |
-| Fine-DTC range, LSB | at least 55 ps, at most 0.5 ps | met at the three corners (LSB 0.293 ps at tt) | schematic, `fine_dtc` deck |
-| Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck |
-| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 752.7 / 742.0 / 762.4 ps, 4.80 / 4.56 / 9.10 ps/V (nominal runs; every mismatch sample within 16.5 ps/V), -8.38 / -8.51 / -8.52 | schematic, `tadr` deck |
-| TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 73.3 / 101.1 / 54.5 ps, 320 / 37 / 118 ps, 2.55 / 2.58 / 2.24 ps, 0.17 / 0.23 / 0.13 ns | schematic, `tadr` deck |
+| DCO lowest frequency | at most 2.96 GHz | 2.759 / 2.618 / 2.907 GHz | schematic, `dco` deck in a local CI run |
+| DCO highest frequency | at least 3.096 GHz | 3.287 / 3.133 / 3.458 GHz | schematic, `dco` deck in a local CI run |
+| DCO band overlap | at least 30% | 89.7 / 87.3 / 92.0% | schematic, `dco` deck in a local CI run |
+| DCO largest band step | at most 18 MHz at tt, 20 MHz elsewhere | 16.1 / 16.5 / 16.0 MHz | schematic, `dco` deck in a local CI run |
+| DCO fine range | at least 50 MHz | 109.8 / 90.3 / 134.3 MHz | schematic, `dco` deck in a local CI run |
+| DCO drift, band and code held | counted twice in the headroom | 18.0 / 9.0 / 28.9 MHz | schematic, `dco` deck in a local CI run |
+| DCO fine headroom | at least 0 | 34.5 / 32.6 / 37.3 MHz | schematic, `dco` deck in a local CI run |
+| DCO device stress | at most 1.98 V | 1.756 / 1.748 / 1.887 V | schematic, `dco` deck in a local CI run |
+| DCO settling after a fine-code step | at most 10 ns | 3.20 / 4.18 / 2.56 ns | schematic, `dco` deck in a local CI run |
+| Forwarded-clock duty at 0.4 pF | 45 to 55% | 52.4 / 50.0 / 53.1% | schematic, `driver` deck in a local CI run |
+| Bias current after a supply ramp | -40% to +60% | -30.8% to +52.6% over the three corners | schematic, `bias` deck in a local CI run |
+| TDC LSB, zero input | zero within 2 LSB | 11.4 ps, -0.48 / 21.4 ps, +0.75 / 7.0 ps, -1.35 LSB | schematic, `tdc` deck in a local CI run |
+| Fine-DTC range, LSB | at least 55 ps, at most 0.5 ps | met at the three corners (LSB 0.293 ps at tt) | schematic, `fine_dtc` deck in a local CI run |
+| Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck in a local CI run |
+| TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 752.6 / 741.8 / 762.3 ps, 2.13 / 5.53 / 9.61 ps/V (nominal runs; mismatch samples 4.00 to 40.78 ps/V, 40.78 at ss_hot sample 2 unmet), -8.40 / -8.47 / -8.53 | schematic, `tadr` deck in a local CI run |
+| TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 73.3 / 101.0 / 54.5 ps, 360 / 44 / 122 ps, 2.56 / 2.37 / 2.27 ps, 0.17 / 0.23 / 0.13 ns | schematic, `tadr` deck in a local CI run |
 | Logic bench failures | 0 | 0 (18 cases) | RTL around the model, `logic` bench |
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
