@@ -434,6 +434,15 @@ def band_search(count_of, target, bands=32):
     return (below if nearer else above), trials, counts
 
 
+def search_failure(band, counts, target, margin):
+    """band_search's failure: 3 if the target lies below band 0, 4 above band 31, by more than margin counts."""
+    if band == 0 and all(count * 16 > target for count in counts.values()):
+        return 3 if counts[0] * 16 > target + (margin << 4) else 0
+    if band == 31 and all(count * 16 <= target for count in counts.values()):
+        return 4 if (counts[31] + margin) * 16 < target else 0
+    return 0
+
+
 def search_target(word):
     """Count at modulus 32 over 800 reference cycles for the frequency word, 25 N with 4 fraction bits."""
     return ((word * 25) >> 20) & 0xFFFF
@@ -594,6 +603,7 @@ class Registers:
     dco_gain: int = 6324                # 253 kHz a code, the middle of the block spread
     tdc_gain: int = 793                 # 8 times 0.293 ps over 12.1 ps, the middle of the TDC spread
     lms_shift: int = 0
+    search_margin: int = 4
     spread: bool = True
 
 
@@ -885,6 +895,10 @@ def cold_start(blocks, registers, sequence=None, seed=1, latency=LATENCY, drift_
         lambda b: count_clk_fb(blocks, b, 800, rng.random()), target)
     steps["band_search"] = len(trials) * sequence.search_trial + 1
     report(f"band {band}", None)
+    failure = search_failure(band, counts, target, registers.search_margin)
+    if failure:
+        side = "below band 0" if failure == 3 else "above band 31"
+        raise StartFailure(f"the band search's target lies {side} by more than the margin", failure)
     steps["trim"] = sequence.trim_codes * sequence.trim_code
 
     # acquisition gear from the fine word that cancels the kept band's count error, pulling in first

@@ -242,6 +242,20 @@ def test_band_search_picks_the_nearer_bracketing_band():
     assert band == 0 and trials[-1] == 0
 
 
+def test_search_fails_only_beyond_the_margin_at_an_end_band():
+    counts = [700 + 5 * band for band in range(32)]
+    top = (counts[31] + 4) << 4
+    for target, margin, failure in ((top, 4, 0), (top + 1, 4, 4), (top + 1, 5, 0)):
+        band, _, found = model.band_search(lambda band: counts[band], target)
+        assert band == 31 and model.search_failure(band, found, target, margin) == failure
+    bottom = (counts[0] - 4) << 4
+    for target, margin, failure in ((bottom, 4, 0), (bottom - 1, 4, 3), (bottom - 1, 5, 0)):
+        band, _, found = model.band_search(lambda band: counts[band], target)
+        assert band == 0 and model.search_failure(band, found, target, margin) == failure
+    band, _, found = model.band_search(lambda band: counts[band], 762 << 4)
+    assert model.search_failure(band, found, 762 << 4, 0) == 0
+
+
 def test_fine_start_cancels_the_count_error():
     """One count at 6400 (400 codes a unit of N) is 16 codes, less the truncation of 1/6400."""
     assert model.fine_start(16, 6400) == 256 + 15
