@@ -443,6 +443,21 @@ def search_failure(band, counts, target, margin):
     return 0
 
 
+def acquisition_word(word):
+    """spread's acquisition word: N rounded to a quarter, where TQ is zero in one comparison of four or more."""
+    quarter = 1 << (FRACTION_BITS - 2)
+    return (word + (quarter >> 1)) & ~(quarter - 1)
+
+
+def word_offset(word, training_offset, training, acquisition):
+    """spread's step from N to the training word or to the acquisition word, in 2^-24 units."""
+    if training:
+        return acquisition_word(word) + training_offset - word
+    if acquisition:
+        return acquisition_word(word) - word
+    return 0
+
+
 def search_target(word):
     """Count at modulus 32 over 800 reference cycles for the frequency word, 25 N with 4 fraction bits."""
     return ((word * 25) >> 20) & 0xFFFF
@@ -586,7 +601,7 @@ class DcoProbe:
 class Registers:
     """Register settings at their reset values (doc: Logic registers and loop arithmetic)."""
     word: int = word_of(PRODUCT_N)
-    training_word: int = 0x1E5631F9     # 30.3367
+    training_offset: int = -0x29CE07    # -0.1633 from the acquisition word, so 30.3367 at N = 30.5
     spread_step: int = 1638
     spread_half: int = 1562
     kp_acquire: int = 7864              # 0.12, stable for loop gains of 0.5 to 2 times nominal
@@ -603,7 +618,7 @@ class Registers:
     dco_gain: int = 6324                # 253 kHz a code, the middle of the block spread
     tdc_gain: int = 793                 # 8 times 0.293 ps over 12.1 ps, the middle of the TDC spread
     lms_shift: int = 0
-    search_margin: int = 4
+    search_margin: int = 10             # counts, 40 MHz: band 31 at mid-code lies 31 MHz under 3.096 GHz at ss_hot
     spread: bool = True
 
 
@@ -668,7 +683,7 @@ class Loop:
     """The loop, one reference cycle a step: DCO, divider, fine DTC, TADR, TDC and the logic.
 
     The sequencer's levels are attributes: gear (tracking), pull, normalize, use_dco_measured,
-    use_measured, training, lms_on, probe and dither. acquiring stands for ACQUIRE, where after the
+    use_measured, training, acquisition, lms_on, probe and dither. acquiring stands for ACQUIRE, where after the
     pull the comparisons with a coarse step are left out of the filter and the lock count.
     """
 
@@ -700,6 +715,7 @@ class Loop:
         self.dco_measured = 0
         self.tdc_measured = 0
         self.training = False
+        self.acquisition = False
         self.probe = 0
         self.dither = 0
         self.feedforward_on = True      # off only to show what the feed-forward does
@@ -731,8 +747,7 @@ class Loop:
         return filter_gains(kp, ki, self.normalize, ratio_of(dco, tdc, fine) if self.normalize else RATIO_RESET)
 
     def shift(self, spread_offset):
-        training = self.registers.training_word - self.word if self.training else 0
-        return training + spread_offset
+        return word_offset(self.word, self.registers.training_offset, self.training, self.acquisition) + spread_offset
 
     def step(self):
         """Advance one reference cycle; return the error word of this cycle's comparison."""
@@ -918,6 +933,7 @@ def cold_start(blocks, registers, sequence=None, seed=1, latency=LATENCY, drift_
 
     loop.pull = True
     loop.acquiring = True
+    loop.acquisition = True
     loop.run(sequence.pull_cycles)
     loop.pull = False
     steps["acquire"] = sequence.pull_cycles + wait(
@@ -950,6 +966,7 @@ def cold_start(blocks, registers, sequence=None, seed=1, latency=LATENCY, drift_
         return gain
 
     measure_dco_gain("dco_gain")
+    loop.acquisition = False
 
     # LMS on the training word, after a pull-in with the LMS held
     loop.training = True

@@ -163,7 +163,7 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - schematic, ``tadr`` deck in a local CI run
    * - Logic bench
      - no failed check
-     - 0 failures in 18 cases
+     - 0 failures in 19 cases
      - RTL around the model, ``logic`` bench
    * - Monitor mean and rms error
      - 1 LSB and 15%
@@ -181,6 +181,10 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
      - 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us
      - 1.543 / 1.497 / 1.510 MHz, 0.573 / 0.582 / 0.579 dB, 0.88 / 0.58 / 0.77 ppm, 167.3 / 167.3 / 167.9 us
      - model, ``model`` bench in a local CI run
+   * - Normal starts over the range of N: failed, latest lock
+     - 0, at most 250 us
+     - 0 of 18 at every corner, 187.1 / 181.4 / 200.8 us
+     - model, ``model`` bench (``signoff sim``)
    * - Whole loop on transistors, lock held
      - at least 10 cycles
      - 11 at tt, flag up at cycle 28
@@ -206,7 +210,9 @@ The model bench fits the DCO, TADR, TDC and fine DTC at its corner and runs the 
 band search, trim, gain measurements and LMS. With the TADR fitted near its balance at the coarse
 codes in use it gives 1.50 to 1.54 MHz of bandwidth, at most 0.582 dB of peaking, at most 0.88 ppm
 of frequency error and 167.3 to 167.9 us to lock over tt, ss_hot and ff_cold (``model`` bench in a
-local run of ``.ci/run`` on a clean clone, model with blocks fitted on the schematic). With every pair of coarse branch shifts
+local run of ``.ci/run`` on a clean clone, model with blocks fitted on the schematic). The same
+bench starts the loop at N = 29.6, 29.8, 29.99, 30.6, 30.8 and 30.96, spread off, three noise
+seeds each, and every start locks at every corner (``signoff sim`` of the model bench). With every pair of coarse branch shifts
 from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold starts of the model
 lock, the slowest in 229.3 us.
 

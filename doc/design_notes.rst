@@ -2101,3 +2101,61 @@ In the local CI run on the final code (105 minutes, P = 213 s) the whole loop at
 with its flag up at cycle 28 and a model error of 16.0%; settle held 15 / 16 / 11 cycles at tt /
 ss_hot / ff_cold with model errors of 12.8 / 15.4 / 14.0%; the cycles bench counted 0 errors and
 0 wrong corrections at every corner, 26.2 / 24.1 / 28.5 mW.
+
+Start-up over the range of N
+----------------------------
+
+A normal start (FREQUENCY written, every other register at reset, spread off) failed at words
+that no model case ran. The model bench now runs such starts at N = 29.6, 29.8, 29.99, 30.6, 30.8
+and 30.96 with three noise seeds each (rows ``model_range_starts`` and ``model_range_lock_time``).
+Before the mend, ``signoff sim`` of that bench (blocks fitted on the schematic) gave 15 failed
+starts of 18 at each of tt, ss_hot and ff_cold, from two causes:
+
+- ACQUIRE leaves out every comparison whose TQ took a coarse step, because the branch gains are
+  still the presets there. A MASH 1-1 at a fraction of 0.6 or 0.8 never brings TQ inside one
+  branch step (the coarse code ran -5, -2, -1, +1, +4 at N = 29.6), and near a whole N, as at
+  29.99, it stays outside for up to some 900 comparisons at a time. The acquisition loop then
+  took no error at all, or too few, and timed out (failure 6) at 29.6, 29.8, 30.6 and 30.8 at
+  every corner and at 29.99 at tt and ff_cold.
+- The band search accepts a target beyond band 31 by at most its margin, 4 counts at reset. At
+  ss_hot band 31 runs at 3065 MHz at mid-code, and N = 30.96 needs 3096 MHz, 8 counts above, so
+  the start ended in failure 4 there, although the fine word reaches about 65 MHz above mid-code.
+  The model did not check the margin before; it now fails as band_search.sv does.
+
+With the fixed training word 30.3367, the training word also lay 74 MHz from N = 29.6, beyond the
+fine range at the tt and ss_hot fits, and once acquisition was mended the start there failed in
+the DCO-gain measurement on the training word (failure 8) in the model.
+
+The mend keeps the band search, the skip of coarse-step comparisons in ACQUIRE, the LMS of the
+branch and fine gains and the TADR unchanged. A normal start now acquires, and first measures the
+DCO gain, on the acquisition word, N rounded to the nearest quarter, where TQ is zero in at least
+one comparison of four; the spread block offsets the word and the feed-forward carries the step,
+as it does for the training word. The training word is the acquisition word plus a signed
+training offset (TRAINING, reset -0.1633), so it lies within 0.2883 of N and stays 30.3367 at
+N = 30.5. The margin's reset is 10 counts (40 MHz).
+
+A first version of the acquisition word failed in the logic bench. The RTL locked nowhere at
+N = 29.6 around the typical blocks (failure 6), while the model locked: the logic's modulator
+had been running on 29.6 through the band search and the trim, and from that state a fraction of
+one half gave coarse codes of -6, -2, +2 and +6 only, whereas the model starts its modulator from
+zero at ACQUIRE. A normal start now holds the modulator at zero until the loop runs, which is what
+the model does; a preset start, which the transistor co-simulations use, is unchanged.
+
+After the mend, ``signoff sim`` of the model bench locks all 18 starts at each corner, the latest
+at 187.1, 181.4 and 200.8 us at tt, ss_hot and ff_cold, and the cold start at N = 30.5 reads as
+before (167.29, 167.29 and 167.87 us, 1.5435, 1.4974 and 1.5101 MHz, 0.88, 0.58 and 0.77 ppm),
+because its acquisition and training words are those it used. Scratch runs of the loop model
+outside the tests, with the same fits, locked 90 starts of 90 at each corner over N = 29.6 to
+30.96 in 15 words, spread on and off, the latest at 216.7 us. The logic bench's new case
+range_starts locks the RTL at N = 29.6 (164.4 us, its trace equal to the model's edge by edge) and
+at 30.96 (173.2 us), and every other case still passes (``signoff sim`` of the logic bench).
+
+Starts at N = 30.96 at tt and ff_cold, which a review saw fail in ACQUIRE and TRACK in a loop
+model of its own, lock in this project's model at both corners (174.5 to 190.4 us and 170.3 to
+185.5 us before the mend), and in scratch runs of the shipped RTL in the logic bench's harness
+around the same fits, with 0.3 ps of noise and three seeds (175.8 to 184.7 us at tt, 190.7 to
+211.2 us at ff_cold). The review
+traced its failures to TADR coarse steps sized for 3.05 GHz. Here INP is a whole number of DCO
+periods, so the model and the plant scale each coarse step with the DCO period. A scratch fit of
+the tadr deck with its clock at 3.096 GHz, meant to show that on transistors, stopped on a
+measure error in its trim search and was not pursued.

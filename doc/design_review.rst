@@ -497,3 +497,8 @@ Faults filed against the built blocks
      - blocking
      - div cleared by a clk flop at 14 periods; sampler shortened.
      - Rows ``tadr_ramp_window`` and ``cold_start``.
+   * - T2
+     - Starts at N = 29.6, 29.8, 30.6, 30.8 timed out in ACQUIRE; 30.96 hit failure 4 at ss_hot.
+     - blocking
+     - Acquire on N rounded to a quarter, modulator cleared; relative training word; margin 10.
+     - Rows ``model_range_starts``, ``model_range_lock_time``; logic case range_starts.

@@ -17,7 +17,8 @@ Address  Name             Access  Fields                                        
                                   flags (write 1), [15:8] bias wait in 16 cycles (32),
                                   [19:16] LMS step shift (0)
 0x04     FREQUENCY        RW      [29:0] N with 24 fraction bits (30.5)                         29.6 <= N <= 30.96
-0x08     TRAINING         RW      [29:0] LMS training word (30.3367)                            as FREQUENCY, fraction not a multiple of 1/8
+0x08     TRAINING         RW      [23:0] LMS training offset from the acquisition word,         within 1/4 either way, not a multiple of 1/8
+                                  signed (-0.1633)
 0x0C     SPREAD           RW      [15:0] step per cycle in 2^-24 (1638), [27:16] cycles per     half period nonzero, depth at most N/4
                                   ramp (1562)
 0x10     ACQUIRE_GAINS    RW      [15:0] KP (7864), [31:16] KI (236)                            both nonzero
@@ -26,7 +27,7 @@ Address  Name             Access  Fields                                        
 0x1C     BRANCH_GAINS     RW      [15:0] positive branch (17904), [31:16] negative (17904)      both nonzero
 0x20     PRESET           RW      [4:0] band (16), [11:8] trim (8), [24:16] DCO fine (256),     reserved bits zero
                                   [31] loop sign (1)
-0x24     LOCK             RW      [9:0] lock count (64), [23:16] band search margin (4)         16 <= count <= 1023
+0x24     LOCK             RW      [9:0] lock count (64), [23:16] band search margin (10)        16 <= count <= 1023
 0x28     TRIM_RULE        RW      [2:0] early bit (1), [6:4] late bit (4)                        early < late <= 5
 0x2C     GAIN_PRESETS     RW      [15:0] DCO gain (6324), [31:16] TDC gain (793)                 both nonzero
 0x30     MONITOR_LIMITS   RW      [7:0] mean limit (32), [23:8] mean-square limit (4096)         reserved bits zero
@@ -47,6 +48,11 @@ TDC gain is TDC LSB per fine-DTC code times 4096. In a normal start the KP and
 KI fields are loop gains per reference cycle times 65536 (6554 is 0.1), and
 the logic scales them by the measured gains. With preset start they are used
 as they stand, in DCO fine codes per TDC LSB times 4096.
+
+The acquisition word is N rounded to the nearest quarter, and the training word
+is the acquisition word plus the training offset, so the LMS trains within
+0.2883 of N (29 MHz) whatever N is, and at 30.3367 for N = 30.5. The band search
+margin is in counts of 4 MHz.
 
 The reset values suit the typical blocks. The DTC gains are for a 0.293 ps
 fine-DTC LSB and the DCO gain for 253 kHz a fine code. The TDC gain preset is
@@ -77,7 +83,8 @@ normalised bandwidth and the spread feed-forward, so the second measurement on
 the training word, with the branches trained, replaces it. The integral keeps
 the first measurement's share of the training step, so the return to the
 commanded word can leave a step of 2 MHz at N = 30.5 and about 9 MHz at
-N = 29.7, where the training word is four times as far. The tracking gear's
+N = 29.7 when the training word was the fixed word 30.3367, four times as far.
+The training word now lies at most 0.2883 from N. The tracking gear's
 integral took over 4096 cycles to slew 2 MHz, so TRACK begins with 1024 cycles
 of pull-in in the acquisition gear, as ACQUIRE does, and lock is counted after
 them. The same error is left on the step to the training word, so TRAIN also
@@ -90,8 +97,11 @@ With preset start set, the band, trim and gains come from the registers, and
 the sequencer goes from the clk_fb check straight to acquisition and stays in
 that gear. You should use preset start for bring-up.
 
-At N = 29.6 the loop model times out in ACQUIRE (failure 6), so the low end of
-the range is not met yet.
+A normal start locks over the whole legal range of N. In the model bench
+(``signoff sim``, blocks fitted on the schematic) every start at N = 29.6, 29.8,
+29.99, 30.6, 30.8 and 30.96, spread off, three noise seeds each, locks at tt,
+ss_hot and ff_cold, the latest at 187.1, 181.4 and 200.8 us. In the logic bench
+the RTL locks at 29.6 and 30.96 around the typical blocks (164.4 and 173.2 us).
 
 Spread, when enabled in CONTROL, runs only in LOCKED. The lock flag is shown only in LOCKED, so it rises at the end of start-up, and
 loss of lock is armed from then on. The dither, the frequency probe and the
@@ -126,6 +136,11 @@ count is 25 N. The target is 25 times the word less half the spread depth. A
 binary search finds the highest band whose count is not above the target, the
 search keeps the counts of that band and the next, and the nearer band is
 kept. Band 0 is counted separately when every trial lies above the target.
+A target beyond band 0 or band 31 is accepted within the margin. Its reset
+value of 10 counts (40 MHz) covers the top of the range at ss_hot, where band
+31 runs at 3065 MHz at mid-code in the model bench's fit, 31 MHz under
+N = 30.96, and the fine word reaches about 65 MHz above that. The margin of 4
+counts that it replaced ended the start at N = 30.96 in failure 4 there.
 
 The band search keeps the band's count, and ACQUIRE starts the fine word at
 ``DCO fine preset + floor(count error * DCO gain preset * 2621 / 2^24)``,
@@ -143,6 +158,15 @@ times in the proportional path, so the loop works as a bang-bang loop whose
 frequency step exceeds the search error, and the integral finds the
 frequency. After that the loop runs linearly and lock is counted.
 
+A normal start acquires, and first measures the DCO gain, on the acquisition
+word, N rounded to the nearest quarter, with the modulator started from zero
+when the loop starts. At 29.6, 29.8, 30.6 and 30.8 the modulator otherwise
+never brings TQ inside one branch step, and near a whole N it stays outside for
+hundreds of comparisons, so the rule below left the acquisition loop open and
+the loop model timed out in ACQUIRE (failure 6). On a quarter, TQ is zero in at
+least one comparison of four. The feed-forward carries the step to the
+acquisition word, as it carries the step to the training word.
+
 For the rest of ACQUIRE in a normal start, a comparison whose TQ took a coarse
 step is left out of the loop. The filter takes a zero error for it and the lock
 detector holds its count. The branch gains are still the presets here, and a
@@ -153,8 +177,8 @@ window is about 5 ps. The loop model then timed out in ACQUIRE (failure 6) with
 the tt shifts, and with both branches 4% short or 4% long. Comparisons without a coarse step see only
 the fine DTC, so with them alone the model acquires with coarse shifts of 0.8 to
 1.2 on either side. The loop gain in this part of ACQUIRE falls to the share of
-comparisons without a step, a half at N = 30.5 and about an eighth at a word
-whose TQ spreads over all steps.
+comparisons without a step: all of them on a whole acquisition word, a half on
+a half and a quarter on a quarter or three quarters.
 
 Two other ways were tried in the model and dropped. Acquiring on the integer
 channel would leave the word 42 to 58 MHz from the spread centre of 30.5, more

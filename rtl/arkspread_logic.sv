@@ -35,7 +35,8 @@ module arkspread_logic (
     logic        enable, preset_start, spread_on, clear, loop_sign;
     logic [7:0]  bias_wait, search_margin, mean_limit;
     logic [3:0]  lms_shift, preset_trim;
-    logic [29:0] word, training_word;
+    logic [29:0] word;
+    logic [23:0] training_offset;
     logic [15:0] spread_step, kp_acquire, ki_acquire, kp_track, ki_track;
     logic [15:0] fine_preset, pos_preset, neg_preset, dco_gain_preset, tdc_gain_preset, square_limit;
     logic [11:0] spread_half;
@@ -49,7 +50,7 @@ module arkspread_logic (
         .clk(ref_clk), .rst(rst), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
         .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .enable(enable), .preset_start(preset_start), .spread_on(spread_on), .bias_wait(bias_wait),
-        .lms_shift(lms_shift), .clear(clear), .word(word), .training_word(training_word),
+        .lms_shift(lms_shift), .clear(clear), .word(word), .training_offset(training_offset),
         .spread_step(spread_step), .spread_half(spread_half), .kp_acquire(kp_acquire),
         .ki_acquire(ki_acquire), .kp_track(kp_track), .ki_track(ki_track), .fine_gain(fine_preset),
         .fine_offset(fine_offset), .gain_pos(pos_preset), .gain_neg(neg_preset),
@@ -62,12 +63,13 @@ module arkspread_logic (
     );
 
     // settings to clk_fb as one held word
-    localparam int SETTINGS = 30 + 30 + 16 + 12 + 4 * 16 + 3 * 16 + 9 + 9 + 1 + 10 + 3 + 3 + 4
+    localparam int SETTINGS = 30 + 24 + 16 + 12 + 4 * 16 + 3 * 16 + 9 + 9 + 1 + 10 + 3 + 3 + 4
                               + 16 + 16 + 8 + 16;
 
     logic [SETTINGS-1:0] settings_ref, settings_fb;
     logic                settings_busy, settings_pending, configured;
-    logic [29:0]         word_fb, training_fb;
+    logic [29:0]         word_fb;
+    logic [23:0]         training_fb;
     logic [15:0]         step_fb, kp_acquire_fb, ki_acquire_fb, kp_track_fb, ki_track_fb;
     logic [15:0]         fine_fb, pos_fb, neg_fb, dco_gain_fb, tdc_gain_fb, square_limit_fb;
     logic [11:0]         half_fb;
@@ -78,7 +80,7 @@ module arkspread_logic (
     logic [3:0]          shift_fb;
     logic [7:0]          mean_limit_fb;
 
-    assign settings_ref = {word, training_word, spread_step, spread_half, kp_acquire, ki_acquire,
+    assign settings_ref = {word, training_offset, spread_step, spread_half, kp_acquire, ki_acquire,
                            kp_track, ki_track, fine_preset, pos_preset, neg_preset, fine_offset,
                            dco_preset, loop_sign, lock_count, trim_early, trim_late, lms_shift,
                            dco_gain_preset, tdc_gain_preset, mean_limit, square_limit};
@@ -109,7 +111,7 @@ module arkspread_logic (
     logic signed [16:0] count_error;
     logic       loop_run, gear, pull, measure_tdc, measure_dco, use_dco_measured, use_measured, normalize;
     logic       lms_run, lms_load;
-    logic       training, tracking, trim_mode_ref;
+    logic       training, acquisition, tracking, trim_mode_ref;
     logic [3:0] trim_ref, state_code, failure;
     logic [4:0] band_ref;
 
@@ -176,7 +178,7 @@ module arkspread_logic (
         .trim(trim_ref), .trim_mode(trim_mode_ref), .search_start(search_start),
         .loop_run(loop_run), .gear(gear), .pull(pull), .measure_tdc(measure_tdc), .measure_dco(measure_dco),
         .use_dco_measured(use_dco_measured), .use_measured(use_measured), .normalize(normalize), .lms_run(lms_run), .lms_load(lms_load),
-        .training(training), .tracking(tracking), .state_code(state_code), .failure(failure)
+        .training(training), .acquisition(acquisition), .tracking(tracking), .state_code(state_code), .failure(failure)
     );
 
     // The band search drives the band while it runs, the sequencer after it.
@@ -190,7 +192,7 @@ module arkspread_logic (
     // sequencer levels to clk_fb
     logic loop_run_fb, gear_fb, pull_fb, measure_tdc_fb, measure_dco_fb, use_dco_measured_fb, use_measured_fb;
     logic normalize_fb, lms_run_fb;
-    logic lms_load_fb, training_fb_level, spread_fb, count_run_fb, count_mode_fb, trim_mode_fb;
+    logic lms_load_fb, training_fb_level, acquisition_fb, spread_fb, count_run_fb, count_mode_fb, trim_mode_fb;
     logic [3:0] trim_fb;
     logic [8:0] fine_start_fb;
 
@@ -198,13 +200,13 @@ module arkspread_logic (
         .clk(clk_fb), .rst(rst), .level(fine_start), .synced(fine_start_fb)
     );
 
-    sync_level #(.WIDTH(19)) levels_to_fb (
+    sync_level #(.WIDTH(20)) levels_to_fb (
         .clk(clk_fb), .rst(rst),
         .level({loop_run, gear, pull, measure_tdc, measure_dco, use_dco_measured, use_measured, normalize, lms_run, lms_load,
-                training, spread_on && tracking, count_run, search_start, trim_mode_ref, trim_ref}),
+                training, acquisition, spread_on && tracking, count_run, search_start, trim_mode_ref, trim_ref}),
         .synced({loop_run_fb, gear_fb, pull_fb, measure_tdc_fb, measure_dco_fb, use_dco_measured_fb, use_measured_fb,
                  normalize_fb, lms_run_fb,
-                 lms_load_fb, training_fb_level, spread_fb, count_run_fb, count_mode_fb,
+                 lms_load_fb, training_fb_level, acquisition_fb, spread_fb, count_run_fb, count_mode_fb,
                  trim_mode_fb, trim_fb})
     );
 
@@ -214,7 +216,7 @@ module arkspread_logic (
 
     loop_core core (
         .clk_fb(clk_fb), .rst(rst), .q(q), .ramp_time(ramp_time), .configured(configured),
-        .word(word_fb), .training_word(training_fb), .spread_step(step_fb), .spread_half(half_fb),
+        .word(word_fb), .training_offset(training_fb), .spread_step(step_fb), .spread_half(half_fb),
         .kp_acquire(kp_acquire_fb), .ki_acquire(ki_acquire_fb), .kp_track(kp_track_fb),
         .ki_track(ki_track_fb), .fine_preset(fine_fb), .fine_offset(offset_fb), .pos_preset(pos_fb),
         .neg_preset(neg_fb), .dco_preset(loop_run_fb && normalize_fb ? fine_start_fb : dco_preset_fb),
@@ -225,6 +227,7 @@ module arkspread_logic (
         .measure_tdc(measure_tdc_fb), .measure_dco(measure_dco_fb), .normalize(normalize_fb),
         .use_dco_measured(use_dco_measured_fb), .use_measured(use_measured_fb),
         .lms_run(lms_run_fb), .lms_load(lms_load_fb), .training(training_fb_level),
+        .acquisition(acquisition_fb),
         .spread_run(spread_fb), .count_run(count_run_fb), .count_mode(count_mode_fb),
         .trim_in(trim_fb), .trim_mode_in(trim_mode_fb), .modulus(modulus), .coarse(coarse),
         .sign(sign), .fine_dtc(fine_dtc), .dco_fine(dco_fine), .trim(trim), .trim_mode(trim_mode),

@@ -12,7 +12,7 @@ module loop_core #(
     // settings, held words from the register block
     input  logic        configured,
     input  logic [29:0] word,
-    input  logic [29:0] training_word,
+    input  logic [23:0] training_offset,
     input  logic [15:0] spread_step,
     input  logic [11:0] spread_half,
     input  logic [15:0] kp_acquire,
@@ -45,6 +45,7 @@ module loop_core #(
     input  logic        lms_run,
     input  logic        lms_load,
     input  logic        training,
+    input  logic        acquisition,
     input  logic        spread_run,
     input  logic        count_run,
     input  logic        count_mode,
@@ -117,8 +118,9 @@ module loop_core #(
         .rst           (rst),
         .enable        (spread_run),
         .word          (word),
-        .training_word (training_word),
+        .training_offset (training_offset),
         .training      (training),
+        .acquisition   (acquisition),
         .step          (spread_step),
         .half_period   (spread_half),
         .probe         (probe),
@@ -132,12 +134,15 @@ module loop_core #(
     logic signed [25:0] mash_tq, tq_used;
     logic [5:0]         integer_part;
 
+    // A normal start holds the modulator at zero until the loop runs, so that on the acquisition
+    // word, a quarter, TQ is zero in at least one comparison of four from the first.
     mash11 modulator (
-        .clk  (clk_fb),
-        .rst  (rst),
-        .frac (configured ? word_used[23:0] : 24'd0),
-        .y    (mash_y),
-        .tq   (mash_tq)
+        .clk   (clk_fb),
+        .rst   (rst),
+        .clear (normalize && !loop_run),
+        .frac  (configured ? word_used[23:0] : 24'd0),
+        .y     (mash_y),
+        .tq    (mash_tq)
     );
 
     always_ff @(posedge clk_fb or posedge rst) begin

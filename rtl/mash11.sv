@@ -3,6 +3,7 @@
 module mash11 (
     input  logic               clk,
     input  logic               rst,
+    input  logic               clear,    // synchronous: hold every accumulator at zero
     input  logic        [23:0] frac,
     output logic signed [2:0]  y,
     output logic signed [25:0] tq
@@ -21,6 +22,13 @@ module mash11 (
     // running sum to overflow, even while frac moves.
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
+            acc1        <= '0;
+            acc2        <= '0;
+            acc2_prev   <= '0;
+            carry2_prev <= 1'b0;
+            y           <= '0;
+            tq          <= '0;
+        end else if (clear) begin
             acc1        <= '0;
             acc2        <= '0;
             acc2_prev   <= '0;

@@ -22,7 +22,7 @@ module regs (
 
     // loop settings
     output logic [29:0] word,
-    output logic [29:0] training_word,
+    output logic [23:0] training_offset,  // signed, from the acquisition word
     output logic [15:0] spread_step,
     output logic [11:0] spread_half,
     output logic [15:0] kp_acquire,
@@ -83,8 +83,8 @@ module regs (
             CONTROL:        legal = pwdata[31:20] == '0 && pwdata[7:5] == '0;
             FREQUENCY:      legal = pwdata[31:30] == '0 && pwdata[29:0] >= WORD_LOW &&
                                     pwdata[29:0] <= WORD_HIGH;
-            TRAINING:       legal = pwdata[31:30] == '0 && pwdata[29:0] >= WORD_LOW &&
-                                    pwdata[29:0] <= WORD_HIGH && pwdata[20:0] != '0;
+            // within a quarter either way, and not a multiple of 1/8
+            TRAINING:       legal = pwdata[31:24] == '0 && pwdata[23] == pwdata[22] && pwdata[20:0] != '0;
             SPREAD:         legal = pwdata[31:28] == '0 && pwdata[27:16] != '0 &&
                                     depth <= DEPTH_HIGH;
             ACQUIRE_GAINS,
@@ -112,7 +112,7 @@ module regs (
             lms_shift     <= 4'd0;
             clear         <= 1'b0;
             word          <= 30'h1E800000;
-            training_word <= 30'h1E5631F9;
+            training_offset <= 24'hD631F9;   // -0.1633: 30.3367 at N = 30.5
             spread_step   <= 16'd1638;
             spread_half   <= 12'd1562;
             kp_acquire    <= 16'd7864;
@@ -128,7 +128,7 @@ module regs (
             preset_fine   <= 9'd256;
             loop_sign     <= 1'b1;
             lock_count    <= 10'd64;
-            search_margin <= 8'd4;
+            search_margin <= 8'd10;
             trim_early    <= 3'd1;
             trim_late     <= 3'd4;
             dco_gain      <= 16'd6324;
@@ -156,7 +156,7 @@ module regs (
                         if (pwdata[4]) rejected_flag <= 1'b0;
                     end
                     FREQUENCY:      word          <= pwdata[29:0];
-                    TRAINING:       training_word <= pwdata[29:0];
+                    TRAINING:       training_offset <= pwdata[23:0];
                     SPREAD:         {spread_half, spread_step} <= pwdata[27:0];
                     ACQUIRE_GAINS:  {ki_acquire, kp_acquire} <= pwdata;
                     TRACK_GAINS:    {ki_track, kp_track} <= pwdata;
@@ -183,7 +183,7 @@ module regs (
         case (paddr)
             CONTROL:        prdata = {12'd0, lms_shift, bias_wait, 5'd0, spread_on, preset_start, enable};
             FREQUENCY:      prdata = {2'd0, word};
-            TRAINING:       prdata = {2'd0, training_word};
+            TRAINING:       prdata = {8'd0, training_offset};
             SPREAD:         prdata = {4'd0, spread_half, spread_step};
             ACQUIRE_GAINS:  prdata = {ki_acquire, kp_acquire};
             TRACK_GAINS:    prdata = {ki_track, kp_track};

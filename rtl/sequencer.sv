@@ -39,6 +39,7 @@ module sequencer (
     output logic        lms_run,
     output logic        lms_load,
     output logic        training,
+    output logic        acquisition,
     output logic        tracking,
     output logic [3:0]  state_code,
     output logic [3:0]  failure
@@ -271,6 +272,7 @@ module sequencer (
             lms_run     <= 1'b0;
             lms_load    <= 1'b1;
             training    <= 1'b0;
+            acquisition <= 1'b0;
             normalize   <= 1'b0;
         end else begin
             loop_run    <= state >= ACQUIRE && state <= LOCKED;
@@ -290,6 +292,9 @@ module sequencer (
             lms_load    <= preset_mode || state < MEASURE_TDC || (state == MEASURE_DCO && !trained) ||
                            state == FAILED;
             training    <= state == TRAIN || state == MEASURE_TDC || (state == MEASURE_DCO && trained);
+            // A normal start acquires and first measures the DCO gain on N rounded to a quarter,
+            // because words such as 29.6 and 30.8 give no comparison without a coarse step.
+            acquisition <= !preset_mode && (state == ACQUIRE || (state == MEASURE_DCO && !trained));
             normalize   <= !preset_mode;
         end
     end

@@ -5,8 +5,9 @@ module spread (
     input  logic               rst,
     input  logic               enable,
     input  logic        [29:0] word,          // commanded N, 24 fraction bits
-    input  logic        [29:0] training_word,
+    input  logic signed [23:0] training_offset, // from the acquisition word
     input  logic               training,
+    input  logic               acquisition,
     input  logic        [15:0] step,          // offset change per cycle, 2^-24 units
     input  logic        [11:0] half_period,   // cycles per ramp
     input  logic signed [29:0] probe,         // known step, not fed forward
@@ -42,9 +43,18 @@ module spread (
         end
     end
 
+    // N rounded to a quarter, so that TQ is zero in at least one comparison of four in
+    // acquisition, and the training word lies within a quarter and the training offset of it
+    logic        [29:0] acquisition_word;
+    logic signed [30:0] word_offset;
+
+    assign acquisition_word = (word + 30'h200000) & ~30'h3FFFFF;
+    assign word_offset = training    ? $signed({1'b0, acquisition_word}) + 31'(training_offset) - $signed({1'b0, word})
+                    : acquisition ? $signed({1'b0, acquisition_word}) - $signed({1'b0, word})
+                    : 31'sd0;
+
     // offset from the commanded word in 2^-24 units
-    assign shift   = (training ? $signed({1'b0, training_word}) - $signed({1'b0, word}) : 31'sd0)
-                     - $signed({8'd0, offset});
+    assign shift   = word_offset - $signed({8'd0, offset});
     assign product = 48'(shift) * $signed({1'b0, dco_gain});
 
     assign word_out = 30'($signed({1'b0, word}) + 31'(shift) + 31'(probe));

@@ -57,7 +57,7 @@ module test_loop_core;
 
     loop_core dut (
         .clk_fb(clk_fb), .rst(rst), .q(q), .ramp_time(unused_ramp), .configured(1'b1),
-        .word({6'(NINT), 24'(FRAC)}), .training_word(30'h1E5631F9), .spread_step(16'd0),
+        .word({6'(NINT), 24'(FRAC)}), .training_offset(24'hD631F9), .spread_step(16'd0),
         .spread_half(12'd1562), .kp_acquire(16'd1792), .ki_acquire(16'd48), .kp_track(16'd896),
         .ki_track(16'd12), .fine_preset(16'(FINE_GAIN * 16)), .fine_offset(9'(FINE_OFFSET)),
         .pos_preset(16'(FINE_GAIN * 16)), .neg_preset(16'(FINE_GAIN * 16)), .dco_preset(9'(PRESET)),
@@ -65,7 +65,7 @@ module test_loop_core;
         .dco_gain_preset(16'd16000), .tdc_gain_preset(16'd596), .mean_limit(8'd32),
         .square_limit(16'd4096), .loop_run(loop_run), .gear(gear), .pull(1'b0), .measure_tdc(measure_tdc),
         .measure_dco(measure_dco), .normalize(1'b0), .use_dco_measured(use_measured), .use_measured(use_measured), .lms_run(lms_run),
-        .lms_load(lms_load), .training(1'b0), .spread_run(1'b0), .count_run(1'b0),
+        .lms_load(lms_load), .training(1'b0), .acquisition(1'b0), .spread_run(1'b0), .count_run(1'b0),
         .count_mode(1'b0), .trim_in(4'd8), .trim_mode_in(1'b0), .modulus(modulus),
         .coarse(coarse), .sign(sign), .fine_dtc(fine_dtc), .dco_fine(dco_fine), .trim(trim),
         .trim_mode(trim_mode), .error(error), .ready(ready), .ramp_ok(ramp_ok), .count(count),

@@ -8,6 +8,7 @@ module test_mash11;
 
     logic               clk = 1'b0;
     logic               rst;
+    logic               clear = 1'b0;
     logic        [23:0] frac = '0;
     logic signed [2:0]  y;
     logic signed [25:0] tq;
@@ -15,7 +16,7 @@ module test_mash11;
     int passed = 0;
     int failed = 0;
 
-    mash11 dut (.clk(clk), .rst(rst), .frac(frac), .y(y), .tq(tq));
+    mash11 dut (.clk(clk), .rst(rst), .clear(clear), .frac(frac), .y(y), .tq(tq));
 
     always #5 clk = ~clk;
 
@@ -89,6 +90,27 @@ module test_mash11;
 
         $display("test_mash11: moving word");
         run_word(24'h7FFF00, 20000, 1'b1);
+
+        // A clear holds every accumulator at zero, so a quarter then gives tq = 0 every fourth step.
+        $display("test_mash11: clear");
+        frac = 24'h999999;
+        repeat (7) @(posedge clk);
+        clear = 1'b1;
+        frac  = 24'h400000;
+        @(posedge clk);
+        #1;
+        check(y === 3'sd0 && tq === 26'sd0, "outputs zero after a clear");
+        clear = 1'b0;
+        begin
+            int zeros;
+            zeros = 0;
+            for (int n = 0; n < 64; n++) begin
+                @(posedge clk);
+                #1;
+                if (tq === 26'sd0) zeros++;
+            end
+            check(zeros == 16, $sformatf("frac 1/4 from a clear: tq zero in 16 of 64 steps (%0d)", zeros));
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "test_mash11 failed");

@@ -207,7 +207,7 @@ def idle_trace(edges=8):
                     ratio=4096, fine_gain=17904, gain_pos=17904, gain_neg=17904, fine_preset=17904,
                     pos_preset=17904, neg_preset=17904, fine_gain_used=17904, lms_load=1, lock_count=64,
                     spread_step=1638, spread_half=1562, word=model.word_of(30.5),
-                    word_out=model.word_of(30.5), training_word=model.word_of(30.3367))
+                    word_out=model.word_of(30.5), training_offset=-0x29CE07)
     return [dict(snapshot) for _ in range(edges)]
 
 

@@ -518,7 +518,7 @@ def test_lms_trains_the_fine_gain_then_holds_at_half(lsb):
 def test_lms_without_training_word_learns_no_fine_gain():
     """S1: trained at 30.5 itself, a wrong fine gain stays wrong."""
     blocks = blocks_about(CENTRE_HZ, fine_dtc_lsb_s=0.39e-12)
-    registers = model.Registers(spread=False, training_word=model.word_of(model.PRODUCT_N))
+    registers = model.Registers(spread=False, training_offset=0)
     start = model.cold_start(blocks, registers)
     assert start.gains[0] == registers.fine_gain
 

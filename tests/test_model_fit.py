@@ -77,9 +77,20 @@ def test_model_bench_prints_its_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(fits, "fit_blocks", lambda corner: model.Blocks(band_hz=bands))
     figures = model_bench.model_bench(corner(tmp_path))
     print(f"model fit test: {figures}")
-    assert set(figures) == {"bandwidth_mhz", "peaking_db", "freq_error_ppm", "lock_time_us", "lost_lock_cycles"}
+    assert set(figures) == {"bandwidth_mhz", "peaking_db", "freq_error_ppm", "lock_time_us", "lost_lock_cycles",
+                            "range_failed_starts", "range_lock_time_us"}
     assert 1 <= figures["bandwidth_mhz"] <= 2.5
     assert figures["lost_lock_cycles"] == 0
+    assert figures["range_failed_starts"] == 0 and figures["range_lock_time_us"] <= 250
+
+
+def test_model_bench_leaves_out_the_lock_time_of_a_failed_range(tmp_path, monkeypatch):
+    """A range start that fails prints its count and no latest lock time."""
+    monkeypatch.setattr(fits, "fit_blocks", lambda corner: model.Blocks())
+    monkeypatch.setattr(model_bench, "RANGE_WORDS", (32.0,))
+    monkeypatch.setattr(model_bench, "RANGE_SEEDS", (1,))
+    figures = model_bench.model_bench(corner(tmp_path))
+    assert figures["range_failed_starts"] == 1 and "range_lock_time_us" not in figures
 
 
 def test_model_bench_prints_a_lost_lock(tmp_path, monkeypatch):

@@ -56,7 +56,7 @@ def settings(belief, n=model.PRODUCT_N, preset=None, lock_count=64, fine_offset=
         (DTC_GAINS, fine_offset << 16 | fine_gain),
         (BRANCH_GAINS, fine_gain << 16 | fine_gain),
         (GAIN_PRESETS, tdc_gain << 16 | dco_gain),
-        (LOCK, 4 << 16 | lock_count),
+        (LOCK, 10 << 16 | lock_count),
     ]
     if preset is not None:
         band, code = preset

@@ -53,8 +53,9 @@ SIGNALS = {
     "failed": ("core.gains.failed", 1, False),
     "spread_enable": ("core.profile.enable", 1, False),
     "word": ("core.profile.word", 30, False),
-    "training_word": ("core.profile.training_word", 30, False),
+    "training_offset": ("core.profile.training_offset", 24, True),
     "training": ("core.profile.training", 1, False),
+    "acquisition": ("core.profile.acquisition", 1, False),
     "spread_step": ("core.profile.step", 16, False),
     "spread_half": ("core.profile.half_period", 12, False),
     "spread_probe": ("core.profile.probe", 30, True),
@@ -202,11 +203,12 @@ def replay(trace):
         spread.enabled = bool(before["spread_enable"])
         spread.clock()
         result.check("spread", k, "offset", now["offset"], spread.magnitude)
-        training = now["training_word"] - now["word"] if now["training"] else 0
-        shift = training - now["offset"]
+        step = model.word_offset(now["word"], now["training_offset"], now["training"], now["acquisition"])
+        shift = step - now["offset"]
         result.check("spread", k, "word_out", now["word_out"],
                      (now["word"] + shift + now["spread_probe"]) & ((1 << 30) - 1))
-        shift_before = (before["training_word"] - before["word"] if before["training"] else 0) - before["offset"]
+        shift_before = model.word_offset(before["word"], before["training_offset"], before["training"],
+                                         before["acquisition"]) - before["offset"]
         result.check("spread", k, "feed_forward", now["ff_out"],
                      model.feedforward_of(shift_before, before["spread_dco_gain"]))
 

@@ -17,7 +17,7 @@ sys.path[:0] = [str(HERE), str(ROOT)]
 from figures import FigureError, read_results  # noqa: E402
 
 CASES = ["dco_dead", "latency", "alignment", "false_lock", "dco_stops", "monitor", "band_ends", "outside_bands",
-         "calibration_fails", "cold_start", "tdc_lsb_low", "tdc_lsb_high", "fine_dtc_low", "fine_dtc_high",
+         "calibration_fails", "cold_start", "range_starts", "tdc_lsb_low", "tdc_lsb_high", "fine_dtc_low", "fine_dtc_high",
          "branch_mismatch", "short_positive_branch", "short_negative_branch", "ramp_trim"]
 FIGURES = ["monitor_mean_error_lsb", "monitor_rms_error_pct", "lol_delay_us"]
 

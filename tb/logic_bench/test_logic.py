@@ -178,6 +178,32 @@ async def tdc_lsb_case(dut, name, scale):
 
 
 @cocotb.test()
+async def case_range_starts(dut):
+    """Normal starts at both ends of the legal range, spread off, every register at reset but FREQUENCY.
+
+    At N = 29.6 no comparison of the commanded word is free of a coarse step, so the start also
+    shows the acquisition and training words, which the trace replays through the model.
+    """
+    logic = Harness(dut)
+    report = Report("range_starts")
+    for n, record in ((29.6, True), (30.96, False)):
+        plant = Plant(NOMINAL, seed=23)
+        logic.recorder = replay.handles(logic.dut) if record else None
+        await logic.begin(plant, [(FREQUENCY, model.word_of(n))], control_word())
+        status = await logic.wait_state({LOCKED, FAILED}, COLD_START_CYCLES)
+        lock_time = logic.pin_rose("lock")
+        say(f"  N = {n}: state {status.state}, failure {status.failure}, band {value_of(dut.band)}, lock pin at "
+            f"{'none' if lock_time is None else f'{lock_time * 1e6:.1f} us'}")
+        report.check(status.state == LOCKED and lock_time is not None and lock_time < 250e-6,
+                     f"N = {n}: a normal start locks within 250 us")
+        if record:
+            check_against_model(logic, report, f"normal start at N = {n}")
+        logic.recorder = None
+    await logic.end()
+    report.write()
+
+
+@cocotb.test()
 async def case_tdc_lsb_low(dut):
     await tdc_lsb_case(dut, "tdc_lsb_low", 0.6)
 
@@ -426,12 +452,13 @@ async def case_band_ends(dut):
 async def case_outside_bands(dut):
     logic = Harness(dut)
     report = Report("outside_bands")
-    for blocks, failure, what in ((bands_from(TARGET_HZ - 30e6, 31), 4, "above band 31"),
-                                  (bands_from(TARGET_HZ + 30e6, 0), 3, "below band 0")):
+    # 50 MHz is beyond the reset margin of 10 counts, 40 MHz
+    for blocks, failure, what in ((bands_from(TARGET_HZ - 50e6, 31), 4, "above band 31"),
+                                  (bands_from(TARGET_HZ + 50e6, 0), 3, "below band 0")):
         await logic.begin(Plant(blocks, seed=19), settings(NOMINAL), control_word(bias_wait=1))
         status = await logic.wait_state({4, FAILED}, 12000, every=32)
         report.check(status.state == FAILED and status.failure == failure and logic.pin_rose("lock") is None,
-                     f"target 30 MHz {what}: FAILED with failure {status.failure}, no lock")
+                     f"target 50 MHz {what}: FAILED with failure {status.failure}, no lock")
     await logic.end()
     report.write()
 

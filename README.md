@@ -39,11 +39,12 @@ names its run. No block is drawn yet.
 | Divider count errors | 0 | 0 / 0 / 0 | schematic, `mmd` deck in a local CI run |
 | TADR span, supply, gain at m = 0 | 700.8 to 774.6 ps, 40 ps/V, -6 to -10 | 752.6 / 741.8 / 762.3 ps, 2.13 / 5.53 / 9.61 ps/V (nominal runs; mismatch samples 4.00 to 40.78 ps/V, 40.78 at ss_hot sample 2 unmet), -8.40 / -8.47 / -8.53 | schematic, `tadr` deck in a local CI run |
 | TADR overlap, ramp window, INL, trim step | 100 ps, 0, 0.15 ps, 0.25 ns | 73.3 / 101.0 / 54.5 ps, 360 / 44 / 122 ps, 2.56 / 2.37 / 2.27 ps, 0.17 / 0.23 / 0.13 ns | schematic, `tadr` deck in a local CI run |
-| Logic bench failures | 0 | 0 (18 cases) | RTL around the model, `logic` bench |
+| Logic bench failures | 0 | 0 (19 cases) | RTL around the model, `logic` bench |
 | Monitor mean, rms error | 1 LSB, 15% | 0.057 LSB, 5.0% | RTL around the model, `logic` bench |
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
 | Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.543 / 1.497 / 1.510 MHz, 0.573 / 0.582 / 0.579 dB, 0.88 / 0.58 / 0.77 ppm, 167.3 / 167.3 / 167.9 us | model, `model` bench in a local CI run |
+| Normal starts over the range of N: failed, latest lock | 0, 250 us | 0 of 18 at every corner, 187.1 / 181.4 / 200.8 us | model, `model` bench (`signoff sim`) |
 | Whole loop on transistors, lock held | at least 10 cycles | 11 at tt, flag up at cycle 28 | schematic, `loop` bench in a local CI run (tt) |
 | Settling run, lock held | at least 10 cycles | 15 / 16 / 11 | event-driven DCO and divider, the rest schematic, `settle` bench in a local CI run |
 | Model against the loop runs | at most 20% | 16.0% (whole loop, tt); 12.8% / 15.4% / 14.0% (settle) | model and schematic, `loop` and `settle` benches in a local CI run |
