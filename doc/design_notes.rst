@@ -2159,3 +2159,10 @@ traced its failures to TADR coarse steps sized for 3.05 GHz. Here INP is a whole
 periods, so the model and the plant scale each coarse step with the DCO period. A scratch fit of
 the tadr deck with its clock at 3.096 GHz, meant to show that on transistors, stopped on a
 measure error in its trim search and was not pursued.
+
+At the four crossings (``signoff sim`` of the model bench with a scratch configuration that adds
+them), ss, 1.71 V, 125 C with low passives locks all 18 range starts, the latest at 186.1 us. At
+the other three the bench's TADR fit stops before the model runs: on a measure error in the fit
+deck's trim search at ss, 1.71 V, -40 C and at ff, 1.89 V, -40 C, both with high passives, and
+because trim code 10 was not read at ff, 1.71 V, 125 C with low passives. These stand in
+corner_crossings on the pending list; this change did not touch the TADR or its fit.
