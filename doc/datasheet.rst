@@ -184,7 +184,7 @@ Figures are given as tt / ss_hot / ff_cold where a row holds at every corner. Ea
    * - Normal starts over the range of N: failed, latest lock
      - 0, at most 250 us
      - 0 of 18 at every corner, 187.1 / 181.4 / 200.8 us
-     - model, ``model`` bench (``signoff sim``)
+     - model, ``model`` bench in a local CI run
    * - Whole loop on transistors, lock held
      - at least 10 cycles
      - 11 at tt, flag up at cycle 28
@@ -212,7 +212,7 @@ codes in use it gives 1.50 to 1.54 MHz of bandwidth, at most 0.582 dB of peaking
 of frequency error and 167.3 to 167.9 us to lock over tt, ss_hot and ff_cold (``model`` bench in a
 local run of ``.ci/run`` on a clean clone, model with blocks fitted on the schematic). The same
 bench starts the loop at N = 29.6, 29.8, 29.99, 30.6, 30.8 and 30.96, spread off, three noise
-seeds each, and every start locks at every corner (``signoff sim`` of the model bench). With every pair of coarse branch shifts
+seeds each, and every start locks at every corner (the same local CI run). With every pair of coarse branch shifts
 from 0.8 to 1.2 at the tt fit made before the mid-rail change, all 75 cold starts of the model
 lock, the slowest in 229.3 us.
 

@@ -2150,6 +2150,11 @@ outside the tests, with the same fits, locked 90 starts of 90 at each corner ove
 range_starts locks the RTL at N = 29.6 (164.4 us, its trace equal to the model's edge by edge) and
 at 30.96 (173.2 us), and every other case still passes (``signoff sim`` of the logic bench).
 
+A local ``.ci/run`` on a clean clone of the mended code (61 minutes, P = 117.8 s on that host)
+read the same range figures (0 failed starts, 187.06 / 181.37 / 200.78 us) and left every other
+row's figure as the run before it gave, the closed loops included, because a preset start, which
+they use, runs the logic as before.
+
 Starts at N = 30.96 at tt and ff_cold, which a review saw fail in ACQUIRE and TRACK in a loop
 model of its own, lock in this project's model at both corners (174.5 to 190.4 us and 170.3 to
 185.5 us before the mend), and in scratch runs of the shipped RTL in the logic bench's harness

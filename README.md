@@ -44,7 +44,7 @@ names its run. No block is drawn yet.
 | Stopped reference to lol | at most 1 us | 0.079 us | RTL around the model, `logic` bench |
 | Unknown outputs after reset | 0 | 0 | RTL, `reset` bench |
 | Bandwidth, peaking, frequency accuracy, cold start | 1 to 2.5 MHz, 1.5 dB, 25 ppm, 250 us | 1.543 / 1.497 / 1.510 MHz, 0.573 / 0.582 / 0.579 dB, 0.88 / 0.58 / 0.77 ppm, 167.3 / 167.3 / 167.9 us | model, `model` bench in a local CI run |
-| Normal starts over the range of N: failed, latest lock | 0, 250 us | 0 of 18 at every corner, 187.1 / 181.4 / 200.8 us | model, `model` bench (`signoff sim`) |
+| Normal starts over the range of N: failed, latest lock | 0, 250 us | 0 of 18 at every corner, 187.1 / 181.4 / 200.8 us | model, `model` bench in a local CI run |
 | Whole loop on transistors, lock held | at least 10 cycles | 11 at tt, flag up at cycle 28 | schematic, `loop` bench in a local CI run (tt) |
 | Settling run, lock held | at least 10 cycles | 15 / 16 / 11 | event-driven DCO and divider, the rest schematic, `settle` bench in a local CI run |
 | Model against the loop runs | at most 20% | 16.0% (whole loop, tt); 12.8% / 15.4% / 14.0% (settle) | model and schematic, `loop` and `settle` benches in a local CI run |
@@ -61,10 +61,10 @@ drives an XSPICE oscillator from the DCO's fitted tuning law, with the divider i
 image and the TADR, fine DTC, TDC, bias and driver on transistors. The cycles bench checks ten
 comparisons on N = 30.639 with every block on transistors, from the DCO code that its own
 tuning runs find and a reference of N periods of that code (-41 to +99 ppm from 100 MHz). The CPU of every run is counted in P,
-the whole loop's 20 ns probe at tt (139 s on the host of the last local CI run), and the design
+the whole loop's 20 ns probe at tt (117.8 s on the host of the last local CI run), and the design
 notes give the budget table. The specification aims CI at 30 minutes. The closed-loop runs on
 transistors at every corner cannot meet that on 8 cores, so the plan holds CI to 90 minutes. A
-local `.ci/run` on a clean clone of the code of this change took 105 minutes (P = 213 s on that host).
+local `.ci/run` on a clean clone of the code of this change took 61 minutes (P = 117.8 s on that host).
 `signoff/pending` lists every row that is not met, and every part not built, with
 its reason.
 
