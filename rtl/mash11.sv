@@ -28,21 +28,14 @@ module mash11 (
             carry2_prev <= 1'b0;
             y           <= '0;
             tq          <= '0;
-        end else if (clear) begin
-            acc1        <= '0;
-            acc2        <= '0;
-            acc2_prev   <= '0;
-            carry2_prev <= 1'b0;
-            y           <= '0;
-            tq          <= '0;
         end else begin
-            acc1        <= sum1[23:0];
-            acc2        <= sum2[23:0];
-            acc2_prev   <= acc2;
-            carry2_prev <= sum2[24];
-            y           <= $signed({2'b00, sum1[24]}) + $signed({2'b00, sum2[24]})
-                           - $signed({2'b00, carry2_prev});
-            tq          <= $signed({2'b00, acc2_prev}) - $signed({2'b00, acc2});
+            acc1        <= clear ? '0 : sum1[23:0];
+            acc2        <= clear ? '0 : sum2[23:0];
+            acc2_prev   <= clear ? '0 : acc2;
+            carry2_prev <= !clear && sum2[24];
+            y           <= clear ? 3'sd0 : $signed({2'b00, sum1[24]}) + $signed({2'b00, sum2[24]})
+                                           - $signed({2'b00, carry2_prev});
+            tq          <= clear ? 26'sd0 : $signed({2'b00, acc2_prev}) - $signed({2'b00, acc2});
         end
     end
 
