@@ -2150,7 +2150,7 @@ outside the tests, with the same fits, locked 90 starts of 90 at each corner ove
 range_starts locks the RTL at N = 29.6 (164.4 us, its trace equal to the model's edge by edge) and
 at 30.96 (173.2 us), and every other case still passes (``signoff sim`` of the logic bench).
 
-A local ``.ci/run`` on a clean clone of the mended code (61 minutes, P = 117.8 s on that host)
+Local ``.ci/run`` runs on clean clones of the mended code (61 and 62 minutes, P = 117.8 and 135.3 s)
 read the same range figures (0 failed starts, 187.06 / 181.37 / 200.78 us) and left every other
 row's figure as the run before it gave, the closed loops included, because a preset start, which
 they use, runs the logic as before.

@@ -61,10 +61,10 @@ drives an XSPICE oscillator from the DCO's fitted tuning law, with the divider i
 image and the TADR, fine DTC, TDC, bias and driver on transistors. The cycles bench checks ten
 comparisons on N = 30.639 with every block on transistors, from the DCO code that its own
 tuning runs find and a reference of N periods of that code (-41 to +99 ppm from 100 MHz). The CPU of every run is counted in P,
-the whole loop's 20 ns probe at tt (117.8 s on the host of the last local CI run), and the design
+the whole loop's 20 ns probe at tt (135.3 s on the host of the last local CI run), and the design
 notes give the budget table. The specification aims CI at 30 minutes. The closed-loop runs on
 transistors at every corner cannot meet that on 8 cores, so the plan holds CI to 90 minutes. A
-local `.ci/run` on a clean clone of the code of this change took 61 minutes (P = 117.8 s on that host).
+local `.ci/run` on a clean clone of the code of this change took 62 minutes (P = 135.3 s on that host).
 `signoff/pending` lists every row that is not met, and every part not built, with
 its reason.
 
