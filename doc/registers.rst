@@ -82,9 +82,7 @@ came out 11% low or 13% high in the loop model. That error moves the
 normalised bandwidth and the spread feed-forward, so the second measurement on
 the training word, with the branches trained, replaces it. The integral keeps
 the first measurement's share of the training step, so the return to the
-commanded word can leave a step of 2 MHz at N = 30.5 and about 9 MHz at
-N = 29.7 when the training word was the fixed word 30.3367, four times as far.
-The training word now lies at most 0.2883 from N. The tracking gear's
+commanded word can leave a step of 2 MHz at N = 30.5. The tracking gear's
 integral took over 4096 cycles to slew 2 MHz, so TRACK begins with 1024 cycles
 of pull-in in the acquisition gear, as ACQUIRE does, and lock is counted after
 them. The same error is left on the step to the training word, so TRAIN also
@@ -139,8 +137,7 @@ kept. Band 0 is counted separately when every trial lies above the target.
 A target beyond band 0 or band 31 is accepted within the margin. Its reset
 value of 10 counts (40 MHz) covers the top of the range at ss_hot, where band
 31 runs at 3065 MHz at mid-code in the model bench's fit, 31 MHz under
-N = 30.96, and the fine word reaches about 65 MHz above that. The margin of 4
-counts that it replaced ended the start at N = 30.96 in failure 4 there.
+N = 30.96, and the fine word reaches about 65 MHz above that.
 
 The band search keeps the band's count, and ACQUIRE starts the fine word at
 ``DCO fine preset + floor(count error * DCO gain preset * 2621 / 2^24)``,
@@ -160,11 +157,10 @@ frequency. After that the loop runs linearly and lock is counted.
 
 A normal start acquires, and first measures the DCO gain, on the acquisition
 word, N rounded to the nearest quarter, with the modulator started from zero
-when the loop starts. At 29.6, 29.8, 30.6 and 30.8 the modulator otherwise
-never brings TQ inside one branch step, and near a whole N it stays outside for
-hundreds of comparisons, so the rule below left the acquisition loop open and
-the loop model timed out in ACQUIRE (failure 6). On a quarter, TQ is zero in at
-least one comparison of four. The feed-forward carries the step to the
+when the loop starts. On the commanded word itself, at 29.6, 29.8, 30.6 and
+30.8 the modulator never brings TQ inside one branch step, and near a whole N
+it stays outside for hundreds of comparisons, which the rule below would leave
+out. On a quarter, TQ is zero in at least one comparison of four. The feed-forward carries the step to the
 acquisition word, as it carries the step to the training word.
 
 For the rest of ACQUIRE in a normal start, a comparison whose TQ took a coarse
